@@ -1,0 +1,266 @@
+"""Detector and pump bench"""
+
+import os
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.getcwd())
+
+from healq.measure import MeasureError, mean_power_w, read_wrdata, spur_dbc, write_spiceinit
+from healq.pump_char import (control_window, filter_resistance, header_at_temp, header_vdd,
+                             mean_current, mismatch_pct, next_delay, overlap_s, read_points,
+                             ripple_amplitude, worst)
+
+FREF_HZ = 250e6
+PERIOD_S = 1 / FREF_HZ
+EDGE_S = 25e-12
+FIRST_EDGE_S = 1e-9
+SETTLE_PERIODS = 1.5
+MEASURE_PERIODS = 4
+MAX_STEP_S = 5e-12
+FORCE_OHM = 10
+KVCO_HZ_PER_V = 650e6
+SERVO_RUNS = 5
+SERVO_TOLERANCE_S = 0.1e-12
+TIMEOUT_S = 900
+COLD_C = -40
+HOT_C = 125
+BLOCKS = ("bias_gen", "ref_rx", "pfd", "cp", "vctrl_ref", "lock_sense", "window_cmp")
+
+# bias_gen outputs other than icp end in diodes like their consumers' own
+OTHER_BIAS = ("ivco ivbuf iq1 iq2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c").split()
+
+
+def progress(text):
+    print(text.replace("=", ":"), flush=True)
+
+
+def common(header, netlist):
+    loads = "\n".join(f"XMload_{name} b_{name} b_{name} 0 0 sg13_lv_nmos w=4u l=1u ng=2"
+                      for name in OTHER_BIAS)
+    outputs = " ".join(f"b_{name}" for name in OTHER_BIAS)
+    return f"""
+.include {header}
+.include {netlist}
+
+* block supplies, each through its own sense source
+Vsup vdd 0 {{vdd}}
+Vbias_gen vdd s_bias_gen 0
+Vref_rx vdd s_ref_rx 0
+Vpfd vdd s_pfd 0
+Vcp vdd s_cp 0
+Vvctrl_ref vdd s_vctrl_ref 0
+Vlock_sense vdd s_lock_sense 0
+Vwindow_cmp vdd s_window_cmp 0
+
+* bias
+Xbias s_bias_gen {outputs} ibias_cp ibias_cmp s_bias_gen 0 bias_gen
+{loads}
+"""
+
+
+def transient_deck(header, netlist, vdd, delay, data):
+    stop = FIRST_EDGE_S + (SETTLE_PERIODS + MEASURE_PERIODS + 0.5) * PERIOD_S
+    high = PERIOD_S / 2 - EDGE_S
+    # Sense sources carry supply current into their plus node, so flip the sign for mean_power_w.
+    supply_vectors = "\n".join(f"let i{block} = -i(v{block})" for block in BLOCKS)
+    return f"""pfdcp transient, fb delay {delay * 1e12:.4f} ps
+{common(header, netlist)}
+* reference and feedback sources behind 50 ohm
+Vref ref_src 0 PULSE(0 {vdd} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {high} {PERIOD_S})
+Rref ref_src ref_in 50
+Xrx_ref ref_in ref s_ref_rx 0 ref_rx
+Vfb fb_src 0 PULSE(0 {vdd} {FIRST_EDGE_S + delay} {EDGE_S} {EDGE_S} {high} {PERIOD_S})
+Rfb fb_src fb_in 50
+Xrx_fb fb_in fb s_fb 0 ref_rx
+Vfb_supply vdd s_fb 0
+
+* detector, pump at icp code 01, filter and references with hold low
+Xpfd ref fb up upb dn dnb s_pfd 0 pfd
+Xcp up upb dn dnb pump_out s_cp s_cp 0 ibias_cp s_cp 0 cp
+Vpump pump_out vctrl 0
+Xfilter vctrl 0 loop_filter
+Xref vctrl 0 s_vctrl_ref vmid vlo vhi s_vctrl_ref 0 vctrl_ref
+
+* next stages on up, dn and vctrl
+Xsense up dn 0 wide s_lock_sense 0 lock_sense
+Xwindow vctrl vlo vhi hi lo ibias_cmp s_window_cmp 0 window_cmp
+.ic v(vctrl)={vdd / 2} v(xfilter.nz)={vdd / 2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop} 0 {MAX_STEP_S}
+let ipump = i(vpump)
+{supply_vectors}
+wrdata {data} ipump v(vctrl) v(up) v(dn) {" ".join("i" + block for block in BLOCKS)}
+.endc
+.end
+"""
+
+
+def static_deck(header, netlist, vdd):
+    vlo, vmid, vhi = control_window(vdd)
+    steps = []
+    for state, (up, dn) in (("up", (vdd, 0)), ("dn", (0, vdd))):
+        steps.append(f"alter vup dc={up}\nalter vupb dc={vdd - up}\n"
+                     f"alter vdn dc={dn}\nalter vdnb dc={vdd - dn}")
+        sign = "" if state == "up" else "-"
+        for label, level in (("vlo", vlo), ("vmid", vmid), ("vhi", vhi)):
+            steps.append(f"alter vforce dc={level}\nop\nlet current = {sign}i(vforce)\n"
+                         f"echo \"point i{state}_{label} $&current\"")
+    sweep = "\n".join(steps)
+    return f"""pfdcp static currents
+{common(header, netlist)}
+* switch states, held through 50 ohm
+Vup up_src 0 0
+Rup up_src up 50
+Vupb upb_src 0 {vdd}
+Rupb upb_src upb 50
+Vdn dn_src 0 0
+Rdn dn_src dn 50
+Vdnb dnb_src 0 {vdd}
+Rdnb dnb_src dnb 50
+
+* pump into a low-impedance forcing source
+Xcp up upb dn dnb pump_out s_cp s_cp 0 ibias_cp s_cp 0 cp
+Rforce pump_out force {FORCE_OHM}
+Vforce force 0 {vdd / 2}
+
+* filter admittance for its resistance
+Vprobe probe 0 dc 0 ac 1
+Xfilter probe 0 loop_filter
+
+.control
+{sweep}
+ac lin 1 100meg 100meg
+let conductance = real(-i(vprobe))
+echo "point filter_g $&conductance"
+.endc
+.end
+"""
+
+
+def run_deck(workdir, name, text):
+    deck = os.path.join(workdir, f"{name}.spice")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(workdir, f"{name}.log")
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+    with open(log_path) as handle:
+        output = handle.read()
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name}, see {log_path}")
+    for line in output.splitlines():
+        if line.lower().startswith("error"):
+            raise MeasureError(f"{name}: {line.strip()}")
+    return output
+
+
+def static_currents(workdir, header_text, netlist, vdd, label):
+    header = os.path.join(workdir, f"header_{label}.spice")
+    with open(header, "w") as handle:
+        handle.write(header_text)
+    points = read_points(run_deck(workdir, f"static_{label}", static_deck(header, netlist, vdd)))
+    expected = [f"i{state}_{level}" for state in ("up", "dn") for level in ("vlo", "vmid", "vhi")]
+    missing = [name for name in expected + ["filter_g"] if name not in points]
+    if missing:
+        raise MeasureError(f"static run {label} lacks {', '.join(missing)}")
+    return points
+
+
+def transient(workdir, header, netlist, vdd, delay, index):
+    data = os.path.join(workdir, f"servo{index}.txt")
+    if os.path.exists(data):
+        os.remove(data)
+    run_deck(workdir, f"servo{index}", transient_deck(header, netlist, vdd, delay, data))
+    names = ["ipump", "v(vctrl)", "v(up)", "v(dn)"] + [f"i{block}" for block in BLOCKS]
+    return read_wrdata(data, names)
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set")
+    write_spiceinit(workdir)
+    with open(header) as handle:
+        header_text = handle.read()
+    vdd = header_vdd(header_text)
+    corner = os.environ.get("SIGNOFF_CORNER", "hand run")
+    started = time.time()
+    progress(f"pfdcp bench at {corner}, vdd {vdd:g} V")
+
+    # static pump currents at the corner and at both temperature ends
+    static = static_currents(workdir, header_text, netlist, vdd, "corner")
+    cold = static_currents(workdir, header_at_temp(header_text, COLD_C), netlist, vdd, "cold")
+    hot = static_currents(workdir, header_at_temp(header_text, HOT_C), netlist, vdd, "hot")
+    icp = (static["iup_vmid"] + static["idn_vmid"]) / 2
+    progress(f"static runs done, pump {icp * 1e6:.1f} uA at vmid")
+
+    # servo the fb delay to zero mean pump current
+    start = FIRST_EDGE_S + SETTLE_PERIODS * PERIOD_S
+    delays, charges = [0.0], []
+    for index in range(SERVO_RUNS):
+        wave = transient(workdir, header, netlist, vdd, delays[-1], index)
+        charge = mean_current(wave["time"], wave["ipump"], start, PERIOD_S) * PERIOD_S
+        charges.append(charge)
+        progress(f"servo run {index}: fb delay {delays[-1] * 1e12:.3f} ps, "
+                 f"charge {charge * 1e15:.4f} fC per cycle")
+        if abs(charge) / icp < SERVO_TOLERANCE_S:
+            break
+        delays.append(next_delay(delays, charges, icp))
+    else:
+        raise MeasureError(f"fb delay servo did not settle in {SERVO_RUNS} runs")
+    offset = delays[-1]
+
+    # ripple and overlap of the settled run
+    ripple = ripple_amplitude(wave["time"], wave["v(vctrl)"], FREF_HZ, start)
+    overlap = overlap_s(wave["time"], wave["v(up)"], wave["v(dn)"], vdd / 2, start)
+    stop = start + MEASURE_PERIODS * PERIOD_S
+    power = {block: mean_power_w(wave["time"], wave[f"i{block}"], vdd, start, stop)
+             for block in BLOCKS}
+
+    mismatch_lo = mismatch_pct(static["iup_vlo"], static["idn_vlo"])
+    mismatch_hi = mismatch_pct(static["iup_vhi"], static["idn_vhi"])
+
+    def icp_r(points):
+        return (points["iup_vmid"] + points["idn_vmid"]) / 2 * filter_resistance(points["filter_g"])
+
+    figures = {
+        "spur_dbc": spur_dbc(ripple, KVCO_HZ_PER_V, FREF_HZ),
+        "kvco_used_mhz_per_v": KVCO_HZ_PER_V / 1e6,
+        "ripple_uv": ripple * 1e6,
+        "static_offset_ps": offset * 1e12,
+        "overlap_ps": overlap * 1e12,
+        "iup_vlo_ua": static["iup_vlo"] * 1e6,
+        "idn_vlo_ua": static["idn_vlo"] * 1e6,
+        "iup_vhi_ua": static["iup_vhi"] * 1e6,
+        "idn_vhi_ua": static["idn_vhi"] * 1e6,
+        "icp_vmid_ua": icp * 1e6,
+        "mismatch_pct": abs(worst([mismatch_lo, mismatch_hi])),
+        "filter_r_kohm": filter_resistance(static["filter_g"]) / 1e3,
+        "icpr_v": icp_r(static),
+        "icpr_cold_v": icp_r(cold),
+        "icpr_hot_v": icp_r(hot),
+        "servo_runs": len(charges),
+    }
+    for block in BLOCKS:
+        figures[f"{block}_power_uw"] = power[block] * 1e6
+
+    progress(f"pfdcp done in {time.time() - started:.0f} s")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"pfdcp failed: {error}".replace("=", ":"), file=sys.stderr, flush=True)
+        sys.exit(1)

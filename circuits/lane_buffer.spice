@@ -1,0 +1,20 @@
+* lane clock buffer
+.subckt lane_buffer inp inn outp outn ibias en vdd vss
+* enable
+XEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum inverter, static
+XEN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum inverter, static
+XPASS tg en ibias vss sg13_lv_nmos w=1u l=0.13u ng=1 ; only charges the tail gate
+XOFF tg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; parks the tail gate at vss while off
+
+* bias mirror
+XMB ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 50 uA unit at about 0.15 V overdrive
+XMT tail tg vss vss sg13_lv_nmos w=40u l=0.5u ng=20 ; 20 units, 1 mA
+
+* input pair
+XIP outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 15 fF per side, four of these load each divider output
+XIN outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=4 ; matches XIP
+
+* loads
+XRP vdd outp vss rppd w=3u l=4.5u ; 410 ohm, 0.4 V swing at 1 mA
+XRN vdd outn vss rppd w=3u l=4.5u ; matches XRP
+.ends

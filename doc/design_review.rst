@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone. A second review of the plan added four cases, also found by reading. Each finding below held for the plan, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet, and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A beta-multiplier bias makes Icp·R rise about 35 % from 25 to 125 °C, which pushes the bandwidth from 5 MHz to 7.4 to 10 MHz at the hot corner.
+     - Blocks bandwidth and phase margin
+     - ``bias_gen`` forces vdd/4 across an rppd of the filter's unit width, so Icp·R follows vdd only. Kvco is taken as the local slope at the lock point.
+     - ``pfdcp`` bench figures ``icpr_v``, ``icpr_cold_v`` and ``icpr_hot_v`` at typical. Bandwidth and phase margin rows: pending (model).
+   * - 2
+     - At a reference halfway between two bands, half a step plus one count leaves vctrl 0.15 to 0.17 V from mid, and an untracked MOS varactor adds about 0.1 V over 165 °C, so the drift flag rises in the temperature sweep.
+     - Blocks drift rows
+     - The varactor gate bias comes from a threshold-tracking replica. The band search compares the two nearest bands over 1024-cycle windows and waits 1.5 µs after each change.
+     - ``vco`` bench prints each band at vmid at -40 and 125 °C. Drift rows: pending (model and logic).
+   * - 3
+     - Coverage judged at 0.3 and 0.9 V, outside the comparator trips at 1.14 V, lets a band be accepted that raises the flag at once, and relock can repeat a failed band.
+     - Blocks drift and lock rows
+     - The control window is the comparator span scaled with vdd, and the range rows are measured at vlo and vhi. The pump currents are measured at vlo and vhi.
+     - ``vco`` rows range_low, range_high and band_overlap; ``pfdcp`` currents at the trips. The cal_fail case of the logic bench: pending.
+   * - 4
+     - The divide chain on I alone adds 10 to 25 fF to I and skews I and Q by 1.5 to 4°.
+     - Blocks quadrature
+     - Q carries an identical dummy pair of ``cml_latch_lp`` behind a matched wire, and the divider bench includes both.
+     - ``divider`` bench, quadrature row with 20 mismatch samples at each corner.
+   * - 5
+     - A kit flip-flop's reset path gives 0.45 to 0.7 ns of up/down overlap at slow, and with 10 % pump mismatch the static offset reaches 55 to 70 ps against the 50 ps lock rows.
+     - Blocks lock rows
+     - The detector resets through a NAND2 and gates its outputs with the reset. The pump has a replica branch and an OTA for matching.
+     - ``pfdcp`` figures ``overlap_ps``, ``static_offset_ps`` and ``mismatch_pct``; loop rows lock_typ and lock.
+   * - 6
+     - The whole transistor loop, about 530 PSP devices, needs one to two hours a corner for a microsecond.
+     - Blocks lock rows in CI
+     - The loop bench uses two runs: settling with a behavioural oscillator and dividers fitted at the corner, then ten reference cycles of the whole transistor loop started in lock.
+     - ``loop`` bench; CPU time per simulated nanosecond in the loop section of the README.
+   * - 7
+     - A slowly slipping loop stays within two counts, and a handshake into a stopped clk_fb4 hangs the search.
+     - Blocks lock recovery
+     - ``lock_sense`` catches pulses wider than 300 ps, and the logic's handshakes time out after two windows.
+     - Pending (logic bench cases for a stopped clk_fb4 and a slipping loop, Icarus reset test).
+   * - 8
+     - clk_ref4 reaches 64.06 MHz at a 256.25 MHz reference, faster than the 16 ns the plan timed.
+     - Degrades margin
+     - The flow is constrained at 15.6 ns.
+     - Pending (flow rows logic_slack_slow and logic_slack_fast).
+   * - S1
+     - At the fast corner, with 10 % less tank capacitance, the lowest band sits near 7.97 GHz at vmid, so locking at 7.8 GHz needs vctrl near vlo and drift then raises the flag.
+     - Blocks drift rows at the range ends
+     - The bank is sized so that the end bands at vmid come within half a step of 7.8 and 8.2 GHz at every corner.
+     - ``vco`` bench band figures at each corner; drift rows: pending.
+   * - S2
+     - Noise on the varactor gate bias modulates the frequency with the full Kvco, which the tank ISF estimate does not see.
+     - Phase noise estimate low by up to 5 dB
+     - The replica bias has a low-impedance, decoupled output. The noise bench must add the bias and tail sensitivities times their noise densities.
+     - Pending (``vco_noise`` bench).
+   * - S3
+     - The oscillator rows are judged on the schematic, although the specification asks for the extracted core.
+     - Rows can pass that fail after layout
+     - The oscillator core gets a drawn layout and a configuration of kind analog; until then the oscillator rows stay pending.
+     - Pending (layout of ``vco_core``).
+   * - S4
+     - A coil loss fixed over temperature hides 26 to 55 MHz of drift.
+     - Drift rows can pass falsely
+     - The coil's series resistance follows its metal's temperature coefficient, nominal at 25 °C.
+     - ``vco`` bench band figures at -40 and 125 °C.
