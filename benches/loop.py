@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """Closed-loop bench"""
 
-import math
 import os
+import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -17,7 +16,7 @@ from healq.measure import MeasureError, crossings, mean_power_w, read_wrdata, wr
 RATIO = 32
 FREF = 250e6
 PERIOD = 1 / FREF
-SETTLE_STOP = 0.8e-6
+SETTLE_STOP = 0.6e-6
 SETTLE_STEP = 10e-12
 INITIAL_LAG = 300e-12
 TRANSISTOR_LAG = 100e-12
@@ -34,14 +33,14 @@ def run_ngspice(workdir, deck_name, text):
     with open(os.path.join(workdir, deck_name), "w") as handle:
         handle.write(text)
     log_name = deck_name.rsplit(".", 1)[0] + ".log"
-    start = time.process_time()
-    wall = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(workdir, log_name), "w") as log:
         done = subprocess.run(["ngspice", "-b", deck_name], cwd=workdir, stdout=log,
                               stderr=subprocess.STDOUT, timeout=TIMEOUT)
     if done.returncode != 0:
         raise MeasureError(f"ngspice failed on {deck_name} (exit {done.returncode}), see {log_name}")
-    return time.time() - wall
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 # tuning at the corner
@@ -146,7 +145,7 @@ def settle(workdir, header, netlist, vdd, tuning):
     first = loop_meas.lock_error_s(ref_edges[:10], fb_edges, PERIOD)
     error = loop_meas.lock_error_s(ref_edges, fb_edges, PERIOD)
     say(f"settling run: initial error {first * 1e12:.0f} ps, last ten cycles {error * 1e12:.1f} ps, "
-        f"vctrl {data['v(vctrl)'][-1]:.4f} V, {seconds:.0f} s")
+        f"vctrl {data['v(vctrl)'][-1]:.4f} V, {seconds:.0f} s of CPU")
     return error
 
 
@@ -223,7 +222,7 @@ def whole_loop(workdir, header, netlist, vdd, tuning):
     seconds = run_ngspice(pre, "whole.spice", transistor_deck(header, netlist, vdd, tuning, 1e-9, 0, PRE_STOP, False))
     data = read_wrdata(os.path.join(pre, "whole.txt"), names)
     t = data["time"]
-    say(f"whole loop, pump off: {t[-1] * 1e9:.1f} ns in {seconds:.0f} s, "
+    say(f"whole loop, pump off: {t[-1] * 1e9:.1f} ns in {seconds:.0f} s of CPU, "
         f"{seconds / (t[-1] * 1e9):.1f} s per simulated ns")
     fb_edges = crossings(t, data["v(xtop.fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > 6e-9]
@@ -249,28 +248,40 @@ def whole_loop(workdir, header, netlist, vdd, tuning):
     if t[-1] < 0.999 * stop:
         raise MeasureError(f"whole-loop run stopped at {t[-1]:g} s")
     ns = t[-1] * 1e9
-    say(f"whole loop, pump on: {ns:.1f} ns in {seconds:.0f} s, {seconds / ns:.1f} s per simulated ns")
+    say(f"whole loop, pump on: {ns:.1f} ns in {seconds:.0f} s of CPU, {seconds / ns:.1f} s per simulated ns")
 
+    result = measure_whole(data, vdd, enable_time, tuning["kvco"])
+    result["seconds_per_ns"] = seconds / ns
+    return result
+
+
+def measure_whole(data, vdd, enable_time, kvco):
+    t = data["time"]
     ref_edges = crossings(t, data["v(xtop.ref)"], vdd / 2)
     fb_edges = crossings(t, data["v(xtop.fb)"], vdd / 2)
     vco_edges = crossings(t, data["v(xtop.outp)"] - data["v(xtop.outn)"], 0.0)
-    fb_run = fb_edges[fb_edges >= enable_time]
-    if fb_run.size < TRANSISTOR_CYCLES + 1:
-        raise MeasureError(f"only {fb_run.size} feedback edges after the pump was enabled")
-    fb_run = fb_run[:TRANSISTOR_CYCLES + 1]
-    counts = loop_meas.cycle_counts(fb_run, vco_edges)
-    count_error = loop_meas.count_error(fb_run, vco_edges, RATIO)
-    lags = loop_meas.phase_errors(ref_edges[ref_edges >= enable_time], fb_run, PERIOD)
+    window_end = enable_time + TRANSISTOR_CYCLES * PERIOD
+    result = {"power": mean_power_w(t, data["i(vdd)"], vdd, enable_time, window_end)}
 
-    # control voltage between pump pulses, first and last cycle
-    quiet = [fb_run[0] + PERIOD / 2, fb_run[-1] - PERIOD / 2]
-    v_first, v_last = np.interp(quiet, t, data["v(vctrl)"])
-    sign = loop_meas.correction_sign(float(np.mean(lags)), v_last - v_first, tuning["kvco"])
-    power = mean_power_w(t, data["i(vdd)"], vdd, fb_run[0], fb_run[-1])
-    say(f"whole loop: counts {list(counts)}, lags {np.round(lags * 1e12, 1).tolist()} ps, "
-        f"vctrl {v_first:.4f} to {v_last:.4f} V")
-    return {"count_error": count_error, "correction_sign": sign, "power": power,
-            "seconds_per_ns": seconds / ns, "mean_lag": float(np.mean(lags))}
+    # count every feedback period that starts after the pump is enabled
+    fb_run = fb_edges[fb_edges >= enable_time]
+    counts = loop_meas.cycle_counts(fb_run, vco_edges)
+    result["count_error"] = loop_meas.count_error(fb_run, vco_edges, RATIO)
+    say(f"whole loop: {fb_run.size - 1} feedback periods of {counts.tolist()} oscillator cycles")
+
+    # correction: lag at the detector, control voltage between pump pulses
+    try:
+        if result["count_error"] != 0:
+            raise MeasureError("the feedback count is wrong, so the loop is not in lock")
+        lags = loop_meas.phase_errors(ref_edges[ref_edges >= enable_time], fb_run, PERIOD)
+        quiet = [enable_time + PERIOD / 2, window_end - PERIOD / 2]
+        v_first, v_last = np.interp(quiet, t, data["v(vctrl)"])
+        result["correction_sign"] = loop_meas.correction_sign(float(np.mean(lags)), v_last - v_first, kvco)
+        result["mean_lag"] = float(np.mean(lags))
+        say(f"whole loop: lags {np.round(lags * 1e12, 1).tolist()} ps, vctrl {v_first:.4f} to {v_last:.4f} V")
+    except MeasureError as problem:
+        say(f"whole loop: no correction sign, {problem}")
+    return result
 
 
 def main():
@@ -298,10 +309,12 @@ def main():
     whole = whole_loop(workdir, header, netlist, vdd, tuning)
     say("count_error, correction_sign and power_mw come from the whole-loop transistor run (ten reference cycles)")
     print(f"count_error = {whole['count_error']}")
-    print(f"correction_sign = {whole['correction_sign']}")
-    print(f"start_lag_ps = {whole['mean_lag'] * 1e12:.1f}")
     print(f"power_mw = {whole['power'] * 1e3:.2f}")
     print(f"cpu_s_per_ns = {whole['seconds_per_ns']:.2f}")
+    if "correction_sign" not in whole:
+        raise MeasureError("the correction sign could not be measured")
+    print(f"correction_sign = {whole['correction_sign']}")
+    print(f"start_lag_ps = {whole['mean_lag'] * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -7,8 +7,11 @@ import time
 
 sys.path.insert(0, os.getcwd())
 
+from healq import vco_char
 from healq.measure import MeasureError, mean_power_w, read_wrdata, spur_dbc, write_spiceinit
-from healq.pump_char import (control_window, filter_resistance, header_at_temp, header_vdd,
+from healq.corner import control_window, header_at_temp
+from healq.corner import supply_of as header_vdd
+from healq.pump_char import (filter_resistance,
                              mean_current, mismatch_pct, next_delay, overlap_s, read_points,
                              ripple_amplitude, worst)
 
@@ -20,7 +23,7 @@ SETTLE_PERIODS = 1.5
 MEASURE_PERIODS = 4
 MAX_STEP_S = 5e-12
 FORCE_OHM = 10
-KVCO_HZ_PER_V = 650e6
+KVCO_STEP_V = 0.025
 SERVO_RUNS = 5
 SERVO_TOLERANCE_S = 0.1e-12
 TIMEOUT_S = 900
@@ -67,6 +70,11 @@ def transient_deck(header, netlist, vdd, delay, data):
     supply_vectors = "\n".join(f"let i{block} = -i(v{block})" for block in BLOCKS)
     return f"""pfdcp transient, fb delay {delay * 1e12:.4f} ps
 {common(header, netlist)}
+* Place the pump and filter in the static deck's order, so that both decks draw the same mismatch for them.
+Xcp up upb dn dnb pump_out s_cp s_cp 0 ibias_cp s_cp 0 cp
+Vpump pump_out vctrl 0
+Xfilter vctrl 0 loop_filter
+
 * reference and feedback sources behind 50 ohm
 Vref ref_src 0 PULSE(0 {vdd} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {high} {PERIOD_S})
 Rref ref_src ref_in 50
@@ -76,17 +84,17 @@ Rfb fb_src fb_in 50
 Xrx_fb fb_in fb s_fb 0 ref_rx
 Vfb_supply vdd s_fb 0
 
-* detector, pump at icp code 01, filter and references with hold low
+* detector, pump at icp code 01 above, references with hold low
 Xpfd ref fb up upb dn dnb s_pfd 0 pfd
-Xcp up upb dn dnb pump_out s_cp s_cp 0 ibias_cp s_cp 0 cp
-Vpump pump_out vctrl 0
-Xfilter vctrl 0 loop_filter
 Xref vctrl 0 s_vctrl_ref vmid vlo vhi s_vctrl_ref 0 vctrl_ref
 
 * next stages on up, dn and vctrl
 Xsense up dn 0 wide s_lock_sense 0 lock_sense
 Xwindow vctrl vlo vhi hi lo ibias_cmp s_window_cmp 0 window_cmp
 .ic v(vctrl)={vdd / 2} v(xfilter.nz)={vdd / 2}
+
+* Use KLU for this deck, because Sparse 1.3 returns NaN on its operating point for some mismatch draws.
+.options klu
 
 .control
 set wr_singlescale
@@ -181,6 +189,16 @@ def transient(workdir, header, netlist, vdd, delay, index):
     return read_wrdata(data, names)
 
 
+def oscillator_gain(workdir, header, netlist, vdd):
+    """Largest local Kvco at vmid over the eight bands, the worst case for the spur."""
+    vmid = control_window(vdd)[1]
+    points = [(band, vmid + sign * KVCO_STEP_V, None) for band in range(vco_char.BANDS) for sign in (-1, 1)]
+    runs = vco_char.run_points(os.path.join(workdir, "kvco"), header, netlist, points, report=progress)
+    slopes = [vco_char.local_slope(runs[2 * band]["frequency"], runs[2 * band + 1]["frequency"], 2 * KVCO_STEP_V)
+              for band in range(vco_char.BANDS)]
+    return max(slopes)
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -202,6 +220,10 @@ def main():
     hot = static_currents(workdir, header_at_temp(header_text, HOT_C), netlist, vdd, "hot")
     icp = (static["iup_vmid"] + static["idn_vmid"]) / 2
     progress(f"static runs done, pump {icp * 1e6:.1f} uA at vmid")
+
+    # oscillator gain at this corner
+    kvco = oscillator_gain(workdir, header, netlist, vdd)
+    progress(f"largest Kvco at vmid {kvco / 1e6:.0f} MHz/V")
 
     # servo the fb delay to zero mean pump current
     start = FIRST_EDGE_S + SETTLE_PERIODS * PERIOD_S
@@ -233,8 +255,8 @@ def main():
         return (points["iup_vmid"] + points["idn_vmid"]) / 2 * filter_resistance(points["filter_g"])
 
     figures = {
-        "spur_dbc": spur_dbc(ripple, KVCO_HZ_PER_V, FREF_HZ),
-        "kvco_used_mhz_per_v": KVCO_HZ_PER_V / 1e6,
+        "spur_dbc": spur_dbc(ripple, kvco, FREF_HZ),
+        "kvco_used_mhz_per_v": kvco / 1e6,
         "ripple_uv": ripple * 1e6,
         "static_offset_ps": offset * 1e12,
         "overlap_ps": overlap * 1e12,

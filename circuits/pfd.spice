@@ -7,12 +7,10 @@ Xfdn qdn qndn fb vdd rstb vdd vss sg13g2_dfrbp_1
 
 * reset with the pump's turn-on delay
 Xrst nrst qup qdn vdd vss sg13g2_nand2_1
-Xrd1 nrst1 nrst vdd vss sg13g2_inv_1 ; six gates give the pump switches a full swing
+Xrd1 nrst1 nrst vdd vss sg13g2_inv_1 ; four gates give the pump switches a full swing
 Xrd2 nrst2 nrst1 vdd vss sg13g2_inv_1
 Xrd3 nrst3 nrst2 vdd vss sg13g2_inv_1
-Xrd4 nrst4 nrst3 vdd vss sg13g2_inv_1
-Xrd5 nrst5 nrst4 vdd vss sg13g2_inv_1
-Xrd6 rstb nrst5 vdd vss sg13g2_inv_2
+Xrd4 rstb nrst3 vdd vss sg13g2_inv_2
 
 * Gate the outputs with the reset so that the pulses end before the slow flip-flop reset path does.
 Xgup nup qup rstb vdd vss sg13g2_nand2_2

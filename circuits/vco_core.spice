@@ -3,27 +3,27 @@
 
 * tail mirror
 XMD itail itail vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ; 50 uA diode, one tail unit
-XMT tail itail vss vss sg13_lv_nmos w=144u l=0.26u ng=72 ; 72 units, 3.7 mA oscillating, so the block stays at 4.8 mW with the replica, 2x min L against flicker
+XMT tail itail vss vss sg13_lv_nmos w=140u l=0.26u ng=70 ; 70 units, 3.6 mA oscillating, so the block stays at 4.8 mW with the replica, 2x min L against flicker
 
 * cross-coupled pair
-XM1 outp outn tail vss sg13_lv_nmos w=40u l=0.13u ng=20 ; switches fully at the slow corner, wider gains little
-XM2 outn outp tail vss sg13_lv_nmos w=40u l=0.13u ng=20 ; matches XM1
+XM1 outp outn tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; starts band 0 at vlo at the slow corner
+XM2 outn outp tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; matches XM1
 
 * fixed tank capacitance
-XCF outp outn cap_cmim w=10.9u l=10.9u ; trims the band centre
+XCF outp outn cap_cmim w=9.8u l=9.8u ; trims the band centre for the vco_buffer load
 
 * varactor, gates coupled to the tank
-XCVP outp vgp cap_cmim w=28.6u l=28.6u ; 1.2 pF, keeps most of the tank swing on the varactor gate
-XCVN outn vgn cap_cmim w=28.6u l=28.6u ; matches XCVP
+XCVP outp vgp cap_cmim w=26.8u l=26.8u ; 1.1 pF, keeps most of the tank swing on the varactor gate
+XCVN outn vgn cap_cmim w=26.8u l=26.8u ; matches XCVP
 XRVP vgb vgp vss rppd w=1u l=15.3u ; 4 kohm, low for noise yet about 20x the coil's parallel loss
 XRVN vgb vgn vss rppd w=1u l=15.3u ; matches XRVP
-XMVP vctrl vgp vctrl vss sg13_lv_nmos w=64u l=0.25u ng=32 rfmode=1 ; about 4 % tuning over the window
-XMVN vctrl vgn vctrl vss sg13_lv_nmos w=64u l=0.25u ng=32 rfmode=1 ; matches XMVP
+XMVP vctrl vgp vctrl vss sg13_lv_nmos w=56u l=0.25u ng=28 rfmode=1 ; about 4 % tuning over the window
+XMVN vctrl vgn vctrl vss sg13_lv_nmos w=56u l=0.25u ng=28 rfmode=1 ; matches XMVP
 
 * threshold replica for the varactor gate bias
 XRRS vdd vgb vss rppd w=1u l=18u ; 4.7 kohm, about 55 uA into the replica
 XMR vgb vgb vrs vss sg13_lv_nmos w=48u l=0.25u ng=24 rfmode=1 ; one varactor at the same bulk bias
-XRRT vdd vrs vss rppd w=1u l=12.5u ; 2.3 kohm, vrs near 0.46 vdd with XRRB
+XRRT vdd vrs vss rppd w=1u l=8.7u ; 2.3 kohm, vrs near 0.46 vdd with XRRB
 XRRB vrs vss vss rppd w=1u l=6.15u ; 1.6 kohm, 1 kohm source impedance for low noise
 XCRG vgb vss cap_cmim w=36u l=36u ; 2 pF, holds vgb against the 2f ripple of the gates
 XCRS vrs vss cap_cmim w=26u l=26u ; 1 pF, same for vrs
@@ -38,19 +38,19 @@ XIN2N nb2 b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; static switch gate drive
 
 XC0P outp n0p cap_cmim w=5.2u l=5.2u ; 40 fF unit
 XC0N outn n0n cap_cmim w=5.2u l=5.2u ; matches XC0P
-XS0 n0p nb0 n0n vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 35 ohm, Q about 30
+XS0 n0p nb0 n0n vss sg13_lv_nmos w=32u l=0.13u ng=16 ; about 18 ohm, low loss for start-up in band 0
 XR0P n0p b0 vss rppd w=0.5u l=20u ; 10 kohm, reverse-biases the off switch, 20x the cap reactance
 XR0N n0n b0 vss rppd w=0.5u l=20u ; matches XR0P
 
 XC1P outp n1p cap_cmim w=7.35u l=7.35u ; 2 units
 XC1N outn n1n cap_cmim w=7.35u l=7.35u ; matches XC1P
-XS1 n1p nb1 n1n vss sg13_lv_nmos w=32u l=0.13u ng=16 ; 2 units, same Q
+XS1 n1p nb1 n1n vss sg13_lv_nmos w=64u l=0.13u ng=32 ; 2 units, same Q
 XR1P n1p b1 vss rppd w=0.5u l=20u ; as XR0P
 XR1N n1n b1 vss rppd w=0.5u l=20u ; as XR0P
 
 XC2P outp n2p cap_cmim w=10.4u l=10.4u ; 4 units
 XC2N outn n2n cap_cmim w=10.4u l=10.4u ; matches XC2P
-XS2 n2p nb2 n2n vss sg13_lv_nmos w=64u l=0.13u ng=32 ; 4 units, same Q
+XS2 n2p nb2 n2n vss sg13_lv_nmos w=128u l=0.13u ng=64 ; 4 units, same Q
 XR2P n2p b2 vss rppd w=0.5u l=20u ; as XR0P
 XR2N n2n b2 vss rppd w=0.5u l=20u ; as XR0P
 .ends

@@ -1,11 +1,11 @@
 """Divider characterisation"""
 
-import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from healq.corner import header_vdd
 from healq.measure import MeasureError, crossings, quadrature_error_deg, read_wrdata, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -157,14 +157,6 @@ def _control(stop_s, step_s, vectors, data):
         ".endc",
         ".end",
     ]
-
-
-def header_vdd(header):
-    """Supply voltage that the header sets."""
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise MeasureError(f"{header} sets no vdd")
-    return float(match.group(1))
 
 
 def _write_deck(workdir, name, lines):

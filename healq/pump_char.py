@@ -1,7 +1,6 @@
 """Detector and pump measurements"""
 
 import math
-import re
 
 import numpy as np
 
@@ -9,29 +8,6 @@ from healq.measure import MeasureError, crossings, tone_amplitude
 
 
 # signoff header
-
-def header_vdd(text):
-    """Supply voltage from the .param vdd line of a header."""
-    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
-    if not found:
-        raise MeasureError("header has no .param vdd line")
-    return float(found.group(1))
-
-
-def header_at_temp(text, temp):
-    """The header with its one .temp line set to temp."""
-    text, count = re.subn(r"^\s*\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE)
-    if count != 1:
-        raise MeasureError(f"expected one .temp line in the header, found {count}")
-    return text
-
-
-def control_window(vdd):
-    """vlo, vmid and vhi of the control window."""
-    if not 0.5 < vdd < 2.0:
-        raise MeasureError(f"implausible supply {vdd} V")
-    return vdd * 7 / 24, vdd / 2, vdd * 17 / 24
-
 
 # operating points
 

@@ -2,17 +2,17 @@
 
 import math
 import os
-import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from healq.corner import control_window, header_at_temp, header_vdd
 from healq.measure import MeasureError, frequency as rising_frequency, read_wrdata, write_spiceinit
 
 __all__ = [
     "MeasureError", "write_spiceinit", "control_window", "header_vdd", "bench_deck",
-    "simulate", "run_points", "frequency", "tuning_curve", "differential_peak",
+    "check_settled", "simulate", "run_points", "frequency", "tuning_curve", "differential_peak",
     "band_overlap_steps", "local_slope",
 ]
 
@@ -22,28 +22,8 @@ SETTLE_S = 3.5e-9
 MAX_STEP_S = 2e-12
 WORKERS = 2
 MIN_AMPLITUDE_V = 0.1
+SETTLED_RATIO = 0.1
 TIMEOUT_S = 900
-
-
-# control window
-
-def header_vdd(header):
-    """Supply voltage from the .param vdd line of a signoff header."""
-    with open(header) as handle:
-        text = handle.read()
-    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
-    if not found:
-        raise MeasureError(f"{header}: no .param vdd line")
-    return float(found.group(1))
-
-
-def control_window(vdd):
-    """vlo, vmid and vhi of the control window at a supply."""
-    if not 0.5 < vdd < 2.0:
-        raise MeasureError(f"implausible supply {vdd} V")
-    middle = vdd / 2
-    half_span = 0.25 * vdd / 1.2
-    return middle - half_span, middle, middle + half_span
 
 
 # deck
@@ -53,10 +33,7 @@ def _header_at(workdir, header, temp):
     if temp is None:
         return header
     with open(header) as handle:
-        text = handle.read()
-    text, count = re.subn(r"^\s*\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE)
-    if count != 1:
-        raise MeasureError(f"{header}: expected one .temp line, found {count}")
+        text = header_at_temp(handle.read(), temp)
     path = os.path.join(workdir, "header.spice")
     with open(path, "w") as handle:
         handle.write(text)
@@ -133,6 +110,19 @@ def differential_peak(t, vp, vn, start):
     return float((window.max() - window.min()) / 2)
 
 
+def check_settled(t, vp, vn, start, span=1e-9):
+    """Fail unless the amplitude of the first and last span after start agree within SETTLED_RATIO."""
+    t = np.asarray(t, dtype=float)
+    vp = np.asarray(vp, dtype=float)
+    vn = np.asarray(vn, dtype=float)
+    head = t < start + span
+    early = differential_peak(t[head], vp[head], vn[head], start)
+    late = differential_peak(t, vp, vn, t[-1] - span)
+    if early <= 0 or not 1 - SETTLED_RATIO < late / early < 1 + SETTLED_RATIO:
+        raise MeasureError(f"amplitude moves from {early:.3g} to {late:.3g} V, not settled")
+    return late
+
+
 def simulate(workdir, header, netlist, band, vctrl, temp=None):
     """One transient; returns frequency, tank and buffer amplitudes and core current."""
     os.makedirs(workdir, exist_ok=True)
@@ -158,6 +148,7 @@ def simulate(workdir, header, netlist, band, vctrl, temp=None):
     amplitude = differential_peak(t, data["v(outp)"], data["v(outn)"], SETTLE_S)
     if amplitude < MIN_AMPLITUDE_V:
         raise MeasureError(f"{workdir}: the oscillator did not start ({amplitude:.3g} V peak)")
+    check_settled(t, data["v(outp)"], data["v(outn)"], SETTLE_S)
     return {
         "frequency": rising_frequency(t, tank, 0.0, SETTLE_S),
         "tank_amplitude": amplitude,

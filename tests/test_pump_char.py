@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 from healq.measure import MeasureError
-from healq.pump_char import (control_window, filter_resistance, header_at_temp, header_vdd,
+from healq.corner import control_window, header_at_temp
+from healq.corner import supply_of as header_vdd
+from healq.pump_char import (filter_resistance,
                              mean_current, mismatch_pct, next_delay, overlap_s, read_points,
                              ripple_amplitude, worst)
 

@@ -123,3 +123,16 @@ def test_bench_deck_sets_band_bits():
     assert "Vctrl vctrl 0 0.600000" in deck
     with pytest.raises(MeasureError):
         vco_char.bench_deck("h.spice", "n.spice", 8, 0.6)
+
+
+def test_settled_accepts_steady_and_rejects_ring_down():
+    t = np.linspace(0, 7e-9, 14001)
+    carrier = np.sin(2 * math.pi * 8e9 * t)
+    steady = vco_char.check_settled(t, 1.2 + 0.4 * carrier, 1.2 - 0.4 * carrier, 3.5e-9)
+    assert steady == pytest.approx(0.8, rel=1e-3)
+    decaying = 0.4 * np.exp(-t / 3e-9) * carrier
+    with pytest.raises(MeasureError):
+        vco_char.check_settled(t, 1.2 + decaying, 1.2 - decaying, 3.5e-9)
+    growing = 0.4 * np.exp(t / 3e-9) * carrier
+    with pytest.raises(MeasureError):
+        vco_char.check_settled(t, 1.2 + growing, 1.2 - growing, 3.5e-9)
