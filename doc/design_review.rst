@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - A beta-multiplier bias makes Icp·R rise about 35 % from 25 to 125 °C, which pushes the bandwidth from 5 MHz to 7.4 to 10 MHz at the hot corner.
      - Blocks bandwidth and phase margin
      - ``bias_gen`` forces vdd/4 across an rppd of the filter's unit width, so Icp·R follows vdd only. Kvco is taken as the local slope at the lock point.
-     - ``pfdcp`` bench figures ``icpr_v``, ``icpr_cold_v`` and ``icpr_hot_v`` at typical. Bandwidth and phase margin rows: pending (model).
+     - ``pfdcp`` bench at typical: Icp·R is 1.072 V at 25 °C, 1.054 V at -40 °C and 1.096 V at 125 °C. Over all three corners it spans 0.909 to 1.214 V, wider than vdd alone explains, and the mirrors are to be cascoded. Bandwidth and phase margin rows: pending (model).
    * - 2
      - At a reference halfway between two bands, half a step plus one count leaves vctrl 0.15 to 0.17 V from mid, and an untracked MOS varactor adds about 0.1 V over 165 °C, so the drift flag rises in the temperature sweep.
      - Blocks drift rows
@@ -36,12 +36,12 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - A kit flip-flop's reset path gives 0.45 to 0.7 ns of up/down overlap at slow, and with 10 % pump mismatch the static offset reaches 55 to 70 ps against the 50 ps lock rows.
      - Blocks lock rows
      - The detector resets through a NAND2 and gates its outputs with the reset. The pump has a replica branch and an OTA for matching.
-     - ``pfdcp`` figures ``overlap_ps``, ``static_offset_ps`` and ``mismatch_pct``; loop rows lock_typ and lock.
+     - ``pfdcp`` bench: overlap 129 ps at typical and 182 ps at slow, static offset -1.2 ps at typical, up/down mismatch 0.3 % (up to 5.3 % in the ten mismatch samples, against the 3 % target). ``loop`` rows lock_typ and lock.
    * - 6
      - The whole transistor loop, about 530 PSP devices, needs one to two hours a corner for a microsecond.
      - Blocks lock rows in CI
      - The loop bench uses two runs: settling with a behavioural oscillator and dividers fitted at the corner, then ten reference cycles of the whole transistor loop started in lock.
-     - ``loop`` bench; CPU time per simulated nanosecond in the loop section of the README.
+     - ``loop`` bench; the CPU time per simulated nanosecond of the whole transistor loop is recorded in the simulation-time note in ``doc/``.
    * - 7
      - A slowly slipping loop stays within two counts, and a handshake into a stopped clk_fb4 hangs the search.
      - Blocks lock recovery
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - At the fast corner, with 10 % less tank capacitance, the lowest band sits near 7.97 GHz at vmid, so locking at 7.8 GHz needs vctrl near vlo and drift then raises the flag.
      - Blocks drift rows at the range ends
      - The bank is sized so that the end bands at vmid come within half a step of 7.8 and 8.2 GHz at every corner.
-     - ``vco`` bench band figures at each corner; drift rows: pending.
+     - Own rows end_band_low and end_band_high on the ``vco`` bench at every corner; drift rows: pending.
    * - S2
      - Noise on the varactor gate bias modulates the frequency with the full Kvco, which the tank ISF estimate does not see.
      - Phase noise estimate low by up to 5 dB
