@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from healq.corner import header_vdd
+from healq.loop_meas import cycle_counts
 from healq.measure import MeasureError, crossings, quadrature_error_deg, read_wrdata, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,13 +41,7 @@ def trace_latency(stages, time):
 
 def cycles_per_period(input_edges, output_edges):
     """Input rising edges in each output period."""
-    input_edges = np.asarray(input_edges, dtype=float)
-    output_edges = np.asarray(output_edges, dtype=float)
-    if output_edges.size < 2:
-        raise MeasureError("fewer than two output edges")
-    if input_edges.size == 0 or input_edges[0] > output_edges[0] or input_edges[-1] < output_edges[-1]:
-        raise MeasureError("input edges do not span the output edges")
-    return np.diff(np.searchsorted(input_edges, output_edges))
+    return cycle_counts(output_edges, input_edges)
 
 
 def division_ratio(input_edges, output_edges):
