@@ -11,7 +11,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 loop vco divider pfdcp:
-	signoff sim signoff/healq.toml $@ --corner $(CORNER)
+	signoff sim signoff/healq.toml $@ --corner $(CORNER) -j 2
 
 signoff:
 	signoff run signoff/healq.toml
