@@ -27,11 +27,11 @@ This is the first closed loop. It locks on transistors at the typical, slow and 
 | range_low (≤ 7.8 GHz) | 7.32 GHz | 7.06 GHz | 7.50 GHz | vco bench (schematic, not the extracted core) |
 | range_high (≥ 8.2 GHz) | 8.70 GHz | 8.58 GHz | 8.69 GHz | vco bench (schematic, not the extracted core) |
 | band_overlap (≥ 0.25 steps) | 0.92 | 1.16 | 0.62 | vco bench (schematic, not the extracted core) |
-| spur (≤ -42 dBc) | -73.6 dBc | | | pfdcp bench, with the largest Kvco at vmid over the eight bands (697 MHz/V) |
+| spur (≤ -42 dBc) | -73.6 dBc | -70.0 dBc | -77.1 dBc | pfdcp bench, with the largest Kvco at vmid over the eight bands (697, 1048 and 488 MHz/V) |
 | spur_mismatch (≤ -42 dBc, 10 samples) | -70.0 dBc | | | pfdcp bench, worst of ten mismatch samples |
-| quadrature (±2°, 3σ) | -5.6 to 3.8° | | | divider bench, 20 mismatch samples, not met |
+| quadrature (±2°, 3σ) | -5.6 to 3.8° | -11.9 to 10.6° | -5.7 to 4.7° | divider bench, 20 mismatch samples, not met |
 
-The spur takes the largest local Kvco at vmid, while the loop locks at typical where the local Kvco is 825 MHz/V, which would raise the spur by about 1.5 dB. The slow and fast columns of spur and quadrature are left to the sign-off run, because those benches were not rerun at those corners after the last circuit change. Power is a row at the typical corner only, and the other corners are shown for information. The project's own rows end_band_low and end_band_high hold the lowest band at vmid at or below 7.8 GHz and the highest at or above 8.2 GHz (7.51 and 8.57 GHz at typical, 7.28 and 8.44 GHz at slow, 7.63 and 8.59 GHz at fast), so that every reference in range locks near mid-window.
+The spur takes the largest local Kvco at vmid, while the loop locks at typical where the local Kvco is 825 MHz/V, which would raise the spur by about 1.5 dB. The slow and fast figures of spur and quadrature come from the whole sign-off run (`signoff run signoff/healq.toml`, which ended SIGNOFF OPEN), the others from single bench runs on the same circuits. Power is a row at the typical corner only, and the other corners are shown for information. The project's own rows end_band_low and end_band_high hold the lowest band at vmid at or below 7.8 GHz and the highest at or above 8.2 GHz (7.51 and 8.57 GHz at typical, 7.28 and 8.44 GHz at slow, 7.63 and 8.59 GHz at fast), so that every reference in range locks near mid-window.
 
 The loop bench measured a local Kvco at the lock point of 825 MHz/V at typical, 1200 MHz/V at slow and 468 MHz/V at fast, which is wider than the 500 to 800 MHz/V that the planned filter needs for the bandwidth row. The tank amplitude, which runs from about 0.5 V at slow to 1.1 V at fast, sets how much of the varactor's C-V curve is averaged, and amplitude regulation of the tail is the planned fix.
 
@@ -100,7 +100,7 @@ Each ibias or itail input takes 50 µA that bias_gen sources, and the block mirr
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, each with its reason, and CI prints it after the sign-off run. In short:
 
-- The quadrature row is not met (3σ bounds -5.6 to 3.8° at typical).
+- The quadrature row is not met (3σ bounds reach ±12° at slow and about ±5° at typical and fast).
 - Phase noise, jitter, bandwidth, phase margin, the drift rows and the model's agreement wait for the noise bench and the loop model.
 - The logic, its bench and its flow are not written yet.
 - The oscillator core is not drawn, so the range rows are judged on the schematic and not on the extracted core.
