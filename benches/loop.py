@@ -60,11 +60,7 @@ def characterise(workdir, header, netlist, vdd):
     if not freqs[0] < target < freqs[2]:
         raise MeasureError(f"band {band} spans {freqs[0] / 1e9:.4f} to {freqs[2] / 1e9:.4f} GHz, "
                            f"which misses {target / 1e9:.3f} GHz")
-    fit = np.polyfit(volts, freqs, 2)
-    roots = [r.real for r in np.roots(fit - np.array([0, 0, target])) if abs(r.imag) < 1e-9 and vlo <= r.real <= vhi]
-    if not roots:
-        raise MeasureError("no lock point inside the control window")
-    vlock = roots[0]
+    fit, vlock = loop_meas.lock_point(volts, freqs, target, vlo, vhi)
 
     # local slope, and a refit that includes it
     step = 0.025
@@ -74,9 +70,7 @@ def characterise(workdir, header, netlist, vdd):
     kvco = vco_char.local_slope(below, above, 2 * step)
     volts += [vlock - step, vlock + step]
     freqs += [below, above]
-    fit = np.polyfit(volts, freqs, 2)
-    roots = [r.real for r in np.roots(fit - np.array([0, 0, target])) if abs(r.imag) < 1e-9 and vlo <= r.real <= vhi]
-    vlock = roots[0]
+    fit, vlock = loop_meas.lock_point(volts, freqs, target, vlo, vhi)
     return {"band": band, "vlock": vlock, "kvco": kvco, "fit": fit, "window": (vlo, vmid, vhi),
             "points": list(zip(volts, freqs))}
 

@@ -20,19 +20,19 @@ Xgdn ndn qdn rstb vdd vss sg13g2_nand2_2
 * Weak pull-ups put the up/upb crossing low, so both PMOS steering switches are on through a change.
 Xiup nupa nup vdd vss sg13g2_inv_1
 XMtu1 nupb vdd nup vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; pass gate about one inverter delay
-XMtu2 nupb vss nup vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+XMtu2 nupb vss nup vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ; pass gate PMOS
 XMup1 up nupb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; strong fall
 XMup2 up nupb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; slow rise
-XMub1 upb nupa vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMub2 upb nupa vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMub1 upb nupa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; strong fall, as XMup1
+XMub2 upb nupa vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; slow rise, as XMup2
 
 * down outputs
 * Weak pull-downs put the dn/dnb crossing high for the NMOS steering switches.
 Xidn ndna ndn vdd vss sg13g2_inv_1
 XMtd1 ndnb vdd ndn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; pass gate about one inverter delay
-XMtd2 ndnb vss ndn vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+XMtd2 ndnb vss ndn vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ; pass gate PMOS
 XMdn1 dn ndnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; slow fall
 XMdn2 dn ndnb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; strong rise
-XMdb1 dnb ndna vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMdb2 dnb ndna vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMdb1 dnb ndna vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; weak fall for a high crossing
+XMdb2 dnb ndna vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; strong rise
 .ends

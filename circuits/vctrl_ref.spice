@@ -9,5 +9,5 @@ XRbot vlo vss vss rppd w=1u l=26.8u ; 7 kohm, 50 uA in the ladder for a 6 kohm s
 
 * hold switch
 XMn vctrl hold vmid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; well under the ladder's 6 kohm
-XMp vctrl holdb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMp vctrl holdb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; PMOS half of the hold gate
 .ends

@@ -46,3 +46,12 @@ def correction_sign(mean_lag_s, delta_vctrl_v, kvco_hz_per_v, min_lag_s=10e-12, 
         raise MeasureError("oscillator gain is zero")
     frequency_step = np.sign(delta_vctrl_v) * np.sign(kvco_hz_per_v)
     return int(frequency_step == np.sign(mean_lag_s))
+
+
+def lock_point(volts, freqs, target, vlo, vhi):
+    """Quadratic tuning fit and the control voltage inside the window where it meets the target."""
+    fit = np.polyfit(volts, freqs, 2)
+    roots = [r.real for r in np.roots(fit - np.array([0, 0, target])) if abs(r.imag) < 1e-9 and vlo <= r.real <= vhi]
+    if len(roots) != 1:
+        raise MeasureError(f"{len(roots)} lock points inside the control window, one expected")
+    return fit, roots[0]

@@ -49,3 +49,15 @@ def test_correction_sign_all_quadrants():
     assert loop_meas.correction_sign(100e-12, 1e-6, 650e6) == 0
     with pytest.raises(MeasureError):
         loop_meas.correction_sign(1e-12, 5e-3, 650e6)
+
+
+def test_lock_point_known_root_and_misses():
+    volts = [0.35, 0.6, 0.85]
+    freqs = [7.9e9 + 600e6 * (v - 0.6) - 100e6 * (v - 0.6) ** 2 for v in volts]
+    _, vlock = loop_meas.lock_point(volts, freqs, 8e9, 0.35, 0.85)
+    assert vlock == pytest.approx(0.6 + 3 - 8 ** 0.5, abs=1e-6)
+    falling = [2 * 7.9e9 - f for f in freqs]
+    _, vdown = loop_meas.lock_point(volts, falling, 7.8e9, 0.35, 0.85)
+    assert vdown == pytest.approx(vlock, abs=1e-6)
+    with pytest.raises(MeasureError):
+        loop_meas.lock_point(volts, freqs, 9e9, 0.35, 0.85)
