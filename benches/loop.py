@@ -104,7 +104,7 @@ Xlf vctrl 0 loop_filter
 Xref vctrl 0 vdd vmid vlo vhi vdd 0 vctrl_ref
 Xcmp vctrl vlo vhi hi lo ibcmp vdd 0 window_cmp
 Xls up dn 0 wide vdd 0 lock_sense
-Xbias vdd nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp ibcp ibcmp vdd 0 bias_gen
+Xbias vdd nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp ibcp ibcmp vdd 0 bias_gen
 Vsp nsp 0 0
 
 * behavioural oscillator and feedback divider, fitted to the tuning curve at this corner

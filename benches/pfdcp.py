@@ -32,7 +32,7 @@ HOT_C = 125
 BLOCKS = ("bias_gen", "ref_rx", "pfd", "cp", "vctrl_ref", "lock_sense", "window_cmp")
 
 # bias_gen outputs other than icp end in diodes like their consumers' own
-OTHER_BIAS = ("ivco ivbuf iq1 iq2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c").split()
+OTHER_BIAS = ("ivco ivbuf iq1 iq2 iqd1 iqd2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c").split()
 
 
 def progress(text):

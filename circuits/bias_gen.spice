@@ -1,5 +1,5 @@
 * bias generator
-.subckt bias_gen en ivco ivbuf iq1 iq2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c icp icmp vdd vss
+.subckt bias_gen en ivco ivbuf iq1 iq2 iqd1 iqd2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c icp icmp vdd vss
 
 * enable
 Xinv enb en vdd vss sg13g2_inv_1
@@ -35,6 +35,8 @@ XMvco ivco pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; same as XMref, 50 uA
 XMvbuf ivbuf pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; same as XMref, 50 uA
 XMq1 iq1 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; same as XMref, 50 uA
 XMq2 iq2 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; same as XMref, 50 uA
+XMqd1 iqd1 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; same as XMref, 50 uA
+XMqd2 iqd2 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; same as XMref, 50 uA
 XMd1 id1 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; same as XMref, 50 uA
 XMd2 id2 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; same as XMref, 50 uA
 XMdm1 idm1 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; same as XMref, 50 uA

@@ -5,7 +5,7 @@
 + vctrl hi lo wide clk_ref4 clk_fb4 vdd vss
 
 * bias
-Xbias bias_en ivco ivbuf iq1 iq2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c icp icmp vdd vss bias_gen
+Xbias bias_en ivco ivbuf iq1 iq2 iqd1 iqd2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c icp icmp vdd vss bias_gen
 
 * reference and detector
 Xrx ref_in ref vdd vss ref_rx

@@ -83,7 +83,7 @@ Vb2 b2 0 {{{bits[2]}*vdd}}
 Vrst rst_n 0 PULSE(0 {{vdd}} 0.2n 30p 30p 1 2)
 
 * bias
-Xbias vdd ivco ivbuf iq1 iq2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c icp icmp vdd 0 bias_gen
+Xbias vdd ivco ivbuf iq1 iq2 iqd1 iqd2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c icp icmp vdd 0 bias_gen
 Ricp icp vdd 1k
 Ricmp icmp vdd 1k
 

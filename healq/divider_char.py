@@ -92,7 +92,7 @@ def _front_end(f_in_hz):
     """Tank stand-in, buffer, bias and quadrature divider with its lane loads."""
     lines = [
         "* bias, every block enabled",
-        "XB vdd vivco vivbuf viq1 viq2 vid1 vid2 vidm1 vidm2 vil0 vil1 vil2 vil3 vil4 vil5 vil6 vil7 vic2c vicp vicmp vdd vss bias_gen",
+        "XB vdd vivco vivbuf viq1 viq2 viqd1 viqd2 vid1 vid2 vidm1 vidm2 vil0 vil1 vil2 vil3 vil4 vil5 vil6 vil7 vic2c vicp vicmp vdd vss bias_gen",
         "XLVCO vivco vivco vss vss sg13_lv_nmos w=2u l=0.5u ng=1",
         "XLCP vicp vicp vss vss sg13_lv_nmos w=2u l=0.5u ng=1",
         "XLCMP vicmp vicmp vss vss sg13_lv_nmos w=2u l=0.5u ng=1",

@@ -58,7 +58,7 @@ Vb1 b1 0 {{{bits[1]}*vdd}}
 Vb2 b2 0 {{{bits[2]}*vdd}}
 
 * bias, unused outputs sink to ground
-Xbias vdd ivco ivbuf iq1 iq2 nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare vdd 0 bias_gen
+Xbias vdd ivco ivbuf iq1 iq2 nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare vdd 0 bias_gen
 Vspare nspare 0 0
 
 * oscillator and tank
