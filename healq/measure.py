@@ -37,20 +37,35 @@ def read_wrdata(path, names):
     if not os.path.exists(path):
         raise MeasureError(f"missing waveform file {path}")
     with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(x) for x in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number")
+        text = handle.read()
+    if not text.strip():
+        raise MeasureError(f"{path}: empty waveform file")
+
+    # A run cut short leaves its last row without a newline, possibly in the middle of a number.
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: last row is truncated")
+
+    # check the header
+    lines = text.splitlines()
+    header = lines[0].split()
     if not header or header[0] != "time":
         raise MeasureError(f"{path}: no time column in the header")
+    lower = [h.lower() for h in header]
+    if len(set(lower)) != len(lower):
+        raise MeasureError(f"{path}: a vector appears twice in the header")
+
+    # read the rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two time points")
     data = np.array(rows)
@@ -58,7 +73,8 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: non-finite values")
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    lower = [h.lower() for h in header]
+
+    # pick the vectors
     result = {"time": data[:, 0]}
     for name in names:
         key = name.lower()
@@ -106,11 +122,6 @@ def frequency(t, v, level, start=0.0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def edges_between(edges, start, stop):
-    edges = np.asarray(edges)
-    return int(np.count_nonzero((edges >= start) & (edges < stop)))
-
-
 def phase_errors(ref_edges, fb_edges, period):
     """For each reference edge, the nearest feedback edge's lag (positive: fb late)."""
     ref_edges = np.asarray(ref_edges, dtype=float)
@@ -128,27 +139,6 @@ def phase_errors(ref_edges, fb_edges, period):
     return np.array(errors)
 
 
-def quadrature_error_deg(t, ip, in_, qp, qn, start=0.0):
-    """Deviation from 90 degrees of Q's lag behind I, from differential rising crossings."""
-    t, i_diff = _check(t, np.asarray(ip) - np.asarray(in_))
-    _, q_diff = _check(t, np.asarray(qp) - np.asarray(qn))
-    i_edges = crossings(t, i_diff, 0.0)
-    q_edges = crossings(t, q_diff, 0.0)
-    i_edges = i_edges[i_edges >= start]
-    q_edges = q_edges[q_edges >= start]
-    if i_edges.size < 3 or q_edges.size < 2:
-        raise MeasureError("too few I or Q edges for a quadrature measurement")
-    period = (i_edges[-1] - i_edges[0]) / (i_edges.size - 1)
-    lags = []
-    for edge in i_edges[:-1]:
-        later = q_edges[q_edges > edge]
-        if later.size:
-            lags.append((later[0] - edge) % period)
-    if not lags:
-        raise MeasureError("no Q edge follows an I edge")
-    return float(np.mean(lags) / period * 360.0 - 90.0)
-
-
 # spectra and power
 
 def tone_amplitude(t, v, f, start):
@@ -156,6 +146,10 @@ def tone_amplitude(t, v, f, start):
     t, v = _check(t, v)
     if f <= 0:
         raise MeasureError("tone frequency must be positive")
+
+    # Let start precede the first sample by up to 1% of a period, because callers pass a slice cut at start.
+    if start < t[0] - 0.01 / f:
+        raise MeasureError(f"start {start:g} s lies before the waveform")
     periods = math.floor((t[-1] - start) * f + 1e-9)
     if periods < 1:
         raise MeasureError("less than one period after start")
