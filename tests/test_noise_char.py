@@ -1,0 +1,297 @@
+import math
+
+import numpy as np
+import pytest
+
+from healq import noise_char
+from healq.measure import MeasureError
+
+RAW = """Title: noise
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: {count}
+No. Points: 1
+Variables:
+{variables}
+Values:
+ 0\t{first}
+{rest}
+"""
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    variables = "\n".join(f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names))
+    values = [vectors[name] for name in names]
+    text = RAW.format(count=len(names), variables=variables, first=values[0],
+                      rest="\n".join(f"\t{v}" for v in values[1:]))
+    path.write_text(text)
+    return str(path)
+
+
+def noise_vectors():
+    return {
+        "frequency": 8e9,
+        "onoise_n.xcore.xm1.nsg13_lv_nmos": 3e-12,
+        "onoise_n.xcore.xm1.nsg13_lv_nmos_flicker": 1e-12,
+        "onoise_n.xcore.xm1.nsg13_lv_nmos_flicker ": 2e-12,
+        "onoise_n.xcore.xm1.nsg13_lv_nmos_idid": 2.5e-12,
+        "onoise_r.xcoil.rp": 4e-12,
+        "onoise_r.xcoil.rp_thermal": 4e-12,
+        "onoise_n.xcore.xrvp.nr1": 1e-12,
+        "onoise_n.xcore.xrvp.nr1_body thermal noise": 1e-12,
+        "onoise_spectrum": 5.1e-12,
+    }
+
+
+def test_contributions_take_device_totals(tmp_path):
+    vectors = noise_vectors()
+    vectors["onoise_n.xcore.xm1.nsg13_lv_nmos_flicker#2"] = vectors.pop("onoise_n.xcore.xm1.nsg13_lv_nmos_flicker ")
+    data = noise_char.read_raw(write_raw(tmp_path / "n.raw", vectors))
+    total, devices, flicker = noise_char.contributions(data)
+    print(devices, flicker)
+    assert total == pytest.approx(5.1e-12 ** 2)
+    assert devices == pytest.approx({"xcore.xm1": 9e-24, "xcoil.rp": 16e-24, "xcore.xrvp": 1e-24})
+    assert flicker == pytest.approx({"xcore.xm1": 5e-24})
+
+
+def test_repeated_names_are_kept(tmp_path):
+    vectors = {"frequency": 1e6, "onoise_spectrum": 1e-9, "onoise_n.xa.xm.nsg13_lv_nmos": 1e-9}
+    path = write_raw(tmp_path / "n.raw", vectors)
+    text = open(path).read().replace("\t2\tonoise_n.xa.xm.nsg13_lv_nmos", "\t2\tonoise_spectrum")
+    (tmp_path / "n.raw").write_text(text)
+    data = noise_char.read_raw(path)
+    assert set(data) == {"frequency", "onoise_spectrum", "onoise_spectrum#2"}
+
+
+@pytest.mark.parametrize("case", ["missing", "short", "text", "nan"])
+def test_garbled_raw_fails(tmp_path, case):
+    path = write_raw(tmp_path / "n.raw", noise_vectors())
+    text = open(path).read()
+    if case == "missing":
+        path = str(tmp_path / "none.raw")
+    elif case == "short":
+        (tmp_path / "n.raw").write_text(text.rsplit("\n", 3)[0])
+    elif case == "text":
+        (tmp_path / "n.raw").write_text(text.replace("4e-12", "four"))
+    elif case == "nan":
+        (tmp_path / "n.raw").write_text(text.replace("4e-12", "nan"))
+    with pytest.raises(MeasureError):
+        noise_char.read_raw(path)
+
+
+def test_contributions_need_a_total():
+    with pytest.raises(MeasureError):
+        noise_char.contributions({"onoise_r.xcoil.rp": np.array([1e-12])})
+
+
+def test_groups():
+    assert noise_char.group_of("xcore.xm1") == "pair"
+    assert noise_char.group_of("xcore.xm2") == "pair"
+    assert noise_char.group_of("xcore.xm10") == "tank_other"
+    assert noise_char.group_of("xcoil.rn") == "coil"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_band_in_both_orders(order):
+    frequencies = {0: 7.70e9, 1: 7.86e9, 2: 8.03e9, 3: 8.19e9}
+    if order < 0:
+        frequencies = dict(reversed(list(frequencies.items())))
+    assert noise_char.nearest_band(frequencies) == 2
+    assert noise_char.nearest_band({0: 7.95e9, 1: 8.06e9}) == 0
+    assert noise_char.nearest_band({0: 8.06e9, 1: 7.95e9}) == 1
+    with pytest.raises(MeasureError):
+        noise_char.nearest_band({})
+
+
+def test_restart_takes_cycle_means_and_charges_the_tank():
+    t = np.arange(0, 0.5e-9, 0.5e-12)
+    wave = 0.35 * np.sin(2 * math.pi * 8e9 * t)
+    data = {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave, "v(vdd)": np.full(t.size, 1.2),
+            "v(n.xcore.xm1.nsg13_lv_nmos#gp)": np.ones(t.size), "v(xcoil.np)": np.ones(t.size),
+            "i(vdd)": np.zeros(t.size)}
+    for k in range(10):
+        data[f"v(xcore.n{k})"] = 0.1 * k + 0.05 * np.sin(2 * math.pi * 8e9 * t)
+    text = noise_char.restart_ic(data)
+    print(text)
+    assert ".ic v(xcore.n3)=0.3" in text
+    for absent in ("vdd", "i(", "#", "xcoil", "v(outp)", "v(outn)"):
+        assert absent not in text
+    # 0.7 V over the 396 fF that 1 nH resonates at 8 GHz, in 11 ps: 25.2 mA
+    current = float(text.split("Istart outn outp pwl(")[1].split()[3])
+    assert current == pytest.approx(0.7 * 395.8e-15 / 11e-12, rel=0.01)
+    with pytest.raises(MeasureError):
+        noise_char.restart_ic({"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave})
+
+
+def test_last_cycle_is_the_final_full_period():
+    t = np.arange(0, 1e-9, 1e-13)
+    start, stop = noise_char.last_cycle(t, 0.8 * np.sin(2 * math.pi * 8e9 * t))
+    assert stop - start == pytest.approx(125e-12, rel=1e-3)
+    assert stop >= 1e-9 - 125e-12 - 1e-15
+    with pytest.raises(MeasureError):
+        noise_char.last_cycle(t[:300], np.sin(2 * math.pi * 8e9 * t[:300]))
+
+
+def test_kick_charge_and_schedule():
+    assert noise_char.kick_charge() == pytest.approx(3e-15)
+    points = noise_char.kick_source([1e-9])
+    t, i = zip(*points)
+    assert np.trapezoid(i, t) == pytest.approx(noise_char.kick_charge())
+    times = noise_char.kick_schedule(125e-12)
+    phases = np.mod(times - times[0], 125e-12) / 125e-12
+    assert len(times) == noise_char.KICKS
+    assert np.sort(phases) == pytest.approx(np.arange(noise_char.KICKS) / noise_char.KICKS, abs=1e-6)
+
+
+def sensitivity_table(k_gate, k_tail, times, period=125e-12, dt=1e-12, k_amplitude=6.0):
+    # Synthetic record: the gates and the tail bias step, and the frequency follows both.
+    t = np.arange(0, times["stop"], dt)
+    gate_step = np.where(t >= times["gate"], 0.01 * (1 - np.exp(-(t - times["gate"]) / 4e-9)), 0.0)
+    tail_step = np.where(t >= times["tail"], 0.005, 0.0)
+    # a slow drift, as amp_ctrl recovers from the restart
+    freq = 1 / period + 0.5e15 * t + k_gate * 2 * gate_step + k_tail * tail_step
+    phase = 2 * math.pi * np.cumsum(freq) * dt
+    table = np.zeros((t.size, 12))
+    table[:, 0] = t
+    table[:, 1] = (0.4 + 0.5 * k_amplitude * tail_step) * np.sin(phase)
+    table[:, 2] = -table[:, 1]
+    table[:, 3] = 0.9 + gate_step
+    table[:, 4] = 0.9 + gate_step
+    table[:, 6] = 0.5 + tail_step
+    return table
+
+
+@pytest.mark.parametrize("k_gate, k_tail", [(-400e6, 120e6), (-150e6, -60e6)])
+def test_bias_sensitivities(k_gate, k_tail):
+    times = {"gate": 5e-9, "tail": 17e-9, "stop": 21e-9}
+    measured = noise_char.bias_sensitivities(sensitivity_table(k_gate, k_tail, times), times)
+    print(f"gate {measured['gate'] / 1e6:.1f} MHz/V, tail {measured['tail'] / 1e6:.1f} MHz/V")
+    assert measured["gate"] == pytest.approx(k_gate, rel=0.03)
+    assert measured["tail"] == pytest.approx(k_tail, rel=0.05)
+    assert measured["amplitude"] == pytest.approx(6.0, rel=0.02)
+
+
+def test_bias_sensitivities_need_a_step():
+    times = {"gate": 5e-9, "tail": 17e-9, "stop": 21e-9}
+    table = sensitivity_table(-400e6, 100e6, times)
+    table[:, 3] = 0.9
+    table[:, 4] = 0.9
+    with pytest.raises(MeasureError):
+        noise_char.bias_sensitivities(table, times)
+
+
+def test_pair_width_copy(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco_core outp outn tail vss\n"
+                       "XM1 outp outn tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; note\n"
+                       "XM2 outn outp tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; note\n"
+                       ".ends\n")
+    path = noise_char.with_pair_width(str(netlist), 40, str(tmp_path / "w40"))
+    text = open(path).read()
+    assert text.count("w=40u l=0.13u ng=20") == 2
+    with pytest.raises(MeasureError):
+        noise_char.with_pair_width(str(netlist), 41, str(tmp_path / "w41"))
+    netlist.write_text("XM1 outp outn tail vss sg13_lv_nmos w=56u l=0.13u ng=28\n")
+    with pytest.raises(MeasureError):
+        noise_char.with_pair_width(str(netlist), 40, str(tmp_path / "w40b"))
+
+
+def test_header_temp(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.temp 125\n.param vdd=1.14\n")
+    assert noise_char.header_temp(str(header)) == 125
+    header.write_text("* slow\n.param vdd=1.14\n")
+    with pytest.raises(MeasureError):
+        noise_char.header_temp(str(header))
+
+
+def test_pair_width_reads_the_drawn_width(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("XM1 outp outn tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; note\n"
+                       "XM2 outn outp tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; note\n")
+    assert noise_char.pair_width(str(netlist)) == 56
+    netlist.write_text("XM1 outp outn tail vss sg13_lv_nmos w=56u l=0.13u ng=28\n"
+                       "XM2 outn outp tail vss sg13_lv_nmos w=48u l=0.13u ng=24\n")
+    with pytest.raises(MeasureError):
+        noise_char.pair_width(str(netlist))
+
+
+def test_pair_cycle_of_a_square_law_pair():
+    # Square-law pair, 4 mA tail, Vod 0.2 V, tank 0.7 V peak: conduction asin(sqrt(2) 0.2/0.7) = 23.8 deg,
+    # balanced Gm = I/(2 Vod) = 10 mS.
+    tail, vod, v0, period = 4e-3, 0.2, 0.7, 125e-12
+    t = np.arange(7.5e-9, 9.5e-9, 0.25e-12)
+    vd = v0 * np.sin(2 * math.pi * t / period)
+    x = np.clip(vd / (2 * vod), -1 / math.sqrt(2), 1 / math.sqrt(2))
+    ids1 = tail / 2 + tail / 2 * (vd / vod) * np.sqrt(np.clip(1 - x * x, 0, None))
+    ids1 = np.clip(np.where(np.abs(vd) >= math.sqrt(2) * vod, np.where(vd > 0, tail, 0.0), ids1), 0, tail)
+    ids2 = tail - ids1
+    k = tail / vod ** 2
+    gm1 = np.sqrt(2 * k * ids1)
+    gm2 = np.sqrt(2 * k * ids2)
+    table = np.zeros((t.size, 12))
+    table[:, 0], table[:, 1], table[:, 2] = t, vd / 2, -vd / 2
+    table[:, 8], table[:, 9], table[:, 10], table[:, 11] = gm2, ids2, gm1, ids1
+    cycle = noise_char.pair_cycle(table, {"kicks": [9.4e-9]})
+    print(cycle)
+    assert cycle["period"] == pytest.approx(period, rel=1e-4)
+    assert cycle["amplitude"] == pytest.approx(v0, rel=1e-3)
+    assert cycle["tail_current"] == pytest.approx(tail, rel=1e-3)
+    assert cycle["overdrive"] == pytest.approx(vod, rel=1e-3)
+    assert cycle["balanced_conductance"] == pytest.approx(tail / (2 * vod), rel=1e-3)
+    assert cycle["conduction_angle"] == pytest.approx(math.radians(23.8), rel=0.1)
+    assert cycle["fundamental"] > 0.5 * tail
+
+
+def synthetic_points(count=24, detector_gain=0j):
+    points = []
+    for k in range(count):
+        points.append({
+            "rf_total": 3e-23, "rf": {"xcore.xm1": 1e-23, "xcore.xm2": 1e-23, "xcoil.rp": 1e-23},
+            "flicker": {"xcore.xm1": 1e-20, "xamp.xmsd": 1e-16},
+            "gate": 6.6e-17, "replica": 5e-17, "tail_bias": 1e-15 if k == count // 4 else 1e-10,
+            "tail_devices": {"xamp.xmsd": 0.6e-15, "xamp.xrd": 0.4e-15}, "detector_gain": detector_gain,
+        })
+    return points
+
+
+def test_estimate_adds_the_sources():
+    c, v0, offset = 396e-15, 0.7, 1e6
+    phases = 2 * math.pi * np.arange(24) / 24
+    sensitivity = np.cos(phases) / (c * v0)
+    slopes = {"gate": -300e6, "tail": -1000e6, "amplitude": 5.0}
+    cycle = {"period": 125e-12, "amplitude": v0, "tail_current": 4e-3, "overdrive": 0.2,
+             "balanced_conductance": 10e-3, "fundamental": 2.5e-3}
+    result = noise_char.estimate(cycle, phases, sensitivity, slopes, synthetic_points(), 25.0)
+    sources = result["sources"]
+    dw2 = (2 * math.pi * offset) ** 2
+    white = 10 * math.log10(0.5 / (c * v0) ** 2 * 1e-23 / (2 * dw2))
+    print(sources)
+    assert sources["pair"] == pytest.approx(white + 10 * math.log10(2), abs=0.01)
+    assert sources["coil"] == pytest.approx(white, abs=0.01)
+    assert result["pn_white_dbc"] == pytest.approx(white + 10 * math.log10(3), abs=0.01)
+    assert sources["varactor_gates"] == pytest.approx(10 * math.log10(2 * 9e16 * 6.6e-17 / 2e12), abs=0.01)
+    assert sources["replica"] == pytest.approx(10 * math.log10(36e16 * 5e-17 / 2e12), abs=0.01)
+    # the tail bias density is taken at the peak only, and amp_ctrl's own flicker is not upconverted
+    assert sources["tail_bias"] == pytest.approx(10 * math.log10(1e18 * 1e-15 / 2e12), abs=0.01)
+    assert sources["upconverted"] < -200
+    assert result["tail_bias_largest"][0] == ("xamp.xmsd", pytest.approx(0.6))
+    expected = 10 * math.log10(sum(10 ** (v / 10) for v in (result["pn_white_dbc"], sources["upconverted"],
+                                                               sources["varactor_gates"], sources["replica"],
+                                                               sources["tail_bias"])))
+    assert result["pn_1mhz_dbc"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_estimate_closes_the_amplitude_loop():
+    phases = 2 * math.pi * np.arange(24) / 24
+    sensitivity = np.cos(phases) / (396e-15 * 0.7)
+    slopes = {"gate": -300e6, "tail": -1000e6, "amplitude": 5.0}
+    cycle = {"period": 125e-12, "amplitude": 0.7, "tail_current": 4e-3, "overdrive": 0.2,
+             "balanced_conductance": 10e-3, "fundamental": 2.5e-3}
+    open_loop = noise_char.estimate(cycle, phases, sensitivity, slopes, synthetic_points(), 25.0)
+    # -0.6 V/V of detector gain times 5 V/V of amplitude: a loop gain of 3 suppresses by 4, 12 dB
+    closed = noise_char.estimate(cycle, phases, sensitivity, slopes, synthetic_points(detector_gain=-0.6 + 0j), 25.0)
+    assert open_loop["sources"]["tail_bias"] - closed["sources"]["tail_bias"] == pytest.approx(
+        20 * math.log10(4), abs=0.01)
