@@ -1,15 +1,29 @@
 """Divider testbench"""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from healq.divider_char import fb_chain, quad_lanes, worst_signed  # noqa: E402
+from healq.corner import header_vdd  # noqa: E402
+from healq.divider_char import SPACINGS, divider_run, has_mismatch, settle_amplitude  # noqa: E402
 from healq.measure import MeasureError  # noqa: E402
 
-F_IN_HZ = 8e9
+CURRENTS = {
+    "osc": "vosc", "buffer": "vbuf", "quad": "vquad", "iq_driver": "viqd",
+    "lane": "vlane", "fb_chain": "vdiv", "lane_load": "vrx",
+}
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -20,37 +34,58 @@ def main():
     except KeyError as missing:
         print(f"missing environment variable {missing}", file=sys.stderr)
         return 1
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    corner = os.environ.get("SIGNOFF_CORNER", "hand run")
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or "1")
 
     try:
-        # quadrature at every lane load
-        print(f"running quadrature divider with lane loads at corner {corner}", flush=True)
-        quad = quad_lanes(workdir / "quad", header, netlist, F_IN_HZ)
-        for lane, error in enumerate(quad["errors_deg"]):
-            print(f"lane {lane} quadrature error {error:+.3f} deg")
-        currents = quad["currents_a"]
-        print(f"quad_error_deg = {worst_signed(quad['errors_deg']):.4f}")
-        print(f"buffer_current_ma = {currents['vdd_buf'] * 1e3:.4f}")
-        print(f"quad_current_ma = {currents['vdd_quad'] * 1e3:.4f}")
-        print(f"div2_cml_current_ma = {currents['vdd_div'] * 1e3:.4f}")
-        print(f"lane_current_ma = {currents['vdd_lane'] * 1e3:.4f}")
-        print(f"conv_current_ma = {currents['vdd_conv'] * 1e3:.4f}")
-        total = currents["vdd_quad"] + currents["vdd_div"] + currents["vdd_lane"]
-        print(f"divider_current_ma = {total * 1e3:.4f}", flush=True)
+        vdd = header_vdd(header)
+        with Path(header).open() as handle:
+            with_fb = not has_mismatch(handle.read())
+        run = "without mismatch" if with_fb else f"mismatch sample {seed}"
 
-        # feedback chain from the tank, once per corner
-        seed = int(os.environ.get("SIGNOFF_SEED", "1") or "1")
-        if seed > 1:
-            print(f"feedback chain left to the first sample, this is seed {seed}")
-            return 0
-        print("running feedback chain from the tank", flush=True)
-        chain = fb_chain(workdir / "fb", header, netlist, F_IN_HZ)
-        print(f"fb edges measured after reset {chain['fb_edges']}")
-        print(f"fb_ratio = {chain['ratio']:.4f}")
-        print(f"fb_delay_ps = {chain['delay_s'] * 1e12:.2f}")
+        # settle the amplitude loop
+        say(f"divider bench at {corner}, {run}: searching the amplitude loop's rest point")
+        vc = settle_amplitude(workdir / "search", header, netlist, vdd, report=say)
+        say(f"amplitude loop settles at {vc:.4f} V after {cpu_seconds():.0f} s of CPU")
+
+        # whole divider, with the feedback count in the run without mismatch
+        say("running oscillator, dividers, bus drivers and lanes" + (" with the feedback count" if with_fb else ""))
+        result = divider_run(workdir / "divider", header, netlist, vdd, vc, with_fb)
     except MeasureError as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
+
+    # lanes
+    for lane, spacings in enumerate(result["lanes"]):
+        text = ", ".join(f"{name} {spacings[name]:+.3f}" for name in SPACINGS)
+        say(f"lane {lane} spacing deviations (deg): {text}")
+    say(f"quad_error_deg = {result['quad_error_deg']:.4f}")
+
+    # oscillator and bus
+    say(f"vco_ghz = {result['frequency_hz'] / 1e9:.4f}")
+    say(f"tank_amp_v = {result['tank_amplitude_v']:.4f}")
+    say(f"amp_drift_mv = {result['amp_drift_v'] * 1e3:.3f}")
+    say(f"buffer_swing_v = {result['buffer_swing_v']:.4f}")
+    say(f"bus_swing_v = {result['bus_swing_v']:.4f}")
+    say(f"bus_edge_rate_v_per_ns = {result['bus_edge_rate_v_per_s'] * 1e-9:.3f}")
+
+    # currents
+    currents = result["currents_a"]
+    for name, supply in CURRENTS.items():
+        say(f"{name}_current_ma = {currents[supply] * 1e3:.4f}")
+    chain = sum(currents[CURRENTS[name]] for name in ("buffer", "quad", "iq_driver", "lane", "fb_chain"))
+    say(f"divider_power_mw = {chain * vdd * 1e3:.3f}")
+
+    # feedback count
+    if with_fb:
+        say(f"fb periods counted {result['fb_counts']}")
+        for stage, counts in result["stage_counts"].items():
+            say(f"{stage} oscillator cycles per period {counts}")
+        say(f"fb_ratio = {result['fb_ratio']:.4f}")
+        say(f"fb_delay_ps = {result['fb_delay_s'] * 1e12:.2f}")
+    else:
+        say("feedback count is left to the run without mismatch")
+    say(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

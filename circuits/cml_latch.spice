@@ -22,6 +22,6 @@ XHP qn qp hold vss sg13_lv_nmos w=32u l=0.13u ng=16 ; loop gain above 1 at the s
 XHN qp qn hold vss sg13_lv_nmos w=32u l=0.13u ng=16 ; matches XHP
 
 * loads
-XRP vdd qp vss rppd w=4u l=2u ; 150 ohm, about 25 ps with four lane buffers on the output
-XRN vdd qn vss rppd w=4u l=2u ; matches XRP
+XRP vdd qp vss rppd w=8u l=4u ; 140 ohm, wide for 0.28 % matching
+XRN vdd qn vss rppd w=8u l=4u ; matches XRP
 .ends

@@ -11,10 +11,10 @@ XMB ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 50 uA unit at about 0.15
 XMT tail tg vss vss sg13_lv_nmos w=40u l=0.5u ng=20 ; 20 units, 1 mA
 
 * input pair
-XIP outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 15 fF per side, four of these load each divider output
-XIN outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=4 ; matches XIP
+XIP outn inp tail vss sg13_lv_nmos w=20u l=0.26u ng=10 ; 2x min L, about 2.6 mV offset sigma
+XIN outp inn tail vss sg13_lv_nmos w=20u l=0.26u ng=10 ; matches XIP
 
 * loads
-XRP vdd outp vss rppd w=3u l=4.5u ; 410 ohm, 0.4 V swing at 1 mA
-XRN vdd outn vss rppd w=3u l=4.5u ; matches XRP
+XRP vdd outp vss rppd w=6u l=9u ; 400 ohm, 0.4 V swing at 1 mA, wide for 0.22 % matching
+XRN vdd outn vss rppd w=6u l=9u ; matches XRP
 .ends

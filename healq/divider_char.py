@@ -5,13 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from healq.corner import header_vdd
+from healq.chain_char import differential_peak, stage_counts
+from healq.corner import control_window, header_vdd
 from healq.loop_meas import cycle_counts
-from healq.measure import MeasureError, crossings, quadrature_error_deg, read_wrdata, write_spiceinit
+from healq.measure import MeasureError, crossings, frequency, read_wrdata, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 
 LANES = 4
+SPACINGS = ("i_rise_q_rise", "q_rise_i_fall", "i_fall_q_fall", "q_fall_i_rise")
+EDGE_ORDER = ("I rise", "Q rise", "I fall", "Q fall")
 
 
 # edge arithmetic
@@ -45,11 +48,89 @@ def cycles_per_period(input_edges, output_edges):
 
 
 def division_ratio(input_edges, output_edges):
-    """Input cycles per output cycle, exact only if every period holds the same count."""
+    """Input cycles per output cycle, the same in every output period."""
     counts = cycles_per_period(input_edges, output_edges)
+
+    # Raise rather than average, because periods of 31 and 33 would average to 32.
     if np.any(counts != counts[0]):
-        return float(np.mean(counts))
+        raise MeasureError(f"the division ratio changes between periods: {counts.tolist()}")
     return float(counts[0])
+
+
+def _differential(t, plus, minus):
+    t = np.asarray(t, dtype=float)
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    if t.ndim != 1 or t.size < 2 or plus.shape != t.shape or minus.shape != t.shape:
+        raise MeasureError("time and signals must be equal 1-D arrays")
+    diff = plus - minus
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(diff))):
+        raise MeasureError("non-finite samples")
+    return t, diff
+
+
+# quadrature
+
+def edge_spacings_deg(t, ip, in_, qp, qn, start=0.0):
+    """Mean deviation from 90 degrees of each of the four edge spacings of a cycle.
+
+    The differential edges must alternate I rise, Q rise, I fall, Q fall. Each
+    spacing is taken against its own cycle, from one I rise to the next, and
+    a positive value means that the later edge comes late.
+    """
+    t, i_diff = _differential(t, ip, in_)
+    _, q_diff = _differential(t, qp, qn)
+    edges = []
+    for name, diff in (("I", i_diff), ("Q", q_diff)):
+        for kind in ("rise", "fall"):
+            edges += [(time, f"{name} {kind}") for time in crossings(t, diff, 0.0, kind) if time >= start]
+    edges.sort()
+
+    # start at the first I rise and check the order
+    labels = [label for _, label in edges]
+    if "I rise" not in labels:
+        raise MeasureError("no rising I edge after the start")
+    edges = edges[labels.index("I rise"):]
+    for number, (time, label) in enumerate(edges):
+        if label != EDGE_ORDER[number % 4]:
+            raise MeasureError(f"{label} at {time:g} s where {EDGE_ORDER[number % 4]} was due")
+    cycles = (len(edges) - 1) // 4
+    if cycles < 2:
+        raise MeasureError(f"only {cycles} whole I/Q cycles after the start")
+
+    # deviation of each spacing
+    times = np.array([time for time, _ in edges[:4 * cycles + 1]])
+    deviations = {name: [] for name in SPACINGS}
+    for cycle in range(cycles):
+        block = times[4 * cycle:4 * cycle + 5]
+        period = block[4] - block[0]
+        for number, name in enumerate(SPACINGS):
+            deviations[name].append((block[number + 1] - block[number]) / period * 360.0 - 90.0)
+    return {name: float(np.mean(values)) for name, values in deviations.items()}
+
+
+def quad_error_deg(lanes):
+    """Worst spacing deviation over every lane, sign kept."""
+    values = []
+    for spacings in lanes:
+        if set(spacings) != set(SPACINGS):
+            raise MeasureError(f"a lane needs the four spacings {', '.join(SPACINGS)}")
+        values += [spacings[name] for name in SPACINGS]
+    return worst_signed(values)
+
+
+def edge_rate(t, plus, minus, start=0.0, half_width=5e-12):
+    """Smaller of the mean rising and mean falling slopes of plus - minus at zero, in V/s."""
+    t, diff = _differential(t, plus, minus)
+    rates = []
+    for kind, sign in (("rise", 1.0), ("fall", -1.0)):
+        times = crossings(t, diff, 0.0, kind)
+        times = times[(times >= start + half_width) & (times <= t[-1] - half_width)]
+        if times.size < 2:
+            raise MeasureError(f"fewer than two {kind} edges for an edge rate")
+        slopes = (np.interp(times + half_width, t, diff) - np.interp(times - half_width, t, diff)) / (2 * half_width)
+        rates.append(float(np.mean(sign * slopes)))
+    return min(rates)
 
 
 def worst_signed(values):
@@ -77,129 +158,6 @@ def run_ngspice(workdir, deck_name):
     return text
 
 
-def _includes(header, netlist):
-    return [
-        f".include {Path(header).resolve()}",
-        f".include {Path(netlist).resolve()}",
-        f".include {ROOT / 'circuits' / 'div2_quad.spice'}",
-        f".include {ROOT / 'circuits' / 'div2_cml.spice'}",
-        f".include {ROOT / 'circuits' / 'fb_divider.spice'}",
-        f".include {ROOT / 'benches' / 'lane_load.spice'}",
-    ]
-
-
-def _front_end(f_in_hz):
-    """Tank stand-in, buffer, bias and quadrature divider with its lane loads."""
-    lines = [
-        "* bias, every block enabled",
-        "XB vdd vivco vivbuf viq1 viq2 viqd1 viqd2 vid1 vid2 vidm1 vidm2 vil0 vil1 vil2 vil3 vil4 vil5 vil6 vil7 vic2c vicp vicmp vdd vss bias_gen",
-        "XLVCO vivco vivco vss vss sg13_lv_nmos w=2u l=0.5u ng=1",
-        "XLCP vicp vicp vss vss sg13_lv_nmos w=2u l=0.5u ng=1",
-        "XLCMP vicmp vicmp vss vss sg13_lv_nmos w=2u l=0.5u ng=1",
-        "",
-        "* tank stand-in, 0.9 V differential peak about vdd behind 50 ohm",
-        f"VTP tp vss SIN({{vdd}} 0.45 {f_in_hz:g} 0 0 0)",
-        f"VTN tn vss SIN({{vdd}} -0.45 {f_in_hz:g} 0 0 0)",
-        "RTP tp tankp 50",
-        "RTN tn tankn 50",
-        "",
-        "* oscillator buffer into the quadrature divider",
-        "XVB tankp tankn bp bn vivbuf vdd_buf vss vco_buffer",
-        "RBP bp ckp 10 ; wire estimate, 60 um",
-        "RBN bn ckn 10 ; wire estimate, 60 um",
-        "CBP ckp vss 12f ; wire estimate, 60 um",
-        "CBN ckn vss 12f ; wire estimate, 60 um",
-        "XQD ckp ckn ip in qp qn viq1 viq2 vdd_quad vss div2_quad",
-        "",
-        "* wire estimates, quadrature bus to the lane buffers",
-        "RIP ip ipl 15 ; wire estimate, 100 um",
-        "RIN in inl 15 ; wire estimate, 100 um",
-        "RQP qp qpl 15 ; wire estimate, 100 um",
-        "RQN qn qnl 15 ; wire estimate, 100 um",
-        "CIP ipl vss 20f ; wire estimate, 100 um",
-        "CIN inl vss 20f ; wire estimate, 100 um",
-        "CQP qpl vss 20f ; wire estimate, 100 um",
-        "CQN qnl vss 20f ; wire estimate, 100 um",
-        "",
-        "* lane buffers into lane loads, I on even and Q on odd bias outputs",
-    ]
-    for lane in range(LANES):
-        i_bias, q_bias = 2 * lane, 2 * lane + 1
-        lines += [
-            f"XLI{lane} ipl inl li{lane}p li{lane}n vil{i_bias} vdd vdd_lane vss lane_buffer",
-            f"XLQ{lane} qpl qnl lq{lane}p lq{lane}n vil{q_bias} vdd vdd_lane vss lane_buffer",
-            f"XRI{lane} li{lane}p li{lane}n vdd vss lane_load",
-            f"XRQ{lane} lq{lane}p lq{lane}n vdd vss lane_load",
-        ]
-    return lines
-
-
-def _supplies(names):
-    lines = ["* supplies, one per block group for the current figures", "VDD vdd vss {vdd}", "VSS vss 0 0"]
-    for name in names:
-        lines.append(f"V{name.upper()} {name} vss {{vdd}}")
-    return lines
-
-
-def _control(stop_s, step_s, vectors, data):
-    return [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        f"tran {step_s:g} {stop_s:g} 0 {step_s:g}",
-        f"wrdata {data} {' '.join(vectors)}",
-        ".endc",
-        ".end",
-    ]
-
-
-def _write_deck(workdir, name, lines):
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(workdir)
-    (workdir / name).write_text("\n".join(lines) + "\n")
-
-
-def quad_lanes(workdir, header, netlist, f_in_hz=8e9, settle_s=1.5e-9, stop_s=4e-9):
-    """Quadrature error at every lane load and the block supply currents."""
-    data = "quad.txt"
-    lines = ["* quadrature divider with lane loads"] + _includes(header, netlist)
-    lines += _supplies(["vdd_buf", "vdd_quad", "vdd_div", "vdd_lane", "vdd_conv"])
-    lines += _front_end(f_in_hz)
-    lines += [
-        "",
-        "* feedback divide-by-two and its dummy, loaded by the converter and the TSPC stage",
-        "XD2 ip in qp qn d2p d2n vid1 vid2 vidm1 vidm2 vdd_div vss div2_cml",
-        "XC d2p d2n c2c vic2c vdd_conv vss cml2cmos",
-        "XT c2c t2 vdd_conv vss tspc_div2",
-        "",
-        "* start every CML ring off its balance point",
-        ".ic v(xqd.ipw)={vdd} v(xqd.inw)={vdd-0.4} v(d2p)={vdd} v(d2n)={vdd-0.4}",
-        ".ic v(xd2.dmp)={vdd} v(xd2.dmn)={vdd-0.4}",
-        "",
-    ]
-    vectors = []
-    for lane in range(LANES):
-        vectors += [f"v(li{lane}p)", f"v(li{lane}n)", f"v(lq{lane}p)", f"v(lq{lane}n)"]
-    supplies = ["vdd_buf", "vdd_quad", "vdd_div", "vdd_lane", "vdd_conv"]
-    vectors += [f"i(v{name})" for name in supplies]
-    lines += _control(stop_s, 2.5e-12, vectors, data)
-    _write_deck(workdir, "quad.sp", lines)
-    run_ngspice(workdir, "quad.sp")
-
-    wave = read_wrdata(Path(workdir) / data, vectors)
-    t = wave["time"]
-    errors = []
-    for lane in range(LANES):
-        errors.append(quadrature_error_deg(
-            t, wave[f"v(li{lane}p)"], wave[f"v(li{lane}n)"], wave[f"v(lq{lane}p)"], wave[f"v(lq{lane}n)"], start=settle_s))
-    currents = {}
-    for name in supplies:
-        currents[name] = -mean_current_a(t, wave[f"i(v{name})"], settle_s, t[-1])
-    return {"errors_deg": errors, "currents_a": currents}
-
-
 def mean_current_a(t, i, start, stop):
     """Time average of a current over [start, stop]."""
     t = np.asarray(t, dtype=float)
@@ -214,54 +172,250 @@ def mean_current_a(t, i, start, stop):
     return float(np.trapezoid(i[mask], t[mask]) / (t[mask][-1] - t[mask][0]))
 
 
-def fb_chain(workdir, header, netlist, f_in_hz, release_s=0.5e-9, fb_cycles=2):
-    """Division ratio and latency from the tank to fb.
 
-    The netlist must hold vco_buffer, cml_latch, cml_latch_lp, lane_buffer,
-    cml2cmos, tspc_div2, div4_static, bias_gen and the kit cells they use.
-    """
-    data = "fb.txt"
-    fb_period = 32.0 / f_in_hz
-    stop_s = release_s + (fb_cycles + 0.7) * fb_period
-    lines = ["* feedback chain from the tank"] + _includes(header, netlist)
-    lines += _supplies(["vdd_buf", "vdd_quad", "vdd_lane"])
-    lines += _front_end(f_in_hz)
+
+# amplitude loop equilibrium
+
+class RootBracket:
+    """Illinois search for the zero of a function that changes sign once over [low, high]."""
+
+    def __init__(self, low, f_low, high, f_high):
+        if not low < high:
+            raise MeasureError("the bracket needs low below high")
+        if not (np.isfinite(f_low) and np.isfinite(f_high)):
+            raise MeasureError("non-finite value at a bracket end")
+        if f_low * f_high > 0:
+            raise MeasureError(f"no sign change between {low:g} and {high:g}")
+        self.low, self.f_low, self.high, self.f_high = low, f_low, high, f_high
+        self.kept = None
+
+    def width(self):
+        return self.high - self.low
+
+    def guess(self):
+        """Next point to try, by false position."""
+        if self.f_low == self.f_high:
+            return (self.low + self.high) / 2
+        return self.low - self.f_low * (self.high - self.low) / (self.f_high - self.f_low)
+
+    def update(self, x, f_x):
+        if not self.low <= x <= self.high:
+            raise MeasureError(f"{x:g} lies outside the bracket")
+        if not np.isfinite(f_x):
+            raise MeasureError(f"non-finite value at {x:g}")
+        # halve the kept end's value when the same end survives twice, so that the bracket closes from both sides
+        if f_x == 0:
+            self.low = self.high = x
+            self.f_low = self.f_high = 0.0
+        elif (f_x > 0) == (self.f_low > 0):
+            self.low, self.f_low = x, f_x
+            if self.kept == "high":
+                self.f_high /= 2
+            self.kept = "high"
+        else:
+            self.high, self.f_high = x, f_x
+            if self.kept == "low":
+                self.f_low /= 2
+            self.kept = "low"
+
+
+def mean_slope(t, v, start, stop):
+    """Mean slope of v over [start, stop] by a straight-line fit."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("garbled waveform for a slope")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("slope window outside the waveform")
+    mask = (t >= start) & (t <= stop)
+    if np.count_nonzero(mask) < 3:
+        raise MeasureError("too few points in the slope window")
+    return float(np.polyfit(t[mask], v[mask], 1)[0])
+
+
+# bench decks
+
+AMP_NODE = "xamp.vc"
+DETECTOR_NODE = "xamp.vpk"
+BAND = 3
+MAX_STEP_S = 2.5e-12
+# Judge the slope from 3 ns on, because the tank and the core's tail take a few ns to settle after the kick.
+SEARCH_STOP_S = 5e-9
+SEARCH_FROM_S = 3e-9
+SEARCH_RUNS = 10
+SEARCH_TOLERANCE_V = 4e-3
+SEARCH_STILL_V_PER_S = 0.2e6
+PARENTS = ("circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_divider.spice",
+           "benches/lane_load.spice")
+
+
+def _deck(title, header, netlist, vdd, bodies, initial, stop_s, vectors, data):
+    _, vmid, _ = control_window(vdd)
+    bits = [(BAND >> bit) & 1 for bit in range(3)]
+    lines = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    lines += [f".include {ROOT / name}" for name in PARENTS]
+    lines += [f".param vctrl_v={vmid:.6f} b0v={bits[0] * vdd:g} b1v={bits[1] * vdd:g} b2v={bits[2] * vdd:g}"]
+    lines += [f".include {ROOT / 'benches' / body}" for body in bodies]
+    lines += ["", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items())]
     lines += [
-        "",
-        "* reset, released through kit inverters",
-        f"VRS rs vss PULSE(0 {{vdd}} {release_s:g} 50p 50p 1 2)",
-        "XR1 rsb rs vdd vss sg13g2_inv_1",
-        "XR2 rst_n rsb vdd vss sg13g2_inv_1",
-        "",
-        "* feedback divider, I clocks it and Q its dummy",
-        "XFB ip in qp qn fb vid1 vid2 vidm1 vidm2 vic2c rst_n vdd vss fb_divider",
-        "XFL fbl fb vdd vss sg13g2_inv_1 ; detector input load",
-        "",
-        "* start every CML ring off its balance point",
-        ".ic v(xqd.ipw)={vdd} v(xqd.inw)={vdd-0.4} v(xfb.d2p)={vdd} v(xfb.d2n)={vdd-0.4}",
-        ".ic v(xfb.xd2.dmp)={vdd} v(xfb.xd2.dmn)={vdd-0.4}",
-        "",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(vectors)}",
+        f"tran 1p {stop_s:g} 0 {MAX_STEP_S:g}",
+        f"wrdata {data} {' '.join(vectors)}",
+        "quit",
+        ".endc",
+        ".end",
     ]
-    vectors = ["v(tankp)", "v(tankn)", "v(ip)", "v(in)", "v(xfb.d2p)", "v(xfb.d2n)", "v(xfb.c2c)", "v(xfb.t2)", "v(fb)"]
-    lines += _control(stop_s, 2.5e-12, vectors, data)
-    _write_deck(workdir, "fb.sp", lines)
-    run_ngspice(workdir, "fb.sp")
+    return "\n".join(lines) + "\n"
 
-    wave = read_wrdata(Path(workdir) / data, vectors)
+
+def _tank_start(vdd, vc):
+    """Amplitude loop at vc, the peak detector low and the rings off their balance points.
+
+    The peak detector starts well below its level, because it charges within a
+    cycle but discharges only at its sink current's slow rate.
+    """
+    return {AMP_NODE: vc, DETECTOR_NODE: vdd / 4, "xquad.ipw": vdd, "xquad.inw": vdd - 0.4}
+
+
+def amplitude_slope(workdir, header, netlist, vdd, vc):
+    """Slope of the amplitude loop's control node, started at vc, over a short run."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    vectors = [f"v({AMP_NODE})", "v(outp)", "v(outn)"]
+    deck = _deck("divider bench, amplitude loop search", header, netlist, vdd,
+                 ["divider_tank.spice", "divider_bias_loads.spice"],
+                 _tank_start(vdd, vc), SEARCH_STOP_S, vectors, "search.txt")
+    (workdir / "search.sp").write_text(deck)
+    run_ngspice(workdir, "search.sp")
+    wave = read_wrdata(workdir / "search.txt", vectors)
     t = wave["time"]
-    vdd = header_vdd(header)
-    tank = crossings(t, wave["v(tankp)"] - wave["v(tankn)"], 0.0)
-    quad = crossings(t, wave["v(ip)"] - wave["v(in)"], 0.0)
-    div2 = crossings(t, wave["v(xfb.d2p)"] - wave["v(xfb.d2n)"], 0.0)
-    conv = crossings(t, wave["v(xfb.c2c)"], vdd / 2)
-    tspc = crossings(t, wave["v(xfb.t2)"], vdd / 2)
-    fb = crossings(t, wave["v(fb)"], vdd / 2)
-    fb = fb[fb > release_s]
-    if fb.size == 0:
-        raise MeasureError("fb never rose after the reset")
-    if fb.size < 2:
-        raise MeasureError(f"only {fb.size} fb edges after the reset")
-    delays = [trace_latency([tank, quad, div2, conv, tspc, fb], edge) for edge in fb]
-    if max(delays) - min(delays) > 0.1 / f_in_hz:
-        raise MeasureError("fb latency differs between cycles")
-    return {"ratio": division_ratio(tank, fb), "delay_s": float(np.mean(delays)), "fb_edges": fb.size}
+    if t[-1] < 0.999 * SEARCH_STOP_S:
+        raise MeasureError(f"search run stopped at {t[-1]:g} s")
+    slope = mean_slope(t, wave[f"v({AMP_NODE})"], SEARCH_FROM_S, SEARCH_STOP_S)
+    amplitude = differential_peak(t, wave["v(outp)"], wave["v(outn)"], SEARCH_FROM_S)
+    return slope, amplitude
+
+
+def settle_amplitude(workdir, header, netlist, vdd, report=print):
+    """Control node value at which the amplitude loop stands still, by an Illinois search."""
+    low, high = 0.15, vdd - 0.25
+    f_low, _ = amplitude_slope(workdir, header, netlist, vdd, low)
+    f_high, _ = amplitude_slope(workdir, header, netlist, vdd, high)
+    report(f"amplitude loop: slope {f_low * 1e-6:+.3f} V/us at {low:.3f} V, {f_high * 1e-6:+.3f} V/us at {high:.3f} V")
+
+    # A loop that cannot reach its amplitude rests at the end that its control node runs to.
+    if f_low < 0 and f_high < 0:
+        report(f"amplitude loop: no rest point in the search range, the control node runs down to {low:.3f} V")
+        return low
+    if f_low > 0 and f_high > 0:
+        report(f"amplitude loop: no rest point in the search range, the control node runs up to {high:.3f} V")
+        return high
+    bracket = RootBracket(low, f_low, high, f_high)
+    for _ in range(SEARCH_RUNS - 2):
+        if bracket.width() < SEARCH_TOLERANCE_V:
+            break
+        x = bracket.guess()
+        f_x, amplitude = amplitude_slope(workdir, header, netlist, vdd, x)
+        report(f"amplitude loop: slope {f_x * 1e-6:+.3f} V/us at {x:.4f} V, tank {amplitude:.3f} V")
+        bracket.update(x, f_x)
+        if abs(f_x) < SEARCH_STILL_V_PER_S:
+            return x
+    if bracket.width() >= SEARCH_TOLERANCE_V:
+        raise MeasureError(f"amplitude loop search left a bracket of {bracket.width() * 1e3:.1f} mV")
+    return bracket.guess()
+
+
+QUAD_FROM_S = 1.5e-9
+QUAD_STOP_S = 4.5e-9
+RESET_S = 0.3e-9
+FB_PERIODS = 3.8
+SUPPLIES = ("vosc", "vbuf", "vquad", "viqd", "vlane", "vdiv", "vrx")
+
+
+def has_mismatch(header_text):
+    """True when a corner header loads the kit's mismatch sections."""
+    libraries = [line.split() for line in header_text.splitlines() if line.strip().lower().startswith(".lib")]
+    if not libraries:
+        raise MeasureError("the header loads no model library")
+    sections = [fields[-1].lower() for fields in libraries if len(fields) >= 3]
+    if len(sections) != len(libraries):
+        raise MeasureError("a .lib line of the header names no section")
+    return any(section.endswith("_mismatch") for section in sections)
+
+
+def lane_nodes(lane):
+    return {"I": (f"l{lane}ip", f"l{lane}in"), "Q": (f"l{lane}qp", f"l{lane}qn")}
+
+
+def divider_run(workdir, header, netlist, vdd, vc, with_fb):
+    """Oscillator, dividers, bus drivers and lanes, with the amplitude loop started at vc."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    stop_s = RESET_S + FB_PERIODS * 32 / 8e9 if with_fb else QUAD_STOP_S
+    nodes = ["outp", "outn", "ckp", "ckn", "ipl", "inl", "qpl", "qnl", "fb", "xfb.d2p", "xfb.d2n", "xfb.c2c",
+             "xfb.t2", AMP_NODE]
+    for lane in range(LANES):
+        for plus, minus in lane_nodes(lane).values():
+            nodes += [plus, minus]
+    vectors = [f"v({node})" for node in nodes] + [f"i({name})" for name in SUPPLIES]
+    initial = _tank_start(vdd, vc)
+    initial.update({"xfb.d2p": vdd, "xfb.d2n": vdd - 0.4, "xfb.xd2.dmp": vdd, "xfb.xd2.dmn": vdd - 0.4})
+    deck = _deck("divider bench, oscillator to the lanes", header, netlist, vdd,
+                 ["divider_tank.spice", "divider_lanes.spice"], initial, stop_s, vectors, "divider.txt")
+    (workdir / "divider.sp").write_text(deck)
+    run_ngspice(workdir, "divider.sp")
+    wave = read_wrdata(workdir / "divider.txt", vectors)
+    if wave["time"][-1] < 0.999 * stop_s:
+        raise MeasureError(f"divider run stopped at {wave['time'][-1]:g} s")
+    return measure_divider(wave, vdd, with_fb)
+
+
+def measure_divider(wave, vdd, with_fb):
+    t = wave["time"]
+    v = {name[2:-1]: values for name, values in wave.items() if name.startswith("v(")}
+    result = {
+        "frequency_hz": frequency(t, v["outp"] - v["outn"], 0.0, QUAD_FROM_S),
+        "tank_amplitude_v": differential_peak(t, v["outp"], v["outn"], QUAD_FROM_S),
+        "buffer_swing_v": differential_peak(t, v["ckp"], v["ckn"], QUAD_FROM_S),
+        "bus_swing_v": min(differential_peak(t, v["ipl"], v["inl"], QUAD_FROM_S),
+                           differential_peak(t, v["qpl"], v["qnl"], QUAD_FROM_S)),
+        "bus_edge_rate_v_per_s": min(edge_rate(t, v["ipl"], v["inl"], QUAD_FROM_S),
+                                     edge_rate(t, v["qpl"], v["qnl"], QUAD_FROM_S)),
+        "amp_drift_v": float(v[AMP_NODE][-1] - v[AMP_NODE][np.searchsorted(t, QUAD_FROM_S)]),
+    }
+
+    # edge spacings at every lane
+    lanes = []
+    for lane in range(LANES):
+        (ip, in_), (qp, qn) = lane_nodes(lane).values()
+        lanes.append(edge_spacings_deg(t, v[ip], v[in_], v[qp], v[qn], QUAD_FROM_S))
+    result["lanes"] = lanes
+    result["quad_error_deg"] = quad_error_deg(lanes)
+
+    # supply currents
+    result["currents_a"] = {name: -mean_current_a(t, wave[f"i({name})"], QUAD_FROM_S, t[-1]) for name in SUPPLIES}
+
+    # feedback count from the tank
+    if with_fb:
+        tank = crossings(t, v["outp"] - v["outn"], 0.0)
+        # The first edge after the reset can come a cycle off, so the count starts at the second.
+        fb = crossings(t, v["fb"], vdd / 2)
+        fb = fb[fb > RESET_S][1:]
+        if fb.size < 2:
+            raise MeasureError(f"only {fb.size} fb edges after the first one that follows the reset")
+        stages = [tank, crossings(t, v["ipl"] - v["inl"], 0.0), crossings(t, v["xfb.d2p"] - v["xfb.d2n"], 0.0),
+                  crossings(t, v["xfb.c2c"], vdd / 2), crossings(t, v["xfb.t2"], vdd / 2), fb]
+        delays = [trace_latency(stages, edge) for edge in fb]
+        result["fb_ratio"] = division_ratio(tank, fb)
+        result["fb_counts"] = [int(count) for count in cycles_per_period(tank, fb)]
+        result["fb_delay_s"] = float(np.mean(delays))
+        chain = {"outp": v["outp"], "outn": v["outn"], "ip": v["ipl"], "in": v["inl"], "d2p": v["xfb.d2p"],
+                 "d2n": v["xfb.d2n"], "c2c": v["xfb.c2c"], "t2": v["xfb.t2"], "fb": v["fb"]}
+        result["stage_counts"] = stage_counts(t, chain, QUAD_FROM_S, vdd)
+    return result

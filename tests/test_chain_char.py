@@ -55,15 +55,6 @@ def test_ratio_range_needs_span():
         chain_char.ratio_range(fb[:1], vco)
 
 
-def test_read_vdd(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* slow\n.temp 125\n.param vdd=1.14\n")
-    assert chain_char.read_vdd(header) == pytest.approx(1.14)
-    header.write_text("* slow\n.temp 125\n")
-    with pytest.raises(MeasureError):
-        chain_char.read_vdd(header)
-
-
 def test_stage_counts_of_an_ideal_chain():
     vdd = 1.2
     t = np.arange(0, 40e-9, 2.5e-12)

@@ -2,11 +2,19 @@ import numpy as np
 import pytest
 
 from healq.divider_char import (
+    SPACINGS,
+    RootBracket,
     cycles_per_period,
     division_ratio,
+    edge_rate,
+    edge_spacings_deg,
+    has_mismatch,
     header_vdd,
     last_edge_before,
     mean_current_a,
+    mean_slope,
+    measure_divider,
+    quad_error_deg,
     trace_latency,
     worst_signed,
 )
@@ -49,11 +57,12 @@ def test_ratio_of_thirty_two():
     assert division_ratio(clock, output) == 32.0
 
 
-def test_ratio_with_an_uneven_period_is_not_whole():
+def test_ratio_with_an_uneven_period_fails():
     clock = np.arange(200) * 1.0
     output = np.array([3.5, 35.5, 68.5])
     assert list(cycles_per_period(clock, output)) == [32, 33]
-    assert division_ratio(clock, output) == 32.5
+    with pytest.raises(MeasureError):
+        division_ratio(clock, output)
 
 
 def test_ratio_fails_when_the_input_stops_early():
@@ -123,3 +132,238 @@ def test_header_without_vdd_fails(tmp_path):
     header.write_text("* slow\n.temp 125\n.param vdda=1.14\n")
     with pytest.raises(MeasureError):
         header_vdd(header)
+
+
+# edge spacings
+
+PERIOD = 250e-12
+
+
+def square(t, delay, duty=0.5, rise=0.08):
+    """Differential clock of PERIOD that crosses zero rising at delay and falling duty later."""
+    phase = ((t - delay) / PERIOD + rise) % 1.0 - rise
+    return np.interp(phase, [-rise, rise, duty - rise, duty + rise, 1.0 - rise],
+                     [-1.0, 1.0, 1.0, -1.0, -1.0])
+
+
+def clocks(q_delay_deg=90.0, i_duty=0.5, q_duty=0.5):
+    t = np.arange(0, 12 * PERIOD, 0.5e-12)
+    i = square(t, 0.0, i_duty)
+    q = square(t, q_delay_deg / 360 * PERIOD, q_duty)
+    return t, i, q
+
+
+def test_spacings_of_exact_quadrature_are_zero():
+    t, i, q = clocks()
+    spacings = edge_spacings_deg(t, i, -i, q, -q, start=PERIOD)
+    for name in SPACINGS:
+        assert spacings[name] == pytest.approx(0.0, abs=0.02)
+
+
+def test_late_q_opens_the_rising_and_falling_spacings_after_i():
+    t, i, q = clocks(q_delay_deg=93.0)
+    spacings = edge_spacings_deg(t, i, -i, q, -q, start=PERIOD)
+    assert spacings["i_rise_q_rise"] == pytest.approx(3.0, abs=0.05)
+    assert spacings["q_rise_i_fall"] == pytest.approx(-3.0, abs=0.05)
+    assert spacings["i_fall_q_fall"] == pytest.approx(3.0, abs=0.05)
+    assert spacings["q_fall_i_rise"] == pytest.approx(-3.0, abs=0.05)
+
+
+def test_duty_error_shows_only_in_the_spacings_around_the_fall():
+    # I high for 52 % of the period moves I fall by 7.2 degrees
+    t, i, q = clocks(i_duty=0.52)
+    spacings = edge_spacings_deg(t, i, -i, q, -q, start=PERIOD)
+    assert spacings["i_rise_q_rise"] == pytest.approx(0.0, abs=0.05)
+    assert spacings["q_rise_i_fall"] == pytest.approx(7.2, abs=0.05)
+    assert spacings["i_fall_q_fall"] == pytest.approx(-7.2, abs=0.05)
+    assert spacings["q_fall_i_rise"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_swapped_legs_are_not_quadrature():
+    t, i, q = clocks()
+    with pytest.raises(MeasureError):
+        # Q inverted leads I, so the edges come out of order
+        edge_spacings_deg(t, i, -i, -q, q, start=PERIOD)
+
+
+def test_spacings_ignore_edges_before_the_start():
+    t, i, q = clocks(q_delay_deg=92.0)
+    q = np.where(t < 2 * PERIOD, square(t, 0.4 * PERIOD), q)
+    spacings = edge_spacings_deg(t, i, -i, q, -q, start=3 * PERIOD)
+    assert spacings["i_rise_q_rise"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_spacings_reject_garbled_input():
+    t, i, q = clocks()
+    with pytest.raises(MeasureError):
+        edge_spacings_deg(t, i, -i, q[:-1], -q[:-1])
+    broken = q.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        edge_spacings_deg(t, i, -i, broken, -q)
+    with pytest.raises(MeasureError):
+        edge_spacings_deg(t, i, -i, np.ones_like(q), -np.ones_like(q))
+    with pytest.raises(MeasureError):
+        edge_spacings_deg(t, i, -i, q, -q, start=t[-1] - PERIOD)
+
+
+def test_missing_q_edge_fails():
+    t, i, q = clocks()
+    q = np.where((t > 4 * PERIOD) & (t < 5 * PERIOD), q.min(), q)
+    with pytest.raises(MeasureError):
+        edge_spacings_deg(t, i, -i, q, -q)
+
+
+def test_quad_error_is_the_worst_spacing_of_any_lane_in_both_orders():
+    quiet = dict.fromkeys(SPACINGS, 0.2)
+    late = {"i_rise_q_rise": 1.0, "q_rise_i_fall": -2.5, "i_fall_q_fall": 1.2, "q_fall_i_rise": 0.3}
+    early = {"i_rise_q_rise": 2.0, "q_rise_i_fall": -1.0, "i_fall_q_fall": -0.5, "q_fall_i_rise": -0.5}
+    assert quad_error_deg([quiet, late, early]) == -2.5
+    assert quad_error_deg([early, late, quiet]) == -2.5
+    assert quad_error_deg([early, quiet]) == 2.0
+    assert quad_error_deg([quiet, early]) == 2.0
+
+
+def test_quad_error_rejects_a_lane_without_its_four_spacings():
+    with pytest.raises(MeasureError):
+        quad_error_deg([{"i_rise_q_rise": 1.0}])
+    with pytest.raises(MeasureError):
+        quad_error_deg([])
+
+
+# edge rate
+
+def test_edge_rate_of_a_sine():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    plus = 0.2 * np.sin(2 * np.pi * 4e9 * t)
+    rate = edge_rate(t, plus, -plus)
+    assert rate == pytest.approx(2 * np.pi * 4e9 * 0.4, rel=0.01)
+
+
+def test_edge_rate_takes_the_slower_edge_in_both_orders():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    phase = (t * 1e9) % 1
+    # rises over 0.2 ns, falls over 0.1 ns
+    slow_rise = np.interp(phase, [0, 0.2, 0.5, 0.6, 1.0], [-1, 1, 1, -1, -1])
+    assert edge_rate(t, slow_rise, np.zeros_like(t), 0.3e-9) == pytest.approx(10e9, rel=0.01)
+    slow_fall = np.interp(phase, [0, 0.1, 0.5, 0.7, 1.0], [-1, 1, 1, -1, -1])
+    assert edge_rate(t, slow_fall, np.zeros_like(t), 0.3e-9) == pytest.approx(10e9, rel=0.01)
+
+
+def test_edge_rate_needs_edges():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        edge_rate(t, np.ones_like(t), np.zeros_like(t))
+    with pytest.raises(MeasureError):
+        edge_rate(t, np.ones(10), np.zeros(10))
+
+
+# amplitude loop search
+
+def test_bracket_finds_the_rest_point_of_a_saturating_loop():
+    def slope(x):
+        return np.tanh((0.613 - x) / 0.02)
+    bracket = RootBracket(0.45, slope(0.45), 0.9, slope(0.9))
+    for _ in range(12):
+        x = bracket.guess()
+        bracket.update(x, slope(x))
+    assert bracket.guess() == pytest.approx(0.613, abs=2e-4)
+
+
+def test_bracket_works_for_a_rising_function_too():
+    bracket = RootBracket(0.0, -2.0, 1.0, 6.0)
+    for _ in range(12):
+        x = bracket.guess()
+        bracket.update(x, (x - 0.25) * 8)
+    assert bracket.guess() == pytest.approx(0.25, abs=1e-6)
+
+
+def test_bracket_without_a_sign_change_fails():
+    with pytest.raises(MeasureError):
+        RootBracket(0.0, 1.0, 1.0, 2.0)
+    with pytest.raises(MeasureError):
+        RootBracket(1.0, -1.0, 0.0, 1.0)
+    bracket = RootBracket(0.0, -1.0, 1.0, 1.0)
+    with pytest.raises(MeasureError):
+        bracket.update(1.5, 0.3)
+    with pytest.raises(MeasureError):
+        bracket.update(0.5, float("nan"))
+
+
+def test_mean_slope_uses_its_window():
+    t = np.linspace(0, 3e-9, 301)
+    v = np.where(t < 1.5e-9, 0.0, (t - 1.5e-9) * 2e6)
+    assert mean_slope(t, v, 1.5e-9, 3e-9) == pytest.approx(2e6, rel=1e-6)
+    assert mean_slope(t, v, 0.0, 1.4e-9) == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(MeasureError):
+        mean_slope(t, v, 2e-9, 4e-9)
+
+
+# corner header
+
+def test_mismatch_header_is_told_from_a_plain_one():
+    plain = ".lib /pdk/cornerMOSlv.lib mos_ss\n.lib /pdk/cornerRES.lib res_wcs\n.temp 125\n.param vdd=1.14\n"
+    sample = ".lib /pdk/cornerMOSlv.lib mos_ss_mismatch\n.lib /pdk/cornerRES.lib res_wcs_mismatch\n.option seed=3\n"
+    assert has_mismatch(plain) is False
+    assert has_mismatch(sample) is True
+
+
+def test_header_without_libraries_fails():
+    with pytest.raises(MeasureError):
+        has_mismatch(".temp 25\n.param vdd=1.2\n")
+    with pytest.raises(MeasureError):
+        has_mismatch(".lib /pdk/cornerMOSlv.lib\n")
+
+
+# whole divider run
+
+def divider_wave(q_late_deg=0.0, lane_q_late_deg=0.0, fb_ratio=32):
+    """Waveforms of an ideal divider run: 8 GHz tank, 4 GHz bus and lanes, feedback chain."""
+    t = np.arange(0, 15.5e-9, 1e-12)
+    vdd = 1.2
+    period = 250e-12
+
+    def clock(delay_deg, divide=1):
+        return square(t, delay_deg / 360 * period) if divide == 1 else np.interp(
+            ((t - 0.1e-9) / (divide * period)) % 1.0, [0, 0.02, 0.5, 0.52, 1.0], [-1, 1, 1, -1, -1])
+
+    tank = 0.4 * np.sin(2 * np.pi * 8e9 * t)
+    wave = {"time": t, "v(outp)": vdd + tank, "v(outn)": vdd - tank, "v(ckp)": vdd + tank / 2, "v(ckn)": vdd - tank / 2}
+    i_bus, q_bus = clock(0.0) * 0.2, clock(90.0 + q_late_deg) * 0.2
+    wave.update({"v(ipl)": vdd + i_bus, "v(inl)": vdd - i_bus, "v(qpl)": vdd + q_bus, "v(qnl)": vdd - q_bus})
+    for lane in range(4):
+        extra = lane_q_late_deg if lane == 2 else 0.0
+        q_lane = clock(90.0 + q_late_deg + extra) * 0.2
+        wave.update({f"v(l{lane}ip)": vdd + i_bus, f"v(l{lane}in)": vdd - i_bus,
+                     f"v(l{lane}qp)": vdd + q_lane, f"v(l{lane}qn)": vdd - q_lane})
+    d2 = clock(0.0, 2) * 0.2
+    wave.update({"v(xfb.d2p)": vdd + d2, "v(xfb.d2n)": vdd - d2})
+    wave["v(xfb.c2c)"] = vdd / 2 + clock(0.0, 2) * vdd / 2
+    wave["v(xfb.t2)"] = vdd / 2 + clock(0.0, 4) * vdd / 2
+    wave["v(fb)"] = vdd / 2 + clock(0.0, fb_ratio // 2) * vdd / 2
+    wave["v(xamp.vc)"] = np.full_like(t, 0.55)
+    for name in ("vosc", "vbuf", "vquad", "viqd", "vlane", "vdiv", "vrx"):
+        wave[f"i({name})"] = np.full_like(t, -2e-3)
+    return wave
+
+
+def test_divider_figures_of_an_ideal_run():
+    result = measure_divider(divider_wave(q_late_deg=1.5, lane_q_late_deg=-4.0), 1.2, True)
+    assert result["quad_error_deg"] == pytest.approx(-2.5, abs=0.05)
+    assert result["lanes"][0]["i_rise_q_rise"] == pytest.approx(1.5, abs=0.05)
+    assert result["fb_ratio"] == 32.0
+    assert result["frequency_hz"] == pytest.approx(8e9, rel=1e-3)
+    assert result["tank_amplitude_v"] == pytest.approx(0.8, rel=1e-3)
+    assert result["currents_a"]["viqd"] == pytest.approx(2e-3)
+
+
+def test_divider_figures_see_a_wrong_count():
+    assert measure_divider(divider_wave(fb_ratio=16), 1.2, True)["fb_ratio"] == 16.0
+
+
+def test_divider_figures_fail_without_feedback_edges():
+    wave = divider_wave()
+    wave["v(fb)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        measure_divider(wave, 1.2, True)
+    assert measure_divider(wave, 1.2, False)["quad_error_deg"] == pytest.approx(0.0, abs=0.05)

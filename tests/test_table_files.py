@@ -28,7 +28,6 @@ def test_spectrum_rejects_an_empty_file():
         loop_model.read_spectrum(CASES / "wrdata_empty.txt", ["onoise_spectrum"])
 
 
-@pytest.mark.xfail(strict=True, reason="read_spectrum reads a last row cut inside a number, 2e-11 becoming 2.0")
 def test_spectrum_rejects_a_cut_file():
     print("spectrum from a file cut inside its last number")
     with pytest.raises(loop_model.ModelError):
