@@ -1,0 +1,658 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+
+import os
+import resource
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from healq import loop_meas, noise_char, vco_char  # noqa: E402
+from healq import loop_model as model  # noqa: E402
+from healq.corner import control_window, header_at_temp, supply_of  # noqa: E402
+from healq.measure import MeasureError, crossings, read_wrdata, write_spiceinit  # noqa: E402
+from healq.pump_char import overlap_s, read_points  # noqa: E402
+
+RATIO = 32
+FREF_HZ = 250e6
+SPAN_HZ = (7.8e9, 8.2e9)
+FINE_WINDOW = 1024
+COUNT_ERRORS = (0, 1)
+COLD_C = -40
+HOT_C = 125
+SLOPE_STEP_V = 0.025
+WORKERS = 2
+TIMEOUT_S = 900
+BANDWIDTH_LIMITS_HZ = (3.5e6, 7e6)
+
+VCTRL_WIRE = "Cwire vctrl 0 20f ; vctrl wire estimate, 100 um"
+PARENTS = ("circuits/div2_cml.spice", "circuits/fb_divider.spice")
+
+
+def say(text):
+    print(text.replace("=", " is "), flush=True)
+
+
+def cpu_seconds():
+    """CPU of this process and of every ngspice run it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime + time.process_time()
+
+
+def run_ngspice(workdir, name, text):
+    """Run one deck in workdir and return its log."""
+    os.makedirs(workdir, exist_ok=True)
+    write_spiceinit(workdir)
+    deck = os.path.join(workdir, f"{name}.spice")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(workdir, f"{name}.log")
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+    with open(log_path) as handle:
+        output = handle.read()
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}), see {log_path}")
+    for line in output.splitlines():
+        if line.lower().startswith("error"):
+            raise MeasureError(f"{name}: {line.strip()}")
+    return output
+
+
+class Corner:
+    """Header, netlist, ports and window of the corner."""
+
+    def __init__(self, header, netlist, workdir):
+        self.header = header
+        self.netlist = netlist
+        self.workdir = workdir
+        with open(header) as handle:
+            self.header_text = handle.read()
+        with open(netlist) as handle:
+            text = handle.read()
+        for name in PARENTS:
+            with open(os.path.join(ROOT, name)) as handle:
+                text += handle.read()
+        self.ports = {cell: model.subckt_ports(text, cell) for cell in
+                      ("bias_gen", "cp", "loop_filter", "vctrl_ref", "window_cmp", "vco_core", "coil",
+                       "amp_ctrl", "pfd", "ref_rx", "fb_divider")}
+        self.codes = model.pump_code_ports(self.ports["cp"])
+        self.vdd = supply_of(self.header_text)
+        self.vlo, self.vmid, self.vhi = control_window(self.vdd)
+        self.taps = (model.gain_tap(self.vdd, -1), model.gain_tap(self.vdd, 1))
+
+    def header_at(self, temp):
+        """Path of the header at temp, written whole before it appears, because two threads may ask."""
+        path = os.path.join(self.workdir, f"header_{temp:g}.spice")
+        if not os.path.exists(path):
+            partial = f"{path}.{threading.get_ident()}"
+            with open(partial, "w") as handle:
+                handle.write(header_at_temp(self.header_text, temp))
+            os.replace(partial, path)
+        return path
+
+    def bias(self, used):
+        """bias_gen with the named outputs used and every other one into its own 0 V sink."""
+        nets = {"en": "vdd", "vdd": "vdd", "vss": "0", **used}
+        spares = []
+
+        def spare(port):
+            spares.append(port)
+            return f"sp_{port}"
+        line = model.instance("Xbias", "bias_gen", self.ports["bias_gen"], nets, spare)
+        sinks = "\n".join(f"Vsp_{port} sp_{port} 0 0" for port in spares)
+        return f"{line}\n{sinks}"
+
+    def pump(self, nets, code_nets):
+        nets = dict(nets)
+        for bit, port in enumerate(self.codes):
+            nets[port] = code_nets[bit]
+        return model.instance("Xcp", "cp", self.ports["cp"], nets)
+
+
+# oscillator
+
+def settle_group(corner, folder, temp, points, start=None):
+    """(band, vctrl) points at one temperature in order, each starting from amp_ctrl's last state."""
+    header = corner.header_at(temp)
+    vc, slope = start if start else (None, None)
+    results = []
+    for band, vctrl in points:
+        tag = f"b{band}_t{temp:g}_v{vctrl * 1000:.0f}".replace("-", "m")
+        result = vco_char.settle_point(os.path.join(folder, tag), header, corner.netlist, band, vctrl,
+                                       None, vc, slope)
+        vc, slope = result["start_vc"], result["slope"]
+        results.append(result)
+        say(f"band {band} at {temp:g} C, {vctrl:.4f} V: {result['frequency'] / 1e9:.4f} GHz, "
+            f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
+    return results
+
+
+def run_groups(corner, folder, groups):
+    """Each group is (temp, points, start); at most WORKERS groups at once."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(settle_group, corner, folder, *group) for group in groups]
+        return [job.result() for job in jobs]
+
+
+def oscillator(corner):
+    """Tuning at both temperature ends: vmid of every band, then the bands that serve 7.8 to 8.2 GHz."""
+    folder = os.path.join(corner.workdir, "tuning")
+    temps = (COLD_C, HOT_C)
+    count_hz = RATIO * FREF_HZ / FINE_WINDOW
+
+    # every band at vmid, one temperature a group
+    groups = [(temp, [(band, corner.vmid) for band in range(vco_char.BANDS)], None) for temp in temps]
+    middles = {}
+    for temp, runs in zip(temps, run_groups(corner, folder, groups)):
+        for band, run in enumerate(runs):
+            middles[(band, temp)] = run
+
+    # gain taps of the bands that serve the span
+    serving = []
+    for temp in temps:
+        mids = [middles[(band, temp)]["frequency"] for band in range(vco_char.BANDS)]
+        for band in range(vco_char.BANDS):
+            targets = model.band_targets(mids, band, count_hz, *SPAN_HZ)
+            if targets:
+                serving.append((band, temp, targets))
+    volts = list(corner.taps)
+    groups = [(temp, [(band, v) for v in volts], (middles[(band, temp)]["start_vc"], middles[(band, temp)]["slope"]))
+              for band, temp, _ in serving]
+    window_runs = run_groups(corner, folder, groups)
+
+    # lock points at both ends of each band's targets, from a quadratic through vmid and the taps
+    cases = []
+    for (band, temp, targets), runs in zip(serving, window_runs):
+        curve = {corner.vmid: middles[(band, temp)]["frequency"]}
+        curve.update({v: r["frequency"] for v, r in zip(volts, runs)})
+        points = sorted(curve.items())
+        locks = []
+        for target in targets:
+            _, vlock = loop_meas.lock_point([p[0] for p in points], [p[1] for p in points], target,
+                                            corner.vlo, corner.vhi)
+            locks.append((target, vlock))
+        cases.append({"band": band, "temp": temp, "curve": curve, "locks": locks, "last": runs[-1]})
+
+    # Take Kvco from the quadratic's slope where the lock point lies between the taps, because at
+    # typical it lay within 1.6 % of slopes measured 25 mV either side of each lock point. Measure
+    # it those 25 mV either side where the lock point lies beyond a tap.
+    slope_groups, beyond = [], []
+    for case in cases:
+        outside = [v for _, v in case["locks"] if not corner.taps[0] <= v <= corner.taps[1]]
+        if outside:
+            last = case["last"]
+            slope_groups.append((case["temp"], [(case["band"], v + s * SLOPE_STEP_V) for v in outside for s in (-1, 1)],
+                                 (last["start_vc"], last["slope"])))
+            beyond.append((case, outside))
+    measured = {}
+    for (case, outside), runs in zip(beyond, run_groups(corner, folder, slope_groups)):
+        for k, v in enumerate(outside):
+            measured[(case["band"], case["temp"], v)] = vco_char.local_slope(
+                runs[2 * k]["frequency"], runs[2 * k + 1]["frequency"], 2 * SLOPE_STEP_V)
+    for case in cases:
+        volts_here, freqs_here = zip(*sorted(case["curve"].items()))
+        case["kvco"] = [measured.get((case["band"], case["temp"], v)) or model.local_gain(volts_here, freqs_here, v)
+                        for _, v in case["locks"]]
+    return middles, cases
+
+
+# pump
+
+def pump_deck(corner, header, volts):
+    steps = []
+    for code in range(2 ** len(corner.codes)):
+        bits = [(code >> k) & 1 for k in range(len(corner.codes))]
+        steps.append("\n".join(f"alter vcode{k} dc={bit * corner.vdd}" for k, bit in enumerate(bits)))
+        for state, (up, dn) in (("up", (corner.vdd, 0)), ("dn", (0, corner.vdd))):
+            steps.append(f"alter vup dc={up}\nalter vupb dc={corner.vdd - up}\n"
+                         f"alter vdn dc={dn}\nalter vdnb dc={corner.vdd - dn}")
+            sign = "" if state == "up" else "-"
+            for index, level in enumerate(volts):
+                steps.append(f"alter vforce dc={level:.6f}\nop\nlet current = {sign}i(vforce)\n"
+                             f"echo \"point i{state}_{code}_{index} $&current\"")
+    codes = "\n".join(f"Vcode{k} code{k} 0 0" for k in range(len(corner.codes)))
+    pump = corner.pump({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "out": "out", "en": "vdd",
+                        "ibias": "ibcp", "vdd": "vdd", "vss": "0"},
+                       [f"code{k}" for k in range(len(corner.codes))])
+    return f"""pump currents for every code
+.include {header}
+.include {corner.netlist}
+Vdd vdd 0 {{vdd}}
+{corner.bias({"icp": "ibcp"})}
+
+* switch states through 50 ohm
+Vup up_src 0 0
+Rup up_src up 50
+Vupb upb_src 0 {corner.vdd}
+Rupb upb_src upb 50
+Vdn dn_src 0 0
+Rdn dn_src dn 50
+Vdnb dnb_src 0 {corner.vdd}
+Rdnb dnb_src dnb 50
+{codes}
+
+* pump into a forcing source
+{pump}
+Rforce out force 10
+Vforce force 0 {corner.vmid}
+
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def pump_currents(corner, temp):
+    """Up and down currents of every code over vlo, the taps, vmid and vhi."""
+    volts = [corner.vlo, corner.taps[0], corner.vmid, corner.taps[1], corner.vhi]
+    folder = os.path.join(corner.workdir, "pump")
+    points = read_points(run_ngspice(folder, f"currents_{temp:g}", pump_deck(corner, corner.header_at(temp), volts)))
+    table = {}
+    for code in range(2 ** len(corner.codes)):
+        try:
+            up = [points[f"iup_{code}_{k}"] for k in range(len(volts))]
+            down = [points[f"idn_{code}_{k}"] for k in range(len(volts))]
+        except KeyError as missing:
+            raise MeasureError(f"pump run at {temp:g} C lacks {missing}")
+        table[code] = (volts, up, down)
+    return table
+
+
+def noise_deck(corner, header, vctrl, code):
+    bits = [(code >> k) & 1 for k in range(len(corner.codes))]
+    pump = corner.pump({"up": "vdd", "upb": "0", "dn": "vdd", "dnb": "0", "out": "out", "en": "vdd",
+                        "ibias": "ibcp", "vdd": "vdd", "vss": "0"},
+                       ["vdd" if bit else "0" for bit in bits])
+    return f"""pump noise with up and down on, code {code}
+.include {header}
+.include {corner.netlist}
+Vdd vdd 0 {{vdd}}
+{corner.bias({"icp": "ibcp"})}
+{pump}
+* A noiseless 1 ohm sense makes the output voltage density equal the current density.
+Rsense out force 1 noisy=0
+Vforce force 0 dc {vctrl:.6f} ac 1
+.control
+noise v(out,force) vforce dec 10 10k 100meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata pump_noise_{code}.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def pump_noise(corner, temp, vctrl, code):
+    """Pump output current density in A^2/Hz with both sources on."""
+    folder = os.path.join(corner.workdir, "pump", f"noise_{temp:g}")
+    run_ngspice(folder, f"noise_{code}", noise_deck(corner, corner.header_at(temp), vctrl, code))
+    data = model.read_spectrum(os.path.join(folder, f"pump_noise_{code}.txt"), ["onoise_spectrum"])
+    freqs = data["frequency"]
+    density = data["onoise_spectrum"] ** 2
+    if freqs[0] > 10e3 * 1.01 or freqs[-1] < 100e6 * 0.99:
+        raise MeasureError("pump noise does not span 10 kHz to 100 MHz")
+    return freqs, density
+
+
+# filter and vctrl node
+
+def node_deck(corner, header, with_node):
+    filter_line = model.instance("Xlf", "loop_filter", corner.ports["loop_filter"], {"vctrl": "vctrl", "vss": "0"})
+    node = ""
+    if with_node:
+        pump = corner.pump({"up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "out": "vctrl", "en": "vdd",
+                            "ibias": "ibcp", "vdd": "vdd", "vss": "0"}, ["0"] * len(corner.codes))
+        ref = model.instance("Xref", "vctrl_ref", corner.ports["vctrl_ref"],
+                             {"vctrl": "vctrl", "hold": "0", "holdb": "vdd", "vmid": "vmid", "vlo": "vlo",
+                              "vhi": "vhi", "vdd": "vdd", "vss": "0", "gain": "0", "gainb": "vdd",
+                              "gain_up": "0"})
+        cmp = model.instance("Xcmp", "window_cmp", corner.ports["window_cmp"],
+                             {"vctrl": "vctrl", "vlo": "vlo", "vhi": "vhi", "hi": "hi", "lo": "lo",
+                              "ibias": "ibcmp", "vdd": "vdd", "vss": "0"})
+        # Hold the tail off, because the pair's negative resistance at the unstable operating point
+        # reaches vctrl through the varactor and is not there while the tank oscillates.
+        core = model.instance("Xcore", "vco_core", corner.ports["vco_core"],
+                              {"outp": "outp", "outn": "outn", "vctrl": "vctrl", "b0": "0", "b1": "0",
+                               "b2": "vdd", "itail": "0", "vdd": "vdd", "vss": "0"})
+        coil = model.instance("Xcoil", "coil", corner.ports["coil"],
+                              {"outp": "outp", "outn": "outn", "ct": "vdd", "vss": "0"})
+        node = f"""
+* every other block on vctrl, pump off, hold low
+{corner.bias({"icp": "ibcp", "icmp": "ibcmp"})}
+{pump}
+{ref}
+{cmp}
+{core}
+{coil}
+{VCTRL_WIRE}
+"""
+    return f"""vctrl node admittance
+.include {header}
+.include {corner.netlist}
+Vdd vdd 0 {{vdd}}
+Vprobe vctrl 0 dc {corner.vmid:.6f} ac 1
+{filter_line}
+{node}
+.control
+ac dec 5 1k 100meg
+let admittance = -i(vprobe)
+set wr_singlescale
+set wr_vecnames
+wrdata node.txt real(admittance) imag(admittance)
+.endc
+.end
+"""
+
+
+def node_admittance(corner, temp, with_node):
+    folder = os.path.join(corner.workdir, "node", f"{'node' if with_node else 'filter'}_{temp:g}")
+    run_ngspice(folder, "node", node_deck(corner, corner.header_at(temp), with_node))
+    data = model.read_spectrum(os.path.join(folder, "node.txt"), ["real(admittance)", "imag(admittance)"])
+    return data["frequency"], data["real(admittance)"] + 1j * data["imag(admittance)"]
+
+
+def filter_values(corner, temp):
+    """R, C1 and C2 of the filter, and C2 with every other block on vctrl."""
+    freqs, alone = node_admittance(corner, temp, False)
+    node_freqs, node = node_admittance(corner, temp, True)
+    if not np.array_equal(freqs, node_freqs):
+        raise MeasureError("the two vctrl runs differ in frequency")
+    r, c1, c2 = model.fit_filter(freqs, alone)
+    return (r, c1, c2), (r, c1, c2 + model.node_capacitance(freqs, node, alone))
+
+
+# divider delay
+
+def divider_deck(corner, header):
+    period = 1 / (RATIO * FREF_HZ / 2)
+    high = corner.vdd - 0.05
+    divider = model.instance("Xfb", "fb_divider", corner.ports["fb_divider"],
+                             {"ckp": "ckp", "ckn": "ckn", "dckp": "dckp", "dckn": "dckn", "fb": "fb",
+                              "ib1": "id1", "ib2": "id2", "ibd1": "idm1", "ibd2": "idm2", "ic2c": "ic2c",
+                              "rst_n": "rst_n", "vdd": "vdd", "vss": "0"})
+    includes = "\n".join(f".include {os.path.join(ROOT, name)}" for name in PARENTS)
+    sources = []
+    for name, phase in (("ckp", 0), ("ckn", 180), ("dckp", 90), ("dckn", 270)):
+        delay = period * phase / 360
+        sources.append(f"V{name} s_{name} 0 SIN({high - 0.2:.4f} 0.2 {1 / period:g} {delay:g})")
+        sources.append(f"R{name} s_{name} {name} 50")
+    return f"""feedback divider delay
+.include {header}
+.include {corner.netlist}
+{includes}
+Vdd vdd 0 {{vdd}}
+{corner.bias({"id1": "id1", "id2": "id2", "idm1": "idm1", "idm2": "idm2", "ic2c": "ic2c"})}
+
+* 4 GHz I and Q at CML levels through 50 ohm
+{chr(10).join(sources)}
+Vrst rst_n 0 PULSE(0 {{vdd}} 0.3n 30p 30p 1 2)
+{divider}
+Cfb fb 0 10f ; detector input and wire estimate
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 12n 0 2.5p
+wrdata divider.txt v(ckp) v(ckn) v(xfb.d2pw) v(xfb.d2nw) v(xfb.c2c) v(xfb.t2) v(fb)
+.endc
+.end
+"""
+
+
+def divider_delay(corner, temp):
+    """Delay from a 4 GHz input crossing to the fb rising edge that it clocks, stage by stage.
+
+    Each stage is timed from the clock edge just before each of its output edges, which holds while
+    its delay is shorter than the spacing of the edges that clock it, and the stages are added.
+    """
+    folder = os.path.join(corner.workdir, "divider", f"t{temp:g}")
+    run_ngspice(folder, "divider", divider_deck(corner, corner.header_at(temp)))
+    names = ["v(ckp)", "v(ckn)", "v(xfb.d2pw)", "v(xfb.d2nw)", "v(xfb.c2c)", "v(xfb.t2)", "v(fb)"]
+    data = read_wrdata(os.path.join(folder, "divider.txt"), names)
+    t = data["time"]
+    keep = t > 3e-9
+    t = t[keep]
+    level = corner.vdd / 2
+    clock = crossings(t, (data["v(ckp)"] - data["v(ckn)"])[keep], 0.0, "both")
+    half = crossings(t, (data["v(xfb.d2pw)"] - data["v(xfb.d2nw)"])[keep], 0.0, "both")
+    cmos = crossings(t, data["v(xfb.c2c)"][keep], level, "both")
+    cmos_rise = crossings(t, data["v(xfb.c2c)"][keep], level, "rise")
+    tspc = crossings(t, data["v(xfb.t2)"][keep], level, "both")
+    tspc_rise = crossings(t, data["v(xfb.t2)"][keep], level, "rise")
+    fb = crossings(t, data["v(fb)"][keep], level, "rise")
+    if fb.size < 2:
+        raise MeasureError(f"divider at {temp:g} C gives {fb.size} feedback edges after 3 ns")
+    if np.any(np.abs(np.diff(fb) * RATIO * FREF_HZ / 2 - RATIO / 2) > 0.1):
+        raise MeasureError(f"divider at {temp:g} C does not divide by {RATIO // 2} from 4 GHz")
+    stages = [model.stage_delay(clock, half), model.stage_delay(half, cmos),
+              model.stage_delay(cmos_rise, tspc), model.stage_delay(tspc_rise, fb)]
+    slew = model.edge_slew(t, data["v(fb)"][keep], level)
+    return sum(stages), stages, slew
+
+
+# detector transient: pump duty and edge rates
+
+def detector_deck(corner, header):
+    period = 1 / FREF_HZ
+    edge = 30e-12
+    pump = corner.pump({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "out": "vctrl", "en": "vdd",
+                        "ibias": "ibcp", "vdd": "vdd", "vss": "0"}, ["0"] * len(corner.codes))
+    filter_line = model.instance("Xlf", "loop_filter", corner.ports["loop_filter"], {"vctrl": "vctrl", "vss": "0"})
+    return f"""detector and pump, edges aligned
+.include {header}
+.include {corner.netlist}
+Vdd vdd 0 {{vdd}}
+{corner.bias({"icp": "ibcp"})}
+
+* reference and feedback from one source phase, each through its own receiver
+Vref rsrc 0 PULSE(0 {{vdd}} 1n {edge:g} {edge:g} {period / 2 - edge:g} {period:g})
+Rref rsrc rin 50
+Xrxr rin ref vdd 0 ref_rx
+Rfb rsrc fin 50
+Xrxf fin fb vdd 0 ref_rx
+Xpfd ref fb up upb dn dnb vdd 0 pfd
+{pump}
+{filter_line}
+.ic v(vctrl)={corner.vmid:.6f} v(xlf.nz)={corner.vmid:.6f}
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {1e-9 + 3.5 * period:g} 0 5p
+wrdata detector.txt v(ref) v(fb) v(up) v(dn)
+.endc
+.end
+"""
+
+
+def detector(corner):
+    folder = os.path.join(corner.workdir, "detector")
+    run_ngspice(folder, "detector", detector_deck(corner, corner.header))
+    data = read_wrdata(os.path.join(folder, "detector.txt"), ["v(ref)", "v(fb)", "v(up)", "v(dn)"])
+    t = data["time"]
+    start = 1e-9 + 1 / FREF_HZ
+    window = t >= start
+    level = corner.vdd / 2
+    overlap = overlap_s(t, data["v(up)"], data["v(dn)"], level, start)
+    slews = {name: model.edge_slew(t[window], data[f"v({name})"][window], level) for name in ("ref", "up", "dn")}
+    return overlap, slews
+
+
+# budget
+
+def oscillator_noise(corner):
+    """The oscillator's own estimate at this corner, from its ISF run, split by offset slope.
+
+    The upconverted flicker falls 30 dB a decade and every other source 20, all given at 1 MHz.
+    """
+    result = noise_char.oscillator_noise(os.path.join(corner.workdir, "isf"), corner.header, corner.netlist,
+                                         corner.vdd, report=lambda text: say(f"isf: {text}"))
+    total = result["pn_1mhz_dbc"]
+    flicker = result["sources"]["upconverted"]
+    white = model.rad2_to_dbc(model.dbc_to_rad2(total) - model.dbc_to_rad2(flicker))
+    return {"pn_1mhz_dbc": total, "white_1mhz_dbc": float(white), "flicker_1mhz_dbc": flicker,
+            "cpu_s": result.get("cpu_s", float("nan"))}
+
+
+def main():
+    started = time.time()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    workdir = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and workdir):
+        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    corner = Corner(*map(os.path.abspath, (header, netlist, workdir)))
+    name = os.environ.get("SIGNOFF_CORNER", "hand run")
+    say(f"model bench at {name}: vdd {corner.vdd:g} V, window {corner.vlo:.4f} to {corner.vhi:.4f} V, "
+        f"taps {corner.taps[0]:.4f} and {corner.taps[1]:.4f} V, pump codes {len(corner.codes)} bits")
+    temps = (COLD_C, HOT_C)
+
+    # characterise the pump, filter, divider and detector first, because they are quick
+    pumps = {temp: pump_currents(corner, temp) for temp in temps}
+    say("pump currents measured at both temperature ends")
+    filters, nodes = {}, {}
+    for temp in temps:
+        filters[temp], nodes[temp] = filter_values(corner, temp)
+    for temp in temps:
+        r, c1, c2 = filters[temp]
+        say(f"filter at {temp:g} C: R {r / 1e3:.3f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
+            f"C2 with the vctrl node {nodes[temp][2] * 1e12:.3f} pF")
+    delays, fb_slews = {}, []
+    for temp in temps:
+        delays[temp], stages, fb_slew = divider_delay(corner, temp)
+        fb_slews.append(fb_slew)
+        say(f"divider delay at {temp:g} C: {delays[temp] * 1e12:.0f} ps, stages "
+            + ", ".join(f"{stage * 1e12:.0f}" for stage in stages) + f" ps, fb edge {fb_slew / 1e9:.1f} V/ns")
+    overlap, detector_slews = detector(corner)
+    slews = {"reference": detector_slews["ref"], "detector": min(detector_slews["up"], detector_slews["dn"]),
+             "divider": min(fb_slews)}
+    say(f"detector: overlap {overlap * 1e12:.0f} ps, slowest edges "
+        + ", ".join(f"{k} {v / 1e9:.1f} V/ns" for k, v in slews.items()) + " (fb from the divider run)")
+
+    say(f"pump, filter, divider and detector runs took {cpu_seconds():.0f} s of CPU")
+
+    # oscillator noise, then tuning
+    before = cpu_seconds()
+    osc = oscillator_noise(corner)
+    say(f"oscillator estimate at the corner: {osc['pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz, "
+        f"{osc['flicker_1mhz_dbc']:.1f} of it upconverted flicker, {cpu_seconds() - before:.0f} s of CPU")
+    before = cpu_seconds()
+    middles, cases = oscillator(corner)
+    say(f"tuning runs took {cpu_seconds() - before:.0f} s of CPU")
+
+    # evaluate every case with the code that the calibration picks
+    results = evaluate(corner, cases, pumps, nodes, delays, osc, overlap, slews)
+    print_figures(corner, results, pumps, filters, nodes, delays, overlap, started)
+
+
+def evaluate(corner, cases, pumps, nodes, delays, osc, overlap, slews):
+    """Loop figures and jitter of every lock point and count, with the code that the logic picks."""
+    freqs = model.jitter_grid()
+    results = []
+    noise_cache = {}
+    for case in cases:
+        temp = case["temp"]
+        f_vmid = case["curve"][corner.vmid]
+        for (target, vlock), kvco in zip(case["locks"], case["kvco"]):
+            side = model.gain_side(f_vmid, target)
+            f_tap = case["curve"][corner.taps[0] if side < 0 else corner.taps[1]]
+            fref = target / RATIO
+            for error in COUNT_ERRORS:
+                count = model.gain_count(f_vmid, f_tap, side, RATIO, fref, count_error=error)
+                code = model.pick_code(count)
+                if code not in pumps[temp]:
+                    raise MeasureError(f"the logic picks code {code}, which the pump's {len(corner.codes)} bits lack")
+                icp = model.pump_current_at(*pumps[temp][code], vlock)
+                r, c1, c2 = nodes[temp]
+                loop = model.Loop(icp, r, c1, c2, kvco, RATIO, fref, delays[temp])
+                key = (temp, code)
+                if key not in noise_cache:
+                    noise_cache[key] = pump_noise(corner, temp, corner.vmid, code)
+                pump_f, pump_density = noise_cache[key]
+                sources = model.budget_sources(loop, freqs, temp, (osc["white_1mhz_dbc"], osc["flicker_1mhz_dbc"]),
+                                               pump_f, pump_density, overlap, slews)
+                jitter = model.jitter_budget(sources, freqs, target)
+                results.append({"temp": temp, "band": case["band"], "target": target, "vlock": vlock,
+                                "kvco": kvco, "count": count, "code": code, "icp": icp,
+                                "bandwidth": model.bandwidth_hz(loop), "margin": model.phase_margin_deg(loop),
+                                "crossover": model.crossover_hz(loop), "jitter": jitter})
+                last = results[-1]
+                say(f"{temp:g} C band {case['band']} at {target / 1e9:.4f} GHz: vctrl {vlock:.4f} V, "
+                    f"Kvco {kvco / 1e6:.0f} MHz/V, count {count}, code {code}, Icp {icp * 1e6:.1f} uA, "
+                    f"bandwidth {last['bandwidth'] / 1e6:.2f} MHz, margin {last['margin']:.1f} deg, "
+                    f"jitter {jitter['total'] * 1e12:.3f} ps")
+    if not results:
+        raise MeasureError("no band serves 7.8 to 8.2 GHz at either temperature end")
+    return results
+
+
+
+def print_figures(corner, results, pumps, filters, nodes, delays, overlap, started):
+    bandwidths = [r["bandwidth"] for r in results]
+    worst_bw = model.worst_bandwidth(bandwidths, *BANDWIDTH_LIMITS_HZ)
+    worst_margin = min(results, key=lambda r: r["margin"])
+    worst_jitter = max(results, key=lambda r: r["jitter"]["total"])
+    kvcos = [r["kvco"] for r in results]
+    codes = [r["code"] for r in results]
+    cpu_s = cpu_seconds()
+
+    say("every figure below comes from the linear model with block parameters simulated at this corner "
+        "(schematic); jitter is an estimate")
+    figures = {
+        "bandwidth_mhz": worst_bw / 1e6,
+        "bandwidth_min_mhz": min(bandwidths) / 1e6,
+        "bandwidth_max_mhz": max(bandwidths) / 1e6,
+        "phase_margin_deg": worst_margin["margin"],
+        "crossover_min_mhz": min(r["crossover"] for r in results) / 1e6,
+        "jitter_ps": worst_jitter["jitter"]["total"] * 1e12,
+    }
+    for source, value in worst_jitter["jitter"].items():
+        if source != "total":
+            figures[f"jitter_{source}_ps"] = value * 1e12
+    figures.update({
+        "kvco_min_mhz_per_v": min(kvcos) / 1e6,
+        "kvco_max_mhz_per_v": max(kvcos) / 1e6,
+        "code_min": min(codes),
+        "code_max": max(codes),
+        "cases": len(results),
+        "divider_delay_ps": max(delays.values()) * 1e12,
+        "pump_overlap_ps": overlap * 1e12,
+    })
+    for temp in (COLD_C, HOT_C):
+        tag = "cold" if temp < 25 else "hot"
+        r, c1, c2 = filters[temp]
+        figures[f"filter_r_{tag}_kohm"] = r / 1e3
+        figures[f"filter_c1_{tag}_pf"] = c1 * 1e12
+        figures[f"filter_c2_{tag}_pf"] = c2 * 1e12
+        figures[f"vctrl_c_{tag}_pf"] = nodes[temp][2] * 1e12
+    for code in sorted(pumps[COLD_C]):
+        figures[f"icp_code{code}_cold_ua"] = model.pump_current_at(*pumps[COLD_C][code], corner.vmid) * 1e6
+        figures[f"icp_code{code}_hot_ua"] = model.pump_current_at(*pumps[HOT_C][code], corner.vmid) * 1e6
+    figures["cpu_s"] = cpu_s
+    say(f"worst bandwidth at {worst_bw / 1e6:.2f} MHz, worst margin {worst_margin['temp']:g} C band "
+        f"{worst_margin['band']} at {worst_margin['target'] / 1e9:.4f} GHz, worst jitter {worst_jitter['temp']:g} C "
+        f"band {worst_jitter['band']} at {worst_jitter['target'] / 1e9:.4f} GHz; "
+        f"{time.time() - started:.0f} s wall, {cpu_s:.0f} s CPU")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, model.ModelError, subprocess.TimeoutExpired, OSError) as problem:
+        print(f"model bench failed: {problem}".replace("=", " is "), file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,522 @@
+"""Loop model tests"""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from healq import loop_model as model
+
+ICP = 150e-6
+R = 6.2e3
+C1 = 28e-12
+C2 = 1.5e-12
+KVCO = 780e6
+N = 32
+FREF = 250e6
+TINY_C2 = 1e-17
+
+
+def second_order(icp, r, c1, kvco, n):
+    """Natural frequency and damping of the loop with C2 left out."""
+    gain = icp * kvco / n
+    omega = math.sqrt(gain / c1)
+    zeta = gain * r / (2 * omega)
+    return omega, zeta
+
+
+# phase-step response
+
+def test_step_matches_second_order_closed_form():
+    omega, zeta = second_order(ICP, R, C1, KVCO, N)
+    assert zeta < 1
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    times = np.linspace(0, 1.5e-6, 301)
+    expected = 100e-12 * np.exp(-zeta * omega * times) * (
+        np.cos(damped * times) - zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * times))
+    got = model.phase_error_response(ICP, R, C1, TINY_C2, KVCO, N, FREF, times, 100e-12)
+    assert np.max(np.abs(got - expected)) < 0.2e-12
+
+
+def test_step_starts_at_the_lag_and_overshoots_below_zero():
+    times = np.linspace(0, 2e-6, 2001)
+    got = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 240e-12)
+    assert got[0] == pytest.approx(240e-12, rel=1e-9)
+    assert got.min() < -5e-12
+    assert abs(got[-1]) < 0.1e-12
+
+
+def test_step_is_linear_in_the_lag_and_keeps_its_sign():
+    times = np.array([0.0, 20e-9, 50e-9])
+    late = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12)
+    early = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, -50e-12)
+    assert np.all(late[:2] > 0)
+    np.testing.assert_allclose(early, -0.5 * late, rtol=1e-9, atol=1e-18)
+
+
+def test_step_slope_at_start_is_set_by_the_proportional_path():
+    # A late edge of e0 drives Icp e0 fref through R once C2 has charged, so de/dt = -Icp R Kvco e0 / N.
+    times = np.array([0.1e-9, 0.2e-9])
+    got = model.phase_error_response(ICP, R, C1, 1e-15, KVCO, N, FREF, times, 100e-12)
+    slope = (got[1] - got[0]) / 0.1e-9
+    assert slope == pytest.approx(-ICP * R * KVCO / N * 100e-12, rel=0.01)
+
+
+def test_step_fallback_for_repeated_poles_agrees(monkeypatch):
+    times = np.linspace(0, 1e-6, 21)
+    modes = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12)
+    monkeypatch.setattr(model.np.linalg, "cond", lambda matrix: 1e12)
+    matrices = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12)
+    np.testing.assert_allclose(matrices, modes, rtol=1e-6, atol=1e-16)
+
+
+@pytest.mark.parametrize("bad", [
+    dict(icp_a=-150e-6), dict(r_ohm=float("nan")), dict(c1_f=0.0), dict(c2_f=-1e-12),
+    dict(kvco_hz_per_v=float("inf")), dict(n=0), dict(fref_hz="fast"),
+    dict(times_s=[]), dict(times_s=[0.0, -1e-9]), dict(times_s=[0.0, float("nan")]),
+    dict(initial_error_s=float("nan")),
+])
+def test_step_rejects_bad_arguments(bad):
+    arguments = dict(icp_a=ICP, r_ohm=R, c1_f=C1, c2_f=C2, kvco_hz_per_v=KVCO, n=N, fref_hz=FREF,
+                     times_s=[0.0, 1e-9], initial_error_s=100e-12)
+    arguments.update(bad)
+    with pytest.raises(model.ModelError):
+        model.phase_error_response(**arguments)
+
+
+# loop figures
+
+def test_crossover_and_margin_match_the_cubic():
+    # |G| = 1 is a cubic in w^2: Ct^2 tp^2 x^3 + Ct^2 x^2 - K^2 tz^2 x - K^2 = 0
+    gain = ICP * KVCO / N
+    total = C1 + C2
+    tau_z = R * C1
+    tau_p = R * C1 * C2 / total
+    roots = np.roots([total ** 2 * tau_p ** 2, total ** 2, -gain ** 2 * tau_z ** 2, -gain ** 2])
+    x = max(r.real for r in roots if abs(r.imag) < 1e-6 * abs(r) and r.real > 0)
+    omega = math.sqrt(x)
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    assert model.crossover_hz(loop) == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    margin = math.degrees(math.atan(omega * tau_z) - math.atan(omega * tau_p))
+    assert model.phase_margin_deg(loop) == pytest.approx(margin, abs=1e-4)
+
+
+def test_hand_computed_loop():
+    # 150 uA, 6.2 kohm, 28 pF, 1.5 pF, 780 MHz/V, N = 32: crossover 3.48 MHz, margin 64.3 deg
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    assert model.crossover_hz(loop) == pytest.approx(3.477e6, rel=2e-3)
+    assert model.phase_margin_deg(loop) == pytest.approx(64.31, abs=0.05)
+    assert model.bandwidth_hz(loop) == pytest.approx(5.121e6, rel=2e-3)
+
+
+def test_bandwidth_matches_second_order_closed_form():
+    omega, zeta = second_order(ICP, R, C1, KVCO, N)
+    a = 1 + 2 * zeta ** 2
+    expected = omega * math.sqrt(a + math.sqrt(a ** 2 + 1)) / (2 * math.pi)
+    loop = model.Loop(ICP, R, C1, TINY_C2, KVCO, N, FREF)
+    assert model.bandwidth_hz(loop) == pytest.approx(expected, rel=1e-4)
+
+
+def test_gain_moves_crossover_the_right_way():
+    low = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    high = model.Loop(2 * ICP, R, C1, C2, KVCO, N, FREF)
+    assert 1.6 < model.crossover_hz(high) / model.crossover_hz(low) < 2.2
+    assert model.bandwidth_hz(high) > 1.5 * model.bandwidth_hz(low)
+
+
+def test_delay_costs_its_phase():
+    plain = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    delayed = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, delay_s=2e-9)
+    crossover = model.crossover_hz(plain)
+    assert model.crossover_hz(delayed) == pytest.approx(crossover, rel=1e-9)
+    lost = model.phase_margin_deg(plain) - model.phase_margin_deg(delayed)
+    assert lost == pytest.approx(360 * crossover * 2e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [
+    dict(delay_s=-1e-12), dict(delay_s=5e-9), dict(delay_s=float("nan")), dict(c2_f=float("nan")),
+])
+def test_loop_rejects_bad_values(bad):
+    arguments = dict(icp_a=ICP, r_ohm=R, c1_f=C1, c2_f=C2, kvco_hz_per_v=KVCO, n=N, fref_hz=FREF)
+    arguments.update(bad)
+    with pytest.raises(model.ModelError):
+        model.Loop(**arguments)
+
+
+def test_open_loop_rejects_an_empty_grid():
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    for grid in ([], [0.0, 1e6], [float("nan")]):
+        with pytest.raises(model.ModelError):
+            loop.open_loop(grid)
+
+
+# jitter
+
+def test_flat_density_integrates_in_closed_form():
+    # -120 dBc/Hz from 10 kHz to 100 MHz: 2e-12 rad^2/Hz over 99.99 MHz
+    freqs = model.jitter_grid()
+    density = np.full(freqs.shape, model.dbc_to_rad2(-120.0))
+    expected = math.sqrt(2e-12 * (100e6 - 10e3)) / (2 * math.pi * 4e9)
+    assert model.integrated_jitter_s(freqs, density, 4e9) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(0.5627e-12, rel=1e-3)
+
+
+def test_divide_by_two_keeps_seconds_and_drops_six_db():
+    freqs = model.jitter_grid()
+    density = model.oscillator_density(freqs, -105.0)
+    output = model.to_output(density)
+    assert model.rad2_to_dbc(output[0]) - model.rad2_to_dbc(density[0]) == pytest.approx(-6.0206, abs=1e-3)
+    assert model.integrated_jitter_s(freqs, output, 4e9) == pytest.approx(
+        model.integrated_jitter_s(freqs, density, 8e9), rel=1e-12)
+
+
+def test_oscillator_density_falls_twenty_db_a_decade():
+    density = model.oscillator_density([1e5, 1e6, 1e7], -105.0)
+    np.testing.assert_allclose(model.rad2_to_dbc(density), [-85.0, -105.0, -125.0], atol=1e-9)
+    flicker = model.oscillator_density([1e4, 1e6], -105.0, -115.0)
+    assert model.rad2_to_dbc(flicker[1]) == pytest.approx(-105 + 10 * math.log10(1.1), abs=1e-9)
+    expected = 10 * math.log10(10 ** (-6.5) + 10 ** (-5.5))
+    assert model.rad2_to_dbc(flicker[0]) == pytest.approx(expected, abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model.oscillator_density([1e6], float("nan"))
+
+
+def test_oscillator_is_passed_above_and_held_below_the_bandwidth():
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    transfer = np.abs(loop.error_transfer([10e3, 100e6])) ** 2
+    assert transfer[0] < 1e-4
+    assert transfer[1] == pytest.approx(1.0, abs=0.02)
+
+
+def test_reference_is_multiplied_by_n_in_band_and_filtered_above():
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    density = model.reference_source(loop, [10e3, 100e6], [1e-15, 1e-15])
+    assert density[0] == pytest.approx(1e-15 * N ** 2, rel=1e-3)
+    assert density[1] < 1e-15 * N ** 2 * 0.01
+
+
+def test_pump_is_referred_through_its_gain_and_duty():
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    density = model.pump_source(loop, [10e3], [1e-22], 0.1)
+    assert density[0] == pytest.approx(1e-22 * 0.1 * (2 * math.pi / ICP) ** 2 * N ** 2, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.pump_source(loop, [10e3], [1e-22], 0.0)
+    with pytest.raises(model.ModelError):
+        model.pump_source(loop, [10e3], [-1e-22], 0.1)
+
+
+def test_resistor_reaches_the_oscillator_as_4ktr_times_kvco_over_f():
+    loop = model.Loop(ICP, R, C1, TINY_C2, KVCO, N, FREF)
+    density = model.resistor_source(loop, [100e6], 25.0)
+    expected = 4 * model.BOLTZMANN * 298.15 * R * (KVCO / 100e6) ** 2
+    assert density[0] == pytest.approx(expected, rel=0.01)
+    hot = model.resistor_source(loop, [100e6], 125.0)
+    assert hot[0] / density[0] == pytest.approx(398.15 / 298.15, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.resistor_source(loop, [100e6], -300.0)
+
+
+def test_edge_jitter_returns_its_variance_over_half_the_rate():
+    rate = 250e6
+    freqs = np.linspace(1.0, rate / 2, 1001)
+    density = model.edge_jitter_density(100e-15, rate, freqs)
+    assert model.integrated_jitter_s(freqs, density, rate) == pytest.approx(100e-15, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.edge_jitter_density(float("nan"), rate, freqs)
+
+
+def test_budget_adds_in_squares():
+    freqs = model.jitter_grid()
+    first = np.full(freqs.shape, 4 * model.dbc_to_rad2(-120.0))
+    second = np.full(freqs.shape, 4 * model.dbc_to_rad2(-126.0206))
+    budget = model.jitter_budget({"first": first, "second": second}, freqs, 8e9)
+    assert budget["first"] == pytest.approx(0.5627e-12, rel=1e-3)
+    assert budget["second"] == pytest.approx(0.5627e-12 / 2, rel=1e-3)
+    assert budget["total"] == pytest.approx(math.hypot(budget["first"], budget["second"]), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.jitter_budget({}, freqs, 8e9)
+
+
+@pytest.mark.parametrize("bad", [[], [1e-12, float("nan")], [1e-12, -1e-12]])
+def test_jitter_rejects_bad_densities(bad):
+    freqs = [1e4, 1e5][:max(len(bad), 1)] if bad else []
+    with pytest.raises(model.ModelError):
+        model.integrated_jitter_s(freqs, bad, 4e9)
+
+
+# gain calibration
+
+def test_gain_tap_sits_on_the_lock_side():
+    assert model.gain_tap(1.2, -1) == pytest.approx(0.48)
+    assert model.gain_tap(1.2, 1) == pytest.approx(0.72)
+    assert model.gain_tap(1.14, 1) == pytest.approx(0.57 + 0.114)
+    with pytest.raises(model.ModelError):
+        model.gain_tap(1.2, 0)
+
+
+def test_gain_side_follows_the_vmid_frequency():
+    assert model.gain_side(7.95e9, 8.0e9) == 1
+    assert model.gain_side(8.05e9, 8.0e9) == -1
+
+
+def test_gain_count_of_a_known_slope():
+    # 780 MHz/V over 0.12 V is 93.6 MHz, 47.9 counts over 4096 cycles at N = 32 and 250 MHz
+    assert model.gain_count(8.0e9, 8.0936e9, 1, 32, 250e6) == 47
+    assert model.gain_count(8.0e9, 8.0936e9, 1, 32, 250e6, count_error=1) == 48
+    assert model.gain_count(8.0936e9, 8.0e9, -1, 32, 250e6) == 47
+    # a tap on the wrong side counts backwards
+    assert model.gain_count(8.0e9, 8.0936e9, -1, 32, 250e6) == -48
+    assert model.gain_count(8.0e9, 8.0936e9, 1, 32, 243.75e6) == 49
+    with pytest.raises(model.ModelError):
+        model.gain_count(8.0e9, 8.0936e9, 1, 32, 250e6, count_error=2)
+
+
+def test_pick_code_matches_the_logic_table():
+    # 47.9 counts at 150 uA is the target; 47 counts picks 156 uA (7332) over 139 uA (6533)
+    assert model.pick_code(47) == 3
+    # 40 counts (650 MHz/V) wants 180 uA: 176 uA gives 7040, 198 uA gives 7920
+    assert model.pick_code(40) == 4
+    # the table read backwards picks the same current
+    assert model.pick_code(40, model.CODE_CURRENTS_UA[::-1]) == 3
+    # 7188 / 110 = 65.3 and 7188 / 251 = 28.6 are the ends
+    assert model.pick_code(65) == 0
+    assert model.pick_code(29) == 7
+
+
+def test_pick_code_fails_where_the_logic_fails():
+    for count in (0, -3, 80, 20):
+        with pytest.raises(model.CalibrationError):
+            model.pick_code(count)
+    with pytest.raises(model.ModelError):
+        model.pick_code(47.5)
+    with pytest.raises(model.ModelError):
+        model.pick_code(47, [])
+
+
+def test_worst_bandwidth_picks_nearest_to_either_bound_in_both_orders():
+    assert model.worst_bandwidth([4.0e6, 6.8e6], 3.5e6, 7e6) == 6.8e6
+    assert model.worst_bandwidth([6.8e6, 4.0e6], 3.5e6, 7e6) == 6.8e6
+    assert model.worst_bandwidth([3.6e6, 6.0e6], 3.5e6, 7e6) == 3.6e6
+    assert model.worst_bandwidth([6.0e6, 3.6e6], 3.5e6, 7e6) == 3.6e6
+    # a low fail just outside beats a high pass just inside
+    assert model.worst_bandwidth([3.45e6, 6.95e6], 3.5e6, 7e6) == 3.45e6
+    assert model.worst_bandwidth([3.52e6, 7.05e6], 3.5e6, 7e6) == 7.05e6
+    with pytest.raises(model.ModelError):
+        model.worst_bandwidth([], 3.5e6, 7e6)
+
+
+# characterisation helpers
+
+PUMP_TEXT = """* pump
+.subckt cp up upb dn dnb out en icp0 icp1
++ icp2 ibias vdd vss
+.ends
+.subckt loop_filter vctrl vss
+.ends
+"""
+
+
+def test_ports_follow_continuation_lines():
+    assert model.subckt_ports(PUMP_TEXT, "cp") == "up upb dn dnb out en icp0 icp1 icp2 ibias vdd vss".split()
+    assert model.subckt_ports(PUMP_TEXT, "loop_filter") == ["vctrl", "vss"]
+    assert model.pump_code_ports(model.subckt_ports(PUMP_TEXT, "cp")) == ["icp0", "icp1", "icp2"]
+    with pytest.raises(model.ModelError):
+        model.subckt_ports(PUMP_TEXT, "pfd")
+    with pytest.raises(model.ModelError):
+        model.pump_code_ports(["icp0", "icp2"])
+
+
+def test_instance_connects_by_port_name():
+    line = model.instance("Xf", "loop_filter", ["vctrl", "vss"], {"vss": "0", "vctrl": "node"})
+    assert line == "Xf node 0 loop_filter"
+    spare = model.instance("Xb", "bias_gen", ["en", "icp", "ivco"], {"en": "vdd", "icp": "ib"},
+                           spare=lambda port: f"s_{port}")
+    assert spare == "Xb vdd ib s_ivco bias_gen"
+    with pytest.raises(model.ModelError):
+        model.instance("Xf", "loop_filter", ["vctrl", "vss"], {"vctrl": "node"})
+
+
+def filter_admittance(freqs, r, c1, c2):
+    omega = 2 * math.pi * np.asarray(freqs)
+    return 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
+
+
+def test_filter_fit_recovers_its_values():
+    freqs = np.logspace(3, 9, 13)
+    r, c1, c2 = model.fit_filter(freqs, filter_admittance(freqs, 6.2e3, 28e-12, 1.7e-12))
+    assert r == pytest.approx(6.2e3, rel=1e-6)
+    assert c1 == pytest.approx(28e-12, rel=1e-6)
+    assert c2 == pytest.approx(1.7e-12, rel=1e-6)
+    # swapped capacitors give a different, still exact, answer
+    r, c1, c2 = model.fit_filter(freqs[::-1], filter_admittance(freqs, 3.1e3, 1.7e-12, 28e-12)[::-1])
+    assert (r, c1, c2) == pytest.approx((3.1e3, 1.7e-12, 28e-12), rel=1e-6)
+
+
+def test_filter_fit_rejects_other_networks():
+    freqs = np.logspace(3, 9, 13)
+    omega = 2 * math.pi * freqs
+    with pytest.raises(model.ModelError):
+        model.fit_filter(freqs, 1j * omega * 30e-12)
+    with pytest.raises(model.ModelError):
+        model.fit_filter(freqs, filter_admittance(freqs, 6.2e3, 28e-12, 1.7e-12) + 1e-3)
+    with pytest.raises(model.ModelError):
+        model.fit_filter(freqs[:2], filter_admittance(freqs[:2], 6.2e3, 28e-12, 1.7e-12))
+    garbled = filter_admittance(freqs, 6.2e3, 28e-12, 1.7e-12)
+    garbled[4] = complex("nan")
+    with pytest.raises(model.ModelError):
+        model.fit_filter(freqs, garbled)
+
+
+def test_band_targets_split_halfway_with_a_count():
+    mids = [7.70e9, 7.85e9, 8.00e9, 8.16e9, 8.30e9]
+    assert model.band_targets(mids, 2, 8e6, 7.8e9, 8.2e9) == pytest.approx((7.917e9, 8.088e9))
+    assert model.band_targets(mids, 1, 8e6, 7.8e9, 8.2e9) == pytest.approx((7.8e9, 7.933e9))
+    assert model.band_targets(mids, 3, 8e6, 7.8e9, 8.2e9) == pytest.approx((8.072e9, 8.2e9))
+    assert model.band_targets(mids, 0, 8e6, 7.8e9, 8.2e9) is None
+    assert model.band_targets(mids, 4, 8e6, 7.8e9, 8.2e9) is None
+    with pytest.raises(model.ModelError):
+        model.band_targets(mids[::-1], 2, 8e6, 7.8e9, 8.2e9)
+
+
+def test_pump_current_is_interpolated_between_voltages():
+    volts = [0.35, 0.6, 0.85]
+    assert model.pump_current_at(volts, [160e-6, 150e-6, 140e-6], [140e-6, 150e-6, 170e-6], 0.475) \
+        == pytest.approx(150e-6)
+    assert model.pump_current_at(volts, [100e-6, 200e-6, 200e-6], [100e-6, 200e-6, 200e-6], 0.35) \
+        == pytest.approx(100e-6)
+    with pytest.raises(model.ModelError):
+        model.pump_current_at(volts, [1e-6] * 3, [1e-6] * 3, 0.9)
+    with pytest.raises(model.ModelError):
+        model.pump_current_at(volts, [1e-6, -1e-6, 1e-6], [1e-6] * 3, 0.5)
+
+
+def test_stage_delay_takes_the_next_output_edge():
+    inputs = np.arange(10) * 1e-9
+    assert model.stage_delay(inputs, inputs[1:] + 0.3e-9) == pytest.approx(0.3e-9)
+    assert model.stage_delay(inputs, inputs[1:] + 0.7e-9) == pytest.approx(0.7e-9)
+    with pytest.raises(model.ModelError):
+        model.stage_delay(inputs, [])
+    with pytest.raises(model.ModelError):
+        model.stage_delay(inputs + 5e-9, [1e-9])
+
+
+def test_edge_slew_reports_the_slowest_crossing():
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.interp(t, [0, 1e-9, 1.1e-9, 2e-9, 2.3e-9, 4e-9], [0, 0, 1.2, 1.2, 0, 0])
+    assert model.edge_slew(t, v, 0.6) == pytest.approx(4e9, rel=1e-6)
+    assert model.edge_slew(t, v[::-1], 0.6) == pytest.approx(4e9, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.edge_slew(t, np.zeros_like(t), 0.6)
+
+
+def test_edge_jitter_of_a_known_node():
+    # sqrt(kT/C) at 300 K and 1 fF is 2.035 mV; over 10 V/ns that is 203.5 fs, and four nodes double it
+    one = model.edge_jitter_s(10e9, 1e-15, 300 - model.KELVIN, 1)
+    assert one == pytest.approx(203.5e-15, rel=1e-3)
+    assert model.edge_jitter_s(10e9, 1e-15, 300 - model.KELVIN, 4) == pytest.approx(2 * one)
+    with pytest.raises(model.ModelError):
+        model.edge_jitter_s(10e9, 1e-15, 25, 0)
+
+
+def test_node_capacitance_is_the_added_imaginary_part():
+    freqs = np.logspace(3, 8, 11)
+    alone = filter_admittance(freqs, 6.2e3, 28e-12, 1.7e-12)
+    node = alone + 1j * 2 * math.pi * freqs * 0.3e-12
+    assert model.node_capacitance(freqs, node, alone) == pytest.approx(0.3e-12, rel=1e-6)
+    # swapping the runs gives a negative load, which is refused
+    with pytest.raises(model.ModelError):
+        model.node_capacitance(freqs, alone, node)
+    # a resistor is not a capacitor
+    with pytest.raises(model.ModelError):
+        model.node_capacitance(freqs, alone + 1j * 2 * math.pi * freqs * 0.3e-12 * (freqs < 1e6), alone)
+    with pytest.raises(model.ModelError):
+        model.node_capacitance(freqs[:3], node, alone)
+
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_spectrum_reads_its_columns():
+    data = model.read_spectrum(os.path.join(CASES, "model_spectrum_good.txt"), ["onoise_spectrum"])
+    np.testing.assert_allclose(data["frequency"], [1e4, 1e5, 1e6])
+    np.testing.assert_allclose(data["onoise_spectrum"], [1.8221902747e-10, 6e-11, 2e-11])
+
+
+@pytest.mark.parametrize("name", ["garbled", "short_row", "falling", "time", "missing", "cut_number"])
+def test_spectrum_rejects_broken_files(name):
+    with pytest.raises(model.ModelError):
+        model.read_spectrum(os.path.join(CASES, f"model_spectrum_{name}.txt"), ["onoise_spectrum"])
+
+
+def test_spectrum_rejects_a_missing_column():
+    with pytest.raises(model.ModelError):
+        model.read_spectrum(os.path.join(CASES, "model_spectrum_good.txt"), ["inoise_spectrum"])
+
+
+def budget_inputs():
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    freqs = model.jitter_grid(points=400)
+    pump_freqs = np.logspace(4, 8, 41)
+    pump_density = 4e-22 * (1 + 1e6 / pump_freqs)
+    slews = {"reference": 36e9, "detector": 12e9, "divider": 15e9}
+    return loop, freqs, pump_freqs, pump_density, slews
+
+
+def test_budget_routes_each_source_through_its_transfer():
+    loop, freqs, pump_freqs, pump_density, slews = budget_inputs()
+    sources = model.budget_sources(loop, freqs, 25.0, (-108.0, -115.0), pump_freqs, pump_density, 150e-12, slews)
+    assert set(sources) == {"oscillator", "pump", "resistor", "reference", "detector", "divider"}
+    np.testing.assert_allclose(sources["oscillator"], model.oscillator_source(
+        loop, freqs, model.oscillator_density(freqs, -108.0, -115.0)), rtol=1e-12)
+    np.testing.assert_allclose(sources["pump"], model.pump_source(
+        loop, freqs, 4e-22 * (1 + 1e6 / freqs), 150e-12 * FREF), rtol=0.005)
+    np.testing.assert_allclose(sources["resistor"], model.resistor_source(loop, freqs, 25.0), rtol=1e-12)
+    divider = model.edge_jitter_density(model.edge_jitter_s(15e9, model.NODE_F, 25.0, 10), FREF, freqs)
+    np.testing.assert_allclose(sources["divider"], model.reference_source(loop, freqs, divider), rtol=1e-12)
+    floor = model.dbc_to_rad2(model.REFERENCE_FLOOR_DBC)
+    reference = model.edge_jitter_density(model.edge_jitter_s(36e9, model.NODE_F, 25.0, 2), FREF, freqs) + floor
+    np.testing.assert_allclose(sources["reference"], model.reference_source(loop, freqs, reference), rtol=1e-12)
+
+
+def test_budget_keeps_slower_edges_noisier():
+    loop, freqs, pump_freqs, pump_density, slews = budget_inputs()
+    fast = model.budget_sources(loop, freqs, 25.0, (-108.0, -115.0), pump_freqs, pump_density, 150e-12, slews)
+    slow = model.budget_sources(loop, freqs, 25.0, (-108.0, -115.0), pump_freqs, pump_density, 150e-12,
+                                dict(slews, detector=6e9))
+    np.testing.assert_allclose(slow["detector"], 4 * fast["detector"], rtol=1e-12)
+    np.testing.assert_allclose(slow["divider"], fast["divider"], rtol=1e-12)
+
+
+def test_budget_refuses_missing_inputs():
+    loop, freqs, pump_freqs, pump_density, slews = budget_inputs()
+    with pytest.raises(model.ModelError):
+        model.budget_sources(loop, freqs, 25.0, (-108.0, None), pump_freqs[5:], pump_density[5:], 150e-12, slews)
+    with pytest.raises(model.ModelError):
+        model.budget_sources(loop, freqs, 25.0, (-108.0, None), pump_freqs, pump_density, 150e-12,
+                             {"reference": 36e9, "detector": 12e9})
+    with pytest.raises(model.ModelError):
+        model.budget_sources(loop, freqs, 25.0, (-108.0, None), pump_freqs, -pump_density, 150e-12, slews)
+    with pytest.raises(model.ModelError):
+        model.budget_sources(loop, freqs, 25.0, (-108.0, None), pump_freqs, pump_density, 0.0, slews)
+
+
+def test_local_gain_of_known_curves():
+    volts = [0.48, 0.6, 0.72]
+    quadratic = [8e9 + 900e6 * (v - 0.6) - 1e9 * (v - 0.6) ** 2 for v in volts]
+    assert model.local_gain(volts, quadratic, 0.55) == pytest.approx(900e6 + 2e9 * 0.05, rel=1e-9)
+    assert model.local_gain(volts[::-1], quadratic[::-1], 0.66) == pytest.approx(900e6 - 2e9 * 0.06, rel=1e-9)
+    four = [0.48, 0.55, 0.6, 0.72]
+    cubic = [8e9 + 900e6 * (v - 0.6) - 2e9 * (v - 0.6) ** 3 for v in four]
+    assert model.local_gain(four, cubic, 0.66) == pytest.approx(900e6 - 6e9 * 0.06 ** 2, rel=1e-9)
+
+
+def test_local_gain_refuses_bad_curves():
+    with pytest.raises(model.ModelError):
+        model.local_gain([0.48, 0.6], [7.9e9, 8e9], 0.5)
+    with pytest.raises(model.ModelError):
+        model.local_gain([0.48, 0.6, 0.72], [7.9e9, 8e9, 8.1e9], 0.8)
+    with pytest.raises(model.ModelError):
+        model.local_gain([0.48, 0.6, 0.6], [7.9e9, 8e9, 8.1e9], 0.5)
+    with pytest.raises(model.ModelError):
+        model.local_gain([0.48, 0.6, 0.72], [7.9e9, float("nan"), 8.1e9], 0.5)
