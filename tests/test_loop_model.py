@@ -414,7 +414,7 @@ def test_edge_jitter_of_a_known_node():
     # sqrt(kT/C) at 300 K and 1 fF is 2.035 mV; over 10 V/ns that is 203.5 fs, and four nodes double it
     one = model.edge_jitter_s(10e9, 1e-15, 300 - model.KELVIN, 1)
     assert one == pytest.approx(203.5e-15, rel=1e-3)
-    assert model.edge_jitter_s(10e9, 1e-15, 300 - model.KELVIN, 4) == pytest.approx(2 * one)
+    assert model.edge_jitter_s(10e9, 1e-15, 300 - model.KELVIN, 4) == pytest.approx(2 * one, rel=1e-6)
     with pytest.raises(model.ModelError):
         model.edge_jitter_s(10e9, 1e-15, 25, 0)
 
