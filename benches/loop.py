@@ -5,24 +5,58 @@ import os
 import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 
-from healq import loop_meas, vco_char  # noqa: E402
+from healq import loop_meas, loop_model, vco_char  # noqa: E402
 from healq.measure import MeasureError, crossings, mean_power_w, read_wrdata, write_spiceinit  # noqa: E402
+from healq.pump_char import read_points  # noqa: E402
 
 RATIO = 32
 FREF = 250e6
 PERIOD = 1 / FREF
-SETTLE_STOP = 0.6e-6
+TARGET = RATIO * FREF
+EDGE = 30e-12
+SLOPE_STEP = 0.025
+TIMEOUT = 3600
+
+SETTLE_DECK = os.path.join(ROOT, "benches", "loop_settle.spice")
+WHOLE_DECK = os.path.join(ROOT, "benches", "loop_whole.spice")
+PUMP_DECK = os.path.join(ROOT, "benches", "loop_pump.spice")
+PARENTS = ["circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_divider.spice",
+           "circuits/healq_top.spice", "benches/lane_load.spice"]
+
+# settling run
+SETTLE_REF_AT = 1e-9
+SETTLE_SPAN = 1e-6
+SETTLE_STOP = SETTLE_REF_AT + SETTLE_SPAN + 2.5e-9
 SETTLE_STEP = 10e-12
 INITIAL_LAG = 300e-12
-TRANSISTOR_LAG = 100e-12
-TRANSISTOR_CYCLES = 10
-PRE_STOP = 12e-9
-TIMEOUT = 3600
+CLEAR_AT = 0.5e-6
+LAST_CYCLES = 10
+
+# whole loop
+PRE_STOP = 10e-9
+FREE_RUNS = 3
+FREE_RUN_PPM = 30
+PRE_REF_AT = 1e-9
+FREQUENCY_FROM = 4e-9
+WHOLE_STEP = 2.5e-12
+REST_CYCLES = 8
+STEP_LAG = 100e-12
+STEP_CYCLES = 10
+QUIET_HALF_WIDTH = 0.25e-9
+SMALLEST_DECLINE = 0.5e-12
+SMALLEST_VCTRL_CHANGE = 0.5e-3
+
+# filter admittance
+HOLD_HENRY = 1.0
+AC_SWEEP = "dec 10 100k 30meg"
 
 
 def say(text):
@@ -30,252 +64,348 @@ def say(text):
 
 
 def run_ngspice(workdir, deck_name, text):
+    """Run one deck; returns the CPU seconds of that ngspice process alone."""
+    os.makedirs(workdir, exist_ok=True)
+    write_spiceinit(workdir)
     with open(os.path.join(workdir, deck_name), "w") as handle:
         handle.write(text)
     log_name = deck_name.rsplit(".", 1)[0] + ".log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(workdir, log_name), "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_name], cwd=workdir, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=TIMEOUT)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice failed on {deck_name} (exit {done.returncode}), see {log_name}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=workdir, stdout=log,
+                                   stderr=subprocess.STDOUT)
+
+        # Reap the process with wait4, so that its own CPU time is known while another run goes on.
+        timer = threading.Timer(TIMEOUT, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck_name} (exit {process.returncode}), see {log_name}")
+    with open(os.path.join(workdir, log_name)) as handle:
+        for line in handle:
+            if line.lower().startswith("error"):
+                raise MeasureError(f"{deck_name}: {line.strip()}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def wrapper(title, header, netlist, params, body, sources="", initial="", control="", parents=()):
+    includes = "\n".join(f".include {os.path.join(ROOT, name)}" for name in parents)
+    values = " ".join(f"{name}={value}" for name, value in params.items())
+    return f"""{title}
+.include {header}
+.include {netlist}
+{includes}
+.param {values}
+{sources}
+.include {body}
+{initial}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+{control}
+quit
+.endc
+.end
+"""
+
+
+def reference_pulse(start):
+    return (f"Vref refsrc 0 PULSE(0 {{vdd}} {start - EDGE / 2:.6e} {EDGE:g} {EDGE:g} "
+            f"{PERIOD / 2 - EDGE:g} {PERIOD:g})\nRref refsrc refin 50")
+
+
+def reference_edges(middles, vdd):
+    """Reference source through 50 ohm, rising at each given time."""
+    points = ["0 0"]
+    for middle in middles:
+        points += [f"{middle - EDGE / 2:.6e} 0", f"{middle + EDGE / 2:.6e} {vdd:g}",
+                   f"{middle + PERIOD / 2 - EDGE / 2:.6e} {vdd:g}", f"{middle + PERIOD / 2 + EDGE / 2:.6e} 0"]
+    lines = [" ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
+    return "Vref refsrc 0 PWL(" + "\n+ ".join(lines) + ")\nRref refsrc refin 50"
+
+
+def admittance_control(node):
+    return f"""op
+ac {AC_SWEEP}
+let zr = real(v({node}))
+let zi = imag(v({node}))
+wrdata admittance.txt zr zi"""
+
+
+def admittance_sources(node, vctrl):
+    return (f"Lprobe {node} probe_dc {HOLD_HENRY:g}\nVprobe probe_dc 0 {vctrl:.6f}\n"
+            f"Iprobe 0 {node} dc 0 ac 1")
 
 
 # tuning at the corner
 
 def characterise(workdir, header, netlist, vdd):
     vlo, vmid, vhi = vco_char.control_window(vdd)
-    target = RATIO * FREF
     folder = os.path.join(workdir, "tuning")
     points = [(band, vmid, None) for band in range(vco_char.BANDS)]
     middles = [r["frequency"] for r in vco_char.run_points(folder, header, netlist, points, report=say)]
-    band = int(np.argmin([abs(f - target) for f in middles]))
-    say(f"band {band} is nearest {target / 1e9:.3f} GHz at vmid ({middles[band] / 1e9:.4f} GHz)")
+    band = int(np.argmin([abs(f - TARGET) for f in middles]))
+    say(f"band {band} is nearest {TARGET / 1e9:.3f} GHz at vmid ({middles[band] / 1e9:.4f} GHz)")
 
+    # tuning curve of that band and its lock point
     edges = vco_char.run_points(folder, header, netlist, [(band, vlo, None), (band, vhi, None)], report=say)
     volts = [vlo, vmid, vhi]
     freqs = [edges[0]["frequency"], middles[band], edges[1]["frequency"]]
-    if not freqs[0] < target < freqs[2]:
+    if not freqs[0] < TARGET < freqs[2]:
         raise MeasureError(f"band {band} spans {freqs[0] / 1e9:.4f} to {freqs[2] / 1e9:.4f} GHz, "
-                           f"which misses {target / 1e9:.3f} GHz")
-    fit, vlock = loop_meas.lock_point(volts, freqs, target, vlo, vhi)
+                           f"which misses {TARGET / 1e9:.3f} GHz")
+    _, vfit = loop_meas.lock_point(volts, freqs, TARGET, vlo, vhi)
 
-    # local slope, and a refit that includes it
-    step = 0.025
-    slope_runs = vco_char.run_points(folder, header, netlist,
-                                     [(band, vlock - step, None), (band, vlock + step, None)], report=say)
-    below, above = slope_runs[0]["frequency"], slope_runs[1]["frequency"]
-    kvco = vco_char.local_slope(below, above, 2 * step)
-    volts += [vlock - step, vlock + step]
+    # local slope, and the lock point between the two close points
+    close = vco_char.run_points(folder, header, netlist,
+                                [(band, vfit - SLOPE_STEP, None), (band, vfit + SLOPE_STEP, None)], report=say)
+    below, above = close[0]["frequency"], close[1]["frequency"]
+    kvco = vco_char.local_slope(below, above, 2 * SLOPE_STEP)
+    vlock = loop_meas.local_lock_point(vfit - SLOPE_STEP, below, vfit + SLOPE_STEP, above, TARGET)
+    volts += [vfit - SLOPE_STEP, vfit + SLOPE_STEP]
     freqs += [below, above]
-    fit, vlock = loop_meas.lock_point(volts, freqs, target, vlo, vhi)
-    return {"band": band, "vlock": vlock, "kvco": kvco, "fit": fit, "window": (vlo, vmid, vhi),
-            "points": list(zip(volts, freqs))}
+    fit, vfit = loop_meas.lock_point(volts, freqs, TARGET, vlo, vhi)
+    residual = float(np.max(np.abs(np.polyval(fit, volts) - freqs)))
+    return {"band": band, "vlock": vlock, "vfit": vfit, "kvco": kvco, "fit": fit, "residual": residual,
+            "amp_vc": close[0].get("start_vc")}
+
+
+# pump current and filter values
+
+def pump_current(workdir, header, netlist, vdd, vforce):
+    steps = []
+    for name, up, down in (("up", 1, 0), ("down", 0, 1)):
+        steps.append(f"alter vup dc={up * vdd:g}\nalter vupb dc={(1 - up) * vdd:g}\n"
+                     f"alter vdn dc={down * vdd:g}\nalter vdnb dc={(1 - down) * vdd:g}\nop\n"
+                     f"let current = {'' if up else '-'}i(vout)\necho \"point {name} $&current\"")
+    text = wrapper("pump current", header, netlist, {"vforce": f"{vforce:.6f}"}, PUMP_DECK,
+                   control="\n".join(steps))
+    folder = os.path.join(workdir, "pump")
+    seconds = run_ngspice(folder, "pump.spice", text)
+    with open(os.path.join(folder, "pump.log")) as handle:
+        points = read_points(handle.read())
+    if set(points) != {"up", "down"}:
+        raise MeasureError(f"the pump run printed {sorted(points)}, not up and down")
+    if not (points["up"] > 0 and points["down"] > 0):
+        raise MeasureError(f"pump currents {points['up']:g} and {points['down']:g} A are not both positive")
+    return points, seconds
+
+
+def filter_values(folder, text):
+    seconds = run_ngspice(folder, "admittance.spice", text)
+    freqs, admittance = loop_meas.read_admittance(os.path.join(folder, "admittance.txt"), HOLD_HENRY)
+    return loop_meas.fit_filter(freqs, admittance), seconds
 
 
 # settling run: behavioural oscillator and dividers, transistor detector, pump and filter
 
-def settling_deck(header, netlist, vdd, tuning):
-    a2, a1, a0 = tuning["fit"]
-    vlock = tuning["vlock"]
-    ref_delay = 1e-9
-    edge = 30e-12
-    ref_mid = ref_delay + edge / 2
-    phase0 = (-(ref_mid + INITIAL_LAG) * FREF) % 1.0
-    return f"""loop settling run
-.include {header}
-.include {netlist}
-
-* supplies
-Vdd vdd 0 {{vdd}}
-Vbeh vbeh 0 {{vdd}}
-
-* reference, 250 MHz through 50 ohm
-Vref refsrc 0 PULSE(0 {{vdd}} {ref_delay:g} {edge:g} {edge:g} {PERIOD / 2 - edge:g} {PERIOD:g})
-Rref refsrc refin 50
-Xrx refin ref vdd 0 ref_rx
-
-* detector, pump, filter, control window
-Xpfd ref fb up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb vctrl vdd vdd 0 ibcp vdd 0 cp
-Xlf vctrl 0 loop_filter
-Xref vctrl 0 vdd vmid vlo vhi vdd 0 vctrl_ref
-Xcmp vctrl vlo vhi hi lo ibcmp vdd 0 window_cmp
-Xls up dn 0 wide vdd 0 lock_sense
-Xbias vdd nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp nsp ibcp ibcmp vdd 0 bias_gen
-Vsp nsp 0 0
-
-* behavioural oscillator and feedback divider, fitted to the tuning curve at this corner
-* phase node holds the feedback phase, in cycles, relative to the reference
-Bph 0 ph I=(({a0:.9e})+({a1:.9e})*v(vctrl)+({a2:.9e})*v(vctrl)*v(vctrl))/{RATIO}-{FREF:g}
-Cph ph 0 1
-Rph ph 0 1e12
-Bfb fbsrc 0 V=v(vbeh)/2*(1+tanh(70*sin(2*pi*({FREF:g}*time+v(ph)+{phase0:.9f}))))
-Rfb fbsrc fb 100
-
-.ic v(vctrl)={vlock:.6f} v(ph)=0
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1p {SETTLE_STOP:g} 0 {SETTLE_STEP:g}
-wrdata settle.txt v(ref) v(fb) v(vctrl) v(up) v(dn)
-quit
-.endc
-.end
-"""
+def settle_params(tuning):
+    a2, a1, a0 = loop_meas.behavioural_tuning(tuning["fit"][0], tuning["vlock"], tuning["kvco"], TARGET)
+    phase0 = (-(SETTLE_REF_AT + INITIAL_LAG) * FREF) % 1.0
+    return {"a0": f"{a0:.9e}", "a1": f"{a1:.9e}", "a2": f"{a2:.9e}", "phase0": f"{phase0:.9f}",
+            "clear_at": f"{CLEAR_AT:g}", "ratio": RATIO, "fref": f"{FREF:g}"}
 
 
-def settle(workdir, header, netlist, vdd, tuning):
-    seconds = run_ngspice(workdir, "settle.spice", settling_deck(header, netlist, vdd, tuning))
-    data = read_wrdata(os.path.join(workdir, "settle.txt"), ["v(ref)", "v(fb)", "v(vctrl)"])
-    t = data["time"]
-    if t[-1] < 0.99 * SETTLE_STOP:
-        raise MeasureError(f"settling run stopped at {t[-1]:g} s")
-    ref_edges = crossings(t, data["v(ref)"], vdd / 2)
-    fb_edges = crossings(t, data["v(fb)"], vdd / 2)
-    first = loop_meas.lock_error_s(ref_edges[:10], fb_edges, PERIOD)
-    error = loop_meas.lock_error_s(ref_edges, fb_edges, PERIOD)
-    say(f"settling run: initial error {first * 1e12:.0f} ps, last ten cycles {error * 1e12:.1f} ps, "
-        f"vctrl {data['v(vctrl)'][-1]:.4f} V, {seconds:.0f} s of CPU")
-    return error
+def settling_deck(header, netlist, tuning, stop):
+    # Hold the detector's reset during the operating point, so that both flip-flops start cleared.
+    initial = f".ic v(vctrl)={tuning['vlock']:.6f} v(ph)=0 v(xpfd.rstb)=0"
+    control = (f"tran 1p {stop:g} 0 {SETTLE_STEP:g}\n"
+               "wrdata settle.txt v(ref) v(fb) v(vctrl) v(hi) v(lo) v(wide)")
+    return wrapper("loop settling run", header, netlist, settle_params(tuning), SETTLE_DECK,
+                   sources=reference_pulse(SETTLE_REF_AT), initial=initial, control=control)
 
 
-# transistor run: the whole loop on transistors, started in lock
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARENTS = ["circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_divider.spice",
-           "circuits/healq_top.spice", "benches/lane_load.spice"]
-
-
-def transistor_deck(header, netlist, vdd, tuning, ref_delay, enable_time, stop, pump_on):
-    band = tuning["band"]
-    bits = [(band >> k) & 1 for k in range(3)]
-    edge = 30e-12
-    includes = "\n".join(f".include {os.path.join(ROOT, name)}" for name in PARENTS)
-    lanes = "\n".join(f"Xload{k}i l{k}ip l{k}in vlane 0 lane_load\nXload{k}q l{k}qp l{k}qn vlane 0 lane_load"
-                      for k in range(4))
-    pump = f"PULSE(0 {{vdd}} {enable_time:g} {edge:g} {edge:g} 1 2)" if pump_on else "0"
-    return f"""whole loop on transistors
-.include {header}
-.include {netlist}
-{includes}
-
-* supplies, Healq apart from the lane loads
-Vdd vdd 0 {{vdd}}
-Vlane vlane 0 {{vdd}}
-
-* reference, 250 MHz through 50 ohm
-Vref refsrc 0 PULSE(0 {{vdd}} {ref_delay:g} {edge:g} {edge:g} {PERIOD / 2 - edge:g} {PERIOD:g})
-Rref refsrc refin 50
-
-* preset codes: band, loop closed, default pump current, lanes on
-Vb0 b0 0 {{{bits[0]}*vdd}}
-Vb1 b1 0 {{{bits[1]}*vdd}}
-Vb2 b2 0 {{{bits[2]}*vdd}}
-Vhold hold 0 0
-Vcpen cp_en 0 {pump}
-Vicp0 icp0 0 {{vdd}}
-Vicp1 icp1 0 0
-Ven en 0 {{vdd}}
-Vlen len 0 {{vdd}}
-Vrst rst_n 0 PULSE(0 {{vdd}} 0.2n {edge:g} {edge:g} 1 2)
-Vclr clear 0 0
-
-Xtop refin l0ip l0in l0qp l0qn l1ip l1in l1qp l1qn l2ip l2in l2qp l2qn l3ip l3in l3qp l3qn
-+ b0 b1 b2 hold cp_en icp0 icp1 en len len len len rst_n clear
-+ vctrl hi lo wide clk_ref4 clk_fb4 vdd 0 healq_top
-
-* lane loads
-{lanes}
-
-.ic v(vctrl)={tuning["vlock"]:.6f} v(xtop.outp)={{vdd+0.05}} v(xtop.outn)={{vdd-0.05}}
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-save v(xtop.ref) v(xtop.fb) v(vctrl) v(xtop.outp) v(xtop.outn) v(xtop.up) v(xtop.dn) i(vdd)
-tran 1p {stop:g} 0 2.5p
-wrdata whole.txt v(xtop.ref) v(xtop.fb) v(vctrl) v(xtop.outp) v(xtop.outn) i(vdd)
-quit
-.endc
-.end
-"""
-
-
-def whole_loop(workdir, header, netlist, vdd, tuning):
-    """Ten reference cycles on transistors, the reference placed just ahead of the feedback edges."""
-    names = ["v(xtop.ref)", "v(xtop.fb)", "v(vctrl)", "v(xtop.outp)", "v(xtop.outn)", "i(vdd)"]
-
-    # find the feedback phase with the pump off
-    pre = os.path.join(workdir, "whole_pre")
-    os.makedirs(pre, exist_ok=True)
-    write_spiceinit(pre)
-    seconds = run_ngspice(pre, "whole.spice", transistor_deck(header, netlist, vdd, tuning, 1e-9, 0, PRE_STOP, False))
-    data = read_wrdata(os.path.join(pre, "whole.txt"), names)
-    t = data["time"]
-    say(f"whole loop, pump off: {t[-1] * 1e9:.1f} ns in {seconds:.0f} s of CPU, "
-        f"{seconds / (t[-1] * 1e9):.1f} s per simulated ns")
-    fb_edges = crossings(t, data["v(xtop.fb)"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > 6e-9]
-    ref_edges = crossings(t, data["v(xtop.ref)"], vdd / 2)
-    src_edges = 1e-9 + 15e-12 + PERIOD * np.arange(ref_edges.size + 2)
-    if fb_edges.size < 1 or ref_edges.size < 1:
-        raise MeasureError("no feedback or reference edge in the pump-off run")
-    receiver_delay = float(np.median([r - src_edges[np.argmin(np.abs(src_edges - r))] for r in ref_edges]))
-    first_fb = fb_edges[0]
-    ref_delay = (first_fb - TRANSISTOR_LAG - receiver_delay - 15e-12) % PERIOD
-    # enable the pump once a reference and feedback pair has cleared the detector
-    enable_time = first_fb + PERIOD / 2
-    stop = first_fb + (TRANSISTOR_CYCLES + 1.5) * PERIOD
-
-    # ten cycles with the pump on
-    main_dir = os.path.join(workdir, "whole")
-    os.makedirs(main_dir, exist_ok=True)
-    write_spiceinit(main_dir)
-    seconds = run_ngspice(main_dir, "whole.spice",
-                          transistor_deck(header, netlist, vdd, tuning, ref_delay, enable_time, stop, True))
-    data = read_wrdata(os.path.join(main_dir, "whole.txt"), names)
+def settle(workdir, header, netlist, vdd, tuning, loop, stop=SETTLE_STOP):
+    # Keep the settling run in the run folder itself, where the plot script reads it.
+    folder = workdir
+    seconds = run_ngspice(folder, "settle.spice", settling_deck(header, netlist, tuning, stop))
+    data = read_wrdata(os.path.join(folder, "settle.txt"),
+                       ["v(ref)", "v(fb)", "v(vctrl)", "v(hi)", "v(lo)", "v(wide)"])
     t = data["time"]
     if t[-1] < 0.999 * stop:
-        raise MeasureError(f"whole-loop run stopped at {t[-1]:g} s")
-    ns = t[-1] * 1e9
-    say(f"whole loop, pump on: {ns:.1f} ns in {seconds:.0f} s of CPU, {seconds / ns:.1f} s per simulated ns")
+        raise MeasureError(f"settling run stopped at {t[-1]:g} s")
+    ref = crossings(t, data["v(ref)"], vdd / 2)
+    fb = crossings(t, data["v(fb)"], vdd / 2)
+    ref = ref[ref < t[-1] - PERIOD / 2]
+    result = {"seconds": seconds, "lock_error": loop_meas.lock_error_s(ref, fb, PERIOD, LAST_CYCLES)}
 
-    result = measure_whole(data, vdd, enable_time, tuning["kvco"])
-    result["seconds_per_ns"] = seconds / ns
+    # flags over the last ten cycles
+    waves = {name: data[f"v({name})"] for name in ("hi", "lo", "wide")}
+    high = loop_meas.flags_high(t, waves, vdd / 2, t[-1] - LAST_CYCLES * PERIOD)
+    result["flags"] = len(high)
+
+    # phase-step response against the model
+    ref, fb = loop_meas.detector_pairs(ref, fb, PERIOD)
+    lags = fb - ref
+    times = ref - ref[0]
+    inside = times <= SETTLE_SPAN * (1 + 1e-6)
+    if times[inside][-1] < SETTLE_SPAN - PERIOD:
+        raise MeasureError("the settling run does not cover the comparison span")
+    model = loop_model.phase_error_response(loop["icp"], loop["r"], loop["c1"], loop["c2_settle"],
+                                            tuning["kvco"], RATIO, FREF, times[inside], lags[0])
+    result["model_error"] = loop_meas.model_error_pct(lags[inside], model, lags[0])
+    worst = int(np.argmax(np.abs(lags[inside] - model)))
+    say(f"settling run: initial error {lags[0] * 1e12:.1f} ps, last ten cycles {result['lock_error'] * 1e12:.2f} ps, "
+        f"flags high {high or 'none'}, vctrl {data['v(vctrl)'][-1]:.4f} V, {seconds:.0f} s of CPU")
+    say(f"settling run against the model: worst at {times[worst] * 1e9:.0f} ns, "
+        f"{lags[worst] * 1e12:.1f} ps against {model[worst] * 1e12:.1f} ps")
+    result["times"], result["lags"], result["model"] = times[inside], lags[inside], model
     return result
 
 
-def measure_whole(data, vdd, enable_time, kvco):
+# whole loop on transistors
+
+def whole_params(tuning, pump_on):
+    bits = [(tuning["band"] >> k) & 1 for k in range(3)]
+    return {"bit0": bits[0], "bit1": bits[1], "bit2": bits[2], "pump_on": 1 if pump_on else 0}
+
+
+def whole_deck(header, netlist, tuning, vctrl, sources, stop, pump_on, names):
+    # Start amp_ctrl where the oscillator bench found it holding still, since it would take a microsecond to settle.
+    if tuning.get("amp_vc") is None:
+        raise MeasureError("the tuning runs did not report amp_ctrl's settled output")
+    kick = vco_char.KICK_V / 2
+    initial = (f".ic v(vctrl)={vctrl:.6f} v(xtop.outp)={{vdd+{kick:g}}} v(xtop.outn)={{vdd-{kick:g}}}"
+               f" v(xtop.xamp.vc)={tuning['amp_vc']:.6f} v(xtop.xpfd.rstb)=0")
+    control = (f"save {' '.join(names)}\n"
+               f"tran 1p {stop:g} 0 {WHOLE_STEP:g}\n"
+               f"wrdata whole.txt {' '.join(names)}")
+    return wrapper("whole loop on transistors", header, netlist, whole_params(tuning, pump_on), WHOLE_DECK,
+                   sources=sources, initial=initial, control=control, parents=PARENTS)
+
+
+def free_run(workdir, header, netlist, vdd, tuning, vctrl, tag):
+    """Pump off: feedback edges, receiver delay and the oscillator at the preset vctrl."""
+    names = ["v(xtop.ref)", "v(xtop.fb)", "v(vctrl)", "v(xtop.outp)", "v(xtop.outn)"]
+    folder = os.path.join(workdir, tag)
+
+    # Hold vctrl at the preset through 10 ohm: with the pump off, every detector pulse shares charge
+    # from the pump's idle nodes onto vctrl, which moved it by 57 mV in 10 ns.
+    sources = f"{reference_pulse(PRE_REF_AT)}\nVforce vforce 0 {vctrl:.6f}\nRforce vforce vctrl 10"
+    text = whole_deck(header, netlist, tuning, vctrl, sources, PRE_STOP, False, names)
+    seconds = run_ngspice(folder, "whole.spice", text)
+    data = read_wrdata(os.path.join(folder, "whole.txt"), names)
     t = data["time"]
-    ref_edges = crossings(t, data["v(xtop.ref)"], vdd / 2)
-    fb_edges = crossings(t, data["v(xtop.fb)"], vdd / 2)
-    vco_edges = crossings(t, data["v(xtop.outp)"] - data["v(xtop.outn)"], 0.0)
-    window_end = enable_time + TRANSISTOR_CYCLES * PERIOD
-    result = {"power": mean_power_w(t, data["i(vdd)"], vdd, enable_time, window_end)}
+    if t[-1] < 0.999 * PRE_STOP:
+        raise MeasureError(f"{tag}: run stopped at {t[-1]:g} s")
+    fb = crossings(t, data["v(xtop.fb)"], vdd / 2)
+    ref = crossings(t, data["v(xtop.ref)"], vdd / 2)
+    if fb.size < 2 or ref.size < 1:
+        raise MeasureError(f"{tag}: too few feedback or reference edges")
+    delay = loop_meas.receiver_delay(ref, PRE_REF_AT, PERIOD)
 
-    # count every feedback period that starts after the pump is enabled
-    fb_run = fb_edges[fb_edges >= enable_time]
-    counts = loop_meas.cycle_counts(fb_run, vco_edges)
-    result["count_error"] = loop_meas.count_error(fb_run, vco_edges, RATIO)
-    say(f"whole loop: {fb_run.size - 1} feedback periods of {counts.tolist()} oscillator cycles")
+    # oscillator once its amplitude has settled, taken back to the preset vctrl
+    vco = crossings(t, data["v(xtop.outp)"] - data["v(xtop.outn)"], 0.0)
+    measured = loop_meas.frequency_between(vco, FREQUENCY_FROM, t[-1])
+    mean = loop_meas.window_mean(t, data["v(vctrl)"], FREQUENCY_FROM, t[-1])
+    at_preset = loop_meas.frequency_at(measured, mean, vctrl, tuning["kvco"])
+    say(f"{tag}: pump off at {vctrl:.4f} V, {measured / 1e9:.5f} GHz at a mean vctrl of {mean:.4f} V, "
+        f"{at_preset / 1e9:.5f} GHz at the preset ({loop_meas.offset_ppm(at_preset, TARGET):+.0f} ppm), "
+        f"{t[-1] * 1e9:.0f} ns in {seconds:.0f} s of CPU")
+    return {"fb": fb, "delay": delay, "frequency": at_preset, "seconds": seconds}
 
-    # correction: lag at the detector, control voltage between pump pulses
-    try:
-        if result["count_error"] != 0:
-            raise MeasureError("the feedback count is wrong, so the loop is not in lock")
-        lags = loop_meas.phase_errors(ref_edges[ref_edges >= enable_time], fb_run, PERIOD)
-        quiet = [enable_time + PERIOD / 2, window_end - PERIOD / 2]
-        v_first, v_last = np.interp(quiet, t, data["v(vctrl)"])
-        result["correction_sign"] = loop_meas.correction_sign(float(np.mean(lags)), v_last - v_first, kvco)
-        result["mean_lag"] = float(np.mean(lags))
-        say(f"whole loop: lags {np.round(lags * 1e12, 1).tolist()} ps, vctrl {v_first:.4f} to {v_last:.4f} V")
-    except MeasureError as problem:
-        say(f"whole loop: no correction sign, {problem}")
+
+WHOLE_NAMES = ["v(xtop.ref)", "v(xtop.fb)", "v(vctrl)", "v(xtop.xlf.nz)", "v(xtop.outp)", "v(xtop.outn)", "i(vdd)"]
+
+
+def step_run(workdir, header, netlist, vdd, tuning, vctrl, free, step):
+    """Pump on from the start, reference on the feedback edges, then step ahead of them by step."""
+    fb = free["fb"]
+    if fb[0] < PRE_REF_AT:
+        raise MeasureError(f"the first feedback edge comes at {fb[0] * 1e9:.2f} ns, before the reference starts")
+
+    # reference edges at the detector: on the free-running feedback edges, then stepped
+    rest = [fb[k] if k < fb.size else fb[-1] + (k - fb.size + 1) * PERIOD for k in range(REST_CYCLES)]
+    stepped = [rest[-1] + k * PERIOD - step for k in range(1, STEP_CYCLES + 2)]
+    detector = np.array(rest + stepped)
+    stop = detector[-1] + PERIOD / 2
+    text = whole_deck(header, netlist, tuning, vctrl, reference_edges(detector - free["delay"], vdd),
+                      stop, True, WHOLE_NAMES)
+    tag = "whole_step" if step else "whole_rest"
+    seconds = run_ngspice(os.path.join(workdir, tag), "whole.spice", text)
+    data = read_wrdata(os.path.join(workdir, tag, "whole.txt"), WHOLE_NAMES)
+    t = data["time"]
+    if t[-1] < 0.999 * stop:
+        raise MeasureError(f"{tag}: run stopped at {t[-1]:g} s")
+    say(f"{tag}: pump on, {t[-1] * 1e9:.1f} ns in {seconds:.0f} s of CPU, "
+        f"{seconds / (t[-1] * 1e9):.1f} s per simulated ns")
+    return data, seconds
+
+
+def detector_edges(data, vdd, tag):
+    t = data["time"]
+    ref, fb = loop_meas.detector_pairs(crossings(t, data["v(xtop.ref)"], vdd / 2),
+                                       crossings(t, data["v(xtop.fb)"], vdd / 2), PERIOD)
+    if ref.size < REST_CYCLES + STEP_CYCLES + 1:
+        raise MeasureError(f"{tag}: only {ref.size} detector cycles, {REST_CYCLES + STEP_CYCLES + 1} needed")
+    vco = crossings(t, data["v(xtop.outp)"] - data["v(xtop.outn)"], 0.0)
+    counts = loop_meas.centred_counts(fb, vco)
+    say(f"{tag}: lags {np.round((fb - ref) * 1e12, 1).tolist()} ps, step before cycle {REST_CYCLES}; "
+        f"{counts.size} feedback periods of {counts.tolist()} oscillator cycles")
+    return ref, fb, loop_meas.centred_count_error(fb, vco, RATIO)
+
+
+def measure_step(step_data, rest_data, vdd, loop, kvco):
+    ref, fb, step_count = detector_edges(step_data, vdd, "whole_step")
+    ref_rest, fb_rest, rest_count = detector_edges(rest_data, vdd, "whole_rest")
+    first, last = REST_CYCLES, REST_CYCLES + STEP_CYCLES
+    t = step_data["time"]
+    result = {"count_error": max(step_count, rest_count),
+              "power": mean_power_w(t, step_data["i(vdd)"], vdd, ref[first], ref[last])}
+
+    # current into the filter over the last rest cycles, beyond the pump's
+    def quiet(time, name):
+        return loop_meas.window_mean(rest_data["time"], rest_data[name], time - QUIET_HALF_WIDTH,
+                                     time + QUIET_HALF_WIDTH)
+
+    rest_from, rest_to = ref_rest[first - 4] - PERIOD / 2, ref_rest[first] - PERIOD / 2
+    result["rest_current"] = loop_meas.rest_current(
+        loop["c1"], loop["c2_whole"], quiet(rest_to, "v(xtop.xlf.nz)") - quiet(rest_from, "v(xtop.xlf.nz)"),
+        quiet(rest_to, "v(vctrl)") - quiet(rest_from, "v(vctrl)"),
+        loop["icp"] * float(np.sum((fb_rest - ref_rest)[first - 4:first])), rest_to - rest_from)
+
+    # fall of the added lag against the pump's expected steps
+    stepped = slice(first, last + 1)
+    pairs, rest_pairs = (ref[stepped], fb[stepped]), (ref_rest[stepped], fb_rest[stepped])
+    filter_ = loop_meas.Filter(loop["r"], loop["c1"], loop["c2_whole"])
+    measured, expected = loop_meas.step_declines(pairs, rest_pairs, loop["icp"], filter_, kvco, TARGET)
+    result["step_error"] = loop_meas.worst_ratio_error_pct(measured, expected, SMALLEST_DECLINE)
+    added = (fb - ref - fb_rest + ref_rest)[first:last]
+    proportional = loop["icp"] * loop["r"] * kvco / TARGET * added
+    say("whole loop: added lag falls per cycle " + ", ".join(
+        f"{m * 1e12:.2f}/{e * 1e12:.2f}" for m, e in zip(measured, expected))
+        + " ps (measured/expected); proportional path alone "
+        + ", ".join(f"{p * 1e12:.2f}" for p in proportional) + " ps")
+
+    # added vctrl against the pump's charge
+    rest_vctrl = np.interp(t, rest_data["time"], rest_data["v(vctrl)"])
+    change, explained = loop_meas.step_vctrl(t, step_data["v(vctrl)"], rest_vctrl, pairs, rest_pairs, loop["icp"],
+                                             filter_, PERIOD, QUIET_HALF_WIDTH)
+    result["charge_error"] = loop_meas.worst_ratio_error_pct([change], [explained], SMALLEST_VCTRL_CHANGE)
+    say(f"whole loop: the step adds {change * 1e3:.3f} mV to vctrl over the ten cycles, the pump's charge "
+        f"explains {explained * 1e3:.3f} mV; at rest {result['rest_current'] * 1e9:.0f} nA beyond the pump's "
+        f"flowed into the filter over the four cycles before the step")
+
+    result["mean_lag"] = float(np.mean(added))
+    result["correction_sign"] = loop_meas.correction_sign(result["mean_lag"], change, kvco)
     return result
+
+
+def free_search(workdir, header, netlist, vdd, tuning):
+    """Search vctrl for 32 fref with the pump off, by secant steps with the measured Kvco."""
+    vctrl = tuning["vlock"]
+    runs = []
+    for count in range(FREE_RUNS):
+        runs.append(free_run(workdir, header, netlist, vdd, tuning, vctrl, f"free{count}"))
+        if abs(loop_meas.offset_ppm(runs[-1]["frequency"], TARGET)) <= FREE_RUN_PPM:
+            break
+        if count < FREE_RUNS - 1:
+            vctrl += (TARGET - runs[-1]["frequency"]) / tuning["kvco"]
+    return vctrl, runs
 
 
 def main():
@@ -287,33 +417,88 @@ def main():
     header, netlist, workdir = map(os.path.abspath, (header, netlist, workdir))
     write_spiceinit(workdir)
     vdd = vco_char.header_vdd(header)
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    say(f"loop bench at {corner}, {vdd} V")
+    say(f"loop bench at {os.environ.get('SIGNOFF_CORNER', 'a hand run')}, {vdd} V")
 
+    # tuning at the corner
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     tuning = characterise(workdir, header, netlist, vdd)
-    say(f"band {tuning['band']}, lock point {tuning['vlock']:.4f} V, local Kvco {tuning['kvco'] / 1e6:.0f} MHz/V")
-    print(f"band = {tuning['band']}")
-    print(f"vlock_v = {tuning['vlock']:.4f}")
-    print(f"kvco_mhz_per_v = {tuning['kvco'] / 1e6:.1f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    tuning_seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    say(f"band {tuning['band']}, lock point {tuning['vlock']:.4f} V ({tuning['vfit']:.4f} V from the fit, "
+        f"largest fit residual {tuning['residual'] / 1e6:.2f} MHz), local Kvco {tuning['kvco'] / 1e6:.0f} MHz/V, "
+        f"{tuning_seconds:.0f} s of CPU")
 
-    error = settle(workdir, header, netlist, vdd, tuning)
-    say("lock_error_ps comes from the settling run (behavioural oscillator and dividers, transistor detector, pump and filter)")
-    print(f"lock_error_ps = {error * 1e12:.2f}")
+    # pump current and filter at the lock point
+    currents, pump_seconds = pump_current(workdir, header, netlist, vdd, tuning["vlock"])
+    (r, c1, c2_settle), settle_ac = filter_values(
+        os.path.join(workdir, "settle_ac"),
+        wrapper("settling run admittance", header, netlist, settle_params(tuning), SETTLE_DECK,
+                sources=(reference_pulse(SETTLE_REF_AT) + "\n" + admittance_sources("vctrl", tuning["vlock"])
+                         + "\nVphase ph 0 0"),
+                control=admittance_control("vctrl")))
+    (_, _, c2_whole), whole_ac = filter_values(
+        os.path.join(workdir, "whole_ac"),
+        wrapper("whole loop admittance", header, netlist, whole_params(tuning, True), WHOLE_DECK,
+                sources="Vref refin 0 0\n" + admittance_sources("vctrl", tuning["vlock"]),
+                control=admittance_control("vctrl"), parents=PARENTS))
+    loop = {"icp": (currents["up"] + currents["down"]) / 2, "r": r, "c1": c1,
+            "c2_settle": c2_settle, "c2_whole": c2_whole}
+    say(f"pump {currents['up'] * 1e6:.1f} uA up and {currents['down'] * 1e6:.1f} uA down at the lock point; "
+        f"filter {r / 1e3:.3f} kohm, {c1 * 1e12:.2f} pF, C2 with vctrl's loads {c2_settle * 1e12:.3f} pF "
+        f"(settling run) and {c2_whole * 1e12:.3f} pF (whole loop); "
+        f"{pump_seconds + settle_ac + whole_ac:.0f} s of CPU")
 
-    whole = whole_loop(workdir, header, netlist, vdd, tuning)
-    say("count_error, correction_sign and power_mw come from the whole-loop transistor run (ten reference cycles)")
-    print(f"count_error = {whole['count_error']}")
-    print(f"power_mw = {whole['power'] * 1e3:.2f}")
-    print(f"cpu_s_per_ns = {whole['seconds_per_ns']:.2f}")
-    if "correction_sign" not in whole:
-        raise MeasureError("the correction sign could not be measured")
-    print(f"correction_sign = {whole['correction_sign']}")
-    print(f"start_lag_ps = {whole['mean_lag'] * 1e12:.1f}")
+    # settling run beside the whole loop, two ngspice runs at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle, workdir, header, netlist, vdd, tuning, loop)
+        vctrl, free = free_search(workdir, header, netlist, vdd, tuning)
+        runs = {step: pool.submit(step_run, workdir, header, netlist, vdd, tuning, vctrl, free[-1], step)
+                for step in (STEP_LAG, 0.0)}
+        settled = settling.result()
+        (step_data, step_seconds), (rest_data, rest_seconds) = runs[STEP_LAG].result(), runs[0.0].result()
+    stepped = measure_step(step_data, rest_data, vdd, loop, tuning["kvco"])
+
+    say("lock_error_ps, settle_flags and model_error_pct come from the settling run "
+        "(behavioural oscillator and dividers, transistor detector, pump and filter)")
+    say("the other loop figures come from the whole loop on transistors")
+    figures = {
+        "band": tuning["band"],
+        "vlock_v": tuning["vlock"],
+        "kvco_mhz_per_v": tuning["kvco"] / 1e6,
+        "fit_residual_mhz": tuning["residual"] / 1e6,
+        "icp_ua": loop["icp"] * 1e6,
+        "filter_r_kohm": r / 1e3,
+        "filter_c1_pf": c1 * 1e12,
+        "filter_c2_settle_pf": c2_settle * 1e12,
+        "filter_c2_whole_pf": c2_whole * 1e12,
+        "lock_error_ps": settled["lock_error"] * 1e12,
+        "settle_flags": settled["flags"],
+        "model_error_pct": settled["model_error"],
+        "preset_error_ppm": loop_meas.offset_ppm(free[0]["frequency"], TARGET),
+        "vlock_whole_v": vctrl,
+        "free_run_ppm": loop_meas.offset_ppm(free[-1]["frequency"], TARGET),
+        "count_error": stepped["count_error"],
+        "correction_sign": stepped["correction_sign"],
+        "start_lag_ps": stepped["mean_lag"] * 1e12,
+        "step_error_pct": stepped["step_error"],
+        "charge_error_pct": stepped["charge_error"],
+        "rest_current_na": stepped["rest_current"] * 1e9,
+        "power_mw": stepped["power"] * 1e3,
+        "cpu_tuning_s": tuning_seconds,
+        "cpu_pump_filter_s": pump_seconds + settle_ac + whole_ac,
+        "cpu_settle_s": settled["seconds"],
+        "cpu_free_run_s": sum(run["seconds"] for run in free),
+        "cpu_step_s": step_seconds,
+        "cpu_rest_s": rest_seconds,
+        "cpu_s_per_ns": step_seconds / (step_data["time"][-1] * 1e9),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, subprocess.TimeoutExpired, OSError) as problem:
+    except (MeasureError, loop_model.ModelError, subprocess.TimeoutExpired, OSError) as problem:
         print(f"loop bench failed: {problem}".replace("=", " is "), file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,9 @@
 """Loop figures from detector and oscillator edges"""
 
+import os
+
 import numpy as np
+from scipy.optimize import least_squares
 
 from healq.measure import MeasureError, phase_errors
 
@@ -55,3 +58,380 @@ def lock_point(volts, freqs, target, vlo, vhi):
     if len(roots) != 1:
         raise MeasureError(f"{len(roots)} lock points inside the control window, one expected")
     return fit, roots[0]
+
+
+# checks of arguments
+
+def _finite(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}")
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def _positive(name, value):
+    value = _finite(name, value)
+    if value <= 0:
+        raise MeasureError(f"{name} must be positive, got {value:g}")
+    return value
+
+
+def _rising(name, edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise MeasureError(f"{name} edges must be a non-empty 1-D list")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} edges are not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} edges do not rise in time")
+    return edges
+
+
+# lock point and behavioural oscillator
+
+def local_lock_point(v_below, f_below, v_above, f_above, target):
+    """Control voltage where the line through two close tuning points meets the target."""
+    v_below, v_above = _finite("lower voltage", v_below), _finite("upper voltage", v_above)
+    f_below, f_above = _positive("lower frequency", f_below), _positive("upper frequency", f_above)
+    target = _positive("target", target)
+    if not v_below < v_above:
+        raise MeasureError("the lower point must lie below the upper one")
+    if f_below == f_above:
+        raise MeasureError("the two points have the same frequency")
+    if not min(f_below, f_above) <= target <= max(f_below, f_above):
+        raise MeasureError(f"{f_below / 1e9:.4f} and {f_above / 1e9:.4f} GHz do not bracket "
+                           f"{target / 1e9:.4f} GHz")
+    slope = (f_above - f_below) / (v_above - v_below)
+    return v_below + (target - f_below) / slope
+
+
+def behavioural_tuning(curvature, vlock, kvco, target):
+    """Coefficients (a2, a1, a0) of a quadratic through target at vlock with slope kvco there."""
+    a2 = _finite("curvature", curvature)
+    vlock = _finite("lock point", vlock)
+    kvco = _finite("Kvco", kvco)
+    target = _positive("target", target)
+    if kvco == 0:
+        raise MeasureError("Kvco is zero")
+    a1 = kvco - 2 * a2 * vlock
+    a0 = target - a1 * vlock - a2 * vlock ** 2
+    return a2, a1, a0
+
+
+# edges at the detector
+
+def detector_pairs(ref_edges, fb_edges, period):
+    """Each reference edge with its nearest feedback edge, which must lie within half a period."""
+    ref = _rising("reference", ref_edges)
+    fb = _rising("feedback", fb_edges)
+    period = _positive("period", period)
+    nearest = np.argmin(np.abs(fb[np.newaxis, :] - ref[:, np.newaxis]), axis=1)
+    lags = fb[nearest] - ref
+    lost = np.nonzero(np.abs(lags) > period / 2)[0]
+    if lost.size:
+        raise MeasureError(f"reference edge at {ref[lost[0]] * 1e9:.3f} ns has no feedback edge "
+                           f"within half a period")
+    if np.unique(nearest).size != nearest.size:
+        raise MeasureError("two reference edges share one feedback edge")
+    return ref, fb[nearest]
+
+
+def window_mean(t, v, start, stop):
+    """Mean of v over start to stop, with the ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("non-finite samples")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+# settling run
+
+def flags_high(t, waves, level, start):
+    """Names of the waves that reach level at or after start."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or not t[0] <= start <= t[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the waveform")
+    if not waves:
+        raise MeasureError("no flags to check")
+    after = t >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("fewer than two samples after start")
+    high = []
+    for name, wave in waves.items():
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != t.shape or not np.all(np.isfinite(wave)):
+            raise MeasureError(f"flag {name} is garbled")
+        if np.max(wave[after]) >= level:
+            high.append(name)
+    return high
+
+
+def model_error_pct(measured_s, model_s, initial_s):
+    """Largest difference of two phase-error responses, in percent of the initial error."""
+    measured = np.asarray(measured_s, dtype=float)
+    model = np.asarray(model_s, dtype=float)
+    if measured.ndim != 1 or measured.shape != model.shape or measured.size < 2:
+        raise MeasureError("the responses must be equal 1-D arrays of two or more cycles")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError("a response is not finite")
+    initial = _finite("initial error", initial_s)
+    if initial == 0:
+        raise MeasureError("the initial error is zero")
+    return float(100 * np.max(np.abs(measured - model)) / abs(initial))
+
+
+# oscillator with the pump off
+
+def frequency_between(edges, start, stop, least=10):
+    """Mean frequency of the rising edges between start and stop."""
+    edges = _rising("oscillator", edges)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least:
+        raise MeasureError(f"only {inside.size} oscillator edges between {start:g} and {stop:g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def frequency_at(frequency_hz, vctrl_mean, vctrl_preset, kvco):
+    """Frequency at the preset control voltage, from one measured at a nearby mean control voltage."""
+    frequency_hz = _positive("frequency", frequency_hz)
+    kvco = _finite("Kvco", kvco)
+    return frequency_hz - kvco * (_finite("mean vctrl", vctrl_mean) - _finite("preset vctrl", vctrl_preset))
+
+
+def offset_ppm(frequency_hz, target_hz):
+    return 1e6 * (_positive("frequency", frequency_hz) / _positive("target", target_hz) - 1)
+
+
+# filter response to the pump's charge
+
+class Filter:
+    """R in series with C1, with C2 (and the vctrl parasitics) across both."""
+
+    def __init__(self, r_ohm, c1_f, c2_f):
+        self.r = _positive("R", r_ohm)
+        self.c1 = _positive("C1", c1_f)
+        self.c2 = _positive("C2", c2_f)
+        self.total = self.c1 + self.c2
+        self.tau = self.r * self.c1 * self.c2 / self.total
+
+    def response(self, t):
+        """vctrl in volts per coulomb at t after a charge lands on vctrl, zero before."""
+        t = np.asarray(t, dtype=float)
+        late = np.maximum(t, 0.0)
+        value = 1 / self.total + (1 / self.c2 - 1 / self.total) * np.exp(-late / self.tau)
+        return np.where(t >= 0, value, 0.0)
+
+    def integral(self, start, stop):
+        """Integral of the response from start to stop, in volt-seconds per coulomb."""
+        start = np.maximum(np.asarray(start, dtype=float), 0.0)
+        stop = np.maximum(np.asarray(stop, dtype=float), 0.0)
+        decay = self.tau * (np.exp(-start / self.tau) - np.exp(-stop / self.tau))
+        return (stop - start) / self.total + (1 / self.c2 - 1 / self.total) * decay
+
+
+def fit_filter(freqs_hz, admittance):
+    """R, C1 and C2 from the admittance of the filter node over frequency."""
+    freqs = np.asarray(freqs_hz, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if freqs.ndim != 1 or freqs.shape != admittance.shape or freqs.size < 4:
+        raise MeasureError("the filter fit needs four or more frequencies with one admittance each")
+    if not (np.all(np.isfinite(freqs)) and np.all(freqs > 0) and np.all(np.isfinite(admittance))):
+        raise MeasureError("garbled admittance data")
+    omega = 2 * np.pi * freqs
+
+    # Start from the asymptotes: all capacitance at the lowest frequency, 1/R at the highest.
+    total = admittance.imag[np.argmin(omega)] / omega.min()
+    conductance = admittance.real[np.argmax(omega)]
+    if not (total > 0 and conductance > 0):
+        raise MeasureError("the admittance is not that of a loop filter")
+    start = np.log([1 / conductance, 0.9 * total, 0.1 * total])
+
+    def residual(x):
+        r, c1, c2 = np.exp(x)
+        s = 1j * omega
+        model = s * c2 + s * c1 / (1 + s * r * c1)
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate((error.real, error.imag))
+
+    fit = least_squares(residual, start, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    worst = np.max(np.abs(residual(fit.x)))
+    if not fit.success or worst > 0.03:
+        raise MeasureError(f"the filter fit misses the admittance by {worst * 100:.1f} %")
+    return tuple(float(x) for x in np.exp(fit.x))
+
+
+# whole-loop cycles after the phase step
+
+def _pulses(centres, charges):
+    centres = np.asarray(centres, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if centres.shape != charges.shape or centres.ndim != 1:
+        raise MeasureError("pulse centres and charges must be equal 1-D lists")
+    if not (np.all(np.isfinite(centres)) and np.all(np.isfinite(charges))):
+        raise MeasureError("pulse centres or charges are not finite")
+    return centres, charges
+
+
+def charge_declines(filter_, fb_edges, centres, charges, kvco, f_osc):
+    """Fall of the feedback lag over each feedback period that the pump's charges cause.
+
+    Each charge lands on vctrl at its centre, and the oscillator follows vctrl with kvco.
+    """
+    fb = _rising("feedback", fb_edges)
+    if fb.size < 2:
+        raise MeasureError("two or more feedback edges are needed")
+    centres, charges = _pulses(centres, charges)
+    kvco = _finite("Kvco", kvco)
+    f_osc = _positive("oscillator frequency", f_osc)
+    return np.array([kvco / f_osc * float(np.sum(charges * filter_.integral(fb[k] - centres, fb[k + 1] - centres)))
+                     for k in range(fb.size - 1)])
+
+
+def charge_vctrl(filter_, centres, charges, t):
+    """vctrl change at t that the pump's charges cause."""
+    centres, charges = _pulses(centres, charges)
+    return float(np.sum(charges * filter_.response(_finite("time", t) - centres)))
+
+
+def _difference(step_pairs, rest_pairs):
+    """Detector edges of the stepped run and its lag less that of the unstepped run."""
+    ref, fb = (_rising("stepped", edges) for edges in step_pairs)
+    ref_rest, fb_rest = (_rising("unstepped", edges) for edges in rest_pairs)
+    if not (ref.size == fb.size == ref_rest.size == fb_rest.size) or ref.size < 2:
+        raise MeasureError("both runs need the same number of detector pairs, two or more")
+    return ref, fb, (fb - ref) - (fb_rest - ref_rest)
+
+
+def step_declines(step_pairs, rest_pairs, icp, filter_, kvco, f_osc):
+    """Measured and expected fall, over each feedback period, of the lag that the step added.
+
+    step_pairs and rest_pairs hold the (reference, feedback) detector edges of the stepped
+    run and of the same run without the step, from the first stepped cycle to one past the
+    last. Each pulse of the difference carries icp times the added lag.
+    """
+    ref, fb, added = _difference(step_pairs, rest_pairs)
+    charges = _finite("pump current", icp) * added
+    expected = charge_declines(filter_, fb, (ref + fb) / 2, charges, kvco, f_osc)
+    return added[:-1] - added[1:], expected
+
+
+def step_vctrl(t, vctrl_step, vctrl_rest, step_pairs, rest_pairs, icp, filter_, period, half_width):
+    """Measured and expected vctrl that the step added, half a period before the last reference edge.
+
+    vctrl_step and vctrl_rest are the two runs on one time grid. The pulses are those of
+    every pair but the last.
+    """
+    ref, fb, added = _difference(step_pairs, rest_pairs)
+    end = ref[-1] - _positive("period", period) / 2
+    start = ref[0] - period / 2
+    difference = np.asarray(vctrl_step, dtype=float) - np.asarray(vctrl_rest, dtype=float)
+    measured = (window_mean(t, difference, end - half_width, end + half_width)
+                - window_mean(t, difference, start - half_width, start + half_width))
+    charges = _finite("pump current", icp) * added[:-1]
+    return measured, charge_vctrl(filter_, (ref[:-1] + fb[:-1]) / 2, charges, end)
+
+
+def worst_ratio_error_pct(measured, expected, floor):
+    """Largest |measured/expected - 1| in percent; every expected value must exceed floor in size."""
+    measured = np.asarray(measured, dtype=float)
+    expected = np.asarray(expected, dtype=float)
+    if measured.ndim != 1 or measured.shape != expected.shape or measured.size == 0:
+        raise MeasureError("measured and expected values must be equal, non-empty 1-D lists")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(expected))):
+        raise MeasureError("a measured or expected value is not finite")
+    if np.any(np.abs(expected) < floor):
+        raise MeasureError(f"an expected value lies below {floor:g}, too small to judge")
+    errors = 100 * (measured / expected - 1)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def read_admittance(path, inductance):
+    """Admittance of a node from a wrdata file of frequency, zr and zi, less a holding inductor."""
+    if not os.path.exists(path):
+        raise MeasureError(f"missing AC file {path}")
+    with open(path) as handle:
+        text = handle.read()
+
+    # A cut-short file ends inside its last row, which may still parse as a smaller number.
+    if text and not text.endswith("\n"):
+        raise MeasureError(f"{path}: last row is truncated")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or [name.lower() for name in lines[0]] != ["frequency", "zr", "zi"]:
+        raise MeasureError(f"{path}: header is not frequency zr zi")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 3:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, 3 expected")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+    if len(rows) < 4:
+        raise MeasureError(f"{path}: fewer than four frequencies")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0):
+        raise MeasureError(f"{path}: garbled values")
+    freqs = data[:, 0]
+    impedance = data[:, 1] + 1j * data[:, 2]
+    if np.any(impedance == 0):
+        raise MeasureError(f"{path}: zero impedance")
+    inductance = _positive("holding inductance", inductance)
+    return freqs, 1 / impedance - 1 / (2j * np.pi * freqs * inductance)
+
+
+def receiver_delay(ref_edges, first_source, period):
+    """Median delay from each reference source edge to the detector's reference edge."""
+    ref = _rising("reference", ref_edges)
+    first_source = _finite("first source edge", first_source)
+    period = _positive("period", period)
+    sources = first_source + period * np.arange(ref.size)
+    delays = ref - sources
+    if np.any(delays <= 0) or np.any(delays >= period / 4):
+        raise MeasureError("a reference edge does not follow its source edge within a quarter period")
+    return float(np.median(delays))
+
+
+def rest_current(c1, c2, node_change, vctrl_change_v, pump_charge, span):
+    """Current into the filter beyond the pump's, from the change of its two voltages over span."""
+    stored = _positive("C1", c1) * _finite("C1 node change", node_change)
+    stored += _positive("C2", c2) * _finite("vctrl change", vctrl_change_v)
+    return (stored - _finite("pump charge", pump_charge)) / _positive("span", span)
+
+
+def centred_counts(fb_edges, vco_edges):
+    """Oscillator cycles in each feedback period, counted between points that sit, on average,
+    midway between oscillator edges.
+
+    Each point lies a fixed time before its feedback edge, so a divider whose delay drifts by
+    less than half an oscillator period still counts its own ratio.
+    """
+    fb = _rising("feedback", fb_edges)
+    vco = _rising("oscillator", vco_edges)
+    if fb.size < 2:
+        raise MeasureError("fewer than two feedback edges")
+    before = np.searchsorted(vco, fb) - 1
+    if before[0] < 1 or before[-1] + 1 >= vco.size:
+        raise MeasureError("oscillator edges do not span the feedback edges")
+    spans = vco[before + 1] - vco[before]
+    angles = 2 * np.pi * (fb - vco[before]) / spans
+
+    # Average the phase on the circle, because edges that straddle an oscillator edge read near 0 and near 1.
+    mean = np.arctan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))) / (2 * np.pi) % 1.0
+    shift = (mean - 0.5) * np.median(spans)
+    return np.diff(np.searchsorted(vco, fb - shift))
+
+
+def centred_count_error(fb_edges, vco_edges, ratio=32):
+    """Largest deviation from ratio of the centred counts."""
+    return int(np.max(np.abs(centred_counts(fb_edges, vco_edges) - ratio)))

@@ -1,11 +1,17 @@
-# Simulation time of the whole loop
+# Simulation time of the loop bench
 
-The whole transistor loop (`healq_top` with its eight lane loads) was timed in the loop bench's two whole-loop runs, one ngspice thread each, with a 2.5 ps maximum step, on an eight-core machine that other simulations shared. The CPU time is that of the ngspice process.
+The whole transistor loop (`healq_top` with its eight lane loads) runs at about 7 s of CPU per simulated nanosecond, so one microsecond of it would take about two hours a corner. The loop bench therefore settles the loop with a behavioural oscillator and feedback divider fitted at the corner, and runs the whole transistor loop for 77 ns only: eight cycles at rest and ten after a 100 ps phase step.
 
-| Corner | Pump off, 12 ns | Pump on, about 52 ns |
+Every ngspice run has one thread, and the bench runs at most two at once. The settling run goes on beside the pump-off runs and the stepped run, and the unstepped run follows the settling run. The CPU time of each part is that of its own ngspice processes, which the bench prints as the `cpu_*` figures.
+
+| Part | Simulated | CPU at typ |
 |---|---|---|
-| typ | 16.4 s/ns | 13.7 s/ns |
-| slow | 13.8 s/ns | 12.4 s/ns |
-| fast | 14.5 s/ns | 13.9 s/ns |
+| Tuning, twelve oscillator points with amp_ctrl settled at each | 6 ns a run | 161 s |
+| Pump current and filter admittance | DC and AC | 26 s |
+| Settling run | 1 µs | 730 s |
+| Pump-off runs of the whole loop (three in this run) | 10 ns each | 288 s |
+| Stepped run of the whole loop | 77 ns | 539 s (7.0 s/ns) |
+| Unstepped run of the whole loop | 77 ns | 510 s (6.6 s/ns) |
+| Total | | 2254 s |
 
-The figures come from the loop bench runs at each corner (`signoff sim signoff/healq.toml loop --corner CORNER`, schematic) on the current circuits. At about 14 s per nanosecond, one microsecond of the whole loop takes about four hours of CPU a corner, far past the 30 minutes that one run may take. The loop bench therefore settles the loop with a behavioural oscillator and feedback divider fitted at the corner (about 560 s of CPU for 0.6 µs), and runs the whole transistor loop for ten reference cycles only. A whole loop of one loop bench takes about 25 minutes a corner in all.
+The figures come from one loop bench run at the typical corner (`signoff sim signoff/healq.toml loop --corner typ`, schematic) that took 24 minutes of wall time. Other simulations shared the eight cores (load average 8 to 18), which slows each run. On the first-cut circuits with a lighter load the same runs took 384 s for the settling run and 382 s for a stepped run (5.0 s/ns). The slow and fast corners were not timed.
