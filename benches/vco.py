@@ -1,82 +1,123 @@
 """Oscillator bench"""
 
 import os
+import resource
 import subprocess
 import sys
 import time
 
-sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from healq.vco_char import (BANDS, MeasureError, band_overlap_steps, control_window, header_vdd,
-                            local_slope, run_points)
+from healq import vco_char  # noqa: E402
+from healq.vco_char import BANDS, MeasureError  # noqa: E402
 
-SLOPE_STEP_V = 0.025
 COLD_C = -40
 HOT_C = 125
 TARGET_HZ = 8e9
+ENABLE_BAND = 4
+ENABLE_STOP_S = 0.8e-6
 
 
 def progress(text):
     print(text.replace("=", ":"), flush=True)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def enable_only(workdir, header, netlist, vmid):
+    """Enable transient of one band, a make target rather than a CI figure because of its CPU time."""
+    progress(f"enable run, band {ENABLE_BAND} at vmid, {ENABLE_STOP_S * 1e9:.0f} ns")
+    settle, final = vco_char.enable_run(os.path.join(workdir, "enable"), header, netlist, ENABLE_BAND, vmid,
+                                        ENABLE_STOP_S)
+    print(f"enable_settle_ns = {settle * 1e9:.1f}")
+    print(f"enable_amp_v = {final:.4f}")
+    print(f"enable_cpu_s = {cpu_seconds():.0f}")
+
+
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.path.join(os.environ["SIGNOFF_DIR"], "runs")
+        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+        workdir = os.path.join(os.path.abspath(os.environ["SIGNOFF_DIR"]), "runs")
     except KeyError as missing:
         raise MeasureError(f"{missing} is not set")
-    vdd = header_vdd(header)
-    vlo, vmid, vhi = control_window(vdd)
+    vdd = vco_char.header_vdd(header)
+    vlo, vmid, vhi = vco_char.control_window(vdd)
+    corner_temp = vco_char.header_temp(header)
     corner = os.environ.get("SIGNOFF_CORNER", "hand run")
-    progress(f"vco bench at {corner}: vdd {vdd:g} V, window {vlo:.4f} to {vhi:.4f} V")
+    progress(f"vco bench at {corner}: vdd {vdd:g} V, {corner_temp:g} C, window {vlo:.4f} to {vhi:.4f} V")
     started = time.time()
 
-    # sweep every band over the window
-    points = [(band, v, None) for band in range(BANDS) for v in (vlo, vmid, vhi)]
-    window = run_points(workdir, header, netlist, points, report=progress)
-    f_low = [window[3 * band]["frequency"] for band in range(BANDS)]
-    f_mid = [window[3 * band + 1]["frequency"] for band in range(BANDS)]
-    f_high = [window[3 * band + 2]["frequency"] for band in range(BANDS)]
+    if os.environ.get("HEALQ_VCO_ENABLE") == "1":
+        enable_only(workdir, header, netlist, vmid)
+        return
 
-    # local gain at vmid on every band
-    points = [(band, vmid + sign * SLOPE_STEP_V, None) for band in range(BANDS) for sign in (-1, 1)]
-    slope_runs = run_points(workdir, header, netlist, points, report=progress)
-    kvco = [local_slope(slope_runs[2 * band]["frequency"], slope_runs[2 * band + 1]["frequency"],
-                        2 * SLOPE_STEP_V) for band in range(BANDS)]
+    # settle at vmid, then the window ends from there
+    points = [(band, v, None) for band in range(BANDS) for v in (vmid, vlo, vhi)]
+    runs = vco_char.run_points(workdir, header, netlist, points, report=progress)
+    f_mid = [runs[3 * band]["frequency"] for band in range(BANDS)]
+    f_low = [runs[3 * band + 1]["frequency"] for band in range(BANDS)]
+    f_high = [runs[3 * band + 2]["frequency"] for band in range(BANDS)]
 
-    # temperature ends at vmid
-    points = [(band, vmid, temp) for temp in (COLD_C, HOT_C) for band in range(BANDS)]
-    ends = run_points(workdir, header, netlist, points, report=progress)
+    # temperature ends at vmid, reusing the corner's own runs at its temperature
+    ends = {}
+    for temp in (COLD_C, HOT_C):
+        if temp == corner_temp:
+            ends[temp] = [runs[3 * band] for band in range(BANDS)]
+    missing = [temp for temp in (COLD_C, HOT_C) if temp not in ends]
+    points = [(band, vmid, temp) for temp in missing for band in range(BANDS)]
+    extra = vco_char.run_points(workdir, header, netlist, points, report=progress)
+    for number, temp in enumerate(missing):
+        ends[temp] = extra[number * BANDS:(number + 1) * BANDS]
 
+    # figures
+    slopes = vco_char.window_slopes(f_low, f_mid, f_high, vlo, vmid, vhi)
+    settled = runs + extra
+    amplitudes = [r["tank_amplitude"] for r in settled]
     nearest = min(range(BANDS), key=lambda band: abs(f_mid[band] - TARGET_HZ))
-    centre = window[3 * nearest + 1]
-    progress(f"band nearest 8 GHz is {nearest}, {time.time() - started:.0f} s of simulation")
-
+    centre = runs[3 * nearest]
     figures = {
         "f_low_ghz": min(f_low) / 1e9,
         "f_high_ghz": max(f_high) / 1e9,
-        "overlap_steps": band_overlap_steps(f_low, f_mid, f_high),
-        "kvco_mhz_per_v": kvco[nearest] / 1e6,
-        "kvco_min_mhz_per_v": min(kvco) / 1e6,
-        "kvco_max_mhz_per_v": max(kvco) / 1e6,
+        "overlap_steps": vco_char.band_overlap_steps(f_low, f_mid, f_high),
+        "step_max_mhz": vco_char.largest_step_near(f_mid) / 1e6,
+        "slope_min_mhz_per_v": vco_char.smallest_slope(slopes) / 1e6,
+        "amp_worst_v": vco_char.worst_amplitude(amplitudes),
+        "amp_min_v": min(amplitudes),
+        "amp_max_v": max(amplitudes),
+        "nearest_band": nearest,
         "tank_amp_v": centre["tank_amplitude"],
         "buffer_amp_v": centre["buffer_amplitude"],
-        "vco_current_ma": centre["core_current"] * 1e3,
-        "vco_power_mw": centre["core_current"] * vdd * 1e3,
-        "nearest_band": nearest,
+        "core_current_ma": centre["core_current"] * 1e3,
+        "amp_ctrl_current_ma": centre["amp_current"] * 1e3,
+        "vco_power_mw": (centre["core_current"] + centre["amp_current"]) * vdd * 1e3,
     }
     for band in range(BANDS):
         figures[f"band{band}_vlo_ghz"] = f_low[band] / 1e9
         figures[f"band{band}_vmid_ghz"] = f_mid[band] / 1e9
         figures[f"band{band}_vhi_ghz"] = f_high[band] / 1e9
-        figures[f"band{band}_kvco_mhz_per_v"] = kvco[band] / 1e6
+        figures[f"band{band}_slope_low_mhz_per_v"] = slopes[band][0] / 1e6
+        figures[f"band{band}_slope_high_mhz_per_v"] = slopes[band][1] / 1e6
+        figures[f"band{band}_amp_v"] = runs[3 * band]["tank_amplitude"]
+    for band in range(BANDS - 1):
+        figures[f"step{band}{band + 1}_mhz"] = (f_mid[band + 1] - f_mid[band]) / 1e6
     for band in range(BANDS):
-        figures[f"band{band}_cold_ghz"] = ends[band]["frequency"] / 1e9
-        figures[f"band{band}_hot_ghz"] = ends[BANDS + band]["frequency"] / 1e9
+        cold = ends[COLD_C][band]
+        hot = ends[HOT_C][band]
+        figures[f"band{band}_cold_ghz"] = cold["frequency"] / 1e9
+        figures[f"band{band}_hot_ghz"] = hot["frequency"] / 1e9
+        figures[f"band{band}_drift_mhz"] = (hot["frequency"] - cold["frequency"]) / 1e6
+        figures[f"band{band}_cold_amp_v"] = cold["tank_amplitude"]
+        figures[f"band{band}_hot_amp_v"] = hot["tank_amplitude"]
+    search_runs = sum(r["runs"] for r in settled)
+    figures["ngspice_runs"] = search_runs
+    figures["cpu_s"] = cpu_seconds()
+    progress(f"{search_runs} ngspice runs for {len(settled)} points, {time.time() - started:.0f} s of wall time")
+    progress("every figure comes from the schematic at this corner, amp_ctrl settled for each point")
 
-    # print figures
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -2,30 +2,36 @@
 .subckt vco_core outp outn vctrl b0 b1 b2 itail vdd vss
 
 * tail mirror
-XMD itail itail vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ; 50 uA diode, one tail unit
-XMT tail itail vss vss sg13_lv_nmos w=140u l=0.26u ng=70 ; 70 units, 3.6 mA oscillating, so the block stays at 4.8 mW with the replica, 2x min L against flicker
+XMD itail itail vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ; diode for the amp_ctrl current, one tail unit
+XMT tail itail vss vss sg13_lv_nmos w=140u l=0.26u ng=70 ; 70 units, 2x min L against flicker
+XCT tail vss cap_cmim w=36.5u l=36.5u ; 2 pF, shorts the tail at 2f
 
 * cross-coupled pair
-XM1 outp outn tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; starts band 0 at vlo at the slow corner
+XM1 outp outn tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; lowest phase-noise estimate of 40 to 64 um in make pair-sweep at slow, starts band 0 at vlo there
 XM2 outn outp tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; matches XM1
 
 * fixed tank capacitance
-XCF outp outn cap_cmim w=9.8u l=9.8u ; trims the band centre for the vco_buffer load
+* Most of it is MOS gate in inversion, whose oxide moves against the cmim at the process corners.
+* The split between the two puts the band centres at slow and fast close together.
+XCFP vss outp vss vss sg13_lv_nmos w=64u l=0.25u ng=32 ; 70 % of the fixed capacitance
+XCFN vss outn vss vss sg13_lv_nmos w=64u l=0.25u ng=32 ; matches XCFP
+XCF outp outn cap_cmim w=5.23u l=5.23u ; 41 fF, trims the band centre for the vco_buffer load
 
 * varactor, gates coupled to the tank
 XCVP outp vgp cap_cmim w=26.8u l=26.8u ; 1.1 pF, keeps most of the tank swing on the varactor gate
 XCVN outn vgn cap_cmim w=26.8u l=26.8u ; matches XCVP
 XRVP vgb vgp vss rppd w=1u l=15.3u ; 4 kohm, low for noise yet about 20x the coil's parallel loss
 XRVN vgb vgn vss rppd w=1u l=15.3u ; matches XRVP
-XMVP vctrl vgp vctrl vss sg13_lv_nmos w=56u l=0.25u ng=28 rfmode=1 ; about 4 % tuning over the window
-XMVN vctrl vgn vctrl vss sg13_lv_nmos w=56u l=0.25u ng=28 rfmode=1 ; matches XMVP
+XMVP vctrl vgp vctrl vss sg13_lv_nmos w=96u l=0.25u ng=48 rfmode=1 ; 720 MHz/V or more from vmid to either window end on band 0
+XMVN vctrl vgn vctrl vss sg13_lv_nmos w=96u l=0.25u ng=48 rfmode=1 ; matches XMVP
 
 * threshold replica for the varactor gate bias
-XRRS vdd vgb vss rppd w=1u l=18u ; 4.7 kohm, about 55 uA into the replica
-XMR vgb vgb vrs vss sg13_lv_nmos w=48u l=0.25u ng=24 rfmode=1 ; one varactor at the same bulk bias
-XRRT vdd vrs vss rppd w=1u l=8.7u ; 2.3 kohm, vrs near 0.46 vdd with XRRB
-XRRB vrs vss vss rppd w=1u l=6.15u ; 1.6 kohm, 1 kohm source impedance for low noise
-XCRG vgb vss cap_cmim w=36u l=36u ; 2 pF, holds vgb against the 2f ripple of the gates
+XRRS vdd vgr vss rppd w=1u l=18u ; 4.7 kohm, about 55 uA into the replica
+XMR vgr vgr vrs vss sg13_lv_nmos w=48u l=0.25u ng=24 rfmode=1 ; one varactor at the same bulk bias
+XRRT vdd vrs vss rppd w=1u l=8.7u ; 2.3 kohm, vrs near 0.52 vdd with XRRB
+XRRB vrs vss vss rppd w=1u l=8.3u ; 2.2 kohm, centres the varactor's steep part on vmid, 1.1 kohm source impedance
+XRRF vgr vgb vss rppd w=2u l=11.5u ; 1.5 kohm, kept low because its own noise passes below the pole
+XCRG vgb vss cap_cmim w=63u l=63u ; 6 pF, 18 MHz pole with XRRF, holds vgb against the 2f ripple
 XCRS vrs vss cap_cmim w=26u l=26u ; 1 pF, same for vrs
 
 * band bank, a set bit removes its capacitor, so code 0 is the lowest band
@@ -36,20 +42,20 @@ XIN1N nb1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static switch gate drive
 XIN2 nb2 b2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; static switch gate drive
 XIN2N nb2 b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; static switch gate drive
 
-XC0P outp n0p cap_cmim w=5.2u l=5.2u ; 40 fF unit
-XC0N outn n0n cap_cmim w=5.2u l=5.2u ; matches XC0P
+XC0P outp n0p cap_cmim w=4.34u l=4.34u ; 28 fF unit, steps under 140 MHz near 8 GHz at slow
+XC0N outn n0n cap_cmim w=4.34u l=4.34u ; matches XC0P
 XS0 n0p nb0 n0n vss sg13_lv_nmos w=32u l=0.13u ng=16 ; about 18 ohm, low loss for start-up in band 0
 XR0P n0p b0 vss rppd w=0.5u l=20u ; 10 kohm, reverse-biases the off switch, 20x the cap reactance
 XR0N n0n b0 vss rppd w=0.5u l=20u ; matches XR0P
 
-XC1P outp n1p cap_cmim w=7.35u l=7.35u ; 2 units
-XC1N outn n1n cap_cmim w=7.35u l=7.35u ; matches XC1P
+XC1P outp n1p cap_cmim w=6.13u l=6.13u ; 2 units
+XC1N outn n1n cap_cmim w=6.13u l=6.13u ; matches XC1P
 XS1 n1p nb1 n1n vss sg13_lv_nmos w=64u l=0.13u ng=32 ; 2 units, same Q
 XR1P n1p b1 vss rppd w=0.5u l=20u ; as XR0P
 XR1N n1n b1 vss rppd w=0.5u l=20u ; as XR0P
 
-XC2P outp n2p cap_cmim w=10.4u l=10.4u ; 4 units
-XC2N outn n2n cap_cmim w=10.4u l=10.4u ; matches XC2P
+XC2P outp n2p cap_cmim w=8.67u l=8.67u ; 4 units
+XC2N outn n2n cap_cmim w=8.67u l=8.67u ; matches XC2P
 XS2 n2p nb2 n2n vss sg13_lv_nmos w=128u l=0.13u ng=64 ; 4 units, same Q
 XR2P n2p b2 vss rppd w=0.5u l=20u ; as XR0P
 XR2N n2n b2 vss rppd w=0.5u l=20u ; as XR0P

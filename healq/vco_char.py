@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,22 +12,47 @@ from healq.corner import control_window, header_at_temp, header_vdd
 from healq.measure import MeasureError, frequency as rising_frequency, read_wrdata, write_spiceinit
 
 __all__ = [
-    "MeasureError", "write_spiceinit", "control_window", "header_vdd", "bench_deck",
-    "check_settled", "simulate", "run_points", "frequency", "tuning_curve", "differential_peak",
-    "band_overlap_steps", "local_slope",
+    "MeasureError", "write_spiceinit", "control_window", "header_vdd", "header_temp", "bench_deck", "check_settled",
+    "amplitude_drift", "measure_run", "next_control", "simulate", "settle_point", "run_points",
+    "frequency", "tuning_curve", "differential_peak", "band_overlap_steps", "local_slope",
+    "largest_step_near", "window_slopes", "smallest_slope", "worst_amplitude", "settling_time",
+    "enable_run",
 ]
 
 BANDS = 8
-STOP_S = 7e-9
-SETTLE_S = 3.5e-9
+STOP_S = 5e-9
+SETTLE_S = 3e-9
 MAX_STEP_S = 2e-12
+KICK_V = 0.1
 WORKERS = 2
 MIN_AMPLITUDE_V = 0.1
-SETTLED_RATIO = 0.1
+DRIFT_LIMIT = 0.01
+DRIFT_SPAN_S = 1e-9
+ERROR_TOLERANCE_V = 2e-3
+SEARCH_RUNS = 8
+FIRST_VC_BELOW_VDD_V = 0.6
+ASSUMED_SLOPE = -1.5
+MAX_VC_STEP_V = 0.15
 TIMEOUT_S = 900
+ENABLE_AT_S = 1e-9
+DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "vco.spice")
+VECTORS = ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)", "i(vamp)",
+           "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)"]
 
 
 # deck
+
+def header_temp(path):
+    """Temperature that the header file at path sets with its one .temp line."""
+    with open(path) as handle:
+        found = re.findall(r"^\s*\.temp\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise MeasureError(f"expected one .temp line in {path}, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: .temp {found[0]} is not a number")
+
 
 def _header_at(workdir, header, temp):
     """Copy the header with its .temp line set to temp, or return it unchanged."""
@@ -40,61 +66,63 @@ def _header_at(workdir, header, temp):
     return path
 
 
-def bench_deck(header, netlist, band, vctrl, stop=STOP_S, max_step=MAX_STEP_S):
-    """Oscillator, coil and buffer driving the quadrature divider, with bias_gen."""
+def bench_deck(header, netlist, band, vctrl, vc=None, stop=STOP_S, max_step=MAX_STEP_S):
+    """Wrapper around benches/vco.spice.
+
+    With vc given, amp_ctrl starts enabled with its capacitor at vc and the tank kicked to about
+    its regulated swing. Without it, amp_ctrl is enabled at ENABLE_AT_S from rest and only the
+    tank's difference and the amplifier output are written.
+    """
     if not 0 <= band < BANDS:
         raise MeasureError(f"band {band} outside 0..{BANDS - 1}")
     bits = [(band >> k) & 1 for k in range(3)]
-    return f"""oscillator characterisation
+    if vc is None:
+        start = "0"
+        initial = ""
+        vectors = "v(outp)-v(outn) v(xamp.vc)"
+    else:
+        start = "1"
+        initial = (f".ic v(outp)={{vdd+{KICK_V / 2:g}}} v(outn)={{vdd-{KICK_V / 2:g}}} "
+                   f"v(xamp.vc)={vc:.6f}\n")
+        vectors = " ".join(VECTORS)
+    return f"""oscillator bench, band {band} at {vctrl:.4f} V
 .include {header}
 .include {netlist}
-
-* supplies, core and coil apart from the rest
-Vcore vddc 0 {{vdd}}
-Vdd vdd 0 {{vdd}}
-Vctrl vctrl 0 {vctrl:.6f}
-Vb0 b0 0 {{{bits[0]}*vdd}}
-Vb1 b1 0 {{{bits[1]}*vdd}}
-Vb2 b2 0 {{{bits[2]}*vdd}}
-
-* bias, unused outputs sink to ground
-Xbias vdd ivco ivbuf iq1 iq2 nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare vdd 0 bias_gen
-Vspare nspare 0 0
-
-* oscillator and tank
-Xcore outp outn vctrl b0 b1 b2 ivco vddc 0 vco_core
-Xcoil outp outn vddc 0 coil
-Cwtp outp 0 15f ; tank wire estimate
-Cwtn outn 0 15f ; tank wire estimate
-
-* buffer and quadrature divider
-Xbuf outp outn bufp bufn ivbuf vdd 0 vco_buffer
-Cwbp bufp 0 10f ; buffer to divider wire estimate
-Cwbn bufn 0 10f ; buffer to divider wire estimate
-Xlati qqn qqp bufp bufn qip qin iq1 vdd 0 cml_latch
-Xlatq qip qin bufn bufp qqp qqn iq2 vdd 0 cml_latch
-Cwip qip 0 20f ; divider output wire and next stage estimate
-Cwin qin 0 20f ; divider output wire and next stage estimate
-Cwqp qqp 0 20f ; divider output wire and next stage estimate
-Cwqn qqn 0 20f ; divider output wire and next stage estimate
-
-* start-up kick
-.ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}} v(qip)={{vdd}} v(qin)={{vdd-0.4}}
-
-.options method=trap
+.param ctrl_v={vctrl:.6f} bit0={bits[0]} bit1={bits[1]} bit2={bits[2]} en_start={start}
+.include {DECK}
+{initial}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(bufp) v(bufn) i(vcore)
 tran {max_step:g} {stop:g} 0 {max_step:g}
-wrdata wave.txt v(outp) v(outn) v(bufp) v(bufn) i(vcore)
+wrdata wave.txt {vectors}
 quit
 .endc
 .end
 """
 
 
-# runs
+def _run_deck(workdir, deck, names, stop):
+    """Run one deck in workdir and read its waveforms."""
+    os.makedirs(workdir, exist_ok=True)
+    write_spiceinit(workdir)
+    with open(os.path.join(workdir, "vco.spice"), "w") as handle:
+        handle.write(deck)
+    wave = os.path.join(workdir, "wave.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    with open(os.path.join(workdir, "ngspice.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "vco.spice"], cwd=workdir, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice failed in {workdir} (exit {done.returncode})")
+    data = read_wrdata(wave, names)
+    if data["time"][-1] < 0.99 * stop:
+        raise MeasureError(f"{workdir}: transient stopped at {data['time'][-1]:g} s")
+    return data
+
+
+# waveform figures
 
 def differential_peak(t, vp, vn, start):
     """Half the peak-to-peak of vp - vn after start."""
@@ -110,71 +138,172 @@ def differential_peak(t, vp, vn, start):
     return float((window.max() - window.min()) / 2)
 
 
-def check_settled(t, vp, vn, start, span=1e-9):
-    """Fail unless the amplitude of the first and last span after start agree within SETTLED_RATIO."""
+def amplitude_drift(t, vp, vn, start, span=DRIFT_SPAN_S):
+    """Relative change of the amplitude from the first span after start to the last span."""
     t = np.asarray(t, dtype=float)
     vp = np.asarray(vp, dtype=float)
     vn = np.asarray(vn, dtype=float)
+    if t.ndim != 1 or t.shape != vp.shape or t.shape != vn.shape:
+        raise MeasureError("time and waveforms differ in shape")
+    if t[-1] - start < 2 * span:
+        raise MeasureError(f"the measurement after {start:g} s is shorter than two spans of {span:g} s")
     head = t < start + span
     early = differential_peak(t[head], vp[head], vn[head], start)
     late = differential_peak(t, vp, vn, t[-1] - span)
-    if early <= 0 or not 1 - SETTLED_RATIO < late / early < 1 + SETTLED_RATIO:
-        raise MeasureError(f"amplitude moves from {early:.3g} to {late:.3g} V, not settled")
-    return late
+    if early <= 0:
+        raise MeasureError("no swing at the start of the measurement")
+    return late / early - 1
 
 
-def simulate(workdir, header, netlist, band, vctrl, temp=None):
-    """One transient; returns frequency, tank and buffer amplitudes and core current."""
-    os.makedirs(workdir, exist_ok=True)
-    write_spiceinit(workdir)
-    header = _header_at(workdir, os.path.abspath(header), temp)
-    deck = bench_deck(os.path.abspath(header), os.path.abspath(netlist), band, vctrl)
-    with open(os.path.join(workdir, "vco.spice"), "w") as handle:
-        handle.write(deck)
-    wave = os.path.join(workdir, "wave.txt")
-    if os.path.exists(wave):
-        os.remove(wave)
-    with open(os.path.join(workdir, "ngspice.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "vco.spice"], cwd=workdir, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice failed in {workdir} (exit {done.returncode})")
-    data = read_wrdata(wave, ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)"])
+def check_settled(t, vp, vn, start, span=DRIFT_SPAN_S, limit=DRIFT_LIMIT):
+    """Amplitude at the end, or an error if it moved by more than limit over the measurement."""
+    drift = amplitude_drift(t, vp, vn, start, span)
+    if abs(drift) > limit:
+        raise MeasureError(f"amplitude moves by {drift * 100:+.2f} % over the measurement, not settled")
+    return differential_peak(t, vp, vn, t[-1] - span)
+
+
+def measure_run(data, start=SETTLE_S):
+    """Figures of one settled-state run from its waveforms (names as in VECTORS)."""
     t = data["time"]
-    if t[-1] < 0.99 * STOP_S:
-        raise MeasureError(f"{workdir}: transient stopped at {t[-1]:g} s")
-    tank = data["v(outp)"] - data["v(outn)"]
-    window = t >= SETTLE_S
-    amplitude = differential_peak(t, data["v(outp)"], data["v(outn)"], SETTLE_S)
-    if amplitude < MIN_AMPLITUDE_V:
-        raise MeasureError(f"{workdir}: the oscillator did not start ({amplitude:.3g} V peak)")
-    check_settled(t, data["v(outp)"], data["v(outn)"], SETTLE_S)
-    return {
-        "frequency": rising_frequency(t, tank, 0.0, SETTLE_S),
+    window = t >= start
+    if np.count_nonzero(window) < 10:
+        raise MeasureError(f"fewer than 10 samples after {start:g} s")
+    duration = t[window][-1] - t[window][0]
+
+    def mean(name):
+        return float(np.trapezoid(data[name][window], t[window]) / duration)
+
+    amplitude = differential_peak(t, data["v(outp)"], data["v(outn)"], start)
+    result = {
         "tank_amplitude": amplitude,
-        "buffer_amplitude": differential_peak(t, data["v(bufp)"], data["v(bufn)"], SETTLE_S),
-        "core_current": float(-np.trapezoid(data["i(vcore)"][window], t[window]) / (t[-1] - t[window][0])),
+        "buffer_amplitude": differential_peak(t, data["v(bufp)"], data["v(bufn)"], start),
+        "core_current": -mean("i(vcore)"),
+        "amp_current": -mean("i(vamp)"),
+        "error": mean("v(xamp.vpk)") - mean("v(xamp.vrep)"),
+        "vc": float(data["v(xamp.vc)"][-1]),
+        "frequency": None,
+        "drift": None,
     }
+    if amplitude >= MIN_AMPLITUDE_V:
+        result["frequency"] = rising_frequency(t, data["v(outp)"] - data["v(outn)"], 0.0, start)
+        result["drift"] = amplitude_drift(t, data["v(outp)"], data["v(outn)"], start)
+    return result
 
 
-def run_points(workdir, header, netlist, points, workers=WORKERS, report=None):
-    """Simulate (band, vctrl, temp) points, at most `workers` ngspice runs at once."""
-    def one(index):
-        band, vctrl, temp = points[index]
-        tag = "cold" if temp is not None and temp < 25 else "hot" if temp is not None else "nom"
-        folder = os.path.join(workdir, f"b{band}_v{vctrl * 1000:.0f}_{tag}")
-        result = simulate(folder, header, netlist, band, vctrl, temp)
-        if report:
-            report(f"band {band} vctrl {vctrl:.4f} V {tag}: {result['frequency'] / 1e9:.4f} GHz")
-        return result
+# amplitude loop equilibrium
 
+def next_control(history, assumed_slope=ASSUMED_SLOPE, max_step=MAX_VC_STEP_V):
+    """Next amplifier output voltage from (vc, error) pairs, where error falls as vc rises.
+
+    Uses the secant through the two latest runs, or the assumed slope for the first step, and
+    stays inside any bracket that the runs have found, bisecting when the secant leaves it.
+    """
+    if not history:
+        raise MeasureError("no run to start the search from")
+    for vc, error in history:
+        if not (math.isfinite(vc) and math.isfinite(error)):
+            raise MeasureError(f"bad search point ({vc}, {error})")
+    vc, error = history[-1]
+    slope = assumed_slope
+    if len(history) >= 2:
+        vc_before, error_before = history[-2]
+        if vc != vc_before and (error - error_before) / (vc - vc_before) < 0:
+            slope = (error - error_before) / (vc - vc_before)
+    step = max(-max_step, min(max_step, -error / slope))
+    guess = vc + step
+    low = [v for v, e in history if e > 0]
+    high = [v for v, e in history if e < 0]
+    lower = max(low) if low else -math.inf
+    upper = min(high) if high else math.inf
+    if lower < upper and not lower < guess < upper and math.isfinite(lower) and math.isfinite(upper):
+        guess = (lower + upper) / 2
+    return guess
+
+
+def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None):
+    """One run from the amplifier output vc; returns the figures of measure_run."""
+    os.makedirs(workdir, exist_ok=True)
+    vdd = header_vdd(header)
+    if vc is None:
+        vc = vdd - FIRST_VC_BELOW_VDD_V
+    header = _header_at(workdir, os.path.abspath(header), temp)
+    deck = bench_deck(os.path.abspath(header), os.path.abspath(netlist), band, vctrl, vc)
+    result = measure_run(_run_deck(workdir, deck, VECTORS, STOP_S))
+    result["start_vc"] = vc
+    return result
+
+
+def settle_point(workdir, header, netlist, band, vctrl, temp=None, vc=None, slope=None):
+    """Search the amplifier output at which amp_ctrl holds still, and measure the point there."""
+    history = []
+    result = None
+    for count in range(SEARCH_RUNS):
+        if history:
+            vc = next_control(history, slope if slope is not None and len(history) == 1 else ASSUMED_SLOPE)
+        result = simulate(os.path.join(workdir, f"run{count}"), header, netlist, band, vctrl, temp, vc)
+        vc = result["start_vc"]
+        history.append((vc, result["error"]))
+        if abs(result["error"]) <= ERROR_TOLERANCE_V and result["frequency"] is not None:
+            break
+    else:
+        raise MeasureError(f"{workdir}: amp_ctrl did not settle in {SEARCH_RUNS} runs "
+                           f"(last error {result['error'] * 1e3:.1f} mV at vc {vc:.4f} V)")
+    if result["tank_amplitude"] < MIN_AMPLITUDE_V:
+        raise MeasureError(f"{workdir}: the oscillator did not start ({result['tank_amplitude']:.3g} V peak)")
+    if abs(result["drift"]) > DRIFT_LIMIT:
+        raise MeasureError(f"{workdir}: amplitude moves by {result['drift'] * 100:+.2f} % over the measurement")
+    result["runs"] = len(history)
+    result["slope"] = slope
+    if len(history) >= 2:
+        (v1, e1), (v2, e2) = history[-2], history[-1]
+        if v1 != v2 and (e2 - e1) / (v2 - v1) < 0:
+            result["slope"] = (e2 - e1) / (v2 - v1)
+    return result
+
+
+def _tag(temp):
+    return "nom" if temp is None else f"t{temp:g}".replace("-", "m")
+
+
+def run_points(workdir, header, netlist, points, workers=WORKERS, report=None, start=None):
+    """Simulate (band, vctrl, temp) points, at most `workers` ngspice runs at once.
+
+    Points of the same band and temperature form a group, run in order. The first point of a
+    group searches amp_ctrl's equilibrium, and the later ones start from the state that it settled
+    at. Without a start (vc, slope), the first group runs alone from a fixed guess and seeds the
+    searches of the others.
+    """
+    groups = {}
+    for index, (band, vctrl, temp) in enumerate(points):
+        groups.setdefault((band, temp), []).append(index)
+    results = [None] * len(points)
+
+    def one(key, seed):
+        band, temp = key
+        vc, slope = seed if seed else (None, None)
+        for index in groups[key]:
+            vctrl = points[index][1]
+            folder = os.path.join(workdir, f"b{band}_v{vctrl * 1000:.0f}_{_tag(temp)}")
+            result = settle_point(folder, header, netlist, band, vctrl, temp, vc, slope)
+            vc, slope = result["start_vc"], result["slope"]
+            results[index] = result
+            if report:
+                report(f"band {band} vctrl {vctrl:.4f} V {_tag(temp)}: {result['frequency'] / 1e9:.4f} GHz, "
+                       f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
+        return vc, slope
+
+    keys = list(groups)
+    if start is None and keys:
+        start = one(keys.pop(0), None)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, range(len(points))))
+        list(pool.map(lambda key: one(key, start), keys))
+    return results
 
 
 def frequency(workdir, header, netlist, band, vctrl, temp=None):
     """Oscillation frequency in Hz of one band at one control voltage."""
-    return simulate(workdir, header, netlist, band, vctrl, temp)["frequency"]
+    return run_points(workdir, header, netlist, [(band, vctrl, temp)], workers=1)[0]["frequency"]
 
 
 def tuning_curve(workdir, header, netlist, band, vctrls):
@@ -183,7 +312,53 @@ def tuning_curve(workdir, header, netlist, band, vctrls):
     return [r["frequency"] for r in results]
 
 
-# figures
+# enable transient
+
+def settling_time(t, diff, start, tolerance, tail=20e-9):
+    """Time after start at which the swing of diff last left final +/- tolerance.
+
+    The swing is taken as the largest |diff| in each half period, and final as its mean over
+    the last tail seconds, whose two halves must agree within a quarter of the tolerance.
+    """
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    if t.ndim != 1 or t.shape != diff.shape or t.size < 10:
+        raise MeasureError("time and waveform must be equal 1-D arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(diff))):
+        raise MeasureError("non-finite samples")
+    if not t[0] <= start < t[-1] - tail:
+        raise MeasureError("the run ends before its settling tail")
+    sign = np.signbit(diff)
+    cuts = np.nonzero(sign[1:] != sign[:-1])[0] + 1
+    if cuts.size < 10:
+        raise MeasureError("the tank never oscillates")
+    peaks = np.array([np.max(np.abs(piece)) for piece in np.split(diff, cuts)[1:-1]])
+    times = t[cuts[:-1]]
+    last_part = times >= t[-1] - tail
+    halves = np.array_split(peaks[last_part], 2)
+    final = float(np.mean(peaks[last_part]))
+    if final <= 0:
+        raise MeasureError("no swing at the end of the run")
+    if abs(np.mean(halves[1]) - np.mean(halves[0])) > tolerance / 4 * final:
+        raise MeasureError("the swing is still moving at the end of the run")
+    outside = np.nonzero((np.abs(peaks / final - 1) > tolerance) & (times >= start))[0]
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1] + 1
+    if last >= times.size or times[last] >= t[-1] - tail:
+        raise MeasureError("the swing is still moving at the end of the run")
+    return float(times[last] - start), final
+
+
+def enable_run(workdir, header, netlist, band, vctrl, stop, tolerance=0.02):
+    """amp_ctrl enabled from rest; returns the settling time after enable and the final amplitude."""
+    header = os.path.abspath(header)
+    deck = bench_deck(header, os.path.abspath(netlist), band, vctrl, None, stop)
+    data = _run_deck(workdir, deck, ["v(outp)-v(outn)", "v(xamp.vc)"], stop)
+    return settling_time(data["time"], data["v(outp)-v(outn)"], ENABLE_AT_S, tolerance)
+
+
+# tuning figures
 
 def local_slope(f_below, f_above, step):
     """Slope in Hz/V from two frequencies step volts apart."""
@@ -195,6 +370,15 @@ def local_slope(f_below, f_above, step):
     return (f_above - f_below) / step
 
 
+def _bands(*lists):
+    rows = [np.asarray(x, dtype=float) for x in lists]
+    if len({r.shape for r in rows}) != 1 or rows[0].ndim != 1 or rows[0].size < 2:
+        raise MeasureError("band lists must be equal, one-dimensional and hold two bands or more")
+    if not all(np.all(np.isfinite(r)) and np.all(r > 0) for r in rows):
+        raise MeasureError("band frequencies must be finite and positive")
+    return rows
+
+
 def band_overlap_steps(f_low, f_mid, f_high):
     """Smallest overlap of adjacent bands, in band steps.
 
@@ -203,12 +387,7 @@ def band_overlap_steps(f_low, f_mid, f_high):
     lower band minus the lower edge of the upper band, over the step between their
     vmid frequencies.
     """
-    rows = [np.asarray(x, dtype=float) for x in (f_low, f_mid, f_high)]
-    if len({r.shape for r in rows}) != 1 or rows[0].ndim != 1 or rows[0].size < 2:
-        raise MeasureError("band lists must be equal, one-dimensional and hold two bands or more")
-    low, mid, high = rows
-    if not all(np.all(np.isfinite(r)) and np.all(r > 0) for r in rows):
-        raise MeasureError("band frequencies must be finite and positive")
+    low, mid, high = _bands(f_low, f_mid, f_high)
     if np.any(high <= low):
         raise MeasureError("a band does not rise from vlo to vhi")
     order = np.argsort(mid)
@@ -217,3 +396,46 @@ def band_overlap_steps(f_low, f_mid, f_high):
     if np.any(steps <= 0):
         raise MeasureError("two bands share a frequency at vmid")
     return float(np.min((high[:-1] - low[1:]) / steps))
+
+
+def largest_step_near(f_mid, low=7.8e9, high=8.2e9):
+    """Largest step between bands adjacent at vmid whose span reaches into low to high."""
+    (mid,) = _bands(f_mid)
+    if not 0 < low < high:
+        raise MeasureError("the frequency span must be positive and ordered")
+    mid = np.sort(mid)
+    steps = np.diff(mid)
+    if np.any(steps <= 0):
+        raise MeasureError("two bands share a frequency at vmid")
+    near = (mid[1:] >= low) & (mid[:-1] <= high)
+    if not np.any(near):
+        raise MeasureError(f"no band step reaches into {low / 1e9:g} to {high / 1e9:g} GHz")
+    return float(np.max(steps[near]))
+
+
+def window_slopes(f_low, f_mid, f_high, vlo, vmid, vhi):
+    """Mean slopes in Hz/V from vmid down to vlo and up to vhi, one pair a band."""
+    low, mid, high = _bands(f_low, f_mid, f_high)
+    if not vlo < vmid < vhi:
+        raise MeasureError("the control window must be ordered vlo < vmid < vhi")
+    return list(zip(((mid - low) / (vmid - vlo)).tolist(), ((high - mid) / (vhi - vmid)).tolist()))
+
+
+def smallest_slope(slopes):
+    """Smallest of the (lower, upper) slope pairs that window_slopes returns."""
+    values = [value for pair in slopes for value in pair]
+    if not values or any(len(pair) != 2 for pair in slopes):
+        raise MeasureError("slopes must be a non-empty list of pairs")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("non-finite slope")
+    return min(values)
+
+
+def worst_amplitude(amplitudes, target=0.8):
+    """The amplitude furthest from target."""
+    values = [float(a) for a in amplitudes]
+    if not values:
+        raise MeasureError("no amplitude to judge")
+    if not all(math.isfinite(a) and a > 0 for a in values):
+        raise MeasureError("amplitudes must be finite and positive")
+    return max(values, key=lambda a: abs(a - target))

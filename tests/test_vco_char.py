@@ -115,24 +115,254 @@ def test_overlap_garbled_fails():
         vco_char.band_overlap_steps(low[:1], mid[:1], high[:1])
 
 
-def test_bench_deck_sets_band_bits():
-    deck = vco_char.bench_deck("h.spice", "n.spice", 5, 0.6)
-    assert "Vb0 b0 0 {1*vdd}" in deck
-    assert "Vb1 b1 0 {0*vdd}" in deck
-    assert "Vb2 b2 0 {1*vdd}" in deck
-    assert "Vctrl vctrl 0 0.600000" in deck
+def test_bench_deck_sets_band_bits_and_start():
+    deck = vco_char.bench_deck("h.spice", "n.spice", 5, 0.6, vc=0.62)
+    assert ".param ctrl_v=0.600000 bit0=1 bit1=0 bit2=1 en_start=1" in deck
+    assert "v(xamp.vc)=0.620000" in deck
+    assert deck.index(".include h.spice") < deck.index(".include n.spice") < deck.index(vco_char.DECK)
+    deck = vco_char.bench_deck("h.spice", "n.spice", 2, 0.35)
+    assert ".param ctrl_v=0.350000 bit0=0 bit1=1 bit2=0 en_start=0" in deck
+    assert ".ic" not in deck
     with pytest.raises(MeasureError):
         vco_char.bench_deck("h.spice", "n.spice", 8, 0.6)
+    with pytest.raises(MeasureError):
+        vco_char.bench_deck("h.spice", "n.spice", -1, 0.6)
+
+
+def test_bench_circuit_has_the_probed_nets():
+    text = open(vco_char.DECK).read()
+    for name in ("ctrl_v", "bit0", "bit1", "bit2", "en_start", "Vcore", "Vamp", "Xamp", "Xcore"):
+        assert name in text
+
+
+def steady_wave(amplitude, envelope=None, stop=6e-9, points=12001):
+    t = np.linspace(0, stop, points)
+    carrier = np.sin(2 * math.pi * 8e9 * t)
+    scale = amplitude if envelope is None else amplitude * envelope(t)
+    return t, 1.2 + scale / 2 * carrier, 1.2 - scale / 2 * carrier
 
 
 def test_settled_accepts_steady_and_rejects_ring_down():
-    t = np.linspace(0, 7e-9, 14001)
-    carrier = np.sin(2 * math.pi * 8e9 * t)
-    steady = vco_char.check_settled(t, 1.2 + 0.4 * carrier, 1.2 - 0.4 * carrier, 3.5e-9)
-    assert steady == pytest.approx(0.8, rel=1e-3)
-    decaying = 0.4 * np.exp(-t / 3e-9) * carrier
+    t, vp, vn = steady_wave(0.8)
+    assert vco_char.check_settled(t, vp, vn, 3e-9) == pytest.approx(0.8, rel=1e-3)
+    t, vp, vn = steady_wave(0.8, lambda t: np.exp(-t / 100e-9))
     with pytest.raises(MeasureError):
-        vco_char.check_settled(t, 1.2 + decaying, 1.2 - decaying, 3.5e-9)
-    growing = 0.4 * np.exp(t / 3e-9) * carrier
+        vco_char.check_settled(t, vp, vn, 3e-9)
+    t, vp, vn = steady_wave(0.8, lambda t: np.exp(t / 100e-9))
     with pytest.raises(MeasureError):
-        vco_char.check_settled(t, 1.2 + growing, 1.2 - growing, 3.5e-9)
+        vco_char.check_settled(t, vp, vn, 3e-9)
+
+
+def test_drift_has_sign_and_size():
+    # 2 % over 2 ns of a 3 ns window is about 1.33 % from the first to the last nanosecond
+    t, vp, vn = steady_wave(0.8, lambda t: 1 + 0.01 * (t - 3e-9) / 1e-9)
+    assert vco_char.amplitude_drift(t, vp, vn, 3e-9) == pytest.approx(0.02 / 1.005, rel=0.05)
+    t, vp, vn = steady_wave(0.8, lambda t: 1 - 0.01 * (t - 3e-9) / 1e-9)
+    assert vco_char.amplitude_drift(t, vp, vn, 3e-9) == pytest.approx(-0.02 / 0.995, rel=0.05)
+    with pytest.raises(MeasureError):
+        vco_char.amplitude_drift(t, vp, vn, 4.5e-9)
+    with pytest.raises(MeasureError):
+        vco_char.amplitude_drift(t, vp[:-1], vn[:-1], 3e-9)
+
+
+def run_data(amplitude=0.8, vpk=0.70, vrep=0.69, stop=6e-9):
+    t, vp, vn = steady_wave(amplitude, stop=stop)
+    ramp = np.where(t < 3e-9, 1.0, 0.0)
+    return {
+        "time": t, "v(outp)": vp, "v(outn)": vn,
+        "v(bufp)": 0.9 + 0.15 * (vp - 1.2), "v(bufn)": 0.9 + 0.15 * (vn - 1.2),
+        "i(vcore)": np.full_like(t, -4e-3) - 1e-3 * ramp, "i(vamp)": np.full_like(t, -1e-4),
+        "v(xamp.vpk)": np.full_like(t, vpk) + 0.1 * ramp, "v(xamp.vrep)": np.full_like(t, vrep),
+        "v(xamp.vc)": np.linspace(0.60, 0.61, t.size),
+    }
+
+
+def test_measure_run_known_figures():
+    result = vco_char.measure_run(run_data(), start=3e-9)
+    assert result["frequency"] == pytest.approx(8e9, rel=1e-4)
+    assert result["tank_amplitude"] == pytest.approx(0.8, rel=1e-3)
+    assert result["buffer_amplitude"] == pytest.approx(0.12, rel=1e-3)
+    assert result["core_current"] == pytest.approx(4e-3, rel=1e-3)
+    assert result["amp_current"] == pytest.approx(1e-4, rel=1e-3)
+    assert result["error"] == pytest.approx(0.01, abs=1e-4)
+    assert result["vc"] == pytest.approx(0.61)
+    assert abs(result["drift"]) < 1e-3
+    swapped = run_data(vpk=0.69, vrep=0.70)
+    assert vco_char.measure_run(swapped, start=3e-9)["error"] == pytest.approx(-0.01, abs=1e-4)
+
+
+def test_measure_run_without_oscillation_has_no_frequency():
+    result = vco_char.measure_run(run_data(amplitude=0.01), start=3e-9)
+    assert result["frequency"] is None and result["drift"] is None
+    with pytest.raises(MeasureError):
+        vco_char.measure_run(run_data(), start=5.999e-9)
+
+
+def test_next_control_converges_on_a_known_loop():
+    # error falls 2 V per volt of vc and is zero at 0.655 V
+    def error(vc):
+        return -2.0 * (vc - 0.655) + 0.3 * (vc - 0.655) ** 2
+
+    history = [(0.6, error(0.6))]
+    for _ in range(6):
+        vc = vco_char.next_control(history)
+        history.append((vc, error(vc)))
+    assert history[-1][0] == pytest.approx(0.655, abs=1e-4)
+
+
+def test_next_control_direction_and_limits():
+    assert vco_char.next_control([(0.6, 0.04)], assumed_slope=-4.0) == pytest.approx(0.61)
+    assert vco_char.next_control([(0.6, -0.04)], assumed_slope=-4.0) == pytest.approx(0.59)
+    assert vco_char.next_control([(0.6, 4.0)]) == pytest.approx(0.6 + vco_char.MAX_VC_STEP_V)
+    assert vco_char.next_control([(0.6, 0.02)], assumed_slope=-1.0) == pytest.approx(0.62)
+    # a secant that leaves the bracket is replaced by its middle
+    assert vco_char.next_control([(0.6, 0.01), (0.7, -0.01), (0.65, 0.001)]) < 0.7
+    assert vco_char.next_control([(0.6, 0.01), (0.7, -0.01), (0.62, 0.002), (0.63, 0.0019)]) == pytest.approx(0.665)
+    with pytest.raises(MeasureError):
+        vco_char.next_control([])
+    with pytest.raises(MeasureError):
+        vco_char.next_control([(0.6, float("nan"))])
+
+
+def test_largest_step_near_picks_the_worst_in_range():
+    mid = [7.5e9, 7.65e9, 7.78e9, 7.90e9, 8.05e9, 8.17e9, 8.31e9, 8.50e9]
+    # 7.5 to 7.65 and 8.31 to 8.5 lie outside 7.8 to 8.2 GHz, 7.65 to 7.78 does not reach it
+    assert vco_char.largest_step_near(mid) == pytest.approx(150e6)
+    assert vco_char.largest_step_near(list(reversed(mid))) == pytest.approx(150e6)
+    mid[5] = 8.14e9
+    assert vco_char.largest_step_near(mid) == pytest.approx(170e6)
+    assert vco_char.largest_step_near(mid, 7.0e9, 9.0e9) == pytest.approx(190e6)
+
+
+def test_largest_step_near_garbled_fails():
+    with pytest.raises(MeasureError):
+        vco_char.largest_step_near([7.0e9, 7.1e9])
+    with pytest.raises(MeasureError):
+        vco_char.largest_step_near([7.9e9, 7.9e9, 8.1e9])
+    with pytest.raises(MeasureError):
+        vco_char.largest_step_near([7.9e9, float("nan")])
+    with pytest.raises(MeasureError):
+        vco_char.largest_step_near([7.9e9, 8.0e9], 8.2e9, 7.8e9)
+
+
+def test_window_slopes_known_answer_and_worst():
+    slopes = vco_char.window_slopes([7.8e9, 7.9e9], [8.0e9, 8.1e9], [8.18e9, 8.35e9], 0.35, 0.6, 0.85)
+    assert slopes[0] == pytest.approx((800e6, 720e6))
+    assert slopes[1] == pytest.approx((800e6, 1000e6))
+    assert vco_char.smallest_slope(slopes) == pytest.approx(720e6)
+    assert vco_char.smallest_slope([(900e6, 700e6), (650e6, 800e6)]) == pytest.approx(650e6)
+    assert vco_char.smallest_slope([(650e6, 800e6), (900e6, 700e6)]) == pytest.approx(650e6)
+    falling = vco_char.window_slopes([8.1e9, 8.0e9], [8.0e9, 8.1e9], [8.2e9, 8.3e9], 0.35, 0.6, 0.85)
+    assert falling[0][0] == pytest.approx(-400e6)
+
+
+def test_window_slopes_garbled_fails():
+    with pytest.raises(MeasureError):
+        vco_char.window_slopes([7.8e9], [8.0e9, 8.1e9], [8.2e9, 8.3e9], 0.35, 0.6, 0.85)
+    with pytest.raises(MeasureError):
+        vco_char.window_slopes([7.8e9, 7.9e9], [8.0e9, 8.1e9], [8.2e9, 8.3e9], 0.85, 0.6, 0.35)
+    with pytest.raises(MeasureError):
+        vco_char.smallest_slope([])
+    with pytest.raises(MeasureError):
+        vco_char.smallest_slope([(1e9, float("nan"))])
+
+
+def test_worst_amplitude_either_side():
+    assert vco_char.worst_amplitude([0.78, 0.86, 0.75]) == pytest.approx(0.86)
+    assert vco_char.worst_amplitude([0.75, 0.86, 0.78]) == pytest.approx(0.86)
+    assert vco_char.worst_amplitude([0.81, 0.73, 0.85]) == pytest.approx(0.73)
+    assert vco_char.worst_amplitude([0.85, 0.73, 0.81]) == pytest.approx(0.73)
+    with pytest.raises(MeasureError):
+        vco_char.worst_amplitude([])
+    with pytest.raises(MeasureError):
+        vco_char.worst_amplitude([0.8, float("nan")])
+
+
+def test_header_temp(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* fast\n.temp -40\n.param vdd=1.26\n")
+    assert vco_char.header_temp(str(header)) == pytest.approx(-40)
+    header.write_text("* garbled\n.param vdd=1.26\n")
+    with pytest.raises(MeasureError):
+        vco_char.header_temp(str(header))
+
+
+def settling_wave(tau, stop=200e-9, start=1e-9):
+    t = np.arange(0, stop, 5e-12)
+    envelope = np.where(t < start, 0.0, 0.8 * (1 + 0.5 * np.exp(-(t - start) / tau)))
+    return t, envelope * np.sin(2 * math.pi * 8e9 * t)
+
+
+def test_settling_time_known_answer():
+    # 50 % overshoot decaying with tau falls under 2 % after tau * ln(25)
+    t, diff = settling_wave(10e-9)
+    settle, final = vco_char.settling_time(t, diff, 1e-9, 0.02)
+    assert final == pytest.approx(0.8, rel=2e-3)
+    assert settle == pytest.approx(10e-9 * math.log(25), abs=0.3e-9)
+    t, diff = settling_wave(20e-9)
+    assert vco_char.settling_time(t, diff, 1e-9, 0.02)[0] == pytest.approx(20e-9 * math.log(25), abs=0.3e-9)
+
+
+def test_settling_time_fails_when_still_moving_or_flat():
+    t, diff = settling_wave(100e-9)
+    with pytest.raises(MeasureError):
+        vco_char.settling_time(t, diff, 1e-9, 0.02)
+    with pytest.raises(MeasureError):
+        vco_char.settling_time(t, np.zeros_like(t), 1e-9, 0.02)
+    with pytest.raises(MeasureError):
+        vco_char.settling_time(t, diff, 190e-9, 0.02)
+
+
+def test_run_points_keeps_order_and_seeds_groups(monkeypatch):
+    calls = []
+
+    def fake(workdir, header, netlist, band, vctrl, temp=None, vc=None, slope=None):
+        calls.append((band, vctrl, temp, vc, slope))
+        return {"start_vc": 0.5 + band / 100 + vctrl / 1000, "slope": -2.0 - band, "frequency": 8e9 + band * 1e8 + vctrl,
+                "tank_amplitude": 0.8, "runs": 1}
+
+    monkeypatch.setattr(vco_char, "settle_point", fake)
+    points = [(3, 0.6, None), (3, 0.35, None), (5, 0.6, None), (5, 0.85, None), (3, 0.6, -40)]
+    results = vco_char.run_points("unused", "h", "n", points, workers=1)
+    assert [r["frequency"] for r in results] == [8e9 + b * 1e8 + v for b, v, _ in points]
+    by_point = {(b, v, t): (vc, slope) for b, v, t, vc, slope in calls}
+    assert by_point[(3, 0.6, None)] == (None, None)
+    assert by_point[(3, 0.35, None)] == pytest.approx((0.5 + 0.03 + 0.0006, -5.0))
+    assert by_point[(5, 0.6, None)] == pytest.approx((0.5 + 0.03 + 0.00035, -5.0))
+    assert by_point[(5, 0.85, None)] == pytest.approx((0.5 + 0.05 + 0.0006, -7.0))
+    assert by_point[(3, 0.6, -40)] == pytest.approx((0.5 + 0.03 + 0.00035, -5.0))
+    calls.clear()
+    vco_char.run_points("unused", "h", "n", points[:1], workers=1, start=(0.7, -1.0))
+    assert calls == [(3, 0.6, None, 0.7, -1.0)]
+
+
+def fake_simulate(error_of, drift=0.0, amplitude=0.8):
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None):
+        vc = 0.6 if vc is None else vc
+        return {"start_vc": vc, "error": error_of(vc), "frequency": 8e9, "tank_amplitude": amplitude,
+                "drift": drift}
+    return simulate
+
+
+def test_settle_point_converges_and_reports_slope(monkeypatch):
+    monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: -2.0 * (vc - 0.55)))
+    result = vco_char.settle_point("unused", "h", "n", 4, 0.6)
+    assert abs(result["error"]) <= vco_char.ERROR_TOLERANCE_V
+    assert result["start_vc"] == pytest.approx(0.55, abs=1e-3)
+    assert result["slope"] == pytest.approx(-2.0)
+    assert 2 <= result["runs"] <= 4
+
+
+def test_settle_point_failures(monkeypatch):
+    monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.5))
+    with pytest.raises(MeasureError, match="did not settle"):
+        vco_char.settle_point("unused", "h", "n", 4, 0.6)
+    monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.0, drift=0.015))
+    with pytest.raises(MeasureError, match="moves"):
+        vco_char.settle_point("unused", "h", "n", 4, 0.6)
+    monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.0, drift=-0.015))
+    with pytest.raises(MeasureError, match="moves"):
+        vco_char.settle_point("unused", "h", "n", 4, 0.6)
+    monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.0, amplitude=0.05))
+    with pytest.raises(MeasureError):
+        vco_char.settle_point("unused", "h", "n", 4, 0.6)
