@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test loop vco divider pfdcp signoff plots clean
+.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature vco-enable model
 
 all: test
 
@@ -29,3 +29,26 @@ plots: $(VENV)/ready
 
 clean:
 	rm -rf build
+
+# Phase noise against the switching pair's width at the slow corner, two widths at a time
+PAIR_WIDTHS ?= 40 48 56 64
+pair-sweep:
+	HEALQ_PAIR_WIDTHS="$(PAIR_WIDTHS)" signoff sim signoff/healq.toml vco_noise --corner slow
+
+# Logic bench: Verilator cases around the block models and the Icarus reset test
+logic:
+	signoff sim signoff/healq.toml logic --corner typ
+
+quadrature:
+	signoff sim signoff/healq.toml divider --corner $(CORNER) --samples 20 -j 2
+
+# amp_ctrl enable transient of band 4 at vmid, outside CI because it takes about 15 CPU-minutes
+# signoff lists the vco rows as not measured in this mode, so the target checks for its own figure.
+vco-enable:
+	mkdir -p build
+	HEALQ_VCO_ENABLE=1 signoff sim signoff/healq.toml vco --corner $(CORNER) | tee build/vco_enable_$(CORNER).log; \
+	grep -q "enable_settle_ns=" build/vco_enable_$(CORNER).log
+
+# Loop model: block runs at the corner, then bandwidth, phase margin and the jitter budget
+model:
+	signoff sim signoff/healq.toml model --corner $(CORNER)

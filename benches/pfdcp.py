@@ -1,6 +1,7 @@
 """Detector and pump bench"""
 
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -11,9 +12,9 @@ from healq import vco_char
 from healq.measure import MeasureError, mean_power_w, read_wrdata, spur_dbc, write_spiceinit
 from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
-from healq.pump_char import (filter_resistance,
-                             mean_current, mismatch_pct, next_delay, overlap_s, read_points,
-                             ripple_amplitude, worst)
+from healq.pump_char import (CODES, code_bits, code_steps_pct, filter_resistance, hysteresis_v,
+                             icpr_errors_pct, mean_current, mismatch_pct, next_delay, overlap_s,
+                             read_points, ripple_amplitude, trip_points, worst)
 
 FREF_HZ = 250e6
 PERIOD_S = 1 / FREF_HZ
@@ -25,10 +26,17 @@ MAX_STEP_S = 5e-12
 FORCE_OHM = 10
 KVCO_STEP_V = 0.025
 SERVO_RUNS = 5
+# Only the end bands are run, because Kvco at vmid rises steadily from band 0 to band 7
+# (630 to 698 MHz/V at typical before amplitude control) and each point costs minutes with amp_ctrl.
+KVCO_BANDS = (0, 7)
 SERVO_TOLERANCE_S = 0.1e-12
 TIMEOUT_S = 900
 COLD_C = -40
 HOT_C = 125
+DEFAULT_CODE = 4
+WINDOW_SPAN_V = 0.04
+WINDOW_RAMP_S = 4e-6
+WINDOW_STEP_S = 5e-9
 BLOCKS = ("bias_gen", "ref_rx", "pfd", "cp", "vctrl_ref", "lock_sense", "window_cmp")
 
 # bias_gen outputs other than icp end in diodes like their consumers' own
@@ -39,7 +47,8 @@ def progress(text):
     print(text.replace("=", ":"), flush=True)
 
 
-def common(header, netlist):
+def common(header, netlist, code=DEFAULT_CODE):
+    code_sources = "\n".join(f"Vicp{k} icp{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(code_bits(code)))
     loads = "\n".join(f"XMload_{name} b_{name} b_{name} 0 0 sg13_lv_nmos w=4u l=1u ng=2"
                       for name in OTHER_BIAS)
     outputs = " ".join(f"b_{name}" for name in OTHER_BIAS)
@@ -60,6 +69,9 @@ Vwindow_cmp vdd s_window_cmp 0
 * bias
 Xbias s_bias_gen {outputs} ibias_cp ibias_cmp s_bias_gen 0 bias_gen
 {loads}
+
+* pump code
+{code_sources}
 """
 
 
@@ -71,7 +83,7 @@ def transient_deck(header, netlist, vdd, delay, data):
     return f"""pfdcp transient, fb delay {delay * 1e12:.4f} ps
 {common(header, netlist)}
 * Place the pump and filter in the static deck's order, so that both decks draw the same mismatch for them.
-Xcp up upb dn dnb pump_out s_cp s_cp 0 ibias_cp s_cp 0 cp
+Xcp up upb dn dnb pump_out s_cp icp0 icp1 icp2 ibias_cp s_cp 0 cp
 Vpump pump_out vctrl 0
 Xfilter vctrl 0 loop_filter
 
@@ -84,9 +96,9 @@ Rfb fb_src fb_in 50
 Xrx_fb fb_in fb s_fb 0 ref_rx
 Vfb_supply vdd s_fb 0
 
-* detector, pump at icp code 01 above, references with hold low
+* detector, pump at its default code, references with hold and gain low
 Xpfd ref fb up upb dn dnb s_pfd 0 pfd
-Xref vctrl 0 s_vctrl_ref vmid vlo vhi s_vctrl_ref 0 vctrl_ref
+Xref vctrl 0 s_vctrl_ref 0 s_vctrl_ref 0 vmid vlo vhi s_vctrl_ref 0 vctrl_ref
 
 * next stages on up, dn and vctrl
 Xsense up dn 0 wide s_lock_sense 0 lock_sense
@@ -118,6 +130,16 @@ def static_deck(header, netlist, vdd):
         for label, level in (("vlo", vlo), ("vmid", vmid), ("vhi", vhi)):
             steps.append(f"alter vforce dc={level}\nop\nlet current = {sign}i(vforce)\n"
                          f"echo \"point i{state}_{label} $&current\"")
+    # sweep the codes at vmid
+    steps.append(f"alter vforce dc={vmid}")
+    for code in range(len(CODES)):
+        steps.append("\n".join(f"alter vicp{k} dc={bit * vdd}" for k, bit in enumerate(code_bits(code))))
+        for state, (up, dn) in (("up", (vdd, 0)), ("dn", (0, vdd))):
+            sign = "" if state == "up" else "-"
+            steps.append(f"alter vup dc={up}\nalter vupb dc={vdd - up}\n"
+                         f"alter vdn dc={dn}\nalter vdnb dc={vdd - dn}\n"
+                         f"op\nlet current = {sign}i(vforce)\n"
+                         f"echo \"point i{state}_code{code} $&current\"")
     sweep = "\n".join(steps)
     return f"""pfdcp static currents
 {common(header, netlist)}
@@ -132,7 +154,7 @@ Vdnb dnb_src 0 {vdd}
 Rdnb dnb_src dnb 50
 
 * pump into a low-impedance forcing source
-Xcp up upb dn dnb pump_out s_cp s_cp 0 ibias_cp s_cp 0 cp
+Xcp up upb dn dnb pump_out s_cp icp0 icp1 icp2 ibias_cp s_cp 0 cp
 Rforce pump_out force {FORCE_OHM}
 Vforce force 0 {vdd / 2}
 
@@ -148,6 +170,45 @@ echo "point filter_g $&conductance"
 .endc
 .end
 """
+
+
+def window_deck(header, netlist, vdd, data):
+    vlo, _, vhi = control_window(vdd)
+    span, ramp = WINDOW_SPAN_V, WINDOW_RAMP_S
+    points = [(0, vhi - span), (ramp, vhi + span), (2 * ramp, vhi - span),
+              (2.5 * ramp, vlo + span), (3.5 * ramp, vlo - span), (4.5 * ramp, vlo + span)]
+    pwl = " ".join(f"{moment:.6g} {level:.6f}" for moment, level in points)
+    return f"""pfdcp window comparator trips
+{common(header, netlist)}
+* slow triangles on vctrl through 1 kohm, first across vhi, then across vlo
+Vramp ramp 0 PWL({pwl})
+Rramp ramp vctrl 1k
+Xref vctrl 0 s_vctrl_ref 0 s_vctrl_ref 0 vmid vlo vhi s_vctrl_ref 0 vctrl_ref
+Xwindow vctrl vlo vhi hi lo ibias_cmp s_window_cmp 0 window_cmp
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran {WINDOW_STEP_S} {points[-1][0]:.6g} 0 {WINDOW_STEP_S}
+wrdata {data} v(vctrl) v(hi) v(lo) v(vlo) v(vhi)
+.endc
+.end
+"""
+
+
+def window_trips(workdir, header, netlist, vdd):
+    """Asserting and releasing trips of both comparators, in volts of vctrl."""
+    data = os.path.join(workdir, "window.txt")
+    if os.path.exists(data):
+        os.remove(data)
+    run_deck(workdir, "window", window_deck(header, netlist, vdd, data))
+    wave = read_wrdata(data, ["v(vctrl)", "v(hi)", "v(lo)", "v(vlo)", "v(vhi)"])
+    split = 2.25 * WINDOW_RAMP_S
+    upper = wave["time"] < split
+    lower = ~upper
+    hi = trip_points(wave["time"][upper], wave["v(vctrl)"][upper], wave["v(hi)"][upper], vdd / 2)
+    lo = trip_points(wave["time"][lower], wave["v(vctrl)"][lower], wave["v(lo)"][lower], vdd / 2)
+    return hi, lo, float(wave["v(vlo)"][0]), float(wave["v(vhi)"][0])
 
 
 def run_deck(workdir, name, text):
@@ -174,6 +235,7 @@ def static_currents(workdir, header_text, netlist, vdd, label):
         handle.write(header_text)
     points = read_points(run_deck(workdir, f"static_{label}", static_deck(header, netlist, vdd)))
     expected = [f"i{state}_{level}" for state in ("up", "dn") for level in ("vlo", "vmid", "vhi")]
+    expected += [f"i{state}_code{code}" for state in ("up", "dn") for code in range(len(CODES))]
     missing = [name for name in expected + ["filter_g"] if name not in points]
     if missing:
         raise MeasureError(f"static run {label} lacks {', '.join(missing)}")
@@ -190,12 +252,12 @@ def transient(workdir, header, netlist, vdd, delay, index):
 
 
 def oscillator_gain(workdir, header, netlist, vdd):
-    """Largest local Kvco at vmid over the eight bands, the worst case for the spur."""
+    """Larger local Kvco at vmid of the two end bands, the worst case for the spur."""
     vmid = control_window(vdd)[1]
-    points = [(band, vmid + sign * KVCO_STEP_V, None) for band in range(vco_char.BANDS) for sign in (-1, 1)]
+    points = [(band, vmid + sign * KVCO_STEP_V, None) for band in KVCO_BANDS for sign in (-1, 1)]
     runs = vco_char.run_points(os.path.join(workdir, "kvco"), header, netlist, points, report=progress)
-    slopes = [vco_char.local_slope(runs[2 * band]["frequency"], runs[2 * band + 1]["frequency"], 2 * KVCO_STEP_V)
-              for band in range(vco_char.BANDS)]
+    slopes = [vco_char.local_slope(runs[2 * index]["frequency"], runs[2 * index + 1]["frequency"], 2 * KVCO_STEP_V)
+              for index in range(len(KVCO_BANDS))]
     return max(slopes)
 
 
@@ -220,6 +282,22 @@ def main():
     hot = static_currents(workdir, header_at_temp(header_text, HOT_C), netlist, vdd, "hot")
     icp = (static["iup_vmid"] + static["idn_vmid"]) / 2
     progress(f"static runs done, pump {icp * 1e6:.1f} uA at vmid")
+
+    # code table at the corner and at both temperature ends
+    tables = {}
+    for label, points in (("", static), ("_cold", cold), ("_hot", hot)):
+        currents = [(points[f"iup_code{code}"] + points[f"idn_code{code}"]) / 2 for code in range(len(CODES))]
+        tables[label] = (currents, filter_resistance(points["filter_g"]))
+        for code, current in enumerate(currents):
+            progress(f"code {code}{label}: {current * 1e6:.1f} uA, Icp*R {current * tables[label][1]:.4f} V")
+    errors = [error for currents, resistance in tables.values() for error in icpr_errors_pct(currents, resistance)]
+    steps = code_steps_pct(tables[""][0])
+
+    # window comparator trips
+    hi, lo, ladder_vlo, ladder_vhi = window_trips(workdir, header, netlist, vdd)
+    window_vlo, _, window_vhi = control_window(vdd)
+    progress(f"hi asserts at {hi['assert']:.4f} V and releases at {hi['release']:.4f} V, "
+             f"lo asserts at {lo['assert']:.4f} V and releases at {lo['release']:.4f} V")
 
     # oscillator gain at this corner
     kvco = oscillator_gain(workdir, header, netlist, vdd)
@@ -271,11 +349,30 @@ def main():
         "icpr_cold_v": icp_r(cold),
         "icpr_hot_v": icp_r(hot),
         "servo_runs": len(charges),
+        "icpr_error_pct": worst(errors),
+        "code_step_min_pct": min(steps),
+        "code_step_max_pct": max(steps),
+        "hi_assert_v": hi["assert"],
+        "hi_release_v": hi["release"],
+        "lo_assert_v": lo["assert"],
+        "lo_release_v": lo["release"],
+        "hi_trip_error_mv": (hi["assert"] - window_vhi) * 1e3,
+        "lo_trip_error_mv": (lo["assert"] - window_vlo) * 1e3,
+        "hi_hysteresis_mv": hysteresis_v(hi, "hi") * 1e3,
+        "lo_hysteresis_mv": hysteresis_v(lo, "lo") * 1e3,
+        "ladder_vlo_v": ladder_vlo,
+        "ladder_vhi_v": ladder_vhi,
     }
+    for label, (currents, resistance) in tables.items():
+        for code, current in enumerate(currents):
+            figures[f"icp_code{code}{label}_ua"] = current * 1e6
+            figures[f"icpr_code{code}{label}_v"] = current * resistance
     for block in BLOCKS:
         figures[f"{block}_power_uw"] = power[block] * 1e6
 
-    progress(f"pfdcp done in {time.time() - started:.0f} s")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    progress(f"pfdcp done in {time.time() - started:.0f} s, {figures['cpu_s']:.0f} s of simulator CPU")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 

@@ -1,7 +1,7 @@
 * Healq top level
 .subckt healq_top ref_in
 + l0ip l0in l0qp l0qn l1ip l1in l1qp l1qn l2ip l2in l2qp l2qn l3ip l3in l3qp l3qn
-+ b0 b1 b2 hold cp_en icp0 icp1 bias_en lane_en0 lane_en1 lane_en2 lane_en3 rst_n clear
++ b0 b1 b2 hold gain gain_up cp_en icp0 icp1 icp2 bias_en lane_en0 lane_en1 lane_en2 lane_en3 rst_n clear
 + vctrl hi lo wide clk_ref4 clk_fb4 vdd vss
 
 * bias
@@ -13,14 +13,16 @@ Xpfd ref fb up upb dn dnb vdd vss pfd
 Xls up dn clear wide vdd vss lock_sense
 
 * pump, filter and control window
-Xcp up upb dn dnb vctrl cp_en icp0 icp1 icp vdd vss cp
+Xcp up upb dn dnb vctrl cp_en icp0 icp1 icp2 icp vdd vss cp
 Xlf vctrl vss loop_filter
 Xholdb holdb hold vdd vss sg13g2_inv_1
-Xvref vctrl hold holdb vmid vlo vhi vdd vss vctrl_ref
+Xgainb gainb gain vdd vss sg13g2_inv_1
+Xvref vctrl hold holdb gain gainb gain_up vmid vlo vhi vdd vss vctrl_ref
 Xcmp vctrl vlo vhi hi lo icmp vdd vss window_cmp
 
 * oscillator
-Xcore outp outn vctrl b0 b1 b2 ivco vdd vss vco_core
+Xamp outp outn itail ivco bias_en vdd vss amp_ctrl
+Xcore outp outn vctrl b0 b1 b2 itail vdd vss vco_core
 Xcoil outp outn vdd vss coil
 Cwtp outp vss 15f ; wire estimate, tank
 Cwtn outn vss 15f ; wire estimate, tank
@@ -33,11 +35,15 @@ Cwbp ckp vss 12f ; wire estimate, 60 um
 Cwbn ckn vss 12f ; wire estimate, 60 um
 Xquad ckp ckn ip in qp qn iq1 iq2 vdd vss div2_quad
 
+* bus drivers
+Xdi ip in idp idn iqd1 vdd vss iq_driver
+Xdq qp qn qdp qdn iqd2 vdd vss iq_driver
+
 * quadrature bus
-Rwip ip ipl 15 ; wire estimate, 100 um
-Rwin in inl 15 ; wire estimate, 100 um
-Rwqp qp qpl 15 ; wire estimate, 100 um
-Rwqn qn qnl 15 ; wire estimate, 100 um
+Rwip idp ipl 15 ; wire estimate, 100 um
+Rwin idn inl 15 ; wire estimate, 100 um
+Rwqp qdp qpl 15 ; wire estimate, 100 um
+Rwqn qdn qnl 15 ; wire estimate, 100 um
 Cwip ipl vss 20f ; wire estimate, 100 um
 Cwin inl vss 20f ; wire estimate, 100 um
 Cwqp qpl vss 20f ; wire estimate, 100 um

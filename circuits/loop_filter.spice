@@ -11,5 +11,5 @@ XC1c nz vss cap_cmim w=68.3u l=68.3u ; matches XC1a
 XC1d nz vss cap_cmim w=68.3u l=68.3u ; matches XC1a
 
 * ripple capacitor
-XC2 vctrl vss cap_cmim w=33.6u l=33.6u ; 1.7 pF
+XC2 vctrl vss cap_cmim w=25.8u l=25.8u ; 1.0 pF
 .ends

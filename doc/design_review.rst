@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone. A second review of the plan added four cases, also found by reading. Each finding below held for the plan, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet, and its row stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - At a reference halfway between two bands, half a step plus one count leaves vctrl 0.15 to 0.17 V from mid, and an untracked MOS varactor adds about 0.1 V over 165 °C, so the drift flag rises in the temperature sweep.
      - Blocks drift rows
      - The varactor gate bias comes from a threshold-tracking replica. The band search compares the two nearest bands over 1024-cycle windows and waits 1.5 µs after each change.
-     - ``vco`` bench prints each band at vmid at -40 and 125 °C. Drift rows: pending (model and logic).
+     - ``vco`` bench prints each band at vmid at -40 and 125 °C (drift -36 to -73 MHz over the three corners, above the 25 MHz allowance). ``logic`` bench case ``lock_between_bands``. Drift rows: pending (temperature sweeps of the model).
    * - 3
      - Coverage judged at 0.3 and 0.9 V, outside the comparator trips at 1.14 V, lets a band be accepted that raises the flag at once, and relock can repeat a failed band.
      - Blocks drift and lock rows
      - The control window is the comparator span scaled with vdd, and the range rows are measured at vlo and vhi. The pump currents are measured at vlo and vhi.
-     - ``vco`` rows range_low, range_high and band_overlap; ``pfdcp`` currents at the trips. The cal_fail case of the logic bench: pending.
+     - ``vco`` rows range_low, range_high and band_overlap; ``pfdcp`` currents at vlo and vhi and the window trip rows; ``logic`` bench cases ``cal_fail_reference``, ``same_band`` and ``lock_timeout``.
    * - 4
      - The divide chain on I alone adds 10 to 25 fF to I and skews I and Q by 1.5 to 4°.
      - Blocks quadrature
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - A slowly slipping loop stays within two counts, and a handshake into a stopped clk_fb4 hangs the search.
      - Blocks lock recovery
      - ``lock_sense`` catches pulses wider than 300 ps, and the logic's handshakes time out after two windows.
-     - Pending (logic bench cases for a stopped clk_fb4 and a slipping loop, Icarus reset test).
+     - ``logic`` bench cases ``fb_stop_search``, ``fb_stop_gain`` and ``slipping``, and the Icarus reset test with clk_fb4 held still (rows logic_bench and logic_reset). Planted fault ``window_close_timeout``.
    * - 8
      - clk_ref4 reaches 64.06 MHz at a 256.25 MHz reference, faster than the 16 ns the plan timed.
      - Degrades margin
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Noise on the varactor gate bias modulates the frequency with the full Kvco, which the tank ISF estimate does not see.
      - Phase noise estimate low by up to 5 dB
      - The replica bias has a low-impedance, decoupled output. The noise bench must add the bias and tail sensitivities times their noise densities.
-     - Pending (``vco_noise`` bench).
+     - ``vco_noise`` bench: each source from its sensitivity times its ``.noise`` density, printed at every corner. The phase_noise row is not met (pending).
    * - S3
      - The oscillator rows are judged on the schematic, although the specification asks for the extracted core.
      - Rows can pass that fail after layout

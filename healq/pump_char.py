@@ -61,6 +61,10 @@ def mean_current(t, current, start, period):
     """Mean of a current over whole periods after start."""
     t = np.asarray(t, dtype=float)
     current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise MeasureError("garbled current waveform")
+    if start < t[0]:
+        raise MeasureError(f"start {start:g} s lies before the waveform")
     stop = whole_periods(t, start, period)
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
@@ -118,3 +122,69 @@ def filter_resistance(conductance):
     if not conductance > 0:
         raise MeasureError(f"filter conductance must be positive, got {conductance}")
     return 1.0 / conductance
+
+
+# pump code
+
+CODES = (112.5e-6, 125e-6, 137.5e-6, 156.25e-6, 175e-6, 200e-6, 225e-6, 250e-6)
+FILTER_R_OHM = 6.2e3
+
+
+def code_bits(code):
+    """icp0, icp1 and icp2 of a pump code."""
+    if not isinstance(code, int) or not 0 <= code < len(CODES):
+        raise MeasureError(f"no pump code {code!r}")
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+def _currents(currents):
+    currents = [float(value) for value in currents]
+    if len(currents) != len(CODES):
+        raise MeasureError(f"expected {len(CODES)} code currents, got {len(currents)}")
+    if not all(math.isfinite(value) and value > 0 for value in currents):
+        raise MeasureError("code currents must be positive and finite")
+    return currents
+
+
+def icpr_errors_pct(currents, resistance):
+    """Icp*R of every code against its design value, in percent."""
+    currents = _currents(currents)
+    if not (math.isfinite(resistance) and resistance > 0):
+        raise MeasureError(f"filter resistance must be positive, got {resistance}")
+    return [100.0 * (current * resistance / (design * FILTER_R_OHM) - 1.0)
+            for current, design in zip(currents, CODES)]
+
+
+def code_steps_pct(currents):
+    """Rise from each code to the next, in percent of the lower one."""
+    currents = _currents(currents)
+    steps = [100.0 * (upper / lower - 1.0) for lower, upper in zip(currents, currents[1:])]
+    if min(steps) <= 0:
+        raise MeasureError("pump current does not rise with the code")
+    return steps
+
+
+# window comparator
+
+def trip_points(t, vin, vout, level):
+    """vin where vout rises through level (assert) and where it falls back (release)."""
+    t = np.asarray(t, dtype=float)
+    vin = np.asarray(vin, dtype=float)
+    if vin.shape != t.shape:
+        raise MeasureError("input and time differ in length")
+    rises = crossings(t, vout, level, "rise")
+    falls = crossings(t, vout, level, "fall")
+    if rises.size != 1 or falls.size != 1:
+        raise MeasureError(f"expected one assert and one release, found {rises.size} and {falls.size}")
+    if falls[0] < rises[0]:
+        raise MeasureError("comparator released before it asserted")
+    return {"assert": float(np.interp(rises[0], t, vin)), "release": float(np.interp(falls[0], t, vin))}
+
+
+def hysteresis_v(trips, side):
+    """Distance from the asserting trip to the releasing one, positive into the window."""
+    if side == "hi":
+        return trips["assert"] - trips["release"]
+    if side == "lo":
+        return trips["release"] - trips["assert"]
+    raise MeasureError(f"unknown comparator side {side!r}")

@@ -8,9 +8,9 @@ import pytest
 from healq.measure import MeasureError
 from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
-from healq.pump_char import (filter_resistance,
-                             mean_current, mismatch_pct, next_delay, overlap_s, read_points,
-                             ripple_amplitude, worst)
+from healq.pump_char import (CODES, FILTER_R_OHM, code_bits, code_steps_pct, filter_resistance,
+                             hysteresis_v, icpr_errors_pct, mean_current, mismatch_pct, next_delay,
+                             overlap_s, read_points, ripple_amplitude, trip_points, worst)
 
 HEADER = "* typ\n.lib models mos_tt\n.option seed=1\n.temp 25\n.param vdd=1.14\n"
 PERIOD = 4e-9
@@ -112,3 +112,103 @@ def test_filter_resistance():
     assert filter_resistance(1 / 6200) == pytest.approx(6200)
     with pytest.raises(MeasureError):
         filter_resistance(-1e-4)
+
+
+def test_code_bits():
+    print("pump code bits")
+    assert code_bits(0) == [0, 0, 0]
+    assert code_bits(1) == [1, 0, 0]
+    assert code_bits(4) == [0, 0, 1]
+    assert code_bits(6) == [0, 1, 1]
+    for bad in (-1, 8, 2.0, "3"):
+        with pytest.raises(MeasureError):
+            code_bits(bad)
+
+
+def test_icpr_errors_known_answer():
+    print("Icp*R against the design values")
+    assert icpr_errors_pct(CODES, FILTER_R_OHM) == pytest.approx([0.0] * 8, abs=1e-9)
+    assert icpr_errors_pct(CODES, 1.05 * FILTER_R_OHM) == pytest.approx([5.0] * 8)
+    currents = list(CODES)
+    currents[0] *= 2
+    currents[7] *= 0.9
+    errors = icpr_errors_pct(currents, FILTER_R_OHM)
+    assert errors[0] == pytest.approx(100.0)
+    assert errors[7] == pytest.approx(-10.0)
+    assert worst(errors) == pytest.approx(100.0)
+    with pytest.raises(MeasureError):
+        icpr_errors_pct(CODES[:7], FILTER_R_OHM)
+    with pytest.raises(MeasureError):
+        icpr_errors_pct(CODES, 0.0)
+    with pytest.raises(MeasureError):
+        icpr_errors_pct([float("nan")] + list(CODES[1:]), FILTER_R_OHM)
+
+
+def test_code_steps():
+    print("code steps")
+    steps = code_steps_pct(CODES)
+    assert len(steps) == 7
+    assert steps[0] == pytest.approx(100 * (125 / 112.5 - 1))
+    assert steps[-1] == pytest.approx(100 * (250 / 225 - 1))
+    assert min(steps) == pytest.approx(10.0)
+    assert max(steps) == pytest.approx(100 * (200 / 175 - 1))
+    swapped = list(CODES)
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    with pytest.raises(MeasureError):
+        code_steps_pct(swapped)
+    with pytest.raises(MeasureError):
+        code_steps_pct(CODES[::-1])
+    with pytest.raises(MeasureError):
+        code_steps_pct(CODES[:5])
+
+
+def triangle(low, high, assert_at, release_at, rising_asserts):
+    """A triangle on vin and an ideal comparator output with the given trips."""
+    t = np.linspace(0, 2e-6, 20001)
+    vin = np.where(t < 1e-6, low + (high - low) * t / 1e-6, high - (high - low) * (t - 1e-6) / 1e-6)
+    if rising_asserts:
+        first = np.argmax(vin >= assert_at)
+        second = first + np.argmax(vin[first:] <= release_at)
+    else:
+        vin = high + low - vin
+        first = np.argmax(vin <= assert_at)
+        second = first + np.argmax(vin[first:] >= release_at)
+    out = np.zeros_like(t)
+    out[first:second] = 1.2
+    return t, vin, out
+
+
+def test_trip_points_hi():
+    print("hi comparator trips")
+    t, vin, out = triangle(0.80, 0.90, 0.852, 0.835, True)
+    trips = trip_points(t, vin, out, 0.6)
+    assert trips["assert"] == pytest.approx(0.852, abs=2e-4)
+    assert trips["release"] == pytest.approx(0.835, abs=2e-4)
+    assert hysteresis_v(trips, "hi") == pytest.approx(0.017, abs=4e-4)
+    assert hysteresis_v(trips, "lo") == pytest.approx(-0.017, abs=4e-4)
+
+
+def test_trip_points_lo():
+    print("lo comparator trips")
+    t, vin, out = triangle(0.30, 0.40, 0.347, 0.371, False)
+    trips = trip_points(t, vin, out, 0.6)
+    assert trips["assert"] == pytest.approx(0.347, abs=2e-4)
+    assert trips["release"] == pytest.approx(0.371, abs=2e-4)
+    assert hysteresis_v(trips, "lo") == pytest.approx(0.024, abs=4e-4)
+    with pytest.raises(MeasureError):
+        hysteresis_v(trips, "mid")
+
+
+def test_trip_points_reject_chatter_and_garble():
+    print("chattering, silent and garbled comparators")
+    t, vin, out = triangle(0.80, 0.90, 0.852, 0.835, True)
+    chatter = out.copy()
+    chatter[12000:12010] = 0.0
+    with pytest.raises(MeasureError):
+        trip_points(t, vin, chatter, 0.6)
+    with pytest.raises(MeasureError):
+        trip_points(t, vin, np.zeros_like(t), 0.6)
+    with pytest.raises(MeasureError):
+        trip_points(t, vin, 1.2 - out, 0.6)
+    with pytest.raises(MeasureError):
+        trip_points(t, vin[:-1], out, 0.6)

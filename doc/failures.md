@@ -55,3 +55,96 @@ Each entry is a failure met in simulation, with its cause and the fix that follo
 **The feedback chain miscounted at slow in the whole transistor loop.** At ss, 1.14 V, 125 °C the loop bench counted 40 to 54 oscillator cycles per feedback period. The first vco_buffer was a tailed pair with its gates at the tank's common mode, which is vdd, so the conducting device went into triode and the buffer swung only 0.15 V differential peak. div2_quad still divided but gave 0.16 V, too little to lock div2_cml, which free-ran at 2 to 3 oscillator cycles a period. More current with lower loads did not help (4 mA into 100 Ω gave 0.21 to 0.245 V), and an AC-coupled tailed pair starved its tail. vco_buffer is now a tailless pair, AC-coupled through 216 fF and biased from its ibias diode, with 133 Ω loads. It swings 0.29 V at slow, 0.58 V at typical and 0.79 V at fast, and the chain counts exactly 32 at every corner with the real oscillator. It adds about 5.8 mW at typical.
 
 **The new buffer loads the tank more and lowered the oscillator by about 1.5 %.** The fixed tank capacitor was trimmed from 10.2 µm to 9.8 µm a side to restore the band centres.
+
+## Phase-noise estimate
+
+**The restarted oscillator jumped in amplitude.** Restarting a bias-point deck with `uic` left every transistor's inner nodes at 0 V, and their gate charge pulled amp_ctrl's hold node, so the amplitude jumped from 0.70 to 0.90 V and took about 100 ns to recover. A restart from one instant without `uic` put the coil's DC current into its inductors and stopped with "timestep too small". The noise bench now restarts from each node's mean over the last cycle, with a 10 ps current pulse that charges the tank to its recorded peak.
+
+**The kicked transient stopped at slow.** bias_gen's unused outputs ran into a 0 V source, and the cascoded outputs sat in deep triode, so the run stopped with "timestep too small". The unused outputs now feed one diode the size of nineteen tail diodes.
+
+**One kick gave a 256 mrad outlier.** The last kick's fit window ran into the bias steps. The window is capped at ten cycles, the fit carries a slow drift term, and a fit that misses by more than 2 % of a period fails.
+
+## Logic
+
+**Band and pump enable changed on one edge.** When a search started from lock, the band and cp_en could change on the same clk_ref4 edge, so the bench check that the band never moves with the pump on was ambiguous. Every path into the search now turns the pump off one cycle earlier, and in fixed-code mode the pump code is set at the start of the search.
+
+**A pump-code check was tighter than the count resolution.** In the cold lock case at 243.75 MHz the model's Kvco count of 43.95 lay 0.65 count from the boundary between codes 3 and 4, and the measured count was 43. The check now accepts the code that any count within one of the model's would pick, and the tap side and the Kvco count (within two) are checked on their own.
+
+**The Verilator build took 100 s of CPU.** An inlined checking loop in the testbench grew the generated C++ to 36 MB. Fewer calls and `-fno-inline` bring the build to 35 s.
+
+**Two simulator limits shaped the RTL.** Verilator stopped with an internal error on hierarchical references to enum items, so the states have fixed codes, which the status register also shows. Icarus rejects an enum assigned from a conditional expression, so those assignments are if/else.
+
+## Measurement code
+
+**division_ratio hid a wrong count.** It returned the mean of the per-period counts, so a divider alternating 31 and 33 read as 32. It now raises and names the counts.
+
+**Truncated files were read as good data.** `read_wrdata` and the loop bench's admittance reader accepted a last row cut inside a number (-1.3e4 read as -1.3). Both now require the file to end in a newline, as every ngspice wrdata file does.
+
+**NaN passed through the pump's mean current** into the servo charge. It now raises at once.
+
+## Quadrature path, second cut
+
+**The tailed oscillator buffer starved at slow.** A 0.2 V lift on the ibias pin left the tail and bias_gen's cascoded output without headroom, so the buffer drew 2.2 of its 4 mA, swung 0.22 V, and the feedback count failed at slow. The buffer's gates are now biased at 0.75 vdd from an rppd divider, with the tail mirrored from the ibias diode.
+
+**The 8 GHz latch with 0.26 µm pairs stopped dividing at slow.** div2_quad ran at 3.70 GHz instead of 3.87 GHz with 0.08 V on the bus. The latch pairs went back to 0.13 µm.
+
+**div2_cml lost lock at slow behind 80 Ω bus loads.** The bus swung 0.19 V and div2_cml free-ran at 2.93 GHz. With 120 Ω loads it swings 0.25 V and the chain counts 32.
+
+**The divider bench started the tank with 0.16 A in the coil.** A tank forced to its peak by `.ic` also left DC on amp_ctrl's AC-coupled detector gates for 10 ns. A 0.25 pC charge kick now starts the tank, and the amplitude loop's rest point is searched over 3 to 5 ns, which cut the later drift of its control voltage from 18 mV to about 1.5 mV.
+
+**The first feedback edge after reset came one cycle off at fast,** giving counts of 31 and 32. The count now starts at the second edge after reset.
+
+**The quadrature row misses at every corner (open).** Each attempt ran the divider bench (schematic, the oscillator with amp_ctrl driving vco_buffer, 20 mismatch samples unless noted), and gave these 3σ bounds in degrees:
+
+| Attempt | Change | typ | slow | fast |
+|---|---|---|---|---|
+| 1 | iq_driver 4 mA into 100 Ω, lane buffer pair 20/0.26 µm, tailed vco_buffer 4 mA into 100 Ω (10 samples) | -11.9 to 8.6 | -17.9 to 18.4 | -11.1 to 8.8 |
+| 2 | latch clock and data pairs at 0.26 µm, iq_driver 5 mA into 80 Ω | no bounds | latch stopped | no bounds |
+| 3 | latch pairs back to 0.13 µm, buffer gates at 0.75 vdd, 120 Ω bus loads | -7.4 to 7.0 | -14.9 to 12.1 | -5.3 to 7.0 |
+| 4 | wider rppd loads in iq_driver, lane buffer and latch, buffer 150 Ω | -6.9 to 6.7 | -8.6 to 11.9 | -6.4 to 6.4 |
+| 5 | lane buffer 0.6 mA with 16/0.26 µm pairs, iq_driver 6.5 mA into 95 Ω | -7.1 to 6.6 | -17.2 to 15.8 (15 samples) | not run |
+| As built | attempt 4 circuits, final bench | -6.9 to 5.9 | -13.2 to 12.8 | -5.9 to 5.4 |
+
+Runs at typical with one block's mismatch switched off at a time (four seeds) put the worst-lane error at about 0.3° from vco_buffer, up to 1.5° from the latch clock pair, up to 1.5° from the latch data and regenerative pairs with their loads, about 1° from iq_driver and 1.1 to 1.6° from the lane buffer. The common terms dominate. At 0.13 µm the 2 nm length mismatch puts an offset floor near 3 mV on every pair, whatever the width, and 0.26 µm latches stop at slow, while more bus current is ruled out by the power row. The bus edge rate is 6.4 V/ns at slow against the 20 V/ns that the plan asks of iq_driver.
+
+## Loop model
+
+**A three-element fit of the whole vctrl node failed.** Between 16 and 100 MHz the node showed about -18 µS, which dropping one block at a time traced to the pump (enabled, switches off). The model bench now fits R, C1 and C2 on the filter alone from 1 kHz to 100 MHz, and takes the other blocks' load as a median capacitance (0.56 to 0.73 pF) that must stay within a factor of 1.5 at every frequency. The sweep stops at 100 MHz because the rppd and cmim parasitics raise the filter's real part about 4 % by 1 GHz.
+
+**The oscillator reached vctrl through the varactor in the AC run.** The pair's negative resistance at the unstable operating point showed on vctrl, so the filter's AC run holds the tail off.
+
+**The first model bench took 1896 s of CPU at typical,** mostly 82 tuning points with ±25 mV slope pairs. Kvco is now the slope of the quadratic through vmid and the two gain taps, which at typical was within 1.6 % of the ±25 mV slopes. A lock point beyond a tap is still measured at ±25 mV.
+
+**Jitter misses at fast (open).** The model bench gives 2.02 ps at fast, of which the oscillator term is 1.99 ps, because the phase-noise estimate there is -80.9 dBc/Hz (see the phase-noise note). At the -103 dBc/Hz limit the oscillator term would be about 0.16 ps.
+
+## Loop bench, second cut
+
+**Enabling the pump moved vctrl by ±40 mV.** With the pump enabled 20 ns into the settling deck, its 2 pF replica node slewed up from 0.1 V and the dump node swung from 0.42 to 0.85 V, so vctrl moved for 60 to 80 ns. This explains the 62 mV rise of the first cut's ten cycles. The pump is now enabled from the operating point, so its servo and dump buffer start settled.
+
+**The detector started with DN high.** `.ic` on the detector flip-flop outputs fought their inner state, so DN rose at 0.15 ns and stayed high for 3.6 ns, vctrl fell 240 mV and the count read one off. The detector's reset is held during the operating point.
+
+**vctrl drifted with the pump off.** Each detector pulse shared charge from the pump's idle nodes onto vctrl, about -2 mV a cycle with C2 at 1.7 pF and 57 mV in 10 ns with C2 at 1.0 pF. The pump-off runs hold vctrl through 10 Ω.
+
+**The whole loop ran below the characterised lock point.** At a fixed vctrl the oscillator falls about 5 MHz (600 ppm) over about 30 ns after start as the varactor bias settles, so the whole loop sat 300 to 1100 ppm below 32 fref. Up to three pump-off runs now step vctrl by the measured Kvco until the whole loop is within 30 ppm.
+
+**Edge counts read 31 and 33 with a correct divider,** because the feedback edges sit on oscillator edges. Counts are now taken between points midway between oscillator edges.
+
+**The lag falls short in the first cycle after a step (open).** In the stepped-minus-unstepped comparison at typical the first cycle after a 100 ps step recovered 3.28 ps against the 4.93 ps that Icp, R and Kvco predict (-33.5 % against ±30 %), while later cycles were within -17 to +28 %. Earlier runs gave -24.6 % (first-cut circuits), -41.5 % and -32.6 %. In an oscillator-only run a 10 mV step of vctrl gave 690 MHz/V at once against 825 MHz/V static, so the oscillator's response to a fast vctrl change is weaker than its static Kvco, likely through the varactor gate bias network.
+
+**A rest current flows into vctrl (open).** About 0.8 to 0.9 µA flows into vctrl at rest beyond what the pump delivers, of which the varactor draws about 0.2 µA. In lock this would shift the static phase by roughly -20 ps.
+
+## Oscillator, second cut
+
+**The first DC-coupled peak detector let the amplitude follow temperature.** It held 0.71 V at -40 °C and 0.83 V at 125 °C (typical, band 4), because of a body-effect mismatch between detector and replica, and a replica from 0.5 to 10 µm wide did not fix it. amp_ctrl's detector gates are now AC-coupled and centred on a divider voltage, with the replica at that voltage plus the set point, so both share one source voltage at balance. The detector alone then holds 0.806, 0.806 and 0.808 V at -40, 25 and 125 °C.
+
+**A 0.3 pF detector hold capacitor biased the bench's rest point** (0.91 V against 0.95 V), because the peak node decayed too slowly for the short runs. It is 0.1 pF.
+
+**An all-cmim fixed capacitor split the corners apart.** Band 0 at fast sat at 7.802 GHz at vmid while the steps at slow reached 142 to 148 MHz, and an all-MOS fixed capacitor put band 7 at fast at 8.202 GHz. The fixed capacitance is now 70 % MOS gate and 30 % cmim, because the gate oxide moves against the cmim at the process corners and the split brings the slow and fast band centres together.
+
+**The upper half of the window was flat.** Band 0 at typical gave 645 MHz/V below vmid and 522 MHz/V above it. The varactor was widened from 56 to 96 µm and its bias raised from 0.46 to 0.52 vdd, which gives 805 MHz/V or more on every half at every corner.
+
+**A ±0.15 V start condition drove 60 mA through the coil.** The start kick stays at ±0.05 V.
+
+**The vco bench overstates the settled amplitude (open).** The bench finds amp_ctrl's rest point in 5 ns runs. A 0.8 µs enable run of band 4 at vmid settles at 0.802 V at typical and 0.730 V at slow, while the bench reads 0.813 and 0.767 V, and a 40 ns run from the bench's rest point at slow still falls from 0.767 to 0.751 V. A smaller detector gate resistor (50 to 10 kΩ) and smaller set-point filter capacitors (1 to 0.1 pF) did not change the drift. The slow nodes left are the varactor bias (vgb, vrs) and the tail capacitor. The tank_amplitude row reads 0.741 V at worst at slow, so the true amplitude at slow and -40 °C may lie near 0.70 V, below its 0.72 V limit.
+
+**Band drift over temperature is larger than planned (open).** Each band at vmid moves -36 to -73 MHz from -40 to 125 °C over the three corners, against the 25 MHz that the plan's drift inequality allows, and the mean slopes run from 805 to 1256 MHz/V against the plan's 780 MHz/V. The drift rows of the model will judge whether the window holds.
