@@ -41,7 +41,8 @@ CLEAR_AT = 0.5e-6
 LAST_CYCLES = 10
 
 # whole loop
-PRE_STOP = 10e-9
+# The first feedback edge after reset comes near 7 ns at slow, and the pump-off runs need two.
+PRE_STOP = 13e-9
 FREE_RUNS = 3
 FREE_RUN_PPM = 30
 PRE_REF_AT = 1e-9

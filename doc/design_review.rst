@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - A beta-multiplier bias makes Icp·R rise about 35 % from 25 to 125 °C, which pushes the bandwidth from 5 MHz to 7.4 to 10 MHz at the hot corner.
      - Blocks bandwidth and phase margin
      - ``bias_gen`` forces vdd/4 across an rppd of the filter's unit width, so Icp·R follows vdd only. Kvco is taken as the local slope at the lock point.
-     - ``pfdcp`` bench at typical: Icp·R is 1.072 V at 25 °C, 1.054 V at -40 °C and 1.096 V at 125 °C. Over all three corners it spans 0.909 to 1.214 V, wider than vdd alone explains, and the mirrors are to be cascoded. Bandwidth and phase margin rows: pending (model).
+     - ``pfdcp`` row icpr_spread at every corner, each of the eight codes at the corner and at -40 and 125 °C (-7.72 to +7.46 % with cascoded mirrors). ``model`` rows bandwidth and phase_margin at every corner, with the worst case over 7.8 to 8.2 GHz and both temperature ends (model), and the tests of ``healq/loop_model.py`` on known filters. Planted fault ``filter_resistor_half``.
    * - 2
      - At a reference halfway between two bands, half a step plus one count leaves vctrl 0.15 to 0.17 V from mid, and an untracked MOS varactor adds about 0.1 V over 165 °C, so the drift flag rises in the temperature sweep.
      - Blocks drift rows
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - A kit flip-flop's reset path gives 0.45 to 0.7 ns of up/down overlap at slow, and with 10 % pump mismatch the static offset reaches 55 to 70 ps against the 50 ps lock rows.
      - Blocks lock rows
      - The detector resets through a NAND2 and gates its outputs with the reset. The pump has a replica branch and an OTA for matching.
-     - ``pfdcp`` bench: overlap 129 ps at typical and 182 ps at slow, static offset -1.2 ps at typical, up/down mismatch 0.3 % (up to 5.3 % in the ten mismatch samples, against the 3 % target). ``loop`` rows lock_typ and lock.
+     - ``pfdcp`` bench: overlap 128 ps at typical, 180 ps at slow and 90 ps at fast, static offset -2.5, -4.4 and -1.2 ps, up/down mismatch 0.11 to 2.75 % in the ten samples of spur_mismatch (mismatch × overlap about 3.5 ps). ``loop`` rows lock_typ and lock.
    * - 6
      - The whole transistor loop, about 530 PSP devices, needs one to two hours a corner for a microsecond.
      - Blocks lock rows in CI
@@ -72,3 +72,59 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Drift rows can pass falsely
      - The coil's series resistance follows its metal's temperature coefficient, nominal at 25 °C.
      - ``vco`` bench band figures at -40 and 125 °C.
+
+   * - R1
+     - At slow, Kvco of 1200 MHz/V at the lock point with Icp·R of 0.91 V gives 7.65 MHz of bandwidth against 7 MHz, and C2 of 1.7 pF caps the phase margin near 60°.
+     - Blocks bandwidth
+     - amp_ctrl holds the tank amplitude, the gain calibration picks one of eight pump codes, C2 is 1.0 pF, and the bias and pump mirrors are cascoded.
+     - ``model`` rows bandwidth and phase_margin at every corner with the calibrated code (model: 5.89, 5.79 and 6.19 MHz worst, 62.5, 63.1 and 60.7° at typical, slow and fast); ``pfdcp`` rows icpr_spread, code_step_min and code_step_max.
+   * - R2
+     - Phase noise at slow misses on bias noise. The varactor gate resistors, the replica output and the low tank amplitude give about -100.6 dBc/Hz before tail noise.
+     - Blocks phase noise
+     - Amplitude held at 0.8 V, a tail capacitor, an RC-filtered replica, and a noise bench that adds every bias source.
+     - ``vco_noise`` row phase_noise at every corner, each source printed. Not met (pending): -94.0, -100.2 and -80.9 dBc/Hz at typical, slow and fast, now dominated by amp_ctrl's own noise on the tail.
+   * - R3
+     - Quadrature is offset over slow edges, and the divider bench drove vco_buffer with 0.9 V at every corner and judged only the rising I-to-Q spacing.
+     - Blocks quadrature
+     - iq_driver, offset targets for every stage, the divider bench driven by the oscillator with amp_ctrl, and the worst of the four edge spacings.
+     - ``divider`` row quadrature, 20 samples at every corner. Not met (pending) after five recorded attempts.
+   * - R4
+     - The ten transistor cycles showed the count and the pump's polarity, not lock, and vctrl rose 62 mV from the pump's enable transient.
+     - Lock rows prove less than they claim
+     - The pump starts settled from the operating point, the lag's fall is judged against the proportional path, vctrl against the pump's charge, the oscillator against 32·fref with the pump off, and hi, lo and wide over the last ten settling cycles.
+     - ``loop`` rows lock_flags, lock_frequency, lock_step and lock_charge, and model_agreement. lock_step is not met at typical (pending).
+   * - R5
+     - window_cmp has about 2 mV of hysteresis and trips 30 mV outside the window at slow.
+     - Blocks drift flags
+     - Cross pair above the load diode with cascodes at the rails, trips within 10 mV, hysteresis 10 to 30 mV.
+     - ``pfdcp`` rows window_trip_hi, window_trip_lo, window_hysteresis_hi and window_hysteresis_lo at every corner. Planted fault ``window_cross_gate``.
+   * - T1
+     - 20 of 48 planted mutations of the measurement code survived its tests.
+     - Figures can pass falsely
+     - Tests with unequal values in both orders, windows and starts that change the answer, signs with a tolerance in seconds, garbled files, and figure code moved from bench scripts into tested functions. division_ratio now fails on unequal periods.
+     - The project's tests (``make test``), among them ``tests/test_wrdata.py``, ``tests/test_cycle_counts.py`` and ``tests/test_windows.py``. A few worst-case picks still stand in bench scripts (vco, model, pfdcp and loop), untested.
+   * - P1
+     - The drift inequality assumed 130 MHz steps while the first cut's steps reached 160 to 190 MHz at slow, and a 130 MHz allowance fired cal_fail at a covered reference.
+     - Blocks drift flags and lock
+     - Steps of at most 140 MHz, a mean slope of at least 720 MHz/V on every band, and cal_fail's allowance from the largest measured step.
+     - ``vco`` rows band_step and tuning_slope at every corner (largest step 104, 120 and 89 MHz; smallest slope 809, 805 and 827 MHz/V). ``logic`` case ``lock_between_bands``. Drift rows: pending.
+   * - P2
+     - The gain calibration measured from vmid to vhi while the lock point sits below vmid, and two counts 20 apart carry ±10 %.
+     - Blocks bandwidth
+     - Kvco is measured on the lock point's side at a tap 0.12 V from vmid over 4096-cycle windows, and the model checks lock points at both ends of the search residual.
+     - ``model`` row bandwidth; ``logic`` lock cases check the tap side, the Kvco count and the pump code; ``vctrl_ref`` gain taps at 0.48 and 0.72 V at typical.
+   * - P3
+     - The quadrature budget did not close, because vco_buffer and the 8 GHz latches gave most of the error and iq_driver's offset was not budgeted.
+     - Blocks quadrature
+     - An offset target for every stage of the 8 GHz and 4 GHz paths, power rechecked.
+     - ``divider`` row quadrature, not met (pending). At 0.13 µm the latch pairs have an offset floor near 3 mV against the 2 mV target.
+   * - P4
+     - Settling amp_ctrl at every oscillator point would cost about 46 CPU-hours a run.
+     - Blocks CI time
+     - amp_ctrl's rest point is found once per band in short runs, later points start from it, and a point fails on more than 1 % of amplitude drift.
+     - ``vco`` bench (about 500 to 720 s of CPU a corner); CPU of every bench in the simulation-time note in ``doc/``.
+   * - P5
+     - A clk_fb4 that stops in the gain window returns a count of 0, a code is picked from a negative Kvco, and nothing searches again.
+     - Blocks lock recovery
+     - cal_fail on a gain count that times out or lies out of range, and a lock timeout of 16 windows after closing.
+     - ``logic`` cases ``fb_stop_gain``, ``cal_fail_gain`` and ``lock_timeout``.

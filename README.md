@@ -1,47 +1,70 @@
 # Healq
 
-Healq is an 8 GHz LC integer-N charge-pump PLL on IHP SG13G2 at 1.2 V. It multiplies a 243.75 to 256.25 MHz reference by 32, and a CML divide-by-two turns the 7.8 to 8.2 GHz oscillator into 4 GHz I and Q clocks for four half-rate receive lanes. It is meant to hold lock from -40 to 125 °C at 1.14 to 1.26 V. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices.
+Healq is an 8 GHz LC integer-N charge-pump PLL on IHP SG13G2 at 1.2 V. It multiplies a 243.75 to 256.25 MHz reference by 32, and a CML divide-by-two turns the 7.8 to 8.2 GHz oscillator into 4 GHz I and Q clocks for four half-rate receive lanes. It is meant to hold lock from -40 to 125 °C at 1.14 to 1.26 V. Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's devices, and the start-up and calibration logic, healq_ctrl, is synthesisable SystemVerilog.
 
 ```
-ref_in ─ ref_rx ─┬────────────► pfd ─┬─ cp ──┬── vctrl ──► vco_core + coil ─ vco_buffer ─ div2_quad ─┬─ I, Q ─► lane_buffer x8 ─► lanes 0..3
-                 │               ▲    │       │ loop_filter      ▲ band[2:0]                            │
-                 │               │    │       │ vctrl_ref ───────┘ (hold: vctrl to vmid)               ├─ I ─► div2_cml
-                 │               │    │       └ window_cmp ─► hi, lo                                  └─ Q ─► div2_cml dummy
-                 │               │    └ lock_sense ─► wide
-                 │      fb 250 MHz    div4_static ◄ tspc_div2 ◄ cml2cmos ◄ div2_cml
-                 │               └─── div4_static ─► clk_fb4
-                 └─► div4_static ─► clk_ref4
-bias_gen: vdd/4 across an rppd, mirrored to every block
+ref_in ─ ref_rx ─┬───────────────► pfd ─┬─ cp ──┬── vctrl ──► vco_core + coil ─ vco_buffer ─ div2_quad ─┬─ I ─ iq_driver ─┬─► lane_buffer x4 (I)
+                 │                  ▲    │ icp   │ loop_filter      ▲ band   ▲ itail                     │                 └─► div2_cml
+                 │                  │    │       │ vctrl_ref        │        amp_ctrl                    └─ Q ─ iq_driver ─┬─► lane_buffer x4 (Q)
+                 │                  │    │       │ (hold at vmid or a gain tap)                                            └─► div2_cml dummy
+                 │                  │    │       └ window_cmp ─► hi, lo ───────────────┐
+                 │                  │    └ lock_sense ─► wide ──────────────────────────┤
+                 │         fb 250 MHz    div4_static ◄ tspc_div2 ◄ cml2cmos ◄ div2_cml  │
+                 │                  └─── div4_static ─► clk_fb4 ────────────────────────┤
+                 └─► div4_static ─► clk_ref4 ──────────────────────────────────────────► healq_ctrl
+bias_gen: vdd/4 across an rppd, cascoded mirrors to every block
 ```
 
 ## Results
 
-This is the first closed loop. It locks on transistors at the typical, slow and fast corners, while the start-up and calibration logic, the loop model and the oscillator layout are not built yet. Every figure below comes from the schematic (no block is drawn yet), from the bench named, run with `signoff sim signoff/healq.toml BENCH --corner CORNER` on the committed circuits. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items.
+This is the second cut. amp_ctrl holds the tank amplitude, iq_driver drives each 4 GHz bus, the pump has eight codes, the window comparators have hysteresis, and healq_ctrl calibrates the band and the loop gain around real-number models of the blocks. Nothing is drawn yet, so every transistor figure comes from the schematic. The figures come from one sign-off run (`signoff run signoff/healq.toml`) in a fresh clone, except the loop figures at slow, and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
 
-| Row (limit) | typ | slow | fast | Run |
+| Row (limit) | typ | slow | fast | Bench, source |
 |---|---|---|---|---|
-| lock_typ, lock (≤ 50 ps) | 1.1 ps | 3.4 ps | 1.5 ps | loop bench, settling run (behavioural oscillator and dividers, transistor detector, pump, filter, control window and bias) |
-| lock_count (0 cycles) | 0 | 0 | 0 | loop bench, ten reference cycles of the whole transistor loop |
-| lock_sign (1) | 1 | 1 | 1 | loop bench, ten reference cycles of the whole transistor loop |
-| power (≤ 50 mW, typical) | 36.1 mW | 25.0 mW | 49.9 mW | loop bench, whole transistor loop, lane loads on their own supply |
-| range_low (≤ 7.8 GHz) | 7.32 GHz | 7.06 GHz | 7.50 GHz | vco bench (schematic, not the extracted core) |
-| range_high (≥ 8.2 GHz) | 8.70 GHz | 8.58 GHz | 8.69 GHz | vco bench (schematic, not the extracted core) |
-| band_overlap (≥ 0.25 steps) | 0.92 | 1.16 | 0.62 | vco bench (schematic, not the extracted core) |
-| spur (≤ -42 dBc) | -73.6 dBc | -70.0 dBc | -77.1 dBc | pfdcp bench, with the largest Kvco at vmid over the eight bands (697, 1048 and 488 MHz/V) |
-| spur_mismatch (≤ -42 dBc, 10 samples) | -70.0 dBc | | | pfdcp bench, worst of ten mismatch samples |
-| quadrature (±2°, 3σ) | -5.6 to 3.8° | -11.9 to 10.6° | -5.7 to 4.7° | divider bench, 20 mismatch samples, not met |
+| range_low (≤ 7.8 GHz) | 7.465 GHz | 7.390 GHz | 7.484 GHz | vco, schematic |
+| range_high (≥ 8.2 GHz) | 8.621 GHz | 8.633 GHz | 8.552 GHz | vco, schematic |
+| band_overlap (≥ 0.25 steps) | 3.91 | 3.26 | 4.71 | vco, schematic |
+| end_band_low, own (≤ 7.8 GHz) | 7.702 GHz | 7.625 GHz | 7.712 GHz | vco, schematic |
+| end_band_high, own (≥ 8.2 GHz) | 8.378 GHz | 8.396 GHz | 8.296 GHz | vco, schematic |
+| band_step, own (≤ 140 MHz) | 104.0 MHz | 119.5 MHz | 89.0 MHz | vco, schematic |
+| tuning_slope, own (≥ 720 MHz/V) | 809 MHz/V | 809 MHz/V | 827 MHz/V | vco, schematic |
+| tank_amplitude, own (0.72 to 0.88 V) | 0.818 V | 0.742 V | 0.857 V | vco, schematic |
+| phase_noise (≤ -103 dBc/Hz), estimate | -91.5 | -100.1 | -80.9 | vco_noise, schematic, not met |
+| phase_noise_closed_form, stretch | -111.5 | -108.7 | -113.5 | vco_noise, schematic |
+| jitter (≤ 1.5 ps), estimate | 0.76 ps | 0.65 ps | 2.02 ps | model, not met at fast |
+| jitter_stretch (≤ 1.0 ps), estimate | 0.76 ps | 0.65 ps | 2.02 ps | model |
+| bandwidth (3.5 to 7 MHz) | 5.89 MHz | 5.91 MHz | 6.19 MHz | model, worst over 7.8 to 8.2 GHz and -40 to 125 °C |
+| phase_margin (≥ 55°) | 62.5° | 63.2° | 60.7° | model, as bandwidth |
+| spur (≤ -42 dBc) | -70.4 dBc | -72.7 dBc | -69.2 dBc | pfdcp, schematic |
+| spur_mismatch (≤ -42 dBc, 10 samples) | -66.9 dBc | | | pfdcp, schematic, worst sample |
+| icpr_spread, own (±8 %) | -1.3 % | -7.7 % | +7.5 % | pfdcp, schematic, worst code at -40, 25 and 125 °C |
+| code_step_min and max, own (8 to 16 %) | 10.1 to 14.4 % | 10.1 to 14.2 % | 10.1 to 14.4 % | pfdcp, schematic |
+| window_trip_hi and lo, own (±10 mV) | -1.9, +2.1 mV | -4.4, +5.6 mV | -0.2, +1.0 mV | pfdcp, schematic |
+| window_hysteresis_hi and lo, own (10 to 30 mV) | 17.8, 24.9 mV | 19.8, 24.1 mV | 16.5, 23.4 mV | pfdcp, schematic |
+| quadrature (±2°, 3σ of 20 samples) | -6.8 to 5.8° | -13.1 to 12.8° | -5.6 to 5.4° | divider, schematic, not met |
+| divider_count, own (32) | 32 | 32 | 32 | divider, schematic |
+| power (≤ 50 mW, typical) | 47.8 mW | 37.0 mW | 61.3 mW | loop, whole transistor loop; judged at typical only |
+| lock_typ and lock (≤ 50 ps) | 1.69 ps | 2.92 ps | 0.03 ps | loop, settling run |
+| lock_flags, own (0) | 0 | 0 | 0 | loop, settling run |
+| model_agreement (≤ 20 %) | 11.2 % | 12.6 % | 10.5 % | loop, settling run against the model |
+| lock_count (0 cycles) | 0 | 0 | 0 | loop, whole transistor loop |
+| lock_sign (1) | 1 | 1 | 1 | loop, whole transistor loop |
+| lock_frequency, own (±100 ppm) | -3.6 ppm | -12.5 ppm | -5.5 ppm | loop, whole transistor loop, pump off |
+| lock_step, own (±30 %) | -33.7 % | +36.6 % | -32.3 % | loop, whole transistor loop, not met |
+| lock_charge, own (±30 %) | +23.8 % | +34.7 % | +7.5 % | loop, whole transistor loop, not met at slow |
+| logic_bench (0 failures) | 0 | | | logic, RTL with block models |
+| logic_reset (0 unknown outputs) | 0 | | | logic, RTL in Icarus |
+| drift rows, logic_routed, logic slack | | | | not built |
 
-The spur takes the largest local Kvco at vmid, while the loop locks at typical where the local Kvco is 825 MHz/V, which would raise the spur by about 1.5 dB. The slow and fast figures of spur and quadrature come from the whole sign-off run (`signoff run signoff/healq.toml`, which ended SIGNOFF OPEN), the others from single bench runs on the same circuits. Power is a row at the typical corner only, and the other corners are shown for information. The project's own rows end_band_low and end_band_high hold the lowest band at vmid at or below 7.8 GHz and the highest at or above 8.2 GHz (7.51 and 8.57 GHz at typical, 7.28 and 8.44 GHz at slow, 7.63 and 8.59 GHz at fast), so that every reference in range locks near mid-window.
-
-The loop bench measured a local Kvco at the lock point of 825 MHz/V at typical, 1200 MHz/V at slow and 468 MHz/V at fast, which is wider than the 500 to 800 MHz/V that the planned filter needs for the bandwidth row. The tank amplitude, which runs from about 0.5 V at slow to 1.1 V at fast, sets how much of the varactor's C-V curve is averaged, and amplitude regulation of the tail is the planned fix.
+The loop figures at slow come from a single run of the loop bench (`signoff sim signoff/healq.toml loop --corner slow`) after its pump-off runs were lengthened, because in the sign-off run they were too short to see two feedback edges at slow and the bench stopped. The model rows take the pump code that the gain calibration picks, and the spur takes the larger Kvco at vmid of bands 0 and 7.
 
 ## Tools
 
-You need ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand on the pending list, `signoff run` ends with `SIGNOFF OPEN`.
+You need ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Verilator 5 and Icarus Verilog 13 for the logic bench, Python 3 with `venv`, and `signoff`, the project's sign-off command. The make targets build a Python environment in `build/venv` from `requirements.txt` before they run. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand on the pending list, `signoff run` ends with `SIGNOFF OPEN`.
 
 ## Running
 
-Run the loop at the typical corner and print its figures:
+Make the Python environment, run the loop at the typical corner and print its figures:
 
 ```
 make loop
@@ -53,69 +76,80 @@ Run the tests:
 make test
 ```
 
-`make vco`, `make divider` and `make pfdcp` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make signoff` runs every bench at every corner and judges each row, which takes about forty minutes on eight cores. `make plots` redraws the plots in `doc/` from the last typical runs.
+`make vco`, `make divider`, `make pfdcp`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair, and `make vco-enable` runs amp_ctrl's enable transient. `make signoff` runs every bench at every corner and judges each row, which took 78 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
 
 ## The loop bench
 
-The loop bench first measures the oscillator at the corner. It runs every band at vmid, picks the band nearest 8 GHz, measures that band at vlo, vhi and the lock point ±25 mV, and fits a quadratic tuning curve. The local slope at the lock point is the Kvco that the bench reports.
+The loop bench first measures the oscillator at the corner with amp_ctrl settled, finds the band nearest 32·fref at vmid, and fits a quadratic tuning curve whose local slope at the lock point is the Kvco that the bench reports. It also measures the pump current of the code in use and fits R, C1 and C2 to an AC admittance of vctrl.
 
-Two runs follow, because the whole transistor loop is too slow to settle in ngspice within the time of a CI run.
+Two runs follow, because the whole transistor loop runs at about 7 s of CPU per simulated nanosecond.
 
-1. The settling run has a behavioural oscillator and feedback divider, fitted to the tuning curve just measured, with ref_rx, pfd, cp, loop_filter, vctrl_ref, window_cmp, lock_sense and bias_gen as transistors. It starts with the band and vctrl preset and the feedback edge about 240 ps late at the detector, and runs 0.6 µs. lock_error_ps is the largest detector phase error over the last ten reference cycles.
-2. The whole-loop run has every block as transistors, with the eight lane buffers driving eight lane loads. A first run with the pump off finds the feedback phase. The second run places the reference 100 ps ahead of the feedback edge and enables the pump, then runs ten reference cycles. count_error is the largest deviation from 32 oscillator cycles in a feedback period, correction_sign is 1 when vctrl moves the oscillator so that the late edge catches up, and power_mw is the mean supply power over the ten cycles.
+1. The settling run has a behavioural oscillator and feedback divider fitted to the measured tuning curve, with ref_rx, pfd, cp, loop_filter, vctrl_ref, window_cmp, lock_sense and bias_gen as transistors. It starts with the feedback edge about 240 ps late at the detector and runs 1 µs. lock_error_ps is the largest detector phase error over the last ten reference cycles, settle_flags counts hi, lo and wide over those cycles, and model_error_pct is the largest difference between the detector phase error and the linear model's response (`healq/loop_model.py`) over the microsecond, as a share of the initial error.
+2. The whole-loop runs have every block as transistors, with the eight lane buffers driving eight lane loads. Up to three runs with the pump off step vctrl by the measured Kvco until the oscillator is within 30 ppm of 32·fref (free_run_ppm). Two runs with the pump on from the operating point follow, so that its servo and dump buffer start settled. Both have eight cycles at rest, and in one the reference then steps 100 ps ahead for ten cycles. The difference of the two cancels the start-up drift, and it gives step_error_pct (the fall of the lag in each cycle against the proportional path's expected step) and charge_error_pct (the change of vctrl against the pump's charge). count_error counts oscillator cycles in each feedback period, correction_sign is 1 when the lag shrinks, and power_mw is the mean supply power over the ten stepped cycles.
 
-The whole transistor loop took 13.7 s of CPU per simulated nanosecond at the typical corner (loop bench, typ, one ngspice thread, on a shared eight-core machine), so one microsecond of it would take about four hours. `doc/simulation_time.md` has the figures of every corner.
-
-The closed loop was built in two steps rather than one block at a time. The settling run closed the loop first with the oscillator and dividers behavioural and every other block as transistors, and the whole-loop run then replaced the oscillator and dividers with theirs.
-
-The two plots are drawn by `scripts/plots.py` from the typical runs of the loop and vco benches.
+`doc/simulation_time.md` gives the CPU time of each part and of every bench.
 
 ![Lock transient](doc/lock_transient.png)
 
 ![Tuning curves](doc/tuning_curves.png)
 
+![Phase noise by source at slow](doc/phase_noise_slow.png)
+
+The lock transient and tuning curves were drawn from the first cut's typical runs and have not been redrawn for the second cut.
+
 ## Blocks
 
-| Block | Ports | Typical current (block benches) |
+| Block | Ports | Typical current |
 |---|---|---|
-| vco_core | outp outn vctrl b0 b1 b2 itail vdd vss | 3.5 mA tail |
+| vco_core | outp outn vctrl b0 b1 b2 itail vdd vss | about 4.3 mA tail, 4.6 mA with the varactor bias |
+| amp_ctrl | outp outn itail ibias en vdd vss | 0.12 mA, holds 0.8 V differential peak |
 | coil | outp outn ct vss | pi model, 1.0 nH, Q = 10 at 8 GHz and 25 °C |
-| vco_buffer | inp inn outp outn ibias vdd vss | about 3 mA |
-| cml_latch, cml_latch_lp | dp dn ckp ckn qp qn ibias vdd vss | 4.3 mA, 0.43 mA |
-| lane_buffer | inp inn outp outn ibias en vdd vss | 0.83 mA |
-| cml2cmos | inp inn out ibias vdd vss | 0.3 mA |
+| vco_buffer | inp inn outp outn ibias vdd vss | 4.2 mA |
+| cml_latch, cml_latch_lp | dp dn ckp ckn qp qn ibias vdd vss | div2_quad 9.6 mA for both latches |
+| iq_driver | inp inn outp outn ibias vdd vss | 4.3 mA each |
+| lane_buffer | inp inn outp outn ibias en vdd vss | 0.97 mA each |
+| cml2cmos | inp inn out ibias vdd vss | feedback chain 2.1 mA with div2_cml |
 | tspc_div2, div4_static | clk q vdd vss; clk out rst_n vdd vss | |
 | ref_rx | in out vdd vss | |
 | pfd | ref fb up upb dn dnb vdd vss | |
-| cp | up upb dn dnb out en icp0 icp1 ibias vdd vss | 175 µA at icp1 = 0, icp0 = 1 |
+| cp | up upb dn dnb out en icp0 icp1 icp2 ibias vdd vss | 112.5 to 250 µA in eight codes, 175 µA at code 4 |
 | lock_sense | up dn clear wide vdd vss | |
-| loop_filter | vctrl vss | 6.2 kΩ, 28 pF, 1.7 pF |
-| vctrl_ref | vctrl hold holdb vmid vlo vhi vdd vss | |
-| window_cmp | vctrl vlo vhi hi lo ibias vdd vss | |
-| bias_gen | en, 19 outputs of 50 µA, vdd vss | 50 µA reference, vdd/4 over an rppd |
+| loop_filter | vctrl vss | 6.2 kΩ, 28 pF, 1.0 pF |
+| vctrl_ref | vctrl hold holdb gain gainb gain_up vmid vlo vhi vdd vss | taps at vmid ∓ 0.12·vdd/1.2 |
+| window_cmp | vctrl vlo vhi hi lo ibias vdd vss | trips within 10 mV of vlo and vhi, 16 to 25 mV of hysteresis |
+| bias_gen | en, 21 outputs, vdd vss | 52.5 µA per output, vdd/4 over an rppd |
 
-Each ibias or itail input takes 50 µA that bias_gen sources, and the block mirrors it to its own current. A set band bit removes its bank capacitor, so band 0 is the lowest in frequency.
+Each ibias or itail input takes a current from bias_gen (or, for vco_core, from amp_ctrl), and the block mirrors it to its own current. A set band bit removes its bank capacitor, so band 0 is the lowest in frequency. The currents come from the divider, vco and pfdcp benches at typical.
+
+## Logic
+
+healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it enables the bias, searches the band by successive approximation over 256-cycle windows, compares the two nearest bands over 1024-cycle windows, measures Kvco between vmid and the gain tap on the lock point's side, picks the pump code, closes the loop and supervises lock and drift. `doc/healq_ctrl.md` gives its ports, registers, sequence and times, and the block models of the logic bench.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, each with its reason, and CI prints it after the sign-off run. In short:
 
-- The quadrature row is not met (3σ bounds reach ±12° at slow and about ±5° at typical and fast).
-- Phase noise, jitter, bandwidth, phase margin, the drift rows and the model's agreement wait for the noise bench and the loop model.
-- The logic, its bench and its flow are not written yet.
-- The oscillator core is not drawn, so the range rows are judged on the schematic and not on the extracted core.
-- The four planted faults come with the parts they test.
+- Phase noise is not met at any corner (about -94, -100 and -81 dBc/Hz at typical, slow and fast). amp_ctrl's own noise reaches the tail and the tank turns it into frequency noise. Jitter therefore misses at fast.
+- Quadrature is not met after five recorded attempts (3σ bounds up to ±13° at slow).
+- In the loop bench the lag's fall after a phase step misses the proportional path's step by about a third (short at typical and fast, over at slow), and at slow vctrl moves 35 % more than the pump's charge explains.
+- The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
+- The oscillator core is not drawn, so the range and phase-noise rows are judged on the schematic and not on the extracted core.
+- The vco bench finds amp_ctrl's rest point in short runs and reads the settled amplitude up to 5 % high at slow, so tank_amplitude at slow may be closer to its 0.72 V limit than it shows.
+- CI takes longer than its 30-minute and 2.5 CPU-hour budget (`doc/simulation_time.md`).
 
-`doc/failures.md` notes each design failure met so far, with its cause and fix, and `doc/design_review.rst` maps each finding of the plan's review to the run that covers it.
+`doc/failures.md` notes each design failure met so far, with its cause and fix, and `doc/design_review.rst` maps each finding of the plan's reviews to the run that covers it.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block; parents `div2_quad`, `div2_cml`, `fb_divider`, `healq_top` |
-| `benches/` | bench scripts and the lane load |
-| `healq/` | measurement and characterisation code |
-| `tests/` | tests of the measurement code |
+| `benches/` | bench scripts, their plain ngspice decks and the lane load |
+| `rtl/` | healq_ctrl in SystemVerilog |
+| `models/` | real-number SystemVerilog models of the analog blocks |
+| `tb/` | the Verilator logic bench and the Icarus reset test |
+| `healq/` | measurement, characterisation and loop model code |
+| `tests/` | tests of the measurement and model code, their cases, and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `scripts/` | plot generator |
-| `doc/` | design review table, design failures, plots |
+| `scripts/` | plot generators |
+| `doc/` | logic guide, design review table, design failures, simulation time, plots |

@@ -148,3 +148,41 @@ Runs at typical with one block's mismatch switched off at a time (four seeds) pu
 **The vco bench overstates the settled amplitude (open).** The bench finds amp_ctrl's rest point in 5 ns runs. A 0.8 µs enable run of band 4 at vmid settles at 0.802 V at typical and 0.730 V at slow, while the bench reads 0.813 and 0.767 V, and a 40 ns run from the bench's rest point at slow still falls from 0.767 to 0.751 V. A smaller detector gate resistor (50 to 10 kΩ) and smaller set-point filter capacitors (1 to 0.1 pF) did not change the drift. The slow nodes left are the varactor bias (vgb, vrs) and the tail capacitor. The tank_amplitude row reads 0.741 V at worst at slow, so the true amplitude at slow and -40 °C may lie near 0.70 V, below its 0.72 V limit.
 
 **Band drift over temperature is larger than planned (open).** Each band at vmid moves -36 to -73 MHz from -40 to 125 °C over the three corners, against the 25 MHz that the plan's drift inequality allows, and the mean slopes run from 805 to 1256 MHz/V against the plan's 780 MHz/V. The drift rows of the model will judge whether the window holds.
+
+## Pump, bias and window, second cut
+
+**bias_gen's cascoded outputs shared node names with its divider.** The first cascoded outputs had inner nodes nd1 and nd2, which the vdd/4 divider also uses, so vref came out at 0.42 V and the outputs at 70 µA. The output nodes are now named after their ports.
+
+**The pump master's cascode sat in triode.** With a wide-swing bias the NMOS master had 0.09 V across it, which added up to 4 % of error that moved with the code. A self-biased cascode that followed failed at fast and 125 °C, where vn fell to 0.235 V, the cascode was left with 0.07 V and Icp·R reached +14 %. Each master (input, PMOS and NMOS) now has a diode-connected cascode at its top, with a ninth of the current through a resistor setting the mirror gates, which makes the spread nearly flat over the codes.
+
+**The down mirror carried 4.5 % of mismatch** in one draw at 0.5 µm length. The NMOS master and down mirror are 1 µm long, which cut it to about 0.6 % in the same draw.
+
+**bias_gen's amplifier had 2.3 to 5.1 mV of systematic offset** from unequal load drain voltages. Cascoded loads, self-biased through 32 kΩ, cut it to 1.4 mV.
+
+**Icp·R needed three attempts.** Cascoded bias with self-biased pump mirrors and a 22.6 µm reference resistor gave -8.88 % at slow. Diode-connected cascodes in both pump masters with a 21.85 µm reference gave -7.72 % at slow and +7.46 % at fast, which meets ±8 %. Two ways to keep the outputs at 50 µA (a 5 % narrower pump input, a 19-finger PMOS copy) reached +9.0 and +9.5 % at fast and 125 °C in single runs, so every bias_gen output now gives 52.5 µA at typical. The remaining spread is mostly vdd (±5 % from the vdd/4 reference) plus about 2 % from process and temperature.
+
+**The window comparator tripped early with little hysteresis.** With a ratioed pair and a ratioed cross pair (1.3), hi asserted 2.5 to 8 mV early with about 10 mV of hysteresis, because the pair's drains swing with the latch. Cascodes at the rails fixed hi, and lo, then 4 to 10 mV late at slow, was fixed by 2 µm NMOS loads.
+
+## Phase noise (open)
+
+**The phase_noise row misses at every corner.** The vco_noise bench (schematic, estimates) gives -91.5 dBc/Hz at typical, -100.1 at slow and -80.9 at fast in the sign-off run. amp_ctrl's own noise reaches the tail at 80 to 134 nV/√Hz at 1 MHz, and the tank turns the resulting amplitude noise into frequency noise with a sensitivity on itail of -351 MHz/V at typical, +57 at slow and -949 at fast. The plan's tail budget (-114 dBc/Hz) leaves this path out. At slow the replica output (-103.9) and the varactor gate resistors (-105.8) also miss their budgets, because the replica filter's pole is at 18 MHz.
+
+Each attempt below changed amp_ctrl or vco_core in a copy of the tree and reran the vco_noise bench (totals in dBc/Hz at 1 MHz):
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | switching pair 40, 48, 56 and 64 µm (`make pair-sweep`, slow) | -98.9, -99.5, -100.5, -100.3; 56 µm kept |
+| 2 | amp_ctrl's dominant capacitor 2 to 8 pF | fast -88.7, but the amplitude was still 0.885 V after 350 ns, too slow a loop |
+| 3 | 5 kΩ source resistor on amp_ctrl's output device | fast -91.0 |
+| 4 | as 3, with the replica filtered by 100 kΩ and 20 pF | slow -97.1 with the amplitude at 0.48 V, because amp_ctrl's output ran out of headroom; the replica source fell from -103.9 to -110.9 |
+| 5 | as 4, with 4 pF and a 25 kΩ detector gate resistor | fast -94.0 |
+| 6 | amp_ctrl degenerated and lengthened, 2 kΩ varactor gate resistors | fast -91.9, the sensitivity on itail rose to -1075 MHz/V at 0.867 V |
+| 7 | as 6, with a longer tail diode in vco_core | fast -96.5, slow -97.4 at 0.477 V with the output at its current limit |
+| 8 | as 7, tail diode restored, wider output device | slow -104.7, fast -88.4, but amp_ctrl did not settle in band 0 at vhi in the vco bench |
+| 9 | replica filter 100 kΩ with 20 pF (pole at 80 kHz), 2 kΩ varactor gate resistors, 25 kΩ detector gate resistors, 4 pF dominant capacitor | -92.7 typical, -100.7 slow, -83.9 fast, every vco row still met at slow and fast, settling not measured |
+
+The replica and varactor-gate sources fall to -116 and -111 dBc/Hz or lower with attempt 9, so the tail path is what remains. Its sensitivity follows the amplitude at fast (-578, -908, -971 and -1075 MHz/V at 0.797, 0.825, 0.821 and 0.867 V) and changes sign at slow from run to run, so lowering the tank's amplitude-to-frequency conversion is the lever left, with a filter on the tail mirror gate that the amplitude loop can tolerate. None of these changes is in the circuits.
+
+Three things in the estimate itself are still open. The amplitude loop gain is measured with a 1 MHz signal on a forced tank through the detector's 16 MHz high-pass, which may understate it by 15 to 30 times against an amplitude change riding on the carrier. The tail device's own flicker noise is counted in no source. With a large replica filter capacitor the varactor gate sensitivity is taken from a ramp rather than a step, which read about 20 % low in attempt 9.
+
+**The loop bench stopped at slow in the sign-off run.** Its pump-off runs were 10 ns long, and at slow the first feedback edge after reset comes near 7 ns, so only one edge fell inside the run. They are 13 ns long now. The rerun at slow then met every loop row but two: lock_step read +36.6 %, an overshoot where typical and fast fall short, and lock_charge read +34.7 % against ±30 %, with 1.1 µA of rest current into vctrl at slow (open).
