@@ -1,11 +1,9 @@
 """Loop figures from detector and oscillator edges"""
 
-import os
-
 import numpy as np
 from scipy.optimize import least_squares
 
-from healq.measure import MeasureError, phase_errors
+from healq.measure import MeasureError, phase_errors, read_columns
 
 
 def lock_error_s(ref_edges, fb_edges, period, cycles=10):
@@ -358,29 +356,12 @@ def worst_ratio_error_pct(measured, expected, floor):
 
 def read_admittance(path, inductance):
     """Admittance of a node from a wrdata file of frequency, zr and zi, less a holding inductor."""
-    if not os.path.exists(path):
-        raise MeasureError(f"missing AC file {path}")
-    with open(path) as handle:
-        text = handle.read()
-
-    # A cut-short file ends inside its last row, which may still parse as a smaller number.
-    if text and not text.endswith("\n"):
-        raise MeasureError(f"{path}: last row is truncated")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or [name.lower() for name in lines[0]] != ["frequency", "zr", "zi"]:
+    header, data = read_columns(path, "frequency")
+    if header != ["frequency", "zr", "zi"]:
         raise MeasureError(f"{path}: header is not frequency zr zi")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 3:
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, 3 expected")
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number")
-    if len(rows) < 4:
+    if len(data) < 4:
         raise MeasureError(f"{path}: fewer than four frequencies")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0):
+    if np.any(data[:, 0] <= 0):
         raise MeasureError(f"{path}: garbled values")
     freqs = data[:, 0]
     impedance = data[:, 1] + 1j * data[:, 2]

@@ -7,6 +7,8 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import least_squares
 
+from healq.measure import read_columns
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 JITTER_START_HZ = 10e3
@@ -456,37 +458,9 @@ def pump_code_ports(ports):
 
 def read_spectrum(path, names):
     """Columns of a wrdata file over frequency, each checked to be a finite number."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except FileNotFoundError:
-        raise ModelError(f"missing spectrum file {path}")
-    if not text.strip():
-        raise ModelError(f"{path}: empty file")
-
-    # A run cut short leaves its last row without a newline, possibly in the middle of a number.
-    if not text.endswith("\n"):
-        raise ModelError(f"{path}: last row is truncated")
-    lines = text.splitlines()
-    header = [word.lower() for word in lines[0].split()]
-    if not header or header[0] != "frequency":
-        raise ModelError(f"{path}: no frequency column in the header")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise ModelError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number")
-    if len(rows) < 3:
+    header, data = read_columns(path, "frequency", ModelError)
+    if len(data) < 3:
         raise ModelError(f"{path}: fewer than three frequencies")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: non-finite values")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ModelError(f"{path}: frequency does not rise")
     result = {"frequency": data[:, 0]}

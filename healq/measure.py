@@ -32,27 +32,24 @@ def write_spiceinit(workdir):
 
 # wrdata files
 
-def read_wrdata(path, names):
-    """Read a file written by wrdata with wr_singlescale and wr_vecnames."""
+def read_columns(path, scale, error=MeasureError):
+    """Header and rows of a wrdata file whose first column is scale, every row whole and finite."""
     if not os.path.exists(path):
-        raise MeasureError(f"missing waveform file {path}")
+        raise error(f"missing data file {path}")
     with open(path) as handle:
         text = handle.read()
     if not text.strip():
-        raise MeasureError(f"{path}: empty waveform file")
+        raise error(f"{path}: empty data file")
 
     # A run cut short leaves its last row without a newline, possibly in the middle of a number.
     if not text.endswith("\n"):
-        raise MeasureError(f"{path}: last row is truncated")
+        raise error(f"{path}: last row is truncated")
 
     # check the header
     lines = text.splitlines()
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no time column in the header")
-    lower = [h.lower() for h in header]
-    if len(set(lower)) != len(lower):
-        raise MeasureError(f"{path}: a vector appears twice in the header")
+    if not header or header[0] != scale:
+        raise error(f"{path}: no {scale} column in the header")
 
     # read the rows
     rows = []
@@ -61,16 +58,24 @@ def read_wrdata(path, names):
         if not fields:
             continue
         if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            raise error(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
         try:
             rows.append([float(x) for x in fields])
         except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
-    data = np.array(rows)
+            raise error(f"{path}:{number}: not a number")
+    data = np.array(rows).reshape(len(rows), len(header))
     if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite values")
+        raise error(f"{path}: non-finite values")
+    return [word.lower() for word in header], data
+
+
+def read_wrdata(path, names):
+    """Read a file written by wrdata with wr_singlescale and wr_vecnames."""
+    lower, data = read_columns(path, "time")
+    if len(set(lower)) != len(lower):
+        raise MeasureError(f"{path}: a vector appears twice in the header")
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
 

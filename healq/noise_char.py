@@ -10,7 +10,7 @@ import numpy as np
 
 from healq import isf
 from healq.corner import control_window
-from healq.measure import MeasureError, crossings, write_spiceinit
+from healq.measure import MeasureError, crossings, read_columns, write_spiceinit
 
 FIXTURE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches",
                        "vco_noise.spice")
@@ -304,23 +304,11 @@ quit
 
 def read_table(path, count):
     """wrdata table with a single time column; returns time and columns in save order."""
-    if not os.path.exists(path):
-        raise MeasureError(f"missing waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != count + 1:
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {count + 1}")
-            rows.append(fields)
-    if len(header) != count + 1 or len(rows) < 100:
+    header, table = read_columns(path, "time")
+    if len(header) != count + 1 or len(table) < 100:
         raise MeasureError(f"{path}: garbled or short table")
-    table = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
-        raise MeasureError(f"{path}: non-finite values or time running backwards")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: time running backwards")
     return table
 
 

@@ -69,7 +69,6 @@ def test_noise_table_rejects_short_or_wrong_files(tmp_path):
         noise_char.read_table(CASES / "wrdata_empty.txt", 1)
 
 
-@pytest.mark.xfail(strict=True, reason="read_table takes a last row cut inside a number")
 def test_noise_table_rejects_a_cut_file(tmp_path):
     print("noise table cut inside its last number")
     path = tmp_path / "main.txt"

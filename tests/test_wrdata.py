@@ -9,7 +9,7 @@ from healq.measure import MeasureError, read_wrdata
 CASES = Path(__file__).resolve().parent / "cases"
 NAMES = ["v(ref)", "v(fb)", "i(vdd)"]
 GARBLED = [
-    ("wrdata_empty.txt", "empty waveform file"),
+    ("wrdata_empty.txt", "empty data file"),
     ("wrdata_header_only.txt", "fewer than two"),
     ("wrdata_one_row.txt", "fewer than two"),
     ("wrdata_nan.txt", "non-finite values"),
