@@ -35,20 +35,30 @@ PARENTS = ["circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_d
 SETTLE_REF_AT = 1e-9
 SETTLE_SPAN = 1e-6
 SETTLE_STOP = SETTLE_REF_AT + SETTLE_SPAN + 2.5e-9
-SETTLE_STEP = 10e-12
+# A 40 ps step with trtol=1 follows the loop as closely as 10 ps with the default trtol, at about half
+# the CPU time, but the divider's 15 ps output edge falls between points, so its edges come from its phase.
+SETTLE_STEP = 40e-12
+SETTLE_OPTIONS = "trtol=1"
+FB_AGREEMENT = 20e-12
 INITIAL_LAG = 300e-12
 CLEAR_AT = 0.5e-6
 LAST_CYCLES = 10
 
 # whole loop
-# The first feedback edge after reset comes near 7 ns at slow, and the pump-off runs need two.
-PRE_STOP = 13e-9
+# The first feedback edge after reset comes near 7 ns at slow. The stepped runs need only that one,
+# because later edges follow it by a reference period once the search is within FREE_RUN_PPM.
+PRE_STOP = 10e-9
 FREE_RUNS = 3
 FREE_RUN_PPM = 30
 PRE_REF_AT = 1e-9
 FREQUENCY_FROM = 4e-9
 WHOLE_STEP = 2.5e-12
-REST_CYCLES = 8
+REST_CYCLES = 5
+# The stepped and unstepped runs resume from one saved state, taken on the low level of the
+# reference before the first stepped edge. Both sources share a corner there, so that the
+# source that resumes finds its next breakpoint.
+COMMON_LEAD = 0.5e-9
+SPLIT_LEAD = 0.3e-9
 STEP_LAG = 100e-12
 STEP_CYCLES = 10
 QUIET_HALF_WIDTH = 0.25e-9
@@ -92,7 +102,7 @@ def run_ngspice(workdir, deck_name, text):
     return usage.ru_utime + usage.ru_stime
 
 
-def wrapper(title, header, netlist, params, body, sources="", initial="", control="", parents=()):
+def circuit(title, header, netlist, params, body, sources="", initial="", options="", parents=()):
     includes = "\n".join(f".include {os.path.join(ROOT, name)}" for name in parents)
     values = " ".join(f"{name}={value}" for name, value in params.items())
     return f"""{title}
@@ -103,8 +113,12 @@ def wrapper(title, header, netlist, params, body, sources="", initial="", contro
 {sources}
 .include {body}
 {initial}
-.options method=trap
-.control
+.options method=trap {options}
+"""
+
+
+def wrapper(title, header, netlist, params, body, sources="", initial="", control="", options="", parents=()):
+    return circuit(title, header, netlist, params, body, sources, initial, options, parents) + f""".control
 set wr_singlescale
 set wr_vecnames
 {control}
@@ -119,12 +133,18 @@ def reference_pulse(start):
             f"{PERIOD / 2 - EDGE:g} {PERIOD:g})\nRref refsrc refin 50")
 
 
-def reference_edges(middles, vdd):
-    """Reference source through 50 ohm, rising at each given time."""
-    points = ["0 0"]
+def reference_edges(middles, vdd, corner=None):
+    """Reference source through 50 ohm, rising at each given time, with an extra corner on a low level."""
+    points = [(0.0, 0.0)]
     for middle in middles:
-        points += [f"{middle - EDGE / 2:.6e} 0", f"{middle + EDGE / 2:.6e} {vdd:g}",
-                   f"{middle + PERIOD / 2 - EDGE / 2:.6e} {vdd:g}", f"{middle + PERIOD / 2 + EDGE / 2:.6e} 0"]
+        points += [(middle - EDGE / 2, 0.0), (middle + EDGE / 2, vdd),
+                   (middle + PERIOD / 2 - EDGE / 2, vdd), (middle + PERIOD / 2 + EDGE / 2, 0.0)]
+    if corner is not None:
+        later = next((k for k, (time, _) in enumerate(points) if time > corner), len(points))
+        if not (0 < later < len(points) and points[later - 1][1] == 0.0 and points[later][1] == 0.0):
+            raise MeasureError(f"the shared corner at {corner:g} s does not lie on a low level")
+        points.insert(later, (corner, 0.0))
+    points = [f"{time:.6e} {value:g}" if time else "0 0" for time, value in points]
     lines = [" ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
     return "Vref refsrc 0 PWL(" + "\n+ ".join(lines) + ")\nRref refsrc refin 50"
 
@@ -147,13 +167,29 @@ def admittance_sources(node, vctrl):
 def characterise(workdir, header, netlist, vdd):
     vlo, vmid, vhi = vco_char.control_window(vdd)
     folder = os.path.join(workdir, "tuning")
-    points = [(band, vmid, None) for band in range(vco_char.BANDS)]
-    middles = [r["frequency"] for r in vco_char.run_points(folder, header, netlist, points, report=say)]
-    band = int(np.argmin([abs(f - TARGET) for f in middles]))
-    say(f"band {band} is nearest {TARGET / 1e9:.3f} GHz at vmid ({middles[band] / 1e9:.4f} GHz)")
 
-    # tuning curve of that band and its lock point
-    edges = vco_char.run_points(folder, header, netlist, [(band, vlo, None), (band, vhi, None)], report=say)
+    # band nearest 32 fref at vmid, walking out from the two middle bands
+    middles, seeds = {}, {}
+    bands = [vco_char.BANDS // 2 - 1, vco_char.BANDS // 2]
+    for _ in range(vco_char.BANDS):
+        start = next(iter(seeds.values())) if seeds else None
+        results = vco_char.run_points(folder, header, netlist, [(b, vmid, None) for b in bands], report=say,
+                                      start=start)
+        for b, result in zip(bands, results):
+            middles[b] = result["frequency"]
+            seeds[b] = (result["start_vc"], result["slope"])
+        bands = loop_meas.bands_to_confirm(middles, TARGET, vco_char.BANDS)
+        if not bands:
+            break
+    else:
+        raise MeasureError("the band search did not settle")
+    band = min(middles, key=lambda b: abs(middles[b] - TARGET))
+    say(f"band {band} is nearest {TARGET / 1e9:.3f} GHz at vmid ({middles[band] / 1e9:.4f} GHz), "
+        f"bands {sorted(middles)} run")
+
+    # tuning curve of that band and its lock point, amp_ctrl starting from its state at vmid
+    edges = vco_char.run_points(folder, header, netlist, [(band, vlo, None), (band, vhi, None)], report=say,
+                                start=seeds[band])
     volts = [vlo, vmid, vhi]
     freqs = [edges[0]["frequency"], middles[band], edges[1]["frequency"]]
     if not freqs[0] < TARGET < freqs[2]:
@@ -163,7 +199,8 @@ def characterise(workdir, header, netlist, vdd):
 
     # local slope, and the lock point between the two close points
     close = vco_char.run_points(folder, header, netlist,
-                                [(band, vfit - SLOPE_STEP, None), (band, vfit + SLOPE_STEP, None)], report=say)
+                                [(band, vfit - SLOPE_STEP, None), (band, vfit + SLOPE_STEP, None)], report=say,
+                                start=seeds[band])
     below, above = close[0]["frequency"], close[1]["frequency"]
     kvco = vco_char.local_slope(below, above, 2 * SLOPE_STEP)
     vlock = loop_meas.local_lock_point(vfit - SLOPE_STEP, below, vfit + SLOPE_STEP, above, TARGET)
@@ -204,10 +241,13 @@ def filter_values(folder, text):
 
 # settling run: behavioural oscillator and dividers, transistor detector, pump and filter
 
+def settle_phase0():
+    return round((-(SETTLE_REF_AT + INITIAL_LAG) * FREF) % 1.0, 9)
+
+
 def settle_params(tuning):
     a2, a1, a0 = loop_meas.behavioural_tuning(tuning["fit"][0], tuning["vlock"], tuning["kvco"], TARGET)
-    phase0 = (-(SETTLE_REF_AT + INITIAL_LAG) * FREF) % 1.0
-    return {"a0": f"{a0:.9e}", "a1": f"{a1:.9e}", "a2": f"{a2:.9e}", "phase0": f"{phase0:.9f}",
+    return {"a0": f"{a0:.9e}", "a1": f"{a1:.9e}", "a2": f"{a2:.9e}", "phase0": f"{settle_phase0():.9f}",
             "clear_at": f"{CLEAR_AT:g}", "ratio": RATIO, "fref": f"{FREF:g}"}
 
 
@@ -215,9 +255,10 @@ def settling_deck(header, netlist, tuning, stop):
     # Hold the detector's reset during the operating point, so that both flip-flops start cleared.
     initial = f".ic v(vctrl)={tuning['vlock']:.6f} v(ph)=0 v(xpfd.rstb)=0"
     control = (f"tran 1p {stop:g} 0 {SETTLE_STEP:g}\n"
-               "wrdata settle.txt v(ref) v(fb) v(vctrl) v(hi) v(lo) v(wide)")
+               "wrdata settle.txt v(ref) v(fb) v(ph) v(vctrl) v(hi) v(lo) v(wide)")
     return wrapper("loop settling run", header, netlist, settle_params(tuning), SETTLE_DECK,
-                   sources=reference_pulse(SETTLE_REF_AT), initial=initial, control=control)
+                   sources=reference_pulse(SETTLE_REF_AT), initial=initial, control=control,
+                   options=SETTLE_OPTIONS)
 
 
 def settle(workdir, header, netlist, vdd, tuning, loop, stop=SETTLE_STOP):
@@ -225,13 +266,19 @@ def settle(workdir, header, netlist, vdd, tuning, loop, stop=SETTLE_STOP):
     folder = workdir
     seconds = run_ngspice(folder, "settle.spice", settling_deck(header, netlist, tuning, stop))
     data = read_wrdata(os.path.join(folder, "settle.txt"),
-                       ["v(ref)", "v(fb)", "v(vctrl)", "v(hi)", "v(lo)", "v(wide)"])
+                       ["v(ref)", "v(fb)", "v(ph)", "v(vctrl)", "v(hi)", "v(lo)", "v(wide)"])
     t = data["time"]
     if t[-1] < 0.999 * stop:
         raise MeasureError(f"settling run stopped at {t[-1]:g} s")
     ref = crossings(t, data["v(ref)"], vdd / 2)
-    fb = crossings(t, data["v(fb)"], vdd / 2)
     ref = ref[ref < t[-1] - PERIOD / 2]
+
+    # feedback edges from the divider phase, checked against its output
+    fb = loop_meas.phase_edges(t, data["v(ph)"], FREF, settle_phase0())
+    fb = fb[fb < t[-1] - PERIOD / 2]
+    offset = loop_meas.largest_offset(fb, crossings(t, data["v(fb)"], vdd / 2))
+    if abs(offset) > FB_AGREEMENT:
+        raise MeasureError(f"the divider output crosses {offset * 1e12:+.1f} ps from its phase edge")
     result = {"seconds": seconds, "lock_error": loop_meas.lock_error_s(ref, fb, PERIOD, LAST_CYCLES)}
 
     # flags over the last ten cycles
@@ -251,7 +298,8 @@ def settle(workdir, header, netlist, vdd, tuning, loop, stop=SETTLE_STOP):
     result["model_error"] = loop_meas.model_error_pct(lags[inside], model, lags[0])
     worst = int(np.argmax(np.abs(lags[inside] - model)))
     say(f"settling run: initial error {lags[0] * 1e12:.1f} ps, last ten cycles {result['lock_error'] * 1e12:.2f} ps, "
-        f"flags high {high or 'none'}, vctrl {data['v(vctrl)'][-1]:.4f} V, {seconds:.0f} s of CPU")
+        f"flags high {high or 'none'}, vctrl {data['v(vctrl)'][-1]:.4f} V, {seconds:.0f} s of CPU; "
+        f"divider output within {abs(offset) * 1e12:.1f} ps of its phase edges")
     say(f"settling run against the model: worst at {times[worst] * 1e9:.0f} ns, "
         f"{lags[worst] * 1e12:.1f} ps against {model[worst] * 1e12:.1f} ps")
     result["times"], result["lags"], result["model"] = times[inside], lags[inside], model
@@ -265,18 +313,40 @@ def whole_params(tuning, pump_on):
     return {"bit0": bits[0], "bit1": bits[1], "bit2": bits[2], "pump_on": 1 if pump_on else 0}
 
 
-def whole_deck(header, netlist, tuning, vctrl, sources, stop, pump_on, names):
+def whole_initial(tuning, vctrl):
     # Start amp_ctrl where the oscillator bench found it holding still, since it would take a microsecond to settle.
     if tuning.get("amp_vc") is None:
         raise MeasureError("the tuning runs did not report amp_ctrl's settled output")
     kick = vco_char.KICK_V / 2
-    initial = (f".ic v(vctrl)={vctrl:.6f} v(xtop.outp)={{vdd+{kick:g}}} v(xtop.outn)={{vdd-{kick:g}}}"
-               f" v(xtop.xamp.vc)={tuning['amp_vc']:.6f} v(xtop.xpfd.rstb)=0")
-    control = (f"save {' '.join(names)}\n"
-               f"tran 1p {stop:g} 0 {WHOLE_STEP:g}\n"
-               f"wrdata whole.txt {' '.join(names)}")
+    return (f".ic v(vctrl)={vctrl:.6f} v(xtop.outp)={{vdd+{kick:g}}} v(xtop.outn)={{vdd-{kick:g}}}"
+            f" v(xtop.xamp.vc)={tuning['amp_vc']:.6f} v(xtop.xpfd.rstb)=0")
+
+
+def whole_deck(header, netlist, tuning, vctrl, sources, stop, pump_on, names, split=None):
+    """Whole loop from its operating point; with split, it stops there and saves its state."""
+    control = f"save {' '.join(names)}\n"
+    if split is not None:
+        control += f"stop when time > {split:.6e}\n"
+    control += (f"tran 1p {stop:g} 0 {WHOLE_STEP:g}\n"
+                f"wrdata whole.txt {' '.join(names)}")
+    if split is not None:
+        control += "\nsnsave state.bin"
     return wrapper("whole loop on transistors", header, netlist, whole_params(tuning, pump_on), WHOLE_DECK,
-                   sources=sources, initial=initial, control=control, parents=PARENTS)
+                   sources=sources, initial=whole_initial(tuning, vctrl), control=control, parents=PARENTS)
+
+
+def resumed_deck(state, names):
+    # The circuit file's .save keeps the resumed plot to these vectors.
+    return f"""*ng_script
+.control
+set wr_singlescale
+set wr_vecnames
+snload circuit.spice {state}
+resume
+wrdata whole.txt {' '.join(names)}
+quit
+.endc
+"""
 
 
 def free_run(workdir, header, netlist, vdd, tuning, vctrl, tag):
@@ -295,8 +365,8 @@ def free_run(workdir, header, netlist, vdd, tuning, vctrl, tag):
         raise MeasureError(f"{tag}: run stopped at {t[-1]:g} s")
     fb = crossings(t, data["v(xtop.fb)"], vdd / 2)
     ref = crossings(t, data["v(xtop.ref)"], vdd / 2)
-    if fb.size < 2 or ref.size < 1:
-        raise MeasureError(f"{tag}: too few feedback or reference edges")
+    if fb.size < 1 or ref.size < 1:
+        raise MeasureError(f"{tag}: no feedback or reference edge")
     delay = loop_meas.receiver_delay(ref, PRE_REF_AT, PERIOD)
 
     # oscillator once its amplitude has settled, taken back to the preset vctrl
@@ -313,28 +383,59 @@ def free_run(workdir, header, netlist, vdd, tuning, vctrl, tag):
 WHOLE_NAMES = ["v(xtop.ref)", "v(xtop.fb)", "v(vctrl)", "v(xtop.xlf.nz)", "v(xtop.outp)", "v(xtop.outn)", "i(vdd)"]
 
 
-def step_run(workdir, header, netlist, vdd, tuning, vctrl, free, step):
-    """Pump on from the start, reference on the feedback edges, then step ahead of them by step."""
+def step_runs(workdir, header, netlist, vdd, tuning, vctrl, free, pool):
+    """Pump on from the start, reference on the feedback edges, then stepped ahead of them in one of two runs.
+
+    One run covers the rest cycles and saves its state, and the stepped and unstepped runs resume from it.
+    """
     fb = free["fb"]
     if fb[0] < PRE_REF_AT:
         raise MeasureError(f"the first feedback edge comes at {fb[0] * 1e9:.2f} ns, before the reference starts")
 
-    # reference edges at the detector: on the free-running feedback edges, then stepped
+    # reference edges at the detector: on the free-running feedback edges, then stepped in one run
     rest = [fb[k] if k < fb.size else fb[-1] + (k - fb.size + 1) * PERIOD for k in range(REST_CYCLES)]
-    stepped = [rest[-1] + k * PERIOD - step for k in range(1, STEP_CYCLES + 2)]
-    detector = np.array(rest + stepped)
-    stop = detector[-1] + PERIOD / 2
-    text = whole_deck(header, netlist, tuning, vctrl, reference_edges(detector - free["delay"], vdd),
-                      stop, True, WHOLE_NAMES)
-    tag = "whole_step" if step else "whole_rest"
-    seconds = run_ngspice(os.path.join(workdir, tag), "whole.spice", text)
-    data = read_wrdata(os.path.join(workdir, tag, "whole.txt"), WHOLE_NAMES)
-    t = data["time"]
-    if t[-1] < 0.999 * stop:
-        raise MeasureError(f"{tag}: run stopped at {t[-1]:g} s")
-    say(f"{tag}: pump on, {t[-1] * 1e9:.1f} ns in {seconds:.0f} s of CPU, "
-        f"{seconds / (t[-1] * 1e9):.1f} s per simulated ns")
-    return data, seconds
+    detectors = {step: np.array(rest + [rest[-1] + k * PERIOD - step for k in range(1, STEP_CYCLES + 2)])
+                 for step in (STEP_LAG, 0.0)}
+    stop = detectors[0.0][-1] + PERIOD / 2
+    corner = rest[-1] - free["delay"] + PERIOD - STEP_LAG - EDGE / 2 - COMMON_LEAD
+    split = corner - SPLIT_LEAD
+    sources = {step: reference_edges(detector - free["delay"], vdd, corner) for step, detector in detectors.items()}
+
+    # rest cycles, saved at the split
+    folder = os.path.join(workdir, "whole_prefix")
+    state = os.path.join(folder, "state.bin")
+    for name in (state, os.path.join(folder, "whole.txt")):
+        if os.path.exists(name):
+            os.remove(name)
+    text = whole_deck(header, netlist, tuning, vctrl, sources[0.0], stop, True, WHOLE_NAMES, split)
+    prefix_seconds = run_ngspice(folder, "whole.spice", text)
+    prefix = read_wrdata(os.path.join(folder, "whole.txt"), WHOLE_NAMES)
+    if not (split < prefix["time"][-1] < corner) or not os.path.exists(state):
+        raise MeasureError(f"the rest cycles stopped at {prefix['time'][-1]:g} s, not just after {split:g} s")
+    say(f"whole_prefix: pump on, {prefix['time'][-1] * 1e9:.1f} ns in {prefix_seconds:.0f} s of CPU, state saved")
+
+    def resume(step):
+        tag = "whole_step" if step else "whole_rest"
+        folder = os.path.join(workdir, tag)
+        os.makedirs(folder, exist_ok=True)
+        saves = ".save " + " ".join(WHOLE_NAMES) + "\n.end\n"
+        text = circuit("whole loop on transistors", header, netlist, whole_params(tuning, True), WHOLE_DECK,
+                       sources=sources[step], initial=whole_initial(tuning, vctrl), parents=PARENTS)
+        with open(os.path.join(folder, "circuit.spice"), "w") as handle:
+            handle.write(text + saves)
+        if os.path.exists(os.path.join(folder, "whole.txt")):
+            os.remove(os.path.join(folder, "whole.txt"))
+        seconds = run_ngspice(folder, "whole.spice", resumed_deck(state, WHOLE_NAMES))
+        tail = read_wrdata(os.path.join(folder, "whole.txt"), WHOLE_NAMES)
+        if tail["time"][-1] < 0.999 * stop:
+            raise MeasureError(f"{tag}: run stopped at {tail['time'][-1]:g} s")
+        span = tail["time"][-1] - tail["time"][0]
+        say(f"{tag}: resumed at {tail['time'][0] * 1e9:.2f} ns, {span * 1e9:.1f} ns in {seconds:.0f} s of CPU, "
+            f"{seconds / (span * 1e9):.1f} s per simulated ns")
+        return loop_meas.join_runs(prefix, tail), seconds, seconds / (span * 1e9)
+
+    runs = {step: pool.submit(resume, step) for step in (STEP_LAG, 0.0)}
+    return runs[STEP_LAG].result(), runs[0.0].result(), prefix_seconds
 
 
 def detector_edges(data, vdd, tag):
@@ -397,15 +498,16 @@ def measure_step(step_data, rest_data, vdd, loop, kvco):
 
 
 def free_search(workdir, header, netlist, vdd, tuning):
-    """Search vctrl for 32 fref with the pump off, by secant steps with the measured Kvco."""
+    """Search vctrl for 32 fref with the pump off, stepping by the measured Kvco and then by the secant."""
     vctrl = tuning["vlock"]
-    runs = []
+    runs, history = [], []
     for count in range(FREE_RUNS):
         runs.append(free_run(workdir, header, netlist, vdd, tuning, vctrl, f"free{count}"))
+        history.append((vctrl, runs[-1]["frequency"]))
         if abs(loop_meas.offset_ppm(runs[-1]["frequency"], TARGET)) <= FREE_RUN_PPM:
             break
         if count < FREE_RUNS - 1:
-            vctrl += (TARGET - runs[-1]["frequency"]) / tuning["kvco"]
+            vctrl = loop_meas.next_preset(history, TARGET, tuning["kvco"])
     return vctrl, runs
 
 
@@ -453,10 +555,9 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settle, workdir, header, netlist, vdd, tuning, loop)
         vctrl, free = free_search(workdir, header, netlist, vdd, tuning)
-        runs = {step: pool.submit(step_run, workdir, header, netlist, vdd, tuning, vctrl, free[-1], step)
-                for step in (STEP_LAG, 0.0)}
+        (step_data, step_seconds, per_ns), (rest_data, rest_seconds, _), prefix_seconds = step_runs(
+            workdir, header, netlist, vdd, tuning, vctrl, free[-1], pool)
         settled = settling.result()
-        (step_data, step_seconds), (rest_data, rest_seconds) = runs[STEP_LAG].result(), runs[0.0].result()
     stepped = measure_step(step_data, rest_data, vdd, loop, tuning["kvco"])
 
     say("lock_error_ps, settle_flags and model_error_pct come from the settling run "
@@ -489,10 +590,12 @@ def main():
         "cpu_pump_filter_s": pump_seconds + settle_ac + whole_ac,
         "cpu_settle_s": settled["seconds"],
         "cpu_free_run_s": sum(run["seconds"] for run in free),
+        "cpu_prefix_s": prefix_seconds,
         "cpu_step_s": step_seconds,
         "cpu_rest_s": rest_seconds,
-        "cpu_s_per_ns": step_seconds / (step_data["time"][-1] * 1e9),
+        "cpu_s_per_ns": per_ns,
     }
+    figures["cpu_s"] = sum(value for name, value in figures.items() if name.startswith("cpu_") and name != "cpu_s_per_ns")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 

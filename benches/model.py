@@ -28,6 +28,17 @@ COUNT_ERRORS = (0, 1)
 COLD_C = -40
 HOT_C = 125
 SLOPE_STEP_V = 0.025
+WALK_START = (3, 4)
+# Tuning runs are shorter and coarser than the vco bench's, because each starts near its rest point.
+# 2.5 ps is 50 steps a cycle, enough for frequency, and the whole curve moves by about 0.05 % from 2 ps.
+# The short runs measure for 2.1 ns, because the amplitude drift check needs two whole 1 ns spans.
+SHORT_RUN = (4.5e-9, 2.4e-9)
+LONG_RUN = (vco_char.STOP_S, vco_char.SETTLE_S)
+TUNING_STEP_S = 2.5e-12
+# starting guesses only, from the rest holds at typical and slow
+HOLD_PER_KELVIN_V = -0.6e-3
+HOLD_PER_VCTRL = 0.3
+SWEEP_STEP_V = 0.01
 WORKERS = 2
 TIMEOUT_S = 900
 BANDWIDTH_LIMITS_HZ = (3.5e6, 7e6)
@@ -120,94 +131,170 @@ class Corner:
 
 # oscillator
 
-def settle_group(corner, folder, temp, points, start=None):
-    """(band, vctrl) points at one temperature in order, each starting from amp_ctrl's last state."""
-    header = corner.header_at(temp)
-    vc, slope = start if start else (None, None)
-    results = []
-    for band, vctrl in points:
-        tag = f"b{band}_t{temp:g}_v{vctrl * 1000:.0f}".replace("-", "m")
-        result = vco_char.settle_point(os.path.join(folder, tag), header, corner.netlist, band, vctrl,
-                                       None, vc, slope)
-        vc, slope = result["start_vc"], result["slope"]
-        results.append(result)
-        say(f"band {band} at {temp:g} C, {vctrl:.4f} V: {result['frequency'] / 1e9:.4f} GHz, "
-            f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
-    return results
+def simulate_point(folder, header, netlist, band, vctrl, hold, timing):
+    """One oscillator run of (stop, settle) timing from amp_ctrl's hold voltage; the figures of
+    vco_char.measure_run."""
+    stop, start = timing
+    os.makedirs(folder, exist_ok=True)
+    deck = vco_char.bench_deck(header, netlist, band, vctrl, hold, stop, TUNING_STEP_S)
+    run_ngspice(folder, "vco", deck)
+    data = read_wrdata(os.path.join(folder, "wave.txt"), vco_char.VECTORS)
+    if data["time"][-1] < 0.99 * stop:
+        raise MeasureError(f"{folder}: transient stopped at {data['time'][-1]:g} s")
+    result = vco_char.measure_run(data, start)
+    result["start_vc"] = hold
+    return result
 
 
-def run_groups(corner, folder, groups):
-    """Each group is (temp, points, start); at most WORKERS groups at once."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(settle_group, corner, folder, *group) for group in groups]
-        return [job.result() for job in jobs]
+def settle_at(folder, header, netlist, band, vctrl, hold, slope, timing=SHORT_RUN):
+    """Search amp_ctrl's hold voltage for a zero detector error, as the vco bench does, from a guess.
+
+    A point whose amplitude still moves at the end of the short runs is searched again in runs of
+    the vco bench's length.
+    """
+    history = []
+    result = None
+    for count in range(vco_char.SEARCH_RUNS):
+        if history:
+            first = slope is not None and len(history) == 1
+            hold = vco_char.next_control(history, slope if first else vco_char.ASSUMED_SLOPE)
+        result = simulate_point(os.path.join(folder, f"run{count}"), header, netlist, band, vctrl, hold, timing)
+        history.append((hold, result["error"]))
+        if abs(result["error"]) <= vco_char.ERROR_TOLERANCE_V and result["frequency"] is not None:
+            break
+    else:
+        raise MeasureError(f"{folder}: amp_ctrl did not settle in {vco_char.SEARCH_RUNS} runs "
+                           f"(last error {result['error'] * 1e3:.1f} mV at {hold:.4f} V)")
+    if abs(result["drift"]) > vco_char.DRIFT_LIMIT:
+        if timing != LONG_RUN:
+            longer = settle_at(os.path.join(folder, "long"), header, netlist, band, vctrl, hold, slope, LONG_RUN)
+            longer["runs"] += len(history)
+            return longer
+        raise MeasureError(f"{folder}: amplitude moves by {result['drift'] * 100:+.2f} % over the measurement")
+    result["runs"] = len(history)
+    result["slope"] = slope
+    if len(history) >= 2:
+        (v1, e1), (v2, e2) = history[-2], history[-1]
+        if v1 != v2 and (e2 - e1) / (v2 - v1) < 0:
+            result["slope"] = (e2 - e1) / (v2 - v1)
+
+    # The hold at zero error, for the guesses of later points. The accepted run may sit anywhere
+    # within the tolerance, and guesses from it would scatter as much.
+    result["rest"] = hold - result["error"] / (result["slope"] or vco_char.ASSUMED_SLOPE)
+    return result
 
 
-def oscillator(corner):
-    """Tuning at both temperature ends: vmid of every band, then the bands that serve 7.8 to 8.2 GHz."""
-    folder = os.path.join(corner.workdir, "tuning")
-    temps = (COLD_C, HOT_C)
+class Tuning:
+    """Oscillator points at one temperature, each search started from a plane through the earlier rest points."""
+
+    def __init__(self, corner, folder, temp, first_hold, first_slope):
+        self.corner = corner
+        self.folder = folder
+        self.temp = temp
+        self.first_hold = first_hold
+        self.header = corner.header_at(temp)
+        self.points = {}
+        self.slope = first_slope
+
+    def point(self, band, vctrl):
+        key = (band, round(vctrl, 6))
+        if key not in self.points:
+            holds = [(b, v, r["rest"]) for (b, v), r in self.points.items()]
+            guess = model.predict_hold(holds, band, vctrl)
+            if guess is None:
+                guess = self.first_hold
+            if len({v for _, v, _ in holds}) < 2:
+                guess += HOLD_PER_VCTRL * (vctrl - self.corner.vmid)
+            tag = f"b{band}_t{self.temp:g}_v{vctrl * 1000:.0f}".replace("-", "m")
+            result = settle_at(os.path.join(self.folder, tag), self.header, self.corner.netlist, band, vctrl,
+                               guess, self.slope)
+            self.slope = result["slope"]
+            self.points[key] = result
+            say(f"band {band} at {self.temp:g} C, {vctrl:.4f} V: {result['frequency'] / 1e9:.4f} GHz, "
+                f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
+        return self.points[key]["frequency"]
+
+
+def tune_temperature(corner, folder, temp, first_hold, first_slope):
+    """Walk the bands at vmid, measure the taps of the outer serving bands and fit every serving band.
+
+    The inner serving bands take their tap frequencies from model.interpolated_tap, which lay within
+    0.15 MHz of measured taps at typical, below the spread of the amp_ctrl search itself.
+    """
+    tuning = Tuning(corner, folder, temp, first_hold, first_slope)
     count_hz = RATIO * FREF_HZ / FINE_WINDOW
 
-    # every band at vmid, one temperature a group
-    groups = [(temp, [(band, corner.vmid) for band in range(vco_char.BANDS)], None) for temp in temps]
-    middles = {}
-    for temp, runs in zip(temps, run_groups(corner, folder, groups)):
-        for band, run in enumerate(runs):
-            middles[(band, temp)] = run
+    # vmid of the bands that serve 7.8 to 8.2 GHz and of their neighbours
+    mids = {band: tuning.point(band, corner.vmid) for band in WALK_START}
+    band = model.next_walk_band(mids, count_hz, *SPAN_HZ, vco_char.BANDS)
+    while band is not None:
+        mids[band] = tuning.point(band, corner.vmid)
+        band = model.next_walk_band(mids, count_hz, *SPAN_HZ, vco_char.BANDS)
+    serving = model.walk_targets(mids, count_hz, *SPAN_HZ)
 
-    # gain taps of the bands that serve the span
-    serving = []
-    for temp in temps:
-        mids = [middles[(band, temp)]["frequency"] for band in range(vco_char.BANDS)]
-        for band in range(vco_char.BANDS):
-            targets = model.band_targets(mids, band, count_hz, *SPAN_HZ)
-            if targets:
-                serving.append((band, temp, targets))
-    volts = list(corner.taps)
-    groups = [(temp, [(band, v) for v in volts], (middles[(band, temp)]["start_vc"], middles[(band, temp)]["slope"]))
-              for band, temp, _ in serving]
-    window_runs = run_groups(corner, folder, groups)
+    # taps of the lowest and highest serving band, the others between them
+    outer = sorted({min(serving), max(serving)}) if serving else []
+    taps = {(band, v): tuning.point(band, v) for band in outer for v in corner.taps}
+    for band in serving:
+        for v in corner.taps:
+            if (band, v) not in taps:
+                taps[(band, v)] = model.interpolated_tap(
+                    band, mids[band], {b: (mids[b], taps[(b, v)]) for b in outer})
 
     # lock points at both ends of each band's targets, from a quadratic through vmid and the taps
     cases = []
-    for (band, temp, targets), runs in zip(serving, window_runs):
-        curve = {corner.vmid: middles[(band, temp)]["frequency"]}
-        curve.update({v: r["frequency"] for v, r in zip(volts, runs)})
+    for band, targets in sorted(serving.items()):
+        curve = {corner.vmid: mids[band]}
+        curve.update({v: taps[(band, v)] for v in corner.taps})
         points = sorted(curve.items())
         locks = []
         for target in targets:
             _, vlock = loop_meas.lock_point([p[0] for p in points], [p[1] for p in points], target,
                                             corner.vlo, corner.vhi)
             locks.append((target, vlock))
-        cases.append({"band": band, "temp": temp, "curve": curve, "locks": locks, "last": runs[-1]})
 
-    # Take Kvco from the quadratic's slope where the lock point lies between the taps, because at
-    # typical it lay within 1.6 % of slopes measured 25 mV either side of each lock point. Measure
-    # it those 25 mV either side where the lock point lies beyond a tap.
-    slope_groups, beyond = [], []
-    for case in cases:
-        outside = [v for _, v in case["locks"] if not corner.taps[0] <= v <= corner.taps[1]]
-        if outside:
-            last = case["last"]
-            slope_groups.append((case["temp"], [(case["band"], v + s * SLOPE_STEP_V) for v in outside for s in (-1, 1)],
-                                 (last["start_vc"], last["slope"])))
-            beyond.append((case, outside))
-    measured = {}
-    for (case, outside), runs in zip(beyond, run_groups(corner, folder, slope_groups)):
-        for k, v in enumerate(outside):
-            measured[(case["band"], case["temp"], v)] = vco_char.local_slope(
-                runs[2 * k]["frequency"], runs[2 * k + 1]["frequency"], 2 * SLOPE_STEP_V)
-    for case in cases:
-        volts_here, freqs_here = zip(*sorted(case["curve"].items()))
-        case["kvco"] = [measured.get((case["band"], case["temp"], v)) or model.local_gain(volts_here, freqs_here, v)
-                        for _, v in case["locks"]]
+        # Take Kvco from the quadratic's slope where the lock point lies between the taps, because at
+        # typical it lay within 1.6 % of slopes measured 25 mV either side of each lock point. Measure
+        # it those 25 mV either side where the lock point lies beyond a tap.
+        kvco = []
+        for _, v in locks:
+            if corner.taps[0] <= v <= corner.taps[1]:
+                volts_here, freqs_here = zip(*points)
+                kvco.append(model.local_gain(volts_here, freqs_here, v))
+            else:
+                below = tuning.point(band, v - SLOPE_STEP_V)
+                above = tuning.point(band, v + SLOPE_STEP_V)
+                kvco.append(vco_char.local_slope(below, above, 2 * SLOPE_STEP_V))
+        cases.append({"band": band, "temp": temp, "curve": curve, "locks": locks, "kvco": kvco})
+    runs = sum(r["runs"] for r in tuning.points.values())
+    say(f"tuning at {temp:g} C: {len(tuning.points)} points in {runs} runs, taps measured on bands "
+        + " and ".join(str(b) for b in outer))
+    return mids, cases
+
+
+def oscillator(corner, osc):
+    """Tuning at both temperature ends, one temperature a worker.
+
+    The first search at each temperature starts from the hold at which the ISF run's detector error
+    was zero, moved to that temperature, and steps along that run's error slope.
+    """
+    folder = os.path.join(corner.workdir, "tuning")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(tune_temperature, corner, folder, temp,
+                            osc["hold_zero_error_v"] + HOLD_PER_KELVIN_V * (temp - osc["temp_c"]),
+                            osc["hold_error_slope"])
+                for temp in (COLD_C, HOT_C)]
+        results = [job.result() for job in jobs]
+    middles = {(band, temp): f for (mids, _), temp in zip(results, (COLD_C, HOT_C)) for band, f in mids.items()}
+    cases = [case for _, found in results for case in found]
     return middles, cases
 
 
 # pump
 
 def pump_deck(corner, header, volts):
+    """One DC sweep of the forced output a code and a switch state, read at the indices of volts."""
+    step, indices = model.sweep_indices(volts, SWEEP_STEP_V * corner.vdd / 1.2)
     steps = []
     for code in range(2 ** len(corner.codes)):
         bits = [(code >> k) & 1 for k in range(len(corner.codes))]
@@ -216,9 +303,11 @@ def pump_deck(corner, header, volts):
             steps.append(f"alter vup dc={up}\nalter vupb dc={corner.vdd - up}\n"
                          f"alter vdn dc={dn}\nalter vdnb dc={corner.vdd - dn}")
             sign = "" if state == "up" else "-"
-            for index, level in enumerate(volts):
-                steps.append(f"alter vforce dc={level:.6f}\nop\nlet current = {sign}i(vforce)\n"
-                             f"echo \"point i{state}_{code}_{index} $&current\"")
+            steps.append(f"dc vforce {volts[0]:.6f} {volts[-1] + step / 2:.6f} {step:.6f}\n"
+                         f"let current = {sign}i(vforce)")
+            for index, position in enumerate(indices):
+                steps.append(f"let picked = current[{position}]\n"
+                             f"echo \"point i{state}_{code}_{index} $&picked\"")
     codes = "\n".join(f"Vcode{k} code{k} 0 0" for k in range(len(corner.codes)))
     pump = corner.pump({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "out": "out", "en": "vdd",
                         "ibias": "ibcp", "vdd": "vdd", "vss": "0"},
@@ -404,7 +493,8 @@ Cfb fb 0 10f ; detector input and wire estimate
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 12n 0 2.5p
+* 50 steps a 4 GHz cycle; the delay moved by 0.25 ps from 2.5 ps steps at typical
+tran 1p 12n 0 5p
 wrdata divider.txt v(ckp) v(ckn) v(xfb.d2pw) v(xfb.d2nw) v(xfb.c2c) v(xfb.t2) v(fb)
 .endc
 .end
@@ -504,6 +594,8 @@ def oscillator_noise(corner):
     flicker = result["sources"]["upconverted"]
     white = model.rad2_to_dbc(model.dbc_to_rad2(total) - model.dbc_to_rad2(flicker))
     return {"pn_1mhz_dbc": total, "white_1mhz_dbc": float(white), "flicker_1mhz_dbc": flicker,
+            "hold_zero_error_v": result["hold_zero_error_v"], "hold_error_slope": result["hold_error_slope"],
+            "temp_c": result["temp_c"],
             "cpu_s": result.get("cpu_s", float("nan"))}
 
 
@@ -550,7 +642,7 @@ def main():
     say(f"oscillator estimate at the corner: {osc['pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz, "
         f"{osc['flicker_1mhz_dbc']:.1f} of it upconverted flicker, {cpu_seconds() - before:.0f} s of CPU")
     before = cpu_seconds()
-    middles, cases = oscillator(corner)
+    middles, cases = oscillator(corner, osc)
     say(f"tuning runs took {cpu_seconds() - before:.0f} s of CPU")
 
     # evaluate every case with the code that the calibration picks
@@ -603,8 +695,8 @@ def evaluate(corner, cases, pumps, nodes, delays, osc, overlap, slews):
 def print_figures(corner, results, pumps, filters, nodes, delays, overlap, started):
     bandwidths = [r["bandwidth"] for r in results]
     worst_bw = model.worst_bandwidth(bandwidths, *BANDWIDTH_LIMITS_HZ)
-    worst_margin = min(results, key=lambda r: r["margin"])
-    worst_jitter = max(results, key=lambda r: r["jitter"]["total"])
+    worst_margin = model.worst_case(results, lambda r: r["margin"], largest=False)
+    worst_jitter = model.worst_case(results, lambda r: r["jitter"]["total"], largest=True)
     kvcos = [r["kvco"] for r in results]
     codes = [r["code"] for r in results]
     cpu_s = cpu_seconds()

@@ -12,6 +12,7 @@ from healq import vco_char
 from healq.measure import MeasureError, mean_power_w, read_wrdata, spur_dbc, write_spiceinit
 from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
+from healq.divider_char import has_mismatch
 from healq.pump_char import (CODES, code_bits, code_steps_pct, filter_resistance, hysteresis_v,
                              icpr_errors_pct, mean_current, mismatch_pct, next_delay, overlap_s,
                              read_points, ripple_amplitude, trip_points, worst)
@@ -19,16 +20,23 @@ from healq.pump_char import (CODES, code_bits, code_steps_pct, filter_resistance
 FREF_HZ = 250e6
 PERIOD_S = 1 / FREF_HZ
 EDGE_S = 25e-12
-FIRST_EDGE_S = 1e-9
+FIRST_EDGE_S = 0.5e-9
 SETTLE_PERIODS = 1.5
-MEASURE_PERIODS = 4
+# Measure one period only, because once settled the ripple repeats within 0.02 % from period to period.
+MEASURE_PERIODS = 1
+TAIL_PERIODS = 0.1
 MAX_STEP_S = 5e-12
 FORCE_OHM = 10
 KVCO_STEP_V = 0.025
 SERVO_RUNS = 5
+# The mean charge moves 1.29 to 1.32 times the static pump current per second of fb delay (typ, slow,
+# fast and two mismatch samples), so the first step uses 1.3 times it and mostly lands within the tolerance.
+SERVO_GAIN = 1.3
 # Only the end bands are run, because Kvco at vmid rises steadily from band 0 to band 7
 # (630 to 698 MHz/V at typical before amplitude control) and each point costs minutes with amp_ctrl.
 KVCO_BANDS = (0, 7)
+# Stop Kvco runs at 4 ns and measure from 2 ns, which moved Kvco by under 0.5 % at typical against 5 and 3 ns.
+KVCO_TIMING = (4e-9, 2e-9, 2.5e-12)
 SERVO_TOLERANCE_S = 0.1e-12
 TIMEOUT_S = 900
 COLD_C = -40
@@ -37,6 +45,7 @@ DEFAULT_CODE = 4
 WINDOW_SPAN_V = 0.04
 WINDOW_RAMP_S = 4e-6
 WINDOW_STEP_S = 5e-9
+LEVELS = ("vlo", "vmid", "vhi")
 BLOCKS = ("bias_gen", "ref_rx", "pfd", "cp", "vctrl_ref", "lock_sense", "window_cmp")
 
 # bias_gen outputs other than icp end in diodes like their consumers' own
@@ -76,7 +85,7 @@ Xbias s_bias_gen {outputs} ibias_cp ibias_cmp s_bias_gen 0 bias_gen
 
 
 def transient_deck(header, netlist, vdd, delay, data):
-    stop = FIRST_EDGE_S + (SETTLE_PERIODS + MEASURE_PERIODS + 0.5) * PERIOD_S
+    stop = FIRST_EDGE_S + (SETTLE_PERIODS + MEASURE_PERIODS + TAIL_PERIODS) * PERIOD_S
     high = PERIOD_S / 2 - EDGE_S
     # Sense sources carry supply current into their plus node, so flip the sign for mean_power_w.
     supply_vectors = "\n".join(f"let i{block} = -i(v{block})" for block in BLOCKS)
@@ -120,19 +129,19 @@ wrdata {data} ipump v(vctrl) v(up) v(dn) {" ".join("i" + block for block in BLOC
 """
 
 
-def static_deck(header, netlist, vdd):
-    vlo, vmid, vhi = control_window(vdd)
+def static_deck(header, netlist, vdd, levels=LEVELS, codes=range(len(CODES))):
+    window = dict(zip(LEVELS, control_window(vdd)))
     steps = []
     for state, (up, dn) in (("up", (vdd, 0)), ("dn", (0, vdd))):
         steps.append(f"alter vup dc={up}\nalter vupb dc={vdd - up}\n"
                      f"alter vdn dc={dn}\nalter vdnb dc={vdd - dn}")
         sign = "" if state == "up" else "-"
-        for label, level in (("vlo", vlo), ("vmid", vmid), ("vhi", vhi)):
-            steps.append(f"alter vforce dc={level}\nop\nlet current = {sign}i(vforce)\n"
+        for label in levels:
+            steps.append(f"alter vforce dc={window[label]}\nop\nlet current = {sign}i(vforce)\n"
                          f"echo \"point i{state}_{label} $&current\"")
     # sweep the codes at vmid
-    steps.append(f"alter vforce dc={vmid}")
-    for code in range(len(CODES)):
+    steps.append(f"alter vforce dc={window['vmid']}")
+    for code in codes:
         steps.append("\n".join(f"alter vicp{k} dc={bit * vdd}" for k, bit in enumerate(code_bits(code))))
         for state, (up, dn) in (("up", (vdd, 0)), ("dn", (0, vdd))):
             sign = "" if state == "up" else "-"
@@ -229,13 +238,13 @@ def run_deck(workdir, name, text):
     return output
 
 
-def static_currents(workdir, header_text, netlist, vdd, label):
+def static_currents(workdir, header_text, netlist, vdd, label, levels=LEVELS, codes=range(len(CODES))):
     header = os.path.join(workdir, f"header_{label}.spice")
     with open(header, "w") as handle:
         handle.write(header_text)
-    points = read_points(run_deck(workdir, f"static_{label}", static_deck(header, netlist, vdd)))
-    expected = [f"i{state}_{level}" for state in ("up", "dn") for level in ("vlo", "vmid", "vhi")]
-    expected += [f"i{state}_code{code}" for state in ("up", "dn") for code in range(len(CODES))]
+    points = read_points(run_deck(workdir, f"static_{label}", static_deck(header, netlist, vdd, levels, codes)))
+    expected = [f"i{state}_{level}" for state in ("up", "dn") for level in levels]
+    expected += [f"i{state}_code{code}" for state in ("up", "dn") for code in codes]
     missing = [name for name in expected + ["filter_g"] if name not in points]
     if missing:
         raise MeasureError(f"static run {label} lacks {', '.join(missing)}")
@@ -255,33 +264,17 @@ def oscillator_gain(workdir, header, netlist, vdd):
     """Larger local Kvco at vmid of the two end bands, the worst case for the spur."""
     vmid = control_window(vdd)[1]
     points = [(band, vmid + sign * KVCO_STEP_V, None) for band in KVCO_BANDS for sign in (-1, 1)]
-    runs = vco_char.run_points(os.path.join(workdir, "kvco"), header, netlist, points, report=progress)
+    runs = vco_char.track_points(os.path.join(workdir, "kvco"), header, netlist, points, report=progress,
+                                 timing=KVCO_TIMING)
     slopes = [vco_char.local_slope(runs[2 * index]["frequency"], runs[2 * index + 1]["frequency"], 2 * KVCO_STEP_V)
               for index in range(len(KVCO_BANDS))]
     return max(slopes)
 
 
-def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        raise MeasureError(f"{missing} is not set")
-    write_spiceinit(workdir)
-    with open(header) as handle:
-        header_text = handle.read()
-    vdd = header_vdd(header_text)
-    corner = os.environ.get("SIGNOFF_CORNER", "hand run")
-    started = time.time()
-    progress(f"pfdcp bench at {corner}, vdd {vdd:g} V")
-
-    # static pump currents at the corner and at both temperature ends
-    static = static_currents(workdir, header_text, netlist, vdd, "corner")
+def corner_figures(workdir, header, header_text, netlist, vdd, static):
+    """Pump currents over the window, code table at three temperatures and the comparator trips."""
     cold = static_currents(workdir, header_at_temp(header_text, COLD_C), netlist, vdd, "cold")
     hot = static_currents(workdir, header_at_temp(header_text, HOT_C), netlist, vdd, "hot")
-    icp = (static["iup_vmid"] + static["idn_vmid"]) / 2
-    progress(f"static runs done, pump {icp * 1e6:.1f} uA at vmid")
 
     # code table at the corner and at both temperature ends
     tables = {}
@@ -299,33 +292,6 @@ def main():
     progress(f"hi asserts at {hi['assert']:.4f} V and releases at {hi['release']:.4f} V, "
              f"lo asserts at {lo['assert']:.4f} V and releases at {lo['release']:.4f} V")
 
-    # oscillator gain at this corner
-    kvco = oscillator_gain(workdir, header, netlist, vdd)
-    progress(f"largest Kvco at vmid {kvco / 1e6:.0f} MHz/V")
-
-    # servo the fb delay to zero mean pump current
-    start = FIRST_EDGE_S + SETTLE_PERIODS * PERIOD_S
-    delays, charges = [0.0], []
-    for index in range(SERVO_RUNS):
-        wave = transient(workdir, header, netlist, vdd, delays[-1], index)
-        charge = mean_current(wave["time"], wave["ipump"], start, PERIOD_S) * PERIOD_S
-        charges.append(charge)
-        progress(f"servo run {index}: fb delay {delays[-1] * 1e12:.3f} ps, "
-                 f"charge {charge * 1e15:.4f} fC per cycle")
-        if abs(charge) / icp < SERVO_TOLERANCE_S:
-            break
-        delays.append(next_delay(delays, charges, icp))
-    else:
-        raise MeasureError(f"fb delay servo did not settle in {SERVO_RUNS} runs")
-    offset = delays[-1]
-
-    # ripple and overlap of the settled run
-    ripple = ripple_amplitude(wave["time"], wave["v(vctrl)"], FREF_HZ, start)
-    overlap = overlap_s(wave["time"], wave["v(up)"], wave["v(dn)"], vdd / 2, start)
-    stop = start + MEASURE_PERIODS * PERIOD_S
-    power = {block: mean_power_w(wave["time"], wave[f"i{block}"], vdd, start, stop)
-             for block in BLOCKS}
-
     mismatch_lo = mismatch_pct(static["iup_vlo"], static["idn_vlo"])
     mismatch_hi = mismatch_pct(static["iup_vhi"], static["idn_vhi"])
 
@@ -333,22 +299,15 @@ def main():
         return (points["iup_vmid"] + points["idn_vmid"]) / 2 * filter_resistance(points["filter_g"])
 
     figures = {
-        "spur_dbc": spur_dbc(ripple, kvco, FREF_HZ),
-        "kvco_used_mhz_per_v": kvco / 1e6,
-        "ripple_uv": ripple * 1e6,
-        "static_offset_ps": offset * 1e12,
-        "overlap_ps": overlap * 1e12,
         "iup_vlo_ua": static["iup_vlo"] * 1e6,
         "idn_vlo_ua": static["idn_vlo"] * 1e6,
         "iup_vhi_ua": static["iup_vhi"] * 1e6,
         "idn_vhi_ua": static["idn_vhi"] * 1e6,
-        "icp_vmid_ua": icp * 1e6,
         "mismatch_pct": abs(worst([mismatch_lo, mismatch_hi])),
         "filter_r_kohm": filter_resistance(static["filter_g"]) / 1e3,
         "icpr_v": icp_r(static),
         "icpr_cold_v": icp_r(cold),
         "icpr_hot_v": icp_r(hot),
-        "servo_runs": len(charges),
         "icpr_error_pct": worst(errors),
         "code_step_min_pct": min(steps),
         "code_step_max_pct": max(steps),
@@ -367,8 +326,77 @@ def main():
         for code, current in enumerate(currents):
             figures[f"icp_code{code}{label}_ua"] = current * 1e6
             figures[f"icpr_code{code}{label}_v"] = current * resistance
+    return figures
+
+
+def spur_figures(workdir, header, netlist, vdd, icp):
+    """Kvco, then the fb delay servoed to zero mean pump current, and the ripple there."""
+    kvco = oscillator_gain(workdir, header, netlist, vdd)
+    progress(f"largest Kvco at vmid {kvco / 1e6:.0f} MHz/V")
+
+    # servo the fb delay
+    start = FIRST_EDGE_S + SETTLE_PERIODS * PERIOD_S
+    delays, charges = [0.0], []
+    for index in range(SERVO_RUNS):
+        wave = transient(workdir, header, netlist, vdd, delays[-1], index)
+        charge = mean_current(wave["time"], wave["ipump"], start, PERIOD_S) * PERIOD_S
+        charges.append(charge)
+        progress(f"servo run {index}: fb delay {delays[-1] * 1e12:.3f} ps, "
+                 f"charge {charge * 1e15:.4f} fC per cycle")
+        if abs(charge) / icp < SERVO_TOLERANCE_S:
+            break
+        delays.append(next_delay(delays, charges, SERVO_GAIN * icp))
+    else:
+        raise MeasureError(f"fb delay servo did not settle in {SERVO_RUNS} runs")
+
+    # ripple, overlap and power of the settled run
+    ripple = ripple_amplitude(wave["time"], wave["v(vctrl)"], FREF_HZ, start)
+    overlap = overlap_s(wave["time"], wave["v(up)"], wave["v(dn)"], vdd / 2, start)
+    stop = start + MEASURE_PERIODS * PERIOD_S
+    figures = {
+        "spur_dbc": spur_dbc(ripple, kvco, FREF_HZ),
+        "kvco_used_mhz_per_v": kvco / 1e6,
+        "ripple_uv": ripple * 1e6,
+        "static_offset_ps": delays[-1] * 1e12,
+        "overlap_ps": overlap * 1e12,
+        "servo_runs": len(charges),
+    }
     for block in BLOCKS:
-        figures[f"{block}_power_uw"] = power[block] * 1e6
+        figures[f"{block}_power_uw"] = mean_power_w(wave["time"], wave[f"i{block}"], vdd, start, stop) * 1e6
+    return figures
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set")
+    write_spiceinit(workdir)
+    with open(header) as handle:
+        header_text = handle.read()
+    vdd = header_vdd(header_text)
+    sample = has_mismatch(header_text)
+    corner = os.environ.get("SIGNOFF_CORNER", "hand run")
+    started = time.time()
+    progress(f"pfdcp bench at {corner}, vdd {vdd:g} V" + (", mismatch sample" if sample else ""))
+
+    # static pump currents
+    # A mismatch sample is judged on the spur alone, so it measures the pump at vmid for the servo and
+    # leaves the window ends, the code table, both temperature ends and the comparator to the corner run.
+    if sample:
+        progress("mismatch sample: the spur alone is measured; currents over the window, the code table "
+                 "at three temperatures and the comparator trips are left to the run without mismatch")
+        static = static_currents(workdir, header_text, netlist, vdd, "corner", ("vmid",), ())
+    else:
+        static = static_currents(workdir, header_text, netlist, vdd, "corner")
+    icp = (static["iup_vmid"] + static["idn_vmid"]) / 2
+    progress(f"pump {icp * 1e6:.1f} uA at vmid")
+
+    figures = {} if sample else corner_figures(workdir, header, header_text, netlist, vdd, static)
+    figures.update(spur_figures(workdir, header, netlist, vdd, icp))
+    figures["icp_vmid_ua"] = icp * 1e6
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime

@@ -55,27 +55,22 @@ def main():
         enable_only(workdir, header, netlist, vmid)
         return
 
-    # settle at vmid, then the window ends from there
+    # every band at vmid and the window ends, then the temperature ends at vmid
+    # The corner's own runs stand for the temperature end that equals the corner's temperature.
+    missing = [temp for temp in (COLD_C, HOT_C) if temp != corner_temp]
     points = [(band, v, None) for band in range(BANDS) for v in (vmid, vlo, vhi)]
-    runs = vco_char.run_points(workdir, header, netlist, points, report=progress)
+    points += [(band, vmid, temp) for temp in missing for band in range(BANDS)]
+    settled = vco_char.track_points(workdir, header, netlist, points, report=progress)
+    runs, extra = settled[:3 * BANDS], settled[3 * BANDS:]
     f_mid = [runs[3 * band]["frequency"] for band in range(BANDS)]
     f_low = [runs[3 * band + 1]["frequency"] for band in range(BANDS)]
     f_high = [runs[3 * band + 2]["frequency"] for band in range(BANDS)]
-
-    # temperature ends at vmid, reusing the corner's own runs at its temperature
-    ends = {}
-    for temp in (COLD_C, HOT_C):
-        if temp == corner_temp:
-            ends[temp] = [runs[3 * band] for band in range(BANDS)]
-    missing = [temp for temp in (COLD_C, HOT_C) if temp not in ends]
-    points = [(band, vmid, temp) for temp in missing for band in range(BANDS)]
-    extra = vco_char.run_points(workdir, header, netlist, points, report=progress)
+    ends = {temp: [runs[3 * band] for band in range(BANDS)] for temp in (COLD_C, HOT_C) if temp == corner_temp}
     for number, temp in enumerate(missing):
         ends[temp] = extra[number * BANDS:(number + 1) * BANDS]
 
     # figures
     slopes = vco_char.window_slopes(f_low, f_mid, f_high, vlo, vmid, vhi)
-    settled = runs + extra
     amplitudes = [r["tank_amplitude"] for r in settled]
     nearest = min(range(BANDS), key=lambda band: abs(f_mid[band] - TARGET_HZ))
     centre = runs[3 * nearest]

@@ -9,6 +9,7 @@ from healq.chain_char import differential_peak, stage_counts
 from healq.corner import control_window, header_vdd
 from healq.loop_meas import cycle_counts
 from healq.measure import MeasureError, crossings, frequency, read_wrdata, write_spiceinit
+from healq.vco_char import first_control, next_control
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -176,49 +177,6 @@ def mean_current_a(t, i, start, stop):
 
 # amplitude loop equilibrium
 
-class RootBracket:
-    """Illinois search for the zero of a function that changes sign once over [low, high]."""
-
-    def __init__(self, low, f_low, high, f_high):
-        if not low < high:
-            raise MeasureError("the bracket needs low below high")
-        if not (np.isfinite(f_low) and np.isfinite(f_high)):
-            raise MeasureError("non-finite value at a bracket end")
-        if f_low * f_high > 0:
-            raise MeasureError(f"no sign change between {low:g} and {high:g}")
-        self.low, self.f_low, self.high, self.f_high = low, f_low, high, f_high
-        self.kept = None
-
-    def width(self):
-        return self.high - self.low
-
-    def guess(self):
-        """Next point to try, by false position."""
-        if self.f_low == self.f_high:
-            return (self.low + self.high) / 2
-        return self.low - self.f_low * (self.high - self.low) / (self.f_high - self.f_low)
-
-    def update(self, x, f_x):
-        if not self.low <= x <= self.high:
-            raise MeasureError(f"{x:g} lies outside the bracket")
-        if not np.isfinite(f_x):
-            raise MeasureError(f"non-finite value at {x:g}")
-        # halve the kept end's value when the same end survives twice, so that the bracket closes from both sides
-        if f_x == 0:
-            self.low = self.high = x
-            self.f_low = self.f_high = 0.0
-        elif (f_x > 0) == (self.f_low > 0):
-            self.low, self.f_low = x, f_x
-            if self.kept == "high":
-                self.f_high /= 2
-            self.kept = "high"
-        else:
-            self.high, self.f_high = x, f_x
-            if self.kept == "low":
-                self.f_low /= 2
-            self.kept = "low"
-
-
 def mean_slope(t, v, start, stop):
     """Mean slope of v over [start, stop] by a straight-line fit."""
     t = np.asarray(t, dtype=float)
@@ -242,9 +200,13 @@ MAX_STEP_S = 2.5e-12
 # Judge the slope from 3 ns on, because the tank and the core's tail take a few ns to settle after the kick.
 SEARCH_STOP_S = 5e-9
 SEARCH_FROM_S = 3e-9
-SEARCH_RUNS = 10
+SEARCH_RUNS = 8
 SEARCH_TOLERANCE_V = 4e-3
 SEARCH_STILL_V_PER_S = 0.2e6
+# The first step assumes that the slope falls 30 V/us per volt, its value near rest at typical, and
+# stops at 50 mV, because away from rest the slope saturates near 3.5 V/us.
+SEARCH_DERIVATIVE = -30e6
+SEARCH_FIRST_STEP_V = 0.05
 PARENTS = ("circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_divider.spice",
            "benches/lane_load.spice")
 
@@ -301,39 +263,70 @@ def amplitude_slope(workdir, header, netlist, vdd, vc):
     return slope, amplitude
 
 
-def settle_amplitude(workdir, header, netlist, vdd, report=print):
-    """Control node value at which the amplitude loop stands still, by an Illinois search."""
-    low, high = 0.15, vdd - 0.25
-    f_low, _ = amplitude_slope(workdir, header, netlist, vdd, low)
-    f_high, _ = amplitude_slope(workdir, header, netlist, vdd, high)
-    report(f"amplitude loop: slope {f_low * 1e-6:+.3f} V/us at {low:.3f} V, {f_high * 1e-6:+.3f} V/us at {high:.3f} V")
+def rest_point(measure, low, high, first, derivative, runs, still, tolerance, report=print,
+               first_step=SEARCH_FIRST_STEP_V):
+    """Control node value at which measure(x), the node's slope, is below still.
 
-    # A loop that cannot reach its amplitude rests at the end that its control node runs to.
-    if f_low < 0 and f_high < 0:
-        report(f"amplitude loop: no rest point in the search range, the control node runs down to {low:.3f} V")
-        return low
-    if f_low > 0 and f_high > 0:
-        report(f"amplitude loop: no rest point in the search range, the control node runs up to {high:.3f} V")
-        return high
-    bracket = RootBracket(low, f_low, high, f_high)
-    for _ in range(SEARCH_RUNS - 2):
-        if bracket.width() < SEARCH_TOLERANCE_V:
-            break
-        x = bracket.guess()
-        f_x, amplitude = amplitude_slope(workdir, header, netlist, vdd, x)
-        report(f"amplitude loop: slope {f_x * 1e-6:+.3f} V/us at {x:.4f} V, tank {amplitude:.3f} V")
-        bracket.update(x, f_x)
-        if abs(f_x) < SEARCH_STILL_V_PER_S:
+    The slope falls as x rises. Steps follow the secant through the last two runs, or derivative
+    for the first one, which is at most first_step long, and stay inside any bracket found. A node whose slope at low or high points
+    out of the range rests at that end.
+    """
+    if not low < first < high or not low < high:
+        raise MeasureError(f"first guess {first:g} outside the search range {low:g} to {high:g}")
+    history = []
+    x = first
+    for _ in range(runs):
+        f_x = measure(x)
+        if not np.isfinite(f_x):
+            raise MeasureError(f"non-finite slope at {x:g}")
+        history.append((x, f_x))
+        if abs(f_x) < still:
             return x
-    if bracket.width() >= SEARCH_TOLERANCE_V:
-        raise MeasureError(f"amplitude loop search left a bracket of {bracket.width() * 1e3:.1f} mV")
-    return bracket.guess()
+
+        # an end that the node runs past
+        if (x <= low and f_x < 0) or (x >= high and f_x > 0):
+            report(f"amplitude loop: no rest point in the search range, the control node runs to {x:.3f} V")
+            return x
+
+        # a bracket narrower than the tolerance
+        below = [v for v, f in history if f > 0]
+        above = [v for v, f in history if f < 0]
+        if below and above and 0 < min(above) - max(below) < tolerance:
+            slopes = dict(history)
+            x_low, x_high = max(below), min(above)
+            return x_low - slopes[x_low] * (x_high - x_low) / (slopes[x_high] - slopes[x_low])
+
+        if len(history) == 1:
+            x = next_control(history, derivative, first_step)
+        else:
+            x = next_control(history, derivative)
+        x = min(high, max(low, x))
+    last, f_last = history[-1]
+    raise MeasureError(f"amplitude loop found no rest point in {runs} runs (last slope {f_last * 1e-6:+.3f} V/us "
+                       f"at {last:.4f} V)")
+
+
+def settle_amplitude(workdir, header, netlist, vdd, report=print):
+    """Control node value at which the amplitude loop stands still."""
+    low, high = 0.15, vdd - 0.25
+    first = min(high - 0.05, max(low + 0.05, first_control(vdd)))
+    count = [0]
+
+    def measure(x):
+        slope, amplitude = amplitude_slope(Path(workdir) / f"run{count[0]}", header, netlist, vdd, x)
+        count[0] += 1
+        report(f"amplitude loop: slope {slope * 1e-6:+.3f} V/us at {x:.4f} V, tank {amplitude:.3f} V")
+        return slope
+
+    return rest_point(measure, low, high, first, SEARCH_DERIVATIVE, SEARCH_RUNS, SEARCH_STILL_V_PER_S,
+                      SEARCH_TOLERANCE_V, report)
 
 
 QUAD_FROM_S = 1.5e-9
 QUAD_STOP_S = 4.5e-9
 RESET_S = 0.3e-9
-FB_PERIODS = 3.8
+# The first fb edge after the reset came at 3.5 ns at slow, so 4.3 periods leave two whole ones after it.
+FB_PERIODS = 4.3
 SUPPLIES = ("vosc", "vbuf", "vquad", "viqd", "vlane", "vdiv", "vrx")
 
 
@@ -407,8 +400,9 @@ def measure_divider(wave, vdd, with_fb):
         # The first edge after the reset can come a cycle off, so the count starts at the second.
         fb = crossings(t, v["fb"], vdd / 2)
         fb = fb[fb > RESET_S][1:]
-        if fb.size < 2:
-            raise MeasureError(f"only {fb.size} fb edges after the first one that follows the reset")
+        if fb.size < 3:
+            raise MeasureError(f"only {fb.size} fb edges after the first one that follows the reset, "
+                               "fewer than two whole periods to count")
         stages = [tank, crossings(t, v["ipl"] - v["inl"], 0.0), crossings(t, v["xfb.d2p"] - v["xfb.d2n"], 0.0),
                   crossings(t, v["xfb.c2c"], vdd / 2), crossings(t, v["xfb.t2"], vdd / 2), fb]
         delays = [trace_latency(stages, edge) for edge in fb]

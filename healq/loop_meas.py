@@ -416,3 +416,105 @@ def centred_counts(fb_edges, vco_edges):
 def centred_count_error(fb_edges, vco_edges, ratio=32):
     """Largest deviation from ratio of the centred counts."""
     return int(np.max(np.abs(centred_counts(fb_edges, vco_edges) - ratio)))
+
+
+# behavioural divider edges
+
+def phase_edges(t, cycles, fref, phase0):
+    """Rising edges of the behavioural feedback divider, where fref * t + cycles + phase0 passes a whole number."""
+    t = np.asarray(t, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if t.ndim != 1 or t.shape != cycles.shape or t.size < 2:
+        raise MeasureError("time and phase must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(cycles))):
+        raise MeasureError("non-finite samples")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not rise")
+    phase = _positive("reference frequency", fref) * t + cycles + _finite("phase0", phase0)
+    if np.any(np.diff(phase) <= 0):
+        raise MeasureError("the divider phase does not advance at every step")
+    whole = np.floor(phase)
+    index = np.nonzero(np.diff(whole) > 0)[0]
+    if np.any(np.diff(whole)[index] > 1):
+        raise MeasureError("the divider phase passes a whole cycle within one step")
+    fraction = (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def largest_offset(edges, others):
+    """Largest distance from an edge to the nearest of the other edges, with its sign (other minus edge)."""
+    edges = _rising("first", edges)
+    others = _rising("second", others)
+    nearest = others[np.argmin(np.abs(others[np.newaxis, :] - edges[:, np.newaxis]), axis=1)]
+    offsets = nearest - edges
+    return float(offsets[np.argmax(np.abs(offsets))])
+
+
+# runs resumed from a saved state
+
+def join_runs(first, second):
+    """Waveforms of a run and of its continuation, as one."""
+    if set(first) != set(second) or "time" not in first:
+        raise MeasureError("the two runs hold different vectors")
+    head, tail = np.asarray(first["time"], dtype=float), np.asarray(second["time"], dtype=float)
+    if head.size < 2 or tail.size < 2:
+        raise MeasureError("each run needs two or more time points")
+    if not tail[0] > head[-1]:
+        raise MeasureError(f"the continuation starts at {tail[0]:g} s, not after {head[-1]:g} s")
+    joined = {}
+    for name in first:
+        a, b = np.asarray(first[name], dtype=float), np.asarray(second[name], dtype=float)
+        if a.shape != head.shape or b.shape != tail.shape:
+            raise MeasureError(f"vector {name} does not match its time points")
+        joined[name] = np.concatenate((a, b))
+    return joined
+
+
+# pump-off search
+
+def next_preset(history, target, kvco, spread=2.0):
+    """Next control voltage for target, from (vctrl, frequency) runs.
+
+    The secant through the last two runs gives the slope where it has kvco's sign and lies within
+    a factor spread of it, and kvco does otherwise.
+    """
+    if not history:
+        raise MeasureError("no run to step from")
+    for vctrl, frequency_hz in history:
+        _finite("vctrl", vctrl)
+        _positive("frequency", frequency_hz)
+    kvco = _finite("Kvco", kvco)
+    if kvco == 0:
+        raise MeasureError("Kvco is zero")
+    slope = kvco
+    if len(history) >= 2:
+        (v1, f1), (v2, f2) = history[-2], history[-1]
+        if v1 != v2:
+            secant = (f2 - f1) / (v2 - v1)
+            if 1 / spread <= secant / kvco <= spread:
+                slope = secant
+    vctrl, frequency_hz = history[-1]
+    return vctrl + (_positive("target", target) - frequency_hz) / slope
+
+
+# band search
+
+def bands_to_confirm(measured, target, count):
+    """Bands still to run before the band nearest target is known.
+
+    measured maps band to frequency, which must rise with the band. The band nearest target among
+    those measured is the nearest of all once both of its neighbours are measured, or lie outside
+    0 to count - 1.
+    """
+    if not measured:
+        raise MeasureError("no band measured")
+    bands = sorted(measured)
+    for band in bands:
+        if not (isinstance(band, (int, np.integer)) and 0 <= band < count):
+            raise MeasureError(f"band {band!r} outside 0 to {count - 1}")
+    freqs = [_positive(f"band {band} frequency", measured[band]) for band in bands]
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError("band frequencies do not rise with the band")
+    target = _positive("target", target)
+    best = min(bands, key=lambda band: abs(measured[band] - target))
+    return [band for band in (best - 1, best + 1) if 0 <= band < count and band not in measured]

@@ -419,6 +419,20 @@ def worst_bandwidth(values_hz, low_hz, high_hz):
     return max(values, key=lambda value: abs(math.log(value / middle)))
 
 
+def worst_case(cases, figure, largest):
+    """The case whose figure is largest (or smallest); a missing or non-finite figure raises."""
+    if not cases:
+        raise ModelError("no cases to pick from")
+    values = []
+    for case in cases:
+        value = figure(case)
+        if value is None or not math.isfinite(value):
+            raise ModelError(f"case {case!r} has no finite figure")
+        values.append(value)
+    pick = max if largest else min
+    return cases[values.index(pick(values))]
+
+
 # netlist ports
 
 def subckt_ports(text, cell):
@@ -558,6 +572,84 @@ def band_targets(f_mid, band, count_hz, low_hz, high_hz):
     return bottom, top
 
 
+def next_walk_band(f_mid, count_hz, low_hz, high_hz, bands):
+    """Next band whose vmid frequency the band walk needs, or None once every band that serves
+    low..high and both of its neighbours are known.
+
+    f_mid maps adjacent band numbers to their vmid frequency. The walk stops upwards at a band that
+    starts above high_hz and downwards at one that ends below low_hz, because band_targets then
+    needs nothing beyond it.
+    """
+    if len(f_mid) < 2:
+        raise ModelError("the walk starts from two adjacent bands")
+    order = sorted(f_mid)
+    if order != list(range(order[0], order[-1] + 1)) or order[0] < 0 or order[-1] >= bands:
+        raise ModelError(f"bands {order} are not adjacent bands within 0..{bands - 1}")
+    mids = [f_mid[band] for band in order]
+    if not all(math.isfinite(f) and f > 0 for f in mids) or any(b <= a for a, b in zip(mids, mids[1:])):
+        raise ModelError("band frequencies must be positive and rise with the band")
+    count = float(count_hz)
+    if order[-1] < bands - 1 and (mids[-2] + mids[-1]) / 2 - count < high_hz:
+        return order[-1] + 1
+    if order[0] > 0 and (mids[0] + mids[1]) / 2 + count > low_hz:
+        return order[0] - 1
+    return None
+
+
+def walk_targets(f_mid, count_hz, low_hz, high_hz):
+    """band_targets of every band in a finished walk, keyed by band, for the bands that serve."""
+    order = sorted(f_mid)
+    mids = [f_mid[band] for band in order]
+    targets = {}
+    for index, band in enumerate(order):
+        found = band_targets(mids, index, count_hz, low_hz, high_hz)
+        if found:
+            targets[band] = found
+    return targets
+
+
+def interpolated_tap(band, f_mid_hz, tapped):
+    """Tap frequency of a band between two measured bands.
+
+    tapped maps the two measured bands to (vmid frequency, tap frequency). Tuning moves 1/f^2 by the
+    varactor's share of the tank, which changes little and smoothly from band to band, so that
+    change is interpolated linearly in the band number.
+    """
+    if len(tapped) != 2:
+        raise ModelError("a tap is interpolated between exactly two measured bands")
+    (low, (mid_low, tap_low)), (high, (mid_high, tap_high)) = sorted(tapped.items())
+    for value in (f_mid_hz, mid_low, tap_low, mid_high, tap_high):
+        _positive("frequency", value)
+    if not low < band < high:
+        raise ModelError(f"band {band} does not lie between the measured bands {low} and {high}")
+    share = (band - low) / (high - low)
+    shift_low = 1 / tap_low ** 2 - 1 / mid_low ** 2
+    shift_high = 1 / tap_high ** 2 - 1 / mid_high ** 2
+    inverse = 1 / f_mid_hz ** 2 + shift_low + share * (shift_high - shift_low)
+    if not inverse > 0:
+        raise ModelError("the interpolated tap has no frequency")
+    return float(inverse ** -0.5)
+
+
+def predict_hold(points, band, vctrl):
+    """amp_ctrl's rest voltage at (band, vctrl) from a plane through earlier (band, vctrl, hold)
+    points, or None with no points. A direction in which the points do not vary is left out."""
+    if not points:
+        return None
+    rows = np.asarray(points, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise ModelError("hold points must be finite (band, vctrl, hold) triples")
+    columns = [np.ones(len(rows))]
+    query = [1.0]
+    for index, value in ((0, band), (1, vctrl)):
+        if np.ptp(rows[:, index]) > 0:
+            columns.append(rows[:, index])
+            query.append(float(value))
+    design = np.column_stack(columns)
+    fit, *_ = np.linalg.lstsq(design, rows[:, 2], rcond=None)
+    return float(np.dot(fit, query))
+
+
 def local_gain(volts, freqs, vctrl):
     """Slope in Hz/V at vctrl of the polynomial through every measured point of a band."""
     volts = np.asarray(volts, dtype=float)
@@ -575,6 +667,19 @@ def local_gain(volts, freqs, vctrl):
     middle = volts.mean()
     fit = np.polyfit(volts - middle, freqs, volts.size - 1)
     return float(np.polyval(np.polyder(fit), vctrl - middle))
+
+
+def sweep_indices(volts, step):
+    """Indices of volts in a DC sweep from volts[0] by step, which must land on each within 1e-6 of a step."""
+    volts = np.asarray(volts, dtype=float)
+    step = _positive("sweep step", step)
+    if volts.ndim != 1 or volts.size < 2 or not np.all(np.isfinite(volts)) or np.any(np.diff(volts) <= 0):
+        raise ModelError("sweep voltages must be finite and rise")
+    positions = (volts - volts[0]) / step
+    indices = np.round(positions)
+    if np.any(np.abs(positions - indices) > 1e-6):
+        raise ModelError(f"a {step:g} V sweep misses some of {volts.tolist()}")
+    return step, [int(k) for k in indices]
 
 
 def pump_current_at(volts, up_a, down_a, vctrl):

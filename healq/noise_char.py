@@ -9,6 +9,7 @@ import subprocess
 import numpy as np
 
 from healq import isf
+from healq.vco_char import next_control
 from healq.corner import control_window
 from healq.measure import MeasureError, crossings, read_columns, write_spiceinit
 
@@ -20,8 +21,15 @@ START_BAND = 4
 COIL_H = 1.0e-9
 TIMEOUT_S = 1800
 
-# start-up and band choice
-SETTLE_S = 350e-9
+# amp_ctrl search, settling and band choice
+SEARCH_S = 8e-9
+SEARCH_FROM_S = 4e-9
+SEARCH_RUNS = 8
+DRIFT_SPAN_S = 10e-9
+DRIFT_TOLERANCE_V = 1e-3
+FIRST_HOLD_BELOW_VDD_V = 0.6
+DETECTOR_SLOPE = -1.5
+SETTLE_S = 30e-9
 SETTLE_STEP_S = 2.5e-12
 QUICK_S = 3e-9
 SNAPSHOT_S = 0.6e-9
@@ -29,10 +37,11 @@ START_PULSE_S = 10e-12
 
 # kicks and bias steps
 STEP_S = 1e-12
-WARM_S = 8e-9
+WARM_S = 6e-9
 QUIET_S = 2e-9
-KICKS = 24
-KICK_CYCLES = 10
+KICKS = 20
+KICK_CYCLES = 8
+KICK_SETTLE_CYCLES = 4
 KICK_CURRENT_A = 1e-3
 KICK_EDGE_S = 1e-12
 KICK_FLAT_S = 2e-12
@@ -52,6 +61,8 @@ CORE = "xcore"
 PAIR = (f"{CORE}.xm1", f"{CORE}.xm2")
 GATES = (f"{CORE}.vgp", f"{CORE}.vgn")
 REPLICA = f"{CORE}.vgb"
+HOLD = "xamp.vc"
+DETECTOR = ("xamp.vpk", "xamp.vrep")
 TAIL_NODE = f"{CORE}.tail"
 TAIL_BIAS = "itail"
 TAIL_PATH = ("xamp.", "xbias.", f"{CORE}.xmd", f"{CORE}.xmt")
@@ -203,17 +214,83 @@ quit
 .endc"""
 
 
-def settle(workdir, header, netlist, band, vctrl, report):
-    """Start the oscillator and let amp_ctrl settle; return the state at the last peak."""
+def hold_drift(t, hold, start, span=DRIFT_SPAN_S):
+    """Change of amp_ctrl's hold voltage over span at its mean rate after start, from a straight-line fit."""
+    t = np.asarray(t, dtype=float)
+    hold = np.asarray(hold, dtype=float)
+    if t.ndim != 1 or t.shape != hold.shape:
+        raise MeasureError("time and hold voltage differ in shape")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(hold))):
+        raise MeasureError("non-finite hold voltage")
+    window = t >= start
+    if np.count_nonzero(window) < 10 or t[-1] - start < 1e-9:
+        raise MeasureError(f"less than 1 ns of hold voltage after {start:g} s")
+    slope, _ = np.polyfit(t[window], hold[window], 1)
+    return float(slope * span)
+
+
+def search_run(workdir, header, netlist, band, vctrl, hold, count):
+    """A short start-up from the hold voltage; returns its drift over DRIFT_SPAN_S and the detector error."""
+    saves = ["v(outp)", "v(outn)", f"v({HOLD})", f"v({DETECTOR[0]})", f"v({DETECTOR[1]})"]
+    body = f""".ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}} v({HOLD})={hold:.6f}
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(saves)}
+tran {SETTLE_STEP_S:g} {SEARCH_S:g} 0 {SETTLE_STEP_S:g}
+wrdata search.txt {' '.join(saves)}
+quit
+.endc"""
+    folder = os.path.join(workdir, "search", f"run{count}")
+    run_deck(folder, "search", wrapper(header, netlist, band, vctrl, body))
+    table = read_table(os.path.join(folder, "search.txt"), len(saves))
+    t = table[:, 0]
+    window = t >= SEARCH_FROM_S
+    error = float(np.mean(table[window, 4] - table[window, 5]))
+    return hold_drift(t, table[:, 3], SEARCH_FROM_S), error
+
+
+def settle(workdir, header, netlist, band, vctrl, vdd, report):
+    """Find amp_ctrl's rest point, let the oscillator settle there and return the state at the end,
+    the hold at which the detector error would be zero and the error's slope against the hold.
+
+    The rest point is where the hold voltage stops drifting, not where the detector error is zero,
+    because the amplifier's offset sits between the two. The first step follows the detector error,
+    the later ones the drift. A start from rest slews the hold capacitor for about 200 ns at
+    typical and had not settled after 350 ns at slow.
+    """
+    hold = vdd - FIRST_HOLD_BELOW_VDD_V
+    history, errors = [], []
+    for count in range(SEARCH_RUNS):
+        drift, error = search_run(workdir, header, netlist, band, vctrl, hold, count)
+        report(f"amp_ctrl hold at {hold:.4f} V drifts {drift * 1e3:+.2f} mV in {DRIFT_SPAN_S * 1e9:g} ns, "
+               f"detector error {error * 1e3:+.1f} mV")
+        history.append((hold, drift))
+        errors.append((hold, error))
+        if abs(drift) <= DRIFT_TOLERANCE_V:
+            break
+        hold = next_control(history if count else [(hold, error)], DETECTOR_SLOPE)
+    else:
+        raise MeasureError(f"amp_ctrl found no rest point in {SEARCH_RUNS} runs")
+    slope = DETECTOR_SLOPE
+    if len(errors) >= 2:
+        (h1, e1), (h2, e2) = errors[-2:]
+        if h1 != h2 and (e2 - e1) / (h2 - h1) < 0:
+            slope = (e2 - e1) / (h2 - h1)
+    zero_error = hold - error / slope
+    if len(history) >= 2:
+        hold = next_control(history, DETECTOR_SLOPE)
+
+    # settle from the rest point and keep the last cycles
     folder = os.path.join(workdir, "settle")
     body = transient_body(SETTLE_S, SETTLE_STEP_S, SETTLE_S - SNAPSHOT_S, [],
-                          ".ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}", "settle.raw")
+                          f".ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}} v({HOLD})={hold:.6f}", "settle.raw")
     run_deck(folder, "settle", wrapper(header, netlist, band, vctrl, body))
     data = read_raw(os.path.join(folder, "settle.raw"))
     t, vdiff = tank(data)
-    report(f"band {band} settled for {SETTLE_S * 1e9:.0f} ns, "
+    report(f"band {band} settled for {SETTLE_S * 1e9:.0f} ns from a hold of {hold:.4f} V, "
            f"{np.max(np.abs(vdiff)):.3f} V differential peak")
-    return data
+    return data, zero_error, slope
 
 
 def quick_band(workdir, header, netlist, band, vctrl, state):
@@ -236,6 +313,26 @@ def nearest_band(frequencies, target=TARGET_HZ):
     if not frequencies:
         raise MeasureError("no band frequencies")
     return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
+
+
+def next_band(frequencies, target=TARGET_HZ, bands=BANDS):
+    """Band to run next on a walk towards target, or None once the nearest band is among those run.
+
+    Bands rise in frequency with their number, so the walk stops at the first band past the target.
+    """
+    if not frequencies:
+        raise MeasureError("no band frequencies")
+    order = sorted(frequencies)
+    if order != list(range(order[0], order[-1] + 1)) or order[0] < 0 or order[-1] >= bands:
+        raise MeasureError(f"bands {order} are not a run of adjacent bands within 0..{bands - 1}")
+    values = [frequencies[band] for band in order]
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise MeasureError("band frequencies do not rise with the band")
+    if values[-1] < target and order[-1] < bands - 1:
+        return order[-1] + 1
+    if values[0] > target and order[0] > 0:
+        return order[0] - 1
+    return None
 
 
 # kicks and bias steps
@@ -632,12 +729,14 @@ def oscillator_noise(workdir, header, netlist, vdd, report=print):
     _, vmid, _ = control_window(vdd)
     temp = header_temp(header)
 
-    # settle, then restart every band from the settled state
-    state = settle(workdir, header, netlist, START_BAND, vmid, report)
+    # settle, then restart the bands from the settled state until one passes 8 GHz
+    state, zero_error, error_slope = settle(workdir, header, netlist, START_BAND, vmid, vdd, report)
     frequencies, states = {}, {}
-    for band in range(BANDS):
+    band = START_BAND
+    while band is not None:
         frequencies[band], states[band] = quick_band(workdir, header, netlist, band, vmid, state)
         report(f"band {band} at vmid: {frequencies[band] / 1e9:.4f} GHz")
+        band = next_band(frequencies)
     band = nearest_band(frequencies)
     report(f"band {band} is nearest 8 GHz")
 
@@ -651,8 +750,8 @@ def oscillator_noise(workdir, header, netlist, vdd, report=print):
            f"tail {cycle['tail_current'] * 1e3:.2f} mA, pair conducts {math.degrees(cycle['conduction_angle']):.1f} deg "
            f"either side of each crossing")
     centres = times["kicks"] + KICK_EDGE_S + KICK_FLAT_S / 2
-    phases, steps, _ = isf.kick_phase_steps(t, vdiff, centres, 6 * period, 4 * period,
-                                            KICK_CYCLES * period, 0.3 * period)
+    phases, steps, _ = isf.kick_phase_steps(t, vdiff, centres, (KICK_CYCLES - KICK_SETTLE_CYCLES) * period,
+                                            KICK_SETTLE_CYCLES * period, KICK_CYCLES * period, 0.3 * period)
     sensitivity = steps / kick_charge()
     report(f"{KICKS} kicks of {kick_charge() * 1e15:.1f} fC, largest phase step "
            f"{np.max(np.abs(steps)) * 1e3:.2f} mrad")
@@ -684,6 +783,8 @@ def oscillator_noise(workdir, header, netlist, vdd, report=print):
         "conduction_angle_rad": cycle["conduction_angle"],
         "overdrive_v": cycle["overdrive"],
         "band_frequencies_hz": {str(b): f for b, f in frequencies.items()},
+        "hold_zero_error_v": zero_error,
+        "hold_error_slope": error_slope,
         "temp_c": temp,
         "cpu_s": cpu_seconds() - cpu_start,
     })

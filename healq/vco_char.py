@@ -16,7 +16,7 @@ __all__ = [
     "amplitude_drift", "measure_run", "next_control", "simulate", "settle_point", "run_points",
     "frequency", "tuning_curve", "differential_peak", "band_overlap_steps", "local_slope",
     "largest_step_near", "window_slopes", "smallest_slope", "worst_amplitude", "settling_time",
-    "enable_run",
+    "enable_run", "first_control", "predict_control", "track_points",
 ]
 
 BANDS = 8
@@ -35,6 +35,19 @@ ASSUMED_SLOPE = -1.5
 MAX_VC_STEP_V = 0.15
 TIMEOUT_S = 900
 ENABLE_AT_S = 1e-9
+# Tracked points keep the settled runs' window and take the coarsest step that an 8 GHz node allows.
+TRACK_TIMING = (STOP_S, SETTLE_S, 2.5e-12)
+TRACK_RUNS = 6
+# Start each search from these until the points before it show better values. At typical the
+# error fell about 1 V per volt of amplifier output, and the rest point rose about 0.2 V per volt
+# of vctrl and 2 mV a band.
+TRACK_SLOPE = -1.0
+TRACK_CONTROL_GAIN = 0.2
+TRACK_BAND_GAIN = 0.002
+# amp_ctrl rested near 0.34, 0.55 and 0.69 V at 1.14, 1.2 and 1.26 V over the corners, so a first guess
+# follows the supply at 2.9 V per volt.
+FIRST_GUESS_V = 0.55
+FIRST_GUESS_PER_VDD = 2.9
 DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "vco.spice")
 VECTORS = ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)", "i(vamp)",
            "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)"]
@@ -221,33 +234,38 @@ def next_control(history, assumed_slope=ASSUMED_SLOPE, max_step=MAX_VC_STEP_V):
     return guess
 
 
-def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None):
+def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, stop=STOP_S, settle=SETTLE_S,
+             max_step=MAX_STEP_S):
     """One run from the amplifier output vc; returns the figures of measure_run."""
     os.makedirs(workdir, exist_ok=True)
     vdd = header_vdd(header)
     if vc is None:
         vc = vdd - FIRST_VC_BELOW_VDD_V
     header = _header_at(workdir, os.path.abspath(header), temp)
-    deck = bench_deck(os.path.abspath(header), os.path.abspath(netlist), band, vctrl, vc)
-    result = measure_run(_run_deck(workdir, deck, VECTORS, STOP_S))
+    deck = bench_deck(os.path.abspath(header), os.path.abspath(netlist), band, vctrl, vc, stop, max_step)
+    result = measure_run(_run_deck(workdir, deck, VECTORS, stop), settle)
     result["start_vc"] = vc
     return result
 
 
-def settle_point(workdir, header, netlist, band, vctrl, temp=None, vc=None, slope=None):
-    """Search the amplifier output at which amp_ctrl holds still, and measure the point there."""
+def settle_point(workdir, header, netlist, band, vctrl, temp=None, vc=None, slope=None, runs=SEARCH_RUNS,
+                 timing=(STOP_S, SETTLE_S, MAX_STEP_S)):
+    """Search the amplifier output at which amp_ctrl holds still, and measure the point there.
+
+    timing is the (stop, settle, max_step) of every run.
+    """
     history = []
     result = None
-    for count in range(SEARCH_RUNS):
+    for count in range(runs):
         if history:
             vc = next_control(history, slope if slope is not None and len(history) == 1 else ASSUMED_SLOPE)
-        result = simulate(os.path.join(workdir, f"run{count}"), header, netlist, band, vctrl, temp, vc)
+        result = simulate(os.path.join(workdir, f"run{count}"), header, netlist, band, vctrl, temp, vc, *timing)
         vc = result["start_vc"]
         history.append((vc, result["error"]))
         if abs(result["error"]) <= ERROR_TOLERANCE_V and result["frequency"] is not None:
             break
     else:
-        raise MeasureError(f"{workdir}: amp_ctrl did not settle in {SEARCH_RUNS} runs "
+        raise MeasureError(f"{workdir}: amp_ctrl did not settle in {runs} runs "
                            f"(last error {result['error'] * 1e3:.1f} mV at vc {vc:.4f} V)")
     if result["tank_amplitude"] < MIN_AMPLITUDE_V:
         raise MeasureError(f"{workdir}: the oscillator did not start ({result['tank_amplitude']:.3g} V peak)")
@@ -298,6 +316,91 @@ def run_points(workdir, header, netlist, points, workers=WORKERS, report=None, s
         start = one(keys.pop(0), None)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(lambda key: one(key, start), keys))
+    return results
+
+
+def first_control(vdd):
+    """First guess of the amplifier output at which amp_ctrl rests, from the supply alone."""
+    return min(vdd - 0.3, max(0.15, FIRST_GUESS_V + FIRST_GUESS_PER_VDD * (vdd - 1.2)))
+
+
+def predict_control(settled, point, guess, gain=TRACK_CONTROL_GAIN, band_gain=TRACK_BAND_GAIN):
+    """First amplifier output for a (band, vctrl, temp) point from the settled points' outputs.
+
+    settled maps (band, vctrl, temp) to the output at which amp_ctrl held still. A point takes the
+    nearest band at its own control voltage and temperature, moved by the difference between the
+    two bands where both have settled under another condition, or else extrapolated from a second
+    band, or else moved by band_gain a band. Without such a band it takes its own band at the nearest control voltage, moved along
+    the slope that another band shows at that temperature (gain until one does), then its own
+    band and control voltage at another temperature, then the latest point, then guess.
+    """
+    band, vctrl, temp = point
+    if point in settled:
+        return settled[point]
+
+    def nearest(values, target):
+        return sorted(values, key=lambda value: (abs(value - target), value))
+
+    # same control voltage and temperature
+    bands = nearest([b for (b, v, t) in settled if v == vctrl and t == temp], band)
+    if bands:
+        first = bands[0]
+        base = settled[(first, vctrl, temp)]
+        others = sorted({(v, t) for (b, v, t) in settled if b == band} & {(v, t) for (b, v, t) in settled if b == first},
+                        key=lambda key: (key[1] != temp, abs(key[0] - vctrl), key[0], str(key[1])))
+        if others:
+            v, t = others[0]
+            return base + settled[(band, v, t)] - settled[(first, v, t)]
+        if len(bands) >= 2:
+            second = bands[1]
+            return base + (base - settled[(second, vctrl, temp)]) * (band - first) / (first - second)
+        return base + band_gain * (band - first)
+
+    # same band and temperature
+    controls = nearest([v for (b, v, t) in settled if b == band and t == temp], vctrl)
+    if controls:
+        slope = gain
+        for other in nearest(sorted({b for (b, v, t) in settled if t == temp}), band):
+            levels = nearest([v for (b, v, t) in settled if b == other and t == temp], vctrl)
+            if len(levels) >= 2:
+                slope = (settled[(other, levels[0], temp)] - settled[(other, levels[1], temp)]) / (levels[0] - levels[1])
+                break
+        return settled[(band, controls[0], temp)] + slope * (vctrl - controls[0])
+
+    # same band and control voltage at another temperature
+    for (b, v, t), value in settled.items():
+        if b == band and v == vctrl:
+            return value
+    if settled:
+        return list(settled.values())[-1]
+    return guess
+
+
+def track_points(workdir, header, netlist, points, report=None, vc=None, timing=TRACK_TIMING):
+    """Settle (band, vctrl, temp) points one after another, with (stop, settle, max_step) runs.
+
+    Each point starts from predict_control on the points before it (first_control without any), and
+    its search steps along the slope that the latest search at the same control voltage and
+    temperature found, because the slope changes most with those, so that most points need one run.
+    """
+    if vc is None:
+        vc = first_control(header_vdd(header))
+    settled = {}
+    slopes = {}
+    latest = TRACK_SLOPE
+    results = []
+    for band, vctrl, temp in points:
+        start = predict_control(settled, (band, vctrl, temp), vc)
+        folder = os.path.join(workdir, f"b{band}_v{vctrl * 1000:.0f}_{_tag(temp)}")
+        result = settle_point(folder, header, netlist, band, vctrl, temp, start, slopes.get((vctrl, temp), latest),
+                              TRACK_RUNS, timing)
+        settled[(band, vctrl, temp)] = result["start_vc"]
+        if result["slope"] is not None:
+            slopes[(vctrl, temp)] = latest = result["slope"]
+        results.append(result)
+        if report:
+            report(f"band {band} vctrl {vctrl:.4f} V {_tag(temp)}: {result['frequency'] / 1e9:.4f} GHz, "
+                   f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
     return results
 
 

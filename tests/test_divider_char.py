@@ -3,7 +3,6 @@ import pytest
 
 from healq.divider_char import (
     SPACINGS,
-    RootBracket,
     cycles_per_period,
     division_ratio,
     edge_rate,
@@ -15,6 +14,7 @@ from healq.divider_char import (
     mean_slope,
     measure_divider,
     quad_error_deg,
+    rest_point,
     trace_latency,
     worst_signed,
 )
@@ -260,34 +260,53 @@ def test_edge_rate_needs_edges():
 
 # amplitude loop search
 
-def test_bracket_finds_the_rest_point_of_a_saturating_loop():
-    def slope(x):
-        return np.tanh((0.613 - x) / 0.02)
-    bracket = RootBracket(0.45, slope(0.45), 0.9, slope(0.9))
-    for _ in range(12):
-        x = bracket.guess()
-        bracket.update(x, slope(x))
-    assert bracket.guess() == pytest.approx(0.613, abs=2e-4)
+def saturating_loop(rest, gain=30e6, ceiling=3.5e6):
+    """Slope of a control node that falls through zero at rest and saturates either side."""
+    calls = []
+
+    def measure(x):
+        calls.append(x)
+        return ceiling * np.tanh(gain * (rest - x) / ceiling)
+    return measure, calls
 
 
-def test_bracket_works_for_a_rising_function_too():
-    bracket = RootBracket(0.0, -2.0, 1.0, 6.0)
-    for _ in range(12):
-        x = bracket.guess()
-        bracket.update(x, (x - 0.25) * 8)
-    assert bracket.guess() == pytest.approx(0.25, abs=1e-6)
+def test_rest_point_of_a_saturating_loop():
+    for rest, gain, first in ((0.552, 33e6, 0.55), (0.338, 11e6, 0.376), (0.69, 56e6, 0.724), (0.45, 30e6, 0.7)):
+        measure, calls = saturating_loop(rest, gain)
+        found = rest_point(measure, 0.15, 0.95, first, -30e6, 8, 0.2e6, 4e-3, report=lambda text: None)
+        runs = len(calls)
+        print(f"rest {rest} V found at {found:.4f} V in {runs} runs from {first} V")
+        assert abs(measure(found)) < 0.2e6
+        assert found == pytest.approx(rest, abs=0.2e6 / gain)
+        assert runs <= (3 if abs(first - rest) < 0.05 else 6)
 
 
-def test_bracket_without_a_sign_change_fails():
+def test_rest_point_from_either_side_in_few_runs():
+    for first in (0.5, 0.6):
+        measure, calls = saturating_loop(0.552, 33e6)
+        assert rest_point(measure, 0.15, 0.95, first, -30e6, 8, 0.2e6, 4e-3, report=print) == pytest.approx(0.552, abs=7e-3)
+        assert len(calls) <= 3
+
+
+def test_rest_point_at_an_end_that_the_node_runs_to():
+    measure, _ = saturating_loop(0.05)
+    assert rest_point(measure, 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print) == pytest.approx(0.15)
+    measure, _ = saturating_loop(1.1)
+    assert rest_point(measure, 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print) == pytest.approx(0.95)
+
+
+def test_rest_point_fails_when_the_runs_run_out():
+    measure, calls = saturating_loop(0.552, 33e6)
     with pytest.raises(MeasureError):
-        RootBracket(0.0, 1.0, 1.0, 2.0)
+        rest_point(measure, 0.15, 0.95, 0.3, -30e6, 1, 0.2e6, 4e-3, report=print)
+    assert len(calls) == 1
+
+
+def test_rest_point_rejects_garbled_input():
     with pytest.raises(MeasureError):
-        RootBracket(1.0, -1.0, 0.0, 1.0)
-    bracket = RootBracket(0.0, -1.0, 1.0, 1.0)
+        rest_point(lambda x: float("nan"), 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print)
     with pytest.raises(MeasureError):
-        bracket.update(1.5, 0.3)
-    with pytest.raises(MeasureError):
-        bracket.update(0.5, float("nan"))
+        rest_point(lambda x: 0.0, 0.15, 0.95, 1.2, -30e6, 8, 0.2e6, 4e-3, report=print)
 
 
 def test_mean_slope_uses_its_window():
@@ -319,7 +338,7 @@ def test_header_without_libraries_fails():
 
 def divider_wave(q_late_deg=0.0, lane_q_late_deg=0.0, fb_ratio=32):
     """Waveforms of an ideal divider run: 8 GHz tank, 4 GHz bus and lanes, feedback chain."""
-    t = np.arange(0, 15.5e-9, 1e-12)
+    t = np.arange(0, 17.5e-9, 1e-12)
     vdd = 1.2
     period = 250e-12
 
@@ -359,6 +378,14 @@ def test_divider_figures_of_an_ideal_run():
 
 def test_divider_figures_see_a_wrong_count():
     assert measure_divider(divider_wave(fb_ratio=16), 1.2, True)["fb_ratio"] == 16.0
+
+
+def test_divider_figures_count_two_periods_or_fail():
+    wave = divider_wave()
+    assert measure_divider(wave, 1.2, True)["fb_counts"] == [32, 32]
+    short = {name: values[wave["time"] < 15.5e-9] for name, values in wave.items()}
+    with pytest.raises(MeasureError, match="two whole periods"):
+        measure_divider(short, 1.2, True)
 
 
 def test_divider_figures_fail_without_feedback_edges():

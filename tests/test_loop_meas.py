@@ -499,3 +499,101 @@ def test_centred_counts_reject_garbled():
         loop_meas.centred_counts(fb[:1], vco)
     with pytest.raises(MeasureError):
         loop_meas.centred_counts(fb[::-1], vco)
+
+
+# behavioural divider edges
+
+def test_phase_edges_known_offsets():
+    print("divider edges from a lagging and a leading phase")
+    t = np.arange(0, 20e-9, 37e-12)
+    late = loop_meas.phase_edges(t, np.full(t.size, -0.05), 250e6, 0.0)
+    assert late == pytest.approx((np.arange(5) + 0.05) * PERIOD, abs=1e-15)
+    early = loop_meas.phase_edges(t, np.full(t.size, 0.025), 250e6, 0.0)
+    assert early == pytest.approx((np.arange(1, 6) - 0.025) * PERIOD, abs=1e-15)
+    shifted = loop_meas.phase_edges(t, np.full(t.size, -0.05), 250e6, 0.25)
+    assert shifted[0] == pytest.approx(0.8 * PERIOD, abs=1e-15)
+
+
+def test_phase_edges_rejects_garbled():
+    t = np.arange(0, 20e-9, 50e-12)
+    with pytest.raises(MeasureError):
+        loop_meas.phase_edges(t, np.zeros(t.size - 1), 250e6, 0.0)
+    with pytest.raises(MeasureError):
+        loop_meas.phase_edges(t, np.full(t.size, np.nan), 250e6, 0.0)
+    with pytest.raises(MeasureError):
+        loop_meas.phase_edges(t[::-1], np.zeros(t.size), 250e6, 0.0)
+    with pytest.raises(MeasureError):
+        loop_meas.phase_edges(t, -2 * 250e6 * t, 250e6, 0.0)
+    with pytest.raises(MeasureError):
+        loop_meas.phase_edges(np.array([0.0, 9e-9]), np.zeros(2), 250e6, 0.0)
+
+
+def test_largest_offset_keeps_sign_in_both_orders():
+    print("largest edge offset, late and early")
+    edges = np.arange(10) * PERIOD
+    others = edges.copy()
+    others[3] += 4e-12
+    others[7] -= 9e-12
+    assert loop_meas.largest_offset(edges, others) == pytest.approx(-9e-12, abs=1e-18)
+    others[3], others[7] = edges[3] + 9e-12, edges[7] - 4e-12
+    assert loop_meas.largest_offset(edges, others) == pytest.approx(9e-12, abs=1e-18)
+    with pytest.raises(MeasureError):
+        loop_meas.largest_offset(edges, [])
+
+
+# runs resumed from a saved state
+
+def test_join_runs_in_order_and_rejects_overlap():
+    print("a run and its continuation")
+    first = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([0.0, 1.0, 2.0])}
+    second = {"time": np.array([2.5e-9, 3e-9]), "v(a)": np.array([3.0, 4.0])}
+    joined = loop_meas.join_runs(first, second)
+    assert joined["time"].tolist() == [0.0, 1e-9, 2e-9, 2.5e-9, 3e-9]
+    assert joined["v(a)"].tolist() == [0.0, 1.0, 2.0, 3.0, 4.0]
+    with pytest.raises(MeasureError):
+        loop_meas.join_runs(second, first)
+    with pytest.raises(MeasureError):
+        loop_meas.join_runs(first, {"time": second["time"], "v(b)": second["v(a)"]})
+    with pytest.raises(MeasureError):
+        loop_meas.join_runs(first, {"time": second["time"], "v(a)": np.array([3.0])})
+
+
+# pump-off search
+
+def test_next_preset_uses_the_secant_when_it_is_sane():
+    print("preset steps by Kvco, then by the secant")
+    assert loop_meas.next_preset([(0.6, 7.997e9)], 8e9, 1e9) == pytest.approx(0.603)
+    history = [(0.6, 7.997e9), (0.603, 7.9997e9)]
+    assert loop_meas.next_preset(history, 8e9, 1e9) == pytest.approx(0.603 + 0.3e6 / 0.9e9)
+    falling = [(0.6, 7.997e9), (0.603, 7.9967e9)]
+    assert loop_meas.next_preset(falling, 8e9, 1e9) == pytest.approx(0.603 + 3.3e6 / 1e9)
+    steep = [(0.6, 7.997e9), (0.603, 8.0045e9)]
+    assert loop_meas.next_preset(steep, 8e9, 1e9) == pytest.approx(0.603 - 4.5e6 / 1e9)
+    with pytest.raises(MeasureError):
+        loop_meas.next_preset([], 8e9, 1e9)
+    with pytest.raises(MeasureError):
+        loop_meas.next_preset([(0.6, 7.997e9)], 8e9, 0.0)
+
+
+# band search
+
+def test_bands_to_confirm_walks_to_the_nearest():
+    print("band search from the two middle bands")
+    freqs = {band: 7.7e9 + band * 0.1e9 for band in range(8)}
+    assert loop_meas.bands_to_confirm({3: freqs[3], 4: freqs[4]}, 8.02e9, 8) == [2]
+    assert loop_meas.bands_to_confirm({3: freqs[3], 4: freqs[4]}, 8.08e9, 8) == [5]
+    assert loop_meas.bands_to_confirm({2: freqs[2], 3: freqs[3], 4: freqs[4]}, 8.02e9, 8) == []
+    assert loop_meas.bands_to_confirm({6: freqs[6], 7: freqs[7]}, 8.5e9, 8) == []
+    assert loop_meas.bands_to_confirm({0: freqs[0], 1: freqs[1]}, 7.5e9, 8) == []
+    assert loop_meas.bands_to_confirm({4: freqs[4]}, 8.1e9, 8) == [3, 5]
+
+
+def test_bands_to_confirm_rejects_garbled():
+    with pytest.raises(MeasureError):
+        loop_meas.bands_to_confirm({}, 8e9, 8)
+    with pytest.raises(MeasureError):
+        loop_meas.bands_to_confirm({3: 8.0e9, 4: 7.9e9}, 8e9, 8)
+    with pytest.raises(MeasureError):
+        loop_meas.bands_to_confirm({8: 8.0e9}, 8e9, 8)
+    with pytest.raises(MeasureError):
+        loop_meas.bands_to_confirm({3: float("nan")}, 8e9, 8)

@@ -520,3 +520,223 @@ def test_local_gain_refuses_bad_curves():
         model.local_gain([0.48, 0.6, 0.6], [7.9e9, 8e9, 8.1e9], 0.5)
     with pytest.raises(model.ModelError):
         model.local_gain([0.48, 0.6, 0.72], [7.9e9, float("nan"), 8.1e9], 0.5)
+
+
+# band walk, tap interpolation and rest-point guesses
+
+WALK_MIDS = [7.706e9, 7.791e9, 7.880e9, 7.972e9, 8.068e9, 8.166e9, 8.268e9, 8.374e9]
+COUNT_HZ = 32 * 250e6 / 1024
+
+
+def walk(mids, start=(3, 4)):
+    measured = {band: mids[band] for band in start}
+    order = []
+    band = model.next_walk_band(measured, COUNT_HZ, 7.8e9, 8.2e9, len(mids))
+    while band is not None:
+        order.append(band)
+        measured[band] = mids[band]
+        band = model.next_walk_band(measured, COUNT_HZ, 7.8e9, 8.2e9, len(mids))
+    return measured, order
+
+
+def test_walk_stops_past_the_span_on_both_sides():
+    measured, order = walk(WALK_MIDS)
+    print("walk order", order)
+    # band 6 starts at 8.209 GHz and band 0 ends at 7.756 GHz, so neither 7 nor anything below 0 is run
+    assert order == [5, 6, 2, 1, 0]
+    shifted = [f - 60e6 for f in WALK_MIDS]
+    measured, order = walk(shifted)
+    assert order == [5, 6, 7, 2, 1]
+    assert 0 not in measured
+
+
+def test_walk_targets_match_the_whole_band_list():
+    for mids in (WALK_MIDS, [f - 60e6 for f in WALK_MIDS], [f + 45e6 for f in WALK_MIDS]):
+        measured, _ = walk(mids)
+        found = model.walk_targets(measured, COUNT_HZ, 7.8e9, 8.2e9)
+        whole = {band: model.band_targets(mids, band, COUNT_HZ, 7.8e9, 8.2e9) for band in range(len(mids))}
+        whole = {band: value for band, value in whole.items() if value}
+        assert found.keys() == whole.keys()
+        for band in found:
+            assert found[band] == pytest.approx(whole[band])
+
+
+@pytest.mark.parametrize("measured", [{3: 7.97e9}, {3: 7.97e9, 5: 8.16e9}, {3: 8.07e9, 4: 7.97e9},
+                                      {7: 8.3e9, 8: 8.4e9}, {3: 7.97e9, 4: float("nan")}])
+def test_walk_refuses_garbled_bands(measured):
+    with pytest.raises(model.ModelError):
+        model.next_walk_band(measured, COUNT_HZ, 7.8e9, 8.2e9, 8)
+
+
+def tank_frequency(band, volts, share=0.006):
+    # 1/f^2 from a fixed part per band and a varactor part whose weight changes linearly with the band
+    fixed = 1 / 7.7e9 ** 2 * (1 - 0.022 * band)
+    varactor = -0.5e-21 * (volts - 0.6) / 0.12 * (1 - share * band)
+    return (fixed + varactor) ** -0.5
+
+
+@pytest.mark.parametrize("volts", [0.48, 0.72])
+def test_interpolated_tap_recovers_a_linear_share(volts):
+    tapped = {band: (tank_frequency(band, 0.6), tank_frequency(band, volts)) for band in (1, 5)}
+    for band in (2, 3, 4):
+        found = model.interpolated_tap(band, tank_frequency(band, 0.6), tapped)
+        assert found == pytest.approx(tank_frequency(band, volts), rel=1e-9)
+    # the same answer with the measured bands given in the other order
+    reverse = dict(reversed(list(tapped.items())))
+    assert model.interpolated_tap(3, tank_frequency(3, 0.6), reverse) == pytest.approx(tank_frequency(3, volts), rel=1e-9)
+    # a tap shift taken from the wrong side would move the tap by more than half the tuning
+    wrong = model.interpolated_tap(3, tank_frequency(3, 0.6), {1: tapped[1][::-1], 5: tapped[5][::-1]})
+    assert abs(wrong - tank_frequency(3, volts)) > 100e6
+
+
+def test_interpolated_tap_refuses_bad_input():
+    tapped = {1: (7.8e9, 7.7e9), 5: (8.2e9, 8.1e9)}
+    for band, given in ((5, tapped), (0, tapped), (3, {1: tapped[1]}), (3, {1: (7.8e9, -1.0), 5: tapped[5]})):
+        with pytest.raises(model.ModelError):
+            model.interpolated_tap(band, 8.0e9, given)
+
+
+def test_predict_hold_follows_a_plane():
+    def plane(band, volts):
+        return 0.5 + 0.004 * band + 0.37 * (volts - 0.6)
+    points = [(band, 0.6, plane(band, 0.6)) for band in range(2, 6)] + [(2, 0.48, plane(2, 0.48))]
+    assert model.predict_hold(points, 5, 0.72) == pytest.approx(plane(5, 0.72), abs=1e-12)
+    assert model.predict_hold(points, 7, 0.6) == pytest.approx(plane(7, 0.6), abs=1e-12)
+    # one band only: no band direction, the control voltage direction still holds
+    single = [(3, 0.6, plane(3, 0.6)), (3, 0.48, plane(3, 0.48))]
+    assert model.predict_hold(single, 3, 0.72) == pytest.approx(plane(3, 0.72), abs=1e-12)
+    assert model.predict_hold(single[:1], 6, 0.72) == pytest.approx(plane(3, 0.6))
+    assert model.predict_hold([], 3, 0.6) is None
+    with pytest.raises(model.ModelError):
+        model.predict_hold([(3, 0.6)], 3, 0.6)
+    with pytest.raises(model.ModelError):
+        model.predict_hold([(3, 0.6, float("nan"))], 3, 0.6)
+
+
+def test_sweep_indices_land_on_every_voltage():
+    vdd = 1.14
+    volts = [vdd / 2 - 0.25 * vdd / 1.2, vdd / 2 - 0.12 * vdd / 1.2, vdd / 2, vdd / 2 + 0.12 * vdd / 1.2,
+             vdd / 2 + 0.25 * vdd / 1.2]
+    step, indices = model.sweep_indices(volts, 0.01 * vdd / 1.2)
+    assert indices == [0, 13, 25, 37, 50]
+    assert step == pytest.approx(0.0095)
+    with pytest.raises(model.ModelError):
+        model.sweep_indices(volts, 0.02 * vdd / 1.2)
+    with pytest.raises(model.ModelError):
+        model.sweep_indices(volts[::-1], 0.01 * vdd / 1.2)
+    with pytest.raises(model.ModelError):
+        model.sweep_indices(volts, 0.0)
+
+
+# tuning of the model bench, with the oscillator runs replaced by a known tank
+
+def load_bench():
+    import importlib.util
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "model.py")
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+class FakeCorner:
+    vdd = 1.2
+    vlo, vmid, vhi = 0.35, 0.6, 0.85
+    taps = (0.48, 0.72)
+    netlist = "cells.spice"
+
+    def header_at(self, temp):
+        return f"header_{temp:g}.spice"
+
+
+def test_bench_tuning_walks_taps_and_interpolates(monkeypatch, tmp_path):
+    bench = load_bench()
+    runs = []
+
+    def rest(band, vctrl):
+        return 0.55 + 0.004 * band + 0.37 * (vctrl - 0.6)
+
+    def simulate_point(folder, header, netlist, band, vctrl, hold, timing):
+        runs.append((band, round(vctrl, 4)))
+        return {"frequency": tank_frequency(band, vctrl) + 50e6, "error": 1.5 * (rest(band, vctrl) - hold),
+                "drift": 0.0, "tank_amplitude": 0.8, "start_vc": hold}
+    monkeypatch.setattr(bench, "simulate_point", simulate_point)
+    monkeypatch.setattr(bench, "say", lambda text: None)
+    mids, cases = bench.tune_temperature(FakeCorner(), str(tmp_path), -40, 0.6, -1.0)
+    print(sorted(set(runs)), len(runs))
+
+    # every serving band has a case, and only the outer ones had their taps run
+    serving = {c["band"] for c in cases}
+    tapped = {band for band, v in runs if v != 0.6}
+    assert tapped == {min(serving), max(serving)}
+    whole = [tank_frequency(band, 0.6) + 50e6 for band in range(8)]
+    expected = {band for band in range(8) if model.band_targets(whole, band, COUNT_HZ, 7.8e9, 8.2e9)}
+    assert serving == expected
+    for case in cases:
+        for (target, vlock), kvco in zip(case["locks"], case["kvco"]):
+            exact = tank_frequency(case["band"], vlock) + 50e6
+            assert exact == pytest.approx(target, abs=0.5e6)
+            slope = (tank_frequency(case["band"], vlock + 1e-4) - tank_frequency(case["band"], vlock - 1e-4)) / 2e-4
+            assert kvco == pytest.approx(slope, rel=0.02)
+    # the plane of rest points makes every point after the first few a single run
+    assert len(runs) <= len(set(runs)) + 4
+
+
+@pytest.mark.parametrize("rest", [0.50, 0.59])
+def test_bench_search_reports_the_zero_error_hold(monkeypatch, tmp_path, rest):
+    bench = load_bench()
+    holds = []
+
+    def simulate_point(folder, header, netlist, band, vctrl, hold, timing):
+        holds.append(hold)
+        return {"frequency": 8e9, "error": -1.2 * (hold - rest), "drift": 0.0, "tank_amplitude": 0.8,
+                "start_vc": hold}
+    monkeypatch.setattr(bench, "simulate_point", simulate_point)
+    result = bench.settle_at(str(tmp_path), "h", "n", 3, 0.6, 0.6, None)
+    print(holds, result["rest"])
+    assert abs(result["error"]) <= 2e-3
+    assert result["rest"] == pytest.approx(rest, abs=1e-6)
+    assert result["slope"] == pytest.approx(-1.2)
+    assert result["runs"] == len(holds)
+
+    # a search that never meets the tolerance, or an amplitude still moving, fails
+    monkeypatch.setattr(bench, "simulate_point", lambda *args: {"frequency": 8e9, "error": 0.05, "drift": 0.0,
+                                                                 "tank_amplitude": 0.8, "start_vc": args[-2]})
+    with pytest.raises(bench.MeasureError, match="did not settle"):
+        bench.settle_at(str(tmp_path), "h", "n", 3, 0.6, 0.6, None)
+
+    # an amplitude still moving in the short runs is searched again in long ones, and fails there too
+    timings = []
+
+    def moving(folder, header, netlist, band, vctrl, hold, timing):
+        timings.append(timing)
+        drift = 0.02 if timing == bench.SHORT_RUN or len(timings) > 3 else 0.0
+        return {"frequency": 8e9, "error": 0.0, "drift": drift, "tank_amplitude": 0.8, "start_vc": hold}
+    monkeypatch.setattr(bench, "simulate_point", moving)
+    result = bench.settle_at(str(tmp_path), "h", "n", 3, 0.6, 0.6, None)
+    assert timings == [bench.SHORT_RUN, bench.LONG_RUN] and result["runs"] == 2
+    with pytest.raises(bench.MeasureError, match="amplitude moves"):
+        bench.settle_at(str(tmp_path), "h", "n", 3, 0.6, 0.6, None)
+
+
+# worst case over the lock points
+
+def test_worst_case_picks_smallest_margin_in_both_orders():
+    cases = [{"margin": 61.0, "band": 3}, {"margin": 55.5, "band": 4}]
+    for order in (cases, cases[::-1]):
+        assert model.worst_case(order, lambda c: c["margin"], largest=False)["band"] == 4
+
+
+def test_worst_case_picks_largest_jitter_in_both_orders():
+    cases = [{"jitter": 0.7e-12, "band": 3}, {"jitter": 1.4e-12, "band": 5}]
+    for order in (cases, cases[::-1]):
+        assert model.worst_case(order, lambda c: c["jitter"], largest=True)["band"] == 5
+
+
+def test_worst_case_rejects_empty_and_missing_figures():
+    with pytest.raises(model.ModelError):
+        model.worst_case([], lambda c: c["margin"], largest=False)
+    with pytest.raises(model.ModelError):
+        model.worst_case([{"margin": float("nan")}, {"margin": 50.0}], lambda c: c["margin"], largest=False)
+    with pytest.raises(model.ModelError):
+        model.worst_case([{"margin": None}], lambda c: c["margin"], largest=False)

@@ -295,3 +295,86 @@ def test_estimate_closes_the_amplitude_loop():
     closed = noise_char.estimate(cycle, phases, sensitivity, slopes, synthetic_points(detector_gain=-0.6 + 0j), 25.0)
     assert open_loop["sources"]["tail_bias"] - closed["sources"]["tail_bias"] == pytest.approx(
         20 * math.log10(4), abs=0.01)
+
+
+# amp_ctrl rest point and band walk
+
+def test_hold_drift_of_a_known_ramp():
+    t = np.arange(0, 8e-9, 2.5e-12)
+    hold = 0.55 - 2e5 * t + 1e-4 * np.sin(2 * math.pi * 16e9 * t)
+    assert noise_char.hold_drift(t, hold, 4e-9) == pytest.approx(-2e-3, rel=0.02)
+    assert noise_char.hold_drift(t, 0.55 + 1e5 * t, 4e-9) == pytest.approx(1e-3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        noise_char.hold_drift(t, hold, 7.5e-9)
+    with pytest.raises(MeasureError):
+        noise_char.hold_drift(t, hold[:-1], 4e-9)
+    with pytest.raises(MeasureError):
+        noise_char.hold_drift(t, np.full(t.size, np.nan), 4e-9)
+
+
+def fake_search(rest, offset):
+    # The hold drifts towards its rest point, where the detector error equals the amplifier offset.
+    def search(workdir, header, netlist, band, vctrl, hold, count):
+        error = offset - 1.5 * (hold - rest)
+        drift = -1.0 * (hold - rest)
+        return drift, error
+    return search
+
+
+@pytest.mark.parametrize("rest, offset", [(0.55, -0.006), (0.39, -0.015)])
+def test_settle_starts_from_the_rest_point_not_the_zero_error(monkeypatch, tmp_path, rest, offset):
+    decks = []
+    monkeypatch.setattr(noise_char, "search_run", fake_search(rest, offset))
+    monkeypatch.setattr(noise_char, "run_deck", lambda folder, name, text: decks.append(text))
+    t = np.arange(0, 0.6e-9, 1e-12)
+    wave = 0.4 * np.sin(2 * math.pi * 8e9 * t)
+    monkeypatch.setattr(noise_char, "read_raw", lambda path: {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave})
+    _, zero_error, slope = noise_char.settle(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 1.2, print)
+    held = float(decks[-1].split(f"v({noise_char.HOLD})=")[1].split()[0])
+    print(f"settled from {held:.4f} V, zero error at {zero_error:.4f} V")
+    assert held == pytest.approx(rest, abs=1e-3)
+    assert abs(held - (rest + offset / 1.5)) > 3e-3
+    assert zero_error == pytest.approx(rest + offset / 1.5, abs=1e-6)
+    assert slope == pytest.approx(-1.5)
+
+
+def test_zero_error_hold_follows_the_detector_slope(monkeypatch, tmp_path):
+    # a detector error of -0.6 V per volt of hold, zero at 0.37 V, while the hold rests at 0.38 V
+    monkeypatch.setattr(noise_char, "search_run", lambda w, h, n, b, v, hold, c: (-1.0 * (hold - 0.38), -0.6 * (hold - 0.37)))
+    monkeypatch.setattr(noise_char, "run_deck", lambda folder, name, text: None)
+    t = np.arange(0, 0.6e-9, 1e-12)
+    wave = 0.4 * np.sin(2 * math.pi * 8e9 * t)
+    monkeypatch.setattr(noise_char, "read_raw", lambda path: {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave})
+    _, zero_error, slope = noise_char.settle(str(tmp_path), "h.spice", "n.spice", 4, 0.57, 1.14, print)
+    assert zero_error == pytest.approx(0.37, abs=1e-6)
+    assert slope == pytest.approx(-0.6)
+
+
+def test_settle_fails_without_a_rest_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(noise_char, "search_run", lambda *args: (0.02, 0.05))
+    with pytest.raises(MeasureError, match="no rest point"):
+        noise_char.settle(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 1.2, print)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_walk_stops_past_the_target(order):
+    mids = {0: 7.70e9, 1: 7.79e9, 2: 7.88e9, 3: 7.97e9, 4: 8.06e9, 5: 8.15e9, 6: 8.25e9, 7: 8.35e9}
+
+    def walk(start, target):
+        run = {start: mids[start]}
+        band = noise_char.next_band(run, target)
+        while band is not None:
+            run[band] = mids[band]
+            band = noise_char.next_band(dict(sorted(run.items(), reverse=order < 0)), target)
+        return sorted(run)
+    assert walk(4, 8e9) == [3, 4]
+    assert walk(4, 8.2e9) == [4, 5, 6]
+    assert walk(4, 7.6e9) == [0, 1, 2, 3, 4]
+    assert walk(4, 8.5e9) == [4, 5, 6, 7]
+    assert noise_char.nearest_band({b: mids[b] for b in walk(4, 8e9)}) == 3
+
+
+@pytest.mark.parametrize("run", [{}, {2: 7.9e9, 4: 8.1e9}, {3: 8.1e9, 4: 8.0e9}, {8: 8.4e9}])
+def test_band_walk_refuses_garbled_bands(run):
+    with pytest.raises(MeasureError):
+        noise_char.next_band(run)

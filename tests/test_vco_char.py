@@ -336,11 +336,13 @@ def test_run_points_keeps_order_and_seeds_groups(monkeypatch):
     assert calls == [(3, 0.6, None, 0.7, -1.0)]
 
 
-def fake_simulate(error_of, drift=0.0, amplitude=0.8):
-    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None):
+def fake_simulate(error_of, drift=0.0, amplitude=0.8, calls=None):
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing):
         vc = 0.6 if vc is None else vc
-        return {"start_vc": vc, "error": error_of(vc), "frequency": 8e9, "tank_amplitude": amplitude,
-                "drift": drift}
+        if calls is not None:
+            calls.append((band, vctrl, temp, vc, timing))
+        return {"start_vc": vc, "error": error_of(vc), "frequency": 8e9 + band * 1e8 + vctrl * 1e9,
+                "tank_amplitude": amplitude, "drift": drift}
     return simulate
 
 
@@ -366,3 +368,75 @@ def test_settle_point_failures(monkeypatch):
     monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.0, amplitude=0.05))
     with pytest.raises(MeasureError):
         vco_char.settle_point("unused", "h", "n", 4, 0.6)
+
+
+def test_predict_control_from_a_neighbour_band_and_its_difference():
+    settled = {(0, 0.6, None): 0.55, (0, 0.35, None): 0.45, (1, 0.6, None): 0.556}
+    for table in (settled, dict(reversed(list(settled.items())))):
+        # band 1 at vlo: band 0 at vlo, moved by the two bands' difference at vmid
+        assert vco_char.predict_control(table, (1, 0.35, None), None) == pytest.approx(0.456)
+        # band 2 at vmid: the line through bands 0 and 1
+        assert vco_char.predict_control(table, (2, 0.6, None), None) == pytest.approx(0.562)
+        # band 0 at vhi: along the slope from vlo to vmid, 0.4 V per volt
+        assert vco_char.predict_control(table, (0, 0.85, None), None) == pytest.approx(0.65)
+        # another temperature starts from the corner's own point
+        assert vco_char.predict_control(table, (1, 0.6, -40), None) == pytest.approx(0.556)
+
+
+def test_predict_control_defaults():
+    assert vco_char.predict_control({}, (0, 0.6, None), 0.61) == 0.61
+    assert vco_char.predict_control({}, (0, 0.6, None), None) is None
+    settled = {(4, 0.6, None): 0.55}
+    assert vco_char.predict_control(settled, (4, 0.6, None), None) == 0.55
+    assert vco_char.predict_control(settled, (4, 0.35, None), None) == pytest.approx(0.55 - 0.25 * vco_char.TRACK_CONTROL_GAIN)
+    assert vco_char.predict_control(settled, (2, 0.35, 125), None) == 0.55
+    assert vco_char.predict_control(settled, (7, 0.6, None), None) == pytest.approx(0.55 + 3 * vco_char.TRACK_BAND_GAIN)
+    assert vco_char.predict_control(settled, (1, 0.6, None), None) == pytest.approx(0.55 - 3 * vco_char.TRACK_BAND_GAIN)
+
+
+def rest_of(band, vctrl, temp):
+    return 0.5 + 0.004 * band + 0.2 * (vctrl - 0.6) + (0.0 if temp is None else -0.0005 * (temp - 25))
+
+
+def test_track_points_settles_each_point_in_order_with_few_runs(monkeypatch):
+    calls = []
+    points = [(band, v, None) for band in range(8) for v in (0.6, 0.35, 0.85)] + [(band, 0.6, 125) for band in range(8)]
+
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing):
+        vc = 0.6 if vc is None else vc
+        calls.append((band, vctrl, temp, vc, timing))
+        return {"start_vc": vc, "error": -1.1 * (vc - rest_of(band, vctrl, temp)), "frequency": 8e9 + band * 1e8 + vctrl * 1e9,
+                "tank_amplitude": 0.8, "drift": 0.0}
+
+    monkeypatch.setattr(vco_char, "simulate", simulate)
+    results = vco_char.track_points("unused", "h", "n", points, report=print, vc=0.6)
+    assert [r["frequency"] for r in results] == [8e9 + b * 1e8 + v * 1e9 for b, v, _ in points]
+    for (band, vctrl, temp), result in zip(points, results):
+        assert result["start_vc"] == pytest.approx(rest_of(band, vctrl, temp), abs=vco_char.ERROR_TOLERANCE_V / 1.1)
+    print(f"{len(calls)} runs for {len(points)} points")
+    assert len(calls) <= len(points) + 8
+    assert {timing for *_, timing in calls} == {vco_char.TRACK_TIMING}
+    calls.clear()
+    vco_char.track_points("unused", "h", "n", points[:2], vc=0.6, timing=(4e-9, 2e-9, 2.5e-12))
+    assert {timing for *_, timing in calls} == {(4e-9, 2e-9, 2.5e-12)}
+
+
+def test_track_points_fails_a_point_whose_amplitude_moves(monkeypatch):
+    monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.0, drift=0.011))
+    with pytest.raises(MeasureError, match="moves"):
+        vco_char.track_points("unused", "h", "n", [(0, 0.6, None)], vc=0.6)
+    monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.5))
+    with pytest.raises(MeasureError, match="did not settle"):
+        vco_char.track_points("unused", "h", "n", [(0, 0.6, None)], vc=0.6)
+
+
+def test_first_control_follows_the_supply(tmp_path, monkeypatch):
+    assert vco_char.first_control(1.2) == pytest.approx(0.55)
+    assert vco_char.first_control(1.14) == pytest.approx(0.376)
+    assert vco_char.first_control(1.26) == pytest.approx(0.724)
+    header = tmp_path / "header.spice"
+    header.write_text("* fast\n.temp -40\n.param vdd=1.26\n")
+    calls = []
+    monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.0, calls=calls))
+    vco_char.track_points(str(tmp_path), str(header), "n", [(0, 0.6, None)])
+    assert calls[0][3] == pytest.approx(0.724)
