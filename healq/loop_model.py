@@ -392,8 +392,8 @@ def gain_count(f_vmid_hz, f_tap_hz, side, n, fref_hz, window=GAIN_WINDOW_CYCLES,
 def pick_code(count, currents_ua=CODE_CURRENTS_UA, target=GAIN_TARGET):
     """Pump code whose count times current lies nearest the target, as the logic picks it.
 
-    The lowest code wins a tie. A count that is not positive, or a best product more than an
-    eighth of the target away, is a failed calibration.
+    The lowest code wins a tie. A count that is not positive, or a best product more than a
+    quarter of the target away, is a failed calibration.
     """
     if int(count) != count:
         raise ModelError(f"gain count must be whole, got {count}")
@@ -403,7 +403,7 @@ def pick_code(count, currents_ua=CODE_CURRENTS_UA, target=GAIN_TARGET):
         raise CalibrationError(f"gain count {count} shows no oscillator gain")
     differences = [abs(count * current - target) for current in currents_ua]
     code = int(np.argmin(differences))
-    if differences[code] > target // 8:
+    if differences[code] > target // 4:
         raise CalibrationError(f"gain count {count} lies outside what the pump codes can correct")
     return code
 

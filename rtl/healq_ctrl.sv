@@ -381,7 +381,7 @@ module healq_ctrl #(
               if (code_index == 3'd7) begin
                 icp <= difference < best_difference ? code_index : best_code;
                 if ((difference < best_difference ? difference : best_difference)
-                    > {11'd0, gain_target[15:3]})
+                    > {10'd0, gain_target[15:2]})
                   state <= FAIL;
                 else
                   state <= CLOSE;

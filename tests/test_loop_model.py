@@ -282,10 +282,13 @@ def test_pick_code_matches_the_logic_table():
     # 7188 / 110 = 65.3 and 7188 / 251 = 28.6 are the ends
     assert model.pick_code(65) == 0
     assert model.pick_code(29) == 7
+    # a quarter of 7188 is 1797, so 81 counts at 110 uA and 22 at 251 uA are the last accepted
+    assert model.pick_code(81) == 0
+    assert model.pick_code(22) == 7
 
 
 def test_pick_code_fails_where_the_logic_fails():
-    for count in (0, -3, 80, 20):
+    for count in (0, -3, 82, 21):
         with pytest.raises(model.CalibrationError):
             model.pick_code(count)
     with pytest.raises(model.ModelError):
