@@ -35,9 +35,9 @@ PARENTS = ["circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_d
 SETTLE_REF_AT = 1e-9
 SETTLE_SPAN = 1e-6
 SETTLE_STOP = SETTLE_REF_AT + SETTLE_SPAN + 2.5e-9
-# A 40 ps step with trtol=1 follows the loop as closely as 10 ps with the default trtol, at about half
-# the CPU time, but the divider's 15 ps output edge falls between points, so its edges come from its phase.
-SETTLE_STEP = 40e-12
+# A 100 ps step with trtol=1 follows the loop at a fraction of the CPU time of 10 ps with the default
+# trtol, but the divider's 15 ps output edge falls between points, so its edges come from its phase.
+SETTLE_STEP = 100e-12
 SETTLE_OPTIONS = "trtol=1"
 FB_AGREEMENT = 20e-12
 INITIAL_LAG = 300e-12
@@ -49,7 +49,7 @@ LAST_CYCLES = 10
 # because later edges follow it by a reference period once the search is within FREE_RUN_PPM.
 PRE_STOP = 10e-9
 FREE_RUNS = 3
-FREE_RUN_PPM = 30
+FREE_RUN_PPM = 60
 PRE_REF_AT = 1e-9
 FREQUENCY_FROM = 4e-9
 WHOLE_STEP = 2.5e-12

@@ -117,6 +117,8 @@ Runs at typical with one block's mismatch switched off at a time (four seeds) pu
 
 **Jitter misses at fast (open).** The model bench gives 2.02 ps at fast, of which the oscillator term is 1.99 ps, because the phase-noise estimate there is -80.9 dBc/Hz (see the phase-noise note). At the -103 dBc/Hz limit the oscillator term would be about 0.16 ps.
 
+**The gain calibration failed at fast, 125 °C, in band 7.** The model bench at fast stopped with a Kvco count of 74 (1154 MHz/V at the lock point), because the lowest pump code (110 µA) then misses the gain target by 13 % and the calibration allowed an eighth. The pump table is centred on 780 MHz/V while the measured slopes run to 1256 MHz/V at fast. The allowance is now a quarter of the target, which lets the end codes serve Kvco counts from 22 to 81. At fast the model bench then gave 6.23 MHz of bandwidth and 60.7° of phase margin as the worst cases (`signoff sim signoff/healq.toml model --corner fast`, schematic, model). Moving the pump table down by one step would centre it, but that needs a new pump code ladder.
+
 ## Loop bench, second cut
 
 **Enabling the pump moved vctrl by ±40 mV.** With the pump enabled 20 ns into the settling deck, its 2 pF replica node slewed up from 0.1 V and the dump node swung from 0.42 to 0.85 V, so vctrl moved for 60 to 80 ns. This explains the 62 mV rise of the first cut's ten cycles. The pump is now enabled from the operating point, so its servo and dump buffer start settled.

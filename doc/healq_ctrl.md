@@ -47,7 +47,7 @@ After reset is released the sequencer runs the steps below. The times are for a 
 
 Every change of band, hold or gain is followed by 96 cycles (1.5 µs) before a count starts. Each window adds about six cycles for its handshake. The logic bench locks 197 to 207 µs after reset (logic bench, no corner, model).
 
-The gain calibration raises cal_fail when a gain window times out, when the Kvco count is zero or negative, or when the best code still misses the gain target by more than a quarter. A quarter lets the end codes serve Kvco counts from 22 to 81. At those ends the model still gives a loop within its bandwidth and phase-margin rows. The pump code changes only while the pump is off, and the band changes only while the pump is off.
+The gain calibration raises cal_fail when a gain window times out, when the Kvco count is zero or negative, or when the best code still misses the gain target by more than a quarter. A quarter lets the end codes serve Kvco counts from 22 to 81. The highest count met so far is 74 on code 0 (model bench at fast, 125 °C, band 7), where the model gives 6.23 MHz of bandwidth and 60.7° of phase margin. The pump code changes only while the pump is off, and the band changes only while the pump is off.
 
 ## Lock and loss of lock
 
