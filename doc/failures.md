@@ -127,7 +127,7 @@ Runs at typical with one block's mismatch switched off at a time (four seeds) pu
 
 **vctrl drifted with the pump off.** Each detector pulse shared charge from the pump's idle nodes onto vctrl, about -2 mV a cycle with C2 at 1.7 pF and 57 mV in 10 ns with C2 at 1.0 pF. The pump-off runs hold vctrl through 10 Ω.
 
-**The whole loop ran below the characterised lock point.** At a fixed vctrl the oscillator falls about 5 MHz (600 ppm) over about 30 ns after start as the varactor bias settles, so the whole loop sat 300 to 1100 ppm below 32 fref. Up to three pump-off runs now step vctrl by the measured Kvco until the whole loop is within 30 ppm.
+**The whole loop ran below the characterised lock point.** At a fixed vctrl the oscillator falls about 5 MHz (600 ppm) over about 30 ns after start as the varactor bias settles, so the whole loop sat 300 to 1100 ppm below 32 fref. Up to three pump-off runs now step vctrl by the measured Kvco until the whole loop is within 60 ppm.
 
 **Edge counts read 31 and 33 with a correct divider,** because the feedback edges sit on oscillator edges. Counts are now taken between points midway between oscillator edges.
 
