@@ -8,7 +8,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from healq.corner import header_vdd  # noqa: E402
-from healq.divider_char import SPACINGS, divider_run, has_mismatch, settle_amplitude  # noqa: E402
+from healq.divider_char import (  # noqa: E402
+    SEARCH_HANDOFF_V_PER_S, SPACINGS, checked_divider_run, has_mismatch, settle_amplitude,
+)
 from healq.measure import MeasureError  # noqa: E402
 
 CURRENTS = {
@@ -44,13 +46,16 @@ def main():
         run = "without mismatch" if with_fb else f"mismatch sample {seed}"
 
         # settle the amplitude loop
+        # Only the mismatch samples hand a predicted rest point to the divider run, because a failed
+        # check costs another divider run, and with the feedback count that is as long as seven search runs.
         say(f"divider bench at {corner}, {run}: searching the amplitude loop's rest point")
-        vc = settle_amplitude(workdir / "search", header, netlist, vdd, report=say)
-        say(f"amplitude loop settles at {vc:.4f} V after {cpu_seconds():.0f} s of CPU")
+        handoff = 0.0 if with_fb else SEARCH_HANDOFF_V_PER_S
+        rest = settle_amplitude(workdir / "search", header, netlist, vdd, report=say, handoff=handoff)
+        say(f"amplitude loop starts at {rest.control_v:.4f} V after {cpu_seconds():.0f} s of CPU")
 
         # whole divider, with the feedback count in the run without mismatch
         say("running oscillator, dividers, bus drivers and lanes" + (" with the feedback count" if with_fb else ""))
-        result = divider_run(workdir / "divider", header, netlist, vdd, vc, with_fb)
+        result = checked_divider_run(workdir / "divider", header, netlist, vdd, rest, with_fb, report=say)
     except MeasureError as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
@@ -65,6 +70,7 @@ def main():
     say(f"vco_ghz = {result['frequency_hz'] / 1e9:.4f}")
     say(f"tank_amp_v = {result['tank_amplitude_v']:.4f}")
     say(f"amp_drift_mv = {result['amp_drift_v'] * 1e3:.3f}")
+    say(f"rest_slope_v_per_us = {result['rest_slope_v_per_s'] * 1e-6:+.3f}")
     say(f"buffer_swing_v = {result['buffer_swing_v']:.4f}")
     say(f"bus_swing_v = {result['bus_swing_v']:.4f}")
     say(f"bus_edge_rate_v_per_ns = {result['bus_edge_rate_v_per_s'] * 1e-9:.3f}")

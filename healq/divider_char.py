@@ -2,6 +2,7 @@
 
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -9,7 +10,7 @@ from healq.chain_char import differential_peak, stage_counts
 from healq.corner import control_window, header_vdd
 from healq.loop_meas import cycle_counts
 from healq.measure import MeasureError, crossings, frequency, read_wrdata, write_spiceinit
-from healq.vco_char import first_control, next_control
+from healq.vco_char import next_control
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -203,10 +204,17 @@ SEARCH_FROM_S = 3e-9
 SEARCH_RUNS = 8
 SEARCH_TOLERANCE_V = 4e-3
 SEARCH_STILL_V_PER_S = 0.2e6
-# The first step assumes that the slope falls 30 V/us per volt, its value near rest at typical, and
-# stops at 50 mV, because away from rest the slope saturates near 3.5 V/us.
-SEARCH_DERIVATIVE = -30e6
+# Rest points and slope derivatives of the three corners without mismatch. The supply stands in for the
+# corner, as it does for the oscillator bench's first guess.
+REST_VDD_V = (1.14, 1.2, 1.26)
+REST_GUESS_V = (0.352, 0.548, 0.690)
+REST_DERIVATIVE = (-10e6, -31e6, -69e6)
+# The first step stops at 50 mV, because away from rest the slope saturates near 3.5 V/us.
 SEARCH_FIRST_STEP_V = 0.05
+# A slope under 1 V/us lies where the derivative holds to about 10 %, so one step from there lands
+# within the still slope and the divider run checks it.
+SEARCH_HANDOFF_V_PER_S = 1.0e6
+DIVIDER_RUNS = 2
 PARENTS = ("circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_divider.spice",
            "benches/lane_load.spice")
 
@@ -263,13 +271,27 @@ def amplitude_slope(workdir, header, netlist, vdd, vc):
     return slope, amplitude
 
 
+class Rest(NamedTuple):
+    control_v: float
+    runs: list
+    at_end: bool = False
+
+
+def rest_guess(vdd):
+    """First control node value and slope derivative for the supply."""
+    if not 0.5 < vdd < 2.0:
+        raise MeasureError(f"implausible supply {vdd} V")
+    return float(np.interp(vdd, REST_VDD_V, REST_GUESS_V)), float(np.interp(vdd, REST_VDD_V, REST_DERIVATIVE))
+
+
 def rest_point(measure, low, high, first, derivative, runs, still, tolerance, report=print,
-               first_step=SEARCH_FIRST_STEP_V):
+               first_step=SEARCH_FIRST_STEP_V, handoff=0.0):
     """Control node value at which measure(x), the node's slope, is below still.
 
     The slope falls as x rises. Steps follow the secant through the last two runs, or derivative
-    for the first one, which is at most first_step long, and stay inside any bracket found. A node whose slope at low or high points
-    out of the range rests at that end.
+    for the first one, which is at most first_step long, and stay inside any bracket found. A node
+    whose slope at low or high points out of the range rests at that end. Once a slope is below
+    handoff, the next step is returned unmeasured, so the caller must check it.
     """
     if not low < first < high or not low < high:
         raise MeasureError(f"first guess {first:g} outside the search range {low:g} to {high:g}")
@@ -281,12 +303,12 @@ def rest_point(measure, low, high, first, derivative, runs, still, tolerance, re
             raise MeasureError(f"non-finite slope at {x:g}")
         history.append((x, f_x))
         if abs(f_x) < still:
-            return x
+            return Rest(x, history)
 
         # an end that the node runs past
         if (x <= low and f_x < 0) or (x >= high and f_x > 0):
             report(f"amplitude loop: no rest point in the search range, the control node runs to {x:.3f} V")
-            return x
+            return Rest(x, history, at_end=True)
 
         # a bracket narrower than the tolerance
         below = [v for v, f in history if f > 0]
@@ -294,22 +316,33 @@ def rest_point(measure, low, high, first, derivative, runs, still, tolerance, re
         if below and above and 0 < min(above) - max(below) < tolerance:
             slopes = dict(history)
             x_low, x_high = max(below), min(above)
-            return x_low - slopes[x_low] * (x_high - x_low) / (slopes[x_high] - slopes[x_low])
+            return Rest(x_low - slopes[x_low] * (x_high - x_low) / (slopes[x_high] - slopes[x_low]), history)
 
-        if len(history) == 1:
+        linear = abs(f_x) < handoff
+        if len(history) == 1 and not linear:
             x = next_control(history, derivative, first_step)
         else:
             x = next_control(history, derivative)
         x = min(high, max(low, x))
+
+        # hand off one step from a slope in the linear range
+        if linear:
+            report(f"amplitude loop: rest point predicted at {x:.4f} V, left to the divider run to check")
+            return Rest(x, history)
     last, f_last = history[-1]
     raise MeasureError(f"amplitude loop found no rest point in {runs} runs (last slope {f_last * 1e-6:+.3f} V/us "
                        f"at {last:.4f} V)")
 
 
-def settle_amplitude(workdir, header, netlist, vdd, report=print):
-    """Control node value at which the amplitude loop stands still."""
-    low, high = 0.15, vdd - 0.25
-    first = min(high - 0.05, max(low + 0.05, first_control(vdd)))
+def search_range(vdd):
+    return 0.15, vdd - 0.25
+
+
+def settle_amplitude(workdir, header, netlist, vdd, report=print, handoff=0.0):
+    """Control node value at which the amplitude loop stands still, or one step short of it with handoff."""
+    low, high = search_range(vdd)
+    guess, derivative = rest_guess(vdd)
+    first = min(high - 0.05, max(low + 0.05, guess))
     count = [0]
 
     def measure(x):
@@ -318,8 +351,32 @@ def settle_amplitude(workdir, header, netlist, vdd, report=print):
         report(f"amplitude loop: slope {slope * 1e-6:+.3f} V/us at {x:.4f} V, tank {amplitude:.3f} V")
         return slope
 
-    return rest_point(measure, low, high, first, SEARCH_DERIVATIVE, SEARCH_RUNS, SEARCH_STILL_V_PER_S,
-                      SEARCH_TOLERANCE_V, report)
+    return rest_point(measure, low, high, first, derivative, SEARCH_RUNS, SEARCH_STILL_V_PER_S,
+                      SEARCH_TOLERANCE_V, report, handoff=handoff)
+
+
+def run_until_still(run, rest, low, high, derivative, attempts, still, report=print):
+    """Result of run(x) once the control node's slope that it returns is below still.
+
+    run(x) gives (result, slope). A failed check moves x along the secant through the search runs
+    and the divider runs, and after attempts runs the search fails. A rest at a range end is not
+    checked, because the node would run past it.
+    """
+    if attempts < 1:
+        raise MeasureError("at least one run is needed")
+    history = list(rest.runs)
+    x = rest.control_v
+    for _ in range(attempts):
+        result, slope = run(x)
+        if not np.isfinite(slope):
+            raise MeasureError(f"non-finite slope at {x:g}")
+        report(f"amplitude loop: slope {slope * 1e-6:+.3f} V/us at {x:.4f} V in the divider run")
+        if rest.at_end or abs(slope) < still:
+            return result
+        history.append((x, slope))
+        x = min(high, max(low, next_control(history, derivative)))
+    raise MeasureError(f"amplitude loop still moves {slope * 1e-6:+.3f} V/us after {attempts} divider runs, "
+                       f"more than {still * 1e-6:.2f} V/us")
 
 
 QUAD_FROM_S = 1.5e-9
@@ -350,9 +407,10 @@ def divider_run(workdir, header, netlist, vdd, vc, with_fb):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)
-    stop_s = RESET_S + FB_PERIODS * 32 / 8e9 if with_fb else QUAD_STOP_S
-    nodes = ["outp", "outn", "ckp", "ckn", "ipl", "inl", "qpl", "qnl", "fb", "xfb.d2p", "xfb.d2n", "xfb.c2c",
-             "xfb.t2", AMP_NODE]
+    stop_s = RESET_S + FB_PERIODS * 32 / 8e9 if with_fb else max(QUAD_STOP_S, SEARCH_STOP_S)
+    nodes = ["outp", "outn", "ckp", "ckn", "ipl", "inl", "qpl", "qnl", AMP_NODE]
+    if with_fb:
+        nodes += ["fb", "xfb.d2p", "xfb.d2n", "xfb.c2c", "xfb.t2"]
     for lane in range(LANES):
         for plus, minus in lane_nodes(lane).values():
             nodes += [plus, minus]
@@ -370,6 +428,22 @@ def divider_run(workdir, header, netlist, vdd, vc, with_fb):
 
 
 def measure_divider(wave, vdd, with_fb):
+    """Figures of a divider run from QUAD_FROM_S to QUAD_STOP_S, or to its end with the feedback count.
+
+    rest_slope_v_per_s is taken over the search's own window, so it checks the rest point that the
+    run started from.
+    """
+    if "time" not in wave or f"v({AMP_NODE})" not in wave:
+        raise MeasureError("the divider run needs time and the amplitude loop's control node")
+    rest_slope = mean_slope(wave["time"], wave[f"v({AMP_NODE})"], SEARCH_FROM_S, SEARCH_STOP_S)
+
+    # cut the waveforms to the measurement window
+    end = wave["time"][-1] if with_fb else QUAD_STOP_S
+    if wave["time"][-1] < 0.999 * end:
+        raise MeasureError(f"the divider run ends at {wave['time'][-1]:g} s, before {end:g} s")
+    keep = wave["time"] <= end
+    wave = {name: np.asarray(values)[keep] for name, values in wave.items()}
+
     t = wave["time"]
     v = {name[2:-1]: values for name, values in wave.items() if name.startswith("v(")}
     result = {
@@ -381,6 +455,7 @@ def measure_divider(wave, vdd, with_fb):
         "bus_edge_rate_v_per_s": min(edge_rate(t, v["ipl"], v["inl"], QUAD_FROM_S),
                                      edge_rate(t, v["qpl"], v["qnl"], QUAD_FROM_S)),
         "amp_drift_v": float(v[AMP_NODE][-1] - v[AMP_NODE][np.searchsorted(t, QUAD_FROM_S)]),
+        "rest_slope_v_per_s": rest_slope,
     }
 
     # edge spacings at every lane
@@ -413,3 +488,17 @@ def measure_divider(wave, vdd, with_fb):
                  "d2n": v["xfb.d2n"], "c2c": v["xfb.c2c"], "t2": v["xfb.t2"], "fb": v["fb"]}
         result["stage_counts"] = stage_counts(t, chain, QUAD_FROM_S, vdd)
     return result
+
+
+def checked_divider_run(workdir, header, netlist, vdd, rest, with_fb, report=print):
+    """divider_run from the rest point, moved and run again while the control node still moves."""
+    low, high = search_range(vdd)
+    _, derivative = rest_guess(vdd)
+    count = [0]
+
+    def run(x):
+        result = divider_run(Path(workdir) / f"run{count[0]}", header, netlist, vdd, x, with_fb)
+        count[0] += 1
+        return result, result["rest_slope_v_per_s"]
+
+    return run_until_still(run, rest, low, high, derivative, DIVIDER_RUNS, SEARCH_STILL_V_PER_S, report)

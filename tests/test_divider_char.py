@@ -14,7 +14,10 @@ from healq.divider_char import (
     mean_slope,
     measure_divider,
     quad_error_deg,
+    Rest,
+    rest_guess,
     rest_point,
+    run_until_still,
     trace_latency,
     worst_signed,
 )
@@ -275,24 +278,31 @@ def test_rest_point_of_a_saturating_loop():
         measure, calls = saturating_loop(rest, gain)
         found = rest_point(measure, 0.15, 0.95, first, -30e6, 8, 0.2e6, 4e-3, report=lambda text: None)
         runs = len(calls)
-        print(f"rest {rest} V found at {found:.4f} V in {runs} runs from {first} V")
-        assert abs(measure(found)) < 0.2e6
-        assert found == pytest.approx(rest, abs=0.2e6 / gain)
+        print(f"rest {rest} V found at {found.control_v:.4f} V in {runs} runs from {first} V")
+        assert abs(measure(found.control_v)) < 0.2e6
+        assert found.control_v == pytest.approx(rest, abs=0.2e6 / gain)
+        assert [x for x, _ in found.runs] == calls[:runs]
+        assert not found.at_end
         assert runs <= (3 if abs(first - rest) < 0.05 else 6)
 
 
 def test_rest_point_from_either_side_in_few_runs():
     for first in (0.5, 0.6):
         measure, calls = saturating_loop(0.552, 33e6)
-        assert rest_point(measure, 0.15, 0.95, first, -30e6, 8, 0.2e6, 4e-3, report=print) == pytest.approx(0.552, abs=7e-3)
+        found = rest_point(measure, 0.15, 0.95, first, -30e6, 8, 0.2e6, 4e-3, report=print)
+        assert found.control_v == pytest.approx(0.552, abs=7e-3)
         assert len(calls) <= 3
 
 
 def test_rest_point_at_an_end_that_the_node_runs_to():
     measure, _ = saturating_loop(0.05)
-    assert rest_point(measure, 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print) == pytest.approx(0.15)
+    found = rest_point(measure, 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print)
+    assert found.control_v == pytest.approx(0.15)
+    assert found.at_end
     measure, _ = saturating_loop(1.1)
-    assert rest_point(measure, 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print) == pytest.approx(0.95)
+    found = rest_point(measure, 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print)
+    assert found.control_v == pytest.approx(0.95)
+    assert found.at_end
 
 
 def test_rest_point_fails_when_the_runs_run_out():
@@ -307,6 +317,89 @@ def test_rest_point_rejects_garbled_input():
         rest_point(lambda x: float("nan"), 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print)
     with pytest.raises(MeasureError):
         rest_point(lambda x: 0.0, 0.15, 0.95, 1.2, -30e6, 8, 0.2e6, 4e-3, report=print)
+
+
+def test_rest_point_hands_off_one_step_from_a_small_slope():
+    # 0.6 V/us at 0.55 V with 31 V/us per volt puts the rest at 0.5306 V
+    measure, calls = saturating_loop(0.5306, 31e6)
+    found = rest_point(measure, 0.15, 0.95, 0.55, -31e6, 8, 0.2e6, 4e-3, report=print, handoff=1e6)
+    assert calls == [0.55]
+    assert found.runs[0][1] == pytest.approx(-0.6e6, rel=0.02)
+    assert found.control_v == pytest.approx(0.5306, abs=1e-3)
+    assert abs(measure(found.control_v)) < 0.2e6
+
+
+def test_rest_point_hand_off_is_not_capped_by_the_first_step():
+    # slow corner: 0.8 V/us with 10 V/us per volt is an 80 mV step
+    measure, calls = saturating_loop(0.432, 10e6)
+    found = rest_point(measure, 0.15, 0.89, 0.352, -10e6, 8, 0.2e6, 4e-3, report=print, handoff=1e6)
+    assert len(calls) == 1
+    assert found.control_v == pytest.approx(0.432, abs=2e-3)
+
+
+def test_rest_point_keeps_searching_from_a_saturated_slope():
+    measure, calls = saturating_loop(0.45, 30e6)
+    found = rest_point(measure, 0.15, 0.95, 0.55, -30e6, 8, 0.2e6, 4e-3, report=print, handoff=1e6)
+    assert len(calls) >= 2
+    assert calls[1] == pytest.approx(0.50)
+    assert abs(measure(found.control_v)) < 0.2e6
+
+
+def test_rest_guess_follows_the_corner_supply():
+    assert rest_guess(1.2) == pytest.approx((0.548, -31e6))
+    assert rest_guess(1.14) == pytest.approx((0.352, -10e6))
+    assert rest_guess(1.26) == pytest.approx((0.690, -69e6))
+    assert rest_guess(1.17)[0] == pytest.approx(0.45)
+    assert rest_guess(1.5) == pytest.approx((0.690, -69e6))
+    with pytest.raises(MeasureError):
+        rest_guess(3.3)
+
+
+def checked_loop(rest, gain):
+    """run(x) of a divider run whose control node has the slope of saturating_loop."""
+    measure, calls = saturating_loop(rest, gain)
+
+    def run(x):
+        return {"control_v": x}, measure(x)
+    return run, calls
+
+
+def test_run_until_still_takes_a_run_that_holds_still():
+    run, calls = checked_loop(0.53, 31e6)
+    result = run_until_still(run, Rest(0.531, [(0.55, -0.62e6)]), 0.15, 0.95, -31e6, 2, 0.2e6, report=print)
+    assert result["control_v"] == 0.531
+    assert calls == [0.531]
+
+
+def test_run_until_still_moves_along_the_secant_after_a_failed_check():
+    # The assumed derivative is half the true one, so the handed-off point stops halfway.
+    run, calls = checked_loop(0.50, 31e6)
+    first = 0.55 - 1.55e6 / 62e6
+    result = run_until_still(run, Rest(first, [(0.55, -1.55e6)]), 0.15, 0.95, -15.5e6, 2, 0.2e6, report=print)
+    assert len(calls) == 2
+    assert result["control_v"] == pytest.approx(0.50, abs=0.2e6 / 31e6)
+
+
+def test_run_until_still_fails_when_the_node_keeps_moving():
+    run, calls = checked_loop(0.40, 31e6)
+    with pytest.raises(MeasureError, match="still moves"):
+        run_until_still(run, Rest(0.55, [(0.60, -3.4e6)]), 0.15, 0.95, -31e6, 1, 0.2e6, report=print)
+    assert calls == [0.55]
+
+
+def test_run_until_still_leaves_a_rest_at_the_range_end_unchecked():
+    run, calls = checked_loop(0.05, 31e6)
+    result = run_until_still(run, Rest(0.15, [(0.15, -3e6)], at_end=True), 0.15, 0.95, -31e6, 2, 0.2e6,
+                             report=print)
+    assert result["control_v"] == 0.15
+    assert len(calls) == 1
+
+
+def test_run_until_still_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        run_until_still(lambda x: ({}, float("nan")), Rest(0.5, []), 0.15, 0.95, -31e6, 2, 0.2e6, report=print)
+    with pytest.raises(MeasureError):
+        run_until_still(lambda x: ({}, 0.0), Rest(0.5, []), 0.15, 0.95, -31e6, 0, 0.2e6, report=print)
 
 
 def test_mean_slope_uses_its_window():
@@ -394,3 +487,36 @@ def test_divider_figures_fail_without_feedback_edges():
     with pytest.raises(MeasureError):
         measure_divider(wave, 1.2, True)
     assert measure_divider(wave, 1.2, False)["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_divider_figures_of_a_sample_stop_at_the_quadrature_window():
+    wave = divider_wave()
+    wave = {name: values[wave["time"] <= 5e-9] for name, values in wave.items()}
+    late = wave["time"] > 4.6e-9
+    assert measure_divider(wave, 1.2, False)["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+    wave["v(l1qp)"] = np.where(late, 1.2, wave["v(l1qp)"])
+    wave["v(l1qn)"] = np.where(late, 1.2, wave["v(l1qn)"])
+    wave["i(vosc)"] = np.where(late, -1.0, wave["i(vosc)"])
+    result = measure_divider(wave, 1.2, False)
+    assert result["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert result["currents_a"]["vosc"] == pytest.approx(2e-3)
+
+
+def test_divider_figures_give_the_control_node_slope_over_the_search_window():
+    wave = divider_wave()
+    t = wave["time"]
+    # a step before 3 ns and a -0.3 V/us ramp from 3 ns on
+    wave["v(xamp.vc)"] = np.where(t < 3e-9, 0.56, 0.55 - 0.3e6 * (t - 3e-9))
+    result = measure_divider(wave, 1.2, True)
+    assert result["rest_slope_v_per_s"] == pytest.approx(-0.3e6, rel=1e-3)
+    assert result["amp_drift_v"] == pytest.approx(-0.01 - 0.3e6 * (t[-1] - 3e-9), rel=1e-3)
+
+
+def test_divider_figures_need_the_control_node_to_5_ns():
+    wave = divider_wave()
+    short = {name: values[wave["time"] <= 4.5e-9] for name, values in wave.items()}
+    with pytest.raises(MeasureError):
+        measure_divider(short, 1.2, False)
+    del wave["v(xamp.vc)"]
+    with pytest.raises(MeasureError):
+        measure_divider(wave, 1.2, False)
