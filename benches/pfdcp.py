@@ -13,15 +13,19 @@ from healq.measure import MeasureError, mean_power_w, read_wrdata, spur_dbc, wri
 from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
 from healq.divider_char import has_mismatch
-from healq.pump_char import (CODES, code_bits, code_steps_pct, filter_resistance, hysteresis_v,
-                             icpr_errors_pct, mean_current, mismatch_pct, next_delay, overlap_s,
-                             read_points, ripple_amplitude, trip_points, worst)
+from healq.pump_char import (CODES, check_sweeps, code_bits, code_steps_pct, filter_resistance,
+                             hysteresis_v, icpr_errors_pct, mean_current, mismatch_pct, next_delay,
+                             overlap_s, read_points, rest_control, ripple_amplitude, start_control,
+                             trip_points, worst)
 
 FREF_HZ = 250e6
 PERIOD_S = 1 / FREF_HZ
 EDGE_S = 25e-12
 FIRST_EDGE_S = 0.5e-9
-SETTLE_PERIODS = 1.5
+# Start measuring half a period after the first edge. At the servoed delay the ripple and the mean charge
+# there differ from those a period later by under 0.05 % and 0.003 fC (typ, slow, fast and two mismatch
+# samples).
+SETTLE_PERIODS = 0.5
 # Measure one period only, because once settled the ripple repeats within 0.02 % from period to period.
 MEASURE_PERIODS = 1
 TAIL_PERIODS = 0.1
@@ -29,12 +33,14 @@ MAX_STEP_S = 5e-12
 FORCE_OHM = 10
 KVCO_STEP_V = 0.025
 SERVO_RUNS = 5
-# The mean charge moves 1.29 to 1.32 times the static pump current per second of fb delay (typ, slow,
-# fast and two mismatch samples), so the first step uses 1.3 times it and mostly lands within the tolerance.
-SERVO_GAIN = 1.3
+# Over the first measured period the mean charge moves 1.19 to 1.22 times the static pump current per
+# second of fb delay at typical with two mismatch samples (1.14 at slow, 1.27 at fast). The first step
+# uses 1.2 times it, so that the mismatch samples mostly land within the tolerance.
+SERVO_GAIN = 1.2
 # Only the end bands are run, because Kvco at vmid rises steadily from band 0 to band 7
 # (630 to 698 MHz/V at typical before amplitude control) and each point costs minutes with amp_ctrl.
-KVCO_BANDS = (0, 7)
+# Band 7 goes first, so that its points start from the closest amplifier outputs.
+KVCO_BANDS = (7, 0)
 # Stop Kvco runs at 4 ns and measure from 2 ns, which moved Kvco by under 0.5 % at typical against 5 and 3 ns.
 KVCO_TIMING = (4e-9, 2e-9, 2.5e-12)
 SERVO_TOLERANCE_S = 0.1e-12
@@ -46,6 +52,7 @@ WINDOW_SPAN_V = 0.04
 WINDOW_RAMP_S = 4e-6
 WINDOW_STEP_S = 5e-9
 LEVELS = ("vlo", "vmid", "vhi")
+STATES = ("up", "dn")
 BLOCKS = ("bias_gen", "ref_rx", "pfd", "cp", "vctrl_ref", "lock_sense", "window_cmp")
 
 # bias_gen outputs other than icp end in diodes like their consumers' own
@@ -56,8 +63,10 @@ def progress(text):
     print(text.replace("=", ":"), flush=True)
 
 
-def common(header, netlist, code=DEFAULT_CODE):
-    code_sources = "\n".join(f"Vicp{k} icp{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(code_bits(code)))
+def common(header, netlist, code_sources=None):
+    if code_sources is None:
+        bits = code_bits(DEFAULT_CODE)
+        code_sources = "\n".join(f"Vicp{k} icp{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits))
     loads = "\n".join(f"XMload_{name} b_{name} b_{name} 0 0 sg13_lv_nmos w=4u l=1u ng=2"
                       for name in OTHER_BIAS)
     outputs = " ".join(f"b_{name}" for name in OTHER_BIAS)
@@ -129,37 +138,68 @@ wrdata {data} ipump v(vctrl) v(up) v(dn) {" ".join("i" + block for block in BLOC
 """
 
 
-def static_deck(header, netlist, vdd, levels=LEVELS, codes=range(len(CODES))):
-    window = dict(zip(LEVELS, control_window(vdd)))
+def swept_code(vdd):
+    """Code bits as tables over one code source, for dc sweeps across the codes."""
+    lines = [f"Vcode code 0 {DEFAULT_CODE}"]
+    for bit in range(3):
+        table = ", ".join(f"{code}, {code_bits(code)[bit] * vdd:g}" for code in range(len(CODES)))
+        lines.append(f"Bicp{bit} icp{bit} 0 V = pwl(v(code), {table})")
+    return "\n".join(lines)
+
+
+def sweep_points(label, names):
+    """Control lines that echo the pump current of each point of the last dc sweep, in sweep order."""
+    lines = ["let current = i(vforce)", "let count = length(current)", f'echo "point {label}_count $&count"']
+    for index, name in enumerate(names):
+        sign = "-" if name.startswith("idn") else ""
+        lines += [f"let value = {sign}current[{index}]", f'echo "point {name} $&value"']
+    return lines
+
+
+def static_names(levels, codes):
+    """Point names of the static deck's sweeps, in sweep order: the window levels, then the codes."""
+    sweeps = {}
+    if levels:
+        sweeps["levels"] = [f"i{state}_{level}" for state in STATES for level in levels]
+    if codes:
+        sweeps["codes"] = [f"i{state}_code{code}" for state in STATES for code in range(len(CODES))]
+    if not sweeps:
+        raise MeasureError("a static run needs window levels or codes")
+    return sweeps
+
+
+def static_deck(header, netlist, vdd, levels=LEVELS, codes=True):
+    vlo, vmid, vhi = control_window(vdd)
+    names = static_names(levels, codes)
+
+    # Sweep the sources instead of altering them between op runs, because every op here falls back to
+    # gmin stepping while a sweep point starts from the one before it.
     steps = []
-    for state, (up, dn) in (("up", (vdd, 0)), ("dn", (0, vdd))):
-        steps.append(f"alter vup dc={up}\nalter vupb dc={vdd - up}\n"
-                     f"alter vdn dc={dn}\nalter vdnb dc={vdd - dn}")
-        sign = "" if state == "up" else "-"
-        for label in levels:
-            steps.append(f"alter vforce dc={window[label]}\nop\nlet current = {sign}i(vforce)\n"
-                         f"echo \"point i{state}_{label} $&current\"")
+    if tuple(levels) == LEVELS:
+        steps.append(f"dc vforce {vlo:.6f} {vhi:.6f} {(vhi - vlo) / 2:.6f} vstate 0 {vdd} {vdd}")
+    elif tuple(levels) == ("vmid",):
+        steps += [f"alter vforce dc={vmid:.6f}", f"dc vstate 0 {vdd} {vdd}"]
+    elif levels:
+        raise MeasureError(f"no sweep for the levels {', '.join(levels)}")
+    if levels:
+        steps += sweep_points("levels", names["levels"])
+
     # sweep the codes at vmid
-    steps.append(f"alter vforce dc={window['vmid']}")
-    for code in codes:
-        steps.append("\n".join(f"alter vicp{k} dc={bit * vdd}" for k, bit in enumerate(code_bits(code))))
-        for state, (up, dn) in (("up", (vdd, 0)), ("dn", (0, vdd))):
-            sign = "" if state == "up" else "-"
-            steps.append(f"alter vup dc={up}\nalter vupb dc={vdd - up}\n"
-                         f"alter vdn dc={dn}\nalter vdnb dc={vdd - dn}\n"
-                         f"op\nlet current = {sign}i(vforce)\n"
-                         f"echo \"point i{state}_code{code} $&current\"")
+    if codes:
+        steps += [f"alter vforce dc={vmid:.6f}", f"dc vcode 0 {len(CODES) - 1} 1 vstate 0 {vdd} {vdd}"]
+        steps += sweep_points("codes", names["codes"])
     sweep = "\n".join(steps)
     return f"""pfdcp static currents
-{common(header, netlist)}
-* switch states, held through 50 ohm
-Vup up_src 0 0
+{common(header, netlist, swept_code(vdd))}
+* switch states from one source, up at 0 and down at vdd, held through 50 ohm
+Vstate state 0 0
+Eup up_src 0 vdd state 1
 Rup up_src up 50
-Vupb upb_src 0 {vdd}
+Eupb upb_src 0 state 0 1
 Rupb upb_src upb 50
-Vdn dn_src 0 0
+Edn dn_src 0 state 0 1
 Rdn dn_src dn 50
-Vdnb dnb_src 0 {vdd}
+Ednb dnb_src 0 vdd state 1
 Rdnb dnb_src dnb 50
 
 * pump into a low-impedance forcing source
@@ -238,16 +278,20 @@ def run_deck(workdir, name, text):
     return output
 
 
-def static_currents(workdir, header_text, netlist, vdd, label, levels=LEVELS, codes=range(len(CODES))):
+def static_currents(workdir, header_text, netlist, vdd, label, levels=LEVELS, codes=True):
     header = os.path.join(workdir, f"header_{label}.spice")
     with open(header, "w") as handle:
         handle.write(header_text)
-    points = read_points(run_deck(workdir, f"static_{label}", static_deck(header, netlist, vdd, levels, codes)))
-    expected = [f"i{state}_{level}" for state in ("up", "dn") for level in levels]
-    expected += [f"i{state}_code{code}" for state in ("up", "dn") for code in codes]
-    missing = [name for name in expected + ["filter_g"] if name not in points]
-    if missing:
-        raise MeasureError(f"static run {label} lacks {', '.join(missing)}")
+    deck = static_deck(header, netlist, vdd, levels, codes)
+    points = read_points(run_deck(workdir, f"static_{label}", deck))
+
+    # check each sweep's length, because the names follow the sweep order
+    try:
+        check_sweeps(points, static_names(levels, codes))
+    except MeasureError as error:
+        raise MeasureError(f"static run {label}: {error}")
+    if "filter_g" not in points:
+        raise MeasureError(f"static run {label} lacks filter_g")
     return points
 
 
@@ -263,18 +307,31 @@ def transient(workdir, header, netlist, vdd, delay, index):
 def oscillator_gain(workdir, header, netlist, vdd):
     """Larger local Kvco at vmid of the two end bands, the worst case for the spur."""
     vmid = control_window(vdd)[1]
-    points = [(band, vmid + sign * KVCO_STEP_V, None) for band in KVCO_BANDS for sign in (-1, 1)]
-    runs = vco_char.track_points(os.path.join(workdir, "kvco"), header, netlist, points, report=progress,
-                                 timing=KVCO_TIMING)
-    slopes = [vco_char.local_slope(runs[2 * index]["frequency"], runs[2 * index + 1]["frequency"], 2 * KVCO_STEP_V)
-              for index in range(len(KVCO_BANDS))]
-    return max(slopes)
+    settled = {}
+    slope = vco_char.TRACK_SLOPE
+    gains = []
+    for band in KVCO_BANDS:
+        frequencies = []
+        for vctrl in (vmid - KVCO_STEP_V, vmid + KVCO_STEP_V):
+            start = start_control(settled, band, vctrl, vco_char.first_control(vdd))
+            folder = os.path.join(workdir, "kvco", f"b{band}_v{vctrl * 1000:.0f}")
+            result = vco_char.settle_point(folder, header, netlist, band, vctrl, None, start, slope,
+                                           vco_char.TRACK_RUNS, KVCO_TIMING)
+            slope = result["slope"]
+            settled[(band, vctrl)] = (rest_control(result["start_vc"], result["error"], slope), slope)
+            frequencies.append(result["frequency"])
+            progress(f"band {band} vctrl {vctrl:.4f} V: {result['frequency'] / 1e9:.4f} GHz, "
+                     f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
+        gains.append(vco_char.local_slope(frequencies[0], frequencies[1], 2 * KVCO_STEP_V))
+        progress(f"Kvco of band {band} at vmid {gains[-1] / 1e6:.0f} MHz/V")
+    return max(gains)
 
 
 def corner_figures(workdir, header, header_text, netlist, vdd, static):
     """Pump currents over the window, code table at three temperatures and the comparator trips."""
-    cold = static_currents(workdir, header_at_temp(header_text, COLD_C), netlist, vdd, "cold")
-    hot = static_currents(workdir, header_at_temp(header_text, HOT_C), netlist, vdd, "hot")
+    # Run only the code sweep at both temperature ends, because no figure reads their window ends.
+    cold = static_currents(workdir, header_at_temp(header_text, COLD_C), netlist, vdd, "cold", ())
+    hot = static_currents(workdir, header_at_temp(header_text, HOT_C), netlist, vdd, "hot", ())
 
     # code table at the corner and at both temperature ends
     tables = {}
@@ -295,8 +352,9 @@ def corner_figures(workdir, header, header_text, netlist, vdd, static):
     mismatch_lo = mismatch_pct(static["iup_vlo"], static["idn_vlo"])
     mismatch_hi = mismatch_pct(static["iup_vhi"], static["idn_vhi"])
 
-    def icp_r(points):
-        return (points["iup_vmid"] + points["idn_vmid"]) / 2 * filter_resistance(points["filter_g"])
+    def icp_r(label):
+        currents, resistance = tables[label]
+        return currents[DEFAULT_CODE] * resistance
 
     figures = {
         "iup_vlo_ua": static["iup_vlo"] * 1e6,
@@ -305,9 +363,9 @@ def corner_figures(workdir, header, header_text, netlist, vdd, static):
         "idn_vhi_ua": static["idn_vhi"] * 1e6,
         "mismatch_pct": abs(worst([mismatch_lo, mismatch_hi])),
         "filter_r_kohm": filter_resistance(static["filter_g"]) / 1e3,
-        "icpr_v": icp_r(static),
-        "icpr_cold_v": icp_r(cold),
-        "icpr_hot_v": icp_r(hot),
+        "icpr_v": icp_r(""),
+        "icpr_cold_v": icp_r("_cold"),
+        "icpr_hot_v": icp_r("_hot"),
         "icpr_error_pct": worst(errors),
         "code_step_min_pct": min(steps),
         "code_step_max_pct": max(steps),
@@ -388,7 +446,7 @@ def main():
     if sample:
         progress("mismatch sample: the spur alone is measured; currents over the window, the code table "
                  "at three temperatures and the comparator trips are left to the run without mismatch")
-        static = static_currents(workdir, header_text, netlist, vdd, "corner", ("vmid",), ())
+        static = static_currents(workdir, header_text, netlist, vdd, "corner", ("vmid",), False)
     else:
         static = static_currents(workdir, header_text, netlist, vdd, "corner")
     icp = (static["iup_vmid"] + static["idn_vmid"]) / 2

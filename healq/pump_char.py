@@ -32,6 +32,21 @@ def read_points(log_text):
     return points
 
 
+def check_sweeps(points, sweeps):
+    """Raise unless each sweep echoed as many points as it has names, and every named point.
+
+    sweeps maps a sweep's label to its point names in sweep order, and the deck echoes the length
+    of each sweep as the point LABEL_count.
+    """
+    for label, names in sweeps.items():
+        count = points.get(f"{label}_count")
+        if count != len(names):
+            raise MeasureError(f"the {label} sweep has {count} points, not {len(names)}")
+        missing = [name for name in names if name not in points]
+        if missing:
+            raise MeasureError(f"the {label} sweep lacks {', '.join(missing)}")
+
+
 def mismatch_pct(i_up, i_down):
     """Up against down current, in percent of their mean."""
     if i_up <= 0 or i_down <= 0:
@@ -122,6 +137,45 @@ def filter_resistance(conductance):
     if not conductance > 0:
         raise MeasureError(f"filter conductance must be positive, got {conductance}")
     return 1.0 / conductance
+
+
+# oscillator gain
+
+# These set only where each amp_ctrl search starts. At a fixed amplifier output the error rose 0.25 to
+# 0.30 V per volt of vctrl in bands 0 and 7 (typ, slow and fast), and the rest point rose about 2 mV a
+# band at typical.
+ERROR_PER_VCTRL = 0.29
+REST_PER_BAND_V = 0.0021
+
+
+def rest_control(vc, error, slope):
+    """Amplifier output at which the amp_ctrl error would be zero, from one run and the error's slope."""
+    values = (vc, error, slope)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"bad amp_ctrl run ({vc}, {error}, {slope})")
+    if slope >= 0:
+        raise MeasureError(f"amp_ctrl error must fall as its output rises, slope {slope}")
+    return vc - error / slope
+
+
+def start_control(settled, band, vctrl, guess):
+    """First amplifier output for a band and vctrl from the points settled before it.
+
+    settled maps (band, vctrl) to (rest output, error slope). The same band at another vctrl is
+    moved by the error that the vctrl step makes, another band at the same vctrl by the band step.
+    """
+    same_band = sorted((abs(level - vctrl), level) for other, level in settled if other == band)
+    if same_band:
+        level = same_band[0][1]
+        rest, slope = settled[(band, level)]
+        if not slope < 0:
+            raise MeasureError(f"amp_ctrl error must fall as its output rises, slope {slope}")
+        return rest + ERROR_PER_VCTRL * (vctrl - level) / -slope
+    same_level = sorted((abs(other - band), other) for other, level in settled if level == vctrl)
+    if same_level:
+        other = same_level[0][1]
+        return settled[(other, vctrl)][0] + REST_PER_BAND_V * (band - other)
+    return guess
 
 
 # pump code
