@@ -54,11 +54,6 @@ PRE_REF_AT = 1e-9
 FREQUENCY_FROM = 4e-9
 WHOLE_STEP = 2.5e-12
 REST_CYCLES = 5
-# The stepped and unstepped runs resume from one saved state, taken on the low level of the
-# reference before the first stepped edge. Both sources share a corner there, so that the
-# source that resumes finds its next breakpoint.
-COMMON_LEAD = 0.5e-9
-SPLIT_LEAD = 0.3e-9
 STEP_LAG = 100e-12
 STEP_CYCLES = 10
 QUIET_HALF_WIDTH = 0.25e-9
@@ -133,17 +128,12 @@ def reference_pulse(start):
             f"{PERIOD / 2 - EDGE:g} {PERIOD:g})\nRref refsrc refin 50")
 
 
-def reference_edges(middles, vdd, corner=None):
-    """Reference source through 50 ohm, rising at each given time, with an extra corner on a low level."""
+def reference_edges(middles, vdd):
+    """Reference source through 50 ohm, rising at each given time."""
     points = [(0.0, 0.0)]
     for middle in middles:
         points += [(middle - EDGE / 2, 0.0), (middle + EDGE / 2, vdd),
                    (middle + PERIOD / 2 - EDGE / 2, vdd), (middle + PERIOD / 2 + EDGE / 2, 0.0)]
-    if corner is not None:
-        later = next((k for k, (time, _) in enumerate(points) if time > corner), len(points))
-        if not (0 < later < len(points) and points[later - 1][1] == 0.0 and points[later][1] == 0.0):
-            raise MeasureError(f"the shared corner at {corner:g} s does not lie on a low level")
-        points.insert(later, (corner, 0.0))
     points = [f"{time:.6e} {value:g}" if time else "0 0" for time, value in points]
     lines = [" ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
     return "Vref refsrc 0 PWL(" + "\n+ ".join(lines) + ")\nRref refsrc refin 50"
@@ -322,31 +312,12 @@ def whole_initial(tuning, vctrl):
             f" v(xtop.xamp.vc)={tuning['amp_vc']:.6f} v(xtop.xpfd.rstb)=0")
 
 
-def whole_deck(header, netlist, tuning, vctrl, sources, stop, pump_on, names, split=None):
-    """Whole loop from its operating point; with split, it stops there and saves its state."""
-    control = f"save {' '.join(names)}\n"
-    if split is not None:
-        control += f"stop when time > {split:.6e}\n"
-    control += (f"tran 1p {stop:g} 0 {WHOLE_STEP:g}\n"
-                f"wrdata whole.txt {' '.join(names)}")
-    if split is not None:
-        control += "\nsnsave state.bin"
+def whole_deck(header, netlist, tuning, vctrl, sources, stop, pump_on, names):
+    control = (f"save {' '.join(names)}\n"
+               f"tran 1p {stop:g} 0 {WHOLE_STEP:g}\n"
+               f"wrdata whole.txt {' '.join(names)}")
     return wrapper("whole loop on transistors", header, netlist, whole_params(tuning, pump_on), WHOLE_DECK,
                    sources=sources, initial=whole_initial(tuning, vctrl), control=control, parents=PARENTS)
-
-
-def resumed_deck(state, names):
-    # The circuit file's .save keeps the resumed plot to these vectors.
-    return f"""*ng_script
-.control
-set wr_singlescale
-set wr_vecnames
-snload circuit.spice {state}
-resume
-wrdata whole.txt {' '.join(names)}
-quit
-.endc
-"""
 
 
 def free_run(workdir, header, netlist, vdd, tuning, vctrl, tag):
@@ -386,7 +357,8 @@ WHOLE_NAMES = ["v(xtop.ref)", "v(xtop.fb)", "v(vctrl)", "v(xtop.xlf.nz)", "v(xto
 def step_runs(workdir, header, netlist, vdd, tuning, vctrl, free, pool):
     """Pump on from the start, reference on the feedback edges, then stepped ahead of them in one of two runs.
 
-    One run covers the rest cycles and saves its state, and the stepped and unstepped runs resume from it.
+    Both runs start from the operating point. Resuming both from one saved state was cheaper, but at
+    slow the restored run rang and lifted the tank amplitude from 0.79 to 1.0 V.
     """
     fb = free["fb"]
     if fb[0] < PRE_REF_AT:
@@ -397,45 +369,24 @@ def step_runs(workdir, header, netlist, vdd, tuning, vctrl, free, pool):
     detectors = {step: np.array(rest + [rest[-1] + k * PERIOD - step for k in range(1, STEP_CYCLES + 2)])
                  for step in (STEP_LAG, 0.0)}
     stop = detectors[0.0][-1] + PERIOD / 2
-    corner = rest[-1] - free["delay"] + PERIOD - STEP_LAG - EDGE / 2 - COMMON_LEAD
-    split = corner - SPLIT_LEAD
-    sources = {step: reference_edges(detector - free["delay"], vdd, corner) for step, detector in detectors.items()}
 
-    # rest cycles, saved at the split
-    folder = os.path.join(workdir, "whole_prefix")
-    state = os.path.join(folder, "state.bin")
-    for name in (state, os.path.join(folder, "whole.txt")):
-        if os.path.exists(name):
-            os.remove(name)
-    text = whole_deck(header, netlist, tuning, vctrl, sources[0.0], stop, True, WHOLE_NAMES, split)
-    prefix_seconds = run_ngspice(folder, "whole.spice", text)
-    prefix = read_wrdata(os.path.join(folder, "whole.txt"), WHOLE_NAMES)
-    if not (split < prefix["time"][-1] < corner) or not os.path.exists(state):
-        raise MeasureError(f"the rest cycles stopped at {prefix['time'][-1]:g} s, not just after {split:g} s")
-    say(f"whole_prefix: pump on, {prefix['time'][-1] * 1e9:.1f} ns in {prefix_seconds:.0f} s of CPU, state saved")
-
-    def resume(step):
+    def run(step):
         tag = "whole_step" if step else "whole_rest"
         folder = os.path.join(workdir, tag)
-        os.makedirs(folder, exist_ok=True)
-        saves = ".save " + " ".join(WHOLE_NAMES) + "\n.end\n"
-        text = circuit("whole loop on transistors", header, netlist, whole_params(tuning, True), WHOLE_DECK,
-                       sources=sources[step], initial=whole_initial(tuning, vctrl), parents=PARENTS)
-        with open(os.path.join(folder, "circuit.spice"), "w") as handle:
-            handle.write(text + saves)
         if os.path.exists(os.path.join(folder, "whole.txt")):
             os.remove(os.path.join(folder, "whole.txt"))
-        seconds = run_ngspice(folder, "whole.spice", resumed_deck(state, WHOLE_NAMES))
-        tail = read_wrdata(os.path.join(folder, "whole.txt"), WHOLE_NAMES)
-        if tail["time"][-1] < 0.999 * stop:
-            raise MeasureError(f"{tag}: run stopped at {tail['time'][-1]:g} s")
-        span = tail["time"][-1] - tail["time"][0]
-        say(f"{tag}: resumed at {tail['time'][0] * 1e9:.2f} ns, {span * 1e9:.1f} ns in {seconds:.0f} s of CPU, "
-            f"{seconds / (span * 1e9):.1f} s per simulated ns")
-        return loop_meas.join_runs(prefix, tail), seconds, seconds / (span * 1e9)
+        sources = reference_edges(detectors[step] - free["delay"], vdd)
+        text = whole_deck(header, netlist, tuning, vctrl, sources, stop, True, WHOLE_NAMES)
+        seconds = run_ngspice(folder, "whole.spice", text)
+        data = read_wrdata(os.path.join(folder, "whole.txt"), WHOLE_NAMES)
+        if data["time"][-1] < 0.999 * stop:
+            raise MeasureError(f"{tag}: run stopped at {data['time'][-1]:g} s")
+        say(f"{tag}: pump on, {stop * 1e9:.1f} ns in {seconds:.0f} s of CPU, "
+            f"{seconds / (stop * 1e9):.1f} s per simulated ns")
+        return data, seconds, seconds / (stop * 1e9)
 
-    runs = {step: pool.submit(resume, step) for step in (STEP_LAG, 0.0)}
-    return runs[STEP_LAG].result(), runs[0.0].result(), prefix_seconds
+    runs = {step: pool.submit(run, step) for step in (STEP_LAG, 0.0)}
+    return runs[STEP_LAG].result(), runs[0.0].result()
 
 
 def detector_edges(data, vdd, tag):
@@ -551,11 +502,11 @@ def main():
         f"(settling run) and {c2_whole * 1e12:.3f} pF (whole loop); "
         f"{pump_seconds + settle_ac + whole_ac:.0f} s of CPU")
 
-    # settling run beside the whole loop, two ngspice runs at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # settling run beside the whole loop, at most three ngspice runs at a time
+    with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, workdir, header, netlist, vdd, tuning, loop)
         vctrl, free = free_search(workdir, header, netlist, vdd, tuning)
-        (step_data, step_seconds, per_ns), (rest_data, rest_seconds, _), prefix_seconds = step_runs(
+        (step_data, step_seconds, per_ns), (rest_data, rest_seconds, _) = step_runs(
             workdir, header, netlist, vdd, tuning, vctrl, free[-1], pool)
         settled = settling.result()
     stepped = measure_step(step_data, rest_data, vdd, loop, tuning["kvco"])
@@ -590,7 +541,6 @@ def main():
         "cpu_pump_filter_s": pump_seconds + settle_ac + whole_ac,
         "cpu_settle_s": settled["seconds"],
         "cpu_free_run_s": sum(run["seconds"] for run in free),
-        "cpu_prefix_s": prefix_seconds,
         "cpu_step_s": step_seconds,
         "cpu_rest_s": rest_seconds,
         "cpu_s_per_ns": per_ns,

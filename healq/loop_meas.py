@@ -450,26 +450,6 @@ def largest_offset(edges, others):
     return float(offsets[np.argmax(np.abs(offsets))])
 
 
-# runs resumed from a saved state
-
-def join_runs(first, second):
-    """Waveforms of a run and of its continuation, as one."""
-    if set(first) != set(second) or "time" not in first:
-        raise MeasureError("the two runs hold different vectors")
-    head, tail = np.asarray(first["time"], dtype=float), np.asarray(second["time"], dtype=float)
-    if head.size < 2 or tail.size < 2:
-        raise MeasureError("each run needs two or more time points")
-    if not tail[0] > head[-1]:
-        raise MeasureError(f"the continuation starts at {tail[0]:g} s, not after {head[-1]:g} s")
-    joined = {}
-    for name in first:
-        a, b = np.asarray(first[name], dtype=float), np.asarray(second[name], dtype=float)
-        if a.shape != head.shape or b.shape != tail.shape:
-            raise MeasureError(f"vector {name} does not match its time points")
-        joined[name] = np.concatenate((a, b))
-    return joined
-
-
 # pump-off search
 
 def next_preset(history, target, kvco, spread=2.0):

@@ -541,23 +541,6 @@ def test_largest_offset_keeps_sign_in_both_orders():
         loop_meas.largest_offset(edges, [])
 
 
-# runs resumed from a saved state
-
-def test_join_runs_in_order_and_rejects_overlap():
-    print("a run and its continuation")
-    first = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([0.0, 1.0, 2.0])}
-    second = {"time": np.array([2.5e-9, 3e-9]), "v(a)": np.array([3.0, 4.0])}
-    joined = loop_meas.join_runs(first, second)
-    assert joined["time"].tolist() == [0.0, 1e-9, 2e-9, 2.5e-9, 3e-9]
-    assert joined["v(a)"].tolist() == [0.0, 1.0, 2.0, 3.0, 4.0]
-    with pytest.raises(MeasureError):
-        loop_meas.join_runs(second, first)
-    with pytest.raises(MeasureError):
-        loop_meas.join_runs(first, {"time": second["time"], "v(b)": second["v(a)"]})
-    with pytest.raises(MeasureError):
-        loop_meas.join_runs(first, {"time": second["time"], "v(a)": np.array([3.0])})
-
-
 # pump-off search
 
 def test_next_preset_uses_the_secant_when_it_is_sane():
