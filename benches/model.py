@@ -35,9 +35,16 @@ WALK_START = (3, 4)
 SHORT_RUN = (4.5e-9, 2.4e-9)
 LONG_RUN = (vco_char.STOP_S, vco_char.SETTLE_S)
 TUNING_STEP_S = 2.5e-12
-# starting guesses only, from the rest holds at typical and slow
-HOLD_PER_KELVIN_V = -0.6e-3
-HOLD_PER_VCTRL = 0.3
+# Starting guesses only, for amp_ctrl's rest hold in the tuning runs. Moved from the ISF run's
+# zero-error hold by -0.41 mV/K times the change of T and -1.2 uV/K^2 times the change of T^2, the
+# first rest hold came within 1 mV at typical and 13 mV at slow and fast. The detector error fell
+# 1.3 V per volt of hold at -40 C and 0.6 at 125 C at all three corners. At typical the rest hold
+# rose 1.2 and 5.2 mV a band and 0.24 and 0.36 V per volt of vctrl at -40 and 125 C.
+HOLD_PER_KELVIN_V = -0.41e-3
+HOLD_PER_KELVIN2_V = -1.2e-6
+ERROR_SLOPE = {COLD_C: -1.3, HOT_C: -0.6}
+HOLD_PER_BAND_V = {COLD_C: 1.2e-3, HOT_C: 5.2e-3}
+HOLD_PER_VCTRL = {COLD_C: 0.24, HOT_C: 0.36}
 SWEEP_STEP_V = 0.01
 WORKERS = 2
 TIMEOUT_S = 900
@@ -203,8 +210,10 @@ class Tuning:
             guess = model.predict_hold(holds, band, vctrl)
             if guess is None:
                 guess = self.first_hold
+            if len({b for b, _, _ in holds}) == 1:
+                guess += HOLD_PER_BAND_V[self.temp] * (band - holds[0][0])
             if len({v for _, v, _ in holds}) < 2:
-                guess += HOLD_PER_VCTRL * (vctrl - self.corner.vmid)
+                guess += HOLD_PER_VCTRL[self.temp] * (vctrl - self.corner.vmid)
             tag = f"b{band}_t{self.temp:g}_v{vctrl * 1000:.0f}".replace("-", "m")
             result = settle_at(os.path.join(self.folder, tag), self.header, self.corner.netlist, band, vctrl,
                                guess, self.slope)
@@ -272,17 +281,22 @@ def tune_temperature(corner, folder, temp, first_hold, first_slope):
     return mids, cases
 
 
+def rest_guess(zero_error_v, from_c, to_c):
+    """Guess of amp_ctrl's rest hold at to_c from the ISF run's zero-error hold at from_c."""
+    return (zero_error_v + HOLD_PER_KELVIN_V * (to_c - from_c)
+            + HOLD_PER_KELVIN2_V * (to_c ** 2 - from_c ** 2))
+
+
 def oscillator(corner, osc):
     """Tuning at both temperature ends, one temperature a worker.
 
     The first search at each temperature starts from the hold at which the ISF run's detector error
-    was zero, moved to that temperature, and steps along that run's error slope.
+    was zero, moved to that temperature, and steps along the error slope usual there.
     """
     folder = os.path.join(corner.workdir, "tuning")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(tune_temperature, corner, folder, temp,
-                            osc["hold_zero_error_v"] + HOLD_PER_KELVIN_V * (temp - osc["temp_c"]),
-                            osc["hold_error_slope"])
+                            rest_guess(osc["hold_zero_error_v"], osc["temp_c"], temp), ERROR_SLOPE[temp])
                 for temp in (COLD_C, HOT_C)]
         results = [job.result() for job in jobs]
     middles = {(band, temp): f for (mids, _), temp in zip(results, (COLD_C, HOT_C)) for band, f in mids.items()}
@@ -561,7 +575,8 @@ Xpfd ref fb up upb dn dnb vdd 0 pfd
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {1e-9 + 3.5 * period:g} 0 5p
+* two pulses after the first period; a third moved the overlap by 0.003 ps at typical
+tran 1p {1e-9 + 2.5 * period:g} 0 5p
 wrdata detector.txt v(ref) v(fb) v(up) v(dn)
 .endc
 .end
@@ -589,13 +604,12 @@ def oscillator_noise(corner):
     The upconverted flicker falls 30 dB a decade and every other source 20, all given at 1 MHz.
     """
     result = noise_char.oscillator_noise(os.path.join(corner.workdir, "isf"), corner.header, corner.netlist,
-                                         corner.vdd, report=lambda text: say(f"isf: {text}"))
+                                         corner.vdd, report=lambda text: say(f"isf: {text}"), one_run=True)
     total = result["pn_1mhz_dbc"]
     flicker = result["sources"]["upconverted"]
     white = model.rad2_to_dbc(model.dbc_to_rad2(total) - model.dbc_to_rad2(flicker))
     return {"pn_1mhz_dbc": total, "white_1mhz_dbc": float(white), "flicker_1mhz_dbc": flicker,
-            "hold_zero_error_v": result["hold_zero_error_v"], "hold_error_slope": result["hold_error_slope"],
-            "temp_c": result["temp_c"],
+            "hold_zero_error_v": result["hold_zero_error_v"], "temp_c": result["temp_c"],
             "cpu_s": result.get("cpu_s", float("nan"))}
 
 

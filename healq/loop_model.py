@@ -574,11 +574,12 @@ def band_targets(f_mid, band, count_hz, low_hz, high_hz):
 
 def next_walk_band(f_mid, count_hz, low_hz, high_hz, bands):
     """Next band whose vmid frequency the band walk needs, or None once every band that serves
-    low..high and both of its neighbours are known.
+    low..high is known with the neighbours that set its targets.
 
-    f_mid maps adjacent band numbers to their vmid frequency. The walk stops upwards at a band that
-    starts above high_hz and downwards at one that ends below low_hz, because band_targets then
-    needs nothing beyond it.
+    f_mid maps adjacent band numbers to their vmid frequency. Bands rise with their number, so a
+    band whose vmid lies a count or more above high_hz already serves up to high_hz whatever the next
+    band does, and that next band cannot serve. The walk therefore stops upwards at such a band and,
+    in the same way, downwards at a band a count or more below low_hz.
     """
     if len(f_mid) < 2:
         raise ModelError("the walk starts from two adjacent bands")
@@ -589,9 +590,9 @@ def next_walk_band(f_mid, count_hz, low_hz, high_hz, bands):
     if not all(math.isfinite(f) and f > 0 for f in mids) or any(b <= a for a, b in zip(mids, mids[1:])):
         raise ModelError("band frequencies must be positive and rise with the band")
     count = float(count_hz)
-    if order[-1] < bands - 1 and (mids[-2] + mids[-1]) / 2 - count < high_hz:
+    if order[-1] < bands - 1 and mids[-1] - count < high_hz:
         return order[-1] + 1
-    if order[0] > 0 and (mids[0] + mids[1]) / 2 + count > low_hz:
+    if order[0] > 0 and mids[0] + count > low_hz:
         return order[0] - 1
     return None
 

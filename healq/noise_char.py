@@ -505,32 +505,75 @@ def pair_cycle(table, times, samples=512):
 
 # bias-point noise
 
-def bias_point_deck(header, netlist, band, vctrl, values, f0, offset):
-    """Every free node held at its value at one instant of the cycle: the tank hard, the rest through
-    inductors that are open at both analysis frequencies."""
+def forcing_lines(values):
+    """Sources that hold every free node at values: the tank hard, the rest through inductors that
+    are open at both analysis frequencies. Returns the lines and the (source, value) pairs."""
     lines = [f"Vforcep outp 0 dc {values['outp']:.9g} ac 0.5", f"Vforcen outn 0 dc {values['outn']:.9g} ac 0.5 180",
              "Hsensep nhalf 0 Vforcep 0.5", "Hsensen nport nhalf Vforcen -0.5"]
+    sources = [("vforcep", values["outp"]), ("vforcen", values["outn"])]
     for k, (node, value) in enumerate(sorted(values.items())):
         if node in ("outp", "outn") or node.startswith("xcoil."):
             continue
         lines.append(f"Lforce{k} {node} nforce{k} {FORCE_H:g}")
         lines.append(f"Vforce{k} nforce{k} 0 dc {value:.9g}")
+        sources.append((f"vforce{k}", value))
+    return lines, sources
+
+
+def point_analyses(f0, offset, prefix="", gain_name="detector_gain"):
+    """Control lines of the five .noise runs and the detector-gain .ac run of one bias point, and the
+    raw files that they write."""
     analyses = [
-        (f"v(nport) Vforcep lin 1 {f0:.6g} {f0:.6g} 1", "port_rf.raw"),
-        (f"v(nport) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", "port_lf.raw"),
-        (f"v({GATES[0]},{REPLICA}) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", "gate.raw"),
-        (f"v({REPLICA}) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", "replica.raw"),
-        (f"v({TAIL_BIAS}) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", "tail.raw"),
+        (f"v(nport) Vforcep lin 1 {f0:.6g} {f0:.6g} 1", f"{prefix}port_rf.raw"),
+        (f"v(nport) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", f"{prefix}port_lf.raw"),
+        (f"v({GATES[0]},{REPLICA}) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", f"{prefix}gate.raw"),
+        (f"v({REPLICA}) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", f"{prefix}replica.raw"),
+        (f"v({TAIL_BIAS}) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", f"{prefix}tail.raw"),
     ]
-    control = ["set filetype=ascii"]
+    control = []
     for number, (analysis, raw) in enumerate(analyses):
         control += [f"noise {analysis}", f"setplot noise{number + 1}", f"write {raw}"]
 
     # tail bias per volt of differential tank swing, the amplitude loop's detector path
     control += [f"ac lin 1 {offset:.6g} {offset:.6g}", f"let gainr = real(v({TAIL_BIAS}))",
-                f"let gaini = imag(v({TAIL_BIAS}))", "echo detector_gain $&gainr $&gaini"]
+                f"let gaini = imag(v({TAIL_BIAS}))", f"echo {gain_name} $&gainr $&gaini"]
+    return control, [raw for _, raw in analyses]
+
+
+def bias_point_deck(header, netlist, band, vctrl, values, f0, offset):
+    """Every free node held at its value at one instant of the cycle."""
+    lines, _ = forcing_lines(values)
+    control, raws = point_analyses(f0, offset)
+    body = "\n".join(lines) + "\n.control\nset filetype=ascii\n" + "\n".join(control) + "\nquit\n.endc"
+    return wrapper(header, netlist, band, vctrl, body), raws
+
+
+def bias_points_deck(header, netlist, band, vctrl, instants, f0, offset):
+    """Every bias point in one deck: the forcing sources are altered to each instant's values in turn.
+
+    instants is a list of node-value dicts over the same nodes. Returns the deck, and for each point
+    its raw files and the name under which its detector gain is echoed.
+    """
+    if not instants:
+        raise MeasureError("no bias points")
+    lines, _ = forcing_lines(instants[0])
+    control = ["set filetype=ascii"]
+    files = []
+    for k, values in enumerate(instants):
+        if sorted(values) != sorted(instants[0]):
+            raise MeasureError(f"bias point {k} holds other nodes than the first")
+        _, sources = forcing_lines(values)
+        control += [f"alter {name} dc={value:.9g}" for name, value in sources]
+        gain_name = f"detector_gain_{k:02d}"
+        analyses, raws = point_analyses(f0, offset, f"point{k:02d}_", gain_name)
+        control += analyses
+
+        # Drop the point's plots once written, because every plot kept slows the later analyses. The
+        # next point's plots then take the names noise1 to noise5 again.
+        control.append("destroy all")
+        files.append((raws, gain_name))
     body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\nquit\n.endc"
-    return wrapper(header, netlist, band, vctrl, body), [raw for _, raw in analyses]
+    return wrapper(header, netlist, band, vctrl, body), files
 
 
 def contributions(data):
@@ -568,39 +611,54 @@ def group_of(path):
     return "tank_other"
 
 
-def detector_gain(output):
-    """Complex value that the bias-point deck echoes as detector_gain."""
-    found = re.search(r"^detector_gain\s+(\S+)\s+(\S+)\s*$", output, re.MULTILINE)
+def detector_gain(output, name="detector_gain"):
+    """Complex value that a bias-point deck echoes under name."""
+    found = re.search(rf"^{re.escape(name)}\s+(\S+)\s+(\S+)\s*$", output, re.MULTILINE)
     if not found:
-        raise MeasureError("the bias-point run printed no detector_gain")
+        raise MeasureError(f"the bias-point run printed no {name}")
     try:
         return complex(float(found.group(1)), float(found.group(2)))
     except ValueError:
-        raise MeasureError(f"unreadable detector_gain '{found.group(0)}'")
+        raise MeasureError(f"unreadable {name} '{found.group(0)}'")
 
 
-def bias_point_noise(workdir, header, netlist, band, vctrl, record, start, period, f0, points, report):
-    """Port and bias-node densities at uniform phases of one cycle of a saved record."""
+def point_densities(folder, raws, gain):
+    """Densities of one bias point from its five raw files, and its detector gain."""
+    rf_total, rf_devices, _ = contributions(read_raw(os.path.join(folder, raws[0])))
+    _, _, lf_flicker = contributions(read_raw(os.path.join(folder, raws[1])))
+    densities = [read_raw(os.path.join(folder, raw))["onoise_spectrum"][0] ** 2 for raw in raws[2:4]]
+    tail_total, tail_devices, _ = contributions(read_raw(os.path.join(folder, raws[4])))
+    return {"detector_gain": gain, "rf_total": rf_total, "rf": rf_devices, "flicker": lf_flicker,
+            "gate": densities[0], "replica": densities[1], "tail_bias": tail_total,
+            "tail_devices": tail_devices}
+
+
+def bias_point_noise(workdir, header, netlist, band, vctrl, record, start, period, f0, points, report,
+                     one_run=False):
+    """Port and bias-node densities at uniform phases of one cycle of a saved record.
+
+    With one_run, every point runs in one ngspice process, which saves the start-up of each.
+    """
     t = record["time"]
     grid = start + period * np.arange(points) / points
     if grid[-1] > t[-1] or grid[0] < t[0]:
         raise MeasureError("bias points fall outside the saved cycle")
     nodes = {node_name(v): values for v, values in record.items()
              if node_name(v) and node_name(v) not in DRIVEN_NODES and "#" not in node_name(v)}
+    instants = [{node: float(np.interp(instant, t, series)) for node, series in nodes.items()} for instant in grid]
     result = []
-    for k, instant in enumerate(grid):
-        values = {node: float(np.interp(instant, t, series)) for node, series in nodes.items()}
-        deck, raws = bias_point_deck(header, netlist, band, vctrl, values, f0, isf.OFFSET_HZ)
-        folder = os.path.join(workdir, f"point{k:02d}")
-        output = run_deck(folder, "point", deck)
-        rf_total, rf_devices, _ = contributions(read_raw(os.path.join(folder, raws[0])))
-        _, _, lf_flicker = contributions(read_raw(os.path.join(folder, raws[1])))
-        densities = [read_raw(os.path.join(folder, raw))["onoise_spectrum"][0] ** 2 for raw in raws[2:4]]
-        tail_total, tail_devices, _ = contributions(read_raw(os.path.join(folder, raws[4])))
-        densities.append(tail_total)
-        result.append({"detector_gain": detector_gain(output), "rf_total": rf_total, "rf": rf_devices, "flicker": lf_flicker, "gate": densities[0],
-                       "replica": densities[1], "tail_bias": densities[2],
-                       "tail_devices": tail_devices})
+    if one_run:
+        deck, files = bias_points_deck(header, netlist, band, vctrl, instants, f0, isf.OFFSET_HZ)
+        folder = os.path.join(workdir, "points")
+        output = run_deck(folder, "points", deck)
+        for raws, gain_name in files:
+            result.append(point_densities(folder, raws, detector_gain(output, gain_name)))
+    else:
+        for k, values in enumerate(instants):
+            deck, raws = bias_point_deck(header, netlist, band, vctrl, values, f0, isf.OFFSET_HZ)
+            folder = os.path.join(workdir, f"point{k:02d}")
+            output = run_deck(folder, "point", deck)
+            result.append(point_densities(folder, raws, detector_gain(output)))
     report(f"{points} bias points over one cycle, .noise at {f0 / 1e9:.3f} GHz and "
            f"{isf.OFFSET_HZ / 1e6:g} MHz")
     return result
@@ -718,11 +776,11 @@ def estimate(cycle, phases, sensitivity, slopes, points, temp):
     }
 
 
-def oscillator_noise(workdir, header, netlist, vdd, report=print):
+def oscillator_noise(workdir, header, netlist, vdd, report=print, one_run=False):
     """Phase-noise estimate of the oscillator at the corner that header sets.
 
     Runs at vmid in the band nearest 8 GHz. Returns figures in dBc/Hz at 1 MHz, with each source
-    under "sources", and the carrier frequency.
+    under "sources", and the carrier frequency. one_run runs the bias points in one ngspice process.
     """
     cpu_start = cpu_seconds()
     os.makedirs(workdir, exist_ok=True)
@@ -763,7 +821,7 @@ def oscillator_noise(workdir, header, netlist, vdd, report=print):
     record = states[band]
     start, stop = last_cycle(*tank(record))
     points = bias_point_noise(workdir, header, netlist, band, vmid, record, start, stop - start,
-                              1 / period, BIAS_POINTS, report)
+                              1 / period, BIAS_POINTS, report, one_run)
     result = estimate(cycle, phases, sensitivity, slopes, points, temp)
     ratio = cycle["overdrive"] / cycle["amplitude"]
     report(f"closed form: Vod {cycle['overdrive'] * 1e3:.0f} mV, gamma {result['gamma']:.2f}, "

@@ -545,16 +545,28 @@ def walk(mids, start=(3, 4)):
 def test_walk_stops_past_the_span_on_both_sides():
     measured, order = walk(WALK_MIDS)
     print("walk order", order)
-    # band 6 starts at 8.209 GHz and band 0 ends at 7.756 GHz, so neither 7 nor anything below 0 is run
-    assert order == [5, 6, 2, 1, 0]
-    shifted = [f - 60e6 for f in WALK_MIDS]
+    # band 6 lies 68 MHz above 8.2 GHz and band 1 9 MHz below 7.8 GHz, each more than a count
+    assert order == [5, 6, 2, 1]
+    shifted = [f - 65e6 for f in WALK_MIDS]
     measured, order = walk(shifted)
+    print("walk order, 65 MHz lower", order)
     assert order == [5, 6, 7, 2, 1]
     assert 0 not in measured
 
 
+def test_walk_takes_the_neighbour_of_a_band_within_a_count_of_the_span():
+    # band 1 at 7.795 GHz lies less than a count below 7.8 GHz, so band 0 may still serve
+    measured, order = walk([f + 4e6 for f in WALK_MIDS])
+    print("walk order, 4 MHz higher", order)
+    assert order == [5, 6, 2, 1, 0]
+
+
 def test_walk_targets_match_the_whole_band_list():
-    for mids in (WALK_MIDS, [f - 60e6 for f in WALK_MIDS], [f + 45e6 for f in WALK_MIDS]):
+    # every shift of the bands by 0.5 MHz steps over a band and a half either way
+    shifts = np.arange(-150e6, 150.1e6, 0.5e6)
+    walked = []
+    for shift in shifts:
+        mids = [f + shift for f in WALK_MIDS]
         measured, _ = walk(mids)
         found = model.walk_targets(measured, COUNT_HZ, 7.8e9, 8.2e9)
         whole = {band: model.band_targets(mids, band, COUNT_HZ, 7.8e9, 8.2e9) for band in range(len(mids))}
@@ -562,6 +574,8 @@ def test_walk_targets_match_the_whole_band_list():
         assert found.keys() == whole.keys()
         for band in found:
             assert found[band] == pytest.approx(whole[band])
+        walked.append(len(measured))
+    print(f"{len(shifts)} shifts, {min(walked)} to {max(walked)} bands walked")
 
 
 @pytest.mark.parametrize("measured", [{3: 7.97e9}, {3: 7.97e9, 5: 8.16e9}, {3: 8.07e9, 4: 7.97e9},

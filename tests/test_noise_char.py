@@ -1,4 +1,7 @@
 import math
+import os
+import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -378,3 +381,107 @@ def test_band_walk_stops_past_the_target(order):
 def test_band_walk_refuses_garbled_bands(run):
     with pytest.raises(MeasureError):
         noise_char.next_band(run)
+
+
+# bias points in one ngspice run
+
+def point_values(k):
+    return {"outp": 1.2 + 0.01 * k, "outn": 1.2 - 0.01 * k, "xcore.tail": 0.2 + 0.001 * k, "xamp.vc": 0.55,
+            "xcoil.mid": 1.2}
+
+
+def test_one_deck_alters_every_source_for_each_point():
+    instants = [point_values(k) for k in range(3)]
+    deck, files = noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, instants, 8e9, 1e6)
+    single, raws = noise_char.bias_point_deck("h.spice", "n.spice", 3, 0.6, instants[0], 8e9, 1e6)
+    head, control = deck.split(".control\n")
+    assert head == single.split(".control\n")[0]
+    for k, (point_raws, gain_name) in enumerate(files):
+        assert point_raws == [f"point{k:02d}_{raw}" for raw in raws]
+        assert f"echo {gain_name} " in control
+        for name, value in (("vforcep", 1.2 + 0.01 * k), ("vforcen", 1.2 - 0.01 * k)):
+            assert f"alter {name} dc={value:.9g}\n" in control
+    lines = control.splitlines()
+    assert sum(line.startswith("alter ") for line in lines) == 3 * 4
+    assert sum(line.startswith("noise ") for line in lines) == 3 * 5
+    assert lines.count("destroy all") == 3
+    assert lines.count("setplot noise1") == 3 and "setplot noise6" not in lines
+    assert not any("xcoil" in line for line in lines if line.startswith("alter"))
+
+
+def test_one_deck_refuses_points_over_other_nodes():
+    with pytest.raises(MeasureError):
+        noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, [], 8e9, 1e6)
+    moved = point_values(1)
+    moved["xamp.vpk"] = moved.pop("xamp.vc")
+    with pytest.raises(MeasureError, match="other nodes"):
+        noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, [point_values(0), moved], 8e9, 1e6)
+
+
+def test_detector_gain_by_name():
+    output = "detector_gain_00 -0.25 0.5\ndetector_gain_01 1.5e-1 -2\n"
+    assert noise_char.detector_gain(output, "detector_gain_01") == pytest.approx(0.15 - 2j)
+    assert noise_char.detector_gain(output, "detector_gain_00") == pytest.approx(-0.25 + 0.5j)
+    assert noise_char.detector_gain("detector_gain 3 -4\n") == pytest.approx(3 - 4j)
+    with pytest.raises(MeasureError, match="detector_gain_02"):
+        noise_char.detector_gain(output, "detector_gain_02")
+    with pytest.raises(MeasureError):
+        noise_char.detector_gain("detector_gain_00 x 1\n", "detector_gain_00")
+
+
+def fake_point_runs(monkeypatch):
+    # Each run writes raws whose densities follow the forced outp value, so that a swapped or
+    # repeated point shows.
+    def run(folder, name, text):
+        os.makedirs(folder, exist_ok=True)
+        blocks = text.split("destroy all") if name == "points" else [text]
+        output = []
+        for block in blocks:
+            found = re.search(r"(?:alter vforcep dc=|Vforcep outp 0 dc )(\S+)", block)
+            gain = re.search(r"echo (detector_gain\S*) ", block)
+            if not (found and gain):
+                continue
+            level = float(found.group(1))
+            for raw in re.findall(r"write (\S+)", block):
+                vectors = noise_vectors()
+                vectors["onoise_spectrum"] = level * 1e-9
+                vectors["onoise_n.xcore.xm1.nsg13_lv_nmos"] = level * 2e-9
+                write_raw(pathlib.Path(folder) / raw, vectors)
+            output.append(f"{gain.group(1)} {level} {-level}")
+        return "\n".join(output) + "\n"
+    monkeypatch.setattr(noise_char, "run_deck", run)
+
+
+def test_one_run_gives_the_points_of_separate_runs(monkeypatch, tmp_path):
+    fake_point_runs(monkeypatch)
+    t = np.arange(0, 0.2e-9, 1e-12)
+    record = {"time": t, "v(outp)": 1.2 + 0.4 * np.sin(2 * math.pi * 8e9 * t),
+              "v(outn)": 1.2 - 0.4 * np.sin(2 * math.pi * 8e9 * t), "v(xcore.tail)": 0.2 + 0 * t}
+    found = {}
+    for one_run in (False, True):
+        found[one_run] = noise_char.bias_point_noise(str(tmp_path / str(one_run)), "h.spice", "n.spice", 3, 0.6,
+                                                     record, 0.0, 125e-12, 8e9, 16, print, one_run)
+    assert len(found[True]) == 16
+    for apart, together in zip(found[False], found[True]):
+        assert together["rf_total"] == pytest.approx(apart["rf_total"], rel=1e-12)
+        assert together["detector_gain"] == pytest.approx(apart["detector_gain"], rel=1e-12)
+        assert together["rf"] == pytest.approx(apart["rf"], rel=1e-12)
+    outp = 1.2 + 0.4 * np.sin(2 * math.pi * np.arange(16) / 16)
+    assert [p["detector_gain"].real for p in found[True]] == pytest.approx(outp, abs=1e-3)
+    assert found[True][4]["rf_total"] == pytest.approx((1.6e-9) ** 2, rel=1e-3)
+
+
+def test_one_run_fails_on_a_missing_raw(monkeypatch, tmp_path):
+    fake_point_runs(monkeypatch)
+    real_read = noise_char.read_raw
+
+    def lose_one(path):
+        if "point05_tail" in path:
+            os.remove(path)
+        return real_read(path)
+    monkeypatch.setattr(noise_char, "read_raw", lose_one)
+    t = np.arange(0, 0.2e-9, 1e-12)
+    record = {"time": t, "v(outp)": 1.2 + 0.4 * np.sin(2 * math.pi * 8e9 * t), "v(outn)": 1.2 + 0 * t}
+    with pytest.raises(MeasureError, match="missing raw file"):
+        noise_char.bias_point_noise(str(tmp_path), "h.spice", "n.spice", 3, 0.6, record, 0.0, 125e-12, 8e9, 16,
+                                    print, one_run=True)
