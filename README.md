@@ -17,46 +17,46 @@ bias_gen: vdd/4 across an rppd, cascoded mirrors to every block
 
 ## Results
 
-This is the second cut. amp_ctrl holds the tank amplitude, iq_driver drives each 4 GHz bus, the pump has eight codes, the window comparators have hysteresis, and healq_ctrl calibrates the band and the loop gain around real-number models of the blocks. Nothing is drawn yet, so every transistor figure comes from the schematic. The figures come from one sign-off run (`signoff run signoff/healq.toml`) in a fresh clone, except the loop figures at slow, and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
+This is the second cut. amp_ctrl holds the tank amplitude, iq_driver drives each 4 GHz bus, the pump has eight codes, the window comparators have hysteresis, and healq_ctrl calibrates the band and the loop gain around real-number models of the blocks. Nothing is drawn yet, so every transistor figure comes from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit 758ad5b (`signoff run -j 6 signoff/healq.toml`), and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
 
 | Row (limit) | typ | slow | fast | Bench, source |
 |---|---|---|---|---|
-| range_low (≤ 7.8 GHz) | 7.465 GHz | 7.390 GHz | 7.484 GHz | vco, schematic |
-| range_high (≥ 8.2 GHz) | 8.621 GHz | 8.633 GHz | 8.552 GHz | vco, schematic |
-| band_overlap (≥ 0.25 steps) | 3.91 | 3.26 | 4.71 | vco, schematic |
-| end_band_low, own (≤ 7.8 GHz) | 7.702 GHz | 7.625 GHz | 7.712 GHz | vco, schematic |
-| end_band_high, own (≥ 8.2 GHz) | 8.378 GHz | 8.396 GHz | 8.296 GHz | vco, schematic |
-| band_step, own (≤ 140 MHz) | 104.0 MHz | 119.5 MHz | 89.0 MHz | vco, schematic |
-| tuning_slope, own (≥ 720 MHz/V) | 809 MHz/V | 809 MHz/V | 827 MHz/V | vco, schematic |
-| tank_amplitude, own (0.72 to 0.88 V) | 0.818 V | 0.742 V | 0.857 V | vco, schematic |
-| phase_noise (≤ -103 dBc/Hz), estimate | -91.5 | -100.1 | -80.9 | vco_noise, schematic, not met |
-| phase_noise_closed_form, stretch | -111.5 | -108.7 | -113.5 | vco_noise, schematic |
-| jitter (≤ 1.5 ps), estimate | 0.76 ps | 0.65 ps | 2.02 ps | model, not met at fast |
-| jitter_stretch (≤ 1.0 ps), estimate | 0.76 ps | 0.65 ps | 2.02 ps | model |
-| bandwidth (3.5 to 7 MHz) | 5.89 MHz | 5.91 MHz | 6.19 MHz | model, worst over 7.8 to 8.2 GHz and -40 to 125 °C |
+| range_low (≤ 7.8 GHz) | 7.462 GHz | 7.386 GHz | 7.481 GHz | vco, schematic |
+| range_high (≥ 8.2 GHz) | 8.617 GHz | 8.629 GHz | 8.547 GHz | vco, schematic |
+| band_overlap (≥ 0.25 steps) | 3.92 | 3.26 | 4.73 | vco, schematic |
+| end_band_low, own (≤ 7.8 GHz) | 7.698 GHz | 7.622 GHz | 7.709 GHz | vco, schematic |
+| end_band_high, own (≥ 8.2 GHz) | 8.374 GHz | 8.391 GHz | 8.291 GHz | vco, schematic |
+| band_step, own (≤ 140 MHz) | 103.6 MHz | 119.4 MHz | 88.3 MHz | vco, schematic |
+| tuning_slope, own (≥ 720 MHz/V) | 809 MHz/V | 806 MHz/V | 832 MHz/V | vco, schematic |
+| tank_amplitude, own (0.72 to 0.88 V) | 0.821 V | 0.740 V | 0.857 V | vco, schematic |
+| phase_noise (≤ -103 dBc/Hz), estimate | -92.0 | -100.7 | -80.9 | vco_noise, schematic, not met |
+| phase_noise_closed_form, stretch | -111.5 | -108.8 | -113.4 | vco_noise, schematic |
+| jitter (≤ 1.5 ps), estimate | 0.74 ps | 0.64 ps | 2.01 ps | model, not met at fast |
+| jitter_stretch (≤ 1.0 ps), estimate | 0.74 ps | 0.64 ps | 2.01 ps | model |
+| bandwidth (3.5 to 7 MHz) | 5.89 MHz | 5.94 MHz | 6.24 MHz | model, worst over 7.8 to 8.2 GHz and -40 to 125 °C |
 | phase_margin (≥ 55°) | 62.5° | 63.2° | 60.7° | model, as bandwidth |
-| spur (≤ -42 dBc) | -70.4 dBc | -72.7 dBc | -69.2 dBc | pfdcp, schematic |
-| spur_mismatch (≤ -42 dBc, 10 samples) | -66.9 dBc | | | pfdcp, schematic, worst sample |
+| spur (≤ -42 dBc) | -70.5 dBc | -72.8 dBc | -69.1 dBc | pfdcp, schematic |
+| spur_mismatch (≤ -42 dBc, 10 samples) | -67.0 dBc | | | pfdcp, schematic, worst sample |
 | icpr_spread, own (±8 %) | -1.3 % | -7.7 % | +7.5 % | pfdcp, schematic, worst code at -40, 25 and 125 °C |
 | code_step_min and max, own (8 to 16 %) | 10.1 to 14.4 % | 10.1 to 14.2 % | 10.1 to 14.4 % | pfdcp, schematic |
 | window_trip_hi and lo, own (±10 mV) | -1.9, +2.1 mV | -4.4, +5.6 mV | -0.2, +1.0 mV | pfdcp, schematic |
 | window_hysteresis_hi and lo, own (10 to 30 mV) | 17.8, 24.9 mV | 19.8, 24.1 mV | 16.5, 23.4 mV | pfdcp, schematic |
-| quadrature (±2°, 3σ of 20 samples) | -6.8 to 5.8° | -13.1 to 12.8° | -5.6 to 5.4° | divider, schematic, not met |
+| quadrature (±2°, 3σ of 20 samples) | -6.8 to 5.8° | -13.2 to 12.8° | -5.8 to 5.0° | divider, schematic, not met |
 | divider_count, own (32) | 32 | 32 | 32 | divider, schematic |
-| power (≤ 50 mW, typical) | 47.8 mW | 37.0 mW | 61.3 mW | loop, whole transistor loop; judged at typical only |
-| lock_typ and lock (≤ 50 ps) | 1.69 ps | 2.92 ps | 0.03 ps | loop, settling run |
+| power (≤ 50 mW, typical) | 47.8 mW | 37.1 mW | 61.3 mW | loop, whole transistor loop; judged at typical only |
+| lock_typ and lock (≤ 50 ps) | 0.52 ps | 0.81 ps | 0.82 ps | loop, settling run |
 | lock_flags, own (0) | 0 | 0 | 0 | loop, settling run |
-| model_agreement (≤ 20 %) | 11.2 % | 12.6 % | 10.5 % | loop, settling run against the model |
+| model_agreement (≤ 20 %) | 11.5 % | 12.6 % | 10.6 % | loop, settling run against the model |
 | lock_count (0 cycles) | 0 | 0 | 0 | loop, whole transistor loop |
 | lock_sign (1) | 1 | 1 | 1 | loop, whole transistor loop |
-| lock_frequency, own (±100 ppm) | -3.6 ppm | -12.5 ppm | -5.5 ppm | loop, whole transistor loop, pump off |
-| lock_step, own (±30 %) | -33.7 % | +36.6 % | -32.3 % | loop, whole transistor loop, not met |
-| lock_charge, own (±30 %) | +23.8 % | +34.7 % | +7.5 % | loop, whole transistor loop, not met at slow |
+| lock_frequency, own (±100 ppm) | -45.6 ppm | -9.5 ppm | -47.1 ppm | loop, whole transistor loop, pump off |
+| lock_step, own (±30 %) | -35.8 % | +35.3 % | -33.2 % | loop, whole transistor loop, not met |
+| lock_charge, own (±30 %) | +23.9 % | +34.7 % | +9.7 % | loop, whole transistor loop, not met at slow |
 | logic_bench (0 failures) | 0 | | | logic, RTL with block models |
 | logic_reset (0 unknown outputs) | 0 | | | logic, RTL in Icarus |
 | drift rows, logic_routed, logic slack | | | | not built |
 
-The loop figures at slow come from a single run of the loop bench (`signoff sim signoff/healq.toml loop --corner slow`) after its pump-off runs were lengthened, because in the sign-off run they were too short to see two feedback edges at slow and the bench stopped. The model rows take the pump code that the gain calibration picks, and the spur takes the larger Kvco at vmid of bands 0 and 7.
+The model rows take the pump code that the gain calibration picks (codes 0 and 1 at every corner), and the spur takes the larger Kvco at vmid of bands 0 and 7.
 
 ## Tools
 
@@ -76,7 +76,7 @@ Run the tests:
 make test
 ```
 
-`make vco`, `make divider`, `make pfdcp`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair, and `make vco-enable` runs amp_ctrl's enable transient. `make signoff` runs every bench at every corner and judges each row, which took 78 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
+`make vco`, `make divider`, `make pfdcp`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair, and `make vco-enable` runs amp_ctrl's enable transient. `make signoff` runs every bench at every corner and judges each row, which took 33 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
 
 ## The loop bench
 
@@ -95,7 +95,7 @@ Two runs follow, because the whole transistor loop runs at about 7 s of CPU per 
 
 ![Phase noise by source at slow](doc/phase_noise_slow.png)
 
-The lock transient and tuning curves were drawn from the first cut's typical runs and have not been redrawn for the second cut.
+The lock transient and tuning curves were drawn from the first cut's typical runs and have not been redrawn since.
 
 ## Blocks
 
@@ -129,13 +129,13 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, each with its reason, and CI prints it after the sign-off run. In short:
 
-- Phase noise is not met at any corner (about -94, -100 and -81 dBc/Hz at typical, slow and fast). amp_ctrl's own noise reaches the tail and the tank turns it into frequency noise. Jitter therefore misses at fast.
+- Phase noise is not met at any corner (about -92, -101 and -81 dBc/Hz at typical, slow and fast). amp_ctrl's own noise reaches the tail and the tank turns it into frequency noise. Jitter therefore misses at fast.
 - Quadrature is not met after five recorded attempts (3σ bounds up to ±13° at slow).
 - In the loop bench the lag's fall after a phase step misses the proportional path's step by about a third (short at typical and fast, over at slow), and at slow vctrl moves 35 % more than the pump's charge explains.
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
 - The oscillator core is not drawn, so the range and phase-noise rows are judged on the schematic and not on the extracted core.
 - The vco bench finds amp_ctrl's rest point in short runs and reads the settled amplitude up to 5 % high at slow, so tank_amplitude at slow may be closer to its 0.72 V limit than it shows.
-- CI takes longer than its 30-minute and 2.5 CPU-hour budget (`doc/simulation_time.md`).
+- CI takes longer than its 30-minute and 2.5 CPU-hour budget: 34 minutes and 10,806 s of CPU in the last run (`doc/simulation_time.md`).
 
 `doc/failures.md` notes each design failure met so far, with its cause and fix, and `doc/design_review.rst` maps each finding of the plan's reviews to the run that covers it.
 

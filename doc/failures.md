@@ -190,3 +190,7 @@ The replica and varactor-gate sources fall to -116 and -111 dBc/Hz or lower with
 Three things in the estimate itself are still open. The amplitude loop gain is measured with a 1 MHz signal on a forced tank through the detector's 16 MHz high-pass, which may understate it by 15 to 30 times against an amplitude change riding on the carrier. The tail device's own flicker noise is counted in no source. With a large replica filter capacitor the varactor gate sensitivity is taken from a ramp rather than a step, which read about 20 % low in attempt 9.
 
 **The loop bench stopped at slow in the sign-off run.** Its pump-off runs were 10 ns long, and at slow the first feedback edge after reset comes near 7 ns, so only one edge fell inside the run. They are 13 ns long now. The rerun at slow then met every loop row but two: lock_step read +36.6 %, an overshoot where typical and fast fall short, and lock_charge read +34.7 % against ±30 %, with 1.1 µA of rest current into vctrl at slow (open).
+
+## CI time (open)
+
+**CI runs over its budget of 30 minutes and 9,000 s of CPU.** The second cut's `.ci/run` took 78 minutes and 20,941 s on a shared machine. The first round of cuts (shorter amp_ctrl searches and settling, fewer kicks) brought it to 37 minutes and 11,225 s, but the model bench then stopped at fast on a gain count that the calibration rejected (see Loop model). The second round (better first guesses, swept pump decks, one process for the bias points, a 100 ps settling step, a 60 ppm pump-off search) gave 33 minutes 45 s and 10,806 s in a fresh clone on commit 758ad5b. The loop bench alone takes 4,880 s, and the model bench runs six times because its fault reruns phase_margin at every corner.

@@ -1,33 +1,51 @@
 # Simulation time
 
-Every ngspice run has one thread. The CPU time below is that of each bench's own ngspice processes, which every bench prints as `cpu_s` (the loop bench as its `cpu_*` figures), from the sign-off run of CI in a fresh clone on an eight-core machine that other simulations shared (`signoff run -j 6 signoff/healq.toml`).
+Every ngspice run has one thread. The CPU time below is that of each bench's own ngspice processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit 758ad5b, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints no CPU time.
+
+## Whole run
+
+| Part | Wall time | CPU time |
+|---|---|---|
+| Set-up and tests (`make test`, Python environment included) | about 30 s | about 30 s |
+| `signoff run -j 6`, spec group | 1,537 s | |
+| `signoff run -j 6`, faults | 457 s | |
+| `signoff run -j 6`, in all | 1,995 s | 10,774 s |
+| `.ci/run` in all | 2,025 s (33 min 45 s) | 10,806 s (10,706 s user, 100 s system) |
+
+The budget is 30 minutes and 9,000 s (2.5 CPU-hours), so that a two-core machine finishes within 120 minutes. This run is 3.8 minutes and 1,806 s over it. The second cut's run took 78 minutes and 20,941 s on a machine that other simulations shared.
 
 ## Benches
 
-| Bench | typ | slow | fast | Runs in CI |
-|---|---|---|---|---|
-| vco | 714 s | 664 s | 522 s | each corner |
-| vco_noise | 428 s | 435 s | 435 s | each corner |
-| model | 1178 s | 1111 s | 1119 s | each corner, and again at each corner under the fault filter_resistor_half |
-| pfdcp | 207 s | 204 s | 201 s | each corner, ten mismatch samples at typical (about 200 s each), and each corner under the fault window_cross_gate |
-| divider | 63 s and 790 s for 20 samples | 62 s and 738 s | 65 s and 844 s | each corner and 20 mismatch samples at each |
-| loop | 2034 s | 2375 s | 2121 s | each corner |
-| logic | about 50 s | | | once, and once under the fault window_close_timeout |
+| Bench | typ | slow | fast | Runs in CI | CPU in CI |
+|---|---|---|---|---|---|
+| loop | 1,618 s | 1,602 s | 1,661 s | each corner | 4,880 s |
+| divider | 64 s, samples 17 to 51 s (mean 23 s) | 66 s | 60 s | each corner and 20 mismatch samples at each | 1,559 s |
+| model | 310 s | 356 s | 343 s | each corner, and again under the fault filter_resistor_half (263, 302 and 295 s) | 1,870 s |
+| vco | 306 s | 298 s | 259 s | each corner | 863 s |
+| pfdcp | 68 s, samples 42 to 63 s (mean 50 s) | 102 s | 86 s | each corner, ten mismatch samples at typical, and each corner under the fault window_cross_gate (55, 74 and 74 s) | 953 s |
+| vco_noise | 144 s | 141 s | 143 s | each corner | 429 s |
+| logic | not printed | | | once, and once under the fault window_close_timeout | about 100 s |
 
-The whole CI run took 78 minutes of wall time and 20,941 s (5.8 hours) of CPU (user and system time of every child, from `/usr/bin/time -v bash .ci/run`), of which `signoff run` took 4,682 s of wall time. The faults took 1,502 s of wall time. The machine also ran two other simulations for part of that time. That is over the 30 minutes and 2.5 CPU-hours that CI may take, so that a machine with two cores would not finish within 120 minutes. The loop bench, the model bench with its fault, and the divider's 60 samples take most of it.
+The bench figures add up to 10,554 s. The rest is the logic bench, signoff's own work and the tests.
 
 ## The loop bench
 
-The whole transistor loop (`healq_top` with its eight lane loads) runs at about 7 s of CPU per simulated nanosecond, so one microsecond of it would take about two hours a corner. The loop bench therefore settles the loop with a behavioural oscillator and feedback divider fitted at the corner, and runs the whole transistor loop for 77 ns only: eight cycles at rest and ten after a 100 ps phase step. The bench runs at most two ngspice processes at once.
+The whole transistor loop (`healq_top` with its eight lane loads) runs at about 7 s of CPU per simulated nanosecond, so one microsecond of it would take about two hours a corner. The loop bench therefore settles the loop with a behavioural oscillator and feedback divider fitted at the corner, and runs the whole transistor loop for 69 ns only. It runs at most three ngspice processes at once.
 
-| Part | Simulated | CPU at typ | CPU at slow | CPU at fast |
-|---|---|---|---|---|
-| Tuning, oscillator points with amp_ctrl settled at each | 6 ns a run | 153 s | 264 s | 134 s |
-| Pump current and filter admittance | DC and AC | 21 s | 35 s | 35 s |
-| Settling run | 1 µs | 610 s | 719 s | 598 s |
-| Pump-off runs of the whole loop | 10 ns each (13 ns at slow) | 212 s | 199 s | 233 s |
-| Stepped run of the whole loop | 77 ns | 521 s (6.8 s/ns) | 603 s (7.5 s/ns) | 565 s (7.4 s/ns) |
-| Unstepped run of the whole loop | 77 ns | 517 s | 555 s | 556 s |
-| Total | | 2034 s | 2375 s | 2121 s |
+| Part | Simulated | CPU at slow |
+|---|---|---|
+| Tuning, oscillator points with amp_ctrl settled at each | 5 ns a run | 113 s |
+| Pump current and filter admittance | DC and AC | 11 s |
+| Settling run, 100 ps largest step | 1 µs | 366 s |
+| Pump-off runs of the whole loop, two of at most three | 10 ns each | 142 s |
+| Stepped run of the whole loop | 69 ns | 488 s |
+| Unstepped run of the whole loop | 69 ns | 503 s |
+| Total | | 1,622 s |
 
-The pump-off runs were 10 ns long in that run, and at slow the first feedback edge after reset came at 7 ns, so only one edge fell inside and the bench stopped. They are now 13 ns long, which adds about 30 % to their CPU time. The slow column comes from a single loop bench run with the 13 ns runs (`signoff sim signoff/healq.toml loop --corner slow`), the others from the sign-off run.
+The slow column comes from a single loop bench run (`signoff sim signoff/healq.toml loop --corner slow`) with the code of this commit, on a machine that three other bench runs shared for part of the time.
+
+## What was cut, and what is left
+
+Since the second cut the benches search amp_ctrl's rest point from better first guesses and stop by run count, the pump bench sweeps its static points instead of solving each operating point, the model bench runs its 24 bias points in one ngspice process, and the settling run takes a 100 ps largest step in place of 40 ps. Saving the loop's state after the rest cycles and resuming both whole-loop runs from it saved about 140 s a corner, but the resumed run rang at slow, so both runs start from the operating point again (Design failures, "Loop bench, second cut").
+
+The loop bench is 45 % of the run, and its two whole-loop runs are 60 % of that. The next cuts to weigh are fewer devices in the whole-loop runs (the eight lane loads and bias_gen's unused outputs), a resume that does not ring, and a shorter model bench under its fault.
