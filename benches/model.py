@@ -604,7 +604,7 @@ def oscillator_noise(corner):
     The upconverted flicker falls 30 dB a decade and every other source 20, all given at 1 MHz.
     """
     result = noise_char.oscillator_noise(os.path.join(corner.workdir, "isf"), corner.header, corner.netlist,
-                                         corner.vdd, report=lambda text: say(f"isf: {text}"), one_run=True)
+                                         corner.vdd, report=lambda text: say(f"isf: {text}"))
     total = result["pn_1mhz_dbc"]
     flicker = result["sources"]["upconverted"]
     white = model.rad2_to_dbc(model.dbc_to_rad2(total) - model.dbc_to_rad2(flicker))

@@ -15,8 +15,7 @@ from healq.corner import supply_of as header_vdd
 from healq.divider_char import has_mismatch
 from healq.pump_char import (CODES, check_sweeps, code_bits, code_steps_pct, filter_resistance,
                              hysteresis_v, icpr_errors_pct, mean_current, mismatch_pct, next_delay,
-                             overlap_s, read_points, rest_control, ripple_amplitude, start_control,
-                             trip_points, worst)
+                             overlap_s, read_points, ripple_amplitude, trip_points, worst)
 
 FREF_HZ = 250e6
 PERIOD_S = 1 / FREF_HZ
@@ -307,22 +306,13 @@ def transient(workdir, header, netlist, vdd, delay, index):
 def oscillator_gain(workdir, header, netlist, vdd):
     """Larger local Kvco at vmid of the two end bands, the worst case for the spur."""
     vmid = control_window(vdd)[1]
-    settled = {}
-    slope = vco_char.TRACK_SLOPE
+    points = [(band, vmid + sign * KVCO_STEP_V, None) for band in KVCO_BANDS for sign in (-1, 1)]
+    runs = vco_char.track_points(os.path.join(workdir, "kvco"), header, netlist, points, report=progress,
+                                 timing=KVCO_TIMING)
     gains = []
-    for band in KVCO_BANDS:
-        frequencies = []
-        for vctrl in (vmid - KVCO_STEP_V, vmid + KVCO_STEP_V):
-            start = start_control(settled, band, vctrl, vco_char.first_control(vdd))
-            folder = os.path.join(workdir, "kvco", f"b{band}_v{vctrl * 1000:.0f}")
-            result = vco_char.settle_point(folder, header, netlist, band, vctrl, None, start, slope,
-                                           vco_char.TRACK_RUNS, KVCO_TIMING)
-            slope = result["slope"]
-            settled[(band, vctrl)] = (rest_control(result["start_vc"], result["error"], slope), slope)
-            frequencies.append(result["frequency"])
-            progress(f"band {band} vctrl {vctrl:.4f} V: {result['frequency'] / 1e9:.4f} GHz, "
-                     f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
-        gains.append(vco_char.local_slope(frequencies[0], frequencies[1], 2 * KVCO_STEP_V))
+    for index, band in enumerate(KVCO_BANDS):
+        gains.append(vco_char.local_slope(runs[2 * index]["frequency"], runs[2 * index + 1]["frequency"],
+                                          2 * KVCO_STEP_V))
         progress(f"Kvco of band {band} at vmid {gains[-1] / 1e6:.0f} MHz/V")
     return max(gains)
 

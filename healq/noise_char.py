@@ -540,14 +540,6 @@ def point_analyses(f0, offset, prefix="", gain_name="detector_gain"):
     return control, [raw for _, raw in analyses]
 
 
-def bias_point_deck(header, netlist, band, vctrl, values, f0, offset):
-    """Every free node held at its value at one instant of the cycle."""
-    lines, _ = forcing_lines(values)
-    control, raws = point_analyses(f0, offset)
-    body = "\n".join(lines) + "\n.control\nset filetype=ascii\n" + "\n".join(control) + "\nquit\n.endc"
-    return wrapper(header, netlist, band, vctrl, body), raws
-
-
 def bias_points_deck(header, netlist, band, vctrl, instants, f0, offset):
     """Every bias point in one deck: the forcing sources are altered to each instant's values in turn.
 
@@ -633,12 +625,9 @@ def point_densities(folder, raws, gain):
             "tail_devices": tail_devices}
 
 
-def bias_point_noise(workdir, header, netlist, band, vctrl, record, start, period, f0, points, report,
-                     one_run=False):
-    """Port and bias-node densities at uniform phases of one cycle of a saved record.
-
-    With one_run, every point runs in one ngspice process, which saves the start-up of each.
-    """
+def bias_point_noise(workdir, header, netlist, band, vctrl, record, start, period, f0, points, report):
+    """Port and bias-node densities at uniform phases of one cycle of a saved record, every point in
+    one ngspice run."""
     t = record["time"]
     grid = start + period * np.arange(points) / points
     if grid[-1] > t[-1] or grid[0] < t[0]:
@@ -646,19 +635,10 @@ def bias_point_noise(workdir, header, netlist, band, vctrl, record, start, perio
     nodes = {node_name(v): values for v, values in record.items()
              if node_name(v) and node_name(v) not in DRIVEN_NODES and "#" not in node_name(v)}
     instants = [{node: float(np.interp(instant, t, series)) for node, series in nodes.items()} for instant in grid]
-    result = []
-    if one_run:
-        deck, files = bias_points_deck(header, netlist, band, vctrl, instants, f0, isf.OFFSET_HZ)
-        folder = os.path.join(workdir, "points")
-        output = run_deck(folder, "points", deck)
-        for raws, gain_name in files:
-            result.append(point_densities(folder, raws, detector_gain(output, gain_name)))
-    else:
-        for k, values in enumerate(instants):
-            deck, raws = bias_point_deck(header, netlist, band, vctrl, values, f0, isf.OFFSET_HZ)
-            folder = os.path.join(workdir, f"point{k:02d}")
-            output = run_deck(folder, "point", deck)
-            result.append(point_densities(folder, raws, detector_gain(output)))
+    deck, files = bias_points_deck(header, netlist, band, vctrl, instants, f0, isf.OFFSET_HZ)
+    folder = os.path.join(workdir, "points")
+    output = run_deck(folder, "points", deck)
+    result = [point_densities(folder, raws, detector_gain(output, gain_name)) for raws, gain_name in files]
     report(f"{points} bias points over one cycle, .noise at {f0 / 1e9:.3f} GHz and "
            f"{isf.OFFSET_HZ / 1e6:g} MHz")
     return result
@@ -776,11 +756,11 @@ def estimate(cycle, phases, sensitivity, slopes, points, temp):
     }
 
 
-def oscillator_noise(workdir, header, netlist, vdd, report=print, one_run=False):
+def oscillator_noise(workdir, header, netlist, vdd, report=print):
     """Phase-noise estimate of the oscillator at the corner that header sets.
 
     Runs at vmid in the band nearest 8 GHz. Returns figures in dBc/Hz at 1 MHz, with each source
-    under "sources", and the carrier frequency. one_run runs the bias points in one ngspice process.
+    under "sources", and the carrier frequency.
     """
     cpu_start = cpu_seconds()
     os.makedirs(workdir, exist_ok=True)
@@ -821,7 +801,7 @@ def oscillator_noise(workdir, header, netlist, vdd, report=print, one_run=False)
     record = states[band]
     start, stop = last_cycle(*tank(record))
     points = bias_point_noise(workdir, header, netlist, band, vmid, record, start, stop - start,
-                              1 / period, BIAS_POINTS, report, one_run)
+                              1 / period, BIAS_POINTS, report)
     result = estimate(cycle, phases, sensitivity, slopes, points, temp)
     ratio = cycle["overdrive"] / cycle["amplitude"]
     report(f"closed form: Vod {cycle['overdrive'] * 1e3:.0f} mV, gamma {result['gamma']:.2f}, "

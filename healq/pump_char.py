@@ -139,45 +139,6 @@ def filter_resistance(conductance):
     return 1.0 / conductance
 
 
-# oscillator gain
-
-# These set only where each amp_ctrl search starts. At a fixed amplifier output the error rose 0.25 to
-# 0.30 V per volt of vctrl in bands 0 and 7 (typ, slow and fast), and the rest point rose about 2 mV a
-# band at typical.
-ERROR_PER_VCTRL = 0.29
-REST_PER_BAND_V = 0.0021
-
-
-def rest_control(vc, error, slope):
-    """Amplifier output at which the amp_ctrl error would be zero, from one run and the error's slope."""
-    values = (vc, error, slope)
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-        raise MeasureError(f"bad amp_ctrl run ({vc}, {error}, {slope})")
-    if slope >= 0:
-        raise MeasureError(f"amp_ctrl error must fall as its output rises, slope {slope}")
-    return vc - error / slope
-
-
-def start_control(settled, band, vctrl, guess):
-    """First amplifier output for a band and vctrl from the points settled before it.
-
-    settled maps (band, vctrl) to (rest output, error slope). The same band at another vctrl is
-    moved by the error that the vctrl step makes, another band at the same vctrl by the band step.
-    """
-    same_band = sorted((abs(level - vctrl), level) for other, level in settled if other == band)
-    if same_band:
-        level = same_band[0][1]
-        rest, slope = settled[(band, level)]
-        if not slope < 0:
-            raise MeasureError(f"amp_ctrl error must fall as its output rises, slope {slope}")
-        return rest + ERROR_PER_VCTRL * (vctrl - level) / -slope
-    same_level = sorted((abs(other - band), other) for other, level in settled if level == vctrl)
-    if same_level:
-        other = same_level[0][1]
-        return settled[(other, vctrl)][0] + REST_PER_BAND_V * (band - other)
-    return guess
-
-
 # pump code
 
 CODES = (112.5e-6, 125e-6, 137.5e-6, 156.25e-6, 175e-6, 200e-6, 225e-6, 250e-6)

@@ -324,6 +324,16 @@ def first_control(vdd):
     return min(vdd - 0.3, max(0.15, FIRST_GUESS_V + FIRST_GUESS_PER_VDD * (vdd - 1.2)))
 
 
+def rest_control(vc, error, slope):
+    """Amplifier output at which the amp_ctrl error would be zero, from one run and the error's slope."""
+    values = (vc, error, slope)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"bad amp_ctrl run ({vc}, {error}, {slope})")
+    if slope >= 0:
+        raise MeasureError(f"amp_ctrl error must fall as its output rises, slope {slope}")
+    return vc - error / slope
+
+
 def predict_control(settled, point, guess, gain=TRACK_CONTROL_GAIN, band_gain=TRACK_BAND_GAIN):
     """First amplifier output for a (band, vctrl, temp) point from the settled points' outputs.
 
@@ -394,9 +404,12 @@ def track_points(workdir, header, netlist, points, report=None, vc=None, timing=
         folder = os.path.join(workdir, f"b{band}_v{vctrl * 1000:.0f}_{_tag(temp)}")
         result = settle_point(folder, header, netlist, band, vctrl, temp, start, slopes.get((vctrl, temp), latest),
                               TRACK_RUNS, timing)
-        settled[(band, vctrl, temp)] = result["start_vc"]
         if result["slope"] is not None:
             slopes[(vctrl, temp)] = latest = result["slope"]
+
+        # Keep the rest point that the accepted run's error points to, not the run's own start,
+        # because the next point's first guess is then closer by up to the 2 mV tolerance.
+        settled[(band, vctrl, temp)] = rest_control(result["start_vc"], result["error"], latest)
         results.append(result)
         if report:
             report(f"band {band} vctrl {vctrl:.4f} V {_tag(temp)}: {result['frequency'] / 1e9:.4f} GHz, "

@@ -647,15 +647,6 @@ def test_sweep_indices_land_on_every_voltage():
 
 # tuning of the model bench, with the oscillator runs replaced by a known tank
 
-def load_bench():
-    import importlib.util
-    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "model.py")
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
-
-
 class FakeCorner:
     vdd = 1.2
     vlo, vmid, vhi = 0.35, 0.6, 0.85
@@ -666,8 +657,8 @@ class FakeCorner:
         return f"header_{temp:g}.spice"
 
 
-def test_bench_tuning_walks_taps_and_interpolates(monkeypatch, tmp_path):
-    bench = load_bench()
+def test_bench_tuning_walks_taps_and_interpolates(monkeypatch, tmp_path, load_bench):
+    bench = load_bench("model")
     runs = []
 
     def rest(band, vctrl):
@@ -700,8 +691,8 @@ def test_bench_tuning_walks_taps_and_interpolates(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("rest", [0.50, 0.59])
-def test_bench_search_reports_the_zero_error_hold(monkeypatch, tmp_path, rest):
-    bench = load_bench()
+def test_bench_search_reports_the_zero_error_hold(monkeypatch, tmp_path, rest, load_bench):
+    bench = load_bench("model")
     holds = []
 
     def simulate_point(folder, header, netlist, band, vctrl, hold, timing):

@@ -393,9 +393,9 @@ def point_values(k):
 def test_one_deck_alters_every_source_for_each_point():
     instants = [point_values(k) for k in range(3)]
     deck, files = noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, instants, 8e9, 1e6)
-    single, raws = noise_char.bias_point_deck("h.spice", "n.spice", 3, 0.6, instants[0], 8e9, 1e6)
     head, control = deck.split(".control\n")
-    assert head == single.split(".control\n")[0]
+    assert "\n".join(noise_char.forcing_lines(instants[0])[0]) in head
+    raws = ["port_rf.raw", "port_lf.raw", "gate.raw", "replica.raw", "tail.raw"]
     for k, (point_raws, gain_name) in enumerate(files):
         assert point_raws == [f"point{k:02d}_{raw}" for raw in raws]
         assert f"echo {gain_name} " in control
@@ -434,10 +434,10 @@ def fake_point_runs(monkeypatch):
     # repeated point shows.
     def run(folder, name, text):
         os.makedirs(folder, exist_ok=True)
-        blocks = text.split("destroy all") if name == "points" else [text]
+        blocks = text.split("destroy all")
         output = []
         for block in blocks:
-            found = re.search(r"(?:alter vforcep dc=|Vforcep outp 0 dc )(\S+)", block)
+            found = re.search(r"alter vforcep dc=(\S+)", block)
             gain = re.search(r"echo (detector_gain\S*) ", block)
             if not (found and gain):
                 continue
@@ -452,23 +452,18 @@ def fake_point_runs(monkeypatch):
     monkeypatch.setattr(noise_char, "run_deck", run)
 
 
-def test_one_run_gives_the_points_of_separate_runs(monkeypatch, tmp_path):
+def test_one_run_keeps_each_point_to_its_phase(monkeypatch, tmp_path):
     fake_point_runs(monkeypatch)
     t = np.arange(0, 0.2e-9, 1e-12)
     record = {"time": t, "v(outp)": 1.2 + 0.4 * np.sin(2 * math.pi * 8e9 * t),
               "v(outn)": 1.2 - 0.4 * np.sin(2 * math.pi * 8e9 * t), "v(xcore.tail)": 0.2 + 0 * t}
-    found = {}
-    for one_run in (False, True):
-        found[one_run] = noise_char.bias_point_noise(str(tmp_path / str(one_run)), "h.spice", "n.spice", 3, 0.6,
-                                                     record, 0.0, 125e-12, 8e9, 16, print, one_run)
-    assert len(found[True]) == 16
-    for apart, together in zip(found[False], found[True]):
-        assert together["rf_total"] == pytest.approx(apart["rf_total"], rel=1e-12)
-        assert together["detector_gain"] == pytest.approx(apart["detector_gain"], rel=1e-12)
-        assert together["rf"] == pytest.approx(apart["rf"], rel=1e-12)
+    found = noise_char.bias_point_noise(str(tmp_path), "h.spice", "n.spice", 3, 0.6, record, 0.0, 125e-12, 8e9, 16,
+                                        print)
+    assert len(found) == 16
     outp = 1.2 + 0.4 * np.sin(2 * math.pi * np.arange(16) / 16)
-    assert [p["detector_gain"].real for p in found[True]] == pytest.approx(outp, abs=1e-3)
-    assert found[True][4]["rf_total"] == pytest.approx((1.6e-9) ** 2, rel=1e-3)
+    assert [p["detector_gain"].real for p in found] == pytest.approx(outp, abs=1e-3)
+    assert found[4]["rf_total"] == pytest.approx((1.6e-9) ** 2, rel=1e-3)
+    assert found[12]["rf_total"] == pytest.approx((0.8e-9) ** 2, rel=1e-3)
 
 
 def test_one_run_fails_on_a_missing_raw(monkeypatch, tmp_path):
@@ -484,4 +479,4 @@ def test_one_run_fails_on_a_missing_raw(monkeypatch, tmp_path):
     record = {"time": t, "v(outp)": 1.2 + 0.4 * np.sin(2 * math.pi * 8e9 * t), "v(outn)": 1.2 + 0 * t}
     with pytest.raises(MeasureError, match="missing raw file"):
         noise_char.bias_point_noise(str(tmp_path), "h.spice", "n.spice", 3, 0.6, record, 0.0, 125e-12, 8e9, 16,
-                                    print, one_run=True)
+                                    print)

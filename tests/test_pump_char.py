@@ -1,8 +1,6 @@
 """Tests of the detector and pump measurements"""
 
-import importlib.util
 import math
-import os
 import re
 
 import numpy as np
@@ -11,11 +9,10 @@ import pytest
 from healq.measure import MeasureError
 from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
-from healq.pump_char import (CODES, ERROR_PER_VCTRL, FILTER_R_OHM, REST_PER_BAND_V, check_sweeps,
-                             code_bits, code_steps_pct, filter_resistance, hysteresis_v,
-                             icpr_errors_pct, mean_current, mismatch_pct, next_delay, rest_control,
-                             start_control,
-                             overlap_s, read_points, ripple_amplitude, trip_points, worst)
+from healq.pump_char import (CODES, FILTER_R_OHM, check_sweeps, code_bits, code_steps_pct,
+                             filter_resistance, hysteresis_v, icpr_errors_pct, mean_current,
+                             mismatch_pct, next_delay, overlap_s, read_points, ripple_amplitude,
+                             trip_points, worst)
 
 HEADER = "* typ\n.lib models mos_tt\n.option seed=1\n.temp 25\n.param vdd=1.14\n"
 PERIOD = 4e-9
@@ -231,47 +228,9 @@ def test_check_sweeps():
             check_sweeps(points, sweeps)
 
 
-def test_rest_control_known_answer():
-    print("amp_ctrl rest point from one run")
-    assert rest_control(0.55, -3.03e-3, -0.953) == pytest.approx(0.55 - 3.03e-3 / 0.953)
-    assert rest_control(0.55, 10e-3, -0.5) == pytest.approx(0.57)
-    assert rest_control(0.55, 10e-3, -1.0) == pytest.approx(0.56)
-    assert rest_control(0.55, 0.0, -1.0) == 0.55
-    for bad in ((0.55, 1e-3, 0.0), (0.55, 1e-3, 0.5), (float("nan"), 1e-3, -1.0), (0.55, None, -1.0)):
-        with pytest.raises(MeasureError):
-            rest_control(*bad)
-
-
-def test_start_control_moves_by_vctrl_and_band():
-    print("amp_ctrl start points")
-    assert start_control({}, 7, 0.575, 0.55) == 0.55
-    settled = {(7, 0.575): (0.562, -0.95)}
-    assert start_control(settled, 7, 0.625, 0.55) == pytest.approx(0.562 + ERROR_PER_VCTRL * 0.05 / 0.95)
-    assert start_control(settled, 7, 0.525, 0.55) == pytest.approx(0.562 - ERROR_PER_VCTRL * 0.05 / 0.95)
-    assert start_control({(7, 0.575): (0.562, -0.475)}, 7, 0.625, 0.55) == pytest.approx(
-        0.562 + 2 * ERROR_PER_VCTRL * 0.05 / 0.95)
-    assert start_control(settled, 0, 0.575, 0.55) == pytest.approx(0.562 - 7 * REST_PER_BAND_V)
-    assert start_control(settled, 0, 0.625, 0.55) == 0.55
-
-    # the same band wins over another band at the same vctrl
-    settled[(7, 0.625)] = (0.577, -0.95)
-    settled[(0, 0.575)] = (0.547, -1.0)
-    assert start_control(settled, 0, 0.625, 0.55) == pytest.approx(0.547 + ERROR_PER_VCTRL * 0.05)
-    with pytest.raises(MeasureError):
-        start_control({(7, 0.575): (0.562, 0.3)}, 7, 0.625, 0.55)
-
-
-def load_bench():
-    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "pfdcp.py")
-    spec = importlib.util.spec_from_file_location("pfdcp_bench", path)
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
-
-
-def test_static_deck_code_tables():
+def test_static_deck_code_tables(load_bench):
     print("code bits as tables over the swept code")
-    bench = load_bench()
+    bench = load_bench("pfdcp")
     text = bench.swept_code(1.2)
     assert f"Vcode code 0 {bench.DEFAULT_CODE}" in text
     for bit in range(3):
@@ -281,9 +240,9 @@ def test_static_deck_code_tables():
         assert values[1::2] == [1.2 * code_bits(code)[bit] for code in range(len(CODES))]
 
 
-def test_static_deck_sweep_order():
+def test_static_deck_sweep_order(load_bench):
     print("static sweep order and signs")
-    bench = load_bench()
+    bench = load_bench("pfdcp")
     names = bench.static_names(bench.LEVELS, True)
     assert names["levels"] == ["iup_vlo", "iup_vmid", "iup_vhi", "idn_vlo", "idn_vmid", "idn_vhi"]
     assert names["codes"][:2] == ["iup_code0", "iup_code1"] and names["codes"][8] == "idn_code0"

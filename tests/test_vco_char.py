@@ -421,6 +421,33 @@ def test_track_points_settles_each_point_in_order_with_few_runs(monkeypatch):
     assert {timing for *_, timing in calls} == {(4e-9, 2e-9, 2.5e-12)}
 
 
+def test_rest_control_known_answer():
+    print("amp_ctrl rest point from one run")
+    assert vco_char.rest_control(0.55, -3.03e-3, -0.953) == pytest.approx(0.55 - 3.03e-3 / 0.953)
+    assert vco_char.rest_control(0.55, 10e-3, -0.5) == pytest.approx(0.57)
+    assert vco_char.rest_control(0.55, 10e-3, -1.0) == pytest.approx(0.56)
+    assert vco_char.rest_control(0.55, 0.0, -1.0) == 0.55
+    for bad in ((0.55, 1e-3, 0.0), (0.55, 1e-3, 0.5), (float("nan"), 1e-3, -1.0), (0.55, None, -1.0)):
+        with pytest.raises(MeasureError):
+            vco_char.rest_control(*bad)
+
+
+def test_track_points_starts_from_the_rest_point_of_the_run_before(monkeypatch):
+    print("a repeated point starts where the accepted run's error points")
+    calls = []
+
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing):
+        calls.append(vc)
+        return {"start_vc": vc, "error": -1.0 * (vc - 0.5015), "frequency": 8e9, "tank_amplitude": 0.8,
+                "drift": 0.0}
+
+    monkeypatch.setattr(vco_char, "simulate", simulate)
+    vco_char.track_points("unused", "h", "n", [(3, 0.6, None), (4, 0.6, None)], vc=0.5)
+    # 1.5 mV of error is within the tolerance, so band 3 takes one run; band 4 starts from 0.5015 V plus a band
+    assert calls[0] == 0.5
+    assert calls[1] == pytest.approx(0.5015 + vco_char.TRACK_BAND_GAIN)
+
+
 def test_track_points_fails_a_point_whose_amplitude_moves(monkeypatch):
     monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.0, drift=0.011))
     with pytest.raises(MeasureError, match="moves"):
