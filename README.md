@@ -76,7 +76,7 @@ Run the tests:
 make test
 ```
 
-`make vco`, `make divider`, `make pfdcp`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair, and `make vco-enable` runs amp_ctrl's enable transient. `make signoff` runs every bench at every corner and judges each row, which took 33 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
+`make vco`, `make divider`, `make pfdcp`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair, and `make vco-enable` runs amp_ctrl's enable transient. `make signoff` runs every bench at every corner and judges each row, which took 29 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
 
 ## The loop bench
 
@@ -135,7 +135,7 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
 - The oscillator core is not drawn, so the range and phase-noise rows are judged on the schematic and not on the extracted core.
 - The vco bench finds amp_ctrl's rest point in short runs and reads the settled amplitude up to 5 % high at slow, so tank_amplitude at slow may be closer to its 0.72 V limit than it shows.
-- CI takes longer than its 30-minute and 2.5 CPU-hour budget: 34 minutes and 10,806 s of CPU in the last run (`doc/simulation_time.md`).
+- CI stays within 30 minutes but not within 2.5 CPU-hours: 29 minutes and 9,238 s of CPU in the last run, against 9,000 s (`doc/simulation_time.md`).
 
 `doc/failures.md` notes each design failure met so far, with its cause and fix, and `doc/design_review.rst` maps each finding of the plan's reviews to the run that covers it.
 

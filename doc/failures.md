@@ -193,4 +193,4 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 ## CI time (open)
 
-**CI runs over its budget of 30 minutes and 9,000 s of CPU.** The second cut's `.ci/run` took 78 minutes and 20,941 s on a shared machine. The first round of cuts (shorter amp_ctrl searches and settling, fewer kicks) brought it to 37 minutes and 11,225 s, but the model bench then stopped at fast on a gain count that the calibration rejected (see Loop model). The second round (better first guesses, swept pump decks, one process for the bias points, a 100 ps settling step, a 60 ppm pump-off search) gave 33 minutes 45 s and 10,806 s in a fresh clone on commit 758ad5b. The loop bench alone takes 4,880 s, and the model bench runs six times because its fault reruns phase_margin at every corner.
+**CI ran over its budget of 30 minutes and 9,000 s of CPU.** The second cut's `.ci/run` took 78 minutes and 20,941 s on a shared machine. The first round of cuts (shorter amp_ctrl searches and settling, fewer kicks) brought it to 37 minutes and 11,225 s, but the model bench then stopped at fast on a gain count that the calibration rejected (see Loop model). The second round (better first guesses, swept pump decks, one process for the bias points, a 100 ps settling step, a 60 ppm pump-off search) gave 33 minutes 45 s and 10,806 s in a fresh clone on commit 758ad5b. The loop bench alone takes 4,880 s, and the model bench runs six times because its fault reruns phase_margin at every corner. After the review mends (one amp_ctrl tracker whose points start from the rest point that the run before points to, and the bias points in one process for both noise benches) the run on commit 976fd62 took 29 minutes 6 s and 9,238 s, within the wall-time budget and 2.6 % over the CPU budget. The loop bench then took 4,163 s.
