@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Closed-loop bench"""
 
+import json
 import os
 import resource
+import signal
 import subprocess
 import sys
 import threading
@@ -128,15 +130,36 @@ def reference_pulse(start):
             f"{PERIOD / 2 - EDGE:g} {PERIOD:g})\nRref refsrc refin 50")
 
 
-def reference_edges(middles, vdd):
-    """Reference source through 50 ohm, rising at each given time."""
+def edge_wave(name, node, middles, vdd):
+    """PWL source rising at each given time, high for half a period."""
     points = [(0.0, 0.0)]
     for middle in middles:
         points += [(middle - EDGE / 2, 0.0), (middle + EDGE / 2, vdd),
                    (middle + PERIOD / 2 - EDGE / 2, vdd), (middle + PERIOD / 2 + EDGE / 2, 0.0)]
     points = [f"{time:.6e} {value:g}" if time else "0 0" for time, value in points]
     lines = [" ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
-    return "Vref refsrc 0 PWL(" + "\n+ ".join(lines) + ")\nRref refsrc refin 50"
+    return f"{name} {node} 0 PWL(" + "\n+ ".join(lines) + ")"
+
+
+def reference_branches(rest_middles, step_middles, vdd):
+    """Reference through 50 ohm that follows rest_middles until refsel is altered to 1, then step_middles."""
+    return "\n".join([edge_wave("Vrefrest", "refrest", rest_middles, vdd),
+                      edge_wave("Vrefstep", "refstep", step_middles, vdd),
+                      "Vrefsel refsel 0 0",
+                      "Bref refsrc 0 V = v(refrest) + v(refsel) * (v(refstep) - v(refrest))",
+                      "Rref refsrc refin 50"])
+
+
+def split_time(rest_middles, step_middles):
+    """Time between the last shared reference edge and the first stepped one, with both waves low."""
+    shared = next((k for k, (a, b) in enumerate(zip(rest_middles, step_middles)) if a != b), None)
+    if shared is None or shared == 0:
+        raise MeasureError("the stepped and unstepped references share no edge or never part")
+    fall_end = rest_middles[shared - 1] + PERIOD / 2 + EDGE / 2
+    rise_start = min(rest_middles[shared], step_middles[shared]) - EDGE / 2
+    if rise_start - fall_end < 4 * EDGE:
+        raise MeasureError("no quiet span between the shared and the stepped reference edges")
+    return (fall_end + rise_start) / 2
 
 
 def admittance_control(node):
@@ -354,39 +377,81 @@ def free_run(workdir, header, netlist, vdd, tuning, vctrl, tag):
 WHOLE_NAMES = ["v(xtop.ref)", "v(xtop.fb)", "v(vctrl)", "v(xtop.xlf.nz)", "v(xtop.outp)", "v(xtop.outn)", "i(vdd)"]
 
 
-def step_runs(workdir, header, netlist, vdd, tuning, vctrl, free, pool):
-    """Pump on from the start, reference on the feedback edges, then stepped ahead of them in one of two runs.
+def run_forked(deck_folder, deck_text, tran, split, branches, names):
+    """Run the forked whole-loop transient; returns the CPU seconds of its processes and each part's."""
+    write_spiceinit(deck_folder)
+    with open(os.path.join(deck_folder, "whole.cir"), "w") as handle:
+        handle.write(deck_text)
+    command = [sys.executable, "-m", "healq.spice_fork", "whole.cir", "--tran", tran, "--split", f"{split:.6e}",
+               "--save", " ".join(names)]
+    for folder, commands in branches:
+        command += ["--branch", folder] + commands
+    environment = dict(os.environ, PYTHONPATH=ROOT)
+    with open(os.path.join(deck_folder, "fork.log"), "w") as log:
+        process = subprocess.Popen(command, cwd=deck_folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=environment, start_new_session=True)
 
-    Both runs start from the operating point. Resuming both from one saved state was cheaper, but at
-    slow the restored run rang and lifted the tank amplitude from 0.79 to 1.0 V.
+        # Kill the whole session on a time-out, because the runner forks its branches.
+        timer = threading.Timer(TIMEOUT, lambda: os.killpg(process.pid, signal.SIGKILL))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise MeasureError(f"the forked whole-loop run failed (exit {os.waitstatus_to_exitcode(status)}), "
+                           f"see {os.path.join(deck_folder, 'fork.log')}")
+    parts = {}
+    for folder, _ in branches:
+        with open(os.path.join(folder, "cpu.json")) as handle:
+            parts[os.path.basename(folder)] = json.load(handle)
+    return usage.ru_utime + usage.ru_stime, parts
+
+
+def step_runs(workdir, header, netlist, vdd, tuning, vctrl, free):
+    """Pump on from the start, reference on the feedback edges, then stepped ahead of them in one of two branches.
+
+    Both branches share one transient up to the quiet half-cycle before the step and are forked there, so the shared
+    start is simulated once.
     """
     fb = free["fb"]
     if fb[0] < PRE_REF_AT:
         raise MeasureError(f"the first feedback edge comes at {fb[0] * 1e9:.2f} ns, before the reference starts")
 
-    # reference edges at the detector: on the free-running feedback edges, then stepped in one run
+    # reference edges at the detector: on the free-running feedback edges, then stepped in one branch
     rest = [fb[k] if k < fb.size else fb[-1] + (k - fb.size + 1) * PERIOD for k in range(REST_CYCLES)]
     detectors = {step: np.array(rest + [rest[-1] + k * PERIOD - step for k in range(1, STEP_CYCLES + 2)])
                  for step in (STEP_LAG, 0.0)}
     stop = detectors[0.0][-1] + PERIOD / 2
+    sources = {step: detectors[step] - free["delay"] for step in (STEP_LAG, 0.0)}
+    split = split_time(sources[0.0], sources[STEP_LAG])
 
-    def run(step):
-        tag = "whole_step" if step else "whole_rest"
-        folder = os.path.join(workdir, tag)
-        if os.path.exists(os.path.join(folder, "whole.txt")):
-            os.remove(os.path.join(folder, "whole.txt"))
-        sources = reference_edges(detectors[step] - free["delay"], vdd)
-        text = whole_deck(header, netlist, tuning, vctrl, sources, stop, True, WHOLE_NAMES)
-        seconds = run_ngspice(folder, "whole.spice", text)
-        data = read_wrdata(os.path.join(folder, "whole.txt"), WHOLE_NAMES)
-        if data["time"][-1] < 0.999 * stop:
-            raise MeasureError(f"{tag}: run stopped at {data['time'][-1]:g} s")
-        say(f"{tag}: pump on, {stop * 1e9:.1f} ns in {seconds:.0f} s of CPU, "
-            f"{seconds / (stop * 1e9):.1f} s per simulated ns")
-        return data, seconds, seconds / (stop * 1e9)
+    # one deck, forked at the split with the stepped branch switched to the stepped reference
+    folders = {tag: os.path.join(workdir, tag) for tag in ("whole_rest", "whole_step")}
+    for folder in folders.values():
+        os.makedirs(folder, exist_ok=True)
+        for name in ("whole.txt", "cpu.json"):
+            if os.path.exists(os.path.join(folder, name)):
+                os.remove(os.path.join(folder, name))
+    text = circuit("whole loop on transistors", header, netlist, whole_params(tuning, True), WHOLE_DECK,
+                   sources=reference_branches(sources[0.0], sources[STEP_LAG], vdd),
+                   initial=whole_initial(tuning, vctrl), parents=PARENTS) + ".end\n"
+    seconds, parts = run_forked(folders["whole_rest"], text, f"1p {stop:g} 0 {WHOLE_STEP:g}", split,
+                                [(folders["whole_rest"], []), (folders["whole_step"], ["alter vrefsel dc=1"])],
+                                WHOLE_NAMES)
+    simulated = 2 * stop - split
+    say(f"whole loop: pump on, {stop * 1e9:.1f} ns forked at {split * 1e9:.2f} ns, {seconds:.0f} s of CPU, "
+        f"{seconds / (simulated * 1e9):.1f} s per simulated ns")
 
-    runs = {step: pool.submit(run, step) for step in (STEP_LAG, 0.0)}
-    return runs[STEP_LAG].result(), runs[0.0].result()
+    data = {}
+    for tag, folder in folders.items():
+        data[tag] = read_wrdata(os.path.join(folder, "whole.txt"), WHOLE_NAMES)
+        if data[tag]["time"][-1] < 0.999 * stop:
+            raise MeasureError(f"{tag}: run stopped at {data[tag]['time'][-1]:g} s")
+    cpu = {"shared": parts["whole_rest"]["shared_cpu_s"],
+           "rest": parts["whole_rest"]["cpu_s"] - parts["whole_rest"]["shared_cpu_s"],
+           "step": parts["whole_step"]["cpu_s"], "total": seconds, "per_ns": seconds / (simulated * 1e9)}
+    return data["whole_step"], data["whole_rest"], cpu
 
 
 def detector_edges(data, vdd, tag):
@@ -503,11 +568,10 @@ def main():
         f"{pump_seconds + settle_ac + whole_ac:.0f} s of CPU")
 
     # settling run beside the whole loop, at most three ngspice runs at a time
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(settle, workdir, header, netlist, vdd, tuning, loop)
         vctrl, free = free_search(workdir, header, netlist, vdd, tuning)
-        (step_data, step_seconds, per_ns), (rest_data, rest_seconds, _) = step_runs(
-            workdir, header, netlist, vdd, tuning, vctrl, free[-1], pool)
+        step_data, rest_data, whole_cpu = step_runs(workdir, header, netlist, vdd, tuning, vctrl, free[-1])
         settled = settling.result()
     stepped = measure_step(step_data, rest_data, vdd, loop, tuning["kvco"])
 
@@ -541,11 +605,11 @@ def main():
         "cpu_pump_filter_s": pump_seconds + settle_ac + whole_ac,
         "cpu_settle_s": settled["seconds"],
         "cpu_free_run_s": sum(run["seconds"] for run in free),
-        "cpu_step_s": step_seconds,
-        "cpu_rest_s": rest_seconds,
-        "cpu_s_per_ns": per_ns,
+        "cpu_whole_s": whole_cpu["total"],
     }
-    figures["cpu_s"] = sum(value for name, value in figures.items() if name.startswith("cpu_") and name != "cpu_s_per_ns")
+    figures["cpu_s"] = sum(value for name, value in figures.items() if name.startswith("cpu_"))
+    figures.update({"cpu_shared_s": whole_cpu["shared"], "cpu_step_s": whole_cpu["step"],
+                    "cpu_rest_s": whole_cpu["rest"], "cpu_s_per_ns": whole_cpu["per_ns"]})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 

@@ -1,0 +1,41 @@
+"""Loop bench reference edges"""
+
+import pytest
+
+from healq.measure import MeasureError
+
+
+def test_split_lies_in_the_quiet_span(load_bench):
+    loop = load_bench("loop")
+    rest = [10e-9, 14e-9, 18e-9]
+    step = [10e-9, 14e-9 - 100e-12, 18e-9 - 100e-12]
+    split = loop.split_time(rest, step)
+    print(f"split at {split * 1e9:.4f} ns")
+
+    # halfway from the end of the 12 ns fall to the start of the stepped 13.9 ns rise
+    assert split == pytest.approx((12.015e-9 + 13.885e-9) / 2, abs=1e-15)
+    assert loop.split_time(step, rest) == pytest.approx(split, abs=1e-15)
+
+
+def test_split_needs_a_shared_edge_and_a_parting_one(load_bench):
+    loop = load_bench("loop")
+    with pytest.raises(MeasureError):
+        loop.split_time([10e-9, 14e-9], [10e-9, 14e-9])
+    with pytest.raises(MeasureError):
+        loop.split_time([10e-9, 14e-9], [9.9e-9, 14e-9])
+
+    # a stepped edge that comes back before the fall has ended leaves no quiet span
+    with pytest.raises(MeasureError):
+        loop.split_time([10e-9, 14e-9], [10e-9, 12.05e-9])
+
+
+def test_branch_reference_switches_on_refsel(load_bench):
+    loop = load_bench("loop")
+    text = loop.reference_branches([10e-9, 14e-9], [10e-9, 13.9e-9], 1.2)
+    lines = text.splitlines()
+    assert lines[0].startswith("Vrefrest refrest 0 PWL(")
+    assert any(line.startswith("Vrefstep refstep 0 PWL(") for line in lines)
+    assert "Vrefsel refsel 0 0" in lines
+    assert "Bref refsrc 0 V = v(refrest) + v(refsel) * (v(refstep) - v(refrest))" in lines
+    assert lines[-1] == "Rref refsrc refin 50"
+    assert "1.388500e-08 0" in text and "1.398500e-08 0" in text

@@ -131,7 +131,7 @@ Runs at typical with one block's mismatch switched off at a time (four seeds) pu
 
 **Edge counts read 31 and 33 with a correct divider,** because the feedback edges sit on oscillator edges. Counts are now taken between points midway between oscillator edges.
 
-**A resumed run rang at slow.** To save CPU, the stepped and unstepped runs once resumed from one state saved after the rest cycles (`snsave` and `snload`). At slow the resumed run's supply current alternated between -85 and +10 mA from point to point, and the tank amplitude jumped from 0.79 to 1.0 V, so the unstepped run drifted by 240 ps over ten cycles and lock_step read -71.7 % (`signoff sim signoff/healq.toml loop --corner slow`). At typical the jump was too small to see. Both runs now start from the operating point again.
+**A resumed run rang at slow.** To save CPU, the stepped and unstepped runs once resumed from one state saved after the rest cycles (`snsave` and `snload`). At slow the resumed run's supply current alternated between -85 and +10 mA from point to point, and the tank amplitude jumped from 0.79 to 1.0 V, so the unstepped run drifted by 240 ps over ten cycles and lock_step read -71.7 % (`signoff sim signoff/healq.toml loop --corner slow`). At typical the jump was too small to see. The two runs now start once from the operating point and are forked in memory after the rest cycles, through ngspice's shared library, so nothing is saved to a file or restored. At slow the forked pair gave the same lags and figures as two separate runs (lock_step +35.28 %, lock_charge +34.70 %, `signoff sim signoff/healq.toml loop --corner slow`).
 
 **The lag falls short in the first cycle after a step (open).** In the stepped-minus-unstepped comparison at typical the first cycle after a 100 ps step recovered 3.28 ps against the 4.93 ps that Icp, R and Kvco predict (-33.5 % against ±30 %), while later cycles were within -17 to +28 %. Earlier runs gave -24.6 % (first-cut circuits), -41.5 % and -32.6 %. In an oscillator-only run a 10 mV step of vctrl gave 690 MHz/V at once against 825 MHz/V static, so the oscillator's response to a fast vctrl change is weaker than its static Kvco, likely through the varactor gate bias network.
 
