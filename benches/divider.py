@@ -75,12 +75,14 @@ def main():
     say(f"bus_swing_v = {result['bus_swing_v']:.4f}")
     say(f"bus_edge_rate_v_per_ns = {result['bus_edge_rate_v_per_s'] * 1e-9:.3f}")
 
-    # currents
+    # currents, with the whole feedback chain only in the run without mismatch
     currents = result["currents_a"]
     for name, supply in CURRENTS.items():
-        say(f"{name}_current_ma = {currents[supply] * 1e3:.4f}")
-    chain = sum(currents[CURRENTS[name]] for name in ("buffer", "quad", "iq_driver", "lane", "fb_chain"))
-    say(f"divider_power_mw = {chain * vdd * 1e3:.3f}")
+        if name != "fb_chain" or with_fb:
+            say(f"{name}_current_ma = {currents[supply] * 1e3:.4f}")
+    if with_fb:
+        chain = sum(currents[CURRENTS[name]] for name in ("buffer", "quad", "iq_driver", "lane", "fb_chain"))
+        say(f"divider_power_mw = {chain * vdd * 1e3:.3f}")
 
     # feedback count
     if with_fb:
@@ -90,7 +92,8 @@ def main():
         say(f"fb_ratio = {result['fb_ratio']:.4f}")
         say(f"fb_delay_ps = {result['fb_delay_s'] * 1e12:.2f}")
     else:
-        say("feedback count is left to the run without mismatch")
+        say("the feedback count, its chain's current and the divider power are left to the run without mismatch, "
+            "because the samples carry only the front of the feedback chain")
     say(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

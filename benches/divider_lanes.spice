@@ -1,5 +1,6 @@
-* divider bench, bus drivers, lanes and feedback chain
-* Include after divider_tank.spice, so that the oscillator draws the same mismatch in both decks.
+* divider bench, bus drivers and lanes
+* Include after divider_tank.spice, so that the oscillator draws the same mismatch in both decks,
+* and follow it with divider_fb.spice or divider_fb_front.spice.
 
 * supplies, one per block group
 Viqd vdd_iqd 0 {vdd}
@@ -40,10 +41,7 @@ Xr3i l3ip l3in vdd_rx 0 lane_load
 Xr3q l3qp l3qn vdd_rx 0 lane_load
 
 * reset, released through kit inverters
+* The samples keep it without the whole chain, so that the devices after it draw the same mismatch.
 Vrs rs 0 PULSE(0 {vdd} 0.3n 30p 30p 1 2)
 Xrs1 rsb rs vdd 0 sg13g2_inv_1
 Xrs2 rst_n rsb vdd 0 sg13g2_inv_1
-
-* feedback divider, I clocks it and Q its dummy
-Xfb ipl inl qpl qnl fb id1 id2 idm1 idm2 ic2c rst_n vdd_div 0 fb_divider
-Xfbl fbl fb vdd 0 sg13g2_inv_1 ; detector input load

@@ -417,8 +417,9 @@ def divider_run(workdir, header, netlist, vdd, vc, with_fb):
     vectors = [f"v({node})" for node in nodes] + [f"i({name})" for name in SUPPLIES]
     initial = _tank_start(vdd, vc)
     initial.update({"xfb.d2p": vdd, "xfb.d2n": vdd - 0.4, "xfb.xd2.dmp": vdd, "xfb.xd2.dmn": vdd - 0.4})
+    chain = "divider_fb.spice" if with_fb else "divider_fb_front.spice"
     deck = _deck("divider bench, oscillator to the lanes", header, netlist, vdd,
-                 ["divider_tank.spice", "divider_lanes.spice"], initial, stop_s, vectors, "divider.txt")
+                 ["divider_tank.spice", "divider_lanes.spice", chain], initial, stop_s, vectors, "divider.txt")
     (workdir / "divider.sp").write_text(deck)
     run_ngspice(workdir, "divider.sp")
     wave = read_wrdata(workdir / "divider.txt", vectors)

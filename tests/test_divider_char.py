@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -520,3 +522,23 @@ def test_divider_figures_need_the_control_node_to_5_ns():
     del wave["v(xamp.vc)"]
     with pytest.raises(MeasureError):
         measure_divider(wave, 1.2, False)
+
+
+def element_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def test_feedback_front_matches_the_divider_front():
+    root = Path(__file__).resolve().parents[1]
+    whole = element_lines((root / "circuits" / "fb_divider.spice").read_text())
+    front = element_lines((root / "benches" / "divider_fb_front.spice").read_text())
+    body = front[front.index(next(line for line in front if line.startswith(".subckt fb_front"))) + 1:front.index(".ends")]
+    start = next(k for k, line in enumerate(whole) if line.startswith("XD2 "))
+    print(f"fb_front keeps {len(body)} of fb_divider's lines")
+    assert body == whole[start:start + len(body)]
+    assert body[-1].startswith("XC ")
