@@ -19,3 +19,12 @@ XIN outp rxn tail vss sg13_lv_nmos w=12u l=0.13u ng=6 ; matches XIP
 XRP vdd outp vss rppd w=3u l=4.5u ; 400 ohm
 XRN vdd outn vss rppd w=3u l=4.5u ; matches XRP
 .ends
+
+* lane clock receiver as the loop sees it
+* The loop does not depend on the receiver's output, so the whole-loop runs load each lane output
+* with the capacitance that lane_load shows at 4 GHz under a differential drive. The loop bench
+* measures it at the corner and passes it as cin.
+.subckt lane_input inp inn vdd vss cin=60f
+CP inp vss {cin} ; lane_load at 4 GHz
+CN inn vss {cin} ; lane_load at 4 GHz
+.ends

@@ -25,11 +25,15 @@ PERIOD = 1 / FREF
 TARGET = RATIO * FREF
 EDGE = 30e-12
 SLOPE_STEP = 0.025
+# The tuning points take the oscillator bench's 2.5 ps step. The loop reads only slopes and the lock
+# point from them, and the pump-off search sets the whole loop's preset.
+TUNING_TIMING = vco_char.TRACK_TIMING
 TIMEOUT = 3600
 
 SETTLE_DECK = os.path.join(ROOT, "benches", "loop_settle.spice")
 WHOLE_DECK = os.path.join(ROOT, "benches", "loop_whole.spice")
 PUMP_DECK = os.path.join(ROOT, "benches", "loop_pump.spice")
+LANE_DECK = os.path.join(ROOT, "benches", "loop_lane.spice")
 PARENTS = ["circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_divider.spice",
            "circuits/healq_top.spice", "benches/lane_load.spice"]
 
@@ -61,6 +65,10 @@ STEP_CYCLES = 10
 QUIET_HALF_WIDTH = 0.25e-9
 SMALLEST_DECLINE = 0.5e-12
 SMALLEST_VCTRL_CHANGE = 0.5e-3
+
+# lane receiver input, about where the lane buffers' outputs rest (1.004 V at typical in the whole loop)
+LANE_FREQUENCY = 4e9
+LANE_BELOW_VDD = 0.2
 
 # filter admittance
 HOLD_HENRY = 1.0
@@ -187,7 +195,7 @@ def characterise(workdir, header, netlist, vdd):
     for _ in range(vco_char.BANDS):
         start = next(iter(seeds.values())) if seeds else None
         results = vco_char.run_points(folder, header, netlist, [(b, vmid, None) for b in bands], report=say,
-                                      start=start)
+                                      start=start, timing=TUNING_TIMING)
         for b, result in zip(bands, results):
             middles[b] = result["frequency"]
             seeds[b] = (result["start_vc"], result["slope"])
@@ -202,7 +210,7 @@ def characterise(workdir, header, netlist, vdd):
 
     # tuning curve of that band and its lock point, amp_ctrl starting from its state at vmid
     edges = vco_char.run_points(folder, header, netlist, [(band, vlo, None), (band, vhi, None)], report=say,
-                                start=seeds[band])
+                                start=seeds[band], timing=TUNING_TIMING)
     volts = [vlo, vmid, vhi]
     freqs = [edges[0]["frequency"], middles[band], edges[1]["frequency"]]
     if not freqs[0] < TARGET < freqs[2]:
@@ -213,7 +221,7 @@ def characterise(workdir, header, netlist, vdd):
     # local slope, and the lock point between the two close points
     close = vco_char.run_points(folder, header, netlist,
                                 [(band, vfit - SLOPE_STEP, None), (band, vfit + SLOPE_STEP, None)], report=say,
-                                start=seeds[band])
+                                start=seeds[band], timing=TUNING_TIMING)
     below, above = close[0]["frequency"], close[1]["frequency"]
     kvco = vco_char.local_slope(below, above, 2 * SLOPE_STEP)
     vlock = loop_meas.local_lock_point(vfit - SLOPE_STEP, below, vfit + SLOPE_STEP, above, TARGET)
@@ -244,6 +252,24 @@ def pump_current(workdir, header, netlist, vdd, vforce):
     if not (points["up"] > 0 and points["down"] > 0):
         raise MeasureError(f"pump currents {points['up']:g} and {points['down']:g} A are not both positive")
     return points, seconds
+
+
+def lane_capacitance(workdir, header, netlist, vdd, parents=("benches/lane_load.spice",)):
+    """Capacitance a side that lane_load shows to a differential drive at 4 GHz."""
+    control = (f"ac lin 1 {LANE_FREQUENCY:g} {LANE_FREQUENCY:g}\n"
+               f"let cin = -imag(i(vp)) / (2 * pi * {LANE_FREQUENCY:g} * 0.5)\n"
+               "echo \"point cin $&cin\"")
+    text = wrapper("lane receiver input", header, netlist, {"vcm": f"{vdd - LANE_BELOW_VDD:.4f}"}, LANE_DECK,
+                   control=control, parents=parents)
+    folder = os.path.join(workdir, "lane")
+    seconds = run_ngspice(folder, "lane.spice", text)
+    with open(os.path.join(folder, "lane.log")) as handle:
+        points = read_points(handle.read())
+    if "cin" not in points:
+        raise MeasureError("the lane input run printed no capacitance")
+    if not 10e-15 < points["cin"] < 500e-15:
+        raise MeasureError(f"lane input capacitance {points['cin'] * 1e15:.1f} fF is implausible")
+    return points["cin"], seconds
 
 
 def filter_values(folder, text):
@@ -323,7 +349,8 @@ def settle(workdir, header, netlist, vdd, tuning, loop, stop=SETTLE_STOP):
 
 def whole_params(tuning, pump_on):
     bits = [(tuning["band"] >> k) & 1 for k in range(3)]
-    return {"bit0": bits[0], "bit1": bits[1], "bit2": bits[2], "pump_on": 1 if pump_on else 0}
+    return {"bit0": bits[0], "bit1": bits[1], "bit2": bits[2], "pump_on": 1 if pump_on else 0,
+            "lane_cin": f"{tuning['lane_cin']:.4e}"}
 
 
 def whole_initial(tuning, vctrl):
@@ -547,8 +574,12 @@ def main():
         f"largest fit residual {tuning['residual'] / 1e6:.2f} MHz), local Kvco {tuning['kvco'] / 1e6:.0f} MHz/V, "
         f"{tuning_seconds:.0f} s of CPU")
 
-    # pump current and filter at the lock point
+    # lane loads, then pump current and filter at the lock point
+    tuning["lane_cin"], lane_seconds = lane_capacitance(workdir, header, netlist, vdd)
+    say(f"each lane output carries {tuning['lane_cin'] * 1e15:.1f} fF a side, lane_load's input at "
+        f"{LANE_FREQUENCY / 1e9:g} GHz")
     currents, pump_seconds = pump_current(workdir, header, netlist, vdd, tuning["vlock"])
+    pump_seconds += lane_seconds
     (r, c1, c2_settle), settle_ac = filter_values(
         os.path.join(workdir, "settle_ac"),
         wrapper("settling run admittance", header, netlist, settle_params(tuning), SETTLE_DECK,
@@ -583,6 +614,7 @@ def main():
         "vlock_v": tuning["vlock"],
         "kvco_mhz_per_v": tuning["kvco"] / 1e6,
         "fit_residual_mhz": tuning["residual"] / 1e6,
+        "lane_cin_ff": tuning["lane_cin"] * 1e15,
         "icp_ua": loop["icp"] * 1e6,
         "filter_r_kohm": r / 1e3,
         "filter_c1_pf": c1 * 1e12,

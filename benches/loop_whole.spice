@@ -1,5 +1,5 @@
 * Whole loop on transistors
-* The wrapper sets bit0 to bit2 and pump_on, and drives refin.
+* The wrapper sets bit0 to bit2, pump_on and lane_cin, and drives refin.
 
 * supplies, Healq apart from the lane loads
 Vdd vdd 0 {vdd}
@@ -25,12 +25,12 @@ Xtop refin l0ip l0in l0qp l0qn l1ip l1in l1qp l1qn l2ip l2in l2qp l2qn l3ip l3in
 + b0 b1 b2 hold gain gain_up cp_en icp0 icp1 icp2 en len len len len rst_n clear
 + vctrl hi lo wide clk_ref4 clk_fb4 vdd 0 healq_top
 
-* lane loads
-Xload0i l0ip l0in vlane 0 lane_load
-Xload0q l0qp l0qn vlane 0 lane_load
-Xload1i l1ip l1in vlane 0 lane_load
-Xload1q l1qp l1qn vlane 0 lane_load
-Xload2i l2ip l2in vlane 0 lane_load
-Xload2q l2qp l2qn vlane 0 lane_load
-Xload3i l3ip l3in vlane 0 lane_load
-Xload3q l3qp l3qn vlane 0 lane_load
+* lane loads, each the receiver's input capacitance
+Xload0i l0ip l0in vlane 0 lane_input cin={lane_cin}
+Xload0q l0qp l0qn vlane 0 lane_input cin={lane_cin}
+Xload1i l1ip l1in vlane 0 lane_input cin={lane_cin}
+Xload1q l1qp l1qn vlane 0 lane_input cin={lane_cin}
+Xload2i l2ip l2in vlane 0 lane_input cin={lane_cin}
+Xload2q l2qp l2qn vlane 0 lane_input cin={lane_cin}
+Xload3i l3ip l3in vlane 0 lane_input cin={lane_cin}
+Xload3q l3qp l3qn vlane 0 lane_input cin={lane_cin}

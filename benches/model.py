@@ -143,7 +143,8 @@ def simulate_point(folder, header, netlist, band, vctrl, hold, timing):
     vco_char.measure_run."""
     stop, start = timing
     os.makedirs(folder, exist_ok=True)
-    deck = vco_char.bench_deck(header, netlist, band, vctrl, hold, stop, TUNING_STEP_S)
+    bias = vco_char.bias_currents(folder, header, netlist)
+    deck = vco_char.bench_deck(header, netlist, band, vctrl, bias, hold, stop, TUNING_STEP_S)
     run_ngspice(folder, "vco", deck)
     data = read_wrdata(os.path.join(folder, "wave.txt"), vco_char.VECTORS)
     if data["time"][-1] < 0.99 * stop:

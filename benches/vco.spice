@@ -1,7 +1,8 @@
 * Oscillator bench
 
 * supplies, core and amp_ctrl apart from the rest
-* The wrapper sets ctrl_v, the band bits bit0 to bit2, and en_start (0 enables amp_ctrl at 1 ns).
+* The wrapper sets ctrl_v, the band bits bit0 to bit2, en_start (0 enables amp_ctrl at 1 ns) and the
+* bias currents ivco_a, ivbuf_a, iq1_a and iq2_a.
 Vcore vddc 0 {vdd}
 Vamp vdda 0 {vdd}
 Vdd vdd 0 {vdd}
@@ -11,9 +12,13 @@ Vb1 b1 0 {bit1*vdd}
 Vb2 b2 0 {bit2*vdd}
 Ven en 0 PULSE({en_start*vdd} {vdd} 1n 100p 100p 1 2)
 
-* bias, unused outputs sink to ground
-Xbias vdd ivco ivbuf iq1 iq2 nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare nspare vdd 0 bias_gen
-Vspare nspare 0 0
+* bias currents
+* A transient takes bias_gen's output currents as sources, which halves its CPU time. The bench sets
+* them from an operating point of this deck with the sources at zero and vco_bias.spice added.
+Iivco vdd ivco {ivco_a}
+Iivbuf vdd ivbuf {ivbuf_a}
+Iiq1 vdd iq1 {iq1_a}
+Iiq2 vdd iq2 {iq2_a}
 
 * amplitude control, oscillator and tank
 Xamp outp outn itail ivco en vdda 0 amp_ctrl

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -16,7 +17,7 @@ __all__ = [
     "amplitude_drift", "measure_run", "next_control", "simulate", "settle_point", "run_points",
     "frequency", "tuning_curve", "differential_peak", "band_overlap_steps", "local_slope",
     "largest_step_near", "window_slopes", "smallest_slope", "worst_amplitude", "settling_time",
-    "enable_run", "first_control", "predict_control", "track_points",
+    "enable_run", "first_control", "predict_control", "track_points", "bias_currents",
 ]
 
 BANDS = 8
@@ -49,6 +50,8 @@ TRACK_BAND_GAIN = 0.002
 FIRST_GUESS_V = 0.55
 FIRST_GUESS_PER_VDD = 2.9
 DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "vco.spice")
+BIAS_DECK = os.path.join(os.path.dirname(DECK), "vco_bias.spice")
+BIAS_OUTPUTS = ("ivco", "ivbuf", "iq1", "iq2")
 VECTORS = ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)", "i(vamp)",
            "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)"]
 
@@ -79,8 +82,18 @@ def _header_at(workdir, header, temp):
     return path
 
 
-def bench_deck(header, netlist, band, vctrl, vc=None, stop=STOP_S, max_step=MAX_STEP_S):
-    """Wrapper around benches/vco.spice.
+def bias_params(bias):
+    """.param values of the bias currents, from a dict of amperes by bias_gen output."""
+    if set(bias) != set(BIAS_OUTPUTS):
+        raise MeasureError(f"bias currents {sorted(bias)} are not {sorted(BIAS_OUTPUTS)}")
+    for name, value in bias.items():
+        if not (isinstance(value, float) and math.isfinite(value) and 1e-6 < value < 1e-3):
+            raise MeasureError(f"bias current {name} of {value} A is implausible")
+    return " ".join(f"{name}_a={bias[name]:.6e}" for name in BIAS_OUTPUTS)
+
+
+def bench_deck(header, netlist, band, vctrl, bias, vc=None, stop=STOP_S, max_step=MAX_STEP_S):
+    """Wrapper around benches/vco.spice with bias_gen's output currents from bias_currents.
 
     With vc given, amp_ctrl starts enabled with its capacitor at vc and the tank kicked to about
     its regulated swing. Without it, amp_ctrl is enabled at ENABLE_AT_S from rest and only the
@@ -88,6 +101,7 @@ def bench_deck(header, netlist, band, vctrl, vc=None, stop=STOP_S, max_step=MAX_
     """
     if not 0 <= band < BANDS:
         raise MeasureError(f"band {band} outside 0..{BANDS - 1}")
+    currents = bias_params(bias)
     bits = [(band >> k) & 1 for k in range(3)]
     if vc is None:
         start = "0"
@@ -102,6 +116,7 @@ def bench_deck(header, netlist, band, vctrl, vc=None, stop=STOP_S, max_step=MAX_
 .include {header}
 .include {netlist}
 .param ctrl_v={vctrl:.6f} bit0={bits[0]} bit1={bits[1]} bit2={bits[2]} en_start={start}
+.param {currents}
 .include {DECK}
 {initial}
 .control
@@ -113,6 +128,76 @@ quit
 .endc
 .end
 """
+
+
+_bias_lock = threading.Lock()
+_bias_found = {}
+
+
+def bias_deck(header, netlist, band=0, vctrl=0.6):
+    """Operating point of benches/vco.spice with bias_gen in place of its current sources."""
+    zero = {name: 0.0 for name in BIAS_OUTPUTS}
+    bits = [(band >> k) & 1 for k in range(3)]
+    sense = "\n".join(f'echo "point {name} $&i(vsense_{name})"' for name in BIAS_OUTPUTS)
+    return f"""oscillator bench bias
+.include {header}
+.include {netlist}
+.param ctrl_v={vctrl:.6f} bit0={bits[0]} bit1={bits[1]} bit2={bits[2]} en_start=1
+.param {" ".join(f"{name}_a={value:g}" for name, value in zero.items())}
+.include {DECK}
+.include {BIAS_DECK}
+.control
+op
+{sense}
+quit
+.endc
+.end
+"""
+
+
+def read_bias(log_text):
+    """Bias currents echoed by bias_deck, each a 'point NAME VALUE' line."""
+    found = {}
+    for line in log_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "point":
+            continue
+        if len(fields) != 3 or fields[1] not in BIAS_OUTPUTS:
+            raise MeasureError(f"garbled bias line: {line!r}")
+        try:
+            found[fields[1]] = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"garbled bias line: {line!r}")
+    missing = set(BIAS_OUTPUTS) - set(found)
+    if missing:
+        raise MeasureError(f"the bias run printed no current for {sorted(missing)}")
+    bias_params(found)
+    return found
+
+
+def bias_currents(workdir, header, netlist):
+    """bias_gen's output currents into the oscillator bench at this header's corner and temperature.
+
+    Each header text is run once in a bench process, and the later runs take the same currents.
+    """
+    with open(header) as handle:
+        key = (handle.read(), os.path.abspath(netlist))
+    with _bias_lock:
+        if key not in _bias_found:
+            folder = os.path.join(workdir, "bias")
+            os.makedirs(folder, exist_ok=True)
+            write_spiceinit(folder)
+            vctrl = control_window(header_vdd(header))[1]
+            with open(os.path.join(folder, "bias.spice"), "w") as handle:
+                handle.write(bias_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl=vctrl))
+            with open(os.path.join(folder, "ngspice.log"), "w") as log:
+                done = subprocess.run(["ngspice", "-b", "bias.spice"], cwd=folder, stdout=log,
+                                      stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+            if done.returncode != 0:
+                raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode})")
+            with open(os.path.join(folder, "ngspice.log")) as handle:
+                _bias_found[key] = read_bias(handle.read())
+        return dict(_bias_found[key])
 
 
 def _run_deck(workdir, deck, names, stop):
@@ -242,7 +327,8 @@ def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, stop=STO
     if vc is None:
         vc = vdd - FIRST_VC_BELOW_VDD_V
     header = _header_at(workdir, os.path.abspath(header), temp)
-    deck = bench_deck(os.path.abspath(header), os.path.abspath(netlist), band, vctrl, vc, stop, max_step)
+    bias = bias_currents(workdir, header, netlist)
+    deck = bench_deck(os.path.abspath(header), os.path.abspath(netlist), band, vctrl, bias, vc, stop, max_step)
     result = measure_run(_run_deck(workdir, deck, VECTORS, stop), settle)
     result["start_vc"] = vc
     return result
@@ -284,7 +370,8 @@ def _tag(temp):
     return "nom" if temp is None else f"t{temp:g}".replace("-", "m")
 
 
-def run_points(workdir, header, netlist, points, workers=WORKERS, report=None, start=None):
+def run_points(workdir, header, netlist, points, workers=WORKERS, report=None, start=None,
+               timing=(STOP_S, SETTLE_S, MAX_STEP_S)):
     """Simulate (band, vctrl, temp) points, at most `workers` ngspice runs at once.
 
     Points of the same band and temperature form a group, run in order. The first point of a
@@ -303,7 +390,7 @@ def run_points(workdir, header, netlist, points, workers=WORKERS, report=None, s
         for index in groups[key]:
             vctrl = points[index][1]
             folder = os.path.join(workdir, f"b{band}_v{vctrl * 1000:.0f}_{_tag(temp)}")
-            result = settle_point(folder, header, netlist, band, vctrl, temp, vc, slope)
+            result = settle_point(folder, header, netlist, band, vctrl, temp, vc, slope, timing=timing)
             vc, slope = result["start_vc"], result["slope"]
             results[index] = result
             if report:
@@ -469,7 +556,8 @@ def settling_time(t, diff, start, tolerance, tail=20e-9):
 def enable_run(workdir, header, netlist, band, vctrl, stop, tolerance=0.02):
     """amp_ctrl enabled from rest; returns the settling time after enable and the final amplitude."""
     header = os.path.abspath(header)
-    deck = bench_deck(header, os.path.abspath(netlist), band, vctrl, None, stop)
+    deck = bench_deck(header, os.path.abspath(netlist), band, vctrl, bias_currents(workdir, header, netlist), None,
+                      stop)
     data = _run_deck(workdir, deck, ["v(outp)-v(outn)", "v(xamp.vc)"], stop)
     return settling_time(data["time"], data["v(outp)-v(outn)"], ENABLE_AT_S, tolerance)
 

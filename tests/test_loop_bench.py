@@ -1,8 +1,12 @@
-"""Loop bench reference edges"""
+"""Loop bench reference edges and lane loads"""
+
+import os
 
 import pytest
 
 from healq.measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 def test_split_lies_in_the_quiet_span(load_bench):
@@ -39,3 +43,30 @@ def test_branch_reference_switches_on_refsel(load_bench):
     assert "Bref refsrc 0 V = v(refrest) + v(refsel) * (v(refstep) - v(refrest))" in lines
     assert lines[-1] == "Rref refsrc refin 50"
     assert "1.388500e-08 0" in text and "1.398500e-08 0" in text
+
+
+def test_lane_capacitance_of_known_loads(load_bench, tmp_path):
+    loop = load_bench("loop")
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* no cells\n")
+    header = os.path.join(CASES, "plain_header.spice")
+    for name in ("lane_load_50f.spice", "lane_load_diff_50f.spice"):
+        cin, _ = loop.lane_capacitance(str(tmp_path / name), header, str(netlist), 1.2,
+                                       parents=(f"tests/cases/{name}",))
+        print(f"{name}: {cin * 1e15:.2f} fF a side")
+        assert cin == pytest.approx(50e-15, rel=1e-3)
+
+
+def test_lane_capacitance_refuses_a_garbled_run(load_bench, tmp_path, monkeypatch):
+    loop = load_bench("loop")
+
+    def fake_run(folder, deck_name, text):
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "lane.log"), "w") as handle:
+            handle.write(log)
+        return 0.0
+
+    monkeypatch.setattr(loop, "run_ngspice", fake_run)
+    for log in ("", "point cin nan\n", "point cin -5e-14\n", "point cin 5e-14 extra\n"):
+        with pytest.raises(MeasureError):
+            loop.lane_capacitance(str(tmp_path), "h", "n", 1.2)

@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -115,24 +116,57 @@ def test_overlap_garbled_fails():
         vco_char.band_overlap_steps(low[:1], mid[:1], high[:1])
 
 
-def test_bench_deck_sets_band_bits_and_start():
-    deck = vco_char.bench_deck("h.spice", "n.spice", 5, 0.6, vc=0.62)
+BIAS = {"ivco": 52.5e-6, "ivbuf": 52.4e-6, "iq1": 52.3e-6, "iq2": 52.2e-6}
+
+
+def test_bench_deck_sets_band_bits_start_and_bias():
+    deck = vco_char.bench_deck("h.spice", "n.spice", 5, 0.6, BIAS, vc=0.62)
     assert ".param ctrl_v=0.600000 bit0=1 bit1=0 bit2=1 en_start=1" in deck
+    assert ".param ivco_a=5.250000e-05 ivbuf_a=5.240000e-05 iq1_a=5.230000e-05 iq2_a=5.220000e-05" in deck
     assert "v(xamp.vc)=0.620000" in deck
     assert deck.index(".include h.spice") < deck.index(".include n.spice") < deck.index(vco_char.DECK)
-    deck = vco_char.bench_deck("h.spice", "n.spice", 2, 0.35)
+    deck = vco_char.bench_deck("h.spice", "n.spice", 2, 0.35, BIAS)
     assert ".param ctrl_v=0.350000 bit0=0 bit1=1 bit2=0 en_start=0" in deck
     assert ".ic" not in deck
     with pytest.raises(MeasureError):
-        vco_char.bench_deck("h.spice", "n.spice", 8, 0.6)
+        vco_char.bench_deck("h.spice", "n.spice", 8, 0.6, BIAS)
     with pytest.raises(MeasureError):
-        vco_char.bench_deck("h.spice", "n.spice", -1, 0.6)
+        vco_char.bench_deck("h.spice", "n.spice", -1, 0.6, BIAS)
+
+
+def test_bench_deck_refuses_bad_bias():
+    for bias in ({key: value for key, value in BIAS.items() if key != "iq2"}, dict(BIAS, ivco=0.0),
+                 dict(BIAS, ivco=-52e-6), dict(BIAS, ivco=float("nan")), dict(BIAS, extra=1e-5)):
+        with pytest.raises(MeasureError):
+            vco_char.bench_deck("h.spice", "n.spice", 3, 0.6, bias)
 
 
 def test_bench_circuit_has_the_probed_nets():
     text = open(vco_char.DECK).read()
     for name in ("ctrl_v", "bit0", "bit1", "bit2", "en_start", "Vcore", "Vamp", "Xamp", "Xcore"):
         assert name in text
+    bias = open(vco_char.BIAS_DECK).read().lower()
+    for name in vco_char.BIAS_OUTPUTS:
+        assert f"{{{name}_a}}" in text
+        assert f"vsense_{name} bias_{name} {name} 0" in bias
+
+
+def test_read_bias_needs_every_current():
+    good = "".join(f"point {name} {value:.6e}\n" for name, value in BIAS.items())
+    assert vco_char.read_bias("ngspice output\n" + good) == pytest.approx(BIAS)
+    for log in ("", good.replace("point iq2", "point nothing"), good + "point ivco\n",
+                good.replace("5.2200", "x5.2200"), good.replace("5.250000e-05", "-5.250000e-05")):
+        with pytest.raises(MeasureError):
+            vco_char.read_bias(log)
+
+
+def test_bias_currents_of_known_sources(tmp_path):
+    print("bias run on stand-in cells that source 40, 50, 60 and 70 uA")
+    cases = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+    header = tmp_path / "header.spice"
+    header.write_text("* header without models\n.param vdd=1.2\n.temp 25\n")
+    found = vco_char.bias_currents(str(tmp_path), str(header), os.path.join(cases, "vco_bias_standin.spice"))
+    assert found == pytest.approx({"ivco": 40e-6, "ivbuf": 50e-6, "iq1": 60e-6, "iq2": 70e-6}, rel=1e-6)
 
 
 def steady_wave(amplitude, envelope=None, stop=6e-9, points=12001):
@@ -316,8 +350,11 @@ def test_settling_time_fails_when_still_moving_or_flat():
 def test_run_points_keeps_order_and_seeds_groups(monkeypatch):
     calls = []
 
-    def fake(workdir, header, netlist, band, vctrl, temp=None, vc=None, slope=None):
+    timings = []
+
+    def fake(workdir, header, netlist, band, vctrl, temp=None, vc=None, slope=None, timing=None):
         calls.append((band, vctrl, temp, vc, slope))
+        timings.append(timing)
         return {"start_vc": 0.5 + band / 100 + vctrl / 1000, "slope": -2.0 - band, "frequency": 8e9 + band * 1e8 + vctrl,
                 "tank_amplitude": 0.8, "runs": 1}
 
@@ -334,6 +371,12 @@ def test_run_points_keeps_order_and_seeds_groups(monkeypatch):
     calls.clear()
     vco_char.run_points("unused", "h", "n", points[:1], workers=1, start=(0.7, -1.0))
     assert calls == [(3, 0.6, None, 0.7, -1.0)]
+
+    # the bench's own timing by default, another when asked
+    assert set(timings) == {(vco_char.STOP_S, vco_char.SETTLE_S, vco_char.MAX_STEP_S)}
+    timings.clear()
+    vco_char.run_points("unused", "h", "n", points[:1], workers=1, start=(0.7, -1.0), timing=vco_char.TRACK_TIMING)
+    assert timings == [vco_char.TRACK_TIMING]
 
 
 def fake_simulate(error_of, drift=0.0, amplitude=0.8, calls=None):

@@ -1,0 +1,2 @@
+* header without models
+.param vdd=1.2
