@@ -63,6 +63,12 @@ REST_CYCLES = 5
 STEP_LAG = 100e-12
 STEP_CYCLES = 10
 QUIET_HALF_WIDTH = 0.25e-9
+# The pump-on runs hold vctrl at the preset through 10 ohm until a nanosecond before the first
+# reference edge, as the pump-off runs do throughout. Left free, vctrl took an 8 mV kick at start
+# at slow, and the feedback divider then came out of reset one 2 GHz cycle (494 ps) later than in
+# the pump-off run whose edges place the reference.
+HOLD_RELEASE_BEFORE = 1e-9
+FIRST_LAG_LIMIT = 30e-12
 SMALLEST_DECLINE = 0.5e-12
 SMALLEST_VCTRL_CHANGE = 0.5e-3
 
@@ -156,6 +162,14 @@ def reference_branches(rest_middles, step_middles, vdd):
                       "Vrefsel refsel 0 0",
                       "Bref refsrc 0 V = v(refrest) + v(refsel) * (v(refstep) - v(refrest))",
                       "Rref refsrc refin 50"])
+
+
+def preset_hold(vctrl, release):
+    """10 ohm from the preset onto vctrl, opened at release."""
+    return "\n".join([f"Vforce vforce 0 {vctrl:.6f}",
+                      "Sforce vforce vctrl forcectl 0 forceswitch",
+                      f"Vforcectl forcectl 0 PWL(0 1 {release:.6e} 1 {release + EDGE:.6e} 0)",
+                      ".model forceswitch sw vt=0.5 vh=0.2 ron=10 roff=1e12"])
 
 
 def split_time(rest_middles, step_middles):
@@ -460,8 +474,9 @@ def step_runs(workdir, header, netlist, vdd, tuning, vctrl, free):
         for name in ("whole.txt", "cpu.json"):
             if os.path.exists(os.path.join(folder, name)):
                 os.remove(os.path.join(folder, name))
+    release = sources[0.0][0] - EDGE / 2 - HOLD_RELEASE_BEFORE
     text = circuit("whole loop on transistors", header, netlist, whole_params(tuning, True), WHOLE_DECK,
-                   sources=reference_branches(sources[0.0], sources[STEP_LAG], vdd),
+                   sources=reference_branches(sources[0.0], sources[STEP_LAG], vdd) + "\n" + preset_hold(vctrl, release),
                    initial=whole_initial(tuning, vctrl), parents=PARENTS) + ".end\n"
     seconds, parts = run_forked(folders["whole_rest"], text, f"1p {stop:g} 0 {WHOLE_STEP:g}", split,
                                 [(folders["whole_rest"], []), (folders["whole_step"], ["alter vrefsel dc=1"])],
@@ -497,6 +512,9 @@ def detector_edges(data, vdd, tag):
 def measure_step(step_data, rest_data, vdd, loop, kvco):
     ref, fb, step_count = detector_edges(step_data, vdd, "whole_step")
     ref_rest, fb_rest, rest_count = detector_edges(rest_data, vdd, "whole_rest")
+    if abs(fb_rest[0] - ref_rest[0]) > FIRST_LAG_LIMIT:
+        raise MeasureError(f"the pump-on runs start {(fb_rest[0] - ref_rest[0]) * 1e12:+.1f} ps from the reference "
+                           "that the pump-off run's feedback edges placed")
     first, last = REST_CYCLES, REST_CYCLES + STEP_CYCLES
     t = step_data["time"]
     result = {"count_error": max(step_count, rest_count),

@@ -70,3 +70,11 @@ def test_lane_capacitance_refuses_a_garbled_run(load_bench, tmp_path, monkeypatc
     for log in ("", "point cin nan\n", "point cin -5e-14\n", "point cin 5e-14 extra\n"):
         with pytest.raises(MeasureError):
             loop.lane_capacitance(str(tmp_path), "h", "n", 1.2)
+
+
+def test_preset_hold_opens_at_release(load_bench):
+    loop = load_bench("loop")
+    lines = loop.preset_hold(0.6123, 5.5e-9).splitlines()
+    assert "Vforce vforce 0 0.612300" in lines
+    assert "Vforcectl forcectl 0 PWL(0 1 5.500000e-09 1 5.530000e-09 0)" in lines
+    assert any(line.startswith(".model forceswitch sw") and "ron=10" in line for line in lines)

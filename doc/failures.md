@@ -127,11 +127,13 @@ Runs at typical with one block's mismatch switched off at a time (four seeds) pu
 
 **vctrl drifted with the pump off.** Each detector pulse shared charge from the pump's idle nodes onto vctrl, about -2 mV a cycle with C2 at 1.7 pF and 57 mV in 10 ns with C2 at 1.0 pF. The pump-off runs hold vctrl through 10 Ω.
 
-**The whole loop ran below the characterised lock point.** At a fixed vctrl the oscillator falls about 5 MHz (600 ppm) over about 30 ns after start as the varactor bias settles, so the whole loop sat 300 to 1100 ppm below 32 fref. Up to three pump-off runs now step vctrl by the measured Kvco until the whole loop is within 60 ppm.
+**The whole loop ran below the characterised lock point.** At a fixed vctrl the oscillator falls about 5 MHz (600 ppm) over about 30 ns after start as the varactor bias settles, so the whole loop sat 300 to 1100 ppm below 32 fref. Up to three pump-off runs now step vctrl by the measured Kvco until the whole loop is within 60 ppm. Part of that offset was the step size. The tuning runs used a 2 ps largest step and the whole loop 2.5 ps, and trapezoidal integration at 2.5 ps puts an 8 GHz oscillator about 0.05 % lower. With the tuning runs at 2.5 ps too, the first preset came within +52 ppm of 32 fref at typical, against -393 ppm before (`signoff sim signoff/healq.toml loop --corner typ`).
 
 **Edge counts read 31 and 33 with a correct divider,** because the feedback edges sit on oscillator edges. Counts are now taken between points midway between oscillator edges.
 
 **A resumed run rang at slow.** To save CPU, the stepped and unstepped runs once resumed from one state saved after the rest cycles (`snsave` and `snload`). At slow the resumed run's supply current alternated between -85 and +10 mA from point to point, and the tank amplitude jumped from 0.79 to 1.0 V, so the unstepped run drifted by 240 ps over ten cycles and lock_step read -71.7 % (`signoff sim signoff/healq.toml loop --corner slow`). At typical the jump was too small to see. The two runs now start once from the operating point and are forked in memory after the rest cycles, through ngspice's shared library, so nothing is saved to a file or restored. At slow the forked pair gave the same lags and figures as two separate runs (lock_step +35.28 %, lock_charge +34.70 %, `signoff sim signoff/healq.toml loop --corner slow`).
+
+**The pump-on runs started 494 ps off at slow.** Left free from the operating point, vctrl took an 8 mV kick as the oscillator started, and at slow the feedback divider then left reset one 2 GHz cycle (494 ps) later than in the pump-off run whose edges place the reference. The rest cycles began far from lock and showed 4.2 µA of rest current (`signoff sim signoff/healq.toml loop --corner slow`). The pump-on runs now hold vctrl at the preset through 10 Ω until a nanosecond before the first reference edge, as the pump-off runs do throughout, and the bench fails when the first detector lag exceeds 30 ps. The first lags then came to -0.1, 0.0 and +0.2 ps at typical, slow and fast (one loop bench run at each corner).
 
 **The lag falls short in the first cycle after a step (open).** In the stepped-minus-unstepped comparison at typical the first cycle after a 100 ps step recovered 3.28 ps against the 4.93 ps that Icp, R and Kvco predict (-33.5 % against ±30 %), while later cycles were within -17 to +28 %. Earlier runs gave -24.6 % (first-cut circuits), -41.5 % and -32.6 %. In an oscillator-only run a 10 mV step of vctrl gave 690 MHz/V at once against 825 MHz/V static, so the oscillator's response to a fast vctrl change is weaker than its static Kvco, likely through the varactor gate bias network.
 
@@ -189,7 +191,7 @@ The replica and varactor-gate sources fall to -116 and -111 dBc/Hz or lower with
 
 Three things in the estimate itself are still open. The amplitude loop gain is measured with a 1 MHz signal on a forced tank through the detector's 16 MHz high-pass, which may understate it by 15 to 30 times against an amplitude change riding on the carrier. The tail device's own flicker noise is counted in no source. With a large replica filter capacitor the varactor gate sensitivity is taken from a ramp rather than a step, which read about 20 % low in attempt 9.
 
-**The loop bench stopped at slow in the sign-off run.** Its pump-off runs were 10 ns long, and at slow the first feedback edge after reset comes near 7 ns, so only one edge fell inside the run. They are 13 ns long now. The rerun at slow then met every loop row but two: lock_step read +36.6 %, an overshoot where typical and fast fall short, and lock_charge read +34.7 % against ±30 %, with 1.1 µA of rest current into vctrl at slow (open).
+**The loop bench stopped at slow in the sign-off run.** Its pump-off runs were 10 ns long, and at slow the first feedback edge after reset comes near 7 ns, so only one edge fell inside the run. They were made 13 ns long, and are 10 ns again, because the pump-on runs need only the first edge and place the later ones a reference period apart once the search is within 60 ppm. The rerun at slow then met every loop row but two: lock_step read +36.6 %, an overshoot where typical and fast fall short, and lock_charge read +34.7 % against ±30 %, with 1.1 µA of rest current into vctrl at slow (open).
 
 ## CI time (open)
 
