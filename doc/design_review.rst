@@ -77,12 +77,12 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - At slow, Kvco of 1200 MHz/V at the lock point with Icp·R of 0.91 V gives 7.65 MHz of bandwidth against 7 MHz, and C2 of 1.7 pF caps the phase margin near 60°.
      - Blocks bandwidth
      - amp_ctrl holds the tank amplitude, the gain calibration picks one of eight pump codes, C2 is 1.0 pF, and the bias and pump mirrors are cascoded.
-     - ``model`` rows bandwidth and phase_margin at every corner with the calibrated code (model, CI run on 758ad5b: 5.89, 5.94 and 6.24 MHz worst, 62.5, 63.2 and 60.7° at typical, slow and fast); ``pfdcp`` rows icpr_spread, code_step_min and code_step_max.
+     - ``model`` rows bandwidth and phase_margin at every corner with the calibrated code (model, CI run on 60616f6: 5.89, 5.94 and 6.24 MHz worst, 62.5, 63.2 and 60.7° at typical, slow and fast); ``pfdcp`` rows icpr_spread, code_step_min and code_step_max.
    * - R2
      - Phase noise at slow misses on bias noise. The varactor gate resistors, the replica output and the low tank amplitude give about -100.6 dBc/Hz before tail noise.
      - Blocks phase noise
      - Amplitude held at 0.8 V, a tail capacitor, an RC-filtered replica, and a noise bench that adds every bias source.
-     - ``vco_noise`` row phase_noise at every corner, each source printed. Not met (pending): -92.0, -100.7 and -80.9 dBc/Hz at typical, slow and fast (CI run on 758ad5b), now dominated by amp_ctrl's own noise on the tail.
+     - ``vco_noise`` row phase_noise at every corner, each source printed. Not met (pending): -92.0, -100.7 and -80.9 dBc/Hz at typical, slow and fast (CI run on 60616f6), now dominated by amp_ctrl's own noise on the tail.
    * - R3
      - Quadrature is offset over slow edges, and the divider bench drove vco_buffer with 0.9 V at every corner and judged only the rising I-to-Q spacing.
      - Blocks quadrature
@@ -122,7 +122,7 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Settling amp_ctrl at every oscillator point would cost about 46 CPU-hours a run.
      - Blocks CI time
      - amp_ctrl's rest point is found once per band in short runs, later points start from it, and a point fails on more than 1 % of amplitude drift.
-     - ``vco`` bench (259 to 306 s of CPU a corner in the CI run on 758ad5b, each point starting from the rest point of the points before it). CI as a whole is over its budget (pending row ci_time).
+     - ``vco`` bench (108 to 138 s of CPU a corner in the CI run on 60616f6, each point starting from the rest point of the points before it, with bias_gen's output currents as sources). CI as a whole took 26 minutes 51 s and 8,231 s of CPU, within its budget.
    * - P5
      - A clk_fb4 that stops in the gain window returns a count of 0, a code is picked from a negative Kvco, and nothing searches again.
      - Blocks lock recovery

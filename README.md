@@ -17,41 +17,41 @@ bias_gen: vdd/4 across an rppd, cascoded mirrors to every block
 
 ## Results
 
-This is the second cut. amp_ctrl holds the tank amplitude, iq_driver drives each 4 GHz bus, the pump has eight codes, the window comparators have hysteresis, and healq_ctrl calibrates the band and the loop gain around real-number models of the blocks. Nothing is drawn yet, so every transistor figure comes from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit 758ad5b (`signoff run -j 6 signoff/healq.toml`), and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
+This is the second cut. amp_ctrl holds the tank amplitude, iq_driver drives each 4 GHz bus, the pump has eight codes, the window comparators have hysteresis, and healq_ctrl calibrates the band and the loop gain around real-number models of the blocks. Nothing is drawn yet, so every transistor figure comes from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit 60616f6 (`signoff run -j 6 signoff/healq.toml`), and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
 
 | Row (limit) | typ | slow | fast | Bench, source |
 |---|---|---|---|---|
 | range_low (≤ 7.8 GHz) | 7.462 GHz | 7.386 GHz | 7.481 GHz | vco, schematic |
-| range_high (≥ 8.2 GHz) | 8.617 GHz | 8.629 GHz | 8.547 GHz | vco, schematic |
-| band_overlap (≥ 0.25 steps) | 3.92 | 3.26 | 4.73 | vco, schematic |
+| range_high (≥ 8.2 GHz) | 8.617 GHz | 8.628 GHz | 8.547 GHz | vco, schematic |
+| band_overlap (≥ 0.25 steps) | 3.91 | 3.26 | 4.67 | vco, schematic |
 | end_band_low, own (≤ 7.8 GHz) | 7.698 GHz | 7.622 GHz | 7.709 GHz | vco, schematic |
 | end_band_high, own (≥ 8.2 GHz) | 8.374 GHz | 8.391 GHz | 8.291 GHz | vco, schematic |
 | band_step, own (≤ 140 MHz) | 103.6 MHz | 119.4 MHz | 88.3 MHz | vco, schematic |
 | tuning_slope, own (≥ 720 MHz/V) | 809 MHz/V | 806 MHz/V | 832 MHz/V | vco, schematic |
-| tank_amplitude, own (0.72 to 0.88 V) | 0.821 V | 0.740 V | 0.857 V | vco, schematic |
+| tank_amplitude, own (0.72 to 0.88 V) | 0.817 V | 0.744 V | 0.858 V | vco, schematic |
 | phase_noise (≤ -103 dBc/Hz), estimate | -92.0 | -100.7 | -80.9 | vco_noise, schematic, not met |
 | phase_noise_closed_form, stretch | -111.5 | -108.8 | -113.4 | vco_noise, schematic |
 | jitter (≤ 1.5 ps), estimate | 0.74 ps | 0.64 ps | 2.01 ps | model, not met at fast |
 | jitter_stretch (≤ 1.0 ps), estimate | 0.74 ps | 0.64 ps | 2.01 ps | model |
 | bandwidth (3.5 to 7 MHz) | 5.89 MHz | 5.94 MHz | 6.24 MHz | model, worst over 7.8 to 8.2 GHz and -40 to 125 °C |
 | phase_margin (≥ 55°) | 62.5° | 63.2° | 60.7° | model, as bandwidth |
-| spur (≤ -42 dBc) | -70.5 dBc | -72.8 dBc | -69.1 dBc | pfdcp, schematic |
-| spur_mismatch (≤ -42 dBc, 10 samples) | -67.0 dBc | | | pfdcp, schematic, worst sample |
+| spur (≤ -42 dBc) | -70.4 dBc | -72.8 dBc | -69.2 dBc | pfdcp, schematic |
+| spur_mismatch (≤ -42 dBc, 10 samples) | -66.6 dBc | | | pfdcp, schematic, worst sample |
 | icpr_spread, own (±8 %) | -1.3 % | -7.7 % | +7.5 % | pfdcp, schematic, worst code at -40, 25 and 125 °C |
 | code_step_min and max, own (8 to 16 %) | 10.1 to 14.4 % | 10.1 to 14.2 % | 10.1 to 14.4 % | pfdcp, schematic |
 | window_trip_hi and lo, own (±10 mV) | -1.9, +2.1 mV | -4.4, +5.6 mV | -0.2, +1.0 mV | pfdcp, schematic |
 | window_hysteresis_hi and lo, own (10 to 30 mV) | 17.8, 24.9 mV | 19.8, 24.1 mV | 16.5, 23.4 mV | pfdcp, schematic |
 | quadrature (±2°, 3σ of 20 samples) | -6.8 to 5.8° | -13.2 to 12.8° | -5.8 to 5.0° | divider, schematic, not met |
 | divider_count, own (32) | 32 | 32 | 32 | divider, schematic |
-| power (≤ 50 mW, typical) | 47.8 mW | 37.1 mW | 61.3 mW | loop, whole transistor loop; judged at typical only |
-| lock_typ and lock (≤ 50 ps) | 0.52 ps | 0.81 ps | 0.82 ps | loop, settling run |
+| power (≤ 50 mW, typical) | 47.8 mW | 37.1 mW | 61.3 mW | loop, whole transistor loop with the lanes loaded by the lane loads' input capacitance; judged at typical only |
+| lock_typ and lock (≤ 50 ps) | 0.54 ps | 0.82 ps | 0.83 ps | loop, settling run |
 | lock_flags, own (0) | 0 | 0 | 0 | loop, settling run |
-| model_agreement (≤ 20 %) | 11.5 % | 12.6 % | 10.6 % | loop, settling run against the model |
+| model_agreement (≤ 20 %) | 11.3 % | 12.4 % | 10.7 % | loop, settling run against the model |
 | lock_count (0 cycles) | 0 | 0 | 0 | loop, whole transistor loop |
 | lock_sign (1) | 1 | 1 | 1 | loop, whole transistor loop |
-| lock_frequency, own (±100 ppm) | -45.6 ppm | -9.5 ppm | -47.1 ppm | loop, whole transistor loop, pump off |
-| lock_step, own (±30 %) | -35.8 % | +35.3 % | -33.2 % | loop, whole transistor loop, not met |
-| lock_charge, own (±30 %) | +23.9 % | +34.7 % | +9.7 % | loop, whole transistor loop, not met at slow |
+| lock_frequency, own (±100 ppm) | +49.1 ppm | +9.6 ppm | +7.2 ppm | loop, whole transistor loop, pump off |
+| lock_step, own (±30 %) | -37.4 % | +35.2 % | -34.2 % | loop, whole transistor loop, not met |
+| lock_charge, own (±30 %) | +23.7 % | +34.3 % | +6.5 % | loop, whole transistor loop, not met at slow |
 | logic_bench (0 failures) | 0 | | | logic, RTL with block models |
 | logic_reset (0 unknown outputs) | 0 | | | logic, RTL in Icarus |
 | drift rows, logic_routed, logic slack | | | | not built |
@@ -76,7 +76,7 @@ Run the tests:
 make test
 ```
 
-`make vco`, `make divider`, `make pfdcp`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair, and `make vco-enable` runs amp_ctrl's enable transient. `make signoff` runs every bench at every corner and judges each row, which took 29 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
+`make vco`, `make divider`, `make pfdcp`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair, and `make vco-enable` runs amp_ctrl's enable transient. `make signoff` runs every bench at every corner and judges each row, which took 27 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
 
 ## The loop bench
 
@@ -85,7 +85,7 @@ The loop bench first measures the oscillator at the corner with amp_ctrl settled
 Two runs follow, because the whole transistor loop runs at about 7 s of CPU per simulated nanosecond.
 
 1. The settling run has a behavioural oscillator and feedback divider fitted to the measured tuning curve, with ref_rx, pfd, cp, loop_filter, vctrl_ref, window_cmp, lock_sense and bias_gen as transistors. It starts with the feedback edge about 240 ps late at the detector and runs 1 µs. lock_error_ps is the largest detector phase error over the last ten reference cycles, settle_flags counts hi, lo and wide over those cycles, and model_error_pct is the largest difference between the detector phase error and the linear model's response (`healq/loop_model.py`) over the microsecond, as a share of the initial error.
-2. The whole-loop runs have every block as transistors. Each of the eight lane buffers drives the capacitance that a lane load (receiver pair and wire) shows at 4 GHz, which the bench measures at the corner with an AC run (62.8 fF a side at typical). The receivers themselves run in the divider bench. Up to three runs with the pump off step vctrl by the measured Kvco until the oscillator is within 60 ppm of 32·fref (free_run_ppm). Two runs with the pump on from the operating point follow, so that its servo and dump buffer start settled. They hold vctrl at the preset through 10 Ω until a nanosecond before the first reference edge, as the pump-off runs do throughout, so that the feedback divider leaves reset as it did in the pump-off run whose edges place the reference, and the bench fails if the first detector lag exceeds 30 ps. Both have five cycles at rest, and in one the reference then steps 100 ps ahead for ten cycles. They are one transient up to the quiet half-cycle before the step, where `healq/spice_fork.py` forks the ngspice shared library in memory and the stepped branch switches its reference source, so the shared start is simulated once. The difference of the two cancels the start-up drift, and it gives step_error_pct (the fall of the lag in each cycle against the proportional path's expected step) and charge_error_pct (the change of vctrl against the pump's charge). count_error counts oscillator cycles in each feedback period, correction_sign is 1 when the lag shrinks, and power_mw is the mean supply power over the ten stepped cycles.
+2. The whole-loop runs have every block as transistors. Each of the eight lane buffers drives the capacitance that a lane load (receiver pair and wire) shows at 4 GHz, which the bench measures at the corner with an AC run (62.8 fF a side at typical, 60.1 at slow and 65.3 at fast). The receivers themselves run in the divider bench. Up to three runs with the pump off step vctrl by the measured Kvco until the oscillator is within 60 ppm of 32·fref (free_run_ppm). Two runs with the pump on from the operating point follow, so that its servo and dump buffer start settled. They hold vctrl at the preset through 10 Ω until a nanosecond before the first reference edge, as the pump-off runs do throughout, so that the feedback divider leaves reset as it did in the pump-off run whose edges place the reference, and the bench fails if the first detector lag exceeds 30 ps. Both have five cycles at rest, and in one the reference then steps 100 ps ahead for ten cycles. They are one transient up to the quiet half-cycle before the step, where `healq/spice_fork.py` forks the ngspice shared library in memory and the stepped branch switches its reference source, so the shared start is simulated once. The difference of the two cancels the start-up drift, and it gives step_error_pct (the fall of the lag in each cycle against the proportional path's expected step) and charge_error_pct (the change of vctrl against the pump's charge). count_error counts oscillator cycles in each feedback period, correction_sign is 1 when the lag shrinks, and power_mw is the mean supply power over the ten stepped cycles.
 
 `doc/simulation_time.md` gives the CPU time of each part and of every bench.
 
@@ -131,11 +131,11 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 
 - Phase noise is not met at any corner (about -92, -101 and -81 dBc/Hz at typical, slow and fast). amp_ctrl's own noise reaches the tail and the tank turns it into frequency noise. Jitter therefore misses at fast.
 - Quadrature is not met after five recorded attempts (3σ bounds up to ±13° at slow).
-- In the loop bench the lag's fall after a phase step misses the proportional path's step by about a third (short at typical and fast, over at slow), and at slow vctrl moves 35 % more than the pump's charge explains.
+- In the loop bench the lag's fall after a phase step misses the proportional path's step by about a third (short at typical and fast, over at slow), and at slow vctrl moves 34 % more than the pump's charge explains.
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
 - The oscillator core is not drawn, so the range and phase-noise rows are judged on the schematic and not on the extracted core.
 - The vco bench finds amp_ctrl's rest point in short runs and reads the settled amplitude up to 5 % high at slow, so tank_amplitude at slow may be closer to its 0.72 V limit than it shows.
-- CI stays within 30 minutes but not within 2.5 CPU-hours: 29 minutes and 9,238 s of CPU in the last run, against 9,000 s (`doc/simulation_time.md`).
+- CI runs within its budget, 26 minutes 51 s and 8,231 s of CPU in the last run against 30 minutes and 9,000 s, with about 8 % to spare on CPU (`doc/simulation_time.md`).
 
 `doc/failures.md` notes each design failure met so far, with its cause and fix, and `doc/design_review.rst` maps each finding of the plan's reviews to the run that covers it.
 
