@@ -16,8 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from healq import loop_meas, loop_model, vco_char  # noqa: E402
-from healq.measure import MeasureError, crossings, mean_power_w, read_wrdata, write_spiceinit  # noqa: E402
-from healq.pump_char import read_points  # noqa: E402
+from healq.measure import MeasureError, crossings, mean_power_w, read_points, read_wrdata, write_spiceinit  # noqa: E402
 
 RATIO = 32
 FREF = 250e6
@@ -85,6 +84,20 @@ def say(text):
     print(text.replace("=", " is "), flush=True)
 
 
+def reap(process, kill):
+    """Exit code and CPU seconds of a child, killed by kill() after TIMEOUT.
+
+    wait4 gives the child's own CPU time, and its reaped children's, while other runs go on.
+    """
+    timer = threading.Timer(TIMEOUT, kill)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(workdir, deck_name, text):
     """Run one deck; returns the CPU seconds of that ngspice process alone."""
     os.makedirs(workdir, exist_ok=True)
@@ -95,22 +108,14 @@ def run_ngspice(workdir, deck_name, text):
     with open(os.path.join(workdir, log_name), "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=workdir, stdout=log,
                                    stderr=subprocess.STDOUT)
-
-        # Reap the process with wait4, so that its own CPU time is known while another run goes on.
-        timer = threading.Timer(TIMEOUT, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise MeasureError(f"ngspice failed on {deck_name} (exit {process.returncode}), see {log_name}")
+        code, seconds = reap(process, process.kill)
+    if code != 0:
+        raise MeasureError(f"ngspice failed on {deck_name} (exit {code}), see {log_name}")
     with open(os.path.join(workdir, log_name)) as handle:
         for line in handle:
             if line.lower().startswith("error"):
                 raise MeasureError(f"{deck_name}: {line.strip()}")
-    return usage.ru_utime + usage.ru_stime
+    return seconds
 
 
 def circuit(title, header, netlist, params, body, sources="", initial="", options="", parents=()):
@@ -164,8 +169,10 @@ def reference_branches(rest_middles, step_middles, vdd):
                       "Rref refsrc refin 50"])
 
 
-def preset_hold(vctrl, release):
-    """10 ohm from the preset onto vctrl, opened at release."""
+def preset_hold(vctrl, release=None):
+    """10 ohm from the preset onto vctrl, opened at release or held throughout."""
+    if release is None:
+        return f"Vforce vforce 0 {vctrl:.6f}\nRforce vforce vctrl 10"
     return "\n".join([f"Vforce vforce 0 {vctrl:.6f}",
                       "Sforce vforce vctrl forcectl 0 forceswitch",
                       f"Vforcectl forcectl 0 PWL(0 1 {release:.6e} 1 {release + EDGE:.6e} 0)",
@@ -391,7 +398,7 @@ def free_run(workdir, header, netlist, vdd, tuning, vctrl, tag):
 
     # Hold vctrl at the preset through 10 ohm: with the pump off, every detector pulse shares charge
     # from the pump's idle nodes onto vctrl, which moved it by 57 mV in 10 ns.
-    sources = f"{reference_pulse(PRE_REF_AT)}\nVforce vforce 0 {vctrl:.6f}\nRforce vforce vctrl 10"
+    sources = f"{reference_pulse(PRE_REF_AT)}\n{preset_hold(vctrl)}"
     text = whole_deck(header, netlist, tuning, vctrl, sources, PRE_STOP, False, names)
     seconds = run_ngspice(folder, "whole.spice", text)
     data = read_wrdata(os.path.join(folder, "whole.txt"), names)
@@ -433,20 +440,15 @@ def run_forked(deck_folder, deck_text, tran, split, branches, names):
                                    env=environment, start_new_session=True)
 
         # Kill the whole session on a time-out, because the runner forks its branches.
-        timer = threading.Timer(TIMEOUT, lambda: os.killpg(process.pid, signal.SIGKILL))
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise MeasureError(f"the forked whole-loop run failed (exit {os.waitstatus_to_exitcode(status)}), "
+        code, seconds = reap(process, lambda: os.killpg(process.pid, signal.SIGKILL))
+    if code != 0:
+        raise MeasureError(f"the forked whole-loop run failed (exit {code}), "
                            f"see {os.path.join(deck_folder, 'fork.log')}")
     parts = {}
     for folder, _ in branches:
         with open(os.path.join(folder, "cpu.json")) as handle:
             parts[os.path.basename(folder)] = json.load(handle)
-    return usage.ru_utime + usage.ru_stime, parts
+    return seconds, parts
 
 
 def step_runs(workdir, header, netlist, vdd, tuning, vctrl, free):
@@ -476,7 +478,8 @@ def step_runs(workdir, header, netlist, vdd, tuning, vctrl, free):
                 os.remove(os.path.join(folder, name))
     release = sources[0.0][0] - EDGE / 2 - HOLD_RELEASE_BEFORE
     text = circuit("whole loop on transistors", header, netlist, whole_params(tuning, True), WHOLE_DECK,
-                   sources=reference_branches(sources[0.0], sources[STEP_LAG], vdd) + "\n" + preset_hold(vctrl, release),
+                   sources=(reference_branches(sources[0.0], sources[STEP_LAG], vdd) + "\n"
+                            + preset_hold(vctrl, release)),
                    initial=whole_initial(tuning, vctrl), parents=PARENTS) + ".end\n"
     seconds, parts = run_forked(folders["whole_rest"], text, f"1p {stop:g} 0 {WHOLE_STEP:g}", split,
                                 [(folders["whole_rest"], []), (folders["whole_step"], ["alter vrefsel dc=1"])],

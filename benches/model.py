@@ -17,8 +17,8 @@ sys.path.insert(0, ROOT)
 from healq import loop_meas, noise_char, vco_char  # noqa: E402
 from healq import loop_model as model  # noqa: E402
 from healq.corner import control_window, header_at_temp, supply_of  # noqa: E402
-from healq.measure import MeasureError, crossings, read_wrdata, write_spiceinit  # noqa: E402
-from healq.pump_char import overlap_s, read_points  # noqa: E402
+from healq.measure import MeasureError, crossings, read_points, read_wrdata, write_spiceinit  # noqa: E402
+from healq.pump_char import overlap_s  # noqa: E402
 
 RATIO = 32
 FREF_HZ = 250e6

@@ -9,13 +9,13 @@ import time
 sys.path.insert(0, os.getcwd())
 
 from healq import vco_char
-from healq.measure import MeasureError, mean_power_w, read_wrdata, spur_dbc, write_spiceinit
+from healq.measure import MeasureError, mean_power_w, read_points, read_wrdata, spur_dbc, write_spiceinit
 from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
 from healq.divider_char import has_mismatch
 from healq.pump_char import (CODES, check_sweeps, code_bits, code_steps_pct, filter_resistance,
                              hysteresis_v, icpr_errors_pct, mean_current, mismatch_pct, next_delay,
-                             overlap_s, read_points, ripple_amplitude, trip_points, worst)
+                             overlap_s, ripple_amplitude, trip_points, worst)
 
 FREF_HZ = 250e6
 PERIOD_S = 1 / FREF_HZ

@@ -89,6 +89,29 @@ def read_wrdata(path, names):
     return result
 
 
+# echoed operating points
+
+def read_points(log_text):
+    """Values echoed by a deck as lines 'point NAME VALUE'."""
+    points = {}
+    for line in log_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "point":
+            continue
+        if len(fields) != 3:
+            raise MeasureError(f"garbled point line: {line!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"garbled point line: {line!r}")
+        if not math.isfinite(value):
+            raise MeasureError(f"non-finite point {fields[1]}")
+        points[fields[1]] = value
+    if not points:
+        raise MeasureError("no point lines in the log")
+    return points
+
+
 # edges
 
 def _check(t, v):

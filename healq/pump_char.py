@@ -4,33 +4,10 @@ import math
 
 import numpy as np
 
-from healq.measure import MeasureError, crossings, tone_amplitude
+from healq.measure import MeasureError, crossings, read_points, tone_amplitude
 
 
 # signoff header
-
-# operating points
-
-def read_points(log_text):
-    """Values echoed by a deck as lines 'point NAME VALUE'."""
-    points = {}
-    for line in log_text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "point":
-            continue
-        if len(fields) != 3:
-            raise MeasureError(f"garbled point line: {line!r}")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise MeasureError(f"garbled point line: {line!r}")
-        if not math.isfinite(value):
-            raise MeasureError(f"non-finite point {fields[1]}")
-        points[fields[1]] = value
-    if not points:
-        raise MeasureError("no point lines in the log")
-    return points
-
 
 def check_sweeps(points, sweeps):
     """Raise unless each sweep echoed as many points as it has names, and every named point.

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from healq.corner import control_window, header_at_temp, header_vdd
-from healq.measure import MeasureError, frequency as rising_frequency, read_wrdata, write_spiceinit
+from healq.measure import MeasureError, frequency as rising_frequency, read_points, read_wrdata, write_spiceinit
 
 __all__ = [
     "MeasureError", "write_spiceinit", "control_window", "header_vdd", "header_temp", "bench_deck", "check_settled",
@@ -156,21 +156,8 @@ quit
 
 
 def read_bias(log_text):
-    """Bias currents echoed by bias_deck, each a 'point NAME VALUE' line."""
-    found = {}
-    for line in log_text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "point":
-            continue
-        if len(fields) != 3 or fields[1] not in BIAS_OUTPUTS:
-            raise MeasureError(f"garbled bias line: {line!r}")
-        try:
-            found[fields[1]] = float(fields[2])
-        except ValueError:
-            raise MeasureError(f"garbled bias line: {line!r}")
-    missing = set(BIAS_OUTPUTS) - set(found)
-    if missing:
-        raise MeasureError(f"the bias run printed no current for {sorted(missing)}")
+    """Bias currents echoed by bias_deck, one for each bias_gen output and nothing else."""
+    found = read_points(log_text)
     bias_params(found)
     return found
 

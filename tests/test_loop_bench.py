@@ -78,3 +78,4 @@ def test_preset_hold_opens_at_release(load_bench):
     assert "Vforce vforce 0 0.612300" in lines
     assert "Vforcectl forcectl 0 PWL(0 1 5.500000e-09 1 5.530000e-09 0)" in lines
     assert any(line.startswith(".model forceswitch sw") and "ron=10" in line for line in lines)
+    assert loop.preset_hold(0.6123).splitlines() == ["Vforce vforce 0 0.612300", "Rforce vforce vctrl 10"]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from healq import measure
-from healq.measure import MeasureError
+from healq.measure import MeasureError, read_points
 
 PERIOD = 4e-9
 
@@ -228,3 +228,12 @@ def test_spiceinit_fails_without_the_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(MeasureError):
         measure.write_spiceinit(tmp_path)
+
+
+def test_read_points():
+    print("echoed operating points")
+    log = "Circuit: x\npoint iup_vlo 1.75e-04\nnoise\npoint filter_g 1.6e-4\n"
+    assert read_points(log) == {"iup_vlo": 1.75e-4, "filter_g": 1.6e-4}
+    for garbled in ("point iup_vlo\n", "point iup_vlo abc\n", "point iup_vlo nan\n", "no points\n"):
+        with pytest.raises(MeasureError):
+            read_points(garbled)

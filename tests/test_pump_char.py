@@ -11,7 +11,7 @@ from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
 from healq.pump_char import (CODES, FILTER_R_OHM, check_sweeps, code_bits, code_steps_pct,
                              filter_resistance, hysteresis_v, icpr_errors_pct, mean_current,
-                             mismatch_pct, next_delay, overlap_s, read_points, ripple_amplitude,
+                             mismatch_pct, next_delay, overlap_s, ripple_amplitude,
                              trip_points, worst)
 
 HEADER = "* typ\n.lib models mos_tt\n.option seed=1\n.temp 25\n.param vdd=1.14\n"
@@ -35,15 +35,6 @@ def test_control_window_at_low_supply():
     assert (vlo, vmid, vhi) == pytest.approx((0.3325, 0.57, 0.8075))
     with pytest.raises(MeasureError):
         control_window(12.0)
-
-
-def test_read_points():
-    print("echoed operating points")
-    log = "Circuit: x\npoint iup_vlo 1.75e-04\nnoise\npoint filter_g 1.6e-4\n"
-    assert read_points(log) == {"iup_vlo": 1.75e-4, "filter_g": 1.6e-4}
-    for garbled in ("point iup_vlo\n", "point iup_vlo abc\n", "point iup_vlo nan\n", "no points\n"):
-        with pytest.raises(MeasureError):
-            read_points(garbled)
 
 
 def test_mismatch_sign_and_scale():
