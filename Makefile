@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature vco-enable model
+.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature vco-enable model sideband
 
 all: test
 
@@ -52,3 +52,11 @@ vco-enable:
 # Loop model: block runs at the corner, then bandwidth, phase margin and the jitter budget
 model:
 	signoff sim signoff/healq.toml model --corner $(CORNER)
+
+# FM sideband of a 10 MHz tone on one bias node against the noise estimate's sensitivity, outside CI
+# (about 6 CPU-minutes). SIDEBAND_NODE is tail (the tail gate) or gate (the varactor gate bias).
+SIDEBAND_NODE ?= tail
+sideband:
+	mkdir -p build
+	HEALQ_SIDEBAND=$(SIDEBAND_NODE) signoff sim signoff/healq.toml vco_noise --corner $(CORNER) | tee build/sideband_$(CORNER).log; \
+	grep -q "sideband_ratio = " build/sideband_$(CORNER).log

@@ -11,7 +11,7 @@ sys.path.insert(0, os.getcwd())
 
 from healq.corner import header_vdd
 from healq.measure import MeasureError
-from healq.noise_char import oscillator_noise, pair_width, with_pair_width
+from healq.noise_char import oscillator_noise, pair_width, sideband_check, with_pair_width
 
 SWEEP_WORKERS = 2
 
@@ -33,9 +33,15 @@ def print_sources(result, tag=""):
         progress(f"{tag}  {name:15s} {value:7.1f} (estimate)")
     progress(f"{tag}  {'total':15s} {result['pn_1mhz_dbc']:7.1f} (estimate)")
     progress(f"{tag}  {'closed form':15s} {result['pn_closed_form_dbc']:7.1f} (estimate)")
-    shares = ", ".join(f"{path} {share:.0%}" for path, share in result["tail_bias_largest"])
-    progress(f"{tag}largest shares of the {result['tail_density_v2_per_hz'] ** 0.5 * 1e9:.0f} nV/rtHz on the tail bias: "
-             f"{shares}; amplitude loop gain {result['amplitude_loop_gain']:.2f} at 1 MHz")
+    progress(f"{tag}resistors within the bias-node sources, dBc/Hz:")
+    for key, value in sorted(result["resistors"].items(), key=lambda item: -item[1]):
+        source, path = key.split(":")
+        progress(f"{tag}  {path:15s} {value:7.1f} in {source} (estimate)")
+    shares = ", ".join(f"{path} {share:.0%}" for path, share in result["tail_gate_largest"])
+    progress(f"{tag}largest shares of the {result['tail_density_v2_per_hz'] ** 0.5 * 1e9:.1f} nV/rtHz on "
+             f"{result['tail_gate_node']}: {shares}; the tail device adds "
+             f"{result['tail_device_density_v2_per_hz'] ** 0.5 * 1e9:.2f} nV/rtHz at its gate; "
+             f"amplitude loop gain {result['amplitude_loop_gain']:.2g} at 1 MHz")
 
 
 def sweep(widths, workdir, header, netlist, vdd):
@@ -61,6 +67,26 @@ def sweep(widths, workdir, header, netlist, vdd):
     return dict(zip(widths, results))
 
 
+def sideband(workdir, header, netlist, vdd, which):
+    result = sideband_check(workdir, header, netlist, vdd, which, report=progress)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "sideband.json"), "w") as handle:
+        json.dump(result, handle, indent=1)
+    progress(f"sideband on {result['node']}: {result['measured_dbc']:.2f} dBc measured, "
+             f"{result['predicted_dbc']:.2f} dBc predicted, ratio {result['ratio']:.3f}, "
+             f"phase {result['phase_deg']:+.1f} deg")
+    figures = {
+        "sideband_measured_dbc": result["measured_dbc"],
+        "sideband_predicted_dbc": result["predicted_dbc"],
+        "sideband_ratio": result["ratio"],
+        "sideband_phase_deg": result["phase_deg"],
+        "sideband_tone_mv": result["tone_v"] * 1e3,
+        "sideband_k_mhz_per_v": result["slope_hz_per_v"] / 1e6,
+        "cpu_s": result["cpu_s"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -71,6 +97,12 @@ def main():
     vdd = header_vdd(header)
     corner = os.environ.get("SIGNOFF_CORNER", "hand run")
     progress(f"vco_noise bench at {corner}: vdd {vdd:g} V; every figure below is an estimate")
+
+    # A sideband run replaces the estimate.
+    which = os.environ.get("HEALQ_SIDEBAND")
+    if which:
+        sideband(workdir, header, netlist, vdd, which)
+        return
 
     # The sweep's run at the drawn width stands for the bench's own figures.
     widths = os.environ.get("HEALQ_PAIR_WIDTHS")
@@ -96,12 +128,24 @@ def main():
         "amplitude_v": result["amplitude_v"],
         "tail_ma": result["tail_current_a"] * 1e3,
         "conduction_deg": result["conduction_angle_rad"] * 57.29578,
+        "hold_v": result["hold_v"],
+        "detector_error_mv": result["detector_error_v"] * 1e3,
         "kgate_mhz_per_v": result["k_gate_hz_per_v"] / 1e6,
+        "kgate_scatter_pct": result["slopes"]["gate_scatter_pct"],
         "ktail_mhz_per_v": result["k_tail_hz_per_v"] / 1e6,
+        "ktail_scatter_pct": result["slopes"]["tail_scatter_pct"],
+        "ktail_spread_mhz_per_v": abs(result["slopes"]["tail_up"] - result["slopes"]["tail_down"]) / 1e6,
+        "amp_loop_crossover_khz": result["amp_loop"]["crossover_hz"] / 1e3,
+        "amp_loop_margin_deg": result["amp_loop"]["margin_deg"],
+        "amp_loop_settle_ms": result["amp_loop"]["settle_s"] * 1e3,
+        "amp_loop_gain_1mhz": result["amplitude_loop_gain"],
         "cpu_s": result["cpu_s"],
     }
     for name, value in result["sources"].items():
         figures[f"pn_{name}_dbc"] = value
+    for key, value in result["resistors"].items():
+        source, path = key.split(":")
+        figures[f"pn_{source}_{path.replace('.', '_')}_dbc"] = value
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -5,11 +5,12 @@ import os
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from healq import isf
-from healq.vco_char import next_control
+from healq.vco_char import first_control, next_control
 from healq.corner import control_window
 from healq.measure import MeasureError, crossings, read_columns, write_spiceinit
 
@@ -21,13 +22,11 @@ START_BAND = 4
 COIL_H = 1.0e-9
 TIMEOUT_S = 1800
 
-# amp_ctrl search, settling and band choice
+# amp_ctrl rest search, settling and band choice
 SEARCH_S = 8e-9
 SEARCH_FROM_S = 4e-9
 SEARCH_RUNS = 8
-DRIFT_SPAN_S = 10e-9
-DRIFT_TOLERANCE_V = 1e-3
-FIRST_HOLD_BELOW_VDD_V = 0.6
+HOLD_TOLERANCE_V = 0.5e-3
 DETECTOR_SLOPE = -1.5
 SETTLE_S = 30e-9
 SETTLE_STEP_S = 2.5e-12
@@ -35,9 +34,9 @@ QUICK_S = 3e-9
 SNAPSHOT_S = 0.6e-9
 START_PULSE_S = 10e-12
 
-# kicks and bias steps
+# kicks
 STEP_S = 1e-12
-WARM_S = 6e-9
+WARM_S = 4e-9
 QUIET_S = 2e-9
 KICKS = 20
 KICK_CYCLES = 8
@@ -45,27 +44,37 @@ KICK_SETTLE_CYCLES = 4
 KICK_CURRENT_A = 1e-3
 KICK_EDGE_S = 1e-12
 KICK_FLAT_S = 2e-12
-BASELINE_S = 3e-9
-GATE_STEP_A = 10e-6
-GATE_HOLD_S = 12e-9
-TAIL_STEP_A = 2.5e-6
-TAIL_HOLD_S = 4e-9
+
+# bias steps, each node driven through a large capacitor from a stepped source
+STEPS_WARM_S = 4e-9
+STEPS_BASELINE_S = 2e-9
+INJECT_F = 1e-9
+TAIL_STEP_V = 6e-3
+TAIL_HOLD_S = 5e-9
+TAIL_SKIP_S = 1e-9
+GATE_STEP_V = 10e-3
+GATE_HOLD_S = 8e-9
 RAMP_S = 50e-12
 
 # cycle bias points
 BIAS_POINTS = 24
 FORCE_H = 1e6
+SHARE_SHOWN = 0.01
 
-DRIVEN_NODES = {"0", "vdd", "vddc", "vctrl", "b0", "b1", "b2"}
+DRIVEN_NODES = {"0", "vdd", "vddc", "vctrl", "b0", "b1", "b2", "nhold", "ntailstep", "ngatestep", "ntone"}
 CORE = "xcore"
 PAIR = (f"{CORE}.xm1", f"{CORE}.xm2")
 GATES = (f"{CORE}.vgp", f"{CORE}.vgn")
 REPLICA = f"{CORE}.vgb"
 HOLD = "xamp.vc"
+HOLD_SOURCE = "vhold"
+HOLD_DRIVE = "nhold"
 DETECTOR = ("xamp.vpk", "xamp.vrep")
 TAIL_NODE = f"{CORE}.tail"
-TAIL_BIAS = "itail"
-TAIL_PATH = ("xamp.", "xbias.", f"{CORE}.xmd", f"{CORE}.xmt")
+TAIL_FILTERED = f"{CORE}.tailg"
+TAIL_DIODE = "itail"
+TAIL_DEVICE = f"{CORE}.xmt"
+TAIL_PATH = ("xamp.", "xbias.", f"{CORE}.xmd", TAIL_DEVICE)
 
 
 # ngspice runs
@@ -166,9 +175,10 @@ def last_cycle(t, vdiff):
     return rising[-2], rising[-1]
 
 
-def restart_ic(data):
+def restart_ic(data, hold=None):
     """Restart lines from the last cycle of a record: .ic at each free node's cycle mean, and a
-    current pulse that charges the tank to its recorded peak.
+    current pulse that charges the tank to its recorded peak. With hold, amp_ctrl's hold node is
+    driven there instead.
 
     Restarting from one instant does not work. With uic the transistors' internal nodes start at
     0 V, and their gate charge pulls amp_ctrl's hold node, which then takes some 100 ns to recover.
@@ -179,12 +189,12 @@ def restart_ic(data):
     t, vdiff = tank(data)
     start, stop = last_cycle(t, vdiff)
     cycle = (t >= start) & (t <= stop)
-    lines = []
+    lines = [] if hold is None else [hold_line(hold)]
     for vector, values in data.items():
         node = node_name(vector)
         if node is None or node in DRIVEN_NODES or "#" in node or node in ("outp", "outn"):
             continue
-        if node.startswith("xcoil."):
+        if node.startswith("xcoil.") or (hold is not None and node == HOLD):
             continue
         mean = np.trapezoid(values[cycle], t[cycle]) / (stop - start)
         lines.append(f".ic v({node})={mean:.9g}")
@@ -202,6 +212,16 @@ def tank(data):
     return data["time"], data["v(outp)"] - data["v(outn)"]
 
 
+def hold_line(hold):
+    """Source that holds amp_ctrl's output. The operating point then presets every slow node behind
+    it (the tail filter among them) at its DC value, and the source's current is amp_ctrl's pull."""
+    if not (isinstance(hold, (int, float)) and math.isfinite(hold)):
+        raise MeasureError(f"bad hold voltage {hold}")
+
+    # Straight onto the node, the source stopped a kicked transient at 1 ps (timestep too small).
+    return f"{HOLD_SOURCE} {HOLD_DRIVE} 0 dc {hold:.6f}\nRhold {HOLD_DRIVE} {HOLD} 100"
+
+
 def transient_body(stop, step, start, saves, extra="", write=None):
     save = "save " + " ".join(saves) if saves else "save all"
     out = (f"set filetype=ascii\nwrite {write}" if write else "")
@@ -214,25 +234,26 @@ quit
 .endc"""
 
 
-def hold_drift(t, hold, start, span=DRIFT_SPAN_S):
-    """Change of amp_ctrl's hold voltage over span at its mean rate after start, from a straight-line fit."""
+def window_mean(t, values, start):
+    """Time average of values from start to the end of the record."""
     t = np.asarray(t, dtype=float)
-    hold = np.asarray(hold, dtype=float)
-    if t.ndim != 1 or t.shape != hold.shape:
-        raise MeasureError("time and hold voltage differ in shape")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(hold))):
-        raise MeasureError("non-finite hold voltage")
+    values = np.asarray(values, dtype=float)
+    if t.ndim != 1 or t.shape != values.shape:
+        raise MeasureError("time and values differ in shape")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))):
+        raise MeasureError("non-finite samples")
     window = t >= start
     if np.count_nonzero(window) < 10 or t[-1] - start < 1e-9:
-        raise MeasureError(f"less than 1 ns of hold voltage after {start:g} s")
-    slope, _ = np.polyfit(t[window], hold[window], 1)
-    return float(slope * span)
+        raise MeasureError(f"less than 1 ns of record after {start:g} s")
+    return float(np.trapezoid(values[window], t[window]) / (t[window][-1] - t[window][0]))
 
 
 def search_run(workdir, header, netlist, band, vctrl, hold, count):
-    """A short start-up from the hold voltage; returns its drift over DRIFT_SPAN_S and the detector error."""
-    saves = ["v(outp)", "v(outn)", f"v({HOLD})", f"v({DETECTOR[0]})", f"v({DETECTOR[1]})"]
-    body = f""".ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}} v({HOLD})={hold:.6f}
+    """A short start-up with amp_ctrl's output held; returns amp_ctrl's mean output current into the
+    hold node and the detector error, both averaged over the run's second half."""
+    saves = ["v(outp)", "v(outn)", f"i({HOLD_SOURCE})", f"v({DETECTOR[0]})", f"v({DETECTOR[1]})"]
+    body = f"""{hold_line(hold)}
+.ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -245,60 +266,72 @@ quit
     run_deck(folder, "search", wrapper(header, netlist, band, vctrl, body))
     table = read_table(os.path.join(folder, "search.txt"), len(saves))
     t = table[:, 0]
-    window = t >= SEARCH_FROM_S
-    error = float(np.mean(table[window, 4] - table[window, 5]))
-    return hold_drift(t, table[:, 3], SEARCH_FROM_S), error
+    current = window_mean(t, table[:, 3], SEARCH_FROM_S)
+    error = window_mean(t, table[:, 4] - table[:, 5], SEARCH_FROM_S)
+    return current, error
 
 
-def settle(workdir, header, netlist, band, vctrl, vdd, report):
-    """Find amp_ctrl's rest point, let the oscillator settle there and return the state at the end,
-    the hold at which the detector error would be zero and the error's slope against the hold.
+def falling_slope(history):
+    """Slope of the last two (hold, value) pairs when the value falls as the hold rises, else None."""
+    if len(history) < 2:
+        return None
+    (h1, v1), (h2, v2) = history[-2:]
+    if h1 == h2:
+        return None
+    slope = (v2 - v1) / (h2 - h1)
+    return slope if slope < 0 else None
 
-    The rest point is where the hold voltage stops drifting, not where the detector error is zero,
-    because the amplifier's offset sits between the two. The first step follows the detector error,
-    the later ones the drift. A start from rest slews the hold capacitor for about 200 ns at
-    typical and had not settled after 350 ns at slow.
+
+def rest_hold(workdir, header, netlist, band, vctrl, hold, report, slope=None, tag=""):
+    """Hold voltage at which amp_ctrl pulls no current, so that the held output is the loop's rest
+    point whatever the integrator's speed, and the hold at which the detector error would be zero.
+
+    amp_ctrl's current falls as the hold rises. The first step follows the detector error unless a
+    current slope is given; later steps take the secant of the current. The search stops once the
+    remaining correction is under HOLD_TOLERANCE_V.
     """
-    hold = vdd - FIRST_HOLD_BELOW_VDD_V
-    history, errors = [], []
+    currents, errors = [], []
     for count in range(SEARCH_RUNS):
-        drift, error = search_run(workdir, header, netlist, band, vctrl, hold, count)
-        report(f"amp_ctrl hold at {hold:.4f} V drifts {drift * 1e3:+.2f} mV in {DRIFT_SPAN_S * 1e9:g} ns, "
-               f"detector error {error * 1e3:+.1f} mV")
-        history.append((hold, drift))
+        current, error = search_run(workdir, header, netlist, band, vctrl, hold, f"{tag}{count}")
+        currents.append((hold, current))
         errors.append((hold, error))
-        if abs(drift) <= DRIFT_TOLERANCE_V:
+        slope = falling_slope(currents) or slope
+        report(f"band {band}, amp_ctrl held at {hold:.4f} V pulls {current * 1e9:+.2f} nA, "
+               f"detector error {error * 1e3:+.1f} mV")
+        if slope is not None and abs(current / slope) <= HOLD_TOLERANCE_V:
+            hold -= current / slope
             break
-        hold = next_control(history if count else [(hold, error)], DETECTOR_SLOPE)
+        if slope is None:
+            hold = next_control(errors, DETECTOR_SLOPE)
+        else:
+            hold = next_control(currents, slope)
     else:
-        raise MeasureError(f"amp_ctrl found no rest point in {SEARCH_RUNS} runs")
-    slope = DETECTOR_SLOPE
-    if len(errors) >= 2:
-        (h1, e1), (h2, e2) = errors[-2:]
-        if h1 != h2 and (e2 - e1) / (h2 - h1) < 0:
-            slope = (e2 - e1) / (h2 - h1)
-    zero_error = hold - error / slope
-    if len(history) >= 2:
-        hold = next_control(history, DETECTOR_SLOPE)
+        raise MeasureError(f"amp_ctrl found no rest point in band {band} in {SEARCH_RUNS} runs")
+    error_slope = falling_slope(errors) or DETECTOR_SLOPE
+    zero_error = errors[-1][0] - errors[-1][1] / error_slope
+    return {"hold": hold, "slope": slope, "zero_error": zero_error, "error": error, "current": current,
+            "runs": len(currents)}
 
-    # settle from the rest point and keep the last cycles
+
+def settle(workdir, header, netlist, band, vctrl, hold, report):
+    """Run the oscillator at a held amp_ctrl output long enough for the tank, the varactor gates and
+    the detector to settle, and return the record of its last cycles."""
     folder = os.path.join(workdir, "settle")
     body = transient_body(SETTLE_S, SETTLE_STEP_S, SETTLE_S - SNAPSHOT_S, [],
-                          f".ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}} v({HOLD})={hold:.6f}", "settle.raw")
+                          f"{hold_line(hold)}\n.ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}", "settle.raw")
     run_deck(folder, "settle", wrapper(header, netlist, band, vctrl, body))
     data = read_raw(os.path.join(folder, "settle.raw"))
     t, vdiff = tank(data)
-    report(f"band {band} settled for {SETTLE_S * 1e9:.0f} ns from a hold of {hold:.4f} V, "
+    report(f"band {band} settled for {SETTLE_S * 1e9:.0f} ns at a hold of {hold:.4f} V, "
            f"{np.max(np.abs(vdiff)):.3f} V differential peak")
-    return data, zero_error, slope
+    return data
 
 
-def quick_band(workdir, header, netlist, band, vctrl, state):
+def quick_band(workdir, header, netlist, band, vctrl, state, hold, tag=""):
     """Restart from a settled state in another band; return its frequency and final state."""
-    data = state
-    folder = os.path.join(workdir, f"band{band}")
+    folder = os.path.join(workdir, f"band{band}{tag}")
     body = transient_body(QUICK_S, SETTLE_STEP_S, QUICK_S - SNAPSHOT_S, [],
-                          restart_ic(data), "band.raw")
+                          restart_ic(state, hold), "band.raw")
     run_deck(folder, "band", wrapper(header, netlist, band, vctrl, body))
     record = read_raw(os.path.join(folder, "band.raw"))
     t, vdiff = tank(record)
@@ -360,43 +393,76 @@ def kick_source(times):
     return points
 
 
-def step_source(start, amplitude):
-    return [(0.0, 0.0), (start, 0.0), (start + RAMP_S, amplitude)]
+def level_source(levels):
+    """Piecewise-linear source through (time, level) changes, each ramped over RAMP_S from 0 V."""
+    points = [(0.0, 0.0)]
+    for start, level in levels:
+        points += [(start, points[-1][1]), (start + RAMP_S, level)]
+    return points
 
 
-def main_times(period):
-    kicks = kick_schedule(period)
-    baseline = kicks[-1] + KICK_CYCLES * period
-    gate = baseline + BASELINE_S
-    tail = gate + GATE_HOLD_S
-    return {"kicks": kicks, "baseline": baseline, "gate": gate, "tail": tail, "stop": tail + TAIL_HOLD_S}
+def kick_stop(period):
+    return kick_schedule(period)[-1] + KICK_CYCLES * period
 
 
-MAIN_SAVES = ["v(outp)", "v(outn)", f"v({GATES[0]})", f"v({GATES[1]})", f"v({REPLICA})",
-              f"v({TAIL_BIAS})", f"v({TAIL_NODE})"] + [
+def step_times():
+    """Level changes of the stepped bias sources: each node goes up by its step and then as far down."""
+    tail_up = STEPS_WARM_S + STEPS_BASELINE_S
+    tail_down = tail_up + TAIL_HOLD_S
+    gate_up = tail_down + TAIL_HOLD_S
+    gate_down = gate_up + GATE_HOLD_S
+    return {"tail_up": tail_up, "tail_down": tail_down, "gate_up": gate_up, "gate_down": gate_down,
+            "stop": gate_down + GATE_HOLD_S}
+
+
+MAIN_SAVES = ["v(outp)", "v(outn)"] + [
     f"@n.{device}.nsg13_lv_nmos[{item}]" for device in PAIR for item in ("gm", "ids")]
 
 
-def main_run(workdir, header, netlist, band, vctrl, state, period):
-    data = state
-    times = main_times(period)
-    sources = "\n".join([
-        f"Ikick outn outp {pwl(kick_source(times['kicks']))}",
-        f"Igate 0 {REPLICA} {pwl(step_source(times['gate'], GATE_STEP_A))}",
-        f"Itailstep 0 {TAIL_BIAS} {pwl(step_source(times['tail'], TAIL_STEP_A))}",
-        restart_ic(data)])
+def transient_run(folder, header, netlist, band, vctrl, sources, saves, stop, step):
     body = f"""{sources}
 .control
 set wr_singlescale
 set wr_vecnames
-save {' '.join(MAIN_SAVES)}
-tran {STEP_S:g} {times['stop']:g} 0 {STEP_S:g}
-wrdata main.txt {' '.join(MAIN_SAVES)}
+save {' '.join(saves)}
+tran {step:g} {stop:g} 0 {step:g}
+wrdata run.txt {' '.join(saves)}
 quit
 .endc"""
-    folder = os.path.join(workdir, "main")
-    run_deck(folder, "main", wrapper(header, netlist, band, vctrl, body))
-    return read_table(os.path.join(folder, "main.txt"), len(MAIN_SAVES)), times
+    run_deck(folder, "run", wrapper(header, netlist, band, vctrl, body))
+    return read_table(os.path.join(folder, "run.txt"), len(saves))
+
+
+def kick_run(workdir, header, netlist, band, vctrl, state, hold, period):
+    """Charge kicks at stepped phases in one transient at 1 ps."""
+    times = kick_schedule(period)
+    sources = f"Ikick outn outp {pwl(kick_source(times))}\n{restart_ic(state, hold)}"
+    table = transient_run(os.path.join(workdir, "kicks"), header, netlist, band, vctrl, sources, MAIN_SAVES,
+                          kick_stop(period), STEP_S)
+    return table, times
+
+
+def step_saves(tail_gate):
+    return ["v(outp)", "v(outn)", f"v({GATES[0]})", f"v({GATES[1]})", f"v({REPLICA})", f"v({tail_gate})"]
+
+
+def step_run(workdir, header, netlist, band, vctrl, state, hold, tail_gate):
+    """Steps of both signs on the tail gate and then on the varactor gate bias.
+
+    Each node takes its step through INJECT_F from a stepped source. The charge moves the node by
+    nearly the source's step whatever the node's own capacitance, and holds it there for microseconds
+    behind a slow filter or a diode alike.
+    """
+    times = step_times()
+    tail = level_source([(times["tail_up"], TAIL_STEP_V), (times["tail_down"], -TAIL_STEP_V)])
+    gate = level_source([(times["gate_up"], GATE_STEP_V), (times["gate_down"], -GATE_STEP_V)])
+    sources = "\n".join([
+        f"Ctailstep {tail_gate} ntailstep {INJECT_F:g}", f"Vtailstep ntailstep 0 {pwl(tail)}",
+        f"Cgatestep {REPLICA} ngatestep {INJECT_F:g}", f"Vgatestep ngatestep 0 {pwl(gate)}",
+        restart_ic(state, hold)])
+    table = transient_run(os.path.join(workdir, "steps"), header, netlist, band, vctrl, sources,
+                          step_saves(tail_gate), times["stop"], SETTLE_STEP_S)
+    return table, times
 
 
 def read_table(path, count):
@@ -433,12 +499,36 @@ def cycle_amplitudes(t, vdiff, edges):
     return np.array([0.5 * np.ptp(vdiff[(t >= start) & (t <= stop)]) for start, stop in zip(edges[:-1], edges[1:])])
 
 
-def bias_sensitivities(table, times):
-    """Frequency per volt of one varactor gate and of the tail bias node, and the tank amplitude per
-    volt of the tail bias node.
+def step_slope(centres, response, level, step, before, stop, skip=0.0, least=1e-3):
+    """Response per volt of level over one step, from the cycles in [step - before, stop) less those
+    within skip after the step, with a linear drift in time fitted alongside."""
+    mask = (centres >= step - before) & (centres < stop) & ~((centres >= step) & (centres < step + skip))
+    if np.count_nonzero(mask & (centres < step)) < 5 or np.count_nonzero(mask & (centres >= step)) < 5:
+        raise MeasureError(f"too few cycles around the step at {step:g} s")
+    swing = np.ptp(level[mask])
+    if not swing >= least:
+        raise MeasureError(f"the step at {step:g} s moved its node by only {swing * 1e3:.3f} mV")
+    design = np.column_stack([np.ones(np.count_nonzero(mask)), centres[mask] - step, level[mask]])
+    (_, _, slope), *_ = np.linalg.lstsq(design, response[mask], rcond=None)
+    return float(slope)
 
-    amp_ctrl may still be pulling the amplitude after the restart, so the regressions carry a
-    linear drift in time.
+
+def scatter_pct(first, second):
+    """Difference of two sensitivities as a percentage of their mean magnitude."""
+    if not (math.isfinite(first) and math.isfinite(second)):
+        raise MeasureError("non-finite sensitivity")
+    mean = abs(first + second) / 2
+    if mean == 0:
+        raise MeasureError("two sensitivities of opposite sign and equal size have no scatter")
+    return 100 * abs(first - second) / mean
+
+
+def bias_sensitivities(table, times):
+    """Frequency per volt of one varactor gate and of the tail gate, each from the step up and the
+    step down, and the scatter between the two.
+
+    The tail gate's cycles right after each step are left out while the tank amplitude follows. The
+    tail step's small pull on the varactor gates is taken out with the gate sensitivity.
     """
     t = table[:, 0]
     vdiff = table[:, 1] - table[:, 2]
@@ -446,43 +536,37 @@ def bias_sensitivities(table, times):
     centres = (rising[:-1] + rising[1:]) / 2
     freq = 1 / np.diff(rising)
     gates = cycle_means(t, table[:, 3] + table[:, 4], rising)
-    tail_bias = cycle_means(t, table[:, 6], rising)
-    amplitude = cycle_amplitudes(t, vdiff, rising)
+    tail_gate = cycle_means(t, table[:, 6], rising)
 
-    # regress frequency on the gate sum over the gate step
-    mask = (centres >= times["gate"] - 3e-9) & (centres < times["tail"])
-    if np.count_nonzero(mask) < 20:
-        raise MeasureError("too few cycles over the gate step")
-    swing = np.ptp(gates[mask])
-    if swing < 1e-3:
-        raise MeasureError(f"the gate step moved the gates by only {swing * 1e3:.2f} mV")
-    design = np.column_stack([np.ones(np.count_nonzero(mask)), centres[mask] - times["gate"], gates[mask]])
-    (_, _, k_gate), *_ = np.linalg.lstsq(design, freq[mask], rcond=None)
+    # varactor gates, up then down
+    gate_up = step_slope(centres, freq, gates, times["gate_up"], 3e-9, times["gate_down"])
+    gate_down = step_slope(centres, freq, gates, times["gate_down"], 3e-9, times["stop"])
+    k_gate = (gate_up + gate_down) / 2
 
-    # compare the tail step's early window with the trend just before it
-    window = (times["tail"], 3e-9, 1.5e-9, 3.5e-9)
-    delta_f = trend_step(freq, centres, *window)
-    delta_gates = trend_step(gates, centres, *window)
-    delta_bias = trend_step(tail_bias, centres, *window)
-    delta_amplitude = trend_step(amplitude, centres, *window)
-    if abs(delta_bias) < 1e-4:
-        raise MeasureError(f"the tail step moved {TAIL_BIAS} by only {delta_bias * 1e3:.3f} mV")
-    return {"gate": float(k_gate), "tail": float((delta_f - k_gate * delta_gates) / delta_bias),
-            "amplitude": float(delta_amplitude / delta_bias)}
+    # tail gate, up then down
+    residual = freq - k_gate * gates
+    before = times["tail_up"] - STEPS_WARM_S
+    tail_up = step_slope(centres, residual, tail_gate, times["tail_up"], before, times["tail_down"], TAIL_SKIP_S)
+    tail_down = step_slope(centres, residual, tail_gate, times["tail_down"], TAIL_HOLD_S - TAIL_SKIP_S,
+                           times["gate_up"], TAIL_SKIP_S)
+    return {"gate": k_gate, "gate_up": gate_up, "gate_down": gate_down,
+            "gate_scatter_pct": scatter_pct(gate_up, gate_down),
+            "tail": (tail_up + tail_down) / 2, "tail_up": tail_up, "tail_down": tail_down,
+            "tail_scatter_pct": scatter_pct(tail_up, tail_down)}
 
 
-def pair_cycle(table, times, samples=512):
+def pair_cycle(table, first_kick, samples=512):
     """Pair conductance, tail current, overdrive and amplitude over the last quiet cycle before the kicks."""
     t = table[:, 0]
     vdiff = table[:, 1] - table[:, 2]
     rising = crossings(t, vdiff, 0.0, "rise")
-    rising = rising[(rising >= WARM_S) & (rising < times["kicks"][0])]
+    rising = rising[(rising >= WARM_S) & (rising < first_kick)]
     if rising.size < 2:
         raise MeasureError("no quiet cycle before the kicks")
     start, stop = rising[-2], rising[-1]
     grid = start + (stop - start) * np.arange(samples) / samples
     v, gm1, ids1, gm2, ids2 = (np.interp(grid, t, column) for column in
-                               (vdiff, table[:, 8], table[:, 9], table[:, 10], table[:, 11]))
+                               (vdiff, table[:, 3], table[:, 4], table[:, 5], table[:, 6]))
     if np.any(gm1 < 0) or np.any(gm2 < 0):
         raise MeasureError("negative pair transconductance")
     conductance = gm1 * gm2 / np.maximum(gm1 + gm2, 1e-30)
@@ -520,31 +604,34 @@ def forcing_lines(values):
     return lines, sources
 
 
-def point_analyses(f0, offset, prefix="", gain_name="detector_gain"):
-    """Control lines of the five .noise runs and the detector-gain .ac run of one bias point, and the
-    raw files that they write."""
-    analyses = [
-        (f"v(nport) Vforcep lin 1 {f0:.6g} {f0:.6g} 1", f"{prefix}port_rf.raw"),
-        (f"v(nport) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", f"{prefix}port_lf.raw"),
-        (f"v({GATES[0]},{REPLICA}) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", f"{prefix}gate.raw"),
-        (f"v({REPLICA}) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", f"{prefix}replica.raw"),
-        (f"v({TAIL_BIAS}) Vforcep lin 1 {offset:.6g} {offset:.6g} 1", f"{prefix}tail.raw"),
-    ]
-    control = []
-    for number, (analysis, raw) in enumerate(analyses):
-        control += [f"noise {analysis}", f"setplot noise{number + 1}", f"write {raw}"]
-
-    # tail bias per volt of differential tank swing, the amplitude loop's detector path
-    control += [f"ac lin 1 {offset:.6g} {offset:.6g}", f"let gainr = real(v({TAIL_BIAS}))",
-                f"let gaini = imag(v({TAIL_BIAS}))", f"echo {gain_name} $&gainr $&gaini"]
-    return control, [raw for _, raw in analyses]
+ANALYSES = ("port_rf", "port_lf", "gate", "replica", "tail_gate", "tail_node")
 
 
-def bias_points_deck(header, netlist, band, vctrl, instants, f0, offset):
+def point_analyses(f0, offset, tail_gate, prefix=""):
+    """Control lines of the .noise runs of one bias point, and the raw files that they write."""
+    outputs = {
+        "port_rf": ("v(nport)", f0),
+        "port_lf": ("v(nport)", offset),
+        "gate": (f"v({GATES[0]},{REPLICA})", offset),
+        "replica": (f"v({REPLICA})", offset),
+        "tail_gate": (f"v({tail_gate})", offset),
+        "tail_node": (f"v({TAIL_NODE})", offset),
+    }
+    control, raws = [], []
+    for number, name in enumerate(ANALYSES):
+        output, frequency = outputs[name]
+        raw = f"{prefix}{name}.raw"
+        control += [f"noise {output} Vforcep lin 1 {frequency:.6g} {frequency:.6g} 1",
+                    f"setplot noise{number + 1}", f"write {raw}"]
+        raws.append(raw)
+    return control, raws
+
+
+def bias_points_deck(header, netlist, band, vctrl, instants, f0, offset, tail_gate):
     """Every bias point in one deck: the forcing sources are altered to each instant's values in turn.
 
-    instants is a list of node-value dicts over the same nodes. Returns the deck, and for each point
-    its raw files and the name under which its detector gain is echoed.
+    instants is a list of node-value dicts over the same nodes. Returns the deck and each point's
+    raw files.
     """
     if not instants:
         raise MeasureError("no bias points")
@@ -556,14 +643,13 @@ def bias_points_deck(header, netlist, band, vctrl, instants, f0, offset):
             raise MeasureError(f"bias point {k} holds other nodes than the first")
         _, sources = forcing_lines(values)
         control += [f"alter {name} dc={value:.9g}" for name, value in sources]
-        gain_name = f"detector_gain_{k:02d}"
-        analyses, raws = point_analyses(f0, offset, f"point{k:02d}_", gain_name)
+        analyses, raws = point_analyses(f0, offset, tail_gate, f"point{k:02d}_")
         control += analyses
 
         # Drop the point's plots once written, because every plot kept slows the later analyses. The
-        # next point's plots then take the names noise1 to noise5 again.
+        # next point's plots then take the names noise1 to noise6 again.
         control.append("destroy all")
-        files.append((raws, gain_name))
+        files.append(raws)
     body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\nquit\n.endc"
     return wrapper(header, netlist, band, vctrl, body), files
 
@@ -595,6 +681,16 @@ def contributions(data):
     return float(total[0]) ** 2, devices, flicker
 
 
+def resistors(data):
+    """Instance paths of the kit resistors in a noise output, whose noisy element is nr1 in the kit."""
+    found = set()
+    for name in data:
+        match = re.fullmatch(r"onoise_n\.(.+)\.nr\d+", name)
+        if match:
+            found.add(match.group(1))
+    return found
+
+
 def group_of(path):
     if path in PAIR:
         return "pair"
@@ -603,29 +699,36 @@ def group_of(path):
     return "tank_other"
 
 
-def detector_gain(output, name="detector_gain"):
-    """Complex value that a bias-point deck echoes under name."""
-    found = re.search(rf"^{re.escape(name)}\s+(\S+)\s+(\S+)\s*$", output, re.MULTILINE)
+def point_densities(folder, raws):
+    """Densities of one bias point from its raw files, in the order of ANALYSES."""
+    if len(raws) != len(ANALYSES):
+        raise MeasureError(f"{len(raws)} raw files for {len(ANALYSES)} analyses")
+    data = dict(zip(ANALYSES, (read_raw(os.path.join(folder, raw)) for raw in raws)))
+    rf_total, rf_devices, _ = contributions(data["port_rf"])
+    _, _, lf_flicker = contributions(data["port_lf"])
+    point = {"rf_total": rf_total, "rf": rf_devices, "flicker": lf_flicker, "resistors": set()}
+    for name in ("gate", "replica", "tail_gate", "tail_node"):
+        total, devices, _ = contributions(data[name])
+        point[name] = total
+        point[f"{name}_devices"] = devices
+        point["resistors"] |= resistors(data[name])
+    return point
+
+
+def tail_gate_node(netlist):
+    """The node that sets the tail current: the tail filter's output where vco_core has one, else
+    the tail diode's node itself."""
+    with open(netlist) as handle:
+        text = handle.read()
+    found = re.search(r"^\.subckt\s+vco_core\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not found:
-        raise MeasureError(f"the bias-point run printed no {name}")
-    try:
-        return complex(float(found.group(1)), float(found.group(2)))
-    except ValueError:
-        raise MeasureError(f"unreadable {name} '{found.group(0)}'")
+        raise MeasureError(f"{netlist} holds no vco_core")
+    body = [line.split(";")[0] for line in found.group(1).splitlines() if not line.startswith("*")]
+    nodes = {field.lower() for line in body for field in line.split()[1:]}
+    return TAIL_FILTERED if TAIL_FILTERED.split(".", 1)[1] in nodes else TAIL_DIODE
 
 
-def point_densities(folder, raws, gain):
-    """Densities of one bias point from its five raw files, and its detector gain."""
-    rf_total, rf_devices, _ = contributions(read_raw(os.path.join(folder, raws[0])))
-    _, _, lf_flicker = contributions(read_raw(os.path.join(folder, raws[1])))
-    densities = [read_raw(os.path.join(folder, raw))["onoise_spectrum"][0] ** 2 for raw in raws[2:4]]
-    tail_total, tail_devices, _ = contributions(read_raw(os.path.join(folder, raws[4])))
-    return {"detector_gain": gain, "rf_total": rf_total, "rf": rf_devices, "flicker": lf_flicker,
-            "gate": densities[0], "replica": densities[1], "tail_bias": tail_total,
-            "tail_devices": tail_devices}
-
-
-def bias_point_noise(workdir, header, netlist, band, vctrl, record, start, period, f0, points, report):
+def bias_point_noise(workdir, header, netlist, band, vctrl, record, start, period, f0, points, tail_gate, report):
     """Port and bias-node densities at uniform phases of one cycle of a saved record, every point in
     one ngspice run."""
     t = record["time"]
@@ -635,10 +738,10 @@ def bias_point_noise(workdir, header, netlist, band, vctrl, record, start, perio
     nodes = {node_name(v): values for v, values in record.items()
              if node_name(v) and node_name(v) not in DRIVEN_NODES and "#" not in node_name(v)}
     instants = [{node: float(np.interp(instant, t, series)) for node, series in nodes.items()} for instant in grid]
-    deck, files = bias_points_deck(header, netlist, band, vctrl, instants, f0, isf.OFFSET_HZ)
+    deck, files = bias_points_deck(header, netlist, band, vctrl, instants, f0, isf.OFFSET_HZ, tail_gate)
     folder = os.path.join(workdir, "points")
-    output = run_deck(folder, "points", deck)
-    result = [point_densities(folder, raws, detector_gain(output, gain_name)) for raws, gain_name in files]
+    run_deck(folder, "points", deck)
+    result = [point_densities(folder, raws) for raws in files]
     report(f"{points} bias points over one cycle, .noise at {f0 / 1e9:.3f} GHz and "
            f"{isf.OFFSET_HZ / 1e6:g} MHz")
     return result
@@ -681,11 +784,62 @@ def with_pair_width(netlist, width_um, folder):
 
 # estimate
 
-def estimate(cycle, phases, sensitivity, slopes, points, temp):
+def loop_suppression(loop_gain):
+    """Closed-loop share of a disturbance inside the amplitude loop, 1 / |1 + L| for the open-loop
+    gain L with the loop's own inversion taken into L."""
+    if not isinstance(loop_gain, (int, float, complex)) or not np.isfinite(loop_gain):
+        raise MeasureError(f"bad amplitude loop gain {loop_gain}")
+    loop_gain = complex(loop_gain)
+    if abs(1 + loop_gain) < 1e-6:
+        raise MeasureError("amplitude loop gain of -1 at the offset")
+    return 1 / abs(1 + loop_gain)
+
+
+def mean_density(points, key):
+    values = np.array([p[key] for p in points], dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise MeasureError(f"bad {key} densities")
+    return float(np.mean(values))
+
+
+def mean_devices(points, key):
+    """Cycle mean of each device's squared density in one bias-node analysis."""
+    paths = set().union(*(p[key] for p in points))
+    return {path: float(np.mean([p[key].get(path, 0.0) for p in points])) for path in paths}
+
+
+def tail_device_density(points, device=TAIL_DEVICE, tail_gate=None):
+    """The tail device's own noise referred to the tail gate, V^2/Hz, and the device that referred it.
+
+    Every source ahead of the tail gate reaches the tail node with the same gain, so the largest of
+    them gives the gain from the gate to the tail node at each point. The device's own noise at the
+    tail node over the cycle mean of that gain squared is its gate-referred density.
+    """
+    gate = mean_devices(points, "tail_gate_devices")
+    own = mean_devices(points, "tail_node_devices")
+    if own.get(device, 0.0) <= 0:
+        raise MeasureError(f"no noise of {device} at the tail node")
+    candidates = [(value, path) for path, value in gate.items()
+                  if path != device and path not in PAIR and not path.startswith("xcoil.")
+                  and own.get(path, 0.0) > 0]
+    if not candidates:
+        raise MeasureError("no source ahead of the tail gate reaches the tail node")
+    _, reference = max(candidates)
+    gains = []
+    for point in points:
+        ahead = point["tail_gate_devices"].get(reference, 0.0)
+        if ahead <= 0:
+            raise MeasureError(f"{reference} has no noise at the tail gate at one bias point")
+        gains.append(point["tail_node_devices"].get(reference, 0.0) / ahead)
+    return own[device] / float(np.mean(gains)), reference
+
+
+def estimate(cycle, phases, sensitivity, slopes, points, temp, loop_gain):
     """Phase noise at 1 MHz of every source, from the transient's figures and the bias points.
 
-    sensitivity is the phase step per kick charge at phases, slopes the bias sensitivities, and
-    points the bias-point densities at uniform phases from a rising zero crossing.
+    sensitivity is the phase step per kick charge at phases, slopes the bias sensitivities, points
+    the bias-point densities at uniform phases from a rising zero crossing, and loop_gain the
+    amplitude loop's open-loop gain at 1 MHz.
     """
     count = len(points)
     if count < isf.MIN_SAMPLES:
@@ -701,7 +855,7 @@ def estimate(cycle, phases, sensitivity, slopes, points, temp):
     white = isf.white_noise_dbc(h, np.array([p["rf_total"] for p in points]))
 
     # Transistor flicker carried up by the cycle mean of the ISF. Devices that reach the tank
-    # through the tail bias are counted in the tail bias source.
+    # through the tail gate are counted in the tail sources.
     flicker = []
     for path in points[0]["flicker"]:
         if path.startswith(TAIL_PATH):
@@ -713,23 +867,37 @@ def estimate(cycle, phases, sensitivity, slopes, points, temp):
         raise MeasureError("no transistor flicker noise in the 1 MHz analyses")
     sources["upconverted"] = isf.to_dbc(sum(flicker))
 
-    # Bias nodes that tune the frequency. The two gate resistors are independent, so their powers add.
-    gate = float(np.mean([p["gate"] for p in points]))
-    replica = float(np.mean([p["replica"] for p in points]))
+    # Bias nodes that tune the frequency. The two gate resistors are independent, so their powers
+    # add, while the gate bias moves both gates.
+    gate = mean_density(points, "gate")
+    replica = mean_density(points, "replica")
     sources["varactor_gates"] = isf.fm_noise_dbc(slopes["gate"], gate) + 10 * math.log10(2)
     sources["replica"] = isf.fm_noise_dbc(2 * slopes["gate"], replica)
 
-    # The tank is held in the bias-point decks, so amp_ctrl's loop is open there. Take the tail
-    # bias density at the tank's peak, where the detector conducts, and close the loop with the
-    # detector gain there and the transient's amplitude per volt of tail bias.
-    peak = points[count // 4]
-    loop = peak["detector_gain"] * slopes["amplitude"]
-    suppression = 1 / abs(1 - loop)
-    tail = peak["tail_bias"] * suppression ** 2
-    sources["tail_bias"] = isf.fm_noise_dbc(slopes["tail"], tail)
-    largest = sorted(peak["tail_devices"].items(), key=lambda item: -item[1])[:3]
+    # The tank is held in the bias-point decks, so the amplitude loop is open there and its gain
+    # closes it. The detector conducts near each peak, so the densities are averaged over the cycle.
+    suppression = loop_suppression(loop_gain)
+    tail_gate = mean_density(points, "tail_gate") * suppression ** 2
+    tail_own, reference = tail_device_density(points)
+    tail_own *= suppression ** 2
+    sources["tail_gate"] = isf.fm_noise_dbc(slopes["tail"], tail_gate)
+    sources["tail_device"] = isf.fm_noise_dbc(slopes["tail"], tail_own)
     total = isf.power_sum_dbc([white, sources["upconverted"], sources["varactor_gates"], sources["replica"],
-                               sources["tail_bias"]])
+                               sources["tail_gate"], sources["tail_device"]])
+
+    # every resistor's part of its bias-node source
+    kinds = set().union(*(p["resistors"] for p in points))
+    shares = {}
+    for source, key in (("varactor_gates", "gate_devices"), ("replica", "replica_devices"),
+                        ("tail_gate", "tail_gate_devices")):
+        devices = mean_devices(points, key)
+        node_total = mean_density(points, key[:-len("_devices")])
+        for path, value in devices.items():
+            if path in kinds and value >= SHARE_SHOWN * node_total:
+                shares[f"{source}:{path}"] = sources[source] + 10 * math.log10(value / node_total)
+    tail_devices = mean_devices(points, "tail_gate_devices")
+    tail_total = mean_density(points, "tail_gate")
+    largest = sorted(tail_devices.items(), key=lambda item: -item[1])[:3]
 
     # closed form from the same transient and the balanced bias point
     f0 = 1 / cycle["period"]
@@ -744,11 +912,15 @@ def estimate(cycle, phases, sensitivity, slopes, points, temp):
         "pn_white_dbc": white,
         "pn_closed_form_dbc": closed,
         "sources": sources,
+        "resistors": shares,
         "gate_density_v2_per_hz": gate,
         "replica_density_v2_per_hz": replica,
-        "tail_density_v2_per_hz": tail,
-        "amplitude_loop_gain": abs(loop),
-        "tail_bias_largest": [(path, density / peak["tail_bias"]) for path, density in largest],
+        "tail_density_v2_per_hz": tail_gate,
+        "tail_device_density_v2_per_hz": tail_own,
+        "tail_device_reference": reference,
+        "amplitude_loop_gain": abs(complex(loop_gain)),
+        "loop_suppression": suppression,
+        "tail_gate_largest": [(path, density / tail_total) for path, density in largest],
         "gamma": gamma,
         "tank_resistance_ohm": resistance,
         "tank_capacitance_f": capacitance,
@@ -756,53 +928,89 @@ def estimate(cycle, phases, sensitivity, slopes, points, temp):
     }
 
 
+def amplitude_loop(workdir, header, netlist, band, vctrl, hold, report):
+    """The amplitude loop's figures at the rest point, from stage gains measured on the running
+    oscillator."""
+    try:
+        from healq import amp_loop
+    except ImportError as missing:
+        raise MeasureError(f"the amplitude loop measurement is missing ({missing})")
+    loop = amp_loop.measure(os.path.join(workdir, "amp_loop"), header, netlist, band, vctrl, hold, report)
+    for key in ("crossover_hz", "margin_deg", "settle_s", "gain_1mhz"):
+        if key not in loop:
+            raise MeasureError(f"the amplitude loop measurement returned no {key}")
+        value = loop[key]
+        if not isinstance(value, (int, float, complex)) or not np.isfinite(value):
+            raise MeasureError(f"the amplitude loop measurement returned a bad {key} ({value})")
+    return loop
+
+
+def rest_point(workdir, header, netlist, vdd, vctrl, report):
+    """Band nearest 8 GHz at vctrl, amp_ctrl's rest hold there and a record of its last cycles."""
+    rest = rest_hold(workdir, header, netlist, START_BAND, vctrl, first_control(vdd), report)
+    state = settle(workdir, header, netlist, START_BAND, vctrl, rest["hold"], report)
+    frequencies, states = {}, {}
+    band = START_BAND
+    while band is not None:
+        frequencies[band], states[band] = quick_band(workdir, header, netlist, band, vctrl, state, rest["hold"])
+        report(f"band {band} at {vctrl:.4f} V: {frequencies[band] / 1e9:.4f} GHz")
+        band = next_band(frequencies)
+    band = nearest_band(frequencies)
+    report(f"band {band} is nearest 8 GHz")
+
+    # The rest point moves a few millivolts a band, so the chosen band finds its own.
+    if band != START_BAND:
+        rest = rest_hold(workdir, header, netlist, band, vctrl, rest["hold"], report, rest["slope"], f"b{band}_")
+        frequencies[band], states[band] = quick_band(workdir, header, netlist, band, vctrl, states[band],
+                                                     rest["hold"], "_rest")
+    report(f"amp_ctrl rests at {rest['hold']:.4f} V in band {band}, detector error {rest['error'] * 1e3:+.1f} mV")
+    return band, frequencies, rest, states[band]
+
+
 def oscillator_noise(workdir, header, netlist, vdd, report=print):
     """Phase-noise estimate of the oscillator at the corner that header sets.
 
-    Runs at vmid in the band nearest 8 GHz. Returns figures in dBc/Hz at 1 MHz, with each source
-    under "sources", and the carrier frequency.
+    Runs at vmid in the band nearest 8 GHz with amp_ctrl held at its rest point. Returns figures in
+    dBc/Hz at 1 MHz, with each source under "sources", and the carrier frequency.
     """
     cpu_start = cpu_seconds()
     os.makedirs(workdir, exist_ok=True)
     _, vmid, _ = control_window(vdd)
     temp = header_temp(header)
+    tail_gate = tail_gate_node(netlist)
+    report(f"the tail current is set at {tail_gate}")
+    band, frequencies, rest, record = rest_point(workdir, header, netlist, vdd, vmid, report)
+    hold = rest["hold"]
 
-    # settle, then restart the bands from the settled state until one passes 8 GHz
-    state, zero_error, error_slope = settle(workdir, header, netlist, START_BAND, vmid, vdd, report)
-    frequencies, states = {}, {}
-    band = START_BAND
-    while band is not None:
-        frequencies[band], states[band] = quick_band(workdir, header, netlist, band, vmid, state)
-        report(f"band {band} at vmid: {frequencies[band] / 1e9:.4f} GHz")
-        band = next_band(frequencies)
-    band = nearest_band(frequencies)
-    report(f"band {band} is nearest 8 GHz")
-
-    # kicks and bias steps in one transient
-    table, times = main_run(workdir, header, netlist, band, vmid, state, 1 / frequencies[band])
+    # kicks and bias steps side by side
+    period = 1 / frequencies[band]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        kicks = pool.submit(kick_run, workdir, header, netlist, band, vmid, record, hold, period)
+        steps = pool.submit(step_run, workdir, header, netlist, band, vmid, record, hold, tail_gate)
+        (table, times), (step_table, step_marks) = kicks.result(), steps.result()
     t = table[:, 0]
     vdiff = table[:, 1] - table[:, 2]
-    cycle = pair_cycle(table, times)
+    cycle = pair_cycle(table, times[0])
     period = cycle["period"]
     report(f"carrier {1 / period / 1e9:.4f} GHz, {cycle['amplitude']:.3f} V differential peak, "
            f"tail {cycle['tail_current'] * 1e3:.2f} mA, pair conducts {math.degrees(cycle['conduction_angle']):.1f} deg "
            f"either side of each crossing")
-    centres = times["kicks"] + KICK_EDGE_S + KICK_FLAT_S / 2
+    centres = times + KICK_EDGE_S + KICK_FLAT_S / 2
     phases, steps, _ = isf.kick_phase_steps(t, vdiff, centres, (KICK_CYCLES - KICK_SETTLE_CYCLES) * period,
                                             KICK_SETTLE_CYCLES * period, KICK_CYCLES * period, 0.3 * period)
     sensitivity = steps / kick_charge()
     report(f"{KICKS} kicks of {kick_charge() * 1e15:.1f} fC, largest phase step "
            f"{np.max(np.abs(steps)) * 1e3:.2f} mrad")
-    slopes = bias_sensitivities(table, times)
-    report(f"sensitivity {slopes['gate'] / 1e6:.0f} MHz/V a varactor gate, {slopes['tail'] / 1e6:.0f} MHz/V "
-           f"and {slopes['amplitude']:.2f} V/V of amplitude on {TAIL_BIAS}")
+    slopes = bias_sensitivities(step_table, step_marks)
+    report(f"a varactor gate tunes {slopes['gate_up'] / 1e6:.0f} and {slopes['gate_down'] / 1e6:.0f} MHz/V "
+           f"up and down, the tail gate {slopes['tail_up'] / 1e6:.0f} and {slopes['tail_down'] / 1e6:.0f} MHz/V")
 
-    # cycle bias points from the record of the chosen band
-    record = states[band]
+    # cycle bias points from the record at the rest point, then the amplitude loop
     start, stop = last_cycle(*tank(record))
     points = bias_point_noise(workdir, header, netlist, band, vmid, record, start, stop - start,
-                              1 / period, BIAS_POINTS, report)
-    result = estimate(cycle, phases, sensitivity, slopes, points, temp)
+                              1 / period, BIAS_POINTS, tail_gate, report)
+    loop = amplitude_loop(workdir, header, netlist, band, vmid, hold, report)
+    result = estimate(cycle, phases, sensitivity, slopes, points, temp, loop["gain_1mhz"])
     ratio = cycle["overdrive"] / cycle["amplitude"]
     report(f"closed form: Vod {cycle['overdrive'] * 1e3:.0f} mV, gamma {result['gamma']:.2f}, "
            f"Rp {result['tank_resistance_ohm']:.0f} ohm, conduction angle "
@@ -813,17 +1021,117 @@ def oscillator_noise(workdir, header, netlist, vdd, report=print):
         "frequency_hz": 1 / period,
         "amplitude_v": cycle["amplitude"],
         "tail_current_a": cycle["tail_current"],
+        "tail_gate_node": tail_gate,
         "k_gate_hz_per_v": slopes["gate"],
         "k_tail_hz_per_v": slopes["tail"],
-        "amplitude_per_tail_volt": slopes["amplitude"],
+        "slopes": slopes,
+        "amp_loop": {key: (value if not isinstance(value, complex) else [value.real, value.imag])
+                     for key, value in loop.items() if isinstance(value, (int, float, complex))},
         "isf_phase_rad": [float(x) for x in phases],
         "isf_rad_per_c": [float(x) for x in sensitivity],
         "conduction_angle_rad": cycle["conduction_angle"],
         "overdrive_v": cycle["overdrive"],
         "band_frequencies_hz": {str(b): f for b, f in frequencies.items()},
-        "hold_zero_error_v": zero_error,
-        "hold_error_slope": error_slope,
+        "hold_v": hold,
+        "hold_zero_error_v": rest["zero_error"],
+        "detector_error_v": rest["error"],
         "temp_c": temp,
         "cpu_s": cpu_seconds() - cpu_start,
     })
     return result
+
+
+# sideband check
+
+SIDEBAND_TONE_HZ = 10e6
+SIDEBAND_PERIODS = 2
+SIDEBAND_WARM_S = 4e-9
+SIDEBAND_TONE_V = {"tail": 3e-3, "gate": 5e-3}
+SIDEBAND_LEAST_V = 1e-4
+
+
+def sideband_run(workdir, header, netlist, band, vctrl, state, hold, node, tone_v, tone_hz=SIDEBAND_TONE_HZ,
+                 periods=SIDEBAND_PERIODS):
+    """The running oscillator with a sine on one bias node, driven through INJECT_F from SIDEBAND_WARM_S."""
+    stop = SIDEBAND_WARM_S + periods / tone_hz
+    sources = "\n".join([f"Ctone {node} ntone {INJECT_F:g}",
+                         f"Vtone ntone 0 sin(0 {tone_v:g} {tone_hz:g} {SIDEBAND_WARM_S:g})",
+                         restart_ic(state, hold)])
+    saves = ["v(outp)", "v(outn)", f"v({node})"]
+    return transient_run(os.path.join(workdir, "sideband"), header, netlist, band, vctrl, sources, saves, stop,
+                         SETTLE_STEP_S)
+
+
+def tone_fit(centres, values, tone_hz):
+    """Complex amplitude of a tone in cycle values, fitted with an offset and a linear drift."""
+    design = np.column_stack([np.ones_like(centres), centres - centres[0], np.cos(2 * math.pi * tone_hz * centres),
+                              np.sin(2 * math.pi * tone_hz * centres)])
+    (_, _, cosine, sine), *_ = np.linalg.lstsq(design, values, rcond=None)
+    return complex(cosine, -sine)
+
+
+def fm_tone(table, tone_hz, start):
+    """Frequency deviation and bias-node tone, both complex amplitudes, over whole tone periods after start."""
+    t = table[:, 0]
+    vdiff = table[:, 1] - table[:, 2]
+    rising = crossings(t, vdiff, 0.0, "rise")
+    rising = rising[rising >= start]
+    whole = start + math.floor((t[-1] - start) * tone_hz) / tone_hz
+    rising = rising[rising <= whole]
+    if rising.size < 100 or whole - start < 1 / tone_hz:
+        raise MeasureError("less than one tone period of oscillation")
+    centres = (rising[:-1] + rising[1:]) / 2
+    deviation = tone_fit(centres, 1 / np.diff(rising), tone_hz)
+    tone = tone_fit(centres, cycle_means(t, table[:, 3], rising), tone_hz)
+    if abs(tone) < SIDEBAND_LEAST_V:
+        raise MeasureError(f"only {abs(tone) * 1e3:.4f} mV of tone on the bias node")
+    return deviation, tone
+
+
+def sideband_dbc(deviation_hz, tone_hz):
+    """Each FM sideband of a small frequency deviation, relative to the carrier."""
+    if not (deviation_hz > 0 and tone_hz > 0):
+        raise MeasureError(f"bad deviation {deviation_hz} Hz or tone {tone_hz} Hz")
+    return 20 * math.log10(deviation_hz / (2 * tone_hz))
+
+
+def sideband_check(workdir, header, netlist, vdd, which, report=print):
+    """A sine on the tail gate or the varactor gate bias of the running oscillator at its rest point,
+    its FM sideband against the estimate's sensitivity times the tone."""
+    if which not in SIDEBAND_TONE_V:
+        raise MeasureError(f"no sideband check on '{which}', only on {', '.join(SIDEBAND_TONE_V)}")
+    cpu_start = cpu_seconds()
+    os.makedirs(workdir, exist_ok=True)
+    _, vmid, _ = control_window(vdd)
+    tail_gate = tail_gate_node(netlist)
+    node = tail_gate if which == "tail" else REPLICA
+    band, frequencies, rest, record = rest_point(workdir, header, netlist, vdd, vmid, report)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        steps = pool.submit(step_run, workdir, header, netlist, band, vmid, record, rest["hold"], tail_gate)
+        tone = pool.submit(sideband_run, workdir, header, netlist, band, vmid, record, rest["hold"], node,
+                           SIDEBAND_TONE_V[which])
+        (step_table, step_marks), table = steps.result(), tone.result()
+    slopes = bias_sensitivities(step_table, step_marks)
+
+    # A gate bias tone moves both gates.
+    slope = slopes["tail"] if which == "tail" else 2 * slopes["gate"]
+    deviation, level = fm_tone(table, SIDEBAND_TONE_HZ, SIDEBAND_WARM_S + 1 / SIDEBAND_TONE_HZ / 4)
+    predicted = slope * level
+    ratio = (deviation / predicted).real
+    report(f"{abs(level) * 1e3:.3f} mV at {SIDEBAND_TONE_HZ / 1e6:g} MHz on {node}: deviation "
+           f"{abs(deviation) / 1e3:.1f} kHz measured, {abs(predicted) / 1e3:.1f} kHz from {slope / 1e6:.0f} MHz/V")
+    return {
+        "node": node,
+        "band": band,
+        "hold_v": rest["hold"],
+        "tone_v": abs(level),
+        "slope_hz_per_v": slope,
+        "slopes": slopes,
+        "deviation_hz": abs(deviation),
+        "predicted_hz": abs(predicted),
+        "measured_dbc": sideband_dbc(abs(deviation), SIDEBAND_TONE_HZ),
+        "predicted_dbc": sideband_dbc(abs(predicted), SIDEBAND_TONE_HZ),
+        "ratio": ratio,
+        "phase_deg": math.degrees(np.angle(deviation / predicted)),
+        "cpu_s": cpu_seconds() - cpu_start,
+    }

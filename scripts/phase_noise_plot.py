@@ -29,7 +29,8 @@ LABELS = {
     "upconverted": "flicker, upconverted",
     "varactor_gates": "varactor gate resistors",
     "replica": "replica output",
-    "tail_bias": "tail bias",
+    "tail_gate": "tail gate (filter, diode, amp_ctrl)",
+    "tail_device": "tail device's own noise",
 }
 
 
@@ -48,14 +49,23 @@ def load(run):
 def draw(result, out):
     names = [n for n in LABELS if n in result["sources"]]
     values = [result["sources"][n] for n in names]
-    labels = [LABELS[n] for n in names] + ["total", "closed form"]
-    values += [result["pn_1mhz_dbc"], result["pn_closed_form_dbc"]]
+    labels = [LABELS[n] for n in names]
+    colours = ["tab:blue"] * len(names)
 
-    figure, (bars, curve) = plt.subplots(1, 2, figsize=(10, 4.2), gridspec_kw={"width_ratios": [3, 2]})
+    # resistors within the bias-node sources
+    for key, value in sorted(result.get("resistors", {}).items(), key=lambda item: -item[1]):
+        source, path = key.split(":")
+        labels.append(f"{path} ({LABELS.get(source, source)})")
+        values.append(value)
+        colours.append("tab:cyan")
+    labels += ["total", "closed form"]
+    values += [result["pn_1mhz_dbc"], result["pn_closed_form_dbc"]]
+    colours += ["tab:red", "tab:grey"]
+
+    figure, (bars, curve) = plt.subplots(1, 2, figsize=(11, 5.0), gridspec_kw={"width_ratios": [3, 2]})
 
     # sources at 1 MHz
     floor = min(values) - 5
-    colours = ["tab:blue"] * len(names) + ["tab:red", "tab:grey"]
     bars.barh(range(len(values)), [v - floor for v in values], left=floor, color=colours)
     bars.axvline(LIMIT_DBC, color="black", linestyle=":", linewidth=1, label="limit, -103 dBc/Hz")
     bars.legend(loc="lower left", fontsize=8)

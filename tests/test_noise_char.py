@@ -2,10 +2,13 @@ import math
 import os
 import pathlib
 import re
+import sys
+import types
 
 import numpy as np
 import pytest
 
+import healq
 from healq import noise_char
 from healq.measure import MeasureError
 
@@ -137,6 +140,20 @@ def test_last_cycle_is_the_final_full_period():
         noise_char.last_cycle(t[:300], np.sin(2 * math.pi * 8e9 * t[:300]))
 
 
+def test_restart_holds_the_amp_ctrl_output():
+    t = np.arange(0, 0.5e-9, 0.5e-12)
+    wave = 0.35 * np.sin(2 * math.pi * 8e9 * t)
+    data = {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave, "v(xamp.vc)": np.full(t.size, 0.31)}
+    for k in range(10):
+        data[f"v(xcore.n{k})"] = 0.1 * k + 0 * t
+    text = noise_char.restart_ic(data, 0.4567)
+    assert "vhold nhold 0 dc 0.456700\nRhold nhold xamp.vc 100" in text
+    assert ".ic v(xamp.vc)" not in text
+    assert ".ic v(xamp.vc)=0.31" in noise_char.restart_ic(data)
+    with pytest.raises(MeasureError):
+        noise_char.restart_ic(data, float("nan"))
+
+
 def test_kick_charge_and_schedule():
     assert noise_char.kick_charge() == pytest.approx(3e-15)
     points = noise_char.kick_source([1e-9])
@@ -148,41 +165,102 @@ def test_kick_charge_and_schedule():
     assert np.sort(phases) == pytest.approx(np.arange(noise_char.KICKS) / noise_char.KICKS, abs=1e-6)
 
 
-def sensitivity_table(k_gate, k_tail, times, period=125e-12, dt=1e-12, k_amplitude=6.0):
-    # Synthetic record: the gates and the tail bias step, and the frequency follows both.
+def test_level_source_steps_up_and_down():
+    points = noise_char.level_source([(1e-9, 0.006), (3e-9, -0.006)])
+    t, v = zip(*points)
+    assert list(t) == sorted(t)
+    assert np.interp(0.9e-9, t, v) == 0
+    assert np.interp(2e-9, t, v) == pytest.approx(0.006)
+    assert np.interp(5e-9, t, v) == pytest.approx(-0.006)
+
+
+def step_table(k_gate, k_tail, times, curve=0.0, period=125e-12, dt=1e-12, tau=3e-9):
+    # Synthetic record: the tail gate and the varactor gates step up and then down while the
+    # frequency drifts slowly. With curve, each sensitivity grows by that share over the up step.
     t = np.arange(0, times["stop"], dt)
-    gate_step = np.where(t >= times["gate"], 0.01 * (1 - np.exp(-(t - times["gate"]) / 4e-9)), 0.0)
-    tail_step = np.where(t >= times["tail"], 0.005, 0.0)
-    # a slow drift, as amp_ctrl recovers from the restart
-    freq = 1 / period + 0.5e15 * t + k_gate * 2 * gate_step + k_tail * tail_step
+
+    def settle(start):
+        return np.where(t >= start, 1 - np.exp(-(t - start) / tau), 0.0)
+
+    gate = 0.01 * settle(times["gate_up"]) - 0.02 * settle(times["gate_down"])
+    tail = 0.006 * (t >= times["tail_up"]) - 0.012 * (t >= times["tail_down"])
+    gate_freq = k_gate * (2 * gate + curve * (2 * gate) ** 2 / 0.02)
+    tail_freq = k_tail * (tail + curve * tail ** 2 / 0.006)
+    freq = 1 / period + 0.5e15 * t + gate_freq + tail_freq
     phase = 2 * math.pi * np.cumsum(freq) * dt
-    table = np.zeros((t.size, 12))
+    table = np.zeros((t.size, 7))
     table[:, 0] = t
-    table[:, 1] = (0.4 + 0.5 * k_amplitude * tail_step) * np.sin(phase)
+    table[:, 1] = 0.2 * np.sin(phase)
     table[:, 2] = -table[:, 1]
-    table[:, 3] = 0.9 + gate_step
-    table[:, 4] = 0.9 + gate_step
-    table[:, 6] = 0.5 + tail_step
+    table[:, 3] = 0.9 + gate
+    table[:, 4] = 0.9 + gate
+    table[:, 5] = 0.9
+    table[:, 6] = 0.5 + tail
     return table
 
 
-@pytest.mark.parametrize("k_gate, k_tail", [(-400e6, 120e6), (-150e6, -60e6)])
+@pytest.mark.parametrize("k_gate, k_tail", [(-400e6, 120e6), (-150e6, -900e6)])
 def test_bias_sensitivities(k_gate, k_tail):
-    times = {"gate": 5e-9, "tail": 17e-9, "stop": 21e-9}
-    measured = noise_char.bias_sensitivities(sensitivity_table(k_gate, k_tail, times), times)
+    times = noise_char.step_times()
+    measured = noise_char.bias_sensitivities(step_table(k_gate, k_tail, times), times)
     print(f"gate {measured['gate'] / 1e6:.1f} MHz/V, tail {measured['tail'] / 1e6:.1f} MHz/V")
     assert measured["gate"] == pytest.approx(k_gate, rel=0.03)
     assert measured["tail"] == pytest.approx(k_tail, rel=0.05)
-    assert measured["amplitude"] == pytest.approx(6.0, rel=0.02)
+    assert measured["gate_scatter_pct"] < 3
+    assert measured["tail_scatter_pct"] < 5
+
+
+@pytest.mark.parametrize("curve", [0.5, -0.5])
+def test_steps_of_both_signs_keep_their_own_slopes(curve):
+    # The tail's up step spans 0 to +dV and its down step +dV to -dV, so with a curved response the
+    # up step reads (1 + curve) times the down step's slope, which is the slope at rest.
+    times = noise_char.step_times()
+    measured = noise_char.bias_sensitivities(step_table(-400e6, -800e6, times, curve, tau=1e-9), times)
+    print({key: value / 1e6 for key, value in measured.items() if "pct" not in key})
+    assert measured["tail_up"] == pytest.approx(-800e6 * (1 + curve), rel=0.05)
+    assert measured["tail_down"] == pytest.approx(-800e6, rel=0.05)
+    assert measured["tail"] == pytest.approx(-800e6 * (1 + curve / 2), rel=0.05)
+    assert measured["tail_scatter_pct"] == pytest.approx(100 * abs(curve) / (1 + curve / 2), rel=0.1)
+
+    # The gates settle through the window, so their two slopes only keep their order.
+    ratio = measured["gate_up"] / measured["gate_down"]
+    assert ratio > 1.1 if curve > 0 else ratio < 0.9
+    assert measured["gate_scatter_pct"] > 10
 
 
 def test_bias_sensitivities_need_a_step():
-    times = {"gate": 5e-9, "tail": 17e-9, "stop": 21e-9}
-    table = sensitivity_table(-400e6, 100e6, times)
-    table[:, 3] = 0.9
-    table[:, 4] = 0.9
-    with pytest.raises(MeasureError):
+    times = noise_char.step_times()
+    table = step_table(-400e6, 100e6, times)
+    table[:, 6] = 0.5
+    with pytest.raises(MeasureError, match="moved its node"):
         noise_char.bias_sensitivities(table, times)
+
+
+def test_scatter_in_both_orders():
+    assert noise_char.scatter_pct(-300e6, -100e6) == pytest.approx(100)
+    assert noise_char.scatter_pct(-100e6, -300e6) == pytest.approx(100)
+    assert noise_char.scatter_pct(50e6, -30e6) == pytest.approx(800)
+    with pytest.raises(MeasureError):
+        noise_char.scatter_pct(10e6, -10e6)
+    with pytest.raises(MeasureError):
+        noise_char.scatter_pct(float("nan"), 1.0)
+
+
+def test_step_run_drives_both_nodes_through_capacitors(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(noise_char, "run_deck", lambda folder, name, text: decks.append(text))
+    monkeypatch.setattr(noise_char, "read_table", lambda path, count: np.zeros((200, count + 1)))
+    t = np.arange(0, 0.4e-9, 1e-12)
+    wave = 0.4 * np.sin(2 * math.pi * 8e9 * t)
+    state = {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave}
+    for k in range(10):
+        state[f"v(xcore.n{k})"] = 0 * t
+    noise_char.step_run(str(tmp_path), "h.spice", "n.spice", 3, 0.6, state, 0.45, "xcore.tailg")
+    deck = decks[0]
+    assert "Ctailstep xcore.tailg ntailstep 1e-09" in deck
+    assert "Cgatestep xcore.vgb ngatestep 1e-09" in deck
+    assert "vhold nhold 0 dc 0.450000" in deck
+    assert "save v(outp) v(outn) v(xcore.vgp) v(xcore.vgn) v(xcore.vgb) v(xcore.tailg)" in deck
 
 
 def test_pair_width_copy(tmp_path):
@@ -234,10 +312,10 @@ def test_pair_cycle_of_a_square_law_pair():
     k = tail / vod ** 2
     gm1 = np.sqrt(2 * k * ids1)
     gm2 = np.sqrt(2 * k * ids2)
-    table = np.zeros((t.size, 12))
+    table = np.zeros((t.size, 7))
     table[:, 0], table[:, 1], table[:, 2] = t, vd / 2, -vd / 2
-    table[:, 8], table[:, 9], table[:, 10], table[:, 11] = gm2, ids2, gm1, ids1
-    cycle = noise_char.pair_cycle(table, {"kicks": [9.4e-9]})
+    table[:, 3], table[:, 4], table[:, 5], table[:, 6] = gm2, ids2, gm1, ids1
+    cycle = noise_char.pair_cycle(table, 9.4e-9)
     print(cycle)
     assert cycle["period"] == pytest.approx(period, rel=1e-4)
     assert cycle["amplitude"] == pytest.approx(v0, rel=1e-3)
@@ -248,26 +326,39 @@ def test_pair_cycle_of_a_square_law_pair():
     assert cycle["fundamental"] > 0.5 * tail
 
 
-def synthetic_points(count=24, detector_gain=0j):
+def synthetic_points(count=24, tail_gain=4.0):
     points = []
     for k in range(count):
+        # The tail gate density differs between the two halves of the cycle, so one peak alone reads wrong.
+        tail_gate = 1e-15 if k < count // 2 else 3e-15
         points.append({
             "rf_total": 3e-23, "rf": {"xcore.xm1": 1e-23, "xcore.xm2": 1e-23, "xcoil.rp": 1e-23},
-            "flicker": {"xcore.xm1": 1e-20, "xamp.xmsd": 1e-16},
-            "gate": 6.6e-17, "replica": 5e-17, "tail_bias": 1e-15 if k == count // 4 else 1e-10,
-            "tail_devices": {"xamp.xmsd": 0.6e-15, "xamp.xrd": 0.4e-15}, "detector_gain": detector_gain,
+            "flicker": {"xcore.xm1": 1e-20, "xamp.xmsd": 1e-16, "xcore.xmt": 1e-16},
+            "gate": 6.6e-17, "gate_devices": {"xcore.xrvp": 6e-17, "xcore.xmvp": 0.6e-17},
+            "replica": 5e-17, "replica_devices": {"xcore.xrrf": 4e-17, "xcore.xmr": 1e-17},
+            "tail_gate": tail_gate,
+            "tail_gate_devices": {"xcore.xrtf": 0.5 * tail_gate, "xamp.xmsd": 0.5 * tail_gate, "xcore.xmt": 1e-19},
+            "tail_node_devices": {"xcore.xrtf": 0.5 * tail_gate * tail_gain, "xamp.xmsd": 0.5 * tail_gate * tail_gain,
+                                  "xcore.xmt": 8e-16 * tail_gain},
+            "resistors": {"xcore.xrvp", "xcore.xrrf", "xcore.xrtf"},
         })
     return points
 
 
+CYCLE = {"period": 125e-12, "amplitude": 0.7, "tail_current": 4e-3, "overdrive": 0.2,
+         "balanced_conductance": 10e-3, "fundamental": 2.5e-3}
+
+
+def cosine_isf(c=396e-15, v0=0.7):
+    phases = 2 * math.pi * np.arange(24) / 24
+    return phases, np.cos(phases) / (c * v0)
+
+
 def test_estimate_adds_the_sources():
     c, v0, offset = 396e-15, 0.7, 1e6
-    phases = 2 * math.pi * np.arange(24) / 24
-    sensitivity = np.cos(phases) / (c * v0)
-    slopes = {"gate": -300e6, "tail": -1000e6, "amplitude": 5.0}
-    cycle = {"period": 125e-12, "amplitude": v0, "tail_current": 4e-3, "overdrive": 0.2,
-             "balanced_conductance": 10e-3, "fundamental": 2.5e-3}
-    result = noise_char.estimate(cycle, phases, sensitivity, slopes, synthetic_points(), 25.0)
+    phases, sensitivity = cosine_isf(c, v0)
+    slopes = {"gate": -300e6, "tail": -1000e6}
+    result = noise_char.estimate(CYCLE, phases, sensitivity, slopes, synthetic_points(), 25.0, 0j)
     sources = result["sources"]
     dw2 = (2 * math.pi * offset) ** 2
     white = 10 * math.log10(0.5 / (c * v0) ** 2 * 1e-23 / (2 * dw2))
@@ -277,86 +368,213 @@ def test_estimate_adds_the_sources():
     assert result["pn_white_dbc"] == pytest.approx(white + 10 * math.log10(3), abs=0.01)
     assert sources["varactor_gates"] == pytest.approx(10 * math.log10(2 * 9e16 * 6.6e-17 / 2e12), abs=0.01)
     assert sources["replica"] == pytest.approx(10 * math.log10(36e16 * 5e-17 / 2e12), abs=0.01)
-    # the tail bias density is taken at the peak only, and amp_ctrl's own flicker is not upconverted
-    assert sources["tail_bias"] == pytest.approx(10 * math.log10(1e18 * 1e-15 / 2e12), abs=0.01)
+
+    # the tail gate density is the mean over both half-cycles, 2e-15 V^2/Hz
+    assert sources["tail_gate"] == pytest.approx(10 * math.log10(1e18 * 2e-15 / 2e12), abs=0.01)
+
+    # 8e-16 V^2/Hz at the tail node over a gain of 4 squared from the gate, whatever the gain
+    assert result["tail_device_density_v2_per_hz"] == pytest.approx(8e-16, rel=1e-6)
+    assert sources["tail_device"] == pytest.approx(10 * math.log10(1e18 * 8e-16 / 2e12), abs=0.01)
+
+    # the tail device and amp_ctrl are left out of the upconverted flicker
     assert sources["upconverted"] < -200
-    assert result["tail_bias_largest"][0] == ("xamp.xmsd", pytest.approx(0.6))
+    assert result["tail_gate_largest"][0][1] == pytest.approx(0.5, rel=1e-3)
     expected = 10 * math.log10(sum(10 ** (v / 10) for v in (result["pn_white_dbc"], sources["upconverted"],
                                                                sources["varactor_gates"], sources["replica"],
-                                                               sources["tail_bias"])))
+                                                               sources["tail_gate"], sources["tail_device"])))
     assert result["pn_1mhz_dbc"] == pytest.approx(expected, abs=1e-6)
 
 
+def test_estimate_names_every_resistor():
+    phases, sensitivity = cosine_isf()
+    result = noise_char.estimate(CYCLE, phases, sensitivity, {"gate": -300e6, "tail": -1000e6},
+                                 synthetic_points(), 25.0, 0j)
+    sources, resistors = result["sources"], result["resistors"]
+    print(resistors)
+    assert set(resistors) == {"varactor_gates:xcore.xrvp", "replica:xcore.xrrf", "tail_gate:xcore.xrtf"}
+    assert resistors["varactor_gates:xcore.xrvp"] == pytest.approx(
+        sources["varactor_gates"] + 10 * math.log10(6 / 6.6), abs=0.01)
+    assert resistors["replica:xcore.xrrf"] == pytest.approx(sources["replica"] + 10 * math.log10(0.8), abs=0.01)
+    assert resistors["tail_gate:xcore.xrtf"] == pytest.approx(sources["tail_gate"] - 10 * math.log10(2), abs=0.01)
+
+
+def test_tail_device_density_takes_the_gain_from_the_gate():
+    for gain in (2.0, 8.0):
+        density, reference = noise_char.tail_device_density(synthetic_points(tail_gain=gain))
+        assert density == pytest.approx(8e-16, rel=1e-6)
+        assert reference in ("xcore.xrtf", "xamp.xmsd")
+    points = synthetic_points()
+    for point in points:
+        del point["tail_node_devices"]["xcore.xmt"]
+    with pytest.raises(MeasureError, match="xcore.xmt"):
+        noise_char.tail_device_density(points)
+    points = synthetic_points()
+    for point in points:
+        point["tail_node_devices"] = {"xcore.xmt": 1e-15}
+    with pytest.raises(MeasureError, match="ahead of the tail gate"):
+        noise_char.tail_device_density(points)
+
+
 def test_estimate_closes_the_amplitude_loop():
-    phases = 2 * math.pi * np.arange(24) / 24
-    sensitivity = np.cos(phases) / (396e-15 * 0.7)
-    slopes = {"gate": -300e6, "tail": -1000e6, "amplitude": 5.0}
-    cycle = {"period": 125e-12, "amplitude": 0.7, "tail_current": 4e-3, "overdrive": 0.2,
-             "balanced_conductance": 10e-3, "fundamental": 2.5e-3}
-    open_loop = noise_char.estimate(cycle, phases, sensitivity, slopes, synthetic_points(), 25.0)
-    # -0.6 V/V of detector gain times 5 V/V of amplitude: a loop gain of 3 suppresses by 4, 12 dB
-    closed = noise_char.estimate(cycle, phases, sensitivity, slopes, synthetic_points(detector_gain=-0.6 + 0j), 25.0)
-    assert open_loop["sources"]["tail_bias"] - closed["sources"]["tail_bias"] == pytest.approx(
-        20 * math.log10(4), abs=0.01)
+    phases, sensitivity = cosine_isf()
+    slopes = {"gate": -300e6, "tail": -1000e6}
+    open_loop = noise_char.estimate(CYCLE, phases, sensitivity, slopes, synthetic_points(), 25.0, 0j)
+    # a loop gain of 3 suppresses by 4, 12 dB, and one of -0.5 doubles the noise
+    for gain, change in ((3 + 0j, 20 * math.log10(4)), (-0.5, -20 * math.log10(2)), (3j, 10 * math.log10(10))):
+        closed = noise_char.estimate(CYCLE, phases, sensitivity, slopes, synthetic_points(), 25.0, gain)
+        for name in ("tail_gate", "tail_device"):
+            assert open_loop["sources"][name] - closed["sources"][name] == pytest.approx(change, abs=0.01)
+        assert closed["sources"]["replica"] == open_loop["sources"]["replica"]
+
+
+@pytest.mark.parametrize("gain", [float("nan"), "0.1", None, -1.0])
+def test_garbled_loop_gain_fails(gain):
+    with pytest.raises(MeasureError):
+        noise_char.loop_suppression(gain)
+
+
+def test_resistors_from_noise_names():
+    data = {"onoise_spectrum": 1, "onoise_n.xcore.xrvp.nr1": 1, "onoise_n.xcore.xrvp.nr1_thermal": 1,
+            "onoise_n.xcore.xm1.nsg13_lv_nmos": 1, "onoise_n.xamp.xrgp.nr1": 1}
+    assert noise_char.resistors(data) == {"xcore.xrvp", "xamp.xrgp"}
+
+
+CORE_NETLIST = """.subckt vco_core outp outn vctrl b0 b1 b2 itail vdd vss
+XMD itail itail vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ; diode
+{filter}XMT tail {gate} vss vss sg13_lv_nmos w=140u l=0.26u ng=70 ; tail
+.ends
+"""
+
+
+def test_tail_gate_node(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE_NETLIST.format(filter="", gate="itail"))
+    assert noise_char.tail_gate_node(str(netlist)) == "itail"
+    netlist.write_text(CORE_NETLIST.format(filter="XRTF itail tailg vss rhigh w=0.5u l=50u ; filter\n", gate="tailg"))
+    assert noise_char.tail_gate_node(str(netlist)) == "xcore.tailg"
+    netlist.write_text("* comment naming tailg\n" + CORE_NETLIST.format(filter="", gate="itail"))
+    assert noise_char.tail_gate_node(str(netlist)) == "itail"
+    netlist.write_text(".subckt amp_ctrl a b\n.ends\n")
+    with pytest.raises(MeasureError, match="vco_core"):
+        noise_char.tail_gate_node(str(netlist))
+
+
+# amplitude loop
+
+def fake_loop(monkeypatch, figures):
+    module = types.ModuleType("healq.amp_loop")
+    calls = []
+
+    def measure(workdir, header, netlist, band, vctrl, hold, report):
+        calls.append((band, vctrl, hold))
+        return dict(figures)
+    module.measure = measure
+    monkeypatch.setitem(sys.modules, "healq.amp_loop", module)
+    monkeypatch.setattr(healq, "amp_loop", module, raising=False)
+    return calls
+
+
+LOOP = {"crossover_hz": 2.1e3, "margin_deg": 66.0, "settle_s": 0.6e-3, "gain_1mhz": 0.002 - 0.001j,
+        "detector_gain": 0.8}
+
+
+def test_amplitude_loop_passes_the_rest_point(monkeypatch, tmp_path):
+    calls = fake_loop(monkeypatch, LOOP)
+    loop = noise_char.amplitude_loop(str(tmp_path), "h.spice", "n.spice", 5, 0.6, 0.4321, print)
+    assert calls == [(5, 0.6, 0.4321)]
+    assert loop["gain_1mhz"] == 0.002 - 0.001j
+
+
+@pytest.mark.parametrize("key, value", [("gain_1mhz", None), ("crossover_hz", float("nan")),
+                                        ("settle_s", "1 ms"), ("margin_deg", "missing")])
+def test_amplitude_loop_refuses_garbled_figures(monkeypatch, tmp_path, key, value):
+    figures = dict(LOOP)
+    if value == "missing":
+        del figures[key]
+    else:
+        figures[key] = value
+    fake_loop(monkeypatch, figures)
+    with pytest.raises(MeasureError, match=key):
+        noise_char.amplitude_loop(str(tmp_path), "h.spice", "n.spice", 5, 0.6, 0.4321, print)
+
+
+def test_amplitude_loop_must_exist(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "healq.amp_loop", None)
+    with pytest.raises(MeasureError, match="missing"):
+        noise_char.amplitude_loop(str(tmp_path), "h.spice", "n.spice", 5, 0.6, 0.4321, print)
 
 
 # amp_ctrl rest point and band walk
 
-def test_hold_drift_of_a_known_ramp():
+def test_window_mean_of_a_known_ramp():
     t = np.arange(0, 8e-9, 2.5e-12)
-    hold = 0.55 - 2e5 * t + 1e-4 * np.sin(2 * math.pi * 16e9 * t)
-    assert noise_char.hold_drift(t, hold, 4e-9) == pytest.approx(-2e-3, rel=0.02)
-    assert noise_char.hold_drift(t, 0.55 + 1e5 * t, 4e-9) == pytest.approx(1e-3, rel=1e-6)
+    current = 1e-6 + 1e-7 * np.sin(2 * math.pi * 16e9 * t)
+    assert noise_char.window_mean(t, current, 4e-9) == pytest.approx(1e-6, rel=1e-3)
+    assert noise_char.window_mean(t, 2e5 * t, 4e-9) == pytest.approx(2e5 * 6e-9, rel=1e-3)
     with pytest.raises(MeasureError):
-        noise_char.hold_drift(t, hold, 7.5e-9)
+        noise_char.window_mean(t, current, 7.5e-9)
     with pytest.raises(MeasureError):
-        noise_char.hold_drift(t, hold[:-1], 4e-9)
+        noise_char.window_mean(t, current[:-1], 4e-9)
     with pytest.raises(MeasureError):
-        noise_char.hold_drift(t, np.full(t.size, np.nan), 4e-9)
+        noise_char.window_mean(t, np.full(t.size, np.nan), 4e-9)
 
 
-def fake_search(rest, offset):
-    # The hold drifts towards its rest point, where the detector error equals the amplifier offset.
+def fake_search(rest, offset, transconductance=2e-6):
+    # amp_ctrl pulls no current where the detector error equals its offset, and the error falls
+    # 1.5 V per volt of hold.
+    runs = []
+
     def search(workdir, header, netlist, band, vctrl, hold, count):
         error = offset - 1.5 * (hold - rest)
-        drift = -1.0 * (hold - rest)
-        return drift, error
-    return search
+        runs.append(hold)
+        return transconductance * (error - offset), error
+    return search, runs
 
 
-@pytest.mark.parametrize("rest, offset", [(0.55, -0.006), (0.39, -0.015)])
-def test_settle_starts_from_the_rest_point_not_the_zero_error(monkeypatch, tmp_path, rest, offset):
-    decks = []
-    monkeypatch.setattr(noise_char, "search_run", fake_search(rest, offset))
-    monkeypatch.setattr(noise_char, "run_deck", lambda folder, name, text: decks.append(text))
-    t = np.arange(0, 0.6e-9, 1e-12)
-    wave = 0.4 * np.sin(2 * math.pi * 8e9 * t)
-    monkeypatch.setattr(noise_char, "read_raw", lambda path: {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave})
-    _, zero_error, slope = noise_char.settle(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 1.2, print)
-    held = float(decks[-1].split(f"v({noise_char.HOLD})=")[1].split()[0])
-    print(f"settled from {held:.4f} V, zero error at {zero_error:.4f} V")
-    assert held == pytest.approx(rest, abs=1e-3)
-    assert abs(held - (rest + offset / 1.5)) > 3e-3
-    assert zero_error == pytest.approx(rest + offset / 1.5, abs=1e-6)
-    assert slope == pytest.approx(-1.5)
+@pytest.mark.parametrize("rest, offset, start", [(0.55, -0.006, 0.6), (0.39, -0.015, 0.3), (0.45, 0.01, 0.45)])
+def test_rest_hold_finds_zero_current_not_zero_error(monkeypatch, tmp_path, rest, offset, start):
+    search, runs = fake_search(rest, offset)
+    monkeypatch.setattr(noise_char, "search_run", search)
+    found = noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 4, 0.6, start, print)
+    print(f"rest at {found['hold']:.4f} V after {len(runs)} runs, zero error at {found['zero_error']:.4f} V")
+    assert found["hold"] == pytest.approx(rest, abs=1e-4)
+    assert found["zero_error"] == pytest.approx(rest + offset / 1.5, abs=1e-6)
+    assert found["slope"] == pytest.approx(-1.5 * 2e-6)
+    assert len(runs) <= 4
 
 
-def test_zero_error_hold_follows_the_detector_slope(monkeypatch, tmp_path):
-    # a detector error of -0.6 V per volt of hold, zero at 0.37 V, while the hold rests at 0.38 V
-    monkeypatch.setattr(noise_char, "search_run", lambda w, h, n, b, v, hold, c: (-1.0 * (hold - 0.38), -0.6 * (hold - 0.37)))
-    monkeypatch.setattr(noise_char, "run_deck", lambda folder, name, text: None)
-    t = np.arange(0, 0.6e-9, 1e-12)
-    wave = 0.4 * np.sin(2 * math.pi * 8e9 * t)
-    monkeypatch.setattr(noise_char, "read_raw", lambda path: {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave})
-    _, zero_error, slope = noise_char.settle(str(tmp_path), "h.spice", "n.spice", 4, 0.57, 1.14, print)
-    assert zero_error == pytest.approx(0.37, abs=1e-6)
-    assert slope == pytest.approx(-0.6)
+def test_rest_hold_takes_a_given_slope(monkeypatch, tmp_path):
+    # a slow integrator's current is nanoamperes; with its slope given, one run is enough near rest
+    search, runs = fake_search(0.40, -0.01, 3e-9)
+    monkeypatch.setattr(noise_char, "search_run", search)
+    found = noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 5, 0.6, 0.4003, print, slope=-4.5e-9)
+    assert runs == [0.4003]
+    assert found["hold"] == pytest.approx(0.40, abs=1e-6)
 
 
-def test_settle_fails_without_a_rest_point(monkeypatch, tmp_path):
-    monkeypatch.setattr(noise_char, "search_run", lambda *args: (0.02, 0.05))
+def test_rest_hold_fails_without_a_rest_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(noise_char, "search_run", lambda *args: (2e-6, 0.05))
     with pytest.raises(MeasureError, match="no rest point"):
-        noise_char.settle(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 1.2, print)
+        noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 0.6, print)
+
+
+def test_search_run_holds_the_output_and_reads_its_current(monkeypatch, tmp_path):
+    decks = []
+
+    def run(folder, name, text):
+        decks.append(text)
+        t = np.arange(0, 8e-9, 2.5e-12)
+        rows = np.column_stack([t, 1.2 + 0 * t, 1.2 + 0 * t, np.where(t > 3.9e-9, -3e-9, 1e-6), 0.71 + 0 * t,
+                                0.70 + 0 * t])
+        with open(os.path.join(folder, "search.txt"), "w") as handle:
+            handle.write("time v(outp) v(outn) i(vhold) v(xamp.vpk) v(xamp.vrep)\n")
+            handle.write("\n".join(" ".join(f"{x:.9g}" for x in row) for row in rows) + "\n")
+    monkeypatch.setattr(noise_char, "run_deck", lambda folder, name, text: (os.makedirs(folder, exist_ok=True),
+                                                                           run(folder, name, text)))
+    current, error = noise_char.search_run(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 0.5, 0)
+    assert "vhold nhold 0 dc 0.500000" in decks[0]
+    assert current == pytest.approx(-3e-9, rel=0.01)
+    assert error == pytest.approx(0.01, rel=1e-6)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -392,41 +610,32 @@ def point_values(k):
 
 def test_one_deck_alters_every_source_for_each_point():
     instants = [point_values(k) for k in range(3)]
-    deck, files = noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, instants, 8e9, 1e6)
+    deck, files = noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, instants, 8e9, 1e6, "xcore.tailg")
     head, control = deck.split(".control\n")
     assert "\n".join(noise_char.forcing_lines(instants[0])[0]) in head
-    raws = ["port_rf.raw", "port_lf.raw", "gate.raw", "replica.raw", "tail.raw"]
-    for k, (point_raws, gain_name) in enumerate(files):
+    raws = ["port_rf.raw", "port_lf.raw", "gate.raw", "replica.raw", "tail_gate.raw", "tail_node.raw"]
+    for k, point_raws in enumerate(files):
         assert point_raws == [f"point{k:02d}_{raw}" for raw in raws]
-        assert f"echo {gain_name} " in control
         for name, value in (("vforcep", 1.2 + 0.01 * k), ("vforcen", 1.2 - 0.01 * k)):
             assert f"alter {name} dc={value:.9g}\n" in control
     lines = control.splitlines()
     assert sum(line.startswith("alter ") for line in lines) == 3 * 4
-    assert sum(line.startswith("noise ") for line in lines) == 3 * 5
+    assert sum(line.startswith("noise ") for line in lines) == 3 * 6
+    assert "noise v(xcore.tailg) Vforcep lin 1 1e+06 1e+06 1" in lines
+    assert "noise v(xcore.tail) Vforcep lin 1 1e+06 1e+06 1" in lines
     assert lines.count("destroy all") == 3
-    assert lines.count("setplot noise1") == 3 and "setplot noise6" not in lines
+    assert lines.count("setplot noise1") == 3 and "setplot noise7" not in lines
     assert not any("xcoil" in line for line in lines if line.startswith("alter"))
+    assert not any(line.startswith("ac ") for line in lines)
 
 
 def test_one_deck_refuses_points_over_other_nodes():
     with pytest.raises(MeasureError):
-        noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, [], 8e9, 1e6)
+        noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, [], 8e9, 1e6, "itail")
     moved = point_values(1)
     moved["xamp.vpk"] = moved.pop("xamp.vc")
     with pytest.raises(MeasureError, match="other nodes"):
-        noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, [point_values(0), moved], 8e9, 1e6)
-
-
-def test_detector_gain_by_name():
-    output = "detector_gain_00 -0.25 0.5\ndetector_gain_01 1.5e-1 -2\n"
-    assert noise_char.detector_gain(output, "detector_gain_01") == pytest.approx(0.15 - 2j)
-    assert noise_char.detector_gain(output, "detector_gain_00") == pytest.approx(-0.25 + 0.5j)
-    assert noise_char.detector_gain("detector_gain 3 -4\n") == pytest.approx(3 - 4j)
-    with pytest.raises(MeasureError, match="detector_gain_02"):
-        noise_char.detector_gain(output, "detector_gain_02")
-    with pytest.raises(MeasureError):
-        noise_char.detector_gain("detector_gain_00 x 1\n", "detector_gain_00")
+        noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, [point_values(0), moved], 8e9, 1e6, "itail")
 
 
 def fake_point_runs(monkeypatch):
@@ -434,21 +643,19 @@ def fake_point_runs(monkeypatch):
     # repeated point shows.
     def run(folder, name, text):
         os.makedirs(folder, exist_ok=True)
-        blocks = text.split("destroy all")
-        output = []
-        for block in blocks:
+        for block in text.split("destroy all"):
             found = re.search(r"alter vforcep dc=(\S+)", block)
-            gain = re.search(r"echo (detector_gain\S*) ", block)
-            if not (found and gain):
+            if not found:
                 continue
             level = float(found.group(1))
             for raw in re.findall(r"write (\S+)", block):
                 vectors = noise_vectors()
                 vectors["onoise_spectrum"] = level * 1e-9
                 vectors["onoise_n.xcore.xm1.nsg13_lv_nmos"] = level * 2e-9
+                if raw.endswith("tail_gate.raw"):
+                    vectors["onoise_spectrum"] = level * 3e-9
                 write_raw(pathlib.Path(folder) / raw, vectors)
-            output.append(f"{gain.group(1)} {level} {-level}")
-        return "\n".join(output) + "\n"
+        return ""
     monkeypatch.setattr(noise_char, "run_deck", run)
 
 
@@ -458,12 +665,13 @@ def test_one_run_keeps_each_point_to_its_phase(monkeypatch, tmp_path):
     record = {"time": t, "v(outp)": 1.2 + 0.4 * np.sin(2 * math.pi * 8e9 * t),
               "v(outn)": 1.2 - 0.4 * np.sin(2 * math.pi * 8e9 * t), "v(xcore.tail)": 0.2 + 0 * t}
     found = noise_char.bias_point_noise(str(tmp_path), "h.spice", "n.spice", 3, 0.6, record, 0.0, 125e-12, 8e9, 16,
-                                        print)
+                                        "xcore.tailg", print)
     assert len(found) == 16
     outp = 1.2 + 0.4 * np.sin(2 * math.pi * np.arange(16) / 16)
-    assert [p["detector_gain"].real for p in found] == pytest.approx(outp, abs=1e-3)
-    assert found[4]["rf_total"] == pytest.approx((1.6e-9) ** 2, rel=1e-3)
-    assert found[12]["rf_total"] == pytest.approx((0.8e-9) ** 2, rel=1e-3)
+    assert [p["rf_total"] for p in found] == pytest.approx((outp * 1e-9) ** 2, rel=1e-3)
+    assert [p["tail_gate"] for p in found] == pytest.approx((outp * 3e-9) ** 2, rel=1e-3)
+    assert found[4]["gate_devices"]["xcore.xm1"] == pytest.approx((1.6 * 2e-9) ** 2 + (3e-12) ** 2, rel=1e-3)
+    assert found[0]["resistors"] == {"xcore.xrvp"}
 
 
 def test_one_run_fails_on_a_missing_raw(monkeypatch, tmp_path):
@@ -471,7 +679,7 @@ def test_one_run_fails_on_a_missing_raw(monkeypatch, tmp_path):
     real_read = noise_char.read_raw
 
     def lose_one(path):
-        if "point05_tail" in path:
+        if "point05_tail_node" in path:
             os.remove(path)
         return real_read(path)
     monkeypatch.setattr(noise_char, "read_raw", lose_one)
@@ -479,4 +687,71 @@ def test_one_run_fails_on_a_missing_raw(monkeypatch, tmp_path):
     record = {"time": t, "v(outp)": 1.2 + 0.4 * np.sin(2 * math.pi * 8e9 * t), "v(outn)": 1.2 + 0 * t}
     with pytest.raises(MeasureError, match="missing raw file"):
         noise_char.bias_point_noise(str(tmp_path), "h.spice", "n.spice", 3, 0.6, record, 0.0, 125e-12, 8e9, 16,
-                                    print)
+                                    "itail", print)
+
+
+# rest point across bands
+
+def test_rest_point_searches_again_in_the_chosen_band(monkeypatch, tmp_path):
+    searches, restarts = [], []
+    rests = {4: 0.40, 3: 0.41}
+
+    def search(workdir, header, netlist, band, vctrl, hold, count):
+        searches.append((band, hold))
+        error = -0.005 - 1.5 * (hold - rests[band])
+        return 2e-6 * (error + 0.005), error
+
+    def quick(workdir, header, netlist, band, vctrl, state, hold, tag=""):
+        restarts.append((band, round(hold, 4), tag))
+        return {4: 8.06e9, 3: 7.97e9, 2: 7.88e9}[band], {"band": band, "hold": hold}
+    monkeypatch.setattr(noise_char, "search_run", search)
+    monkeypatch.setattr(noise_char, "quick_band", quick)
+    monkeypatch.setattr(noise_char, "settle", lambda *args: {"settled": True})
+    band, frequencies, rest, record = noise_char.rest_point(str(tmp_path), "h.spice", "n.spice", 1.2, 0.6, print)
+    assert band == 3
+    assert rest["hold"] == pytest.approx(0.41, abs=1e-4)
+    assert record == {"band": 3, "hold": rest["hold"]}
+    assert restarts[-1] == (3, 0.41, "_rest")
+    assert {b for b, _ in searches} == {3, 4}
+
+
+# sideband check
+
+def fm_table(deviation, tone_v, tone_hz=10e6, carrier=8e9, stop=250e-9, dt=2.5e-12, sign=1):
+    t = np.arange(0, stop, dt)
+    level = tone_v * np.sin(2 * math.pi * tone_hz * (t - 4e-9)) * (t >= 4e-9)
+    freq = carrier + sign * deviation / tone_v * level + 1e13 * t
+    phase = 2 * math.pi * np.cumsum(freq) * dt
+    table = np.zeros((t.size, 4))
+    table[:, 0] = t
+    table[:, 1] = 0.2 * np.sin(phase)
+    table[:, 2] = -table[:, 1]
+    table[:, 3] = 0.5 + level
+    return table
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fm_tone_of_a_known_deviation(sign):
+    deviation, level = noise_char.fm_tone(fm_table(2e6, 3e-3, sign=sign), 10e6, 4e-9 + 25e-9)
+    print(deviation, level)
+    assert abs(deviation) == pytest.approx(2e6, rel=0.02)
+    assert abs(level) == pytest.approx(3e-3, rel=0.02)
+    assert (deviation / level).real == pytest.approx(sign * 2e6 / 3e-3, rel=0.03)
+
+
+def test_fm_tone_needs_a_tone_period():
+    with pytest.raises(MeasureError):
+        noise_char.fm_tone(fm_table(2e6, 3e-3, stop=60e-9), 10e6, 29e-9)
+    table = fm_table(2e6, 3e-3)
+    table[:, 3] = 0.5
+    with pytest.raises(MeasureError):
+        noise_char.fm_tone(table, 10e6, 29e-9)
+
+
+def test_sideband_level():
+    # 1 MHz of deviation at 10 MHz: beta 0.1, each sideband 0.05 of the carrier
+    assert noise_char.sideband_dbc(1e6, 10e6) == pytest.approx(20 * math.log10(0.05))
+    with pytest.raises(MeasureError):
+        noise_char.sideband_dbc(0.0, 10e6)
+    with pytest.raises(MeasureError):
+        noise_char.sideband_check("w", "h.spice", "n.spice", 1.2, "coil")
