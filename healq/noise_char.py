@@ -45,9 +45,9 @@ KICK_CURRENT_A = 1e-3
 KICK_EDGE_S = 1e-12
 KICK_FLAT_S = 2e-12
 
-# bias steps, each node driven through a large capacitor from a stepped source
-STEPS_WARM_S = 4e-9
-STEPS_BASELINE_S = 2e-9
+# bias steps
+STEPS_WARM_S = 2e-9
+STEPS_BASELINE_S = 1.5e-9
 INJECT_F = 1e-9
 TAIL_STEP_V = 6e-3
 TAIL_HOLD_S = 5e-9
@@ -61,7 +61,8 @@ BIAS_POINTS = 24
 FORCE_H = 1e6
 SHARE_SHOWN = 0.01
 
-DRIVEN_NODES = {"0", "vdd", "vddc", "vctrl", "b0", "b1", "b2", "nhold", "ntailstep", "ngatestep", "ntone"}
+DRIVEN_NODES = {"0", "vdd", "vddc", "vctrl", "b0", "b1", "b2", "nhold", "ntailstep", "ngatestep", "ntone",
+                "ntailpreset"}
 CORE = "xcore"
 PAIR = (f"{CORE}.xm1", f"{CORE}.xm2")
 GATES = (f"{CORE}.vgp", f"{CORE}.vgn")
@@ -74,6 +75,8 @@ TAIL_NODE = f"{CORE}.tail"
 TAIL_FILTERED = f"{CORE}.tailg"
 TAIL_DIODE = "itail"
 TAIL_DEVICE = f"{CORE}.xmt"
+TAIL_PRESET = "ntailpreset"
+TAIL_PRESET_OHM = 30
 TAIL_PATH = ("xamp.", "xbias.", f"{CORE}.xmd", TAIL_DEVICE)
 
 
@@ -175,10 +178,10 @@ def last_cycle(t, vdiff):
     return rising[-2], rising[-1]
 
 
-def restart_ic(data, hold=None):
+def restart_ic(data, hold=None, tail_source=None):
     """Restart lines from the last cycle of a record: .ic at each free node's cycle mean, and a
     current pulse that charges the tank to its recorded peak. With hold, amp_ctrl's hold node is
-    driven there instead.
+    driven there instead. tail_source gives the value of the tail filter's tie from its level.
 
     Restarting from one instant does not work. With uic the transistors' internal nodes start at
     0 V, and their gate charge pulls amp_ctrl's hold node, which then takes some 100 ns to recover.
@@ -200,6 +203,16 @@ def restart_ic(data, hold=None):
         lines.append(f".ic v({node})={mean:.9g}")
     if len(lines) < 10:
         raise MeasureError("snapshot holds too few node voltages")
+
+    # The restart pulse pumps charge through the tail device's gate overlap onto the tail filter,
+    # which moved the tail gate 10 mV at slow in each restart and held it there for microseconds.
+    # The gate is therefore tied to the diode's mean, where the filter rests, through TAIL_PRESET_OHM.
+    if f"v({TAIL_FILTERED})" in data and f"v({TAIL_DIODE})" in data:
+        diode = data[f"v({TAIL_DIODE})"]
+        level = np.trapezoid(diode[cycle], t[cycle]) / (stop - start)
+        value = tail_source(level) if tail_source else f"dc {level:.9g}"
+        lines += [f"Vtailpreset {TAIL_PRESET} 0 {value}",
+                  f"Rtailpreset {TAIL_PRESET} {TAIL_FILTERED} {TAIL_PRESET_OHM:g}"]
     peak = 0.5 * np.ptp(vdiff[cycle])
     capacitance = (stop - start) ** 2 / ((2 * math.pi) ** 2 * COIL_H)
     current = capacitance * peak / (START_PULSE_S + KICK_EDGE_S)
@@ -446,23 +459,36 @@ def step_saves(tail_gate):
     return ["v(outp)", "v(outn)", f"v({GATES[0]})", f"v({GATES[1]})", f"v({REPLICA})", f"v({tail_gate})"]
 
 
-def step_run(workdir, header, netlist, band, vctrl, state, hold, tail_gate):
-    """Steps of both signs on the tail gate and then on the varactor gate bias.
+def step_run(workdir, header, netlist, band, vctrl, state, hold, tail_gate, stepped=True):
+    """Steps of both signs on the tail gate and then on the varactor gate bias, or the same run with
+    every step source held at zero.
 
-    Each node takes its step through INJECT_F from a stepped source. The charge moves the node by
-    nearly the source's step whatever the node's own capacitance, and holds it there for microseconds
-    behind a slow filter or a diode alike.
+    The gate bias takes its step through INJECT_F from a stepped source. The charge moves the node
+    by nearly the source's step whatever the node's own capacitance, and holds it there for
+    microseconds behind a slow filter or a diode alike. A tail filter takes its steps through its tie
+    to the diode's level instead.
     """
     times = step_times()
-    tail = level_source([(times["tail_up"], TAIL_STEP_V), (times["tail_down"], -TAIL_STEP_V)])
-    gate = level_source([(times["gate_up"], GATE_STEP_V), (times["gate_down"], -GATE_STEP_V)])
-    sources = "\n".join([
-        f"Ctailstep {tail_gate} ntailstep {INJECT_F:g}", f"Vtailstep ntailstep 0 {pwl(tail)}",
-        f"Cgatestep {REPLICA} ngatestep {INJECT_F:g}", f"Vgatestep ngatestep 0 {pwl(gate)}",
-        restart_ic(state, hold)])
-    table = transient_run(os.path.join(workdir, "steps"), header, netlist, band, vctrl, sources,
-                          step_saves(tail_gate), times["stop"], SETTLE_STEP_S)
+    scale = 1.0 if stepped else 0.0
+    tail = level_source([(times["tail_up"], scale * TAIL_STEP_V), (times["tail_down"], -scale * TAIL_STEP_V)])
+    gate = level_source([(times["gate_up"], scale * GATE_STEP_V), (times["gate_down"], -scale * GATE_STEP_V)])
+    lines = [f"Cgatestep {REPLICA} ngatestep {INJECT_F:g}", f"Vgatestep ngatestep 0 {pwl(gate)}"]
+    if tail_gate == TAIL_FILTERED:
+        restart = restart_ic(state, hold, lambda level: pwl([(t, level + v) for t, v in tail]))
+    else:
+        lines += [f"Ctailstep {tail_gate} ntailstep {INJECT_F:g}", f"Vtailstep ntailstep 0 {pwl(tail)}"]
+        restart = restart_ic(state, hold)
+    folder = os.path.join(workdir, "steps" if stepped else "steps_reference")
+    table = transient_run(folder, header, netlist, band, vctrl, "\n".join(lines + [restart]), step_saves(tail_gate),
+                          times["stop"], SETTLE_STEP_S)
     return table, times
+
+
+def step_runs(workdir, header, netlist, band, vctrl, state, hold, tail_gate):
+    """The stepped run and its reference, one after the other."""
+    table, times = step_run(workdir, header, netlist, band, vctrl, state, hold, tail_gate)
+    reference, _ = step_run(workdir, header, netlist, band, vctrl, state, hold, tail_gate, stepped=False)
+    return table, reference, times
 
 
 def read_table(path, count):
@@ -501,15 +527,15 @@ def cycle_amplitudes(t, vdiff, edges):
 
 def step_slope(centres, response, level, step, before, stop, skip=0.0, least=1e-3):
     """Response per volt of level over one step, from the cycles in [step - before, stop) less those
-    within skip after the step, with a linear drift in time fitted alongside."""
+    within skip after the step, with an offset fitted alongside."""
     mask = (centres >= step - before) & (centres < stop) & ~((centres >= step) & (centres < step + skip))
     if np.count_nonzero(mask & (centres < step)) < 5 or np.count_nonzero(mask & (centres >= step)) < 5:
         raise MeasureError(f"too few cycles around the step at {step:g} s")
     swing = np.ptp(level[mask])
     if not swing >= least:
         raise MeasureError(f"the step at {step:g} s moved its node by only {swing * 1e3:.3f} mV")
-    design = np.column_stack([np.ones(np.count_nonzero(mask)), centres[mask] - step, level[mask]])
-    (_, _, slope), *_ = np.linalg.lstsq(design, response[mask], rcond=None)
+    design = np.column_stack([np.ones(np.count_nonzero(mask)), level[mask]])
+    (_, slope), *_ = np.linalg.lstsq(design, response[mask], rcond=None)
     return float(slope)
 
 
@@ -523,30 +549,43 @@ def scatter_pct(first, second):
     return 100 * abs(first - second) / mean
 
 
-def bias_sensitivities(table, times):
+def cycle_figures(table):
+    """Cycle centres, frequency, varactor gate sum and tail gate of a step run."""
+    t = table[:, 0]
+    rising = crossings(t, table[:, 1] - table[:, 2], 0.0, "rise")
+    if rising.size < 20:
+        raise MeasureError("too few cycles in a step run")
+    centres = (rising[:-1] + rising[1:]) / 2
+    return (centres, 1 / np.diff(rising), cycle_means(t, table[:, 3] + table[:, 4], rising),
+            cycle_means(t, table[:, 6], rising))
+
+
+def bias_sensitivities(table, reference, times):
     """Frequency per volt of one varactor gate and of the tail gate, each from the step up and the
     step down, and the scatter between the two.
 
-    The tail gate's cycles right after each step are left out while the tank amplitude follows. The
-    tail step's small pull on the varactor gates is taken out with the gate sensitivity.
+    Every figure is taken as its difference from the reference run without steps, which cancels
+    the restart's own settling. The tail gate's cycles right after each step are left out while the
+    tank amplitude follows, and the tail step's small pull on the varactor gates is taken out with
+    the gate sensitivity.
     """
-    t = table[:, 0]
-    vdiff = table[:, 1] - table[:, 2]
-    rising = crossings(t, vdiff, 0.0, "rise")
-    centres = (rising[:-1] + rising[1:]) / 2
-    freq = 1 / np.diff(rising)
-    gates = cycle_means(t, table[:, 3] + table[:, 4], rising)
-    tail_gate = cycle_means(t, table[:, 6], rising)
+    centres, freq, gates, tail_gate = cycle_figures(table)
+    base = cycle_figures(reference)
+    if base[0][0] > centres[0] + 1e-9 or base[0][-1] < centres[-1] - 1e-9:
+        raise MeasureError("the reference run does not span the step run")
+    inside = (centres >= base[0][0]) & (centres <= base[0][-1])
+    centres, freq, gates, tail_gate = (values[inside] for values in (centres, freq, gates, tail_gate))
+    freq, gates, tail_gate = (values - np.interp(centres, base[0], base_values)
+                              for values, base_values in zip((freq, gates, tail_gate), base[1:]))
 
     # varactor gates, up then down
-    gate_up = step_slope(centres, freq, gates, times["gate_up"], 3e-9, times["gate_down"])
-    gate_down = step_slope(centres, freq, gates, times["gate_down"], 3e-9, times["stop"])
+    gate_up = step_slope(centres, freq, gates, times["gate_up"], 1e-9, times["gate_down"])
+    gate_down = step_slope(centres, freq, gates, times["gate_down"], 1e-9, times["stop"])
     k_gate = (gate_up + gate_down) / 2
 
     # tail gate, up then down
     residual = freq - k_gate * gates
-    before = times["tail_up"] - STEPS_WARM_S
-    tail_up = step_slope(centres, residual, tail_gate, times["tail_up"], before, times["tail_down"], TAIL_SKIP_S)
+    tail_up = step_slope(centres, residual, tail_gate, times["tail_up"], 1e-9, times["tail_down"], TAIL_SKIP_S)
     tail_down = step_slope(centres, residual, tail_gate, times["tail_down"], TAIL_HOLD_S - TAIL_SKIP_S,
                            times["gate_up"], TAIL_SKIP_S)
     return {"gate": k_gate, "gate_up": gate_up, "gate_down": gate_down,
@@ -946,25 +985,25 @@ def amplitude_loop(workdir, header, netlist, band, vctrl, hold, report):
 
 
 def rest_point(workdir, header, netlist, vdd, vctrl, report):
-    """Band nearest 8 GHz at vctrl, amp_ctrl's rest hold there and a record of its last cycles."""
+    """Band nearest 8 GHz at vctrl, amp_ctrl's rest hold there and a settled record of its last cycles."""
     rest = rest_hold(workdir, header, netlist, START_BAND, vctrl, first_control(vdd), report)
     state = settle(workdir, header, netlist, START_BAND, vctrl, rest["hold"], report)
-    frequencies, states = {}, {}
+    frequencies = {}
     band = START_BAND
     while band is not None:
-        frequencies[band], states[band] = quick_band(workdir, header, netlist, band, vctrl, state, rest["hold"])
+        frequencies[band], _ = quick_band(workdir, header, netlist, band, vctrl, state, rest["hold"])
         report(f"band {band} at {vctrl:.4f} V: {frequencies[band] / 1e9:.4f} GHz")
         band = next_band(frequencies)
     band = nearest_band(frequencies)
     report(f"band {band} is nearest 8 GHz")
 
-    # The rest point moves a few millivolts a band, so the chosen band finds its own.
+    # The rest point moves a few millivolts a band, so the chosen band finds its own. Later runs
+    # restart from a settled record, because a record that is itself a restart still drifts.
     if band != START_BAND:
         rest = rest_hold(workdir, header, netlist, band, vctrl, rest["hold"], report, rest["slope"], f"b{band}_")
-        frequencies[band], states[band] = quick_band(workdir, header, netlist, band, vctrl, states[band],
-                                                     rest["hold"], "_rest")
+        state = settle(os.path.join(workdir, f"band{band}"), header, netlist, band, vctrl, rest["hold"], report)
     report(f"amp_ctrl rests at {rest['hold']:.4f} V in band {band}, detector error {rest['error'] * 1e3:+.1f} mV")
-    return band, frequencies, rest, states[band]
+    return band, frequencies, rest, state
 
 
 def oscillator_noise(workdir, header, netlist, vdd, report=print):
@@ -986,8 +1025,8 @@ def oscillator_noise(workdir, header, netlist, vdd, report=print):
     period = 1 / frequencies[band]
     with ThreadPoolExecutor(max_workers=2) as pool:
         kicks = pool.submit(kick_run, workdir, header, netlist, band, vmid, record, hold, period)
-        steps = pool.submit(step_run, workdir, header, netlist, band, vmid, record, hold, tail_gate)
-        (table, times), (step_table, step_marks) = kicks.result(), steps.result()
+        steps = pool.submit(step_runs, workdir, header, netlist, band, vmid, record, hold, tail_gate)
+        (table, times), (step_table, step_reference, step_marks) = kicks.result(), steps.result()
     t = table[:, 0]
     vdiff = table[:, 1] - table[:, 2]
     cycle = pair_cycle(table, times[0])
@@ -1001,7 +1040,7 @@ def oscillator_noise(workdir, header, netlist, vdd, report=print):
     sensitivity = steps / kick_charge()
     report(f"{KICKS} kicks of {kick_charge() * 1e15:.1f} fC, largest phase step "
            f"{np.max(np.abs(steps)) * 1e3:.2f} mrad")
-    slopes = bias_sensitivities(step_table, step_marks)
+    slopes = bias_sensitivities(step_table, step_reference, step_marks)
     report(f"a varactor gate tunes {slopes['gate_up'] / 1e6:.0f} and {slopes['gate_down'] / 1e6:.0f} MHz/V "
            f"up and down, the tail gate {slopes['tail_up'] / 1e6:.0f} and {slopes['tail_down'] / 1e6:.0f} MHz/V")
 
@@ -1052,14 +1091,18 @@ SIDEBAND_LEAST_V = 1e-4
 
 def sideband_run(workdir, header, netlist, band, vctrl, state, hold, node, tone_v, tone_hz=SIDEBAND_TONE_HZ,
                  periods=SIDEBAND_PERIODS):
-    """The running oscillator with a sine on one bias node, driven through INJECT_F from SIDEBAND_WARM_S."""
+    """The running oscillator with a sine on one bias node from SIDEBAND_WARM_S, through INJECT_F or
+    through a tail filter's tie."""
     stop = SIDEBAND_WARM_S + periods / tone_hz
-    sources = "\n".join([f"Ctone {node} ntone {INJECT_F:g}",
-                         f"Vtone ntone 0 sin(0 {tone_v:g} {tone_hz:g} {SIDEBAND_WARM_S:g})",
-                         restart_ic(state, hold)])
+    if node == TAIL_FILTERED:
+        lines = [restart_ic(state, hold, lambda level: f"dc {level:.9g} sin({level:.9g} {tone_v:g} {tone_hz:g} "
+                                                       f"{SIDEBAND_WARM_S:g})")]
+    else:
+        lines = [f"Ctone {node} ntone {INJECT_F:g}", f"Vtone ntone 0 sin(0 {tone_v:g} {tone_hz:g} {SIDEBAND_WARM_S:g})",
+                 restart_ic(state, hold)]
     saves = ["v(outp)", "v(outn)", f"v({node})"]
-    return transient_run(os.path.join(workdir, "sideband"), header, netlist, band, vctrl, sources, saves, stop,
-                         SETTLE_STEP_S)
+    return transient_run(os.path.join(workdir, "sideband"), header, netlist, band, vctrl, "\n".join(lines), saves,
+                         stop, SETTLE_STEP_S)
 
 
 def tone_fit(centres, values, tone_hz):
@@ -1107,11 +1150,11 @@ def sideband_check(workdir, header, netlist, vdd, which, report=print):
     node = tail_gate if which == "tail" else REPLICA
     band, frequencies, rest, record = rest_point(workdir, header, netlist, vdd, vmid, report)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        steps = pool.submit(step_run, workdir, header, netlist, band, vmid, record, rest["hold"], tail_gate)
+        steps = pool.submit(step_runs, workdir, header, netlist, band, vmid, record, rest["hold"], tail_gate)
         tone = pool.submit(sideband_run, workdir, header, netlist, band, vmid, record, rest["hold"], node,
                            SIDEBAND_TONE_V[which])
-        (step_table, step_marks), table = steps.result(), tone.result()
-    slopes = bias_sensitivities(step_table, step_marks)
+        (step_table, step_reference, step_marks), table = steps.result(), tone.result()
+    slopes = bias_sensitivities(step_table, step_reference, step_marks)
 
     # A gate bias tone moves both gates.
     slope = slopes["tail"] if which == "tail" else 2 * slopes["gate"]

@@ -150,6 +150,14 @@ def test_restart_holds_the_amp_ctrl_output():
     assert "vhold nhold 0 dc 0.456700\nRhold nhold xamp.vc 100" in text
     assert ".ic v(xamp.vc)" not in text
     assert ".ic v(xamp.vc)=0.31" in noise_char.restart_ic(data)
+    assert "tailpreset" not in text
+
+    # a tail filter is tied to the diode's mean, not to its own
+    data["v(itail)"] = 0.57 + 0.01 * np.sin(2 * math.pi * 16e9 * t)
+    data["v(xcore.tailg)"] = np.full(t.size, 0.559)
+    text = noise_char.restart_ic(data, 0.4567)
+    assert "Vtailpreset ntailpreset 0 dc 0.57" in text
+    assert "Rtailpreset ntailpreset xcore.tailg 30" in text
     with pytest.raises(MeasureError):
         noise_char.restart_ic(data, float("nan"))
 
@@ -174,35 +182,44 @@ def test_level_source_steps_up_and_down():
     assert np.interp(5e-9, t, v) == pytest.approx(-0.006)
 
 
-def step_table(k_gate, k_tail, times, curve=0.0, period=125e-12, dt=1e-12, tau=3e-9):
+def step_table(k_gate, k_tail, times, curve=0.0, period=125e-12, dt=1e-12, tau=3e-9, stepped=True):
     # Synthetic record: the tail gate and the varactor gates step up and then down while the
-    # frequency drifts slowly. With curve, each sensitivity grows by that share over the up step.
+    # frequency settles from the restart. With curve, each sensitivity grows by that share over the
+    # up step. Without steps it is the reference run.
     t = np.arange(0, times["stop"], dt)
+    scale = 1.0 if stepped else 0.0
 
     def settle(start):
         return np.where(t >= start, 1 - np.exp(-(t - start) / tau), 0.0)
 
-    gate = 0.01 * settle(times["gate_up"]) - 0.02 * settle(times["gate_down"])
-    tail = 0.006 * (t >= times["tail_up"]) - 0.012 * (t >= times["tail_down"])
-    gate_freq = k_gate * (2 * gate + curve * (2 * gate) ** 2 / 0.02)
+    gate = scale * (0.01 * settle(times["gate_up"]) - 0.02 * settle(times["gate_down"]))
+    tail = scale * (0.006 * (t >= times["tail_up"]) - 0.012 * (t >= times["tail_down"]))
+    restart = 0.004 * np.exp(-t / 5e-9)
+    gate_freq = k_gate * (2 * (gate + restart) + curve * (2 * gate) ** 2 / 0.02)
     tail_freq = k_tail * (tail + curve * tail ** 2 / 0.006)
-    freq = 1 / period + 0.5e15 * t + gate_freq + tail_freq
+    freq = 1 / period + 3e6 * np.exp(-t / 2e-9) + gate_freq + tail_freq
     phase = 2 * math.pi * np.cumsum(freq) * dt
     table = np.zeros((t.size, 7))
     table[:, 0] = t
     table[:, 1] = 0.2 * np.sin(phase)
     table[:, 2] = -table[:, 1]
-    table[:, 3] = 0.9 + gate
-    table[:, 4] = 0.9 + gate
+    table[:, 3] = 0.9 + gate + restart
+    table[:, 4] = 0.9 + gate + restart
     table[:, 5] = 0.9
     table[:, 6] = 0.5 + tail
     return table
 
 
+def sensitivities(k_gate, k_tail, curve=0.0, tau=3e-9):
+    times = noise_char.step_times()
+    table = step_table(k_gate, k_tail, times, curve, tau=tau)
+    reference = step_table(k_gate, k_tail, times, curve, tau=tau, stepped=False)
+    return noise_char.bias_sensitivities(table, reference, times)
+
+
 @pytest.mark.parametrize("k_gate, k_tail", [(-400e6, 120e6), (-150e6, -900e6)])
 def test_bias_sensitivities(k_gate, k_tail):
-    times = noise_char.step_times()
-    measured = noise_char.bias_sensitivities(step_table(k_gate, k_tail, times), times)
+    measured = sensitivities(k_gate, k_tail)
     print(f"gate {measured['gate'] / 1e6:.1f} MHz/V, tail {measured['tail'] / 1e6:.1f} MHz/V")
     assert measured["gate"] == pytest.approx(k_gate, rel=0.03)
     assert measured["tail"] == pytest.approx(k_tail, rel=0.05)
@@ -212,20 +229,22 @@ def test_bias_sensitivities(k_gate, k_tail):
 
 @pytest.mark.parametrize("curve", [0.5, -0.5])
 def test_steps_of_both_signs_keep_their_own_slopes(curve):
-    # The tail's up step spans 0 to +dV and its down step +dV to -dV, so with a curved response the
-    # up step reads (1 + curve) times the down step's slope, which is the slope at rest.
-    times = noise_char.step_times()
-    measured = noise_char.bias_sensitivities(step_table(-400e6, -800e6, times, curve, tau=1e-9), times)
+    # The up step spans 0 to +dV and the down step +dV to -dV, so with a curved response the up
+    # step reads (1 + curve) times the down step's slope, which is the slope at rest.
+    measured = sensitivities(-400e6, -800e6, curve, tau=0.5e-9)
     print({key: value / 1e6 for key, value in measured.items() if "pct" not in key})
-    assert measured["tail_up"] == pytest.approx(-800e6 * (1 + curve), rel=0.05)
-    assert measured["tail_down"] == pytest.approx(-800e6, rel=0.05)
-    assert measured["tail"] == pytest.approx(-800e6 * (1 + curve / 2), rel=0.05)
-    assert measured["tail_scatter_pct"] == pytest.approx(100 * abs(curve) / (1 + curve / 2), rel=0.1)
+    for name, k in (("gate", -400e6), ("tail", -800e6)):
+        assert measured[f"{name}_up"] == pytest.approx(k * (1 + curve), rel=0.05)
+        assert measured[f"{name}_down"] == pytest.approx(k, rel=0.05)
+        assert measured[name] == pytest.approx(k * (1 + curve / 2), rel=0.05)
+        assert measured[f"{name}_scatter_pct"] == pytest.approx(100 * abs(curve) / (1 + curve / 2), rel=0.2)
 
-    # The gates settle through the window, so their two slopes only keep their order.
-    ratio = measured["gate_up"] / measured["gate_down"]
-    assert ratio > 1.1 if curve > 0 else ratio < 0.9
-    assert measured["gate_scatter_pct"] > 10
+
+def test_bias_sensitivities_need_the_reference():
+    times = noise_char.step_times()
+    table = step_table(-400e6, 100e6, times)
+    with pytest.raises(MeasureError, match="reference"):
+        noise_char.bias_sensitivities(table, table[: table.shape[0] // 2], times)
 
 
 def test_bias_sensitivities_need_a_step():
@@ -233,7 +252,7 @@ def test_bias_sensitivities_need_a_step():
     table = step_table(-400e6, 100e6, times)
     table[:, 6] = 0.5
     with pytest.raises(MeasureError, match="moved its node"):
-        noise_char.bias_sensitivities(table, times)
+        noise_char.bias_sensitivities(table, step_table(-400e6, 100e6, times, stepped=False), times)
 
 
 def test_scatter_in_both_orders():
@@ -246,21 +265,34 @@ def test_scatter_in_both_orders():
         noise_char.scatter_pct(float("nan"), 1.0)
 
 
-def test_step_run_drives_both_nodes_through_capacitors(monkeypatch, tmp_path):
+@pytest.mark.parametrize("tail_gate", ["itail", "xcore.tailg"])
+def test_step_run_drives_both_nodes(monkeypatch, tmp_path, tail_gate):
     decks = []
     monkeypatch.setattr(noise_char, "run_deck", lambda folder, name, text: decks.append(text))
     monkeypatch.setattr(noise_char, "read_table", lambda path, count: np.zeros((200, count + 1)))
     t = np.arange(0, 0.4e-9, 1e-12)
     wave = 0.4 * np.sin(2 * math.pi * 8e9 * t)
-    state = {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave}
+    state = {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave, "v(itail)": 0.57 + 0 * t,
+             "v(xcore.tailg)": 0.56 + 0 * t}
     for k in range(10):
         state[f"v(xcore.n{k})"] = 0 * t
-    noise_char.step_run(str(tmp_path), "h.spice", "n.spice", 3, 0.6, state, 0.45, "xcore.tailg")
+    noise_char.step_run(str(tmp_path), "h.spice", "n.spice", 3, 0.6, state, 0.45, tail_gate)
     deck = decks[0]
-    assert "Ctailstep xcore.tailg ntailstep 1e-09" in deck
     assert "Cgatestep xcore.vgb ngatestep 1e-09" in deck
     assert "vhold nhold 0 dc 0.450000" in deck
-    assert "save v(outp) v(outn) v(xcore.vgp) v(xcore.vgn) v(xcore.vgb) v(xcore.tailg)" in deck
+    assert f"save v(outp) v(outn) v(xcore.vgp) v(xcore.vgn) v(xcore.vgb) v({tail_gate})" in deck
+    times = noise_char.step_times()
+    if tail_gate == "itail":
+        assert "Ctailstep itail ntailstep 1e-09" in deck
+        return
+
+    # the filter's tie to the diode level carries the tail steps
+    assert "Ctailstep" not in deck
+    tie = deck.split("Vtailpreset ntailpreset 0 pwl(")[1].split(")")[0].split()
+    tie_t, tie_v = np.array(tie[::2], dtype=float), np.array(tie[1::2], dtype=float)
+    assert np.interp(times["tail_up"] - 1e-9, tie_t, tie_v) == pytest.approx(0.57)
+    assert np.interp(times["tail_down"] - 1e-9, tie_t, tie_v) == pytest.approx(0.57 + noise_char.TAIL_STEP_V)
+    assert np.interp(times["stop"], tie_t, tie_v) == pytest.approx(0.57 - noise_char.TAIL_STEP_V)
 
 
 def test_pair_width_copy(tmp_path):
@@ -693,7 +725,7 @@ def test_one_run_fails_on_a_missing_raw(monkeypatch, tmp_path):
 # rest point across bands
 
 def test_rest_point_searches_again_in_the_chosen_band(monkeypatch, tmp_path):
-    searches, restarts = [], []
+    searches, settled = [], []
     rests = {4: 0.40, 3: 0.41}
 
     def search(workdir, header, netlist, band, vctrl, hold, count):
@@ -702,16 +734,19 @@ def test_rest_point_searches_again_in_the_chosen_band(monkeypatch, tmp_path):
         return 2e-6 * (error + 0.005), error
 
     def quick(workdir, header, netlist, band, vctrl, state, hold, tag=""):
-        restarts.append((band, round(hold, 4), tag))
-        return {4: 8.06e9, 3: 7.97e9, 2: 7.88e9}[band], {"band": band, "hold": hold}
+        return {4: 8.06e9, 3: 7.97e9, 2: 7.88e9}[band], None
+
+    def settle(workdir, header, netlist, band, vctrl, hold, report):
+        settled.append((band, round(hold, 4)))
+        return {"band": band, "hold": hold}
     monkeypatch.setattr(noise_char, "search_run", search)
     monkeypatch.setattr(noise_char, "quick_band", quick)
-    monkeypatch.setattr(noise_char, "settle", lambda *args: {"settled": True})
+    monkeypatch.setattr(noise_char, "settle", settle)
     band, frequencies, rest, record = noise_char.rest_point(str(tmp_path), "h.spice", "n.spice", 1.2, 0.6, print)
     assert band == 3
     assert rest["hold"] == pytest.approx(0.41, abs=1e-4)
     assert record == {"band": 3, "hold": rest["hold"]}
-    assert restarts[-1] == (3, 0.41, "_rest")
+    assert settled == [(4, 0.40), (3, 0.41)]
     assert {b for b, _ in searches} == {3, 4}
 
 
