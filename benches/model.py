@@ -35,16 +35,15 @@ WALK_START = (3, 4)
 SHORT_RUN = (4.5e-9, 2.4e-9)
 LONG_RUN = (vco_char.STOP_S, vco_char.SETTLE_S)
 TUNING_STEP_S = 2.5e-12
-# Starting guesses only, for amp_ctrl's rest hold in the tuning runs. Moved from the ISF run's
-# zero-error hold by -0.41 mV/K times the change of T and -1.2 uV/K^2 times the change of T^2, the
-# first rest hold came within 1 mV at typical and 13 mV at slow and fast. The detector error fell
-# 1.3 V per volt of hold at -40 C and 0.6 at 125 C at all three corners. At typical the rest hold
-# rose 1.2 and 5.2 mV a band and 0.24 and 0.36 V per volt of vctrl at -40 and 125 C.
-HOLD_PER_KELVIN_V = -0.41e-3
-HOLD_PER_KELVIN2_V = -1.2e-6
-ERROR_SLOPE = {COLD_C: -1.3, HOT_C: -0.6}
-HOLD_PER_BAND_V = {COLD_C: 1.2e-3, HOT_C: 5.2e-3}
-HOLD_PER_VCTRL = {COLD_C: 0.24, HOT_C: 0.36}
+# Starting guesses only, for amp_ctrl's rest hold in the tuning runs, from the vco bench with the slow
+# integrator: at typical the rest hold moved +0.30 mV/K times the change of T and +1.26 uV/K^2 times the
+# change of T^2 from 25 C, the detector error rose about 0.9 V per volt of hold at -40 C and 0.65 at
+# 125 C, and the rest hold fell about 1.3 and 3 mV a band and 0.22 and 0.33 V per volt of vctrl.
+HOLD_PER_KELVIN_V = 0.30e-3
+HOLD_PER_KELVIN2_V = 1.26e-6
+ERROR_SLOPE = {COLD_C: 0.9, HOT_C: 0.65}
+HOLD_PER_BAND_V = {COLD_C: -1.3e-3, HOT_C: -3.0e-3}
+HOLD_PER_VCTRL = {COLD_C: -0.22, HOT_C: -0.33}
 SWEEP_STEP_V = 0.01
 WORKERS = 2
 TIMEOUT_S = 900
@@ -183,7 +182,7 @@ def settle_at(folder, header, netlist, band, vctrl, hold, slope, timing=SHORT_RU
     result["slope"] = slope
     if len(history) >= 2:
         (v1, e1), (v2, e2) = history[-2], history[-1]
-        if v1 != v2 and (e2 - e1) / (v2 - v1) < 0:
+        if v1 != v2 and vco_char.ASSUMED_SLOPE * (e2 - e1) / (v2 - v1) > 0:
             result["slope"] = (e2 - e1) / (v2 - v1)
 
     # The hold at zero error, for the guesses of later points. The accepted run may sit anywhere

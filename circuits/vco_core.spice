@@ -5,7 +5,7 @@
 * The tank turns tail gate voltage into frequency (up to about -1000 MHz/V at fast), so the gate sees
 * amp_ctrl and the diode only through a pole near 6 kHz, and the tail's own flicker sits low by its area.
 XMD itail itail vss vss sg13_lv_nmos w=4u l=0.52u ng=2 ; diode for the amp_ctrl current, one tail unit
-XRTG itail tailg vss rhigh w=0.5u l=338u ; 1 Mohm, with XCTG a pole of 6.3 kHz typ, 5.8 slow, 8.0 fast
+XRTG itail tailg vss rhigh w=0.5u l=338u ; 1.1 Mohm, with XCTG and XMT's gate a pole of 6.3 kHz typ, 5.8 slow, 8.0 fast
 XCTG tailg vss cap_cmim w=120u l=120u ; 21.6 pF
 XMT tail tailg vss vss sg13_lv_nmos w=280u l=0.52u ng=140 ; 70 units, 1.4 nV/rtHz at its gate at 1 MHz typ
 XCT tail vss cap_cmim w=36.5u l=36.5u ; 2 pF, shorts the tail at 2f

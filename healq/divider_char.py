@@ -205,10 +205,12 @@ SEARCH_RUNS = 8
 SEARCH_TOLERANCE_V = 4e-3
 SEARCH_STILL_V_PER_S = 0.2e6
 # Rest points and slope derivatives of the three corners without mismatch. The supply stands in for the
-# corner, as it does for the oscillator bench's first guess.
+# corner, as it does for the oscillator bench's first guess. amp_ctrl's integrator is slow (about 15000
+# per second from vpk to vc), so a short run moves vc by well under the still slope and the first run
+# accepts the guess: the guesses are the vco bench's rest points of band 3 at vmid.
 REST_VDD_V = (1.14, 1.2, 1.26)
-REST_GUESS_V = (0.352, 0.548, 0.690)
-REST_DERIVATIVE = (-10e6, -31e6, -69e6)
+REST_GUESS_V = (0.584, 0.487, 0.429)
+REST_DERIVATIVE = (-0.009e6, -0.012e6, -0.017e6)
 # The first step stops at 50 mV, because away from rest the slope saturates near 3.5 V/us.
 SEARCH_FIRST_STEP_V = 0.05
 # A slope under 1 V/us lies where the derivative holds to about 10 %, so one step from there lands

@@ -31,8 +31,11 @@ DRIFT_LIMIT = 0.01
 DRIFT_SPAN_S = 1e-9
 ERROR_TOLERANCE_V = 2e-3
 SEARCH_RUNS = 8
-FIRST_VC_BELOW_VDD_V = 0.6
-ASSUMED_SLOPE = -1.5
+FIRST_VC_BELOW_VDD_V = 0.68
+# amp_ctrl's vc sets the tail reference through a degenerated NMOS, so a larger vc gives a larger swing and
+# the detector error rises with vc, about 0.6 to 0.9 V per volt over the corners (detector gain times the
+# tail gain, see healq/amp_loop.py). Every search below steps along an error slope of this sign.
+ASSUMED_SLOPE = 0.8
 MAX_VC_STEP_V = 0.15
 TIMEOUT_S = 900
 ENABLE_AT_S = 1e-9
@@ -40,15 +43,15 @@ ENABLE_AT_S = 1e-9
 TRACK_TIMING = (STOP_S, SETTLE_S, 2.5e-12)
 TRACK_RUNS = 6
 # Start each search from these until the points before it show better values. At typical the
-# error fell about 1 V per volt of amplifier output, and the rest point rose about 0.2 V per volt
-# of vctrl and 2 mV a band.
-TRACK_SLOPE = -1.0
-TRACK_CONTROL_GAIN = 0.2
-TRACK_BAND_GAIN = 0.002
-# amp_ctrl rested near 0.34, 0.55 and 0.69 V at 1.14, 1.2 and 1.26 V over the corners, so a first guess
-# follows the supply at 2.9 V per volt.
-FIRST_GUESS_V = 0.55
-FIRST_GUESS_PER_VDD = 2.9
+# error rose about 0.9 V per volt of amplifier output, and the rest point fell about 0.27 V per volt
+# of vctrl (0.18 at fast, 0.35 at slow) and 3 mV a band.
+TRACK_SLOPE = 0.8
+TRACK_CONTROL_GAIN = -0.27
+TRACK_BAND_GAIN = -0.003
+# amp_ctrl rested near 0.61, 0.50 and 0.43 V in band 0 at vmid at 1.14, 1.2 and 1.26 V over the corners,
+# so a first guess follows the supply at -1.45 V per volt.
+FIRST_GUESS_V = 0.50
+FIRST_GUESS_PER_VDD = -1.45
 DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "vco.spice")
 BIAS_DECK = os.path.join(os.path.dirname(DECK), "vco_bias.spice")
 BIAS_OUTPUTS = ("ivco", "ivbuf", "iq1", "iq2")
@@ -279,11 +282,15 @@ def measure_run(data, start=SETTLE_S):
 # amplitude loop equilibrium
 
 def next_control(history, assumed_slope=ASSUMED_SLOPE, max_step=MAX_VC_STEP_V):
-    """Next amplifier output voltage from (vc, error) pairs, where error falls as vc rises.
+    """Next amplifier output voltage from (vc, error) pairs, where error moves with vc along the sign
+    of assumed_slope (it falls as vc rises for a negative one).
 
-    Uses the secant through the two latest runs, or the assumed slope for the first step, and
+    Uses the secant through the two latest runs when it has that sign, or the assumed slope, and
     stays inside any bracket that the runs have found, bisecting when the secant leaves it.
     """
+    if not (math.isfinite(assumed_slope) and assumed_slope != 0):
+        raise MeasureError(f"assumed slope {assumed_slope} must be finite and non-zero")
+    sign = 1.0 if assumed_slope > 0 else -1.0
     if not history:
         raise MeasureError("no run to start the search from")
     for vc, error in history:
@@ -293,12 +300,12 @@ def next_control(history, assumed_slope=ASSUMED_SLOPE, max_step=MAX_VC_STEP_V):
     slope = assumed_slope
     if len(history) >= 2:
         vc_before, error_before = history[-2]
-        if vc != vc_before and (error - error_before) / (vc - vc_before) < 0:
+        if vc != vc_before and sign * (error - error_before) / (vc - vc_before) > 0:
             slope = (error - error_before) / (vc - vc_before)
     step = max(-max_step, min(max_step, -error / slope))
     guess = vc + step
-    low = [v for v, e in history if e > 0]
-    high = [v for v, e in history if e < 0]
+    low = [v for v, e in history if sign * e < 0]
+    high = [v for v, e in history if sign * e > 0]
     lower = max(low) if low else -math.inf
     upper = min(high) if high else math.inf
     if lower < upper and not lower < guess < upper and math.isfinite(lower) and math.isfinite(upper):
@@ -348,7 +355,7 @@ def settle_point(workdir, header, netlist, band, vctrl, temp=None, vc=None, slop
     result["slope"] = slope
     if len(history) >= 2:
         (v1, e1), (v2, e2) = history[-2], history[-1]
-        if v1 != v2 and (e2 - e1) / (v2 - v1) < 0:
+        if v1 != v2 and ASSUMED_SLOPE * (e2 - e1) / (v2 - v1) > 0:
             result["slope"] = (e2 - e1) / (v2 - v1)
     return result
 
@@ -399,12 +406,17 @@ def first_control(vdd):
 
 
 def rest_control(vc, error, slope):
-    """Amplifier output at which the amp_ctrl error would be zero, from one run and the error's slope."""
+    """Amplifier output at which the amp_ctrl error would be zero, from one run and the error's slope.
+
+    amp_ctrl's integrator has a DC gain of about 200 and an offset within about 1 mV (3 mV at fast and
+    125 C) over vc's range, so its rest point lies within that of zero detector error.
+    """
     values = (vc, error, slope)
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
         raise MeasureError(f"bad amp_ctrl run ({vc}, {error}, {slope})")
-    if slope >= 0:
-        raise MeasureError(f"amp_ctrl error must fall as its output rises, slope {slope}")
+    if not slope * ASSUMED_SLOPE > 0:
+        raise MeasureError(f"amp_ctrl error must move with its output along the sign of {ASSUMED_SLOPE}, "
+                           f"slope {slope}")
     return vc - error / slope
 
 

@@ -348,11 +348,11 @@ def test_rest_point_keeps_searching_from_a_saturated_slope():
 
 
 def test_rest_guess_follows_the_corner_supply():
-    assert rest_guess(1.2) == pytest.approx((0.548, -31e6))
-    assert rest_guess(1.14) == pytest.approx((0.352, -10e6))
-    assert rest_guess(1.26) == pytest.approx((0.690, -69e6))
-    assert rest_guess(1.17)[0] == pytest.approx(0.45)
-    assert rest_guess(1.5) == pytest.approx((0.690, -69e6))
+    assert rest_guess(1.2) == pytest.approx((0.487, -0.012e6))
+    assert rest_guess(1.14) == pytest.approx((0.584, -0.009e6))
+    assert rest_guess(1.26) == pytest.approx((0.429, -0.017e6))
+    assert rest_guess(1.17)[0] == pytest.approx(0.5355)
+    assert rest_guess(1.5) == pytest.approx((0.429, -0.017e6))
     with pytest.raises(MeasureError):
         rest_guess(3.3)
 

@@ -666,7 +666,7 @@ def test_bench_tuning_walks_taps_and_interpolates(monkeypatch, tmp_path, load_be
 
     def simulate_point(folder, header, netlist, band, vctrl, hold, timing):
         runs.append((band, round(vctrl, 4)))
-        return {"frequency": tank_frequency(band, vctrl) + 50e6, "error": 1.5 * (rest(band, vctrl) - hold),
+        return {"frequency": tank_frequency(band, vctrl) + 50e6, "error": 1.5 * (hold - rest(band, vctrl)),
                 "drift": 0.0, "tank_amplitude": 0.8, "start_vc": hold}
     monkeypatch.setattr(bench, "simulate_point", simulate_point)
     monkeypatch.setattr(bench, "say", lambda text: None)
@@ -697,14 +697,14 @@ def test_bench_search_reports_the_zero_error_hold(monkeypatch, tmp_path, rest, l
 
     def simulate_point(folder, header, netlist, band, vctrl, hold, timing):
         holds.append(hold)
-        return {"frequency": 8e9, "error": -1.2 * (hold - rest), "drift": 0.0, "tank_amplitude": 0.8,
+        return {"frequency": 8e9, "error": 1.2 * (hold - rest), "drift": 0.0, "tank_amplitude": 0.8,
                 "start_vc": hold}
     monkeypatch.setattr(bench, "simulate_point", simulate_point)
     result = bench.settle_at(str(tmp_path), "h", "n", 3, 0.6, 0.6, None)
     print(holds, result["rest"])
     assert abs(result["error"]) <= 2e-3
     assert result["rest"] == pytest.approx(rest, abs=1e-6)
-    assert result["slope"] == pytest.approx(-1.2)
+    assert result["slope"] == pytest.approx(1.2)
     assert result["runs"] == len(holds)
 
     # a search that never meets the tolerance, or an amplitude still moving, fails

@@ -233,9 +233,9 @@ def test_measure_run_without_oscillation_has_no_frequency():
 
 
 def test_next_control_converges_on_a_known_loop():
-    # error falls 2 V per volt of vc and is zero at 0.655 V
+    # error rises 2 V per volt of vc and is zero at 0.655 V
     def error(vc):
-        return -2.0 * (vc - 0.655) + 0.3 * (vc - 0.655) ** 2
+        return 2.0 * (vc - 0.655) + 0.3 * (vc - 0.655) ** 2
 
     history = [(0.6, error(0.6))]
     for _ in range(6):
@@ -247,11 +247,19 @@ def test_next_control_converges_on_a_known_loop():
 def test_next_control_direction_and_limits():
     assert vco_char.next_control([(0.6, 0.04)], assumed_slope=-4.0) == pytest.approx(0.61)
     assert vco_char.next_control([(0.6, -0.04)], assumed_slope=-4.0) == pytest.approx(0.59)
-    assert vco_char.next_control([(0.6, 4.0)]) == pytest.approx(0.6 + vco_char.MAX_VC_STEP_V)
+    assert vco_char.next_control([(0.6, 0.04)], assumed_slope=4.0) == pytest.approx(0.59)
+    assert vco_char.next_control([(0.6, -4.0)]) == pytest.approx(0.6 + vco_char.MAX_VC_STEP_V)
+    assert vco_char.next_control([(0.6, 4.0)]) == pytest.approx(0.6 - vco_char.MAX_VC_STEP_V)
     assert vco_char.next_control([(0.6, 0.02)], assumed_slope=-1.0) == pytest.approx(0.62)
     # a secant that leaves the bracket is replaced by its middle
-    assert vco_char.next_control([(0.6, 0.01), (0.7, -0.01), (0.65, 0.001)]) < 0.7
-    assert vco_char.next_control([(0.6, 0.01), (0.7, -0.01), (0.62, 0.002), (0.63, 0.0019)]) == pytest.approx(0.665)
+    assert vco_char.next_control([(0.6, 0.01), (0.7, -0.01), (0.65, 0.001)], assumed_slope=-1.0) < 0.7
+    assert vco_char.next_control([(0.6, 0.01), (0.7, -0.01), (0.62, 0.002), (0.63, 0.0019)],
+                                 assumed_slope=-1.0) == pytest.approx(0.665)
+    assert vco_char.next_control([(0.6, -0.01), (0.7, 0.01), (0.62, -0.002), (0.63, -0.0019)]) == pytest.approx(0.665)
+    # a secant against the assumed sign is not taken
+    assert vco_char.next_control([(0.6, 0.01), (0.7, -0.01)], assumed_slope=1.0) == pytest.approx(0.71)
+    with pytest.raises(MeasureError):
+        vco_char.next_control([(0.6, 0.01)], assumed_slope=0.0)
     with pytest.raises(MeasureError):
         vco_char.next_control([])
     with pytest.raises(MeasureError):
@@ -390,11 +398,11 @@ def fake_simulate(error_of, drift=0.0, amplitude=0.8, calls=None):
 
 
 def test_settle_point_converges_and_reports_slope(monkeypatch):
-    monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: -2.0 * (vc - 0.55)))
+    monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 2.0 * (vc - 0.55)))
     result = vco_char.settle_point("unused", "h", "n", 4, 0.6)
     assert abs(result["error"]) <= vco_char.ERROR_TOLERANCE_V
     assert result["start_vc"] == pytest.approx(0.55, abs=1e-3)
-    assert result["slope"] == pytest.approx(-2.0)
+    assert result["slope"] == pytest.approx(2.0)
     assert 2 <= result["runs"] <= 4
 
 
@@ -448,7 +456,7 @@ def test_track_points_settles_each_point_in_order_with_few_runs(monkeypatch):
     def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing):
         vc = 0.6 if vc is None else vc
         calls.append((band, vctrl, temp, vc, timing))
-        return {"start_vc": vc, "error": -1.1 * (vc - rest_of(band, vctrl, temp)), "frequency": 8e9 + band * 1e8 + vctrl * 1e9,
+        return {"start_vc": vc, "error": 1.1 * (vc - rest_of(band, vctrl, temp)), "frequency": 8e9 + band * 1e8 + vctrl * 1e9,
                 "tank_amplitude": 0.8, "drift": 0.0}
 
     monkeypatch.setattr(vco_char, "simulate", simulate)
@@ -466,11 +474,11 @@ def test_track_points_settles_each_point_in_order_with_few_runs(monkeypatch):
 
 def test_rest_control_known_answer():
     print("amp_ctrl rest point from one run")
-    assert vco_char.rest_control(0.55, -3.03e-3, -0.953) == pytest.approx(0.55 - 3.03e-3 / 0.953)
-    assert vco_char.rest_control(0.55, 10e-3, -0.5) == pytest.approx(0.57)
-    assert vco_char.rest_control(0.55, 10e-3, -1.0) == pytest.approx(0.56)
-    assert vco_char.rest_control(0.55, 0.0, -1.0) == 0.55
-    for bad in ((0.55, 1e-3, 0.0), (0.55, 1e-3, 0.5), (float("nan"), 1e-3, -1.0), (0.55, None, -1.0)):
+    assert vco_char.rest_control(0.55, -3.03e-3, 0.953) == pytest.approx(0.55 + 3.03e-3 / 0.953)
+    assert vco_char.rest_control(0.55, 10e-3, 0.5) == pytest.approx(0.53)
+    assert vco_char.rest_control(0.55, 10e-3, 1.0) == pytest.approx(0.54)
+    assert vco_char.rest_control(0.55, 0.0, 1.0) == 0.55
+    for bad in ((0.55, 1e-3, 0.0), (0.55, 1e-3, -0.5), (float("nan"), 1e-3, 1.0), (0.55, None, 1.0)):
         with pytest.raises(MeasureError):
             vco_char.rest_control(*bad)
 
@@ -481,7 +489,7 @@ def test_track_points_starts_from_the_rest_point_of_the_run_before(monkeypatch):
 
     def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing):
         calls.append(vc)
-        return {"start_vc": vc, "error": -1.0 * (vc - 0.5015), "frequency": 8e9, "tank_amplitude": 0.8,
+        return {"start_vc": vc, "error": vco_char.TRACK_SLOPE * (vc - 0.5015), "frequency": 8e9, "tank_amplitude": 0.8,
                 "drift": 0.0}
 
     monkeypatch.setattr(vco_char, "simulate", simulate)
@@ -501,12 +509,12 @@ def test_track_points_fails_a_point_whose_amplitude_moves(monkeypatch):
 
 
 def test_first_control_follows_the_supply(tmp_path, monkeypatch):
-    assert vco_char.first_control(1.2) == pytest.approx(0.55)
-    assert vco_char.first_control(1.14) == pytest.approx(0.376)
-    assert vco_char.first_control(1.26) == pytest.approx(0.724)
+    assert vco_char.first_control(1.2) == pytest.approx(0.50)
+    assert vco_char.first_control(1.14) == pytest.approx(0.587)
+    assert vco_char.first_control(1.26) == pytest.approx(0.413)
     header = tmp_path / "header.spice"
     header.write_text("* fast\n.temp -40\n.param vdd=1.26\n")
     calls = []
     monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.0, calls=calls))
     vco_char.track_points(str(tmp_path), str(header), "n", [(0, 0.6, None)])
-    assert calls[0][3] == pytest.approx(0.724)
+    assert calls[0][3] == pytest.approx(0.413)
