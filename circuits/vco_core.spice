@@ -3,9 +3,9 @@
 
 * tail mirror with a low-pass between its diode and its gate
 * The tank turns tail gate voltage into frequency (up to about -1000 MHz/V at fast), so the gate sees
-* amp_ctrl and the diode only through a pole near 6 kHz, and the tail's own flicker sits low by its area.
+* amp_ctrl and the diode only through a pole near 5 kHz, and the tail's own flicker sits low by its area.
 XMD itail itail vss vss sg13_lv_nmos w=4u l=0.52u ng=2 ; diode for the amp_ctrl current, one tail unit
-XRTG itail tailg vss rhigh w=0.5u l=338u ; 1.1 Mohm, with XCTG and XMT's gate a pole of 6.3 kHz typ, 5.8 slow, 8.0 fast
+XRTG itail tailg vss rhigh w=0.5u l=410u ; 1.33 Mohm, with XCTG and XMT's gate a pole of 5.2 kHz typ, 4.8 slow, 6.6 fast, 9.6 at fast and 125 C
 XCTG tailg vss cap_cmim w=120u l=120u ; 21.6 pF
 XMT tail tailg vss vss sg13_lv_nmos w=280u l=0.52u ng=140 ; 70 units, 1.4 nV/rtHz at its gate at 1 MHz typ
 XCT tail vss cap_cmim w=36.5u l=36.5u ; 2 pF, shorts the tail at 2f

@@ -1,27 +1,4 @@
-"""Amplitude loop model
-
-amp_ctrl's peak detector compares the tank's swing with its set point, its integrator turns the error
-into vc, the tail reference turns vc into the current into vco_core's tail diode, vco_core's tail filter
-passes that to the tail gate tailg, and the tank turns the tail current into swing. With s = j 2 pi f:
-
-    L(s) = -Kd * G(s) * Ka * F(s)
-
-    Kd    detector gain, mean (vpk - vrep) per volt of differential tank amplitude
-    G(s)  integrator, vc per volt at vpk:           G(s) = g / (s + w0)    (g < 0: a larger swing lowers vc)
-    Ka    tail gain, tank amplitude per volt of vc, static (the filter at DC)
-    F(s)  tail filter, tailg per volt at itail:      F(s) = 1 / (1 + s / wf)
-
-L is the open-loop gain with the loop's inversion folded in, so that the loop is negative feedback when
-L is positive at low frequency, the closed loop is T = L / (1 + L), and the loop suppresses a disturbance
-of the amplitude by 1 / |1 + L|. With K = -Kd Ka g, the closed loop's step response is that of
-
-    T(s) = K wf / (s^2 + (w0 + wf) s + wf (w0 + K))
-
-Kd and Ka come from two short transients of the running oscillator with vc preset a little either side
-of its rest point, because a tone on a forced tank through the detector's AC coupling reads the gain
-15 to 20 times low. G and F come from one .ac run at the rest point, with vpk driven and vc held
-through a large inductor. Every figure is an estimate from a linear model.
-"""
+"""Amplitude loop model"""
 
 import cmath
 import math
@@ -44,6 +21,7 @@ MIN_AMPLITUDE_V = 0.1
 MIN_SPLIT_V = 2e-3
 
 # .ac run
+# vc is held through 1 GH, because 1 MH would load the integrator's 15 pF below about 1 kHz.
 HOLD_H = 1e9
 AC_START_HZ = 10.0
 AC_STOP_HZ = 1e7
@@ -98,7 +76,16 @@ def tail_filter(f, stages):
 
 
 def open_loop(f, stages):
-    """L at frequency f in Hz: -Kd G Ka F."""
+    """Open-loop gain of the amplitude loop at f in Hz.
+
+        L(s) = -Kd G(s) Ka F(s),   G(s) = g / (s + w0),   F(s) = 1 / (1 + s / wf)
+
+    Kd is the mean detector error (vpk - vrep) per volt of differential tank amplitude, G the
+    integrator from vpk to vc, Ka the tank amplitude per volt of vc with the tail filter at DC, and F
+    the tail filter from itail to tailg. The loop's inversion is folded into L, so that a stable loop
+    has L > 0 at low frequency, the closed loop is L / (1 + L), and a disturbance of the amplitude is
+    suppressed by 1 / |1 + L|.
+    """
     check_stages(stages)
     if not (isinstance(f, (int, float)) and f > 0 and math.isfinite(f)):
         raise MeasureError(f"frequency {f!r} must be positive and finite")
@@ -123,7 +110,7 @@ def crossover(stages):
 
 
 def closed_loop_poles(stages):
-    """The two roots of s^2 + (w0 + wf) s + wf (w0 + K), or the one root -(w0 + K) without a filter pole."""
+    """Poles of the closed loop K wf / (s^2 + (w0 + wf) s + wf (w0 + K)), or -(w0 + K) without a filter pole."""
     check_stages(stages)
     k = loop_constant(stages)
     w0 = 2 * math.pi * stages["integrator_leak_hz"]
@@ -244,7 +231,11 @@ def _cpu_seconds():
 
 
 def amplitude_run(folder, header, netlist, band, vctrl, vc):
-    """Tank amplitude and mean detector error of a short run with vc preset, and the mean of vpk."""
+    """Tank amplitude and mean detector error of a short run with vc preset, and the mean of vpk.
+
+    The detector gain is taken from such runs of the running oscillator, because a tone on a forced
+    tank through the detector's AC coupling reads it 15 to 20 times low.
+    """
     from healq.noise_char import run_deck, wrapper  # here, because noise_char may call this module
     saves = ["v(outp)", "v(outn)", f"v({DETECTOR[0]})", f"v({DETECTOR[1]})", f"v({HOLD})"]
     body = f""".ic v(outp)={{vdd+{KICK_V / 2:g}}} v(outn)={{vdd-{KICK_V / 2:g}}} v({HOLD})={vc:.6f}
@@ -293,7 +284,6 @@ def static_gains(low, high):
 
 def ac_body(vpk, hold):
     """.ac run at the rest point: vpk driven with 1 V of AC, vc held at its preset through HOLD_H."""
-    decades = math.log10(AC_STOP_HZ / AC_START_HZ)
     vectors = [f"v({HOLD})", f"v({TAIL_BIAS})", f"v({TAIL_GATE})"]
     lets = []
     names = []
@@ -310,7 +300,7 @@ ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}
 {chr(10).join(lets)}
 wrdata ac.txt {' '.join(names)}
 quit
-.endc""", round(decades * AC_POINTS_PER_DECADE) + 1
+.endc"""
 
 
 def read_ac(path):
@@ -336,23 +326,27 @@ def at_frequency(freqs, values, f, tolerance=1e-3):
 def measure(workdir, header, netlist, band, vctrl, hold, report=print):
     """Stage gains, crossover, margin, settling and the open-loop gain at 1 MHz at one rest point.
 
-    Runs the vco_noise fixture in band `band` at control voltage `vctrl`, with amp_ctrl's vc preset at
-    `hold`, its rest point, and STEP_V either side of it.
+    Runs the vco_noise fixture in band `band` at control voltage `vctrl`: two short transients with
+    amp_ctrl's vc preset STEP_V either side of `hold`, its rest point, and one .ac run at `hold`.
+    Returns crossover_hz, margin_deg, settle_s (to 1 % of a step), gain_1mhz (complex L at 1 MHz from
+    the measured responses), the five stage gains of open_loop and the rest amplitude and error.
     """
     from healq.noise_char import run_deck, wrapper  # here, because noise_char may call this module
     cpu_start = _cpu_seconds()
     os.makedirs(workdir, exist_ok=True)
     if not (isinstance(hold, (int, float)) and 0 < hold < 2):
         raise MeasureError(f"implausible hold {hold!r}")
+
+    # measure the detector and tail gains on the running oscillator
     low = amplitude_run(os.path.join(workdir, "low"), header, netlist, band, vctrl, hold - STEP_V)
     high = amplitude_run(os.path.join(workdir, "high"), header, netlist, band, vctrl, hold + STEP_V)
     detector_gain, tail_gain = static_gains(low, high)
     report(f"amplitude loop: {low['amplitude']:.4f} and {high['amplitude']:.4f} V at vc {low['vc']:.4f} and "
            f"{high['vc']:.4f} V, detector error {low['error'] * 1e3:+.2f} and {high['error'] * 1e3:+.2f} mV")
 
-    # integrator and tail filter at the rest point
+    # measure the integrator and the tail filter at the rest point
     vpk = (low["vpk"] + high["vpk"]) / 2
-    body, _ = ac_body(vpk, hold)
+    body = ac_body(vpk, hold)
     folder = os.path.join(workdir, "ac")
     run_deck(folder, "ac", wrapper(header, netlist, band, vctrl, body))
     f, vc, itail, tailg = read_ac(os.path.join(folder, "ac.txt"))
@@ -363,7 +357,7 @@ def measure(workdir, header, netlist, band, vctrl, hold, report=print):
               "integrator_leak_hz": leak, "filter_pole_hz": pole}
     result = figures(check_stages(stages))
 
-    # the open-loop gain at 1 MHz from the measured responses, the reference path's shape included
+    # take the gain at 1 MHz from the measured responses, the reference path's shape included
     reference = itail / vc
     shape = (at_frequency(f, reference, PROBE_HZ) / reference[0]) * (at_frequency(f, filter_response, PROBE_HZ)
                                                                      / filter_response[0])

@@ -33,6 +33,7 @@ def test_crossover_and_margin_known_answer(k_hz, fp):
     k = 2 * math.pi * k_hz
     fc, margin = amp_loop.crossover(stages(k, fp))
     expected_fc, expected_margin = closed_form(k, fp)
+    print(f"crossover {fc:.1f} Hz, margin {margin:.2f} deg, closed form {expected_fc:.1f} Hz, {expected_margin:.2f} deg")
     assert fc == pytest.approx(expected_fc, rel=1e-6)
     assert margin == pytest.approx(expected_margin, abs=1e-4)
 
@@ -40,6 +41,7 @@ def test_crossover_and_margin_known_answer(k_hz, fp):
 def test_first_order_loop_settles_in_ln100_time_constants():
     k = 2 * math.pi * 2e3
     settle = amp_loop.settling_time(stages(k, math.inf))
+    print(f"first-order loop settles to 1 % in {settle * 1e6:.2f} us")
     assert settle == pytest.approx(math.log(100) / k, rel=1e-6)
     # a leak adds to the loop constant of a first-order loop
     leak = 50.0
@@ -163,3 +165,13 @@ def test_margin_sign_convention():
     assert fc == pytest.approx(2e3, rel=1e-6)
     assert margin == pytest.approx(90, abs=1e-3)
     assert cmath.phase(amp_loop.open_loop(fc, stages(2 * math.pi * 2e3, 1e12))) == pytest.approx(-math.pi / 2, abs=1e-6)
+
+
+def test_ac_body_drives_vpk_and_holds_vc():
+    body = amp_loop.ac_body(0.5321, 0.4876)
+    print(body)
+    assert "Vpkac xamp.vpk 0 dc 0.532100 ac 1" in body
+    assert "Lhold xamp.vc nhold 1e+09" in body
+    assert "Vhold nhold 0 dc 0.487600" in body
+    assert "wrdata ac.txt re0 im0 re1 im1 re2 im2" in body
+    assert "real(v(xamp.vc))" in body and "imag(v(xcore.tailg))" in body and "real(v(itail))" in body
