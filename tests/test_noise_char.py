@@ -532,6 +532,7 @@ def test_amplitude_loop_refuses_garbled_figures(monkeypatch, tmp_path, key, valu
 
 def test_amplitude_loop_must_exist(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "healq.amp_loop", None)
+    monkeypatch.delattr(healq, "amp_loop", raising=False)
     with pytest.raises(MeasureError, match="missing"):
         noise_char.amplitude_loop(str(tmp_path), "h.spice", "n.spice", 5, 0.6, 0.4321, print)
 
