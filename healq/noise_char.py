@@ -25,8 +25,10 @@ TIMEOUT_S = 1800
 # amp_ctrl rest search, settling and band choice
 SEARCH_S = 8e-9
 SEARCH_FROM_S = 4e-9
-SEARCH_RUNS = 8
+SEARCH_RUNS = 10
 HOLD_TOLERANCE_V = 0.5e-3
+HOLD_MIN_STEP_V = 2e-3
+HOLD_MAX_STEP_V = 0.1
 DETECTOR_SLOPE = -1.5
 SETTLE_S = 30e-9
 SETTLE_STEP_S = 2.5e-12
@@ -284,43 +286,71 @@ quit
     return current, error
 
 
+def secant(history):
+    """Slope of the last two (hold, value) pairs, or None where it is flat or undefined."""
+    if len(history) < 2 or history[-1][0] == history[-2][0] or history[-1][1] == history[-2][1]:
+        return None
+    return (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
+
+
 def falling_slope(history):
     """Slope of the last two (hold, value) pairs when the value falls as the hold rises, else None."""
-    if len(history) < 2:
-        return None
-    (h1, v1), (h2, v2) = history[-2:]
-    if h1 == h2:
-        return None
-    slope = (v2 - v1) / (h2 - h1)
-    return slope if slope < 0 else None
+    slope = secant(history)
+    return slope if slope is not None and slope < 0 else None
+
+
+def next_hold(currents, errors, slope=None):
+    """Next hold voltage of the rest search from (hold, current) and (hold, error) pairs.
+
+    amp_ctrl's current falls as the hold rises through the rest point, so its sign gives the
+    direction, and the detector error over its own slope (whose sign depends on amp_ctrl's polarity)
+    the size. Near rest the current's Newton step takes over. The step stays inside the bracket that
+    the runs have found and bisects it otherwise.
+    """
+    hold, current = currents[-1]
+    size = min(max(abs(errors[-1][1] / (secant(errors) or DETECTOR_SLOPE)), HOLD_MIN_STEP_V), HOLD_MAX_STEP_V)
+    guess = hold + math.copysign(size, current)
+
+    # A saturated integrator's current barely moves, so its Newton step is taken only where the
+    # current changed by a fifth between the last two runs or where it is short.
+    if slope is not None:
+        moved = len(currents) >= 2 and (abs(currents[-1][1] - currents[-2][1])
+                                        >= 0.2 * max(abs(currents[-1][1]), abs(currents[-2][1])))
+        if moved or abs(current / slope) <= 2 * size:
+            guess = hold - current / slope
+    guess = min(max(guess, hold - HOLD_MAX_STEP_V), hold + HOLD_MAX_STEP_V)
+    low = max([h for h, i in currents if i > 0], default=-math.inf)
+    high = min([h for h, i in currents if i < 0], default=math.inf)
+    if math.isfinite(low) and math.isfinite(high) and low < high and not low < guess < high:
+        guess = (low + high) / 2
+    return guess
 
 
 def rest_hold(workdir, header, netlist, band, vctrl, hold, report, slope=None, tag=""):
     """Hold voltage at which amp_ctrl pulls no current, so that the held output is the loop's rest
     point whatever the integrator's speed, and the hold at which the detector error would be zero.
 
-    amp_ctrl's current falls as the hold rises. The first step follows the detector error unless a
-    current slope is given; later steps take the secant of the current. The search stops once the
-    remaining correction is under HOLD_TOLERANCE_V.
+    The search stops once the remaining correction is under HOLD_TOLERANCE_V on a slope that the
+    last two runs show, or that is given for a first run. A slope that the runs show must fall, which
+    tells the rest point from the end of the integrator's output range, where the current also
+    vanishes.
     """
     currents, errors = [], []
     for count in range(SEARCH_RUNS):
         current, error = search_run(workdir, header, netlist, band, vctrl, hold, f"{tag}{count}")
         currents.append((hold, current))
         errors.append((hold, error))
-        slope = falling_slope(currents) or slope
+        if len(currents) >= 2:
+            slope = falling_slope(currents)
         report(f"band {band}, amp_ctrl held at {hold:.4f} V pulls {current * 1e9:+.2f} nA, "
                f"detector error {error * 1e3:+.1f} mV")
         if slope is not None and abs(current / slope) <= HOLD_TOLERANCE_V:
             hold -= current / slope
             break
-        if slope is None:
-            hold = next_control(errors, DETECTOR_SLOPE)
-        else:
-            hold = next_control(currents, slope)
+        hold = next_hold(currents, errors, slope)
     else:
         raise MeasureError(f"amp_ctrl found no rest point in band {band} in {SEARCH_RUNS} runs")
-    error_slope = falling_slope(errors) or DETECTOR_SLOPE
+    error_slope = secant(errors) or DETECTOR_SLOPE
     zero_error = errors[-1][0] - errors[-1][1] / error_slope
     return {"hold": hold, "slope": slope, "zero_error": zero_error, "error": error, "current": current,
             "runs": len(currents)}

@@ -576,6 +576,27 @@ def test_rest_hold_finds_zero_current_not_zero_error(monkeypatch, tmp_path, rest
     assert len(runs) <= 4
 
 
+def saturating_search(rest, runs):
+    # The detector error rises 0.6 V per volt of hold, the integrator saturates at 17.5 nA beyond
+    # 3 mV of error, and its current fades to nothing at the top of its output range.
+    def search(workdir, header, netlist, band, vctrl, hold, count):
+        runs.append(hold)
+        error = 0.6 * (hold - rest) + 0.001
+        current = -17.5e-9 * math.tanh((error - 0.001) / 0.003)
+        return current * min(1.0, max(0.0, (0.75 - hold) / 0.1)), error
+    return search
+
+
+@pytest.mark.parametrize("start", [0.587, 0.40, 0.70])
+def test_rest_hold_through_a_saturated_integrator(monkeypatch, tmp_path, start):
+    runs = []
+    monkeypatch.setattr(noise_char, "search_run", saturating_search(0.52, runs))
+    found = noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 4, 0.6, start, print)
+    print([round(h, 4) for h in runs])
+    assert found["hold"] == pytest.approx(0.52, abs=0.5e-3)
+    assert found["zero_error"] == pytest.approx(0.52 - 0.001 / 0.6, abs=1e-4)
+
+
 def test_rest_hold_takes_a_given_slope(monkeypatch, tmp_path):
     # a slow integrator's current is nanoamperes; with its slope given, one run is enough near rest
     search, runs = fake_search(0.40, -0.01, 3e-9)
