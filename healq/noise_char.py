@@ -25,11 +25,12 @@ TIMEOUT_S = 1800
 # amp_ctrl rest search, settling and band choice
 SEARCH_S = 8e-9
 SEARCH_FROM_S = 4e-9
-SEARCH_RUNS = 10
+SEARCH_RUNS = 8
 HOLD_TOLERANCE_V = 0.5e-3
-HOLD_MIN_STEP_V = 2e-3
+HOLD_FIRST_STEP_V = -0.01
 HOLD_MAX_STEP_V = 0.1
-DETECTOR_SLOPE = -1.5
+OFFSET_SPAN_V = 0.03
+OFFSET_STEP_V = 0.5e-3
 SETTLE_S = 30e-9
 SETTLE_STEP_S = 2.5e-12
 QUICK_S = 3e-9
@@ -264,9 +265,9 @@ def window_mean(t, values, start):
 
 
 def search_run(workdir, header, netlist, band, vctrl, hold, count):
-    """A short start-up with amp_ctrl's output held; returns amp_ctrl's mean output current into the
-    hold node and the detector error, both averaged over the run's second half."""
-    saves = ["v(outp)", "v(outn)", f"i({HOLD_SOURCE})", f"v({DETECTOR[0]})", f"v({DETECTOR[1]})"]
+    """A short start-up with amp_ctrl's output held; returns the detector error averaged over the
+    run's second half."""
+    saves = ["v(outp)", "v(outn)", f"v({DETECTOR[0]})", f"v({DETECTOR[1]})"]
     body = f"""{hold_line(hold)}
 .ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}
 .control
@@ -280,10 +281,52 @@ quit
     folder = os.path.join(workdir, "search", f"run{count}")
     run_deck(folder, "search", wrapper(header, netlist, band, vctrl, body))
     table = read_table(os.path.join(folder, "search.txt"), len(saves))
-    t = table[:, 0]
-    current = window_mean(t, table[:, 3], SEARCH_FROM_S)
-    error = window_mean(t, table[:, 4] - table[:, 5], SEARCH_FROM_S)
-    return current, error
+    return window_mean(table[:, 0], table[:, 3] - table[:, 4], SEARCH_FROM_S)
+
+
+def offset_run(workdir, header, netlist, band, vctrl, hold, count):
+    """amp_ctrl's input offset with its output held: the detector error at which it pulls no current.
+
+    The detector output is forced and swept at DC around the replica. The integrator's own nodes
+    carry some 50 nA and take microseconds to follow the detector, so a transient of a few
+    nanoseconds cannot show its rest.
+    """
+    body = f"""{hold_line(hold)}
+Vforcepk {DETECTOR[0]} 0 dc 0
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let start = v({DETECTOR[1]}) - {OFFSET_SPAN_V:g}
+let stop = v({DETECTOR[1]}) + {OFFSET_SPAN_V:g}
+dc Vforcepk $&start $&stop {OFFSET_STEP_V:g}
+wrdata offset.txt v({DETECTOR[0]}) v({DETECTOR[1]}) i({HOLD_SOURCE})
+quit
+.endc"""
+    folder = os.path.join(workdir, "offset", f"run{count}")
+    run_deck(folder, "offset", wrapper(header, netlist, band, vctrl, body))
+    header_names, table = read_columns(os.path.join(folder, "offset.txt"), "v-sweep")
+    if len(header_names) != 4 or len(table) < 10:
+        raise MeasureError(f"{folder}/offset.txt: garbled or short sweep")
+    return zero_current_error(table[:, 1] - table[:, 2], table[:, 3])
+
+
+def zero_current_error(error, current):
+    """Detector error at which amp_ctrl's output current crosses zero, from a DC sweep."""
+    error = np.asarray(error, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if error.ndim != 1 or error.shape != current.shape or error.size < 3:
+        raise MeasureError("error and current sweeps differ in shape")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(current))):
+        raise MeasureError("non-finite offset sweep")
+    order = np.argsort(error)
+    error, current = error[order], current[order]
+    signs = np.sign(current)
+    crossings_at = np.nonzero(signs[:-1] * signs[1:] < 0)[0]
+    if crossings_at.size != 1:
+        raise MeasureError(f"amp_ctrl's current crosses zero {crossings_at.size} times over the offset sweep")
+    k = crossings_at[0]
+    return float(error[k] - current[k] * (error[k + 1] - error[k]) / (current[k + 1] - current[k]))
 
 
 def secant(history):
@@ -293,67 +336,53 @@ def secant(history):
     return (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
 
 
-def falling_slope(history):
-    """Slope of the last two (hold, value) pairs when the value falls as the hold rises, else None."""
-    slope = secant(history)
-    return slope if slope is not None and slope < 0 else None
+def next_hold(misses, slope=None):
+    """Next hold voltage of the rest search from (hold, detector error less offset) pairs.
 
-
-def next_hold(currents, errors, slope=None):
-    """Next hold voltage of the rest search from (hold, current) and (hold, error) pairs.
-
-    amp_ctrl's current falls as the hold rises through the rest point, so its sign gives the
-    direction, and the detector error over its own slope (whose sign depends on amp_ctrl's polarity)
-    the size. Near rest the current's Newton step takes over. The step stays inside the bracket that
+    The error's slope against the hold depends on amp_ctrl's polarity, so the second run takes a
+    fixed step and later ones the secant, or a given slope. The step stays inside the bracket that
     the runs have found and bisects it otherwise.
     """
-    hold, current = currents[-1]
-    size = min(max(abs(errors[-1][1] / (secant(errors) or DETECTOR_SLOPE)), HOLD_MIN_STEP_V), HOLD_MAX_STEP_V)
-    guess = hold + math.copysign(size, current)
-
-    # A saturated integrator's current barely moves, so its Newton step is taken only where the
-    # current changed by a fifth between the last two runs or where it is short.
-    if slope is not None:
-        moved = len(currents) >= 2 and (abs(currents[-1][1] - currents[-2][1])
-                                        >= 0.2 * max(abs(currents[-1][1]), abs(currents[-2][1])))
-        if moved or abs(current / slope) <= 2 * size:
-            guess = hold - current / slope
+    hold, miss = misses[-1]
+    slope = secant(misses) or slope
+    if slope is None:
+        return hold + HOLD_FIRST_STEP_V
+    guess = hold - miss / slope
     guess = min(max(guess, hold - HOLD_MAX_STEP_V), hold + HOLD_MAX_STEP_V)
-    low = max([h for h, i in currents if i > 0], default=-math.inf)
-    high = min([h for h, i in currents if i < 0], default=math.inf)
+    above = [h for h, m in misses if m * slope > 0]
+    below = [h for h, m in misses if m * slope < 0]
+    low, high = max(below, default=-math.inf), min(above, default=math.inf)
     if math.isfinite(low) and math.isfinite(high) and low < high and not low < guess < high:
         guess = (low + high) / 2
     return guess
 
 
 def rest_hold(workdir, header, netlist, band, vctrl, hold, report, slope=None, tag=""):
-    """Hold voltage at which amp_ctrl pulls no current, so that the held output is the loop's rest
-    point whatever the integrator's speed, and the hold at which the detector error would be zero.
+    """Hold voltage at which the detector error equals amp_ctrl's input offset, so that the held
+    output is the loop's rest point whatever the integrator's speed, and the hold at which the
+    detector error would be zero.
 
-    The search stops once the remaining correction is under HOLD_TOLERANCE_V on a slope that the
-    last two runs show, or that is given for a first run. A slope that the runs show must fall, which
-    tells the rest point from the end of the integrator's output range, where the current also
-    vanishes.
+    slope is the error's slope against the hold, known from an earlier search. The search stops
+    once the remaining correction is under HOLD_TOLERANCE_V.
     """
-    currents, errors = [], []
+    misses, errors = [], []
     for count in range(SEARCH_RUNS):
-        current, error = search_run(workdir, header, netlist, band, vctrl, hold, f"{tag}{count}")
-        currents.append((hold, current))
+        error = search_run(workdir, header, netlist, band, vctrl, hold, f"{tag}{count}")
+        offset = offset_run(workdir, header, netlist, band, vctrl, hold, f"{tag}{count}")
+        misses.append((hold, error - offset))
         errors.append((hold, error))
-        if len(currents) >= 2:
-            slope = falling_slope(currents)
-        report(f"band {band}, amp_ctrl held at {hold:.4f} V pulls {current * 1e9:+.2f} nA, "
-               f"detector error {error * 1e3:+.1f} mV")
-        if slope is not None and abs(current / slope) <= HOLD_TOLERANCE_V:
-            hold -= current / slope
+        slope = secant(misses) or slope
+        report(f"band {band}, amp_ctrl held at {hold:.4f} V: detector error {error * 1e3:+.2f} mV, "
+               f"input offset {offset * 1e3:+.2f} mV")
+        if slope is not None and abs((error - offset) / slope) <= HOLD_TOLERANCE_V:
+            hold -= (error - offset) / slope
             break
-        hold = next_hold(currents, errors, slope)
+        hold = next_hold(misses, slope)
     else:
         raise MeasureError(f"amp_ctrl found no rest point in band {band} in {SEARCH_RUNS} runs")
-    error_slope = secant(errors) or DETECTOR_SLOPE
-    zero_error = errors[-1][0] - errors[-1][1] / error_slope
-    return {"hold": hold, "slope": slope, "zero_error": zero_error, "error": error, "current": current,
-            "runs": len(currents)}
+    zero_error = errors[-1][0] - errors[-1][1] / slope
+    return {"hold": hold, "slope": slope, "zero_error": zero_error, "error": error, "offset": offset,
+            "runs": len(misses)}
 
 
 def settle(workdir, header, netlist, band, vctrl, hold, report):

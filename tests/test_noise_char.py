@@ -552,83 +552,110 @@ def test_window_mean_of_a_known_ramp():
         noise_char.window_mean(t, np.full(t.size, np.nan), 4e-9)
 
 
-def fake_search(rest, offset, transconductance=2e-6):
-    # amp_ctrl pulls no current where the detector error equals its offset, and the error falls
-    # 1.5 V per volt of hold.
+def fake_amp_ctrl(monkeypatch, rest, offset, error_slope=-1.5, offset_slope=0.0):
+    # The detector error moves error_slope V per volt of hold and equals amp_ctrl's offset at rest;
+    # the offset may move with the hold as well.
     runs = []
 
     def search(workdir, header, netlist, band, vctrl, hold, count):
-        error = offset - 1.5 * (hold - rest)
         runs.append(hold)
-        return transconductance * (error - offset), error
-    return search, runs
+        return offset + offset_slope * (hold - rest) + error_slope * (hold - rest)
 
-
-@pytest.mark.parametrize("rest, offset, start", [(0.55, -0.006, 0.6), (0.39, -0.015, 0.3), (0.45, 0.01, 0.45)])
-def test_rest_hold_finds_zero_current_not_zero_error(monkeypatch, tmp_path, rest, offset, start):
-    search, runs = fake_search(rest, offset)
     monkeypatch.setattr(noise_char, "search_run", search)
+    monkeypatch.setattr(noise_char, "offset_run", lambda w, h, n, b, v, hold, c: offset + offset_slope * (hold - rest))
+    return runs
+
+
+@pytest.mark.parametrize("rest, offset, start, error_slope", [(0.55, -0.006, 0.6, -1.5), (0.39, -0.015, 0.3, -1.5),
+                                                              (0.52, 0.001, 0.587, 0.6), (0.45, 0.002, 0.40, 0.6)])
+def test_rest_hold_finds_the_offset_not_zero_error(monkeypatch, tmp_path, rest, offset, start, error_slope):
+    runs = fake_amp_ctrl(monkeypatch, rest, offset, error_slope)
     found = noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 4, 0.6, start, print)
     print(f"rest at {found['hold']:.4f} V after {len(runs)} runs, zero error at {found['zero_error']:.4f} V")
     assert found["hold"] == pytest.approx(rest, abs=1e-4)
-    assert found["zero_error"] == pytest.approx(rest + offset / 1.5, abs=1e-6)
-    assert found["slope"] == pytest.approx(-1.5 * 2e-6)
+    assert found["zero_error"] == pytest.approx(rest - offset / error_slope, abs=1e-6)
+    assert found["slope"] == pytest.approx(error_slope)
+    assert found["offset"] == pytest.approx(offset)
     assert len(runs) <= 4
 
 
-def saturating_search(rest, runs):
-    # The detector error rises 0.6 V per volt of hold, the integrator saturates at 17.5 nA beyond
-    # 3 mV of error, and its current fades to nothing at the top of its output range.
-    def search(workdir, header, netlist, band, vctrl, hold, count):
-        runs.append(hold)
-        error = 0.6 * (hold - rest) + 0.001
-        current = -17.5e-9 * math.tanh((error - 0.001) / 0.003)
-        return current * min(1.0, max(0.0, (0.75 - hold) / 0.1)), error
-    return search
-
-
-@pytest.mark.parametrize("start", [0.587, 0.40, 0.70])
-def test_rest_hold_through_a_saturated_integrator(monkeypatch, tmp_path, start):
-    runs = []
-    monkeypatch.setattr(noise_char, "search_run", saturating_search(0.52, runs))
-    found = noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 4, 0.6, start, print)
-    print([round(h, 4) for h in runs])
-    assert found["hold"] == pytest.approx(0.52, abs=0.5e-3)
-    assert found["zero_error"] == pytest.approx(0.52 - 0.001 / 0.6, abs=1e-4)
+def test_rest_hold_follows_an_offset_that_moves(monkeypatch, tmp_path):
+    fake_amp_ctrl(monkeypatch, 0.5, 0.003, 0.6, offset_slope=0.05)
+    found = noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 0.58, print)
+    assert found["hold"] == pytest.approx(0.5, abs=1e-4)
 
 
 def test_rest_hold_takes_a_given_slope(monkeypatch, tmp_path):
-    # a slow integrator's current is nanoamperes; with its slope given, one run is enough near rest
-    search, runs = fake_search(0.40, -0.01, 3e-9)
-    monkeypatch.setattr(noise_char, "search_run", search)
-    found = noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 5, 0.6, 0.4003, print, slope=-4.5e-9)
+    runs = fake_amp_ctrl(monkeypatch, 0.40, -0.01, 0.6)
+    found = noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 5, 0.6, 0.4003, print, slope=0.6)
     assert runs == [0.4003]
     assert found["hold"] == pytest.approx(0.40, abs=1e-6)
 
 
 def test_rest_hold_fails_without_a_rest_point(monkeypatch, tmp_path):
-    monkeypatch.setattr(noise_char, "search_run", lambda *args: (2e-6, 0.05))
+    monkeypatch.setattr(noise_char, "search_run", lambda *args: 0.05)
+    monkeypatch.setattr(noise_char, "offset_run", lambda *args: 0.0)
     with pytest.raises(MeasureError, match="no rest point"):
         noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 0.6, print)
 
 
-def test_search_run_holds_the_output_and_reads_its_current(monkeypatch, tmp_path):
+@pytest.mark.parametrize("order", [1, -1])
+def test_zero_current_error_in_both_orders(order):
+    error = np.linspace(-0.03, 0.03, 121)
+    current = -2e-8 * np.tanh((error - 0.0012) / 0.004)
+    assert noise_char.zero_current_error(error[::order], current[::order]) == pytest.approx(0.0012, abs=2e-5)
+    assert noise_char.zero_current_error(error[::order], -current[::order]) == pytest.approx(0.0012, abs=2e-5)
+
+
+@pytest.mark.parametrize("case", ["none", "two", "nan", "short"])
+def test_zero_current_error_refuses_bad_sweeps(case):
+    error = np.linspace(-0.03, 0.03, 121)
+    current = -2e-8 * np.tanh((error - 0.0012) / 0.004)
+    if case == "none":
+        current = np.abs(current) + 1e-9
+    elif case == "two":
+        current = 1e-8 * np.cos(error / 0.006)
+    elif case == "nan":
+        current[5] = np.nan
+    else:
+        error, current = error[:2], current[:2]
+    with pytest.raises(MeasureError):
+        noise_char.zero_current_error(error, current)
+
+
+def test_search_run_holds_the_output_and_reads_the_error(monkeypatch, tmp_path):
     decks = []
 
     def run(folder, name, text):
+        os.makedirs(folder, exist_ok=True)
         decks.append(text)
         t = np.arange(0, 8e-9, 2.5e-12)
-        rows = np.column_stack([t, 1.2 + 0 * t, 1.2 + 0 * t, np.where(t > 3.9e-9, -3e-9, 1e-6), 0.71 + 0 * t,
-                                0.70 + 0 * t])
+        rows = np.column_stack([t, 1.2 + 0 * t, 1.2 + 0 * t, np.where(t > 3.9e-9, 0.71, 0.9), 0.70 + 0 * t])
         with open(os.path.join(folder, "search.txt"), "w") as handle:
-            handle.write("time v(outp) v(outn) i(vhold) v(xamp.vpk) v(xamp.vrep)\n")
+            handle.write("time v(outp) v(outn) v(xamp.vpk) v(xamp.vrep)\n")
             handle.write("\n".join(" ".join(f"{x:.9g}" for x in row) for row in rows) + "\n")
-    monkeypatch.setattr(noise_char, "run_deck", lambda folder, name, text: (os.makedirs(folder, exist_ok=True),
-                                                                           run(folder, name, text)))
-    current, error = noise_char.search_run(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 0.5, 0)
+    monkeypatch.setattr(noise_char, "run_deck", run)
+    error = noise_char.search_run(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 0.5, 0)
     assert "vhold nhold 0 dc 0.500000" in decks[0]
-    assert current == pytest.approx(-3e-9, rel=0.01)
-    assert error == pytest.approx(0.01, rel=1e-6)
+    assert error == pytest.approx(0.01, rel=1e-3)
+
+
+def test_offset_run_sweeps_the_detector(monkeypatch, tmp_path):
+    decks = []
+
+    def run(folder, name, text):
+        os.makedirs(folder, exist_ok=True)
+        decks.append(text)
+        vpk = np.arange(0.45, 0.51, 0.0005)
+        rows = np.column_stack([vpk, vpk, 0.48 + 0 * vpk, -2e-8 * np.tanh((vpk - 0.4815) / 0.004)])
+        with open(os.path.join(folder, "offset.txt"), "w") as handle:
+            handle.write("v-sweep v(xamp.vpk) v(xamp.vrep) i(vhold)\n")
+            handle.write("\n".join(" ".join(f"{x:.9g}" for x in row) for row in rows) + "\n")
+    monkeypatch.setattr(noise_char, "run_deck", run)
+    offset = noise_char.offset_run(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 0.5, 0)
+    assert offset == pytest.approx(0.0015, abs=2e-5)
+    assert "Vforcepk xamp.vpk 0 dc 0" in decks[0]
+    assert "dc Vforcepk $&start $&stop 0.0005" in decks[0]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -752,8 +779,7 @@ def test_rest_point_searches_again_in_the_chosen_band(monkeypatch, tmp_path):
 
     def search(workdir, header, netlist, band, vctrl, hold, count):
         searches.append((band, hold))
-        error = -0.005 - 1.5 * (hold - rests[band])
-        return 2e-6 * (error + 0.005), error
+        return -0.005 - 1.5 * (hold - rests[band])
 
     def quick(workdir, header, netlist, band, vctrl, state, hold, tag=""):
         return {4: 8.06e9, 3: 7.97e9, 2: 7.88e9}[band], None
@@ -762,6 +788,7 @@ def test_rest_point_searches_again_in_the_chosen_band(monkeypatch, tmp_path):
         settled.append((band, round(hold, 4)))
         return {"band": band, "hold": hold}
     monkeypatch.setattr(noise_char, "search_run", search)
+    monkeypatch.setattr(noise_char, "offset_run", lambda *args: -0.005)
     monkeypatch.setattr(noise_char, "quick_band", quick)
     monkeypatch.setattr(noise_char, "settle", settle)
     band, frequencies, rest, record = noise_char.rest_point(str(tmp_path), "h.spice", "n.spice", 1.2, 0.6, print)
