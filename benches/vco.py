@@ -22,6 +22,14 @@ def progress(text):
     print(text.replace("=", ":"), flush=True)
 
 
+def largest(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to judge")
+    return max(values, key=abs)
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -89,6 +97,15 @@ def main():
         "core_current_ma": centre["core_current"] * 1e3,
         "amp_ctrl_current_ma": centre["amp_current"] * 1e3,
         "vco_power_mw": (centre["core_current"] + centre["amp_current"]) * vdd * 1e3,
+        # DC current that the oscillator pushes into vctrl, over every point, and over the bands at each
+        # temperature end; the varactors' conducted part alone; the drop that the gate current causes on
+        # the gate bias path
+        "vctrl_current_ua": largest(r["vctrl_current"] for r in settled) * 1e6,
+        "vctrl_current_cold_ua": largest(r["vctrl_current"] for r in ends[COLD_C]) * 1e6,
+        "vctrl_current_hot_ua": largest(r["vctrl_current"] for r in ends[HOT_C]) * 1e6,
+        "vctrl_conduction_na": largest(r["vctrl_conduction"] for r in settled) * 1e9,
+        "gate_current_na": largest(r["gate_current"] for r in settled) * 1e9,
+        "gate_bias_drop_mv": largest(r["gate_bias_drop"] for r in settled) * 1e3,
     }
     for band in range(BANDS):
         figures[f"band{band}_vlo_ghz"] = f_low[band] / 1e9

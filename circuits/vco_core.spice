@@ -20,8 +20,8 @@ XCF outp outn cap_cmim w=5.23u l=5.23u ; 41 fF, trims the band centre for the vc
 * varactor, gates coupled to the tank
 XCVP outp vgp cap_cmim w=26.8u l=26.8u ; 1.1 pF, keeps most of the tank swing on the varactor gate
 XCVN outn vgn cap_cmim w=26.8u l=26.8u ; matches XCVP
-XRVP vgb vgp vss rppd w=1u l=15.3u ; 4 kohm, low for noise yet about 20x the coil's parallel loss
-XRVN vgb vgn vss rppd w=1u l=15.3u ; matches XRVP
+XRVP vgb vgp vss rppd w=1u l=7.5u ; 2 kohm, low for noise yet about 10x the coil's parallel loss
+XRVN vgb vgn vss rppd w=1u l=7.5u ; matches XRVP
 XMVP vctrl vgp vctrl vss sg13_lv_nmos w=96u l=0.25u ng=48 rfmode=1 ; 720 MHz/V or more from vmid to either window end on band 0
 XMVN vctrl vgn vctrl vss sg13_lv_nmos w=96u l=0.25u ng=48 rfmode=1 ; matches XMVP
 
@@ -30,8 +30,9 @@ XRRS vdd vgr vss rppd w=1u l=18u ; 4.7 kohm, about 55 uA into the replica
 XMR vgr vgr vrs vss sg13_lv_nmos w=48u l=0.25u ng=24 rfmode=1 ; one varactor at the same bulk bias
 XRRT vdd vrs vss rppd w=1u l=8.7u ; 2.3 kohm, vrs near 0.52 vdd with XRRB
 XRRB vrs vss vss rppd w=1u l=8.3u ; 2.2 kohm, centres the varactor's steep part on vmid, 1.1 kohm source impedance
-XRRF vgr vgb vss rppd w=2u l=11.5u ; 1.5 kohm, kept low because its own noise passes below the pole
-XCRG vgb vss cap_cmim w=63u l=63u ; 6 pF, 18 MHz pole with XRRF, holds vgb against the 2f ripple
+XRRF vgr vgb vss rhigh w=0.5u l=112u ; 330 kohm (216 to 528 over corners and temperature), carries only the varactors' gate current of 2 nA at most, under 1 mV
+XCRG vss vgb vss vss sg13_hv_nmos w=1200u l=4u ng=60 ; 20 pF of thick oxide in inversion, no gate current, pole 15 to 34 kHz with XRRF; short channel for little noise of its own
+XCRH vgb vss cap_cmim w=25.8u l=25.8u ; 1 pF, holds vgb against the 2f ripple
 XCRS vrs vss cap_cmim w=26u l=26u ; 1 pF, same for vrs
 
 * band bank, a set bit removes its capacitor, so code 0 is the lowest band

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from healq.corner import control_window, header_at_temp, header_vdd
-from healq.measure import MeasureError, frequency as rising_frequency, read_points, read_wrdata, write_spiceinit
+from healq.measure import MeasureError, crossings, frequency as rising_frequency, read_points, read_wrdata, write_spiceinit
 
 __all__ = [
     "MeasureError", "write_spiceinit", "control_window", "header_vdd", "header_temp", "bench_deck", "check_settled",
@@ -19,6 +19,8 @@ __all__ = [
     "largest_step_near", "window_slopes", "smallest_slope", "worst_amplitude", "settling_time",
     "enable_run", "first_control", "predict_control", "track_points", "bias_currents",
 ]
+__all__ += ["quiet_point", "read_quiet", "whole_periods", "period_mean", "gate_start_error", "gate_presets",
+            "next_gates", "predict_gates", "point_report"]
 
 BANDS = 8
 STOP_S = 5e-9
@@ -52,8 +54,40 @@ FIRST_GUESS_PER_VDD = 2.9
 DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "vco.spice")
 BIAS_DECK = os.path.join(os.path.dirname(DECK), "vco_bias.spice")
 BIAS_OUTPUTS = ("ivco", "ivbuf", "iq1", "iq2")
+# Varactor gate bias. The gate resistors hang from BIAS_NODE, whose filter is far too slow to settle in a run,
+# so every run presets it and both gates. The kit's model reports each varactor's conduction currents as
+# operating-point values: ige into the gate, ise and ide into the source and drain, all on vctrl. Their means
+# are the DC currents without the charge that the varactors store and give back over the run.
+CORE = "xcore"
+BIAS_NODE = f"{CORE}.vgb"
+GATE_NODES = (f"{CORE}.vgp", f"{CORE}.vgn")
+VARACTORS = (f"{CORE}.xmvp", f"{CORE}.xmvn")
+KIT_DEVICE = "nsg13_lv_nmos"
+GATE_CURRENTS = [f"@n.{name}.{KIT_DEVICE}[ige]" for name in VARACTORS]
+CHANNEL_CURRENTS = [f"@n.{name}.{KIT_DEVICE}[{part}]" for name in VARACTORS for part in ("ise", "ide")]
 VECTORS = ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)", "i(vamp)",
-           "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)"]
+           "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)", "i(vctrl)", f"v({BIAS_NODE})",
+           f"v({GATE_NODES[0]})", f"v({GATE_NODES[1]})"] + GATE_CURRENTS + CHANNEL_CURRENTS
+# The bias node's DC resistance is read from two operating points, the second with this current drawn.
+TEST_CURRENT_A = 1e-7
+# A kicked start moves each gate's mean away from the bias node: the kick leaves part of itself on the
+# coupling capacitor, and the swing that builds up shifts the mean of the varactor's nonlinear charge. The
+# gates settle through their resistors in about 2.5 ns, pulling charge through the varactors' source and
+# drain, which shows as current into vctrl. Each run therefore starts the gates off the bias node by
+# offsets that the runs before it learnt. A first run takes these, near where runs at every corner settled.
+# The bias node also takes a small step as the swing builds up, which its filter would take microseconds to
+# recover from, so its preset carries the step that the runs before it saw as well.
+GATE_START = {"offsets": (0.048, -0.029), "current": 0.0, "step": 0.0}
+# The early window, from which a run's offset error is extrapolated to the start of the swing
+GATE_EARLY_S = 1e-9
+GATE_SWING_S = 0.5e-9
+GATE_RATIO_MAX = 8.0
+# A run counts as settled when each gate's mean in the settled window is within GATE_TOLERANCE_V of the
+# bias node (under about 40 nA of settling current into vctrl), and the bias node's mean lies within
+# DROP_TOLERANCE_V of its loaded value, the quiet value less the run's own gate current times the node's
+# DC resistance.
+GATE_TOLERANCE_V = 0.5e-3
+DROP_TOLERANCE_V = 0.3e-3
 
 
 # deck
@@ -92,18 +126,22 @@ def bias_params(bias):
     return " ".join(f"{name}_a={bias[name]:.6e}" for name in BIAS_OUTPUTS)
 
 
-def bench_deck(header, netlist, band, vctrl, bias, vc=None, stop=STOP_S, max_step=MAX_STEP_S):
+def bench_deck(header, netlist, band, vctrl, bias, vc=None, stop=STOP_S, max_step=MAX_STEP_S, presets=None):
     """Wrapper around benches/vco.spice with bias_gen's output currents from bias_currents.
 
     With vc given, amp_ctrl starts enabled with its capacitor at vc and the tank kicked to about
-    its regulated swing. Without it, amp_ctrl is enabled at ENABLE_AT_S from rest and only the
-    tank's difference and the amplifier output are written.
+    its regulated swing, and presets (node to volts) start the varactor bias nodes. Without it,
+    amp_ctrl is enabled at ENABLE_AT_S from rest and only the tank's difference and the amplifier
+    output are written.
     """
     if not 0 <= band < BANDS:
         raise MeasureError(f"band {band} outside 0..{BANDS - 1}")
     currents = bias_params(bias)
     bits = [(band >> k) & 1 for k in range(3)]
+    save = ""
     if vc is None:
+        if presets:
+            raise MeasureError("a run from rest takes no presets")
         start = "0"
         initial = ""
         vectors = "v(outp)-v(outn) v(xamp.vc)"
@@ -111,7 +149,12 @@ def bench_deck(header, netlist, band, vctrl, bias, vc=None, stop=STOP_S, max_ste
         start = "1"
         initial = (f".ic v(outp)={{vdd+{KICK_V / 2:g}}} v(outn)={{vdd-{KICK_V / 2:g}}} "
                    f"v(xamp.vc)={vc:.6f}\n")
+        for node, value in (presets or {}).items():
+            if not (isinstance(value, float) and math.isfinite(value) and 0 < value < 2):
+                raise MeasureError(f"preset of {node} at {value} V is implausible")
+            initial += f".ic v({node})={value:.6f}\n"
         vectors = " ".join(VECTORS)
+        save = f"save all {' '.join(GATE_CURRENTS + CHANNEL_CURRENTS)}\n"
     return f"""oscillator bench, band {band} at {vctrl:.4f} V
 .include {header}
 .include {netlist}
@@ -122,7 +165,7 @@ def bench_deck(header, netlist, band, vctrl, bias, vc=None, stop=STOP_S, max_ste
 .control
 set wr_singlescale
 set wr_vecnames
-tran {max_step:g} {stop:g} 0 {max_step:g}
+{save}tran {max_step:g} {stop:g} 0 {max_step:g}
 wrdata wave.txt {vectors}
 quit
 .endc
@@ -187,6 +230,63 @@ def bias_currents(workdir, header, netlist):
         return dict(_bias_found[key])
 
 
+def quiet_deck(header, netlist, vctrl, bias):
+    """Two operating points of benches/vco.spice with the tank quiet: the gate bias node as it is, and
+    with TEST_CURRENT_A drawn from it."""
+    return f"""oscillator bench quiet point at {vctrl:.4f} V
+.include {header}
+.include {netlist}
+.param ctrl_v={vctrl:.6f} bit0=0 bit1=0 bit2=0 en_start=1
+.param {bias_params(bias)}
+.include {DECK}
+Itest_bias {BIAS_NODE} 0 DC 0
+.control
+op
+echo "point quiet $&v({BIAS_NODE})"
+alter Itest_bias dc = {TEST_CURRENT_A:g}
+op
+echo "point loaded $&v({BIAS_NODE})"
+quit
+.endc
+.end
+"""
+
+
+def read_quiet(log_text):
+    """Gate bias node with the tank quiet, in volts, and its DC resistance, in ohms, from quiet_deck's log."""
+    found = read_points(log_text)
+    if set(found) != {"quiet", "loaded"}:
+        raise MeasureError(f"quiet point lines {sorted(found)} are not quiet and loaded")
+    resistance = (found["quiet"] - found["loaded"]) / TEST_CURRENT_A
+    if not (0 < found["quiet"] < 2 and 0 <= resistance < 1e9):
+        raise MeasureError(f"gate bias node at {found['quiet']} V with {resistance} ohm is implausible")
+    return {"vgb": found["quiet"], "resistance": resistance}
+
+
+_quiet_found = {}
+
+
+def quiet_point(workdir, header, netlist, vctrl, bias):
+    """Gate bias node with the tank quiet and its DC resistance, once for each header text and vctrl."""
+    with open(header) as handle:
+        key = (handle.read(), os.path.abspath(netlist), round(vctrl, 6))
+    with _bias_lock:
+        if key not in _quiet_found:
+            folder = os.path.join(workdir, "quiet")
+            os.makedirs(folder, exist_ok=True)
+            write_spiceinit(folder)
+            with open(os.path.join(folder, "quiet.spice"), "w") as handle:
+                handle.write(quiet_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl, bias))
+            with open(os.path.join(folder, "ngspice.log"), "w") as log:
+                done = subprocess.run(["ngspice", "-b", "quiet.spice"], cwd=folder, stdout=log,
+                                      stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+            if done.returncode != 0:
+                raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode})")
+            with open(os.path.join(folder, "ngspice.log")) as handle:
+                _quiet_found[key] = read_quiet(handle.read())
+        return dict(_quiet_found[key])
+
+
 def _run_deck(workdir, deck, names, stop):
     """Run one deck in workdir and read its waveforms."""
     os.makedirs(workdir, exist_ok=True)
@@ -248,8 +348,77 @@ def check_settled(t, vp, vn, start, span=DRIFT_SPAN_S, limit=DRIFT_LIMIT):
     return differential_peak(t, vp, vn, t[-1] - span)
 
 
-def measure_run(data, start=SETTLE_S):
-    """Figures of one settled-state run from its waveforms (names as in VECTORS)."""
+def whole_periods(t, diff, start):
+    """First and last rising zero crossing of diff at or after start, or None with fewer than two.
+
+    A mean over whole periods of the tank is free of the large ripple that the tank's capacitive
+    currents carry, which a mean over an arbitrary window keeps as an error of up to a charge swing
+    over the window.
+    """
+    edges = crossings(t, diff, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        return None
+    return float(edges[0]), float(edges[-1])
+
+
+def period_mean(t, y, span):
+    """Mean of y over span (a, b), trapezoidal, with y interpolated at both ends."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    a, b = span
+    if t.ndim != 1 or t.shape != y.shape:
+        raise MeasureError("time and waveform differ in shape")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("non-finite samples")
+    if not t[0] <= a < b <= t[-1]:
+        raise MeasureError(f"span {a:g} to {b:g} s lies outside the run")
+    inside = (t > a) & (t < b)
+    times = np.concatenate(([a], t[inside], [b]))
+    values = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+    return float(np.trapezoid(values, times) / (b - a))
+
+
+def gate_start_error(early, settled, early_time, settled_time, swing_time=GATE_SWING_S, ratio_max=GATE_RATIO_MAX):
+    """A gate's offset error at the start of the swing, from its mean errors early and settled.
+
+    The gate settles exponentially through its resistor, so two errors of the same sign that shrink give
+    the time constant, and the early error is extrapolated back to swing_time, with the ratio of the two
+    errors capped at ratio_max. An error of the same sign that grows, as where the amplitude still drifts,
+    stands as the settled one, and one that changes sign as the early one.
+    """
+    for value in (early, settled, early_time, settled_time):
+        if not math.isfinite(value):
+            raise MeasureError("non-finite gate error")
+    if not swing_time <= early_time < settled_time:
+        raise MeasureError("the early window must lie between the swing's start and the settled window")
+    if early * settled > 0 and abs(early) > abs(settled):
+        ratio = min(early / settled, ratio_max)
+        return early * ratio ** ((early_time - swing_time) / (settled_time - early_time))
+    if early * settled > 0:
+        return settled
+    return early
+
+
+def measure_run(data, start=SETTLE_S, quiet=None):
+    """Figures of one settled-state run from its waveforms (names as in VECTORS).
+
+    vctrl_current is the mean of i(vctrl) over whole tank periods after start, positive when the
+    oscillator pushes current into vctrl. It holds, besides the DC current, the charge that the
+    varactors take or give back while the amplitude or the gates still move. vctrl_conduction is the
+    varactors' mean conduction current out of their sources and drains into vctrl, the DC part alone.
+    gate_current is their mean conduction current into the gates, which flows in through the gate
+    bias path.
+
+    gate_bias_drop is the gate bias node's value with the tank quiet (quiet, from an operating point of
+    the same deck, or else the run's first sample) less its mean over the same periods. A path of
+    resistance R that carries the gate current I shows I*R: a fast node falls by that much within the
+    run, and a slow one is preset at its loaded value (gate_presets). gate_error is each gate's mean
+    less the bias node's, and gate_offset_error each gate's offset error at the start of the swing.
+    """
+    missing = [name for name in VECTORS if name not in data]
+    if missing or "time" not in data:
+        raise MeasureError(f"the run lacks {', '.join(missing) or 'time'}")
     t = data["time"]
     window = t >= start
     if np.count_nonzero(window) < 10:
@@ -260,6 +429,20 @@ def measure_run(data, start=SETTLE_S):
         return float(np.trapezoid(data[name][window], t[window]) / duration)
 
     amplitude = differential_peak(t, data["v(outp)"], data["v(outn)"], start)
+    diff = data["v(outp)"] - data["v(outn)"]
+    span = whole_periods(t, diff, start) or (float(t[window][0]), float(t[-1]))
+    bias_mean = period_mean(t, data[f"v({BIAS_NODE})"], span)
+    if quiet is None:
+        quiet = float(data[f"v({BIAS_NODE})"][0])
+    gate_error = [period_mean(t, data[f"v({node})"], span) - bias_mean for node in GATE_NODES]
+    early = whole_periods(t[t <= start], diff[t <= start], GATE_EARLY_S)
+    if early is None:
+        offset_error = list(gate_error)
+    else:
+        early_bias = period_mean(t, data[f"v({BIAS_NODE})"], early)
+        offset_error = [gate_start_error(period_mean(t, data[f"v({node})"], early) - early_bias, settled,
+                                         sum(early) / 2, sum(span) / 2)
+                        for node, settled in zip(GATE_NODES, gate_error)]
     result = {
         "tank_amplitude": amplitude,
         "buffer_amplitude": differential_peak(t, data["v(bufp)"], data["v(bufn)"], start),
@@ -267,13 +450,42 @@ def measure_run(data, start=SETTLE_S):
         "amp_current": -mean("i(vamp)"),
         "error": mean("v(xamp.vpk)") - mean("v(xamp.vrep)"),
         "vc": float(data["v(xamp.vc)"][-1]),
+        "vctrl_current": period_mean(t, data["i(vctrl)"], span),
+        "vctrl_conduction": -period_mean(t, sum(data[name] for name in CHANNEL_CURRENTS), span),
+        "gate_current": period_mean(t, sum(data[name] for name in GATE_CURRENTS), span),
+        "gate_bias_drop": quiet - bias_mean,
+        "gate_error": gate_error,
+        "gate_offset_error": offset_error,
         "frequency": None,
         "drift": None,
     }
     if amplitude >= MIN_AMPLITUDE_V:
-        result["frequency"] = rising_frequency(t, data["v(outp)"] - data["v(outn)"], 0.0, start)
+        result["frequency"] = rising_frequency(t, diff, 0.0, start)
         result["drift"] = amplitude_drift(t, data["v(outp)"], data["v(outn)"], start)
     return result
+
+
+def gate_presets(quiet, gates, prefix=""):
+    """.ic values of the gate bias node, at its loaded value plus the start-up step, and of both gates,
+    from a gate state; prefix names the oscillator's parent instance in a larger deck (such as "xtop.")."""
+    node = quiet["vgb"] - gates["current"] * quiet["resistance"] + gates["step"]
+    presets = {prefix + BIAS_NODE: node}
+    for gate, offset in zip(GATE_NODES, gates["offsets"]):
+        presets[prefix + gate] = node + offset
+    return presets
+
+
+def next_gates(gates, result, quiet):
+    """The gate state that the next run should start from, and whether this run's gates had settled.
+
+    quiet is the quiet_point of the run. The bias node's error is its mean in the run less its loaded
+    value, the quiet value less the run's gate current times the node's DC resistance.
+    """
+    offsets = tuple(offset - error for offset, error in zip(gates["offsets"], result["gate_offset_error"]))
+    loaded = quiet["vgb"] - result["gate_current"] * quiet["resistance"]
+    miss = (quiet["vgb"] - result["gate_bias_drop"]) - loaded
+    settled = max(abs(error) for error in result["gate_error"]) <= GATE_TOLERANCE_V and abs(miss) <= DROP_TOLERANCE_V
+    return {"offsets": offsets, "current": result["gate_current"], "step": gates["step"] - miss}, settled
 
 
 # amplitude loop equilibrium
@@ -307,37 +519,54 @@ def next_control(history, assumed_slope=ASSUMED_SLOPE, max_step=MAX_VC_STEP_V):
 
 
 def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, stop=STOP_S, settle=SETTLE_S,
-             max_step=MAX_STEP_S):
-    """One run from the amplifier output vc; returns the figures of measure_run."""
+             max_step=MAX_STEP_S, gates=None):
+    """One run from the amplifier output vc and a gate state (GATE_START without one); returns the
+    figures of measure_run, the gate state for the next run and whether the gates had settled."""
     os.makedirs(workdir, exist_ok=True)
     vdd = header_vdd(header)
     if vc is None:
         vc = vdd - FIRST_VC_BELOW_VDD_V
+    if gates is None:
+        gates = GATE_START
     header = _header_at(workdir, os.path.abspath(header), temp)
     bias = bias_currents(workdir, header, netlist)
-    deck = bench_deck(os.path.abspath(header), os.path.abspath(netlist), band, vctrl, bias, vc, stop, max_step)
-    result = measure_run(_run_deck(workdir, deck, VECTORS, stop), settle)
+    quiet = quiet_point(workdir, header, netlist, vctrl, bias)
+    presets = gate_presets(quiet, gates)
+    deck = bench_deck(os.path.abspath(header), os.path.abspath(netlist), band, vctrl, bias, vc, stop, max_step,
+                      presets)
+    result = measure_run(_run_deck(workdir, deck, VECTORS, stop), settle, quiet["vgb"])
     result["start_vc"] = vc
+    result["gate_preset"] = presets[BIAS_NODE]
+    result["gates"], result["gate_settled"] = next_gates(gates, result, quiet)
     return result
 
 
 def settle_point(workdir, header, netlist, band, vctrl, temp=None, vc=None, slope=None, runs=SEARCH_RUNS,
-                 timing=(STOP_S, SETTLE_S, MAX_STEP_S)):
+                 timing=(STOP_S, SETTLE_S, MAX_STEP_S), gates=None):
     """Search the amplifier output at which amp_ctrl holds still, and measure the point there.
 
-    timing is the (stop, settle, max_step) of every run.
+    timing is the (stop, settle, max_step) of every run. Each run starts the varactor gates from the
+    gate state that the run before left (gates for the first), and a run is accepted only once its gates
+    had settled too. A run repeated for the gates alone keeps its amplifier output.
     """
     history = []
     result = None
+    amp_settled = False
     for count in range(runs):
-        if history:
+        if history and not amp_settled:
             vc = next_control(history, slope if slope is not None and len(history) == 1 else ASSUMED_SLOPE)
-        result = simulate(os.path.join(workdir, f"run{count}"), header, netlist, band, vctrl, temp, vc, *timing)
+        result = simulate(os.path.join(workdir, f"run{count}"), header, netlist, band, vctrl, temp, vc, *timing,
+                          gates=gates)
         vc = result["start_vc"]
+        gates = result.get("gates", gates)
         history.append((vc, result["error"]))
-        if abs(result["error"]) <= ERROR_TOLERANCE_V and result["frequency"] is not None:
+        amp_settled = abs(result["error"]) <= ERROR_TOLERANCE_V and result["frequency"] is not None
+        if amp_settled and result.get("gate_settled", True):
             break
     else:
+        if amp_settled:
+            raise MeasureError(f"{workdir}: the varactor gates did not settle in {runs} runs (gate errors "
+                               f"{', '.join(f'{e * 1e3:+.2f}' for e in result['gate_error'])} mV)")
         raise MeasureError(f"{workdir}: amp_ctrl did not settle in {runs} runs "
                            f"(last error {result['error'] * 1e3:.1f} mV at vc {vc:.4f} V)")
     if result["tank_amplitude"] < MIN_AMPLITUDE_V:
@@ -373,17 +602,16 @@ def run_points(workdir, header, netlist, points, workers=WORKERS, report=None, s
 
     def one(key, seed):
         band, temp = key
-        vc, slope = seed if seed else (None, None)
+        vc, slope, gates = (tuple(seed) + (None,))[:3] if seed else (None, None, None)
         for index in groups[key]:
             vctrl = points[index][1]
             folder = os.path.join(workdir, f"b{band}_v{vctrl * 1000:.0f}_{_tag(temp)}")
-            result = settle_point(folder, header, netlist, band, vctrl, temp, vc, slope, timing=timing)
-            vc, slope = result["start_vc"], result["slope"]
+            result = settle_point(folder, header, netlist, band, vctrl, temp, vc, slope, timing=timing, gates=gates)
+            vc, slope, gates = result["start_vc"], result["slope"], result.get("gates")
             results[index] = result
             if report:
-                report(f"band {band} vctrl {vctrl:.4f} V {_tag(temp)}: {result['frequency'] / 1e9:.4f} GHz, "
-                       f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
-        return vc, slope
+                report(point_report(band, vctrl, temp, result))
+        return vc, slope, gates
 
     keys = list(groups)
     if start is None and keys:
@@ -391,6 +619,27 @@ def run_points(workdir, header, netlist, points, workers=WORKERS, report=None, s
     with ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(lambda key: one(key, start), keys))
     return results
+
+
+def point_report(band, vctrl, temp, result):
+    """One progress line for a settled point."""
+    line = (f"band {band} vctrl {vctrl:.4f} V {_tag(temp)}: {result['frequency'] / 1e9:.4f} GHz, "
+            f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
+    if "vctrl_current" in result:
+        line += (f", {result['vctrl_current'] * 1e9:+.1f} nA into vctrl "
+                 f"({result['vctrl_conduction'] * 1e9:+.2f} conducted), gate {result['gate_current'] * 1e9:.2f} nA, "
+                 f"drop {result['gate_bias_drop'] * 1e3:.3f} mV")
+    return line
+
+
+def predict_gates(gate_states, vctrl, temp, latest):
+    """Gate state for a point: the latest point's at the same control voltage and temperature, then at the
+    same control voltage, then at the same temperature, then the latest of all."""
+    for match in (lambda v, t: v == vctrl and t == temp, lambda v, t: v == vctrl, lambda v, t: t == temp):
+        found = [state for (v, t), state in gate_states.items() if match(v, t)]
+        if found:
+            return found[-1]
+    return latest
 
 
 def first_control(vdd):
@@ -471,23 +720,27 @@ def track_points(workdir, header, netlist, points, report=None, vc=None, timing=
         vc = first_control(header_vdd(header))
     settled = {}
     slopes = {}
+    gate_states = {}
     latest = TRACK_SLOPE
+    latest_gates = None
     results = []
     for band, vctrl, temp in points:
         start = predict_control(settled, (band, vctrl, temp), vc)
         folder = os.path.join(workdir, f"b{band}_v{vctrl * 1000:.0f}_{_tag(temp)}")
         result = settle_point(folder, header, netlist, band, vctrl, temp, start, slopes.get((vctrl, temp), latest),
-                              TRACK_RUNS, timing)
+                              TRACK_RUNS, timing, gates=predict_gates(gate_states, vctrl, temp, latest_gates))
         if result["slope"] is not None:
             slopes[(vctrl, temp)] = latest = result["slope"]
+        if result.get("gates") is not None:
+            gate_states.pop((vctrl, temp), None)
+            gate_states[(vctrl, temp)] = latest_gates = result["gates"]
 
         # Keep the rest point that the accepted run's error points to, not the run's own start,
         # because the next point's first guess is then closer by up to the 2 mV tolerance.
         settled[(band, vctrl, temp)] = rest_control(result["start_vc"], result["error"], latest)
         results.append(result)
         if report:
-            report(f"band {band} vctrl {vctrl:.4f} V {_tag(temp)}: {result['frequency'] / 1e9:.4f} GHz, "
-                   f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
+            report(point_report(band, vctrl, temp, result))
     return results
 
 

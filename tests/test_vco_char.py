@@ -199,16 +199,32 @@ def test_drift_has_sign_and_size():
         vco_char.amplitude_drift(t, vp[:-1], vn[:-1], 3e-9)
 
 
-def run_data(amplitude=0.8, vpk=0.70, vrep=0.69, stop=6e-9):
+def run_data(amplitude=0.8, vpk=0.70, vrep=0.69, stop=6e-9, into_vctrl=0.0, ripple=2e-3, vgb=1.0, gate=0.0,
+             conducted=0.0, offsets=(0.0, 0.0)):
+    """A settled run. vctrl carries into_vctrl (A) under a 16 GHz ripple of ripple (A) peak, the gate bias node
+    sits at vgb with a 16 GHz ripple of 1 mV, each gate swings 0.35 V about vgb plus its offset, and the
+    varactors draw gate (A) into their gates and push conducted (A) into vctrl."""
     t, vp, vn = steady_wave(amplitude, stop=stop)
     ramp = np.where(t < 3e-9, 1.0, 0.0)
-    return {
+    carrier = (vp - vn) / amplitude
+    second = np.sin(2 * math.pi * 16e9 * t + 0.3)
+    data = {
         "time": t, "v(outp)": vp, "v(outn)": vn,
         "v(bufp)": 0.9 + 0.15 * (vp - 1.2), "v(bufn)": 0.9 + 0.15 * (vn - 1.2),
         "i(vcore)": np.full_like(t, -4e-3) - 1e-3 * ramp, "i(vamp)": np.full_like(t, -1e-4),
         "v(xamp.vpk)": np.full_like(t, vpk) + 0.1 * ramp, "v(xamp.vrep)": np.full_like(t, vrep),
         "v(xamp.vc)": np.linspace(0.60, 0.61, t.size),
+        "i(vctrl)": into_vctrl + ripple * second,
+        "v(xcore.vgb)": vgb + 1e-3 * second,
+        "v(xcore.vgp)": vgb + offsets[0] + 0.35 * carrier,
+        "v(xcore.vgn)": vgb + offsets[1] - 0.35 * carrier,
     }
+    # each varactor's gate current peaks with its gate, and its source and drain share the conducted current
+    for name, sign in zip(vco_char.GATE_CURRENTS, (1, -1)):
+        data[name] = gate / 2 * (1 + sign * carrier)
+    for name in vco_char.CHANNEL_CURRENTS:
+        data[name] = np.full_like(t, -conducted / 4) + 1e-4 * second
+    return data
 
 
 def test_measure_run_known_figures():
@@ -223,6 +239,126 @@ def test_measure_run_known_figures():
     assert abs(result["drift"]) < 1e-3
     swapped = run_data(vpk=0.69, vrep=0.70)
     assert vco_char.measure_run(swapped, start=3e-9)["error"] == pytest.approx(-0.01, abs=1e-4)
+
+
+def test_measure_run_dc_current_into_vctrl_over_whole_periods():
+    print("0.3 uA into vctrl under a 2 mA ripple, both signs, the window starting mid-period")
+    for into in (0.3e-6, -0.3e-6, 0.0):
+        result = vco_char.measure_run(run_data(into_vctrl=into), start=3.03e-9)
+        assert result["vctrl_current"] == pytest.approx(into, abs=2e-9)
+    # a plain mean over the same window keeps most of a charge swing of the ripple
+    data = run_data(into_vctrl=0.3e-6)
+    window = data["time"] >= 3.03e-9
+    plain = np.trapezoid(data["i(vctrl)"][window], data["time"][window]) / (data["time"][-1] - 3.03e-9)
+    assert abs(plain - 0.3e-6) > 1e-6
+
+
+def test_measure_run_gate_current_and_drop():
+    print("1 nA of gate current through 330 kohm, with the node preset at its loaded value")
+    loaded = 1.0 - 1e-9 * 330e3
+    result = vco_char.measure_run(run_data(vgb=loaded, gate=1e-9, conducted=0.8e-9), start=3e-9, quiet=1.0)
+    assert result["gate_current"] == pytest.approx(1e-9, rel=1e-4)
+    assert result["vctrl_conduction"] == pytest.approx(0.8e-9, rel=1e-4)
+    assert result["gate_bias_drop"] == pytest.approx(1e-9 * 330e3, abs=2e-6)
+    # without a quiet value the run's first sample of the node stands for it
+    data = run_data(vgb=loaded)
+    data["v(xcore.vgb)"][0] = 1.0
+    assert vco_char.measure_run(data, start=3e-9)["gate_bias_drop"] == pytest.approx(0.33e-3, abs=2e-6)
+    # each gate's error against the node
+    result = vco_char.measure_run(run_data(offsets=(2e-3, -1e-3)), start=3e-9)
+    assert result["gate_error"] == pytest.approx([2e-3, -1e-3], abs=2e-6)
+    assert result["gate_offset_error"] == pytest.approx([2e-3, -1e-3], abs=2e-6)
+
+
+def test_measure_run_garbled_fails():
+    for name in ("i(vctrl)", "v(xcore.vgb)", vco_char.GATE_CURRENTS[1], vco_char.CHANNEL_CURRENTS[0]):
+        data = run_data()
+        del data[name]
+        with pytest.raises(MeasureError, match="lacks"):
+            vco_char.measure_run(data, start=3e-9)
+    data = run_data()
+    data["i(vctrl)"][-5] = float("nan")
+    with pytest.raises(MeasureError):
+        vco_char.measure_run(data, start=3e-9)
+
+
+def test_period_mean_and_whole_periods():
+    t = np.linspace(0, 1e-9, 2001)
+    diff = np.sin(2 * math.pi * 8e9 * t)
+    span = vco_char.whole_periods(t, diff, 0.1e-9)
+    assert span[0] == pytest.approx(0.125e-9, abs=1e-15) and span[1] == pytest.approx(1e-9, abs=1e-15)
+    assert vco_char.whole_periods(t, diff, 0.95e-9) is None
+    assert vco_char.period_mean(t, 3 + diff, span) == pytest.approx(3, abs=1e-6)
+    assert vco_char.period_mean(t, t, (0.2e-9, 0.4e-9)) == pytest.approx(0.3e-9)
+    with pytest.raises(MeasureError):
+        vco_char.period_mean(t, t, (0.4e-9, 1.2e-9))
+    with pytest.raises(MeasureError):
+        vco_char.period_mean(t, t[:-1], (0.2e-9, 0.4e-9))
+
+
+def test_gate_start_error_extrapolates_a_decay():
+    print("an error that halves from 2 to 4 ns started at four times the early one at 0 ns")
+    assert vco_char.gate_start_error(2e-3, 1e-3, 2e-9, 4e-9, swing_time=0.0) == pytest.approx(4e-3)
+    assert vco_char.gate_start_error(-2e-3, -1e-3, 2e-9, 4e-9, swing_time=0.0) == pytest.approx(-4e-3)
+    # capped ratio, the settled error where it grows, and the early one where it changes sign
+    assert vco_char.gate_start_error(2e-3, 1e-6, 2e-9, 4e-9, swing_time=0.0) == pytest.approx(2e-3 * 8)
+    assert vco_char.gate_start_error(2e-3, -1e-3, 2e-9, 4e-9) == 2e-3
+    assert vco_char.gate_start_error(1e-3, 2e-3, 2e-9, 4e-9) == 2e-3
+    with pytest.raises(MeasureError):
+        vco_char.gate_start_error(1e-3, 2e-3, 4e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        vco_char.gate_start_error(float("nan"), 2e-3, 2e-9, 4e-9)
+
+
+def test_next_gates_learns_offsets_and_the_loaded_node():
+    quiet = {"vgb": 1.0, "resistance": 330e3}
+    gates = {"offsets": (0.05, -0.03), "current": 0.5e-9, "step": 0.0}
+    presets = vco_char.gate_presets(quiet, gates)
+    assert presets == pytest.approx({"xcore.vgb": 1.0 - 0.165e-3, "xcore.vgp": 1.05 - 0.165e-3,
+                                     "xcore.vgn": 0.97 - 0.165e-3})
+    # the run drew 1 nA and its node sat 0.1 mV below where 1 nA puts it
+    result = {"gate_error": [0.1e-3, -0.2e-3], "gate_offset_error": [1e-3, -2e-3], "gate_current": 1e-9,
+              "gate_bias_drop": 0.43e-3}
+    state, settled = vco_char.next_gates(gates, result, quiet)
+    assert state["offsets"] == pytest.approx((0.049, -0.028))
+    assert state["current"] == 1e-9 and state["step"] == pytest.approx(0.1e-3)
+    assert settled
+    assert vco_char.gate_presets(quiet, state)["xcore.vgb"] == pytest.approx(1.0 - 0.33e-3 + 0.1e-3)
+    assert set(vco_char.gate_presets(quiet, state, "xtop.")) == {"xtop.xcore.vgb", "xtop.xcore.vgp", "xtop.xcore.vgn"}
+    assert not vco_char.next_gates(gates, dict(result, gate_error=[0.6e-3, 0.0]), quiet)[1]
+    assert not vco_char.next_gates(gates, dict(result, gate_bias_drop=0.73e-3), quiet)[1]
+
+
+def test_read_quiet_known_answer_and_garbled():
+    assert vco_char.read_quiet("x\npoint quiet 1.0\npoint loaded 0.967\n") == pytest.approx(
+        {"vgb": 1.0, "resistance": 330e3})
+    for log in ("point quiet 1.0\n", "point quiet 1.0\npoint loaded 1.1\n", "point quiet 2.5\npoint loaded 2.4\n",
+                "point quiet 1.0\npoint loaded x\n", "point quiet 1.0\npoint loaded 0.9\npoint other 1\n"):
+        with pytest.raises(MeasureError):
+            vco_char.read_quiet(log)
+
+
+def test_quiet_point_of_a_known_divider(tmp_path):
+    print("gate bias node of a stand-in core: vdd/2 through 50 kohm")
+    cases = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+    header = tmp_path / "header.spice"
+    header.write_text("* header without models\n.param vdd=1.2\n.temp 25\n")
+    found = vco_char.quiet_point(str(tmp_path), str(header), os.path.join(cases, "vco_quiet_standin.spice"), 0.6,
+                                 BIAS)
+    assert found == pytest.approx({"vgb": 0.6, "resistance": 50e3}, rel=1e-6)
+
+
+def test_bench_deck_presets_the_gate_bias():
+    presets = {"xcore.vgb": 1.0123456, "xcore.vgp": 1.05, "xcore.vgn": 0.98}
+    deck = vco_char.bench_deck("h.spice", "n.spice", 5, 0.6, BIAS, vc=0.62, presets=presets)
+    for node, value in presets.items():
+        assert f".ic v({node})={value:.6f}" in deck
+    assert "save all " + " ".join(vco_char.GATE_CURRENTS + vco_char.CHANNEL_CURRENTS) in deck
+    assert deck.index("save all") < deck.index("tran ")
+    with pytest.raises(MeasureError):
+        vco_char.bench_deck("h.spice", "n.spice", 5, 0.6, BIAS, presets=presets)
+    with pytest.raises(MeasureError):
+        vco_char.bench_deck("h.spice", "n.spice", 5, 0.6, BIAS, vc=0.62, presets={"xcore.vgb": float("nan")})
 
 
 def test_measure_run_without_oscillation_has_no_frequency():
@@ -352,7 +488,7 @@ def test_run_points_keeps_order_and_seeds_groups(monkeypatch):
 
     timings = []
 
-    def fake(workdir, header, netlist, band, vctrl, temp=None, vc=None, slope=None, timing=None):
+    def fake(workdir, header, netlist, band, vctrl, temp=None, vc=None, slope=None, timing=None, gates=None):
         calls.append((band, vctrl, temp, vc, slope))
         timings.append(timing)
         return {"start_vc": 0.5 + band / 100 + vctrl / 1000, "slope": -2.0 - band, "frequency": 8e9 + band * 1e8 + vctrl,
@@ -380,7 +516,7 @@ def test_run_points_keeps_order_and_seeds_groups(monkeypatch):
 
 
 def fake_simulate(error_of, drift=0.0, amplitude=0.8, calls=None):
-    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing):
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None):
         vc = 0.6 if vc is None else vc
         if calls is not None:
             calls.append((band, vctrl, temp, vc, timing))
@@ -411,6 +547,36 @@ def test_settle_point_failures(monkeypatch):
     monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.0, amplitude=0.05))
     with pytest.raises(MeasureError):
         vco_char.settle_point("unused", "h", "n", 4, 0.6)
+
+
+def test_settle_point_repeats_a_run_whose_gates_moved(monkeypatch):
+    print("amp_ctrl at rest at once, the gates settled on the third run, from the state each run left")
+    calls = []
+
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None):
+        calls.append((vc, gates))
+        count = len(calls)
+        return {"start_vc": vc, "error": 0.5e-3, "frequency": 8e9, "tank_amplitude": 0.8, "drift": 0.0,
+                "gate_error": [1e-3, 0.0], "gates": {"run": count}, "gate_settled": count >= 3}
+
+    monkeypatch.setattr(vco_char, "simulate", simulate)
+    result = vco_char.settle_point("unused", "h", "n", 4, 0.6, vc=0.55, gates={"run": 0})
+    assert calls == [(0.55, {"run": 0}), (0.55, {"run": 1}), (0.55, {"run": 2})]
+    assert result["runs"] == 3 and result["gates"] == {"run": 3}
+    calls.clear()
+    monkeypatch.setattr(vco_char, "simulate",
+                        lambda *args, **kwargs: dict(simulate(*args, **kwargs), gate_settled=False))
+    with pytest.raises(MeasureError, match="gates did not settle"):
+        vco_char.settle_point("unused", "h", "n", 4, 0.6, vc=0.55, runs=3)
+
+
+def test_predict_gates_order():
+    states = {(0.6, None): "mid", (0.35, None): "low", (0.6, 125): "mid hot"}
+    assert vco_char.predict_gates(states, 0.6, 125, "latest") == "mid hot"
+    assert vco_char.predict_gates(states, 0.35, 125, "latest") == "low"
+    assert vco_char.predict_gates(states, 0.85, 125, "latest") == "mid hot"
+    assert vco_char.predict_gates(states, 0.85, -40, "latest") == "latest"
+    assert vco_char.predict_gates({}, 0.6, None, None) is None
 
 
 def test_predict_control_from_a_neighbour_band_and_its_difference():
@@ -445,7 +611,7 @@ def test_track_points_settles_each_point_in_order_with_few_runs(monkeypatch):
     calls = []
     points = [(band, v, None) for band in range(8) for v in (0.6, 0.35, 0.85)] + [(band, 0.6, 125) for band in range(8)]
 
-    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing):
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None):
         vc = 0.6 if vc is None else vc
         calls.append((band, vctrl, temp, vc, timing))
         return {"start_vc": vc, "error": -1.1 * (vc - rest_of(band, vctrl, temp)), "frequency": 8e9 + band * 1e8 + vctrl * 1e9,
@@ -479,7 +645,7 @@ def test_track_points_starts_from_the_rest_point_of_the_run_before(monkeypatch):
     print("a repeated point starts where the accepted run's error points")
     calls = []
 
-    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing):
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None):
         calls.append(vc)
         return {"start_vc": vc, "error": -1.0 * (vc - 0.5015), "frequency": 8e9, "tank_amplitude": 0.8,
                 "drift": 0.0}
