@@ -97,9 +97,7 @@ def main():
         "core_current_ma": centre["core_current"] * 1e3,
         "amp_ctrl_current_ma": centre["amp_current"] * 1e3,
         "vco_power_mw": (centre["core_current"] + centre["amp_current"]) * vdd * 1e3,
-        # DC current that the oscillator pushes into vctrl, over every point, and over the bands at each
-        # temperature end; the varactors' conducted part alone; the drop that the gate current causes on
-        # the gate bias path
+        # vctrl load and gate bias drop
         "vctrl_current_ua": largest(r["vctrl_current"] for r in settled) * 1e6,
         "vctrl_current_cold_ua": largest(r["vctrl_current"] for r in ends[COLD_C]) * 1e6,
         "vctrl_current_hot_ua": largest(r["vctrl_current"] for r in ends[HOT_C]) * 1e6,

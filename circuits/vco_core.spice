@@ -30,8 +30,8 @@ XRRS vdd vgr vss rppd w=1u l=18u ; 4.7 kohm, about 55 uA into the replica
 XMR vgr vgr vrs vss sg13_lv_nmos w=48u l=0.25u ng=24 rfmode=1 ; one varactor at the same bulk bias
 XRRT vdd vrs vss rppd w=1u l=8.7u ; 2.3 kohm, vrs near 0.52 vdd with XRRB
 XRRB vrs vss vss rppd w=1u l=8.3u ; 2.2 kohm, centres the varactor's steep part on vmid, 1.1 kohm source impedance
-XRRF vgr vgb vss rhigh w=0.5u l=112u ; 330 kohm (216 to 528 over corners and temperature), carries only the varactors' gate current of 2 nA at most, under 1 mV
-XCRG vss vgb vss vss sg13_hv_nmos w=1200u l=4u ng=60 ; 20 pF of thick oxide in inversion, no gate current, pole 15 to 34 kHz with XRRF; short channel for little noise of its own
+XRRF vgr vgb vss rhigh w=0.5u l=112u ; 330 kohm (216 to 528 over corners and temperature), drops under 2 mV of the varactors' 5 nA gate current
+XCRG vss vgb vss vss sg13_hv_nmos w=1200u l=4u ng=60 ; 20 pF of thick oxide without gate current, pole 15 to 34 kHz with XRRF, short channel for little noise of its own
 XCRH vgb vss cap_cmim w=25.8u l=25.8u ; 1 pF, holds vgb against the 2f ripple
 XCRS vrs vss cap_cmim w=26u l=26u ; 1 pF, same for vrs
 

@@ -54,10 +54,9 @@ FIRST_GUESS_PER_VDD = 2.9
 DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "vco.spice")
 BIAS_DECK = os.path.join(os.path.dirname(DECK), "vco_bias.spice")
 BIAS_OUTPUTS = ("ivco", "ivbuf", "iq1", "iq2")
-# Varactor gate bias. The gate resistors hang from BIAS_NODE, whose filter is far too slow to settle in a run,
-# so every run presets it and both gates. The kit's model reports each varactor's conduction currents as
-# operating-point values: ige into the gate, ise and ide into the source and drain, all on vctrl. Their means
-# are the DC currents without the charge that the varactors store and give back over the run.
+# varactor gate bias
+# The bias node's filter takes microseconds, so every run presets it and both gates. The kit's model
+# reports each varactor's conduction currents (ige, ise, ide), whose means are DC without stored charge.
 CORE = "xcore"
 BIAS_NODE = f"{CORE}.vgb"
 GATE_NODES = (f"{CORE}.vgp", f"{CORE}.vgn")
@@ -68,24 +67,16 @@ CHANNEL_CURRENTS = [f"@n.{name}.{KIT_DEVICE}[{part}]" for name in VARACTORS for 
 VECTORS = ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)", "i(vamp)",
            "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)", "i(vctrl)", f"v({BIAS_NODE})",
            f"v({GATE_NODES[0]})", f"v({GATE_NODES[1]})"] + GATE_CURRENTS + CHANNEL_CURRENTS
-# The bias node's DC resistance is read from two operating points, the second with this current drawn.
 TEST_CURRENT_A = 1e-7
-# A kicked start moves each gate's mean away from the bias node: the kick leaves part of itself on the
-# coupling capacitor, and the swing that builds up shifts the mean of the varactor's nonlinear charge. The
-# gates settle through their resistors in about 2.5 ns, pulling charge through the varactors' source and
-# drain, which shows as current into vctrl. Each run therefore starts the gates off the bias node by
-# offsets that the runs before it learnt. A first run takes these, near where runs at every corner settled.
-# The bias node also takes a small step as the swing builds up, which its filter would take microseconds to
-# recover from, so its preset carries the step that the runs before it saw as well.
+# The kick and the growing swing move each gate's mean off the bias node, and the gates then settle
+# for several nanoseconds through the varactors' charge, which flows in vctrl. Each run therefore
+# starts the gates at offsets that the runs before it learnt, and the bias node at its loaded value
+# plus the start-up step that they saw.
 GATE_START = {"offsets": (0.048, -0.029), "current": 0.0, "step": 0.0}
-# The early window, from which a run's offset error is extrapolated to the start of the swing
 GATE_EARLY_S = 1e-9
 GATE_SWING_S = 0.5e-9
 GATE_RATIO_MAX = 8.0
-# A run counts as settled when each gate's mean in the settled window is within GATE_TOLERANCE_V of the
-# bias node (under about 40 nA of settling current into vctrl), and the bias node's mean lies within
-# DROP_TOLERANCE_V of its loaded value, the quiet value less the run's own gate current times the node's
-# DC resistance.
+# settling limits, about 40 nA into vctrl
 GATE_TOLERANCE_V = 0.5e-3
 DROP_TOLERANCE_V = 0.3e-3
 
