@@ -31,11 +31,12 @@ HOLD_FIRST_STEP_V = -0.01
 HOLD_MAX_STEP_V = 0.1
 OFFSET_SPAN_V = 0.03
 OFFSET_STEP_V = 0.5e-3
-SETTLE_S = 30e-9
+SETTLE_S = 20e-9
 SETTLE_STEP_S = 2.5e-12
 QUICK_S = 3e-9
 SNAPSHOT_S = 0.6e-9
 START_PULSE_S = 10e-12
+START_EDGE_S = 1e-12
 
 # kicks
 STEP_S = 1e-12
@@ -45,18 +46,19 @@ KICKS = 20
 KICK_CYCLES = 8
 KICK_SETTLE_CYCLES = 4
 KICK_CURRENT_A = 1e-3
-KICK_EDGE_S = 1e-12
-KICK_FLAT_S = 2e-12
+# Edges of 1 ps stopped a kicked transient at slow (timestep too small on vdd).
+KICK_EDGE_S = 2e-12
+KICK_FLAT_S = 1e-12
 
 # bias steps
 STEPS_WARM_S = 2e-9
 STEPS_BASELINE_S = 1.5e-9
 INJECT_F = 1e-9
 TAIL_STEP_V = 6e-3
-TAIL_HOLD_S = 4e-9
+TAIL_HOLD_S = 3e-9
 TAIL_SKIP_S = 1e-9
 GATE_STEP_V = 10e-3
-GATE_HOLD_S = 5e-9
+GATE_HOLD_S = 4e-9
 RAMP_S = 50e-12
 
 # cycle bias points
@@ -218,8 +220,8 @@ def restart_ic(data, hold=None, tail_source=None):
                   f"Rtailpreset {TAIL_PRESET} {TAIL_FILTERED} {TAIL_PRESET_OHM:g}"]
     peak = 0.5 * np.ptp(vdiff[cycle])
     capacitance = (stop - start) ** 2 / ((2 * math.pi) ** 2 * COIL_H)
-    current = capacitance * peak / (START_PULSE_S + KICK_EDGE_S)
-    pulse = [(0.0, 0.0), (KICK_EDGE_S, current), (START_PULSE_S, current), (START_PULSE_S + KICK_EDGE_S, 0.0)]
+    current = capacitance * peak / (START_PULSE_S + START_EDGE_S)
+    pulse = [(0.0, 0.0), (START_EDGE_S, current), (START_PULSE_S, current), (START_PULSE_S + START_EDGE_S, 0.0)]
     lines.append(f"Istart outn outp {pwl(pulse)}")
     return "\n".join(lines)
 

@@ -33,6 +33,8 @@ LABELS = {
     "tail_device": "tail device's own noise",
 }
 
+SHORT = {"varactor_gates": "gate resistor", "replica": "replica", "tail_gate": "tail gate"}
+
 
 def load(run):
     path = os.path.join(run, "noise.json")
@@ -55,7 +57,7 @@ def draw(result, out):
     # resistors within the bias-node sources
     for key, value in sorted(result.get("resistors", {}).items(), key=lambda item: -item[1]):
         source, path = key.split(":")
-        labels.append(f"{path} ({LABELS.get(source, source)})")
+        labels.append(f"{path}, {SHORT.get(source, source)}")
         values.append(value)
         colours.append("tab:cyan")
     labels += ["total", "closed form"]
@@ -68,7 +70,7 @@ def draw(result, out):
     floor = min(values) - 5
     bars.barh(range(len(values)), [v - floor for v in values], left=floor, color=colours)
     bars.axvline(LIMIT_DBC, color="black", linestyle=":", linewidth=1, label="limit, -103 dBc/Hz")
-    bars.legend(loc="lower left", fontsize=8)
+    bars.legend(loc="lower right", fontsize=8)
     bars.set_yticks(range(len(values)))
     bars.set_yticklabels(labels)
     bars.invert_yaxis()
