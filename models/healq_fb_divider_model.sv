@@ -19,6 +19,7 @@ module healq_fb_divider_model #(
   int   toggles = 0;
   real  fb_rise_ps = -1.0;
   real  cycles;
+  logic steady = 1'b0;
 
   initial begin
     fb      = 1'b0;
@@ -28,12 +29,13 @@ module healq_fb_divider_model #(
   // Integrate the oscillator phase and toggle every 16 cycles
   // Phase advances with the mean of the frequency at both ends of each step, and a step
   // never passes the next predicted edge, so each edge lands within a small part of a cycle.
+  // A frequency that held still over the last step may run to the next edge in one step.
   always begin
     if (last_hz > 0.0 && !stopped)
       wait_ps = (16.0 - phase) / last_hz * 1.0e12;
     else
       wait_ps = TICK_PS;
-    if (wait_ps > TICK_PS)
+    if (wait_ps > TICK_PS && !steady)
       wait_ps = TICK_PS;
     if (wait_ps < 0.001)
       wait_ps = 0.001;
@@ -43,6 +45,7 @@ module healq_fb_divider_model #(
     if (!stopped)
       phase += 0.5 * (last_hz + freq_hz) * (now_ps - last_ps) * 1.0e-12;
     last_ps = now_ps;
+    steady  = !stopped && freq_hz == last_hz;
     last_hz = stopped ? 0.0 : freq_hz;
 
     if (stopped || last_hz == 0.0)

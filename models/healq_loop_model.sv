@@ -6,6 +6,7 @@ module healq_loop_model (
   input  real         temp_c,
   input  real         varactor_scale,
   input  real         pump_up_scale,
+  input  real         amplitude_time_scale,
   input  logic        fb_stopped,
 
   input  logic [2:0]  reg_addr,
@@ -36,6 +37,7 @@ module healq_loop_model (
   import healq_model_pkg::*;
 
   logic fb, up, dn, wide_clear;
+  real  amplitude_v;
   logic [2:0] band_last;
   logic cp_en_last;
 
@@ -56,7 +58,8 @@ module healq_loop_model (
 
   healq_vco_model vco (
     .bias_en(bias_en), .band(band), .vctrl(vctrl), .temp_c(temp_c),
-    .varactor_scale(varactor_scale), .freq_hz(freq_hz)
+    .varactor_scale(varactor_scale), .amplitude_time_scale(amplitude_time_scale),
+    .freq_hz(freq_hz), .amplitude_v(amplitude_v)
   );
 
   healq_fb_divider_model fb_divider (

@@ -1,7 +1,8 @@
 // Pump, filter and vctrl_ref model
 
 module healq_pump_filter_model #(
-  parameter real TICK_PS = 250.0
+  parameter real TICK_PS = 250.0,
+  parameter real QUIET_TICK_PS = 2000.0
 ) (
   input  logic       up,
   input  logic       dn,
@@ -24,11 +25,17 @@ module healq_pump_filter_model #(
   real  current = 0.0;
   real  last_ps = 0.0;
   logic tick = 1'b0;
+  logic quiet = 1'b0;
   logic [2:0] icp_closed;
 
   initial vctrl = 0.0;
 
-  always #(TICK_PS) tick = !tick;
+  // Tick slowly while the pump is off and vctrl has come to rest
+  // advance() is exact between events, so the tick only sets how often vctrl is refreshed.
+  always begin
+    #(quiet ? QUIET_TICK_PS : TICK_PS);
+    tick = !tick;
+  end
 
   // Pump current at the present vctrl, with the headroom roll-off near each rail
   function automatic real pump_current();
@@ -75,6 +82,7 @@ module healq_pump_filter_model #(
     advance(($realtime - last_ps) * 1.0e-12);
     last_ps = $realtime;
     current = pump_current();
+    quiet   = (!cp_en || hold || gain) && v - vctrl < 1.0e-7 && vctrl - v < 1.0e-7;
     vctrl   = v;
   end
 

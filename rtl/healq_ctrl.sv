@@ -1,17 +1,18 @@
 // Healq control logic
 
 module healq_ctrl #(
-  parameter int          BIAS_CYCLES       = 64,
-  parameter int          SETTLE_CYCLES     = 96,
-  parameter int          COARSE_CYCLES     = 256,
-  parameter int          FINE_CYCLES       = 1024,
-  parameter int          GAIN_CYCLES       = 4096,
-  parameter int          LOCK_TIMEOUT      = 16,
-  parameter int          DEBOUNCE          = 64,
-  parameter logic [63:0] ICP_UA            = {8'd250, 8'd222, 8'd198, 8'd176,
-                                              8'd156, 8'd139, 8'd124, 8'd110},
-  parameter logic [5:0]  ERROR_LIMIT_RESET = 6'd12,
-  parameter logic [15:0] GAIN_TARGET_RESET = 16'd7188
+  parameter int          BIAS_CYCLES          = 64,
+  parameter int          SETTLE_CYCLES        = 96,
+  parameter int          COARSE_CYCLES        = 256,
+  parameter int          FINE_CYCLES          = 1024,
+  parameter int          GAIN_CYCLES          = 4096,
+  parameter int          LOCK_TIMEOUT         = 16,
+  parameter int          DEBOUNCE             = 64,
+  parameter logic [63:0] ICP_UA               = {8'd250, 8'd222, 8'd198, 8'd176,
+                                                 8'd156, 8'd139, 8'd124, 8'd110},
+  parameter logic [5:0]  ERROR_LIMIT_RESET    = 6'd12,
+  parameter logic [15:0] GAIN_TARGET_RESET    = 16'd7188,
+  parameter logic [15:0] AMPLITUDE_WAIT_RESET = 16'd5000
 ) (
   input  logic        clk_ref4,
   input  logic        clk_fb4,
@@ -72,6 +73,7 @@ module healq_ctrl #(
   logic [2:0]  band_override, code_override;
   logic [5:0]  error_limit;
   logic [15:0] gain_target;
+  logic [15:0] amplitude_wait;
 
   // Window engine
   logic             window_start, window_run, window_ack, window_done, window_timed_out;
@@ -80,7 +82,7 @@ module healq_ctrl #(
   logic             window_idle;
 
   // Sequencer
-  logic [7:0]        timer;
+  logic [19:0]       timer;
   logic [1:0]        sar_bit;
   logic              fine_index;
   logic [2:0]        fine_low;
@@ -101,18 +103,19 @@ module healq_ctrl #(
   logic        [WIDTH:0]   fine_distance, low_distance, lock_distance;
   logic        [23:0]      difference;
   logic        [2:0]       sar_result, fine_pick;
-  logic                    settled;
+  logic                    settled, amplitude_settled;
 
   healq_regs #(
     .ERROR_LIMIT_RESET(ERROR_LIMIT_RESET),
-    .GAIN_TARGET_RESET(GAIN_TARGET_RESET)
+    .GAIN_TARGET_RESET(GAIN_TARGET_RESET),
+    .AMPLITUDE_WAIT_RESET(AMPLITUDE_WAIT_RESET)
   ) registers (
     .clk(clk_ref4), .rst_n(rst_n),
     .addr(reg_addr), .write(reg_write), .wdata(reg_wdata), .rdata(reg_rdata),
     .enable(enable), .fixed_band(fixed_band), .fixed_code(fixed_code),
     .search_request(search_request), .lane_en(lane_field),
     .band_override(band_override), .code_override(code_override),
-    .error_limit(error_limit), .gain_target(gain_target),
+    .error_limit(error_limit), .gain_target(gain_target), .amplitude_wait(amplitude_wait),
     .locked(locked), .searching(state >= SEARCH && state <= CODE), .cal_fail(cal_fail),
     .drift(drift), .band(band), .icp(icp), .state(state),
     .last_count(last_count), .kvco_count(kvco_count)
@@ -159,7 +162,11 @@ module healq_ctrl #(
                                                        : {8'd0, gain_target} - product;
   assign fine_pick     = fine_distance < low_distance ? fine_low + 1'b1 : fine_low;
   assign sar_result    = coarse_error > 0 ? (band & ~(3'b001 << sar_bit)) : band;
-  assign settled       = timer >= 8'(SETTLE_CYCLES - 1) && window_idle && !window_start;
+  assign settled       = timer >= 20'(SETTLE_CYCLES - 1) && window_idle && !window_start;
+
+  // amp_ctrl settles within about 1 ms of enable or of a band step, and the register counts
+  // 16 cycles a step so that 16 bits reach past 1 ms at 64 MHz.
+  assign amplitude_settled = timer >= {amplitude_wait, 4'b0000};
 
   always_ff @(posedge clk_ref4 or negedge rst_n) begin
     if (!rst_n) begin
@@ -198,7 +205,7 @@ module healq_ctrl #(
     end else begin
       window_start <= 1'b0;
       wide_clear   <= !cp_en;
-      if (timer != 8'hff)
+      if (timer != '1)
         timer <= timer + 1'b1;
       if (window_done)
         last_count <= window_count;
@@ -232,7 +239,7 @@ module healq_ctrl #(
 
           // Wait for the bias and the amplitude loop
           BIAS: begin
-            if (timer >= 8'(BIAS_CYCLES - 1))
+            if (timer >= 20'(BIAS_CYCLES - 1) && amplitude_settled)
               state <= SEARCH;
           end
 
@@ -286,8 +293,9 @@ module healq_ctrl #(
           end
 
           // Compare the two nearest bands over 1024-cycle windows
+          // Each band step moves the open-loop amplitude, so both windows wait for amp_ctrl.
           FINE_SETTLE: begin
-            if (settled) begin
+            if (settled && amplitude_settled) begin
               window_start  <= 1'b1;
               window_length <= (WIDTH-1)'(FINE_CYCLES);
               state         <= FINE_COUNT;
@@ -318,11 +326,11 @@ module healq_ctrl #(
             end
           end
 
-          // Count at vmid over 4096 cycles
+          // Count at vmid over 4096 cycles once the amplitude has settled in the chosen band
           MID_SETTLE: begin
             hold <= 1'b1;
             gain <= 1'b0;
-            if (settled) begin
+            if (settled && amplitude_settled) begin
               window_start  <= 1'b1;
               window_length <= (WIDTH-1)'(GAIN_CYCLES);
               state         <= MID_COUNT;

@@ -1,8 +1,9 @@
 // Register block
 
 module healq_regs #(
-  parameter logic [5:0]  ERROR_LIMIT_RESET = 6'd12,
-  parameter logic [15:0] GAIN_TARGET_RESET = 16'd7188
+  parameter logic [5:0]  ERROR_LIMIT_RESET    = 6'd12,
+  parameter logic [15:0] GAIN_TARGET_RESET    = 16'd7188,
+  parameter logic [15:0] AMPLITUDE_WAIT_RESET = 16'd5000
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -21,6 +22,7 @@ module healq_regs #(
   output logic [2:0]  code_override,
   output logic [5:0]  error_limit,
   output logic [15:0] gain_target,
+  output logic [15:0] amplitude_wait,
 
   input  logic        locked,
   input  logic        searching,
@@ -33,13 +35,14 @@ module healq_regs #(
   input  logic [13:0] kvco_count
 );
 
-  localparam logic [2:0] CONTROL     = 3'd0;
-  localparam logic [2:0] OVERRIDE    = 3'd1;
-  localparam logic [2:0] STATUS      = 3'd2;
-  localparam logic [2:0] COUNT       = 3'd3;
-  localparam logic [2:0] KVCO        = 3'd4;
-  localparam logic [2:0] ERROR_LIMIT = 3'd5;
-  localparam logic [2:0] GAIN_TARGET = 3'd6;
+  localparam logic [2:0] CONTROL        = 3'd0;
+  localparam logic [2:0] OVERRIDE       = 3'd1;
+  localparam logic [2:0] STATUS         = 3'd2;
+  localparam logic [2:0] COUNT          = 3'd3;
+  localparam logic [2:0] KVCO           = 3'd4;
+  localparam logic [2:0] ERROR_LIMIT    = 3'd5;
+  localparam logic [2:0] GAIN_TARGET    = 3'd6;
+  localparam logic [2:0] AMPLITUDE_WAIT = 3'd7;
 
   // Write
   always_ff @(posedge clk or negedge rst_n) begin
@@ -53,6 +56,7 @@ module healq_regs #(
       code_override  <= 3'd3;
       error_limit    <= ERROR_LIMIT_RESET;
       gain_target    <= GAIN_TARGET_RESET;
+      amplitude_wait <= AMPLITUDE_WAIT_RESET;
     end else begin
       search_request <= 1'b0;
       if (write) begin
@@ -68,8 +72,9 @@ module healq_regs #(
             band_override <= wdata[2:0];
             code_override <= wdata[6:4];
           end
-          ERROR_LIMIT: error_limit <= wdata[5:0];
-          GAIN_TARGET: gain_target <= wdata;
+          ERROR_LIMIT:    error_limit    <= wdata[5:0];
+          GAIN_TARGET:    gain_target    <= wdata;
+          AMPLITUDE_WAIT: amplitude_wait <= wdata;
           default: ;
         endcase
       end
@@ -82,14 +87,15 @@ module healq_regs #(
       rdata <= '0;
     end else begin
       case (addr)
-        CONTROL:     rdata <= {8'd0, lane_en, 1'b0, fixed_code, fixed_band, enable};
-        OVERRIDE:    rdata <= {9'd0, code_override, 1'b0, band_override};
-        STATUS:      rdata <= {state, 1'b0, icp, 1'b0, band, drift, cal_fail, searching, locked};
-        COUNT:       rdata <= {2'd0, last_count};
-        KVCO:        rdata <= {2'd0, kvco_count};
-        ERROR_LIMIT: rdata <= {10'd0, error_limit};
-        GAIN_TARGET: rdata <= gain_target;
-        default:     rdata <= '0;
+        CONTROL:        rdata <= {8'd0, lane_en, 1'b0, fixed_code, fixed_band, enable};
+        OVERRIDE:       rdata <= {9'd0, code_override, 1'b0, band_override};
+        STATUS:         rdata <= {state, 1'b0, icp, 1'b0, band, drift, cal_fail, searching, locked};
+        COUNT:          rdata <= {2'd0, last_count};
+        KVCO:           rdata <= {2'd0, kvco_count};
+        ERROR_LIMIT:    rdata <= {10'd0, error_limit};
+        GAIN_TARGET:    rdata <= gain_target;
+        AMPLITUDE_WAIT: rdata <= amplitude_wait;
+        default:        rdata <= '0;
       endcase
     end
   end

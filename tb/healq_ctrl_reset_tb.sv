@@ -4,7 +4,7 @@
 
 module healq_ctrl_reset_tb;
 
-  localparam int CYCLES = 12000;
+  localparam int CYCLES = 256000;
 
   logic        clk_ref4 = 1'b0;
   logic        clk_fb4 = 1'b0;

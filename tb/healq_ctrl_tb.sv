@@ -11,9 +11,18 @@ module healq_ctrl_tb;
   localparam real POLL_PS = 100000.0;
   localparam real WATCHDOG_US = 3000.0;
   localparam logic [3:0] SAR_COUNT = 4'd4;
+  localparam logic [3:0] FINE_COUNT = 4'd6;
+  localparam logic [3:0] MID_COUNT = 4'd8;
   localparam logic [3:0] TAP_COUNT = 4'd10;
+  localparam logic [2:0] AMPLITUDE_WAIT = 3'd7;
+  localparam logic [15:0] AMPLITUDE_WAIT_RESET = 16'd5000;
 
-  typedef enum int {IS_LOCKED, IS_UNLOCKED, IS_CAL_FAIL, IS_DRIFT, IS_NO_DRIFT} condition_t;
+  // Cases that do not test the amplitude wait run amp_ctrl 50 times faster and shorten the
+  // wait to match (16 time constants either way), which saves 3.8 ms of simulated time a search.
+  localparam real QUICK_SCALE = 0.02;
+  localparam logic [15:0] QUICK_WAIT = 16'd100;
+
+  typedef enum int {IS_LOCKED, IS_UNLOCKED, IS_CAL_FAIL, IS_DRIFT, IS_NO_DRIFT, IS_DONE} condition_t;
 
   // Bench sources
   real         fref_hz = 250.0e6;
@@ -23,6 +32,8 @@ module healq_ctrl_tb;
   real         temp_c = ROOM_C;
   real         varactor_scale = 1.0;
   real         pump_up_scale = 1.0;
+  real         amplitude_time_scale = QUICK_SCALE;
+  bit          quick_amplitude = 1'b1;
   logic        fb_stopped = 1'b0;
   logic [2:0]  reg_addr = 3'd0;
   logic        reg_write = 1'b0;
@@ -48,10 +59,24 @@ module healq_ctrl_tb;
   bit    gain_side = 1'b0;
   real   loss_us = 0.0;
   real   search_us = 0.0;
+  real   bias_us = 0.0;
+  real   watchdog_us = WATCHDOG_US;
+
+  // Amplitude and settling seen as each window opens
+  bit    show_windows = 1'b0;
+  real   worst_amplitude = 0.0;
+  int    coarse_wait_min = 1 << 30;
+  int    coarse_wait_max = 0;
+  int    fine_wait_min = 1 << 30;
+  int    mid_wait_min = 1 << 30;
+  int    tap_wait_min = 1 << 30;
+  int    tap_wait_max = 0;
+  int    windows_seen = 0;
 
   healq_loop_model dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .temp_c(temp_c), .varactor_scale(varactor_scale),
-    .pump_up_scale(pump_up_scale), .fb_stopped(fb_stopped),
+    .pump_up_scale(pump_up_scale), .amplitude_time_scale(amplitude_time_scale),
+    .fb_stopped(fb_stopped),
     .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .clk_ref4(clk_ref4), .clk_fb4(clk_fb4), .bias_en(bias_en), .band(band), .hold(hold),
     .gain(gain), .gain_up(gain_up), .cp_en(cp_en), .icp(icp), .lane_en(lane_en),
@@ -81,6 +106,39 @@ module healq_ctrl_tb;
 
   always @(posedge cp_en) cp_en_rises++;
   always @(negedge gain) gain_side = gain_up;
+  always @(posedge bias_en) bias_us = now_us();
+
+  // Record the settling time and the amplitude error as each search and gain window opens
+  // The sequencer's timer counts from the last change of band or hold.
+  always @(posedge dut.ctrl.window_run) begin
+    real error;
+    int  settle;
+    error  = (dut.amplitude_v - dut.vco.AMPLITUDE_V) / dut.vco.AMPLITUDE_V;
+    settle = int'(dut.ctrl.timer);
+    if (dut.ctrl.state == FINE_COUNT || dut.ctrl.state == MID_COUNT
+        || dut.ctrl.state == TAP_COUNT) begin
+      windows_seen++;
+      if ((error < 0.0 ? -error : error) > worst_amplitude)
+        worst_amplitude = error < 0.0 ? -error : error;
+      if (show_windows)
+        $display("  window in state %0d, band %0d, opens %0d cycles after the last change, amplitude %0.2f %%, %0.2f MHz",
+                 dut.ctrl.state, band, settle, 100.0 * error,
+                 dut.vco.AM_FM_HZ_PER_V * (dut.amplitude_v - dut.vco.AMPLITUDE_V) / 1.0e6);
+    end
+    case (dut.ctrl.state)
+      SAR_COUNT: begin
+        if (settle < coarse_wait_min) coarse_wait_min = settle;
+        if (settle > coarse_wait_max) coarse_wait_max = settle;
+      end
+      FINE_COUNT: if (settle < fine_wait_min) fine_wait_min = settle;
+      MID_COUNT:  if (settle < mid_wait_min) mid_wait_min = settle;
+      TAP_COUNT: begin
+        if (settle < tap_wait_min) tap_wait_min = settle;
+        if (settle > tap_wait_max) tap_wait_max = settle;
+      end
+      default: ;
+    endcase
+  end
 
   // Checks and waits
 
@@ -99,6 +157,7 @@ module healq_ctrl_tb;
       IS_CAL_FAIL:  return cal_fail;
       IS_DRIFT:     return drift;
       IS_NO_DRIFT:  return !drift;
+      IS_DONE:      return locked || cal_fail;
       default:      return 1'b0;
     endcase
   endfunction
@@ -161,9 +220,12 @@ module healq_ctrl_tb;
   endtask
 
   task automatic start_loop();
+    amplitude_time_scale = quick_amplitude ? QUICK_SCALE : 1.0;
     rst_n = 1'b0;
     #(200000.0);
     rst_n = 1'b1;
+    if (quick_amplitude)
+      reg_write_word(AMPLITUDE_WAIT, QUICK_WAIT);
   endtask
 
   // Expected choices from the model's own curves
@@ -248,6 +310,9 @@ module healq_ctrl_tb;
                 $sformatf("Kvco count %0d within two of %0.1f", kvco, expected_kvco_count(int'(band))));
     expect_that(expected_codes(int'(band))[icp],
                 $sformatf("pump code %0d, expected one of %08b", icp, expected_codes(int'(band))));
+    expect_that(windows_seen > 0 && worst_amplitude < 0.001,
+                $sformatf("amplitude within 0.1 %% of rest as each fine and gain window opened, worst %0.3f %%",
+                          100.0 * worst_amplitude));
     falls = lock_falls;
     wait_us(40.0);
     expect_that(lock_falls == falls && locked, "lock held for 40 us");
@@ -493,11 +558,75 @@ module healq_ctrl_tb;
     expect_that(!bias_en && !cp_en && lane_en == 4'd0 && !locked, "disable turns everything off");
   endtask
 
+  // A short wait lets the search run while the amplitude still moves, and the reset value
+  // then gives a clean lock with amp_ctrl at its own speed
+  task automatic case_amplitude_wait();
+    bit          met, wrong;
+    logic [15:0] wait_value, kvco;
+    string       outcome;
+    quick_amplitude = 1'b0;
+    show_windows    = 1'b1;
+    fref_hz         = 250.0e6;
+    watchdog_us     = 8000.0;
+    start_loop();
+    reg_write_word(AMPLITUDE_WAIT, 16'd1);
+    wait_until(IS_DONE, 600.0, met);
+    reg_read(3'd4, kvco);
+    wrong = !met || cal_fail || !nearest_band(int'(band))
+            || !near(int'(kvco), int'(expected_kvco_count(int'(band))), 2);
+    outcome = cal_fail ? "cal_fail" : locked ? "locked" : "neither locked nor cal_fail";
+    $display("  16-cycle wait: %s at %0.1f us in band %0d, Kvco count %0d against %0.1f", outcome,
+             now_us(), band, kvco, expected_kvco_count(int'(band)));
+    expect_that(wrong, "a 16-cycle wait misleads the band search or the gain calibration");
+    expect_that(worst_amplitude > 0.01,
+                $sformatf("amplitude %0.2f %% off rest at a fine or gain window with a 16-cycle wait",
+                          100.0 * worst_amplitude));
+
+    // Restart from reset with the reset value
+    worst_amplitude = 0.0;
+    windows_seen    = 0;
+    start_loop();
+    $display("  reset at %0.1f us, wait back at its reset value", now_us());
+    reg_read(AMPLITUDE_WAIT, wait_value);
+    expect_that(wait_value == AMPLITUDE_WAIT_RESET,
+                $sformatf("amplitude wait resets to %0d, read %0d", AMPLITUDE_WAIT_RESET, wait_value));
+    check_lock(6000.0);
+  endtask
+
+  // Read back the wait and check which windows it delays
+  task automatic case_amplitude_wait_register();
+    logic [15:0] wait_value;
+    int          first_wait;
+    fref_hz = 250.0e6;
+    amplitude_time_scale = QUICK_SCALE;
+    rst_n = 1'b0;
+    #(200000.0);
+    rst_n = 1'b1;
+    reg_read(AMPLITUDE_WAIT, wait_value);
+    expect_that(wait_value == AMPLITUDE_WAIT_RESET,
+                $sformatf("amplitude wait resets to %0d, read %0d", AMPLITUDE_WAIT_RESET, wait_value));
+    reg_write_word(AMPLITUDE_WAIT, QUICK_WAIT);
+    reg_read(AMPLITUDE_WAIT, wait_value);
+    expect_that(wait_value == QUICK_WAIT, $sformatf("amplitude wait reads back %0d", wait_value));
+    check_lock(400.0);
+    first_wait = int'((search_us - bias_us) * fref_hz / 4.0e6);
+    $display("  search %0d cycles after bias_en, coarse windows %0d to %0d cycles, fine %0d, vmid %0d, tap %0d",
+             first_wait, coarse_wait_min, coarse_wait_max, fine_wait_min, mid_wait_min, tap_wait_max);
+    expect_that(first_wait >= 16 * int'(QUICK_WAIT), "search starts after the wait from bias_en");
+    expect_that(coarse_wait_min >= 96 && coarse_wait_max < 16 * int'(QUICK_WAIT),
+                "coarse windows wait 96 cycles and not for the amplitude");
+    expect_that(fine_wait_min >= 16 * int'(QUICK_WAIT), "both fine windows wait for the amplitude");
+    expect_that(mid_wait_min >= 16 * int'(QUICK_WAIT), "the vmid window waits for the amplitude");
+    expect_that(tap_wait_min >= 96 && tap_wait_max < 16 * int'(QUICK_WAIT),
+                "the tap window waits 96 cycles and not for the amplitude");
+  endtask
+
   // Stop a case that runs past its time
   initial begin
-    #(WATCHDOG_US * 1.0e6);
+    while (now_us() < watchdog_us)
+      #(1.0e6);
     missed++;
-    $display("  missed: case still running after %0.0f us", WATCHDOG_US);
+    $display("  missed: case still running after %0.0f us", watchdog_us);
     $display("result %s checks=%0d missed=%0d assertions=%0d time_us=%0.1f", case_name, checks + 1,
              missed, assertion_failures, now_us());
     $finish;
@@ -524,6 +653,8 @@ module healq_ctrl_tb;
       "lock_timeout":         case_lock_timeout();
       "same_band":            case_same_band();
       "registers":            case_registers();
+      "amplitude_wait":       case_amplitude_wait();
+      "amplitude_wait_register": case_amplitude_wait_register();
       "lock_cold_243p75": begin
         temp_c = TEMP_COLD;
         case_lock(243.75e6);

@@ -32,20 +32,26 @@ hold, gain and gain_up are single-ended. The complements that vctrl_ref needs (h
 
 ## Start-up and calibration
 
-After reset is released the sequencer runs the steps below. The times are for a 250 MHz reference (16 ns clk_ref4 cycle).
+After reset is released the sequencer runs the steps below. The times are for a 250 MHz reference (16 ns clk_ref4 cycle), and W is the amplitude wait in cycles (80000 at reset, 1.28 ms).
 
 | Step | What happens | Length |
 |---|---|---|
-| Bias | bias_en rises, everything else stays off | 64 cycles (1.0 µs) |
+| Bias | bias_en rises, everything else stays off while amp_ctrl brings the tank amplitude up | W cycles, at least 64 |
 | Coarse search | hold at vmid, pump off, band starts at 4. A successive approximation sets each band bit in turn and clears it when the count exceeds 256 | 3 × (96 + 256) cycles |
-| Fine search | the two bands around the coarse result are counted again, and the one with the smaller error is kept | 2 × (96 + 1024) cycles |
+| Fine search | the two bands around the coarse result are counted again, each after the amplitude has settled in its band, and the one with the smaller error is kept | 2 × (W + 1024) cycles |
 | Band check | cal_fail if the kept band's error exceeds the error limit (12 counts of 1024 by default) | |
-| Gain at vmid | count at vmid | 96 + 4096 cycles |
+| Gain at vmid | count at vmid in the kept band once the amplitude has settled | W + 4096 cycles |
 | Gain at the tap | gain tap on the lock point's side, which is the upper tap when the vmid count was below 4096 | 96 + 4096 cycles |
 | Pump code | Kvco count = tap count minus vmid count on that side. The code whose Kvco count times current is nearest the gain target is chosen | 16 cycles |
 | Close | hold and gain low, pump on, lock_sense cleared | |
 
-Every change of band, hold or gain is followed by 96 cycles (1.5 µs) before a count starts. Each window adds about six cycles for its handshake. The logic bench locks 197 to 207 µs after reset (logic bench, no corner, model).
+Every change of band, hold or gain is followed by 96 cycles (1.5 µs) before a count starts. Each window adds about six cycles for its handshake. With the reset value of the amplitude wait the logic bench locks 5.32 ms after reset at 250 MHz (logic bench, no corner, model, case amplitude_wait).
+
+### Waiting for the amplitude
+
+amp_ctrl crosses over at 1 to 4 kHz, so the tank amplitude takes up to 1 ms to come within 1 % of rest after enable. A band step moves the open-loop amplitude by 2 to 3 %, and the tank turns amplitude into frequency, so a fine count taken before amp_ctrl has settled again is biased by 1 to 4 MHz. The sequencer therefore waits W cycles in four places: after bias_en rises, before each of the two fine windows, and before the vmid window of the gain calibration. Each wait runs from the same point as the 96-cycle settle (the band change, or the end of the previous window), so the longer of the two applies. The coarse windows do not wait, because one coarse count is 31 MHz. The tap window does not wait either, because the band is unchanged by then.
+
+W is set by the amplitude wait register in steps of 16 cycles. The reset value of 5000 gives 80000 cycles, which is 1.25 ms at the fastest clk_ref4 (64.06 MHz, from a 256.25 MHz reference) and 1.31 ms at the slowest, so it covers the 1 ms settling with 25 % to spare. A search after loss of lock or on request waits three times (3.84 ms at 250 MHz), because it skips only the bias step. If amp_ctrl settles more slowly at a corner, write a larger value (up to 65535, about 16 ms). A value below 6 leaves only the 96-cycle settle.
 
 The gain calibration raises cal_fail when a gain window times out, when the Kvco count is zero or negative, or when the best code still misses the gain target by more than a quarter. A quarter lets the end codes serve Kvco counts from 22 to 81. The highest count met so far is 74 on code 0 (model bench at fast, 125 °C, band 7), where the model gives 6.23 MHz of bandwidth and 60.7° of phase margin. The pump code changes only while the pump is off, and the band changes only while the pump is off.
 
@@ -88,7 +94,7 @@ The count bus needs a bounded-delay exception rather than a timed path in the fl
 | 4 | kvco | read | 0 | [13:0] Kvco count of the last gain calibration, two's complement |
 | 5 | error limit | read, write | 12 | [5:0] largest band error accepted, in counts of a 1024-cycle window |
 | 6 | gain target | read, write | 7188 | [15:0] Kvco count times pump current in µA |
-| 7 | | read | 0 | |
+| 7 | amplitude wait | read, write | 5000 | [15:0] wait for amp_ctrl in steps of 16 clk_ref4 cycles |
 
 With the fixed band bit set, the search is skipped and the override band is used. With the fixed code bit set, the gain calibration is skipped and the override code is used. Clearing enable turns off the bias, the pump and the lanes and returns to the first step when enable is set again.
 
@@ -111,7 +117,7 @@ The logic bench wraps healq_ctrl in real-number models of the analog blocks, in 
 
 | Model | Behaviour | Assertions |
 |---|---|---|
-| healq_vco_model | frequency from band, vctrl and temperature, quadratic in vctrl about vmid, interpolated between the cold and hot curves, starts 0.5 µs after bias_en | band known, vctrl within the supply, temperature within the data |
+| healq_vco_model | frequency from band, vctrl and temperature, quadratic in vctrl about vmid, interpolated between the cold and hot curves, plus the tank amplitude's error times an AM-to-FM gain. Starts 0.5 µs after bias_en | band known, vctrl within the supply, temperature within the data, amplitude time scale positive |
 | healq_fb_divider_model | integrates the oscillator phase and gives fb (fosc/32) and clk_fb4 (fosc/128) | each fb period is 28 to 36 oscillator cycles |
 | healq_ref_divider_model | clk_ref4 = fref/4 | |
 | healq_pfd_model | tristate detector with the measured up/down overlap | |
@@ -119,6 +125,22 @@ The logic bench wraps healq_ctrl in real-number models of the analog blocks, in 
 | healq_window_cmp_model | trips at vlo and vhi with hysteresis | never both outputs high |
 | healq_lock_sense_model | sets wide when up or dn is still high 300 ps after it rose, cleared by wide_clear | |
 | healq_loop_model | the loop around healq_ctrl | band steady while the pump is on |
+
+### Amplitude settling
+
+The oscillator model carries amp_ctrl as a first-order loop. When the oscillator starts, the amplitude starts at zero and rises toward its rest value with the loop's time constant. At every band change it first moves by the open-loop change times the number of band steps, because the loop's integrator holds the tail current through the step, and then settles back with the same time constant. The frequency moves by the AM-to-FM gain times the amplitude's error. Right after a single band step that is 4 MHz, or half a count of a fine window, and as the oscillator starts it is 160 MHz, which misleads even the coarse search.
+
+The parameters are `parameter real` values of `healq_vco_model`. They are the figures of the Healq architecture plan (Frequency plan and tuning) and stand until the vco and vco_noise benches measure them at each corner.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| AMPLITUDE_V | 0.8 V | rest amplitude, differential peak |
+| AMPLITUDE_TAU_PS | 79.6 µs | crossover at 1 to 4 kHz over the corners, 2 kHz taken for typical, so 1 % is reached 0.37 ms after the start |
+| AMPLITUDE_START | 0 | amplitude as the oscillator starts, as a share of rest |
+| AMPLITUDE_BAND | 0.025 | open-loop change for one band step, 2 to 3 % |
+| AM_FM_HZ_PER_V | -200 MHz/V | up to 4 MHz of fine-count bias from a band step, with the sign of the tail current's effect (more swing, lower frequency) |
+
+The amplitude is stepped every 10 ns. The testbench scales the time constant at run time (`amplitude_time_scale`).
 
 The parameters are a SystemVerilog package, `healq_corner_pkg`, that `healq/model_params.py` writes from a JSON file of block figures:
 
@@ -140,7 +162,7 @@ which is `signoff sim signoff/healq.toml logic --corner typ`. The script `benche
 
 | Case | Stimulus | Expected |
 |---|---|---|
-| lock_243p75, lock_250, lock_256p25 | reference at 243.75, 250 and 256.25 MHz | lock within 400 µs in the nearest band, the gain tap on the lock point's side, the Kvco count within two of the model's, the pump code that count picks, lock held 40 µs, count within one of 256, oscillator within 0.1% of 32·fref |
+| lock_243p75, lock_250, lock_256p25 | reference at 243.75, 250 and 256.25 MHz | lock within 400 µs in the nearest band, the gain tap on the lock point's side, the Kvco count within two of the model's, the pump code that count picks, amplitude within 0.1 % of rest as each fine and gain window opens, lock held 40 µs, count within one of 256, oscillator within 0.1% of 32·fref |
 | lock_between_bands | 32·fref halfway between the two bands with the largest step in range | as above, either band |
 | lock_cold_243p75, lock_hot_256p25 | reference range ends at -40 and 125 °C | as above |
 | cal_fail_reference | 275 MHz reference, outside every band | cal_fail, parked, pump never on |
@@ -153,7 +175,15 @@ which is `signoff sim signoff/healq.toml logic --corner typ`. The script `benche
 | drift_in_lock | lock point moved to 0.9 V and back | drift flag rises and falls, lock, band, code and search unchanged |
 | relock | 1 µs reference gap | loss of lock, relock in the same band without a search |
 | registers | reset values, fixed band 5 and code 2, disable | lock in band 5 with code 2, everything off when disabled |
+| amplitude_wait | amp_ctrl at its own speed and a wait of 16 cycles, then a reset back to the reset value, 250 MHz reference | with 16 cycles the search or the gain calibration goes wrong, and the amplitude is more than 1 % off as a fine or gain window opens. With the reset value the register reads 5000 and the lock checks of lock_250 pass |
+| amplitude_wait_register | wait written to 100 after reset | reads 5000 after reset and 100 after the write, the search starts at least 1600 cycles after bias_en, both fine windows and the vmid window open at least 1600 cycles after their change, the coarse and tap windows open after 96 cycles and before 1600, then the lock checks |
 
-Every case passed (logic bench, no corner, model, 16 cases). The reset test holds clk_fb4 low, walks the read address through every register for 12000 cycles, and counts outputs that are ever unknown. It reported 0. The whole bench took 53 s of CPU, of which 38 s was the Verilator build and each case about 1 s (logic bench run with `make logic`).
+Every case but amplitude_wait runs the amplitude model 50 times faster (time constant 1.6 µs) and writes a wait of 100 (1600 cycles) right after reset. The wait then still spans 16 time constants, as the reset value does at full speed, and each search is 3.8 ms shorter in simulated time. amplitude_wait is the one case that runs the reset value against the plan's time constant.
+
+Every case passed (logic bench, no corner, model, 18 cases). With a 16-cycle wait, amplitude_wait found the right band but a Kvco count of 58 against the model's 35.8, because the gain windows opened with the amplitude 51 and 22 % below rest. With the reset value every fine and gain window opened within 0.1 % of rest and the loop locked 5.32 ms after reset. The reset test holds clk_fb4 low, walks the read address through every register for 256000 cycles, which takes it through the bias wait and both fine waits at the reset value to cal_fail, and counts outputs that are ever unknown. It reported 0. The whole bench took 114 s of CPU on a loaded machine, of which 70 s was the Verilator build, 13 s amplitude_wait, about 1 to 2 s each other case and 8 s the reset test (`signoff sim signoff/healq.toml logic --corner typ`).
+
+The pump and filter model refreshes vctrl every 2 ns rather than every 250 ps while the pump is off and vctrl has come to rest, and the feedback divider model steps straight to its next edge while the oscillator frequency holds still. Both models solve exactly between events, so all 18 cases printed the same lock times, bands, codes and vctrl as with the short steps, at about a third of the CPU time.
+
+With the RTL from before the amplitude wait, the two new cases missed 5 and 6 checks, and every other case that checks a lock after a search missed the amplitude check, because its fine windows opened with the amplitude up to 0.98 % off.
 
 The planted fault `tests/faults/window_close_timeout.patch` stops the handshake's closing phase from timing out. On a patched copy the bench reported `failures = 3`, from the two stopped-clk_fb4 cases.
