@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature vco-enable model
+.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature model
 
 all: test
 
@@ -41,13 +41,6 @@ logic:
 
 quadrature:
 	signoff sim signoff/healq.toml divider --corner $(CORNER) --samples 20 -j 2
-
-# amp_ctrl enable transient of band 4 at vmid, outside CI because it takes about 15 CPU-minutes
-# signoff lists the vco rows as not measured in this mode, so the target checks for its own figure.
-vco-enable:
-	mkdir -p build
-	HEALQ_VCO_ENABLE=1 signoff sim signoff/healq.toml vco --corner $(CORNER) | tee build/vco_enable_$(CORNER).log; \
-	grep -q "enable_settle_ns=" build/vco_enable_$(CORNER).log
 
 # Loop model: block runs at the corner, then bandwidth, phase margin and the jitter budget
 model:

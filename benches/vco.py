@@ -14,8 +14,6 @@ from healq.vco_char import BANDS, MeasureError  # noqa: E402
 COLD_C = -40
 HOT_C = 125
 TARGET_HZ = 8e9
-ENABLE_BAND = 4
-ENABLE_STOP_S = 0.8e-6
 
 
 def progress(text):
@@ -35,16 +33,6 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def enable_only(workdir, header, netlist, vmid):
-    """Enable transient of one band, a make target rather than a CI figure because of its CPU time."""
-    progress(f"enable run, band {ENABLE_BAND} at vmid, {ENABLE_STOP_S * 1e9:.0f} ns")
-    settle, final = vco_char.enable_run(os.path.join(workdir, "enable"), header, netlist, ENABLE_BAND, vmid,
-                                        ENABLE_STOP_S)
-    print(f"enable_settle_ns = {settle * 1e9:.1f}")
-    print(f"enable_amp_v = {final:.4f}")
-    print(f"enable_cpu_s = {cpu_seconds():.0f}")
-
-
 def main():
     try:
         header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
@@ -59,9 +47,6 @@ def main():
     progress(f"vco bench at {corner}: vdd {vdd:g} V, {corner_temp:g} C, window {vlo:.4f} to {vhi:.4f} V")
     started = time.time()
 
-    if os.environ.get("HEALQ_VCO_ENABLE") == "1":
-        enable_only(workdir, header, netlist, vmid)
-        return
 
     # every band at vmid and the window ends, then the temperature ends at vmid
     # The corner's own runs stand for the temperature end that equals the corner's temperature.

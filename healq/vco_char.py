@@ -16,8 +16,8 @@ __all__ = [
     "MeasureError", "write_spiceinit", "control_window", "header_vdd", "header_temp", "bench_deck", "check_settled",
     "amplitude_drift", "measure_run", "next_control", "simulate", "settle_point", "run_points",
     "frequency", "tuning_curve", "differential_peak", "band_overlap_steps", "local_slope",
-    "largest_step_near", "window_slopes", "smallest_slope", "worst_amplitude", "settling_time",
-    "enable_run", "first_control", "predict_control", "track_points", "bias_currents",
+    "largest_step_near", "window_slopes", "smallest_slope", "worst_amplitude",
+    "first_control", "predict_control", "track_points", "bias_currents",
 ]
 __all__ += ["quiet_point", "read_quiet", "whole_periods", "period_mean", "gate_start_error", "gate_presets",
             "next_gates", "predict_gates", "point_report"]
@@ -756,53 +756,6 @@ def tuning_curve(workdir, header, netlist, band, vctrls):
     """Frequencies in Hz of one band over a list of control voltages."""
     results = run_points(workdir, header, netlist, [(band, v, None) for v in vctrls])
     return [r["frequency"] for r in results]
-
-
-# enable transient
-
-def settling_time(t, diff, start, tolerance, tail=20e-9):
-    """Time after start at which the swing of diff last left final +/- tolerance.
-
-    The swing is taken as the largest |diff| in each half period, and final as its mean over
-    the last tail seconds, whose two halves must agree within a quarter of the tolerance.
-    """
-    t = np.asarray(t, dtype=float)
-    diff = np.asarray(diff, dtype=float)
-    if t.ndim != 1 or t.shape != diff.shape or t.size < 10:
-        raise MeasureError("time and waveform must be equal 1-D arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(diff))):
-        raise MeasureError("non-finite samples")
-    if not t[0] <= start < t[-1] - tail:
-        raise MeasureError("the run ends before its settling tail")
-    sign = np.signbit(diff)
-    cuts = np.nonzero(sign[1:] != sign[:-1])[0] + 1
-    if cuts.size < 10:
-        raise MeasureError("the tank never oscillates")
-    peaks = np.array([np.max(np.abs(piece)) for piece in np.split(diff, cuts)[1:-1]])
-    times = t[cuts[:-1]]
-    last_part = times >= t[-1] - tail
-    halves = np.array_split(peaks[last_part], 2)
-    final = float(np.mean(peaks[last_part]))
-    if final <= 0:
-        raise MeasureError("no swing at the end of the run")
-    if abs(np.mean(halves[1]) - np.mean(halves[0])) > tolerance / 4 * final:
-        raise MeasureError("the swing is still moving at the end of the run")
-    outside = np.nonzero((np.abs(peaks / final - 1) > tolerance) & (times >= start))[0]
-    if outside.size == 0:
-        return 0.0, final
-    last = outside[-1] + 1
-    if last >= times.size or times[last] >= t[-1] - tail:
-        raise MeasureError("the swing is still moving at the end of the run")
-    return float(times[last] - start), final
-
-
-def enable_run(workdir, header, netlist, band, vctrl, stop, tolerance=0.02):
-    """amp_ctrl enabled from rest; returns the settling time after enable and the final amplitude."""
-    header = os.path.abspath(header)
-    deck = bench_deck(header, os.path.abspath(netlist), band, vctrl, bias_currents(workdir, header, netlist), None,
-                      stop)
-    data = _run_deck(workdir, deck, ["v(outp)-v(outn)", "v(xamp.vc)"], stop)
-    return settling_time(data["time"], data["v(outp)-v(outn)"], ENABLE_AT_S, tolerance)
 
 
 # tuning figures

@@ -465,32 +465,6 @@ def test_header_temp(tmp_path):
         vco_char.header_temp(str(header))
 
 
-def settling_wave(tau, stop=200e-9, start=1e-9):
-    t = np.arange(0, stop, 5e-12)
-    envelope = np.where(t < start, 0.0, 0.8 * (1 + 0.5 * np.exp(-(t - start) / tau)))
-    return t, envelope * np.sin(2 * math.pi * 8e9 * t)
-
-
-def test_settling_time_known_answer():
-    # 50 % overshoot decaying with tau falls under 2 % after tau * ln(25)
-    t, diff = settling_wave(10e-9)
-    settle, final = vco_char.settling_time(t, diff, 1e-9, 0.02)
-    assert final == pytest.approx(0.8, rel=2e-3)
-    assert settle == pytest.approx(10e-9 * math.log(25), abs=0.3e-9)
-    t, diff = settling_wave(20e-9)
-    assert vco_char.settling_time(t, diff, 1e-9, 0.02)[0] == pytest.approx(20e-9 * math.log(25), abs=0.3e-9)
-
-
-def test_settling_time_fails_when_still_moving_or_flat():
-    t, diff = settling_wave(100e-9)
-    with pytest.raises(MeasureError):
-        vco_char.settling_time(t, diff, 1e-9, 0.02)
-    with pytest.raises(MeasureError):
-        vco_char.settling_time(t, np.zeros_like(t), 1e-9, 0.02)
-    with pytest.raises(MeasureError):
-        vco_char.settling_time(t, diff, 190e-9, 0.02)
-
-
 def test_run_points_keeps_order_and_seeds_groups(monkeypatch):
     calls = []
 
