@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from healq.corner import control_window, header_at_temp, header_vdd
-from healq.measure import MeasureError, frequency as rising_frequency, read_points, read_wrdata, write_spiceinit
+from healq.measure import (MeasureError, crossings, frequency as rising_frequency, read_points, read_wrdata,
+                           write_spiceinit)
 
 __all__ = [
     "MeasureError", "write_spiceinit", "control_window", "header_vdd", "header_temp", "bench_deck", "check_settled",
@@ -53,7 +54,7 @@ DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
 BIAS_DECK = os.path.join(os.path.dirname(DECK), "vco_bias.spice")
 BIAS_OUTPUTS = ("ivco", "ivbuf", "iq1", "iq2")
 VECTORS = ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)", "i(vamp)",
-           "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)"]
+           "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)", "i(vctrl)"]
 
 
 # deck
@@ -265,6 +266,7 @@ def measure_run(data, start=SETTLE_S):
         "buffer_amplitude": differential_peak(t, data["v(bufp)"], data["v(bufn)"], start),
         "core_current": -mean("i(vcore)"),
         "amp_current": -mean("i(vamp)"),
+        "vctrl_current": mean("i(vctrl)"),
         "error": mean("v(xamp.vpk)") - mean("v(xamp.vrep)"),
         "vc": float(data["v(xamp.vc)"][-1]),
         "frequency": None,
@@ -273,6 +275,15 @@ def measure_run(data, start=SETTLE_S):
     if amplitude >= MIN_AMPLITUDE_V:
         result["frequency"] = rising_frequency(t, data["v(outp)"] - data["v(outn)"], 0.0, start)
         result["drift"] = amplitude_drift(t, data["v(outp)"], data["v(outn)"], start)
+
+        # Average the vctrl current over whole tank cycles, because the varactors' 2f current of about
+        # 0.5 mA peak left several microamperes in a window that ends part-way through a cycle.
+        edges = crossings(t, data["v(outp)"] - data["v(outn)"], 0.0)
+        edges = edges[edges >= start]
+        inside = (t > edges[0]) & (t < edges[-1])
+        times = np.concatenate(([edges[0]], t[inside], [edges[-1]]))
+        current = np.interp(times, t, data["i(vctrl)"])
+        result["vctrl_current"] = float(np.trapezoid(current, times) / (edges[-1] - edges[0]))
     return result
 
 

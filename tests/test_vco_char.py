@@ -207,7 +207,7 @@ def run_data(amplitude=0.8, vpk=0.70, vrep=0.69, stop=6e-9):
         "v(bufp)": 0.9 + 0.15 * (vp - 1.2), "v(bufn)": 0.9 + 0.15 * (vn - 1.2),
         "i(vcore)": np.full_like(t, -4e-3) - 1e-3 * ramp, "i(vamp)": np.full_like(t, -1e-4),
         "v(xamp.vpk)": np.full_like(t, vpk) + 0.1 * ramp, "v(xamp.vrep)": np.full_like(t, vrep),
-        "v(xamp.vc)": np.linspace(0.60, 0.61, t.size),
+        "v(xamp.vc)": np.linspace(0.60, 0.61, t.size), "i(vctrl)": np.full_like(t, 0.5e-6) + 2e-6 * ramp,
     }
 
 
@@ -218,11 +218,46 @@ def test_measure_run_known_figures():
     assert result["buffer_amplitude"] == pytest.approx(0.12, rel=1e-3)
     assert result["core_current"] == pytest.approx(4e-3, rel=1e-3)
     assert result["amp_current"] == pytest.approx(1e-4, rel=1e-3)
+    assert result["vctrl_current"] == pytest.approx(0.5e-6, rel=1e-3)
     assert result["error"] == pytest.approx(0.01, abs=1e-4)
     assert result["vc"] == pytest.approx(0.61)
     assert abs(result["drift"]) < 1e-3
     swapped = run_data(vpk=0.69, vrep=0.70)
     assert vco_char.measure_run(swapped, start=3e-9)["error"] == pytest.approx(-0.01, abs=1e-4)
+
+
+def test_vctrl_current_over_whole_cycles():
+    # 0.5 uA under a 2f current of 0.5 mA peak, in a window that ends a quarter cycle past a whole one
+    data = run_data(stop=6.03125e-9)
+    t = data["time"]
+    data["i(vctrl)"] = 0.5e-6 + 0.5e-3 * np.sin(2 * math.pi * 16e9 * t + 0.3)
+    window = t >= 3e-9
+    plain = np.trapezoid(data["i(vctrl)"][window], t[window]) / (t[window][-1] - t[window][0])
+    result = vco_char.measure_run(data, start=3e-9)
+    print(f"whole cycles {result['vctrl_current'] * 1e6:.4f} uA, whole window {plain * 1e6:.4f} uA")
+    assert abs(plain - 0.5e-6) > 1e-6
+    assert result["vctrl_current"] == pytest.approx(0.5e-6, abs=5e-9)
+    data["i(vctrl)"] = -data["i(vctrl)"]
+    assert vco_char.measure_run(data, start=3e-9)["vctrl_current"] == pytest.approx(-0.5e-6, abs=5e-9)
+
+
+def test_vctrl_current_sign_in_the_bench_deck(tmp_path):
+    # 1 Mohm from vdd and 1 Mohm to ground put (1.2 - 2 vctrl) / 1 Mohm into vctrl
+    cases = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+    header = tmp_path / "header.spice"
+    header.write_text("* header without models\n.param vdd=1.2\n.temp 25\n")
+    netlist = os.path.join(cases, "vco_vctrl_standin.spice")
+    for vctrl, expected in ((0.35, 0.5e-6), (0.85, -0.5e-6)):
+        result = vco_char.simulate(str(tmp_path / f"v{vctrl * 1000:.0f}"), str(header), netlist, 3, vctrl, vc=0.6)
+        print(f"stand-in core at {vctrl} V: {result['vctrl_current'] * 1e6:+.4f} uA into vctrl")
+        assert result["vctrl_current"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_measure_run_needs_the_vctrl_current():
+    data = run_data()
+    del data["i(vctrl)"]
+    with pytest.raises(KeyError):
+        vco_char.measure_run(data, start=3e-9)
 
 
 def test_measure_run_without_oscillation_has_no_frequency():
