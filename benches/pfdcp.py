@@ -14,8 +14,9 @@ from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
 from healq.divider_char import has_mismatch
 from healq.pump_char import (CODES, check_sweeps, code_bits, code_steps_pct, filter_resistance,
-                             hysteresis_v, icpr_errors_pct, mean_current, mismatch_pct, next_delay,
-                             overlap_s, ripple_amplitude, trip_points, worst)
+                             hysteresis_v, icpr_errors_pct, largest_load, mean_current, mismatch_pct,
+                             net_charge, next_delay, overlap_s, pulse_threshold, ripple_amplitude,
+                             sense_margin, trip_points, worst)
 
 FREF_HZ = 250e6
 PERIOD_S = 1 / FREF_HZ
@@ -47,12 +48,29 @@ TIMEOUT_S = 900
 COLD_C = -40
 HOT_C = 125
 DEFAULT_CODE = 4
+# The gain calibration picks codes 0 and 1, and the lowest current gives the largest static offset
+# for the oscillator's load.
+OFFSET_CODE = 0
 WINDOW_SPAN_V = 0.04
 WINDOW_RAMP_S = 4e-6
 WINDOW_STEP_S = 5e-9
 LEVELS = ("vlo", "vmid", "vhi")
 STATES = ("up", "dn")
 BLOCKS = ("bias_gen", "ref_rx", "pfd", "cp", "vctrl_ref", "lock_sense", "window_cmp")
+
+# lock_sense threshold, bisected on the source pulse width to 1.6 ps
+SENSE_LOW_S = 150e-12
+SENSE_HIGH_S = 550e-12
+SENSE_RUNS = 8
+SENSE_CLEAR_S = 0.4e-9
+SENSE_START_S = 0.6e-9
+# wide rose 0.75 ns after the pulse began at typical, because the flip-flop samples at the end of
+# the delay line and resolves slowly near the threshold. A 10 ps largest step moved the threshold
+# by 1.6 ps against 5 ps and took 9 s of CPU against 15 s.
+SENSE_STOP_S = 1.8e-9
+SENSE_STEP_S = 10e-12
+SENSE_RESOLUTION_S = 3e-12
+SENSE_BUFFER_SPREAD_S = 100e-12
 
 # bias_gen outputs other than icp end in diodes like their consumers' own
 OTHER_BIAS = ("ivco ivbuf iq1 iq2 iqd1 iqd2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c").split()
@@ -62,10 +80,13 @@ def progress(text):
     print(text.replace("=", ":"), flush=True)
 
 
+def fixed_code(code):
+    return "\n".join(f"Vicp{k} icp{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(code_bits(code)))
+
+
 def common(header, netlist, code_sources=None):
     if code_sources is None:
-        bits = code_bits(DEFAULT_CODE)
-        code_sources = "\n".join(f"Vicp{k} icp{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits))
+        code_sources = fixed_code(DEFAULT_CODE)
     loads = "\n".join(f"XMload_{name} b_{name} b_{name} 0 0 sg13_lv_nmos w=4u l=1u ng=2"
                       for name in OTHER_BIAS)
     outputs = " ".join(f"b_{name}" for name in OTHER_BIAS)
@@ -92,17 +113,20 @@ Xbias s_bias_gen {outputs} ibias_cp ibias_cmp s_bias_gen 0 bias_gen
 """
 
 
-def transient_deck(header, netlist, vdd, delay, data):
+def transient_deck(header, netlist, vdd, delay, data, code=DEFAULT_CODE, load=0.0):
     stop = FIRST_EDGE_S + (SETTLE_PERIODS + MEASURE_PERIODS + TAIL_PERIODS) * PERIOD_S
     high = PERIOD_S / 2 - EDGE_S
     # Sense sources carry supply current into their plus node, so flip the sign for mean_power_w.
     supply_vectors = "\n".join(f"let i{block} = -i(v{block})" for block in BLOCKS)
-    return f"""pfdcp transient, fb delay {delay * 1e12:.4f} ps
-{common(header, netlist)}
+    return f"""pfdcp transient, code {code}, fb delay {delay * 1e12:.4f} ps, load {load * 1e6:.4f} uA
+{common(header, netlist, fixed_code(code))}
 * Place the pump and filter in the static deck's order, so that both decks draw the same mismatch for them.
 Xcp up upb dn dnb pump_out s_cp icp0 icp1 icp2 ibias_cp s_cp 0 cp
 Vpump pump_out vctrl 0
 Xfilter vctrl 0 loop_filter
+
+* oscillator's dc current into vctrl, measured in the Kvco runs
+Iosc 0 vctrl {load:.6e}
 
 * reference and feedback sources behind 50 ohm
 Vref ref_src 0 PULSE(0 {vdd} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {high} {PERIOD_S})
@@ -113,7 +137,7 @@ Rfb fb_src fb_in 50
 Xrx_fb fb_in fb s_fb 0 ref_rx
 Vfb_supply vdd s_fb 0
 
-* detector, pump at its default code, references with hold and gain low
+* detector, references with hold and gain low
 Xpfd ref fb up upb dn dnb s_pfd 0 pfd
 Xref vctrl 0 s_vctrl_ref 0 s_vctrl_ref 0 vmid vlo vhi s_vctrl_ref 0 vctrl_ref
 
@@ -244,6 +268,81 @@ wrdata {data} v(vctrl) v(hi) v(lo) v(vlo) v(vhi)
 """
 
 
+def sense_deck(header, netlist, vdd):
+    """lock_sense driven on up alone and on dn alone, each pulse width bisected on its own flag."""
+    half = vdd / 2
+    source = f"0 {vdd:g} {SENSE_START_S:g} {EDGE_S:g} {EDGE_S:g}"
+    steps = [f"set up_low = {SENSE_LOW_S:g}", f"set up_high = {SENSE_HIGH_S:g}",
+             f"set dn_low = {SENSE_LOW_S:g}", f"set dn_high = {SENSE_HIGH_S:g}"]
+    for run in range(SENSE_RUNS):
+        steps += [f"let up_source = ($up_low + $up_high) / 2", f"let dn_source = ($dn_low + $dn_high) / 2",
+                  'set up_source = "$&up_source"', 'set dn_source = "$&dn_source"',
+                  f"alter @vup[pulse] = [ {source} $up_source {PERIOD_S:g} ]",
+                  f"alter @vdn[pulse] = [ {source} $dn_source {PERIOD_S:g} ]",
+                  f"tran 1p {SENSE_STOP_S:g} 0 {SENSE_STEP_S:g} uic"]
+        for side in ("up", "dn"):
+            steps += [f"meas tran {side}_width trig v({side}) val={half:g} rise=1 td={SENSE_CLEAR_S:g} "
+                      f"targ v({side}) val={half:g} fall=1 td={SENSE_CLEAR_S:g}",
+                      f"let {side}_flag = v(wide_{side})[length(time) - 1]",
+                      f'echo "point {side}_source_{run} ${side}_source"',
+                      f'echo "point {side}_width_{run} $&{side}_width"',
+                      f'echo "point {side}_flag_{run} $&{side}_flag"',
+                      f"if {side}_flag > {half:g}", f'set {side}_high = "${side}_source"',
+                      "else", f'set {side}_low = "${side}_source"', "end"]
+    control = "\n".join(steps)
+    return f"""pfdcp lock_sense threshold
+.include {header}
+.include {netlist}
+
+Vsup vdd 0 {{vdd}}
+Vlow low 0 0
+Vclear clear 0 PWL(0 {{vdd}} {SENSE_CLEAR_S:g} {{vdd}} {SENSE_CLEAR_S + EDGE_S:g} 0)
+
+* pulses through two kit inverters, for the edges of a logic output
+Vup up_src 0 PULSE({source} {SENSE_LOW_S:g} {PERIOD_S:g})
+Xupa up_mid up_src vdd 0 sg13g2_inv_1
+Xupb up up_mid vdd 0 sg13g2_inv_1
+Vdn dn_src 0 PULSE({source} {SENSE_LOW_S:g} {PERIOD_S:g})
+Xdna dn_mid dn_src vdd 0 sg13g2_inv_1
+Xdnb dn dn_mid vdd 0 sg13g2_inv_1
+
+Xsense_up up low clear wide_up vdd 0 lock_sense
+Xsense_dn low dn clear wide_dn vdd 0 lock_sense
+
+* Start each run from zero with uic, because the operating point of the flip-flops in reset needed
+* 3.4 s of source stepping, against 1.3 s for the transient itself. clear holds the flags low until
+* the delay lines have settled.
+.options method=trap
+.control
+{control}
+.endc
+.end
+"""
+
+
+def sense_threshold(workdir, header, netlist, vdd):
+    """Narrowest up or dn pulse, at the lock_sense input, that raises wide."""
+    points = read_points(run_deck(workdir, "sense", sense_deck(header, netlist, vdd)))
+    thresholds = {}
+    for side in ("up", "dn"):
+        runs = []
+        for run in range(SENSE_RUNS):
+            names = [f"{side}_{name}_{run}" for name in ("source", "width", "flag")]
+            missing = [name for name in names if name not in points]
+            if missing:
+                raise MeasureError(f"the lock_sense run lacks {', '.join(missing)}")
+            source, width, flag = (points[name] for name in names)
+
+            # A failed meas keeps its last value, so check each width against its source.
+            if abs(width - source) > SENSE_BUFFER_SPREAD_S:
+                raise MeasureError(f"a {source * 1e12:.1f} ps {side} pulse reached lock_sense "
+                                   f"{width * 1e12:.1f} ps wide")
+            runs.append((width, flag))
+        thresholds[side] = pulse_threshold(runs, vdd / 2, SENSE_RESOLUTION_S)
+        progress(f"lock_sense raises wide above a {thresholds[side] * 1e12:.1f} ps {side} pulse")
+    return min(thresholds.values())
+
+
 def window_trips(workdir, header, netlist, vdd):
     """Asserting and releasing trips of both comparators, in volts of vctrl."""
     data = os.path.join(workdir, "window.txt")
@@ -294,17 +393,18 @@ def static_currents(workdir, header_text, netlist, vdd, label, levels=LEVELS, co
     return points
 
 
-def transient(workdir, header, netlist, vdd, delay, index):
-    data = os.path.join(workdir, f"servo{index}.txt")
+def transient(workdir, header, netlist, vdd, delay, name, code, load):
+    data = os.path.join(workdir, f"{name}.txt")
     if os.path.exists(data):
         os.remove(data)
-    run_deck(workdir, f"servo{index}", transient_deck(header, netlist, vdd, delay, data))
+    run_deck(workdir, name, transient_deck(header, netlist, vdd, delay, data, code, load))
     names = ["ipump", "v(vctrl)", "v(up)", "v(dn)"] + [f"i{block}" for block in BLOCKS]
     return read_wrdata(data, names)
 
 
 def oscillator_gain(workdir, header, netlist, vdd):
-    """Larger local Kvco at vmid of the two end bands, the worst case for the spur."""
+    """Larger local Kvco at vmid of the two end bands, the worst case for the spur, and the largest
+    current into vctrl of the same runs."""
     vmid = control_window(vdd)[1]
     points = [(band, vmid + sign * KVCO_STEP_V, None) for band in KVCO_BANDS for sign in (-1, 1)]
     runs = vco_char.track_points(os.path.join(workdir, "kvco"), header, netlist, points, report=progress,
@@ -314,7 +414,9 @@ def oscillator_gain(workdir, header, netlist, vdd):
         gains.append(vco_char.local_slope(runs[2 * index]["frequency"], runs[2 * index + 1]["frequency"],
                                           2 * KVCO_STEP_V))
         progress(f"Kvco of band {band} at vmid {gains[-1] / 1e6:.0f} MHz/V")
-    return max(gains)
+    for (band, vctrl, _), run in zip(points, runs):
+        progress(f"band {band} at {vctrl:.4f} V puts {run['vctrl_current'] * 1e6:.4f} uA into vctrl")
+    return max(gains), largest_load(run["vctrl_current"] for run in runs)
 
 
 def corner_figures(workdir, header, header_text, netlist, vdd, static):
@@ -377,41 +479,54 @@ def corner_figures(workdir, header, header_text, netlist, vdd, static):
     return figures
 
 
-def spur_figures(workdir, header, netlist, vdd, icp):
-    """Kvco, then the fb delay servoed to zero mean pump current, and the ripple there."""
-    kvco = oscillator_gain(workdir, header, netlist, vdd)
-    progress(f"largest Kvco at vmid {kvco / 1e6:.0f} MHz/V")
-
-    # servo the fb delay
+def servo(workdir, header, netlist, vdd, code, icp, load, first):
+    """fb delay at which the pump's mean current cancels the load, from a first guess."""
     start = FIRST_EDGE_S + SETTLE_PERIODS * PERIOD_S
-    delays, charges = [0.0], []
+    delays, charges = [first], []
     for index in range(SERVO_RUNS):
-        wave = transient(workdir, header, netlist, vdd, delays[-1], index)
-        charge = mean_current(wave["time"], wave["ipump"], start, PERIOD_S) * PERIOD_S
+        wave = transient(workdir, header, netlist, vdd, delays[-1], f"servo_code{code}_{index}", code, load)
+        charge = net_charge(mean_current(wave["time"], wave["ipump"], start, PERIOD_S), load, PERIOD_S)
         charges.append(charge)
-        progress(f"servo run {index}: fb delay {delays[-1] * 1e12:.3f} ps, "
-                 f"charge {charge * 1e15:.4f} fC per cycle")
+        progress(f"code {code} servo run {index}: fb delay {delays[-1] * 1e12:.3f} ps, "
+                 f"net charge {charge * 1e15:.4f} fC per cycle")
         if abs(charge) / icp < SERVO_TOLERANCE_S:
-            break
+            return wave, delays[-1], len(charges)
         delays.append(next_delay(delays, charges, SERVO_GAIN * icp))
-    else:
-        raise MeasureError(f"fb delay servo did not settle in {SERVO_RUNS} runs")
+    raise MeasureError(f"fb delay servo at code {code} did not settle in {SERVO_RUNS} runs")
 
-    # ripple, overlap and power of the settled run
-    ripple = ripple_amplitude(wave["time"], wave["v(vctrl)"], FREF_HZ, start)
-    overlap = overlap_s(wave["time"], wave["v(up)"], wave["v(dn)"], vdd / 2, start)
+
+def spur_figures(workdir, header, netlist, vdd, pumps):
+    """Kvco and the load, then at each code of pumps (code: current) the fb delay servoed to zero
+    net charge on vctrl, the ripple, the spur and the overlap there."""
+    kvco, load = oscillator_gain(workdir, header, netlist, vdd)
+    progress(f"largest Kvco at vmid {kvco / 1e6:.0f} MHz/V, largest vctrl load {load * 1e6:.4f} uA")
+    figures = {"kvco_used_mhz_per_v": kvco / 1e6, "vctrl_load_ua": load * 1e6}
+
+    # Start each servo at the load's offset, and a later code from the first code's mismatch part.
+    start = FIRST_EDGE_S + SETTLE_PERIODS * PERIOD_S
     stop = start + MEASURE_PERIODS * PERIOD_S
-    figures = {
-        "spur_dbc": spur_dbc(ripple, kvco, FREF_HZ),
-        "kvco_used_mhz_per_v": kvco / 1e6,
-        "ripple_uv": ripple * 1e6,
-        "static_offset_ps": delays[-1] * 1e12,
-        "overlap_ps": overlap * 1e12,
-        "servo_runs": len(charges),
-    }
-    for block in BLOCKS:
-        figures[f"{block}_power_uw"] = mean_power_w(wave["time"], wave[f"i{block}"], vdd, start, stop) * 1e6
-    return figures
+    offsets, spurs = {}, []
+    mismatch_part = 0.0
+    for code, icp in pumps.items():
+        wave, delay, runs = servo(workdir, header, netlist, vdd, code, icp, load,
+                                  mismatch_part - load * PERIOD_S / icp)
+        mismatch_part = delay + load * PERIOD_S / icp
+        ripple = ripple_amplitude(wave["time"], wave["v(vctrl)"], FREF_HZ, start)
+        overlap = overlap_s(wave["time"], wave["v(up)"], wave["v(dn)"], vdd / 2, start)
+        spurs.append(spur_dbc(ripple, kvco, FREF_HZ))
+        offsets[code] = (delay, overlap)
+        figures.update({
+            f"spur_code{code}_dbc": spurs[-1],
+            f"ripple_code{code}_uv": ripple * 1e6,
+            f"static_offset_code{code}_ps": delay * 1e12,
+            f"overlap_code{code}_ps": overlap * 1e12,
+            f"servo_runs_code{code}": runs,
+        })
+        if code == DEFAULT_CODE:
+            for block in BLOCKS:
+                figures[f"{block}_power_uw"] = mean_power_w(wave["time"], wave[f"i{block}"], vdd, start, stop) * 1e6
+    figures["spur_dbc"] = max(spurs)
+    return figures, offsets
 
 
 def main():
@@ -443,8 +558,26 @@ def main():
     progress(f"pump {icp * 1e6:.1f} uA at vmid")
 
     figures = {} if sample else corner_figures(workdir, header, header_text, netlist, vdd, static)
-    figures.update(spur_figures(workdir, header, netlist, vdd, icp))
+    pumps = {DEFAULT_CODE: icp}
+    if not sample:
+        pumps[OFFSET_CODE] = (static[f"iup_code{OFFSET_CODE}"] + static[f"idn_code{OFFSET_CODE}"]) / 2
+    spur, offsets = spur_figures(workdir, header, netlist, vdd, pumps)
+    figures.update(spur)
     figures["icp_vmid_ua"] = icp * 1e6
+    progress(f"spur_dbc is the worst of codes {', '.join(str(code) for code in pumps)}")
+
+    # offset, overlap and lock_sense margin at the code of the largest offset
+    if not sample:
+        delay, overlap = offsets[OFFSET_CODE]
+        threshold = sense_threshold(workdir, header, netlist, vdd)
+        figures.update({
+            "offset_code": OFFSET_CODE,
+            "static_offset_ps": delay * 1e12,
+            "overlap_ps": overlap * 1e12,
+            "lock_sense_threshold_ps": threshold * 1e12,
+            "lock_sense_margin_ps": sense_margin(threshold, overlap, delay) * 1e12,
+        })
+        progress(f"static_offset_ps, overlap_ps and lock_sense_margin_ps are at code {OFFSET_CODE}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime

@@ -109,11 +109,61 @@ def next_delay(delays, charges, gain):
     return delays[-1] - charges[-1] / gain
 
 
+def net_charge(mean_pump, load, period):
+    """Charge per period into vctrl from the pump's mean current and the oscillator's load."""
+    values = (mean_pump, load, period)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values) or period <= 0:
+        raise MeasureError(f"bad pump current {mean_pump}, load {load} or period {period}")
+    return (mean_pump + load) * period
+
+
+def largest_load(currents):
+    """Largest of the oscillator's currents into vctrl (positive into the node)."""
+    currents = [float(value) for value in currents]
+    if not currents:
+        raise MeasureError("no oscillator run gave a vctrl current")
+    if not all(math.isfinite(value) for value in currents):
+        raise MeasureError("non-finite vctrl current")
+    return max(currents)
+
+
 def filter_resistance(conductance):
     """Series resistance from the real part of the filter's admittance well above its zero."""
     if not conductance > 0:
         raise MeasureError(f"filter conductance must be positive, got {conductance}")
     return 1.0 / conductance
+
+
+# lock detector
+
+def pulse_threshold(runs, level, resolution):
+    """Pulse width halfway between the widest that left the flag low and the narrowest that raised it.
+
+    runs holds (width, flag voltage) pairs of one input. Both outcomes must be seen, no raising
+    pulse may be narrower than a quiet one, and the two must lie within resolution.
+    """
+    runs = [(float(width), float(flag)) for width, flag in runs]
+    if not all(math.isfinite(width) and width > 0 and math.isfinite(flag) for width, flag in runs):
+        raise MeasureError("pulse widths must be positive and flags finite")
+    quiet = [width for width, flag in runs if flag <= level]
+    raised = [width for width, flag in runs if flag > level]
+    if not quiet or not raised:
+        raise MeasureError(f"{len(quiet)} quiet and {len(raised)} raising pulses, both are needed")
+    below, above = max(quiet), min(raised)
+    if above <= below:
+        raise MeasureError(f"a {above * 1e12:.1f} ps pulse raised the flag and a {below * 1e12:.1f} ps one did not")
+    if above - below > resolution:
+        raise MeasureError(f"the threshold lies between {below * 1e12:.1f} and {above * 1e12:.1f} ps, "
+                           f"wider than {resolution * 1e12:.1f} ps")
+    return (below + above) / 2
+
+
+def sense_margin(threshold, overlap, offset):
+    """Room between the lock detector's threshold and the longer pulse in lock (overlap plus offset)."""
+    if not (math.isfinite(threshold) and threshold > 0 and math.isfinite(overlap) and overlap >= 0
+            and math.isfinite(offset)):
+        raise MeasureError(f"bad threshold {threshold}, overlap {overlap} or offset {offset}")
+    return threshold - (overlap + abs(offset))
 
 
 # pump code

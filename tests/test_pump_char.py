@@ -10,9 +10,9 @@ from healq.measure import MeasureError
 from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
 from healq.pump_char import (CODES, FILTER_R_OHM, check_sweeps, code_bits, code_steps_pct,
-                             filter_resistance, hysteresis_v, icpr_errors_pct, mean_current,
-                             mismatch_pct, next_delay, overlap_s, ripple_amplitude,
-                             trip_points, worst)
+                             filter_resistance, hysteresis_v, icpr_errors_pct, largest_load,
+                             mean_current, mismatch_pct, net_charge, next_delay, overlap_s,
+                             pulse_threshold, ripple_amplitude, sense_margin, trip_points, worst)
 
 HEADER = "* typ\n.lib models mos_tt\n.option seed=1\n.temp 25\n.param vdd=1.14\n"
 PERIOD = 4e-9
@@ -255,3 +255,139 @@ def test_static_deck_sweep_order(load_bench):
         bench.static_deck("header.spice", "cells.spice", 1.2, ("vlo", "vhi"), True)
     with pytest.raises(MeasureError):
         bench.static_deck("header.spice", "cells.spice", 1.2, (), False)
+
+
+def test_net_charge_adds_the_load():
+    print("net charge per cycle with the oscillator's load")
+    assert net_charge(-0.67e-6, 0.67e-6, PERIOD) == pytest.approx(0.0, abs=1e-24)
+    assert net_charge(-1e-6, 0.5e-6, PERIOD) == pytest.approx(-2e-15)
+    assert net_charge(1e-6, 0.5e-6, PERIOD) == pytest.approx(6e-15)
+    for args in ((math.nan, 0.5e-6, PERIOD), (1e-6, math.inf, PERIOD), (1e-6, 0.5e-6, 0.0)):
+        with pytest.raises(MeasureError):
+            net_charge(*args)
+
+
+def test_largest_load_in_both_orders():
+    print("largest current into vctrl")
+    assert largest_load([0.38e-6, 1.2e-6, -2e-6]) == pytest.approx(1.2e-6)
+    assert largest_load([-2e-6, 1.2e-6, 0.38e-6]) == pytest.approx(1.2e-6)
+    assert largest_load(value for value in (0.5e-6, 0.67e-6)) == pytest.approx(0.67e-6)
+    for currents in ([], [0.5e-6, math.nan]):
+        with pytest.raises(MeasureError):
+            largest_load(currents)
+
+
+def test_pulse_threshold_between_quiet_and_raised():
+    print("lock_sense threshold from bisection runs")
+    runs = [(350e-12, 1.2), (250e-12, 0.0), (300e-12, 1.19), (275e-12, 0.01), (287.5e-12, 1.2),
+            (281.25e-12, 0.59), (284.375e-12, 0.61)]
+    assert pulse_threshold(runs, 0.6, 3.2e-12) == pytest.approx((281.25e-12 + 284.375e-12) / 2)
+    assert pulse_threshold(runs[::-1], 0.6, 3.2e-12) == pytest.approx((281.25e-12 + 284.375e-12) / 2)
+    with pytest.raises(MeasureError):
+        pulse_threshold(runs, 0.6, 3e-12)
+    bad = [
+        [(350e-12, 1.2), (300e-12, 1.2)],
+        [(250e-12, 0.0), (300e-12, 0.0)],
+        [(280e-12, 1.2), (282e-12, 0.0)],
+        [(280e-12, 0.0), (290e-12, 1.2)],
+        [(280e-12, 0.0), (282e-12, math.nan)],
+        [(-280e-12, 0.0), (282e-12, 1.2)],
+    ]
+    for case in bad:
+        with pytest.raises(MeasureError):
+            pulse_threshold(case, 0.6, 3e-12)
+
+
+def test_sense_margin_takes_the_offset_magnitude():
+    print("lock_sense margin")
+    assert sense_margin(300e-12, 180e-12, -25e-12) == pytest.approx(95e-12)
+    assert sense_margin(300e-12, 180e-12, 25e-12) == pytest.approx(95e-12)
+    assert sense_margin(300e-12, 180e-12, -150e-12) == pytest.approx(-30e-12)
+    for args in ((0.0, 180e-12, 0.0), (300e-12, -1e-12, 0.0), (300e-12, 180e-12, math.nan)):
+        with pytest.raises(MeasureError):
+            sense_margin(*args)
+
+
+def test_transient_deck_carries_the_load_and_code(load_bench):
+    print("servo deck with the load and code 0")
+    bench = load_bench("pfdcp")
+    deck = bench.transient_deck("header.spice", "cells.spice", 1.2, -20e-12, "wave.txt", 0, 0.67e-6)
+    assert "Iosc 0 vctrl 6.700000e-07" in deck
+    assert all(f"Vicp{bit} icp{bit} 0 {{0*vdd}}" in deck for bit in range(3))
+    default = bench.transient_deck("header.spice", "cells.spice", 1.2, 0.0, "wave.txt")
+    assert "Iosc 0 vctrl 0.000000e+00" in default and "Vicp2 icp2 0 {1*vdd}" in default
+
+
+def fake_transient(icp, mismatch):
+    """Pump whose mean current rises icp/T per second of fb delay, plus a mismatch current."""
+    def transient(workdir, header, netlist, vdd, delay, name, code, load):
+        t = np.linspace(0, 7e-9, 701)
+        return {"time": t, "ipump": np.full_like(t, icp * delay / PERIOD + mismatch)}
+    return transient
+
+
+def test_servo_lands_on_the_load_offset(load_bench, monkeypatch):
+    print("servo with 0.67 uA into vctrl at 112.5 uA")
+    bench = load_bench("pfdcp")
+    monkeypatch.setattr(bench, "transient", fake_transient(112.5e-6, 0.0))
+    _, delay, runs = bench.servo("", "", "", 1.2, 0, 112.5e-6, 0.67e-6, 0.0)
+    assert delay == pytest.approx(-0.67e-6 * PERIOD / 112.5e-6, abs=0.1e-12)
+    assert delay == pytest.approx(-23.8e-12, abs=0.1e-12)
+    assert runs >= 2
+    monkeypatch.setattr(bench, "transient", fake_transient(112.5e-6, 0.1e-6))
+    _, delay, runs = bench.servo("", "", "", 1.2, 0, 112.5e-6, 0.67e-6, -27.4e-12)
+    assert delay == pytest.approx(-0.77e-6 * PERIOD / 112.5e-6, abs=0.1e-12)
+    assert runs == 1
+
+
+def sense_log(bench, thresholds, widen=27e-12, flag_of=None):
+    """Log of the bisection that a lock_sense with the given source thresholds would print."""
+    lines = []
+    bounds = {side: [bench.SENSE_LOW_S, bench.SENSE_HIGH_S] for side in thresholds}
+    for run in range(bench.SENSE_RUNS):
+        for side, threshold in thresholds.items():
+            source = sum(bounds[side]) / 2
+            raised = source > threshold
+            flag = 1.2 if raised else 0.0
+            if flag_of:
+                flag = flag_of(side, run, flag)
+            lines += [f"point {side}_source_{run} {source:.6g}", f"point {side}_width_{run} {source + widen:.6g}",
+                      f"point {side}_flag_{run} {flag:g}"]
+            bounds[side][1 if raised else 0] = source
+    return "\n".join(lines) + "\n"
+
+
+def test_sense_threshold_of_a_known_bisection(load_bench, monkeypatch):
+    print("lock_sense threshold from an echoed bisection")
+    bench = load_bench("pfdcp")
+    monkeypatch.setattr(bench, "run_deck", lambda *args: sense_log(bench, {"up": 280e-12, "dn": 290e-12}))
+    assert bench.sense_threshold("", "", "", 1.2) == pytest.approx(307e-12, abs=1.6e-12)
+    monkeypatch.setattr(bench, "run_deck", lambda *args: sense_log(bench, {"up": 300e-12, "dn": 270e-12}))
+    assert bench.sense_threshold("", "", "", 1.2) == pytest.approx(297e-12, abs=1.6e-12)
+
+
+def test_sense_threshold_refuses_garbled_runs(load_bench, monkeypatch):
+    bench = load_bench("pfdcp")
+    cases = [
+        sense_log(bench, {"up": 280e-12}),
+        sense_log(bench, {"up": 280e-12, "dn": 600e-12}),
+        sense_log(bench, {"up": 280e-12, "dn": 290e-12}, widen=150e-12),
+        sense_log(bench, {"up": 280e-12, "dn": 290e-12}, flag_of=lambda side, run, flag: 0.0 if run == 0 else flag),
+    ]
+    for log in cases:
+        monkeypatch.setattr(bench, "run_deck", lambda *args, log=log: log)
+        with pytest.raises(MeasureError):
+            bench.sense_threshold("", "", "", 1.2)
+
+
+def test_sense_deck_bisects_both_inputs(load_bench):
+    print("lock_sense bisection deck")
+    bench = load_bench("pfdcp")
+    deck = bench.sense_deck("header.spice", "cells.spice", 1.2)
+    assert deck.count("\ntran 1p ") == bench.SENSE_RUNS
+    assert "Xsense_up up low clear wide_up vdd 0 lock_sense" in deck
+    assert "Xsense_dn low dn clear wide_dn vdd 0 lock_sense" in deck
+    last = bench.SENSE_RUNS - 1
+    for side in ("up", "dn"):
+        assert f'echo "point {side}_flag_{last} $&{side}_flag"' in deck
+        assert f"if {side}_flag > 0.6" in deck and f'set {side}_high = "${side}_source"' in deck
