@@ -206,12 +206,20 @@ def admittance_sources(node, vctrl):
 
 # tuning at the corner
 
+def nearest_run(runs, vlock):
+    """(vctrl, result) of the run nearest vlock, from (vctrl, result) pairs."""
+    runs = list(runs)
+    if not runs or not all(np.isfinite(vctrl) for vctrl, _ in runs):
+        raise MeasureError("no tuning run with a finite control voltage")
+    return min(runs, key=lambda run: (abs(run[0] - vlock), run[0]))
+
+
 def characterise(workdir, header, netlist, vdd):
     vlo, vmid, vhi = vco_char.control_window(vdd)
     folder = os.path.join(workdir, "tuning")
 
     # band nearest 32 fref at vmid, walking out from the two middle bands
-    middles, seeds = {}, {}
+    middles, seeds, runs_at_vmid = {}, {}, {}
     bands = [vco_char.BANDS // 2 - 1, vco_char.BANDS // 2]
     for _ in range(vco_char.BANDS):
         start = next(iter(seeds.values())) if seeds else None
@@ -219,6 +227,7 @@ def characterise(workdir, header, netlist, vdd):
                                       start=start, timing=TUNING_TIMING)
         for b, result in zip(bands, results):
             middles[b] = result["frequency"]
+            runs_at_vmid[b] = result
             seeds[b] = (result["start_vc"], result["slope"])
         bands = loop_meas.bands_to_confirm(middles, TARGET, vco_char.BANDS)
         if not bands:
@@ -250,8 +259,11 @@ def characterise(workdir, header, netlist, vdd):
     freqs += [below, above]
     fit, vfit = loop_meas.lock_point(volts, freqs, TARGET, vlo, vhi)
     residual = float(np.max(np.abs(np.polyval(fit, volts) - freqs)))
+
+    # oscillator's current into vctrl in the run nearest the lock point
+    load_at, load_run = nearest_run(zip(volts, [edges[0], runs_at_vmid[band], edges[1]] + close), vlock)
     return {"band": band, "vlock": vlock, "vfit": vfit, "kvco": kvco, "fit": fit, "residual": residual,
-            "amp_vc": close[0].get("start_vc")}
+            "amp_vc": close[0].get("start_vc"), "vctrl_load": load_run["vctrl_current"], "vctrl_load_at": load_at}
 
 
 # pump current and filter values
@@ -308,7 +320,8 @@ def settle_phase0():
 def settle_params(tuning):
     a2, a1, a0 = loop_meas.behavioural_tuning(tuning["fit"][0], tuning["vlock"], tuning["kvco"], TARGET)
     return {"a0": f"{a0:.9e}", "a1": f"{a1:.9e}", "a2": f"{a2:.9e}", "phase0": f"{settle_phase0():.9f}",
-            "clear_at": f"{CLEAR_AT:g}", "ratio": RATIO, "fref": f"{FREF:g}"}
+            "clear_at": f"{CLEAR_AT:g}", "ratio": RATIO, "fref": f"{FREF:g}",
+            "vctrl_load": f"{tuning['vctrl_load']:.6e}"}
 
 
 def settling_deck(header, netlist, tuning, stop):
@@ -353,8 +366,10 @@ def settle(workdir, header, netlist, vdd, tuning, loop, stop=SETTLE_STOP):
     inside = times <= SETTLE_SPAN * (1 + 1e-6)
     if times[inside][-1] < SETTLE_SPAN - PERIOD:
         raise MeasureError("the settling run does not cover the comparison span")
-    model = loop_model.phase_error_response(loop["icp"], loop["r"], loop["c1"], loop["c2_settle"],
-                                            tuning["kvco"], RATIO, FREF, times[inside], lags[0])
+    # The load holds the lag at a static offset, which the model approaches from the initial error.
+    static = -tuning["vctrl_load"] * PERIOD / loop["icp"]
+    model = static + loop_model.phase_error_response(loop["icp"], loop["r"], loop["c1"], loop["c2_settle"],
+                                                     tuning["kvco"], RATIO, FREF, times[inside], lags[0] - static)
     result["model_error"] = loop_meas.model_error_pct(lags[inside], model, lags[0])
     worst = int(np.argmax(np.abs(lags[inside] - model)))
     say(f"settling run: initial error {lags[0] * 1e12:.1f} ps, last ten cycles {result['lock_error'] * 1e12:.2f} ps, "
@@ -594,6 +609,8 @@ def main():
     say(f"band {tuning['band']}, lock point {tuning['vlock']:.4f} V ({tuning['vfit']:.4f} V from the fit, "
         f"largest fit residual {tuning['residual'] / 1e6:.2f} MHz), local Kvco {tuning['kvco'] / 1e6:.0f} MHz/V, "
         f"{tuning_seconds:.0f} s of CPU")
+    say(f"the oscillator puts {tuning['vctrl_load'] * 1e6:.4f} uA into vctrl at {tuning['vctrl_load_at']:.4f} V, "
+        "carried by the settling run")
 
     # lane loads, then pump current and filter at the lock point
     tuning["lane_cin"], lane_seconds = lane_capacitance(workdir, header, netlist, vdd)
@@ -641,6 +658,8 @@ def main():
         "filter_c1_pf": c1 * 1e12,
         "filter_c2_settle_pf": c2_settle * 1e12,
         "filter_c2_whole_pf": c2_whole * 1e12,
+        "vctrl_load_ua": tuning["vctrl_load"] * 1e6,
+        "vctrl_load_at_v": tuning["vctrl_load_at"],
         "lock_error_ps": settled["lock_error"] * 1e12,
         "settle_flags": settled["flags"],
         "model_error_pct": settled["model_error"],

@@ -12,6 +12,8 @@ Xrx refin ref vdd 0 ref_rx
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vctrl vdd 0 0 vdd ibcp vdd 0 cp
 Xlf vctrl 0 loop_filter
+* oscillator's dc current into vctrl, from the wrapper's vctrl_load
+Iosc 0 vctrl {vctrl_load}
 Xref vctrl 0 vdd 0 vdd 0 vmid vlo vhi vdd 0 vctrl_ref
 Xcmp vctrl vlo vhi hi lo ibcmp vdd 0 window_cmp
 Xls up dn clear wide vdd 0 lock_sense

@@ -79,3 +79,27 @@ def test_preset_hold_opens_at_release(load_bench):
     assert "Vforcectl forcectl 0 PWL(0 1 5.500000e-09 1 5.530000e-09 0)" in lines
     assert any(line.startswith(".model forceswitch sw") and "ron=10" in line for line in lines)
     assert loop.preset_hold(0.6123).splitlines() == ["Vforce vforce 0 0.612300", "Rforce vforce vctrl 10"]
+
+
+def test_nearest_run_to_the_lock_point_in_both_orders(load_bench):
+    print("tuning run nearest the lock point")
+    loop = load_bench("loop")
+    runs = [(0.35, {"vctrl_current": 0.2e-6}), (0.6, {"vctrl_current": 0.5e-6}), (0.85, {"vctrl_current": 1.1e-6}),
+            (0.5, {"vctrl_current": 0.4e-6}), (0.55, {"vctrl_current": 0.45e-6})]
+    assert loop.nearest_run(runs, 0.528) == runs[4]
+    assert loop.nearest_run(runs[::-1], 0.528) == runs[4]
+    assert loop.nearest_run(runs, 0.52)[1]["vctrl_current"] == pytest.approx(0.4e-6)
+    assert loop.nearest_run(runs[::-1], 0.59)[0] == 0.6
+    with pytest.raises(MeasureError):
+        loop.nearest_run([], 0.5)
+    with pytest.raises(MeasureError):
+        loop.nearest_run([(float("nan"), {}), (0.6, {})], 0.5)
+
+
+def test_settling_deck_carries_the_load(load_bench):
+    print("settling deck with the oscillator's vctrl current")
+    loop = load_bench("loop")
+    tuning = {"fit": [-300e6, 1.2e9, 7.5e9], "vlock": 0.55, "kvco": 850e6, "vctrl_load": 0.67e-6}
+    deck = loop.settling_deck("header.spice", "cells.spice", tuning, 10e-9)
+    assert "vctrl_load=6.700000e-07" in deck
+    assert "Iosc 0 vctrl {vctrl_load}" in open(loop.SETTLE_DECK).read()
