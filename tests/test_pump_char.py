@@ -391,3 +391,14 @@ def test_sense_deck_bisects_both_inputs(load_bench):
     for side in ("up", "dn"):
         assert f'echo "point {side}_flag_{last} $&{side}_flag"' in deck
         assert f"if {side}_flag > 0.6" in deck and f'set {side}_high = "${side}_source"' in deck
+
+
+def test_oscillator_gain_takes_the_largest_load_in_both_orders(load_bench, monkeypatch):
+    print("Kvco and vctrl load from the four Kvco runs")
+    bench = load_bench("pfdcp")
+    for currents in ((0.3e-6, 1.2e-6, -0.5e-6, 0.7e-6), (0.7e-6, -0.5e-6, 1.2e-6, 0.3e-6)):
+        runs = [{"frequency": f, "vctrl_current": i} for f, i in zip((8.30e9, 8.35e9, 7.70e9, 7.74e9), currents)]
+        monkeypatch.setattr(bench.vco_char, "track_points", lambda *args, runs=runs, **kwargs: runs)
+        kvco, load = bench.oscillator_gain("", "", "", 1.2)
+        assert kvco == pytest.approx(0.05e9 / (2 * bench.KVCO_STEP_V))
+        assert load == pytest.approx(1.2e-6)
