@@ -564,7 +564,8 @@ def main():
     spur, offsets = spur_figures(workdir, header, netlist, vdd, pumps)
     figures.update(spur)
     figures["icp_vmid_ua"] = icp * 1e6
-    progress(f"spur_dbc is the worst of codes {', '.join(str(code) for code in pumps)}")
+    progress("spur_dbc is the worse of codes " + " and ".join(map(str, pumps)) if len(pumps) > 1
+             else f"spur_dbc is at code {DEFAULT_CODE}")
 
     # offset, overlap and lock_sense margin at the code of the largest offset
     if not sample:
