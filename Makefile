@@ -30,7 +30,7 @@ plots: $(VENV)/ready
 clean:
 	rm -rf build
 
-# Phase noise against the switching pair's width at the slow corner, two widths at a time
+# Phase noise against the switching pair's width at the slow corner, one width at a time
 PAIR_WIDTHS ?= 40 48 56 64
 pair-sweep:
 	HEALQ_PAIR_WIDTHS="$(PAIR_WIDTHS)" signoff sim signoff/healq.toml vco_noise --corner slow

@@ -13,7 +13,8 @@ from healq.corner import header_vdd
 from healq.measure import MeasureError
 from healq.noise_char import oscillator_noise, pair_width, sideband_check, with_pair_width
 
-SWEEP_WORKERS = 2
+# Each estimate runs two transients side by side.
+SWEEP_WORKERS = 1
 
 
 def progress(text):
