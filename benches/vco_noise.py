@@ -38,6 +38,17 @@ def print_sources(result, tag=""):
     for key, value in sorted(result["resistors"].items(), key=lambda item: -item[1]):
         source, path = key.split(":")
         progress(f"{tag}  {path:15s} {value:7.1f} in {source} (estimate)")
+    progress(f"{tag}filter resistors, each over every source it reaches, dBc/Hz:")
+    for path, value in sorted(result["filter_resistors"].items(), key=lambda item: -item[1]):
+        progress(f"{tag}  {path:15s} {value:7.1f} (estimate)")
+    slopes = result["slopes"]
+    progress(f"{tag}steps of both signs: varactor gate {slopes['gate_up'] / 1e6:.0f} and "
+             f"{slopes['gate_down'] / 1e6:.0f} MHz/V ({slopes['gate_scatter_pct']:.1f} % apart), tail gate "
+             f"{slopes['tail_up'] / 1e6:.0f} and {slopes['tail_down'] / 1e6:.0f} MHz/V "
+             f"({slopes['tail_scatter_pct']:.1f} % apart)")
+    loop = result["amp_loop"]
+    progress(f"{tag}amplitude loop: crossover {loop['crossover_hz'] / 1e3:.2f} kHz, margin {loop['margin_deg']:.1f} deg, "
+             f"1 % settling {loop['settle_s'] * 1e3:.3f} ms (model from stage gains on the running oscillator)")
     shares = ", ".join(f"{path} {share:.0%}" for path, share in result["tail_gate_largest"])
     progress(f"{tag}largest shares of the {result['tail_density_v2_per_hz'] ** 0.5 * 1e9:.1f} nV/rtHz on "
              f"{result['tail_gate_node']}: {shares}; the tail device adds "
@@ -147,6 +158,8 @@ def main():
     for key, value in result["resistors"].items():
         source, path = key.split(":")
         figures[f"pn_{source}_{path.replace('.', '_')}_dbc"] = value
+    for path, value in result["filter_resistors"].items():
+        figures[f"pn_filter_{path.replace('.', '_')}_dbc"] = value
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -7,12 +7,13 @@ import resource
 
 import numpy as np
 
-from healq.measure import MeasureError, read_columns, read_wrdata
+from healq.measure import MeasureError, crossings, read_columns, read_wrdata
 from healq.vco_char import amplitude_drift, differential_peak
 
 # transients at two presets of vc
 STEP_V = 0.015
-KICK_V = 0.1
+START_PEAK_V = 0.8
+START_HZ = 8e9
 STOP_S = 6e-9
 SETTLE_S = 3.5e-9
 MAX_STEP_S = 2.5e-12
@@ -236,9 +237,10 @@ def amplitude_run(folder, header, netlist, band, vctrl, vc):
     The detector gain is taken from such runs of the running oscillator, because a tone on a forced
     tank through the detector's AC coupling reads it 15 to 20 times low.
     """
-    from healq.noise_char import run_deck, wrapper  # here, because noise_char may call this module
+    from healq.noise_char import run_deck, span_mean, start_pulse, wrapper  # noise_char calls this module
     saves = ["v(outp)", "v(outn)", f"v({DETECTOR[0]})", f"v({DETECTOR[1]})", f"v({HOLD})"]
-    body = f""".ic v(outp)={{vdd+{KICK_V / 2:g}}} v(outn)={{vdd-{KICK_V / 2:g}}} v({HOLD})={vc:.6f}
+    body = f"""{start_pulse(START_PEAK_V, START_HZ)}
+.ic v({HOLD})={vc:.6f}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -252,11 +254,14 @@ quit
     t = data["time"]
     if t[-1] < 0.99 * STOP_S:
         raise MeasureError(f"{folder}: the run stopped at {t[-1]:g} s")
-    window = t >= SETTLE_S
-    duration = t[window][-1] - t[window][0]
+    # average over whole tank cycles, so that both detector halves count alike
+    rising = crossings(t, data["v(outp)"] - data["v(outn)"], 0.0, "rise")
+    rising = rising[rising >= SETTLE_S]
+    if rising.size < 5:
+        raise MeasureError(f"{folder}: fewer than four whole cycles after {SETTLE_S:g} s")
 
     def mean(name):
-        return float(np.trapezoid(data[name][window], t[window]) / duration)
+        return span_mean(t, data[name], rising[0], rising[-1])
 
     amplitude = differential_peak(t, data["v(outp)"], data["v(outn)"], t[-1] - 1e-9)
     if amplitude < MIN_AMPLITUDE_V:

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from healq import isf
-from healq.vco_char import first_control, next_control
+from healq.vco_char import ASSUMED_SLOPE, first_control
 from healq.corner import control_window
 from healq.measure import MeasureError, crossings, read_columns, write_spiceinit
 
@@ -22,21 +22,24 @@ START_BAND = 4
 COIL_H = 1.0e-9
 TIMEOUT_S = 1800
 
-# amp_ctrl rest search, settling and band choice
-SEARCH_S = 8e-9
-SEARCH_FROM_S = 4e-9
+# amp_ctrl rest search and band choice
+# Every run starts cold with the tank charged by a pulse. A search run's error reads about 1 mV above
+# its settled value, because amp_ctrl's detector and set point settle over some 30 ns behind their
+# 10 ns filters, which is 1.4 mV of hold and 0.4 % of amplitude at typical.
+SEARCH_S = 6e-9
+SEARCH_FROM_S = 3e-9
+SETTLE_S = 12e-9
+SNAPSHOT_S = 0.6e-9
 SEARCH_RUNS = 8
 HOLD_TOLERANCE_V = 0.5e-3
-HOLD_FIRST_STEP_V = -0.01
+HOLD_FIRST_STEP_V = 0.01
 HOLD_MAX_STEP_V = 0.1
 OFFSET_SPAN_V = 0.03
 OFFSET_STEP_V = 0.5e-3
-SETTLE_S = 20e-9
 SETTLE_STEP_S = 2.5e-12
-QUICK_S = 3e-9
-SNAPSHOT_S = 0.6e-9
 START_PULSE_S = 10e-12
 START_EDGE_S = 1e-12
+START_PEAK_V = 0.8
 
 # kicks
 STEP_S = 1e-12
@@ -83,6 +86,7 @@ TAIL_DEVICE = f"{CORE}.xmt"
 TAIL_PRESET = "ntailpreset"
 TAIL_PRESET_OHM = 30
 TAIL_PATH = ("xamp.", "xbias.", f"{CORE}.xmd", TAIL_DEVICE)
+FILTER_RESISTORS = (f"{CORE}.xrtg", f"{CORE}.xrrf", f"{CORE}.xrvp", f"{CORE}.xrvn", "xamp.xri", "xamp.xrs")
 
 
 # ngspice runs
@@ -183,6 +187,23 @@ def last_cycle(t, vdiff):
     return rising[-2], rising[-1]
 
 
+def span_mean(t, values, start, stop):
+    """Time average of sampled values from start to stop, with both ends interpolated.
+
+    A coarse record's samples inside a cycle span up to two steps less than the cycle, so dividing
+    their integral by the cycle itself reads every node a few percent low.
+    """
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.ndim != 1 or t.shape != values.shape:
+        raise MeasureError("time and values differ in shape")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"span {start:g} to {stop:g} s lies outside the record")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, t, values), grid) / (stop - start))
+
+
 def restart_ic(data, hold=None, tail_source=None):
     """Restart lines from the last cycle of a record: .ic at each free node's cycle mean, and a
     current pulse that charges the tank to its recorded peak. With hold, amp_ctrl's hold node is
@@ -204,7 +225,7 @@ def restart_ic(data, hold=None, tail_source=None):
             continue
         if node.startswith("xcoil.") or (hold is not None and node == HOLD):
             continue
-        mean = np.trapezoid(values[cycle], t[cycle]) / (stop - start)
+        mean = span_mean(t, values, start, stop)
         lines.append(f".ic v({node})={mean:.9g}")
     if len(lines) < 10:
         raise MeasureError("snapshot holds too few node voltages")
@@ -214,16 +235,26 @@ def restart_ic(data, hold=None, tail_source=None):
     # The gate is therefore tied to the diode's mean, where the filter rests, through TAIL_PRESET_OHM.
     if f"v({TAIL_FILTERED})" in data and f"v({TAIL_DIODE})" in data:
         diode = data[f"v({TAIL_DIODE})"]
-        level = np.trapezoid(diode[cycle], t[cycle]) / (stop - start)
+        level = span_mean(t, diode, start, stop)
         value = tail_source(level) if tail_source else f"dc {level:.9g}"
         lines += [f"Vtailpreset {TAIL_PRESET} 0 {value}",
                   f"Rtailpreset {TAIL_PRESET} {TAIL_FILTERED} {TAIL_PRESET_OHM:g}"]
-    peak = 0.5 * np.ptp(vdiff[cycle])
-    capacitance = (stop - start) ** 2 / ((2 * math.pi) ** 2 * COIL_H)
+    lines.append(start_pulse(0.5 * np.ptp(vdiff[cycle]), 1 / (stop - start)))
+    return "\n".join(lines)
+
+
+def start_pulse(peak, frequency):
+    """Differential current pulse that charges the tank from rest to peak.
+
+    A cold start from an .ic of opposite tank voltages charged amp_ctrl's two detector couplings
+    85 mV apart, so that for tens of nanoseconds only one detector conducted.
+    """
+    if not (peak > 0 and frequency > 0):
+        raise MeasureError(f"bad start peak {peak} V or frequency {frequency} Hz")
+    capacitance = 1 / ((2 * math.pi * frequency) ** 2 * COIL_H)
     current = capacitance * peak / (START_PULSE_S + START_EDGE_S)
     pulse = [(0.0, 0.0), (START_EDGE_S, current), (START_PULSE_S, current), (START_PULSE_S + START_EDGE_S, 0.0)]
-    lines.append(f"Istart outn outp {pwl(pulse)}")
-    return "\n".join(lines)
+    return f"Istart outn outp {pwl(pulse)}"
 
 
 def tank(data):
@@ -252,26 +283,30 @@ quit
 .endc"""
 
 
-def window_mean(t, values, start):
-    """Time average of values from start to the end of the record."""
-    t = np.asarray(t, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if t.ndim != 1 or t.shape != values.shape:
-        raise MeasureError("time and values differ in shape")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))):
-        raise MeasureError("non-finite samples")
-    window = t >= start
-    if np.count_nonzero(window) < 10 or t[-1] - start < 1e-9:
-        raise MeasureError(f"less than 1 ns of record after {start:g} s")
-    return float(np.trapezoid(values[window], t[window]) / (t[window][-1] - t[window][0]))
+def record_figures(record, start=0.0):
+    """Detector error and frequency over the whole tank cycles of a record after start, so that
+    both half-cycles' peaks count alike."""
+    t, vdiff = tank(record)
+    rising = crossings(t, vdiff, 0.0, "rise")
+    rising = rising[rising >= start]
+    if rising.size < 5:
+        raise MeasureError(f"fewer than four whole cycles after {start:g} s")
+    missing = [name for name in DETECTOR if f"v({name})" not in record]
+    if missing:
+        raise MeasureError(f"the record holds no {', '.join(missing)}")
+    error = record[f"v({DETECTOR[0]})"] - record[f"v({DETECTOR[1]})"]
+    return span_mean(t, error, rising[0], rising[-1]), (rising.size - 1) / (rising[-1] - rising[0])
+
+
+def cold_start(hold):
+    return f"{hold_line(hold)}\n{start_pulse(START_PEAK_V, TARGET_HZ)}"
 
 
 def search_run(workdir, header, netlist, band, vctrl, hold, count):
-    """A short start-up with amp_ctrl's output held; returns the detector error averaged over the
-    run's second half."""
+    """A start-up with amp_ctrl's output held; returns the detector error and the frequency over
+    the whole cycles after SEARCH_FROM_S."""
     saves = ["v(outp)", "v(outn)", f"v({DETECTOR[0]})", f"v({DETECTOR[1]})"]
-    body = f"""{hold_line(hold)}
-.ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}
+    body = f"""{cold_start(hold)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -283,7 +318,9 @@ quit
     folder = os.path.join(workdir, "search", f"run{count}")
     run_deck(folder, "search", wrapper(header, netlist, band, vctrl, body))
     table = read_table(os.path.join(folder, "search.txt"), len(saves))
-    return window_mean(table[:, 0], table[:, 3] - table[:, 4], SEARCH_FROM_S)
+    record = dict(zip(["time"] + saves, table.T))
+    error, frequency = record_figures(record, SEARCH_FROM_S)
+    return {"error": error, "frequency": frequency, "hold": hold}
 
 
 def offset_run(workdir, header, netlist, band, vctrl, hold, count):
@@ -359,23 +396,30 @@ def next_hold(misses, slope=None):
     return guess
 
 
-def rest_hold(workdir, header, netlist, band, vctrl, hold, report, slope=None, tag=""):
+def rest_hold(workdir, header, netlist, band, vctrl, hold, report, slope=None, tag="", first=None):
     """Hold voltage at which the detector error equals amp_ctrl's input offset, so that the held
-    output is the loop's rest point whatever the integrator's speed, and the hold at which the
-    detector error would be zero.
+    output is the loop's rest point whatever the integrator's speed, the hold at which the detector
+    error would be zero.
 
-    slope is the error's slope against the hold, known from an earlier search. The search stops
-    once the remaining correction is under HOLD_TOLERANCE_V.
+    slope is the error's slope against the hold, known from an earlier search, and first a search
+    run already made in this band, which then stands for the first run. The search stops once the
+    remaining correction is under HOLD_TOLERANCE_V.
     """
     misses, errors = [], []
+    if first is not None:
+        hold = first["hold"]
     for count in range(SEARCH_RUNS):
-        error = search_run(workdir, header, netlist, band, vctrl, hold, f"{tag}{count}")
+        if count == 0 and first is not None:
+            run = first
+        else:
+            run = search_run(workdir, header, netlist, band, vctrl, hold, f"{tag}{count}")
+        error = run["error"]
         offset = offset_run(workdir, header, netlist, band, vctrl, hold, f"{tag}{count}")
         misses.append((hold, error - offset))
         errors.append((hold, error))
         slope = secant(misses) or slope
         report(f"band {band}, amp_ctrl held at {hold:.4f} V: detector error {error * 1e3:+.2f} mV, "
-               f"input offset {offset * 1e3:+.2f} mV")
+               f"input offset {offset * 1e3:+.2f} mV, {run['frequency'] / 1e9:.4f} GHz")
         if slope is not None and abs((error - offset) / slope) <= HOLD_TOLERANCE_V:
             hold -= (error - offset) / slope
             break
@@ -384,35 +428,20 @@ def rest_hold(workdir, header, netlist, band, vctrl, hold, report, slope=None, t
         raise MeasureError(f"amp_ctrl found no rest point in band {band} in {SEARCH_RUNS} runs")
     zero_error = errors[-1][0] - errors[-1][1] / slope
     return {"hold": hold, "slope": slope, "zero_error": zero_error, "error": error, "offset": offset,
-            "runs": len(misses)}
+            "runs": len(misses), "frequency": run["frequency"]}
 
 
 def settle(workdir, header, netlist, band, vctrl, hold, report):
-    """Run the oscillator at a held amp_ctrl output long enough for the tank, the varactor gates and
-    the detector to settle, and return the record of its last cycles."""
+    """Run the oscillator at a held amp_ctrl output long enough for the tank and the varactor gates
+    to settle, and return the record of its last cycles."""
     folder = os.path.join(workdir, "settle")
-    body = transient_body(SETTLE_S, SETTLE_STEP_S, SETTLE_S - SNAPSHOT_S, [],
-                          f"{hold_line(hold)}\n.ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}", "settle.raw")
+    body = transient_body(SETTLE_S, SETTLE_STEP_S, SETTLE_S - SNAPSHOT_S, [], cold_start(hold), "settle.raw")
     run_deck(folder, "settle", wrapper(header, netlist, band, vctrl, body))
     data = read_raw(os.path.join(folder, "settle.raw"))
     t, vdiff = tank(data)
     report(f"band {band} settled for {SETTLE_S * 1e9:.0f} ns at a hold of {hold:.4f} V, "
-           f"{np.max(np.abs(vdiff)):.3f} V differential peak")
+           f"{0.5 * np.ptp(vdiff):.3f} V differential peak")
     return data
-
-
-def quick_band(workdir, header, netlist, band, vctrl, state, hold, tag=""):
-    """Restart from a settled state in another band; return its frequency and final state."""
-    folder = os.path.join(workdir, f"band{band}{tag}")
-    body = transient_body(QUICK_S, SETTLE_STEP_S, QUICK_S - SNAPSHOT_S, [],
-                          restart_ic(state, hold), "band.raw")
-    run_deck(folder, "band", wrapper(header, netlist, band, vctrl, body))
-    record = read_raw(os.path.join(folder, "band.raw"))
-    t, vdiff = tank(record)
-    rising = crossings(t, vdiff, 0.0, "rise")
-    if rising.size < 3:
-        raise MeasureError(f"band {band}: no oscillation after the restart")
-    return (rising.size - 1) / (rising[-1] - rising[0]), record
 
 
 def nearest_band(frequencies, target=TARGET_HZ):
@@ -564,11 +593,7 @@ def read_table(path, count):
 
 def cycle_means(t, signal, edges):
     """Mean of signal over each cycle between successive edges."""
-    means = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        mask = (t >= start) & (t <= stop)
-        means.append(np.trapezoid(signal[mask], t[mask]) / (t[mask][-1] - t[mask][0]))
-    return np.array(means)
+    return np.array([span_mean(t, signal, start, stop) for start, stop in zip(edges[:-1], edges[1:])])
 
 
 def trend_step(values, centres, step, before, start, stop):
@@ -704,7 +729,8 @@ def forcing_lines(values):
     return lines, sources
 
 
-ANALYSES = ("port_rf", "port_lf", "gate", "replica", "tail_gate", "tail_node")
+ANALYSES = ("port_rf", "port_lf", "gate", "gate_n", "replica", "tail_gate", "tail_node")
+BIAS_ANALYSES = ANALYSES[2:]
 
 
 def point_analyses(f0, offset, tail_gate, prefix=""):
@@ -713,6 +739,7 @@ def point_analyses(f0, offset, tail_gate, prefix=""):
         "port_rf": ("v(nport)", f0),
         "port_lf": ("v(nport)", offset),
         "gate": (f"v({GATES[0]},{REPLICA})", offset),
+        "gate_n": (f"v({GATES[1]},{REPLICA})", offset),
         "replica": (f"v({REPLICA})", offset),
         "tail_gate": (f"v({tail_gate})", offset),
         "tail_node": (f"v({TAIL_NODE})", offset),
@@ -747,7 +774,7 @@ def bias_points_deck(header, netlist, band, vctrl, instants, f0, offset, tail_ga
         control += analyses
 
         # Drop the point's plots once written, because every plot kept slows the later analyses. The
-        # next point's plots then take the names noise1 to noise6 again.
+        # next point's plots then take the names noise1 to noise7 again.
         control.append("destroy all")
         files.append(raws)
     body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\nquit\n.endc"
@@ -807,7 +834,7 @@ def point_densities(folder, raws):
     rf_total, rf_devices, _ = contributions(data["port_rf"])
     _, _, lf_flicker = contributions(data["port_lf"])
     point = {"rf_total": rf_total, "rf": rf_devices, "flicker": lf_flicker, "resistors": set()}
-    for name in ("gate", "replica", "tail_gate", "tail_node"):
+    for name in BIAS_ANALYSES:
         total, devices, _ = contributions(data[name])
         point[name] = total
         point[f"{name}_devices"] = devices
@@ -934,6 +961,18 @@ def tail_device_density(points, device=TAIL_DEVICE, tail_gate=None):
     return own[device] / float(np.mean(gains)), reference
 
 
+def fm_power(slope, density, offset=isf.OFFSET_HZ):
+    """Phase noise power at offset, relative to the carrier, of a density that tunes by slope."""
+    return slope ** 2 * density / (2 * offset ** 2)
+
+
+def bias_paths(slopes, suppression):
+    """Each bias-node source as (analysis, Hz per volt, density scale) terms whose powers add."""
+    return {"varactor_gates": [("gate", slopes["gate"], 1.0), ("gate_n", slopes["gate"], 1.0)],
+            "replica": [("replica", 2 * slopes["gate"], 1.0)],
+            "tail_gate": [("tail_gate", slopes["tail"], suppression ** 2)]}
+
+
 def estimate(cycle, phases, sensitivity, slopes, points, temp, loop_gain):
     """Phase noise at 1 MHz of every source, from the transient's figures and the bias points.
 
@@ -967,34 +1006,43 @@ def estimate(cycle, phases, sensitivity, slopes, points, temp, loop_gain):
         raise MeasureError("no transistor flicker noise in the 1 MHz analyses")
     sources["upconverted"] = isf.to_dbc(sum(flicker))
 
-    # Bias nodes that tune the frequency. The two gate resistors are independent, so their powers
-    # add, while the gate bias moves both gates.
+    # Bias nodes that tune the frequency, each gate against the gate bias, and the gate bias, which
+    # moves both gates. The tank is held in the bias-point decks, so the amplitude loop is open there
+    # and its gain closes it. The detector conducts near each peak, so the densities are averaged
+    # over the cycle.
+    suppression = loop_suppression(loop_gain)
+    paths = bias_paths(slopes, suppression)
+    powers = {source: sum(fm_power(slope, mean_density(points, analysis) * scale)
+                          for analysis, slope, scale in analyses)
+              for source, analyses in paths.items()}
+    for source, power in powers.items():
+        sources[source] = isf.to_dbc(power)
     gate = mean_density(points, "gate")
     replica = mean_density(points, "replica")
-    sources["varactor_gates"] = isf.fm_noise_dbc(slopes["gate"], gate) + 10 * math.log10(2)
-    sources["replica"] = isf.fm_noise_dbc(2 * slopes["gate"], replica)
-
-    # The tank is held in the bias-point decks, so the amplitude loop is open there and its gain
-    # closes it. The detector conducts near each peak, so the densities are averaged over the cycle.
-    suppression = loop_suppression(loop_gain)
     tail_gate = mean_density(points, "tail_gate") * suppression ** 2
     tail_own, reference = tail_device_density(points)
     tail_own *= suppression ** 2
-    sources["tail_gate"] = isf.fm_noise_dbc(slopes["tail"], tail_gate)
     sources["tail_device"] = isf.fm_noise_dbc(slopes["tail"], tail_own)
     total = isf.power_sum_dbc([white, sources["upconverted"], sources["varactor_gates"], sources["replica"],
                                sources["tail_gate"], sources["tail_device"]])
 
-    # every resistor's part of its bias-node source
+    # every resistor's part of each bias-node source, the filters' always
     kinds = set().union(*(p["resistors"] for p in points))
-    shares = {}
-    for source, key in (("varactor_gates", "gate_devices"), ("replica", "replica_devices"),
-                        ("tail_gate", "tail_gate_devices")):
-        devices = mean_devices(points, key)
-        node_total = mean_density(points, key[:-len("_devices")])
-        for path, value in devices.items():
-            if path in kinds and value >= SHARE_SHOWN * node_total:
-                shares[f"{source}:{path}"] = sources[source] + 10 * math.log10(value / node_total)
+    shares, filters = {}, {}
+    for source, analyses in paths.items():
+        parts = {}
+        for analysis, slope, scale in analyses:
+            for path, value in mean_devices(points, f"{analysis}_devices").items():
+                if path in kinds:
+                    parts[path] = parts.get(path, 0.0) + fm_power(slope, value * scale)
+        for path, power in parts.items():
+            if path in FILTER_RESISTORS:
+                filters[path] = filters.get(path, 0.0) + power
+            if power > 0 and (power >= SHARE_SHOWN * powers[source] or path in FILTER_RESISTORS):
+                shares[f"{source}:{path}"] = isf.to_dbc(power)
+    missing = [path for path in FILTER_RESISTORS if filters.get(path, 0.0) <= 0]
+    if missing:
+        raise MeasureError(f"no noise of the filter resistors {', '.join(missing)} in any bias-node analysis")
     tail_devices = mean_devices(points, "tail_gate_devices")
     tail_total = mean_density(points, "tail_gate")
     largest = sorted(tail_devices.items(), key=lambda item: -item[1])[:3]
@@ -1013,6 +1061,7 @@ def estimate(cycle, phases, sensitivity, slopes, points, temp, loop_gain):
         "pn_closed_form_dbc": closed,
         "sources": sources,
         "resistors": shares,
+        "filter_resistors": {path: isf.to_dbc(power) for path, power in filters.items()},
         "gate_density_v2_per_hz": gate,
         "replica_density_v2_per_hz": replica,
         "tail_density_v2_per_hz": tail_gate,
@@ -1046,24 +1095,27 @@ def amplitude_loop(workdir, header, netlist, band, vctrl, hold, report):
 
 
 def rest_point(workdir, header, netlist, vdd, vctrl, report):
-    """Band nearest 8 GHz at vctrl, amp_ctrl's rest hold there and a settled record of its last cycles."""
-    rest = rest_hold(workdir, header, netlist, START_BAND, vctrl, first_control(vdd), report)
-    state = settle(workdir, header, netlist, START_BAND, vctrl, rest["hold"], report)
-    frequencies = {}
+    """Band nearest 8 GHz at vctrl, amp_ctrl's rest hold there and a settled record of its last cycles.
+
+    The band walk takes each band's frequency from one search run at the first hold, which places it
+    well within a band step, and the rest search then runs in the chosen band alone.
+    """
+    hold = first_control(vdd)
+    walk, frequencies = {}, {}
     band = START_BAND
     while band is not None:
-        frequencies[band], _ = quick_band(workdir, header, netlist, band, vctrl, state, rest["hold"])
-        report(f"band {band} at {vctrl:.4f} V: {frequencies[band] / 1e9:.4f} GHz")
+        walk[band] = search_run(workdir, header, netlist, band, vctrl, hold, f"b{band}_walk")
+        frequencies[band] = walk[band]["frequency"]
+        report(f"band {band} at {vctrl:.4f} V and a hold of {hold:.4f} V: {frequencies[band] / 1e9:.4f} GHz, "
+               f"detector error {walk[band]['error'] * 1e3:+.2f} mV")
         band = next_band(frequencies)
     band = nearest_band(frequencies)
     report(f"band {band} is nearest 8 GHz")
-
-    # The rest point moves a few millivolts a band, so the chosen band finds its own. Later runs
-    # restart from a settled record, because a record that is itself a restart still drifts.
-    if band != START_BAND:
-        rest = rest_hold(workdir, header, netlist, band, vctrl, rest["hold"], report, rest["slope"], f"b{band}_")
-        state = settle(os.path.join(workdir, f"band{band}"), header, netlist, band, vctrl, rest["hold"], report)
-    report(f"amp_ctrl rests at {rest['hold']:.4f} V in band {band}, detector error {rest['error'] * 1e3:+.1f} mV")
+    rest = rest_hold(workdir, header, netlist, band, vctrl, hold, report, ASSUMED_SLOPE, f"b{band}_",
+                     first=walk[band])
+    report(f"amp_ctrl rests at {rest['hold']:.4f} V in band {band}, detector error {rest['error'] * 1e3:+.2f} mV, "
+           f"input offset {rest['offset'] * 1e3:+.2f} mV, after {rest['runs']} runs")
+    state = settle(os.path.join(workdir, f"band{band}"), header, netlist, band, vctrl, rest["hold"], report)
     return band, frequencies, rest, state
 
 

@@ -175,3 +175,24 @@ def test_ac_body_drives_vpk_and_holds_vc():
     assert "Vhold nhold 0 dc 0.487600" in body
     assert "wrdata ac.txt re0 im0 re1 im1 re2 im2" in body
     assert "real(v(xamp.vc))" in body and "imag(v(xcore.tailg))" in body and "real(v(itail))" in body
+
+
+def test_amplitude_run_starts_symmetric_and_averages_whole_cycles(monkeypatch, tmp_path):
+    from healq import noise_char
+    decks = []
+    t = np.arange(0, amp_loop.STOP_S, 2.5e-12)
+    wave = 0.4 * np.sin(2 * math.pi * 7.96e9 * t)
+    # the detector's 2f ripple only averages out over whole cycles
+    vpk = 0.512 + 0.02 * np.cos(4 * math.pi * 7.96e9 * t)
+    columns = {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave, "v(xamp.vpk)": vpk,
+               "v(xamp.vrep)": np.full(t.size, 0.5), "v(xamp.vc)": np.full(t.size, 0.45)}
+    monkeypatch.setattr(noise_char, "run_deck", lambda folder, name, text: decks.append(text))
+    monkeypatch.setattr(amp_loop, "read_wrdata", lambda path, names: columns)
+    run = amp_loop.amplitude_run(str(tmp_path), "h.spice", "n.spice", 3, 0.6, 0.45)
+    assert "Istart outn outp" in decks[0] and ".ic v(outp)" not in decks[0]
+    assert ".ic v(xamp.vc)=0.450000" in decks[0]
+    assert run["error"] == pytest.approx(0.012, abs=1e-4)
+    assert run["amplitude"] == pytest.approx(0.8, rel=1e-3)
+    columns["v(outp)"] = columns["v(outn)"] = np.full(t.size, 1.2)
+    with pytest.raises(MeasureError):
+        amp_loop.amplitude_run(str(tmp_path), "h.spice", "n.spice", 3, 0.6, 0.45)

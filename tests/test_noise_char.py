@@ -367,12 +367,14 @@ def synthetic_points(count=24, tail_gain=4.0):
             "rf_total": 3e-23, "rf": {"xcore.xm1": 1e-23, "xcore.xm2": 1e-23, "xcoil.rp": 1e-23},
             "flicker": {"xcore.xm1": 1e-20, "xamp.xmsd": 1e-16, "xcore.xmt": 1e-16},
             "gate": 6.6e-17, "gate_devices": {"xcore.xrvp": 6e-17, "xcore.xmvp": 0.6e-17},
+            "gate_n": 6.6e-17, "gate_n_devices": {"xcore.xrvn": 6e-17, "xcore.xmvn": 0.6e-17},
             "replica": 5e-17, "replica_devices": {"xcore.xrrf": 4e-17, "xcore.xmr": 1e-17},
             "tail_gate": tail_gate,
-            "tail_gate_devices": {"xcore.xrtf": 0.5 * tail_gate, "xamp.xmsd": 0.5 * tail_gate, "xcore.xmt": 1e-19},
-            "tail_node_devices": {"xcore.xrtf": 0.5 * tail_gate * tail_gain, "xamp.xmsd": 0.5 * tail_gate * tail_gain,
+            "tail_gate_devices": {"xcore.xrtg": 0.5 * tail_gate, "xamp.xmsd": 0.5 * tail_gate, "xcore.xmt": 1e-19,
+                                  "xamp.xri": 1e-4 * tail_gate, "xamp.xrs": 1e-5 * tail_gate},
+            "tail_node_devices": {"xcore.xrtg": 0.5 * tail_gate * tail_gain, "xamp.xmsd": 0.5 * tail_gate * tail_gain,
                                   "xcore.xmt": 8e-16 * tail_gain},
-            "resistors": {"xcore.xrvp", "xcore.xrrf", "xcore.xrtf"},
+            "resistors": {"xcore.xrvp", "xcore.xrvn", "xcore.xrrf", "xcore.xrtg", "xamp.xri", "xamp.xrs"},
         })
     return points
 
@@ -421,20 +423,53 @@ def test_estimate_names_every_resistor():
     phases, sensitivity = cosine_isf()
     result = noise_char.estimate(CYCLE, phases, sensitivity, {"gate": -300e6, "tail": -1000e6},
                                  synthetic_points(), 25.0, 0j)
-    sources, resistors = result["sources"], result["resistors"]
-    print(resistors)
-    assert set(resistors) == {"varactor_gates:xcore.xrvp", "replica:xcore.xrrf", "tail_gate:xcore.xrtf"}
-    assert resistors["varactor_gates:xcore.xrvp"] == pytest.approx(
-        sources["varactor_gates"] + 10 * math.log10(6 / 6.6), abs=0.01)
+    sources, resistors, filters = result["sources"], result["resistors"], result["filter_resistors"]
+    print(resistors, filters)
+    assert set(resistors) == {"varactor_gates:xcore.xrvp", "varactor_gates:xcore.xrvn", "replica:xcore.xrrf",
+                              "tail_gate:xcore.xrtg", "tail_gate:xamp.xri", "tail_gate:xamp.xrs"}
+    # each gate resistor carries half of the two gates' source
+    for path in ("xcore.xrvp", "xcore.xrvn"):
+        assert resistors[f"varactor_gates:{path}"] == pytest.approx(
+            sources["varactor_gates"] + 10 * math.log10(6 / 6.6 / 2), abs=0.01)
     assert resistors["replica:xcore.xrrf"] == pytest.approx(sources["replica"] + 10 * math.log10(0.8), abs=0.01)
-    assert resistors["tail_gate:xcore.xrtf"] == pytest.approx(sources["tail_gate"] - 10 * math.log10(2), abs=0.01)
+    assert resistors["tail_gate:xcore.xrtg"] == pytest.approx(sources["tail_gate"] - 10 * math.log10(2), abs=0.01)
+
+    # the degeneration resistors are listed although far under the shown share
+    assert filters["xamp.xri"] == pytest.approx(sources["tail_gate"] - 40, abs=0.01)
+    assert filters["xamp.xrs"] == pytest.approx(sources["tail_gate"] - 50, abs=0.01)
+    assert set(filters) == set(noise_char.FILTER_RESISTORS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_estimate_adds_unequal_gates_in_both_orders(order):
+    phases, sensitivity = cosine_isf()
+    points = synthetic_points()
+    densities = (2e-17, 8e-17)[::order]
+    for point in points:
+        point["gate"], point["gate_n"] = densities
+        point["gate_devices"]["xcore.xrvp"], point["gate_n_devices"]["xcore.xrvn"] = densities
+    result = noise_char.estimate(CYCLE, phases, sensitivity, {"gate": -300e6, "tail": -1000e6}, points, 25.0, 0j)
+    assert result["sources"]["varactor_gates"] == pytest.approx(10 * math.log10(9e16 * 1e-16 / 2e12), abs=0.01)
+    assert result["filter_resistors"]["xcore.xrvp"] == pytest.approx(
+        10 * math.log10(9e16 * densities[0] / 2e12), abs=0.01)
+
+
+@pytest.mark.parametrize("path", ["xamp.xri", "xcore.xrvn", "xcore.xrtg"])
+def test_estimate_fails_without_a_filter_resistor(path):
+    phases, sensitivity = cosine_isf()
+    points = synthetic_points()
+    for point in points:
+        for analysis in noise_char.BIAS_ANALYSES:
+            point.get(f"{analysis}_devices", {}).pop(path, None)
+    with pytest.raises(MeasureError, match=path):
+        noise_char.estimate(CYCLE, phases, sensitivity, {"gate": -300e6, "tail": -1000e6}, points, 25.0, 0j)
 
 
 def test_tail_device_density_takes_the_gain_from_the_gate():
     for gain in (2.0, 8.0):
         density, reference = noise_char.tail_device_density(synthetic_points(tail_gain=gain))
         assert density == pytest.approx(8e-16, rel=1e-6)
-        assert reference in ("xcore.xrtf", "xamp.xmsd")
+        assert reference in ("xcore.xrtg", "xamp.xmsd")
     points = synthetic_points()
     for point in points:
         del point["tail_node_devices"]["xcore.xmt"]
@@ -539,17 +574,49 @@ def test_amplitude_loop_must_exist(monkeypatch, tmp_path):
 
 # amp_ctrl rest point and band walk
 
-def test_window_mean_of_a_known_ramp():
-    t = np.arange(0, 8e-9, 2.5e-12)
-    current = 1e-6 + 1e-7 * np.sin(2 * math.pi * 16e9 * t)
-    assert noise_char.window_mean(t, current, 4e-9) == pytest.approx(1e-6, rel=1e-3)
-    assert noise_char.window_mean(t, 2e5 * t, 4e-9) == pytest.approx(2e5 * 6e-9, rel=1e-3)
+def tank_record(t, peak=0.4, frequency=7.96e9, vpk=0.7, vrep=0.7):
+    wave = peak / 2 * np.sin(2 * math.pi * frequency * t)
+    return {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave,
+            "v(xamp.vpk)": vpk + 0 * t, "v(xamp.vrep)": vrep + 0 * t}
+
+
+def test_span_mean_of_a_coarse_record():
+    # 2.5 ps samples against a 125.6 ps cycle: the ends fall between samples
+    t = np.arange(0, 1e-9, 2.5e-12)
+    start, stop = 101.3e-12, 101.3e-12 + 1 / 7.96e9
+    assert noise_char.span_mean(t, np.full(t.size, 0.7), start, stop) == pytest.approx(0.7, rel=1e-9)
+    ripple = 0.7 + 0.1 * np.sin(2 * math.pi * 7.96e9 * (t - start))
+    assert noise_char.span_mean(t, ripple, start, stop) == pytest.approx(0.7, abs=2e-4)
+    assert noise_char.span_mean(t, 1e9 * t, start, stop) == pytest.approx(1e9 * (start + stop) / 2, rel=1e-9)
     with pytest.raises(MeasureError):
-        noise_char.window_mean(t, current, 7.5e-9)
+        noise_char.span_mean(t, ripple, 0.9e-9, 1.1e-9)
     with pytest.raises(MeasureError):
-        noise_char.window_mean(t, current[:-1], 4e-9)
+        noise_char.span_mean(t, ripple[:-1], start, stop)
+
+
+def test_record_figures_count_whole_cycles():
+    t = np.arange(0, 1.5e-9, 2.5e-12)
+    record = tank_record(t, vpk=0.712, vrep=0.703)
+    # a 2f ripple on vpk averages out over whole cycles only
+    record["v(xamp.vpk)"] = record["v(xamp.vpk)"] + 0.02 * np.cos(4 * math.pi * 7.96e9 * t)
+    error, frequency = noise_char.record_figures(record)
+    assert error == pytest.approx(0.009, abs=1e-4)
+    assert frequency == pytest.approx(7.96e9, rel=1e-4)
+    del record["v(xamp.vrep)"]
     with pytest.raises(MeasureError):
-        noise_char.window_mean(t, np.full(t.size, np.nan), 4e-9)
+        noise_char.record_figures(record)
+    with pytest.raises(MeasureError):
+        noise_char.record_figures(tank_record(np.arange(0, 0.4e-9, 2.5e-12)))
+
+
+def test_start_pulse_charges_the_tank_to_its_peak():
+    # 0.8 V over the 396 fF that 1 nH resonates at 8 GHz, in 11 ps: 28.8 mA
+    line = noise_char.start_pulse(0.8, 8e9)
+    assert line.startswith("Istart outn outp pwl(")
+    assert float(line.split("pwl(")[1].split()[3]) == pytest.approx(0.8 * 395.8e-15 / 11e-12, rel=0.01)
+    for peak, frequency in ((0.0, 8e9), (0.8, -1.0), (float("nan"), 8e9)):
+        with pytest.raises(MeasureError):
+            noise_char.start_pulse(peak, frequency)
 
 
 def fake_amp_ctrl(monkeypatch, rest, offset, error_slope=-1.5, offset_slope=0.0):
@@ -559,7 +626,8 @@ def fake_amp_ctrl(monkeypatch, rest, offset, error_slope=-1.5, offset_slope=0.0)
 
     def search(workdir, header, netlist, band, vctrl, hold, count):
         runs.append(hold)
-        return offset + offset_slope * (hold - rest) + error_slope * (hold - rest)
+        error = offset + offset_slope * (hold - rest) + error_slope * (hold - rest)
+        return {"error": error, "frequency": 8e9, "hold": hold}
 
     monkeypatch.setattr(noise_char, "search_run", search)
     monkeypatch.setattr(noise_char, "offset_run", lambda w, h, n, b, v, hold, c: offset + offset_slope * (hold - rest))
@@ -593,7 +661,7 @@ def test_rest_hold_takes_a_given_slope(monkeypatch, tmp_path):
 
 
 def test_rest_hold_fails_without_a_rest_point(monkeypatch, tmp_path):
-    monkeypatch.setattr(noise_char, "search_run", lambda *args: 0.05)
+    monkeypatch.setattr(noise_char, "search_run", lambda *args: {"error": 0.05, "frequency": 8e9, "hold": 0.6})
     monkeypatch.setattr(noise_char, "offset_run", lambda *args: 0.0)
     with pytest.raises(MeasureError, match="no rest point"):
         noise_char.rest_hold(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 0.6, print)
@@ -629,15 +697,19 @@ def test_search_run_holds_the_output_and_reads_the_error(monkeypatch, tmp_path):
     def run(folder, name, text):
         os.makedirs(folder, exist_ok=True)
         decks.append(text)
-        t = np.arange(0, 8e-9, 2.5e-12)
-        rows = np.column_stack([t, 1.2 + 0 * t, 1.2 + 0 * t, np.where(t > 3.9e-9, 0.71, 0.9), 0.70 + 0 * t])
+        t = np.arange(0, 6e-9, 2.5e-12)
+        wave = 0.4 * np.sin(2 * math.pi * 7.96e9 * t)
+        rows = np.column_stack([t, 1.2 + wave, 1.2 - wave, np.where(t > 2.9e-9, 0.71, 0.9), 0.70 + 0 * t])
         with open(os.path.join(folder, "search.txt"), "w") as handle:
             handle.write("time v(outp) v(outn) v(xamp.vpk) v(xamp.vrep)\n")
             handle.write("\n".join(" ".join(f"{x:.9g}" for x in row) for row in rows) + "\n")
     monkeypatch.setattr(noise_char, "run_deck", run)
-    error = noise_char.search_run(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 0.5, 0)
+    found = noise_char.search_run(str(tmp_path), "h.spice", "n.spice", 4, 0.6, 0.5, 0)
     assert "vhold nhold 0 dc 0.500000" in decks[0]
-    assert error == pytest.approx(0.01, rel=1e-3)
+    # a symmetric start: a pulse, no opposite tank voltages
+    assert "Istart outn outp" in decks[0] and ".ic v(outp)" not in decks[0]
+    assert found["error"] == pytest.approx(0.01, rel=1e-6)
+    assert found["frequency"] == pytest.approx(7.96e9, rel=1e-4)
 
 
 def test_offset_run_sweeps_the_detector(monkeypatch, tmp_path):
@@ -694,18 +766,19 @@ def test_one_deck_alters_every_source_for_each_point():
     deck, files = noise_char.bias_points_deck("h.spice", "n.spice", 3, 0.6, instants, 8e9, 1e6, "xcore.tailg")
     head, control = deck.split(".control\n")
     assert "\n".join(noise_char.forcing_lines(instants[0])[0]) in head
-    raws = ["port_rf.raw", "port_lf.raw", "gate.raw", "replica.raw", "tail_gate.raw", "tail_node.raw"]
+    raws = ["port_rf.raw", "port_lf.raw", "gate.raw", "gate_n.raw", "replica.raw", "tail_gate.raw", "tail_node.raw"]
     for k, point_raws in enumerate(files):
         assert point_raws == [f"point{k:02d}_{raw}" for raw in raws]
         for name, value in (("vforcep", 1.2 + 0.01 * k), ("vforcen", 1.2 - 0.01 * k)):
             assert f"alter {name} dc={value:.9g}\n" in control
     lines = control.splitlines()
     assert sum(line.startswith("alter ") for line in lines) == 3 * 4
-    assert sum(line.startswith("noise ") for line in lines) == 3 * 6
+    assert sum(line.startswith("noise ") for line in lines) == 3 * 7
+    assert "noise v(xcore.vgn,xcore.vgb) Vforcep lin 1 1e+06 1e+06 1" in lines
     assert "noise v(xcore.tailg) Vforcep lin 1 1e+06 1e+06 1" in lines
     assert "noise v(xcore.tail) Vforcep lin 1 1e+06 1e+06 1" in lines
     assert lines.count("destroy all") == 3
-    assert lines.count("setplot noise1") == 3 and "setplot noise7" not in lines
+    assert lines.count("setplot noise1") == 3 and "setplot noise8" not in lines
     assert not any("xcoil" in line for line in lines if line.startswith("alter"))
     assert not any(line.startswith("ac ") for line in lines)
 
@@ -773,30 +846,35 @@ def test_one_run_fails_on_a_missing_raw(monkeypatch, tmp_path):
 
 # rest point across bands
 
-def test_rest_point_searches_again_in_the_chosen_band(monkeypatch, tmp_path):
+@pytest.mark.parametrize("start, walked", [(4, {3, 4}), (2, {2, 3, 4}), (3, {3, 4})])
+def test_rest_point_searches_in_the_chosen_band_only(monkeypatch, tmp_path, start, walked):
+    chosen = 3
     searches, settled = [], []
-    rests = {4: 0.40, 3: 0.41}
+    rests = {2: 0.42, 3: 0.41, 4: 0.40, 5: 0.39}
+    frequencies = {2: 7.88e9, 3: 7.97e9, 4: 8.06e9, 5: 8.15e9}
 
     def search(workdir, header, netlist, band, vctrl, hold, count):
-        searches.append((band, hold))
-        return -0.005 - 1.5 * (hold - rests[band])
-
-    def quick(workdir, header, netlist, band, vctrl, state, hold, tag=""):
-        return {4: 8.06e9, 3: 7.97e9, 2: 7.88e9}[band], None
+        searches.append((band, round(hold, 4)))
+        return {"error": -0.005 + 0.8 * (hold - rests[band]), "frequency": frequencies[band], "hold": hold}
 
     def settle(workdir, header, netlist, band, vctrl, hold, report):
         settled.append((band, round(hold, 4)))
         return {"band": band, "hold": hold}
+    monkeypatch.setattr(noise_char, "START_BAND", start)
     monkeypatch.setattr(noise_char, "search_run", search)
     monkeypatch.setattr(noise_char, "offset_run", lambda *args: -0.005)
-    monkeypatch.setattr(noise_char, "quick_band", quick)
     monkeypatch.setattr(noise_char, "settle", settle)
-    band, frequencies, rest, record = noise_char.rest_point(str(tmp_path), "h.spice", "n.spice", 1.2, 0.6, print)
-    assert band == 3
-    assert rest["hold"] == pytest.approx(0.41, abs=1e-4)
-    assert record == {"band": 3, "hold": rest["hold"]}
-    assert settled == [(4, 0.40), (3, 0.41)]
-    assert {b for b, _ in searches} == {3, 4}
+    band, found, rest, record = noise_char.rest_point(str(tmp_path), "h.spice", "n.spice", 1.2, 0.6, print)
+    assert band == chosen
+    assert rest["hold"] == pytest.approx(rests[chosen], abs=1e-4)
+    assert record == {"band": chosen, "hold": rest["hold"]}
+    assert settled == [(chosen, 0.41)]
+    assert set(found) == walked
+
+    # the walk runs every band at the first hold, the search only the chosen band
+    walk = len(found)
+    assert all(hold == searches[0][1] for _, hold in searches[:walk])
+    assert {b for b, _ in searches[walk:]} <= {chosen}
 
 
 # sideband check
