@@ -33,9 +33,6 @@ LABELS = {
     "tail_device": "tail device's own noise",
 }
 
-SHORT = {"varactor_gates": "gate resistor", "replica": "replica", "tail_gate": "tail gate"}
-
-
 def load(run):
     path = os.path.join(run, "noise.json")
     if not os.path.exists(path):
@@ -54,10 +51,9 @@ def draw(result, out):
     labels = [LABELS[n] for n in names]
     colours = ["tab:blue"] * len(names)
 
-    # resistors within the bias-node sources
-    for key, value in sorted(result.get("resistors", {}).items(), key=lambda item: -item[1]):
-        source, path = key.split(":")
-        labels.append(f"{path}, {SHORT.get(source, source)}")
+    # filter resistors over every source they reach
+    for path, value in sorted(result.get("filter_resistors", {}).items(), key=lambda item: -item[1]):
+        labels.append(f"{path}, filter resistor")
         values.append(value)
         colours.append("tab:cyan")
     labels += ["total", "closed form"]
@@ -67,15 +63,16 @@ def draw(result, out):
     figure, (bars, curve) = plt.subplots(1, 2, figsize=(11, 5.0), gridspec_kw={"width_ratios": [3, 2]})
 
     # sources at 1 MHz
-    floor = min(values) - 5
-    bars.barh(range(len(values)), [v - floor for v in values], left=floor, color=colours)
+    # Bars far under the total start at the axis, with their figure beside them.
+    floor = max(min(values), result["pn_1mhz_dbc"] - 50) - 5
+    bars.barh(range(len(values)), [max(v - floor, 0) for v in values], left=floor, color=colours)
     bars.axvline(LIMIT_DBC, color="black", linestyle=":", linewidth=1, label="limit, -103 dBc/Hz")
-    bars.legend(loc="lower right", fontsize=8)
+    bars.legend(loc="center right", fontsize=8)
     bars.set_yticks(range(len(values)))
     bars.set_yticklabels(labels)
     bars.invert_yaxis()
     for k, value in enumerate(values):
-        bars.text(value + 0.3, k, f"{value:.1f}", va="center", fontsize=8)
+        bars.text(max(value, floor) + 0.3, k, f"{value:.1f}", va="center", fontsize=8)
     bars.set_xlim(floor, max(values) + 6)
     bars.set_xlabel("phase noise at 1 MHz (dBc/Hz), estimate")
     bars.set_title(f"Estimated sources, slow corner, {result['frequency_hz'] / 1e9:.3f} GHz, "
