@@ -48,8 +48,14 @@ model:
 
 # FM sideband of a 10 MHz tone on one bias node against the noise estimate's sensitivity, outside CI
 # (about 6 CPU-minutes). SIDEBAND_NODE is tail (the tail gate) or gate (the varactor gate bias).
+# signoff sim exits non-zero here because a sideband run prints no phase-noise figures, so the
+# awk check alone decides: it fails without a ratio or with one beyond 3 dB either way.
 SIDEBAND_NODE ?= tail
+SIDEBAND_RUN = build/sideband_$(SIDEBAND_NODE)_$(CORNER)
 sideband:
-	mkdir -p build
-	HEALQ_SIDEBAND=$(SIDEBAND_NODE) signoff sim signoff/healq.toml vco_noise --corner $(CORNER) | tee build/sideband_$(CORNER).log; \
-	grep -q "sideband_ratio = " build/sideband_$(CORNER).log
+	rm -rf $(SIDEBAND_RUN)
+	-HEALQ_SIDEBAND=$(SIDEBAND_NODE) signoff sim signoff/healq.toml vco_noise --corner $(CORNER) --out $(SIDEBAND_RUN)
+	awk '/^sideband_ratio = / { found = 1; ratio = $$3 } \
+	    END { if (!found) { print "no sideband_ratio in the run"; exit 1 } \
+	          printf "measured over predicted deviation: %.3f\n", ratio; exit (ratio < 0.708 || ratio > 1.413) }' \
+	    $(SIDEBAND_RUN)/spec/vco_noise/$(CORNER)/command.log
