@@ -75,6 +75,10 @@ def main():
     say(f"bus_swing_v = {result['bus_swing_v']:.4f}")
     say(f"bus_edge_rate_v_per_ns = {result['bus_edge_rate_v_per_s'] * 1e-9:.3f}")
 
+    # slower edge of each stage's output
+    for stage, rate in result["edge_rates_v_per_s"].items():
+        say(f"edge_rate_{stage}_v_per_ns = {rate * 1e-9:.3f}")
+
     # currents, with the whole feedback chain only in the run without mismatch
     currents = result["currents_a"]
     for name, supply in CURRENTS.items():

@@ -135,6 +135,16 @@ def edge_rate(t, plus, minus, start=0.0, half_width=5e-12):
     return min(rates)
 
 
+def slowest_edge_rate(t, nodes, pairs, start=0.0):
+    """Smallest edge_rate over the differential pairs, each a (plus, minus) pair of node names."""
+    if not pairs:
+        raise MeasureError("no node pairs for an edge rate")
+    missing = sorted({name for pair in pairs for name in pair} - set(nodes))
+    if missing:
+        raise MeasureError(f"no waveform for {', '.join(missing)}")
+    return min(edge_rate(t, nodes[plus], nodes[minus], start) for plus, minus in pairs)
+
+
 def worst_signed(values):
     """Value of largest magnitude, sign kept."""
     values = np.asarray(values, dtype=float)
@@ -402,13 +412,25 @@ def lane_nodes(lane):
     return {"I": (f"l{lane}ip", f"l{lane}in"), "Q": (f"l{lane}qp", f"l{lane}qn")}
 
 
+# stage outputs for the edge rates, the bus at the lane buffer inputs
+BUS_PAIRS = (("ipl", "inl"), ("qpl", "qnl"))
+EDGE_STAGES = {
+    "tank": (("outp", "outn"),),
+    "buffer": (("ckp", "ckn"),),
+    "latch": (("ip", "in"), ("qp", "qn")),
+    "driver": (("id_p", "id_n"), ("qd_p", "qd_n")),
+    "lane": tuple(pair for lane in range(LANES) for pair in lane_nodes(lane).values()),
+}
+
+
 def divider_run(workdir, header, netlist, vdd, vc, with_fb):
     """Oscillator, dividers, bus drivers and lanes, with the amplitude loop started at vc."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)
     stop_s = RESET_S + FB_PERIODS * 32 / 8e9 if with_fb else max(QUAD_STOP_S, SEARCH_STOP_S)
-    nodes = ["outp", "outn", "ckp", "ckn", "ipl", "inl", "qpl", "qnl", AMP_NODE]
+    nodes = ["outp", "outn", "ckp", "ckn", "ip", "in", "qp", "qn", "id_p", "id_n", "qd_p", "qd_n",
+             "ipl", "inl", "qpl", "qnl", AMP_NODE]
     if with_fb:
         nodes += ["fb", "xfb.d2p", "xfb.d2n", "xfb.c2c", "xfb.t2"]
     for lane in range(LANES):
@@ -453,8 +475,9 @@ def measure_divider(wave, vdd, with_fb):
         "buffer_swing_v": differential_peak(t, v["ckp"], v["ckn"], QUAD_FROM_S),
         "bus_swing_v": min(differential_peak(t, v["ipl"], v["inl"], QUAD_FROM_S),
                            differential_peak(t, v["qpl"], v["qnl"], QUAD_FROM_S)),
-        "bus_edge_rate_v_per_s": min(edge_rate(t, v["ipl"], v["inl"], QUAD_FROM_S),
-                                     edge_rate(t, v["qpl"], v["qnl"], QUAD_FROM_S)),
+        "bus_edge_rate_v_per_s": slowest_edge_rate(t, v, BUS_PAIRS, QUAD_FROM_S),
+        "edge_rates_v_per_s": {stage: slowest_edge_rate(t, v, pairs, QUAD_FROM_S)
+                               for stage, pairs in EDGE_STAGES.items()},
         "amp_drift_v": float(v[AMP_NODE][-1] - v[AMP_NODE][np.searchsorted(t, QUAD_FROM_S)]),
         "rest_slope_v_per_s": rest_slope,
     }

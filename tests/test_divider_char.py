@@ -20,6 +20,7 @@ from healq.divider_char import (
     rest_guess,
     rest_point,
     run_until_still,
+    slowest_edge_rate,
     trace_latency,
     worst_signed,
 )
@@ -263,6 +264,51 @@ def test_edge_rate_needs_edges():
         edge_rate(t, np.ones(10), np.zeros(10))
 
 
+def sine_pairs(amplitudes, frequency=4e9):
+    t = np.arange(0, 2e-9, 0.5e-12)
+    nodes = {}
+    for number, amplitude in enumerate(amplitudes):
+        wave = amplitude * np.sin(2 * np.pi * frequency * t + number)
+        nodes[f"p{number}"], nodes[f"n{number}"] = 0.6 + wave, 0.6 - wave
+    return t, nodes
+
+
+def test_slowest_edge_rate_takes_the_smaller_swing_in_both_orders():
+    expected = 2 * np.pi * 4e9 * 0.2 * np.sinc(2 * 4e9 * 5e-12)
+    for amplitudes in ((0.1, 0.2), (0.2, 0.1)):
+        t, nodes = sine_pairs(amplitudes)
+        rate = slowest_edge_rate(t, nodes, (("p0", "n0"), ("p1", "n1")))
+        assert rate == pytest.approx(expected, rel=1e-3)
+
+
+def test_slowest_edge_rate_halves_with_the_swing():
+    t, nodes = sine_pairs((0.2,))
+    full = slowest_edge_rate(t, nodes, (("p0", "n0"),))
+    t, nodes = sine_pairs((0.1,))
+    assert slowest_edge_rate(t, nodes, (("p0", "n0"),)) == pytest.approx(full / 2, rel=1e-3)
+
+
+def test_slowest_edge_rate_skips_edges_before_the_start():
+    t, nodes = sine_pairs((0.2,))
+    full = slowest_edge_rate(t, nodes, (("p0", "n0"),))
+    early = t < 1e-9
+    for name in ("p0", "n0"):
+        nodes[name][early] = 0.6 + (nodes[name][early] - 0.6) / 2
+    assert slowest_edge_rate(t, nodes, (("p0", "n0"),)) < 0.9 * full
+    assert slowest_edge_rate(t, nodes, (("p0", "n0"),), 1e-9) == pytest.approx(full, rel=1e-3)
+
+
+def test_slowest_edge_rate_rejects_garbled_input():
+    t, nodes = sine_pairs((0.2,))
+    with pytest.raises(MeasureError):
+        slowest_edge_rate(t, nodes, ())
+    with pytest.raises(MeasureError, match="n1"):
+        slowest_edge_rate(t, nodes, (("p0", "n1"),))
+    nodes["p0"][100] = np.nan
+    with pytest.raises(MeasureError):
+        slowest_edge_rate(t, nodes, (("p0", "n0"),))
+
+
 # amplitude loop search
 
 def saturating_loop(rest, gain=30e6, ceiling=3.5e6):
@@ -445,6 +491,9 @@ def divider_wave(q_late_deg=0.0, lane_q_late_deg=0.0, fb_ratio=32):
     wave = {"time": t, "v(outp)": vdd + tank, "v(outn)": vdd - tank, "v(ckp)": vdd + tank / 2, "v(ckn)": vdd - tank / 2}
     i_bus, q_bus = clock(0.0) * 0.2, clock(90.0 + q_late_deg) * 0.2
     wave.update({"v(ipl)": vdd + i_bus, "v(inl)": vdd - i_bus, "v(qpl)": vdd + q_bus, "v(qnl)": vdd - q_bus})
+    for plus, minus, swing in (("ip", "in", 0.3), ("qp", "qn", 0.3), ("id_p", "id_n", 0.25), ("qd_p", "qd_n", 0.25)):
+        bus = (i_bus if plus[0] == "i" else q_bus) * swing / 0.2
+        wave.update({f"v({plus})": vdd + bus, f"v({minus})": vdd - bus})
     for lane in range(4):
         extra = lane_q_late_deg if lane == 2 else 0.0
         q_lane = clock(90.0 + q_late_deg + extra) * 0.2
@@ -469,6 +518,27 @@ def test_divider_figures_of_an_ideal_run():
     assert result["frequency_hz"] == pytest.approx(8e9, rel=1e-3)
     assert result["tank_amplitude_v"] == pytest.approx(0.8, rel=1e-3)
     assert result["currents_a"]["viqd"] == pytest.approx(2e-3)
+
+
+def test_divider_figures_give_each_stage_edge_rate():
+    # clock edges of 40 ps, so 20 V/ns for each 0.2 V of single-ended swing
+    result = measure_divider(divider_wave(), 1.2, False)
+    rates = result["edge_rates_v_per_s"]
+    assert rates["tank"] == pytest.approx(2 * np.pi * 8e9 * 0.8 * np.sinc(2 * 8e9 * 5e-12), rel=1e-3)
+    assert rates["buffer"] == pytest.approx(2 * np.pi * 8e9 * 0.4 * np.sinc(2 * 8e9 * 5e-12), rel=1e-3)
+    assert rates["latch"] == pytest.approx(30e9, rel=0.01)
+    assert rates["driver"] == pytest.approx(25e9, rel=0.01)
+    assert rates["lane"] == pytest.approx(20e9, rel=0.01)
+    assert result["bus_edge_rate_v_per_s"] == pytest.approx(20e9, rel=0.01)
+
+
+def test_divider_figures_take_the_slowest_lane_edge():
+    wave = divider_wave()
+    half = (wave["v(l3qp)"] - wave["v(l3qn)"]) / 4
+    wave["v(l3qp)"], wave["v(l3qn)"] = 1.2 + half, 1.2 - half
+    rates = measure_divider(wave, 1.2, False)["edge_rates_v_per_s"]
+    assert rates["lane"] == pytest.approx(10e9, rel=0.01)
+    assert rates["driver"] == pytest.approx(25e9, rel=0.01)
 
 
 def test_divider_figures_see_a_wrong_count():
