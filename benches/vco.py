@@ -14,27 +14,23 @@ from healq.vco_char import BANDS, MeasureError  # noqa: E402
 COLD_C = -40
 HOT_C = 125
 TARGET_HZ = 8e9
-ENABLE_BAND = 4
-ENABLE_STOP_S = 0.8e-6
 
 
 def progress(text):
     print(text.replace("=", ":"), flush=True)
 
 
+def largest(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to judge")
+    return max(values, key=abs)
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def enable_only(workdir, header, netlist, vmid):
-    """Enable transient of one band, a make target rather than a CI figure because of its CPU time."""
-    progress(f"enable run, band {ENABLE_BAND} at vmid, {ENABLE_STOP_S * 1e9:.0f} ns")
-    settle, final = vco_char.enable_run(os.path.join(workdir, "enable"), header, netlist, ENABLE_BAND, vmid,
-                                        ENABLE_STOP_S)
-    print(f"enable_settle_ns = {settle * 1e9:.1f}")
-    print(f"enable_amp_v = {final:.4f}")
-    print(f"enable_cpu_s = {cpu_seconds():.0f}")
 
 
 def main():
@@ -51,9 +47,6 @@ def main():
     progress(f"vco bench at {corner}: vdd {vdd:g} V, {corner_temp:g} C, window {vlo:.4f} to {vhi:.4f} V")
     started = time.time()
 
-    if os.environ.get("HEALQ_VCO_ENABLE") == "1":
-        enable_only(workdir, header, netlist, vmid)
-        return
 
     # every band at vmid and the window ends, then the temperature ends at vmid
     # The corner's own runs stand for the temperature end that equals the corner's temperature.
@@ -89,6 +82,13 @@ def main():
         "core_current_ma": centre["core_current"] * 1e3,
         "amp_ctrl_current_ma": centre["amp_current"] * 1e3,
         "vco_power_mw": (centre["core_current"] + centre["amp_current"]) * vdd * 1e3,
+        # vctrl load and gate bias drop
+        "vctrl_current_ua": largest(r["vctrl_current"] for r in settled) * 1e6,
+        "vctrl_current_cold_ua": largest(r["vctrl_current"] for r in ends[COLD_C]) * 1e6,
+        "vctrl_current_hot_ua": largest(r["vctrl_current"] for r in ends[HOT_C]) * 1e6,
+        "vctrl_conduction_na": largest(r["vctrl_conduction"] for r in settled) * 1e9,
+        "gate_current_na": largest(r["gate_current"] for r in settled) * 1e9,
+        "gate_bias_drop_mv": largest(r["gate_bias_drop"] for r in settled) * 1e3,
     }
     for band in range(BANDS):
         figures[f"band{band}_vlo_ghz"] = f_low[band] / 1e9
