@@ -107,6 +107,36 @@ Each entry is a failure met in simulation, with its cause and the fix that follo
 
 Runs at typical with one block's mismatch switched off at a time (four seeds) put the worst-lane error at about 0.3° from vco_buffer, up to 1.5° from the latch clock pair, up to 1.5° from the latch data and regenerative pairs with their loads, about 1° from iq_driver and 1.1 to 1.6° from the lane buffer. The common terms dominate. At 0.13 µm the 2 nm length mismatch puts an offset floor near 3 mV on every pair, whatever the width, and 0.26 µm latches stop at slow, while more bus current is ruled out by the power row. The bus edge rate is 6.4 V/ns at slow against the 20 V/ns that the plan asks of iq_driver.
 
+## Quadrature analysis (open)
+
+**At slow the error per spacing is about four and a half times what the quadrature row allows.** Four mismatch samples at slow (divider bench, schematic, seeds 1 to 4, commit 34b4b4e) gave worst signed spacings of −4.41 to +1.38° and 3σ bounds of −10.0 to +5.4°. Their 64 spacings scatter by 1.54° σ about the run without mismatch (+0.16° worst), of which 0.99° σ differs between lanes and 1.18° σ is common to all four. The row takes 3σ about the mean of the worst signed spacing of sixteen. For the sampled split that bound is about 5.8 times the σ per spacing (a numerical draw of the sixteen spacings), so the row needs about 0.34° σ per spacing. An error common to the lanes alone could reach 0.67° σ.
+
+At slow every edge past the tank is near-sinusoidal. The edge rate is the slower of the mean rising and falling slopes at zero of each differential output, taken at the slowest output of the stage, from the run without mismatch:
+
+| Stage output | Nodes | Edge rate (V/ns) |
+|---|---|---|
+| tank | outp, outn | 35.9 |
+| vco_buffer, at the latch clock spine | ckp, ckn | 19.4 |
+| div2_quad latches | ip, in, qp, qn | 11.4 |
+| iq_driver | id_p, id_n, qd_p, qd_n | 6.44 |
+| bus at the lane buffer inputs | ipl, inl, qpl, qnl | 6.30 |
+| lane_buffer, at the lane loads | l0ip to l3qn | 5.16 |
+
+The mismatch sections of the kit's low-voltage MOS corner library (mos_ss_mismatch at slow) draw once per instance a length error of 2 nm σ (sg13g2_lv_nmos_dl_mm) and a width error of 4 nm σ (sg13g2_lv_nmos_dw_mm), neither scaled by the device's size. They also draw a threshold error of 3.9 mV/√(W·L) and a mobility factor error of 0.5 %/√(W·L), with W·L in µm² (sg13g2_lv_nmos_delvto_mm and sg13g2_lv_nmos_factuo_mm). The rppd loads draw 1.5 % of sheet resistance and 0.01 µm of width and of length (smm_rsh, smm_w and smm_l in res_wcs_mismatch). DC runs of each input device at its own current per side (mos_ss, 125 °C, source and bulk at 0 V, drain at 0.5 V) turned the length error into a gate voltage. A run of 200 drawn instances of each device agreed with the sum of the device terms within 7 %, and the same run gave the loads' spread (0.11 to 0.26 % σ a resistor). The width error gives less than 0.06 mV in every pair below.
+
+| Pair | W/L (µm) | Length term per device (mV) | Pair offset σ with loads (mV) | Input edge rate (V/ns) | Increment (° at 4 GHz) | Per spacing (° σ) |
+|---|---|---|---|---|---|---|
+| vco_buffer input | 30/0.13 | 0.79 | 3.20 | 35.9 | 0.128 | 0.256 |
+| latch clock | 48/0.13 | 1.52 | 3.11 | 19.4 | 0.231 | 0.327 |
+| iq_driver input | 32/0.26 | 0.75 | 2.33 | 11.4 | 0.293 | 0.415 |
+| lane_buffer input | 20/0.26 | 0.05 | 2.51 | 6.30 | 0.573 | 0.811 |
+
+The increment is the pair offset over the edge rate at its input. An offset at vco_buffer moves both 8 GHz half periods, so it counts twice in every spacing. The two latch clock pairs, and the I and Q pairs of each later stage, add as √2. Together the pairs give an estimated 1.0° σ per spacing, so the offsets over edge rates alone miss the row by three times.
+
+The samples are larger still. Split into the I-to-Q skew and the I and Q duty errors, the lanes' own duty errors are 1.2 times the estimate, the shared duty errors 2.5 times and the shared skew 1.8 times. The likely cause is gain. At slow the edge rate falls from 11.4 to 6.44 V/ns through iq_driver, so its gain at the crossing is 0.56, while an offset at its input sees the DC gain. The output crossing then moves by the increment times the DC gain over 0.56, which is more than the increment whenever the DC gain is above 0.56. The DC gains were not measured. The estimate also leaves out the latches' data and hold pairs, and four samples fix the shared parts only to about ±40 %.
+
+The next attempt, once the specification is built, is a DC-only duty servo on each lane buffer. It nulls the mean of the lane's differential output and stores no code, so it removes both the lane's own duty error and the duty error of the shared stages. It leaves the shared skew from vco_buffer and the latch clock pairs, 0.73° rms in the four samples and 0.42° σ estimated, which alone would give 3σ bounds of 2.2° and 1.25°. The servo must therefore be judged on the row's 20 samples at every corner.
+
 ## Loop model
 
 **A three-element fit of the whole vctrl node failed.** Between 16 and 100 MHz the node showed about -18 µS, which dropping one block at a time traced to the pump (enabled, switches off). The model bench now fits R, C1 and C2 on the filter alone from 1 kHz to 100 MHz, and takes the other blocks' load as a median capacitance (0.56 to 0.73 pF) that must stay within a factor of 1.5 at every frequency. The sweep stops at 100 MHz because the rppd and cmim parasitics raise the filter's real part about 4 % by 1 GHz.
