@@ -29,6 +29,11 @@ SLOPE_STEP = 0.025
 TUNING_TIMING = vco_char.TRACK_TIMING
 TIMEOUT = 3600
 
+# control step for the varactor bias doublet, from the unsettled start's gate drift to 24 ns after the step
+DOUBLET_STEP = 0.02
+DOUBLET_AT = 2e-9
+DOUBLET_STOP = 26e-9
+
 SETTLE_DECK = os.path.join(ROOT, "benches", "loop_settle.spice")
 WHOLE_DECK = os.path.join(ROOT, "benches", "loop_whole.spice")
 PUMP_DECK = os.path.join(ROOT, "benches", "loop_pump.spice")
@@ -250,8 +255,23 @@ def characterise(workdir, header, netlist, vdd):
     freqs += [below, above]
     fit, vfit = loop_meas.lock_point(volts, freqs, TARGET, vlo, vhi)
     residual = float(np.max(np.abs(np.polyval(fit, volts) - freqs)))
+    rests = [vco_char.rest_control(point["start_vc"], point["error"], point["slope"] or vco_char.ASSUMED_SLOPE)
+             for point in close]
     return {"band": band, "vlock": vlock, "vfit": vfit, "kvco": kvco, "fit": fit, "residual": residual,
-            "amp_vc": close[0].get("start_vc")}
+            "amp_vc": close[0].get("start_vc"), "amp_rest": float(np.mean(rests))}
+
+
+def doublet(workdir, header, netlist, tuning):
+    """Fraction, time constant and gain of the oscillator's answer to a vctrl step at the lock point."""
+    rest, stepped = vco_char.step_edges(os.path.join(workdir, "doublet"), header, netlist, tuning["band"],
+                                        tuning["vlock"], tuning["amp_rest"], DOUBLET_STEP, DOUBLET_AT, DOUBLET_STOP)
+    times, added = loop_meas.step_frequency(rest, stepped, DOUBLET_AT)
+    found = loop_meas.fit_doublet(times, added, DOUBLET_STEP)
+    say(f"doublet: a {DOUBLET_STEP * 1e3:.0f} mV step at {tuning['vlock']:.4f} V adds {added[0] / 1e6:.2f} MHz at "
+        f"once and {added[-1] / 1e6:.2f} MHz {times[-1] * 1e9:.1f} ns later; fit {found['fraction']:.3f} of "
+        f"{found['gain'] / 1e6:.0f} MHz/V at once, {found['tau'] * 1e9:.2f} ns to the full gain, "
+        f"worst point {found['miss'] * 100:.2f} % off")
+    return found
 
 
 # pump current and filter values
@@ -307,8 +327,10 @@ def settle_phase0():
 
 def settle_params(tuning):
     a2, a1, a0 = loop_meas.behavioural_tuning(tuning["fit"][0], tuning["vlock"], tuning["kvco"], TARGET)
+    fraction, tau = tuning["doublet"]
     return {"a0": f"{a0:.9e}", "a1": f"{a1:.9e}", "a2": f"{a2:.9e}", "phase0": f"{settle_phase0():.9f}",
-            "clear_at": f"{CLEAR_AT:g}", "ratio": RATIO, "fref": f"{FREF:g}"}
+            "clear_at": f"{CLEAR_AT:g}", "ratio": RATIO, "fref": f"{FREF:g}",
+            "doublet_fraction": f"{fraction:.6f}", "doublet_tau": f"{tau:.6e}"}
 
 
 def settling_deck(header, netlist, tuning, stop):
@@ -354,7 +376,8 @@ def settle(workdir, header, netlist, vdd, tuning, loop, stop=SETTLE_STOP):
     if times[inside][-1] < SETTLE_SPAN - PERIOD:
         raise MeasureError("the settling run does not cover the comparison span")
     model = loop_model.phase_error_response(loop["icp"], loop["r"], loop["c1"], loop["c2_settle"],
-                                            tuning["kvco"], RATIO, FREF, times[inside], lags[0])
+                                            tuning["kvco"], RATIO, FREF, times[inside], lags[0],
+                                            doublet=tuning["doublet"])
     result["model_error"] = loop_meas.model_error_pct(lags[inside], model, lags[0])
     worst = int(np.argmax(np.abs(lags[inside] - model)))
     say(f"settling run: initial error {lags[0] * 1e12:.1f} ps, last ten cycles {result['lock_error'] * 1e12:.2f} ps, "
@@ -512,7 +535,7 @@ def detector_edges(data, vdd, tag):
     return ref, fb, loop_meas.centred_count_error(fb, vco, RATIO)
 
 
-def measure_step(step_data, rest_data, vdd, loop, kvco):
+def measure_step(step_data, rest_data, vdd, loop, kvco, doublet):
     ref, fb, step_count = detector_edges(step_data, vdd, "whole_step")
     ref_rest, fb_rest, rest_count = detector_edges(rest_data, vdd, "whole_rest")
     if abs(fb_rest[0] - ref_rest[0]) > FIRST_LAG_LIMIT:
@@ -538,7 +561,7 @@ def measure_step(step_data, rest_data, vdd, loop, kvco):
     stepped = slice(first, last + 1)
     pairs, rest_pairs = (ref[stepped], fb[stepped]), (ref_rest[stepped], fb_rest[stepped])
     filter_ = loop_meas.Filter(loop["r"], loop["c1"], loop["c2_whole"])
-    measured, expected = loop_meas.step_declines(pairs, rest_pairs, loop["icp"], filter_, kvco, TARGET)
+    measured, expected = loop_meas.step_declines(pairs, rest_pairs, loop["icp"], filter_, kvco, TARGET, doublet)
     result["step_error"] = loop_meas.worst_ratio_error_pct(measured, expected, SMALLEST_DECLINE)
     added = (fb - ref - fb_rest + ref_rest)[first:last]
     proportional = loop["icp"] * loop["r"] * kvco / TARGET * added
@@ -595,6 +618,13 @@ def main():
         f"largest fit residual {tuning['residual'] / 1e6:.2f} MHz), local Kvco {tuning['kvco'] / 1e6:.0f} MHz/V, "
         f"{tuning_seconds:.0f} s of CPU")
 
+    # oscillator's answer to a vctrl step
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = doublet(workdir, header, netlist, tuning)
+    tuning["doublet"] = (found["fraction"], found["tau"])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    doublet_seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
     # lane loads, then pump current and filter at the lock point
     tuning["lane_cin"], lane_seconds = lane_capacitance(workdir, header, netlist, vdd)
     say(f"each lane output carries {tuning['lane_cin'] * 1e15:.1f} fF a side, lane_load's input at "
@@ -625,7 +655,7 @@ def main():
         vctrl, free = free_search(workdir, header, netlist, vdd, tuning)
         step_data, rest_data, whole_cpu = step_runs(workdir, header, netlist, vdd, tuning, vctrl, free[-1])
         settled = settling.result()
-    stepped = measure_step(step_data, rest_data, vdd, loop, tuning["kvco"])
+    stepped = measure_step(step_data, rest_data, vdd, loop, tuning["kvco"], tuning["doublet"])
 
     say("lock_error_ps, settle_flags and model_error_pct come from the settling run "
         "(behavioural oscillator and dividers, transistor detector, pump and filter)")
@@ -635,6 +665,9 @@ def main():
         "vlock_v": tuning["vlock"],
         "kvco_mhz_per_v": tuning["kvco"] / 1e6,
         "fit_residual_mhz": tuning["residual"] / 1e6,
+        "doublet_fraction": found["fraction"],
+        "doublet_tau_ns": found["tau"] * 1e9,
+        "doublet_gain_mhz_per_v": found["gain"] / 1e6,
         "lane_cin_ff": tuning["lane_cin"] * 1e15,
         "icp_ua": loop["icp"] * 1e6,
         "filter_r_kohm": r / 1e3,
@@ -655,6 +688,7 @@ def main():
         "rest_current_na": stepped["rest_current"] * 1e9,
         "power_mw": stepped["power"] * 1e3,
         "cpu_tuning_s": tuning_seconds,
+        "cpu_doublet_s": doublet_seconds,
         "cpu_pump_filter_s": pump_seconds + settle_ac + whole_ac,
         "cpu_settle_s": settled["seconds"],
         "cpu_free_run_s": sum(run["seconds"] for run in free),

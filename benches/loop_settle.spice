@@ -21,9 +21,16 @@ Vsp nsp 0 0
 * lock_sense clear, at the start and again at clear_at
 Vclr clear 0 PWL(0 {vdd} 0.5n {vdd} 0.53n 0 {clear_at} 0 {clear_at+3e-11} {vdd} {clear_at+1e-9} {vdd} {clear_at+1.03e-9} 0)
 
+* varactor bias doublet, doublet_fraction and doublet_tau set by the wrapper
+* The oscillator follows doublet_fraction of a vctrl step at once and the rest within doublet_tau.
+Edoublet vfar 0 vctrl 0 1
+Rdoublet vfar vslow 1k
+Cdoublet vslow 0 {doublet_tau/1000}
+Btune vtune 0 V={doublet_fraction}*v(vctrl)+(1-{doublet_fraction})*v(vslow)
+
 * behavioural oscillator and feedback divider
 * The ph node integrates the feedback phase, in cycles, relative to the reference.
-Bph 0 ph I=(({a0})+({a1})*v(vctrl)+({a2})*v(vctrl)*v(vctrl))/{ratio}-{fref}
+Bph 0 ph I=(({a0})+({a1})*v(vtune)+({a2})*v(vtune)*v(vtune))/{ratio}-{fref}
 Cph ph 0 1
 Rph ph 0 1e12
 Bfb fbsrc 0 V=v(vbeh)/2*(1+tanh(70*sin(2*pi*({fref}*time+v(ph)+{phase0}))))

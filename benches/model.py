@@ -49,6 +49,10 @@ SWEEP_STEP_V = 0.01
 WORKERS = 2
 TIMEOUT_S = 900
 BANDWIDTH_LIMITS_HZ = (3.5e6, 7e6)
+# control step for the varactor bias doublet, from the unsettled start's gate drift to 24 ns after the step
+DOUBLET_STEP_V = 0.02
+DOUBLET_AT_S = 2e-9
+DOUBLET_STOP_S = 26e-9
 
 VCTRL_WIRE = "Cwire vctrl 0 20f ; vctrl wire estimate, 100 um"
 PARENTS = ("circuits/div2_cml.spice", "circuits/fb_divider.spice")
@@ -275,7 +279,9 @@ def tune_temperature(corner, folder, temp, first_hold, first_slope):
                 below = tuning.point(band, v - SLOPE_STEP_V)
                 above = tuning.point(band, v + SLOPE_STEP_V)
                 kvco.append(vco_char.local_slope(below, above, 2 * SLOPE_STEP_V))
-        cases.append({"band": band, "temp": temp, "curve": curve, "locks": locks, "kvco": kvco})
+        holds = [model.predict_hold([(b, v, r["rest"]) for (b, v), r in tuning.points.items()], band, v)
+                 for _, v in locks]
+        cases.append({"band": band, "temp": temp, "curve": curve, "locks": locks, "kvco": kvco, "holds": holds})
     runs = sum(r["runs"] for r in tuning.points.values())
     say(f"tuning at {temp:g} C: {len(tuning.points)} points in {runs} runs, taps measured on bands "
         + " and ".join(str(b) for b in outer))
@@ -303,6 +309,25 @@ def oscillator(corner, osc):
     middles = {(band, temp): f for (mids, _), temp in zip(results, (COLD_C, HOT_C)) for band, f in mids.items()}
     cases = [case for _, found in results for case in found]
     return middles, cases
+
+
+def doublet_at(corner, cases, temp):
+    """The oscillator's answer to a vctrl step at the lock point nearest 32 fref, amp_ctrl at its rest."""
+    target = RATIO * FREF_HZ
+    here = [(case, index) for case in cases if case["temp"] == temp for index in range(len(case["locks"]))]
+    if not here:
+        raise MeasureError(f"no lock point at {temp:g} C to step")
+    case, index = min(here, key=lambda pick: abs(pick[0]["locks"][pick[1]][0] - target))
+    vlock = case["locks"][index][1]
+    folder = os.path.join(corner.workdir, "doublet", f"t{temp:g}")
+    rest, stepped = vco_char.step_edges(folder, corner.header_at(temp), corner.netlist, case["band"], vlock,
+                                        case["holds"][index], DOUBLET_STEP_V, DOUBLET_AT_S, DOUBLET_STOP_S)
+    times, added = loop_meas.step_frequency(rest, stepped, DOUBLET_AT_S)
+    found = loop_meas.fit_doublet(times, added, DOUBLET_STEP_V)
+    say(f"doublet at {temp:g} C, band {case['band']} at {vlock:.4f} V: {found['fraction']:.3f} of "
+        f"{found['gain'] / 1e6:.0f} MHz/V at once, {found['tau'] * 1e9:.2f} ns to the full gain, "
+        f"Kvco {case['kvco'][index] / 1e6:.0f} MHz/V from the tuning, worst point {found['miss'] * 100:.2f} % off")
+    return found
 
 
 # pump
@@ -660,12 +685,18 @@ def main():
     middles, cases = oscillator(corner, osc)
     say(f"tuning runs took {cpu_seconds() - before:.0f} s of CPU")
 
+    # oscillator's answer to a vctrl step at each temperature end
+    before = cpu_seconds()
+    doublets = {temp: doublet_at(corner, cases, temp) for temp in temps}
+    doublet_cpu = cpu_seconds() - before
+    say(f"doublet runs took {doublet_cpu:.0f} s of CPU")
+
     # evaluate every case with the code that the calibration picks
-    results = evaluate(corner, cases, pumps, nodes, delays, osc, overlap, slews)
-    print_figures(corner, results, pumps, filters, nodes, delays, overlap, started)
+    results = evaluate(corner, cases, pumps, nodes, delays, osc, overlap, slews, doublets)
+    print_figures(corner, results, pumps, filters, nodes, delays, overlap, started, doublets, doublet_cpu)
 
 
-def evaluate(corner, cases, pumps, nodes, delays, osc, overlap, slews):
+def evaluate(corner, cases, pumps, nodes, delays, osc, overlap, slews, doublets):
     """Loop figures and jitter of every lock point and count, with the code that the logic picks."""
     freqs = model.jitter_grid()
     results = []
@@ -684,7 +715,9 @@ def evaluate(corner, cases, pumps, nodes, delays, osc, overlap, slews):
                     raise MeasureError(f"the logic picks code {code}, which the pump's {len(corner.codes)} bits lack")
                 icp = model.pump_current_at(*pumps[temp][code], vlock)
                 r, c1, c2 = nodes[temp]
-                loop = model.Loop(icp, r, c1, c2, kvco, RATIO, fref, delays[temp])
+                found = doublets[temp]
+                loop = model.Loop(icp, r, c1, c2, kvco, RATIO, fref, delays[temp],
+                                  doublet=(found["fraction"], found["tau"]))
                 key = (temp, code)
                 if key not in noise_cache:
                     noise_cache[key] = pump_noise(corner, temp, corner.vmid, code)
@@ -707,7 +740,7 @@ def evaluate(corner, cases, pumps, nodes, delays, osc, overlap, slews):
 
 
 
-def print_figures(corner, results, pumps, filters, nodes, delays, overlap, started):
+def print_figures(corner, results, pumps, filters, nodes, delays, overlap, started, doublets, doublet_cpu):
     bandwidths = [r["bandwidth"] for r in results]
     worst_bw = model.worst_bandwidth(bandwidths, *BANDWIDTH_LIMITS_HZ)
     worst_margin = model.worst_case(results, lambda r: r["margin"], largest=False)
@@ -745,9 +778,13 @@ def print_figures(corner, results, pumps, filters, nodes, delays, overlap, start
         figures[f"filter_c1_{tag}_pf"] = c1 * 1e12
         figures[f"filter_c2_{tag}_pf"] = c2 * 1e12
         figures[f"vctrl_c_{tag}_pf"] = nodes[temp][2] * 1e12
+        figures[f"doublet_fraction_{tag}"] = doublets[temp]["fraction"]
+        figures[f"doublet_tau_{tag}_ns"] = doublets[temp]["tau"] * 1e9
+        figures[f"doublet_gain_{tag}_mhz_per_v"] = doublets[temp]["gain"] / 1e6
     for code in sorted(pumps[COLD_C]):
         figures[f"icp_code{code}_cold_ua"] = model.pump_current_at(*pumps[COLD_C][code], corner.vmid) * 1e6
         figures[f"icp_code{code}_hot_ua"] = model.pump_current_at(*pumps[HOT_C][code], corner.vmid) * 1e6
+    figures["cpu_doublet_s"] = doublet_cpu
     figures["cpu_s"] = cpu_s
     say(f"worst bandwidth at {worst_bw / 1e6:.2f} MHz, worst margin {worst_margin['temp']:g} C band "
         f"{worst_margin['band']} at {worst_margin['target'] / 1e9:.4f} GHz, worst jitter {worst_jitter['temp']:g} C "

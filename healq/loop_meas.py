@@ -230,12 +230,29 @@ class Filter:
         value = 1 / self.total + (1 / self.c2 - 1 / self.total) * np.exp(-late / self.tau)
         return np.where(t >= 0, value, 0.0)
 
-    def integral(self, start, stop):
-        """Integral of the response from start to stop, in volt-seconds per coulomb."""
+    def integral(self, start, stop, doublet=None):
+        """Integral of the response from start to stop, in volt-seconds per coulomb.
+
+        With a doublet (fraction, tau) the response is first passed through
+        fraction + (1 - fraction)/(1 + s tau), as the oscillator sees vctrl.
+        """
         start = np.maximum(np.asarray(start, dtype=float), 0.0)
         stop = np.maximum(np.asarray(stop, dtype=float), 0.0)
-        decay = self.tau * (np.exp(-start / self.tau) - np.exp(-stop / self.tau))
-        return (stop - start) / self.total + (1 / self.c2 - 1 / self.total) * decay
+
+        def decay(tau):
+            return tau * (np.exp(-start / tau) - np.exp(-stop / tau))
+
+        settled, excess = 1 / self.total, 1 / self.c2 - 1 / self.total
+        if doublet is None:
+            return (stop - start) * settled + excess * decay(self.tau)
+        fraction, tau = _positive("doublet fraction", doublet[0]), _positive("doublet time constant", doublet[1])
+
+        # Move tau off the filter's own time constant, where the two terms below cancel to a t exp(-t/tau) term.
+        if abs(tau / self.tau - 1) < 1e-6:
+            tau = self.tau * (1 + 1e-6)
+        lag = self.tau / (self.tau - tau)
+        return ((stop - start) * settled + excess * (fraction + (1 - fraction) * lag) * decay(self.tau)
+                - (1 - fraction) * (settled + excess * lag) * decay(tau))
 
 
 def fit_filter(freqs_hz, admittance):
@@ -281,10 +298,11 @@ def _pulses(centres, charges):
     return centres, charges
 
 
-def charge_declines(filter_, fb_edges, centres, charges, kvco, f_osc):
+def charge_declines(filter_, fb_edges, centres, charges, kvco, f_osc, doublet=None):
     """Fall of the feedback lag over each feedback period that the pump's charges cause.
 
-    Each charge lands on vctrl at its centre, and the oscillator follows vctrl with kvco.
+    Each charge lands on vctrl at its centre, and the oscillator follows vctrl with kvco, through
+    the doublet (fraction, tau) where one is given.
     """
     fb = _rising("feedback", fb_edges)
     if fb.size < 2:
@@ -292,7 +310,8 @@ def charge_declines(filter_, fb_edges, centres, charges, kvco, f_osc):
     centres, charges = _pulses(centres, charges)
     kvco = _finite("Kvco", kvco)
     f_osc = _positive("oscillator frequency", f_osc)
-    return np.array([kvco / f_osc * float(np.sum(charges * filter_.integral(fb[k] - centres, fb[k + 1] - centres)))
+    return np.array([kvco / f_osc * float(np.sum(charges * filter_.integral(fb[k] - centres, fb[k + 1] - centres,
+                                                                             doublet)))
                      for k in range(fb.size - 1)])
 
 
@@ -311,7 +330,7 @@ def _difference(step_pairs, rest_pairs):
     return ref, fb, (fb - ref) - (fb_rest - ref_rest)
 
 
-def step_declines(step_pairs, rest_pairs, icp, filter_, kvco, f_osc):
+def step_declines(step_pairs, rest_pairs, icp, filter_, kvco, f_osc, doublet=None):
     """Measured and expected fall, over each feedback period, of the lag that the step added.
 
     step_pairs and rest_pairs hold the (reference, feedback) detector edges of the stepped
@@ -320,7 +339,7 @@ def step_declines(step_pairs, rest_pairs, icp, filter_, kvco, f_osc):
     """
     ref, fb, added = _difference(step_pairs, rest_pairs)
     charges = _finite("pump current", icp) * added
-    expected = charge_declines(filter_, fb, (ref + fb) / 2, charges, kvco, f_osc)
+    expected = charge_declines(filter_, fb, (ref + fb) / 2, charges, kvco, f_osc, doublet)
     return added[:-1] - added[1:], expected
 
 
@@ -498,3 +517,83 @@ def bands_to_confirm(measured, target, count):
     target = _positive("target", target)
     best = min(bands, key=lambda band: abs(measured[band] - target))
     return [band for band in (best - 1, best + 1) if 0 <= band < count and band not in measured]
+
+
+# oscillator answer to a control step
+
+def cycle_frequencies(edges, cycles=8):
+    """Mean frequency over each run of `cycles` periods, at the middle of its span."""
+    edges = _rising("oscillator", edges)
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, got {cycles}")
+    cycles = int(cycles)
+    if edges.size <= 2 * cycles:
+        raise MeasureError(f"only {edges.size} oscillator edges, more than {2 * cycles} needed")
+    spans = edges[cycles:] - edges[:-cycles]
+    return (edges[cycles:] + edges[:-cycles]) / 2, cycles / spans
+
+
+def step_frequency(rest_edges, step_edges, step_at, cycles=8, before=1.5e-9, agreement=1e4):
+    """Frequency that a control step added, from a stepped run and the same run without the step.
+
+    Both runs must agree within `agreement` Hz over `before` seconds ahead of the step. Returns the
+    times after the step and the added frequency, from the first span that starts after it.
+    """
+    step_at = _positive("step time", step_at)
+    rest_t, rest_f = cycle_frequencies(rest_edges, cycles)
+    step_t, step_f = cycle_frequencies(step_edges, cycles)
+    half = cycles / np.median(rest_f) / 2
+    if not (rest_t[0] <= step_t[0] + half and step_t[-1] <= rest_t[-1] + half):
+        raise MeasureError("the unstepped run does not span the stepped one")
+    ahead = (step_t + half < step_at) & (step_t - half > step_at - before)
+    if np.count_nonzero(ahead) < 2:
+        raise MeasureError("the runs hold too few cycles ahead of the step")
+    apart = np.max(np.abs(step_f[ahead] - np.interp(step_t[ahead], rest_t, rest_f)))
+    if apart > agreement:
+        raise MeasureError(f"the runs differ by {apart / 1e6:.3f} MHz ahead of the step")
+    after = (step_t - half > step_at) & (step_t <= rest_t[-1])
+    if np.count_nonzero(after) < 8:
+        raise MeasureError("fewer than eight spans after the step")
+    times = step_t[after]
+    return times - step_at, step_f[after] - np.interp(times, rest_t, rest_f)
+
+
+def fit_doublet(times, added_hz, step_v, worst=0.03):
+    """Gain, immediate fraction and time constant of an oscillator's answer to a control step.
+
+    The added frequency is taken as step_v gain (1 - (1 - fraction) exp(-t/tau)), and every point
+    must lie within `worst` of the fitted answer's final value.
+    """
+    t = np.asarray(times, dtype=float)
+    added = np.asarray(added_hz, dtype=float)
+    step_v = _finite("step", step_v)
+    if t.ndim != 1 or t.shape != added.shape or t.size < 8:
+        raise MeasureError("the step record needs eight or more times, one frequency each")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(added))):
+        raise MeasureError("the step record is not finite")
+    if np.any(t < 0) or np.any(np.diff(t) <= 0):
+        raise MeasureError("the step record's times must rise from the step")
+    if step_v == 0:
+        raise MeasureError("the control step is zero")
+    gain_seen = added / step_v
+    final = np.mean(gain_seen[-max(2, t.size // 8):])
+    if not final != 0:
+        raise MeasureError("the oscillator does not answer the step")
+
+    def answer(x):
+        gain, fraction, tau = x
+        return gain * (1 - (1 - fraction) * np.exp(-t / tau))
+
+    def residual(x):
+        return (answer(x) - gain_seen) / final
+
+    start = [final, gain_seen[0] / final, (t[-1] - t[0]) / 4]
+    fit = least_squares(residual, start, bounds=([-np.inf, 0.0, (t[1] - t[0]) / 4], [np.inf, 2.0, 10 * t[-1]]),
+                        x_scale=[abs(final), 1.0, t[-1]], xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    gain, fraction, tau = fit.x
+    miss = float(np.max(np.abs(residual(fit.x))))
+    if not fit.success or miss > worst:
+        raise MeasureError(f"the step record departs from one pole and zero by {miss * 100:.1f} % of its final value")
+    if np.sign(gain) != np.sign(final) or not t[0] / 2 < tau < t[-1] / 2:
+        raise MeasureError(f"the fitted time constant {tau * 1e9:.2f} ns does not lie within the record")
+    return {"gain": float(gain), "fraction": float(fraction), "tau": float(tau), "miss": miss}

@@ -41,10 +41,28 @@ def _grid(freqs, name="frequency grid"):
     return freqs
 
 
-class Loop:
-    """Charge-pump loop with R in series with C1, and C2 (with the vctrl parasitic) across both."""
+def _doublet(doublet):
+    """(fraction, tau) checked, or None."""
+    if doublet is None:
+        return None
+    try:
+        fraction, tau = doublet
+    except (TypeError, ValueError):
+        raise ModelError(f"a doublet is a (fraction, time constant) pair, got {doublet!r}")
+    fraction = _positive("doublet fraction", fraction)
+    if fraction > 2:
+        raise ModelError(f"doublet fraction must not exceed 2, got {fraction}")
+    return fraction, _positive("doublet time constant", tau)
 
-    def __init__(self, icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, n, fref_hz, delay_s=0.0):
+
+class Loop:
+    """Charge-pump loop with R in series with C1, and C2 (with the vctrl parasitic) across both.
+
+    A doublet (fraction, tau) gives the oscillator a gain of Kvco (1 + s fraction tau)/(1 + s tau),
+    so that it answers a fast vctrl step with fraction of Kvco at once and reaches Kvco with tau.
+    """
+
+    def __init__(self, icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, n, fref_hz, delay_s=0.0, doublet=None):
         self.icp = _positive("pump current", icp_a)
         self.r = _positive("filter resistor", r_ohm)
         self.c1 = _positive("C1", c1_f)
@@ -55,6 +73,15 @@ class Loop:
         self.delay = float(delay_s)
         if not (math.isfinite(self.delay) and 0 <= self.delay < 1 / self.fref):
             raise ModelError(f"loop delay must lie within one reference period, got {delay_s}")
+        self.doublet = _doublet(doublet)
+
+    def oscillator_gain(self, s):
+        """Kvco's share at s that the doublet leaves, 1 without one."""
+        s = np.asarray(s, dtype=complex)
+        if self.doublet is None:
+            return np.ones(s.shape, dtype=complex)
+        fraction, tau = self.doublet
+        return (1 + s * fraction * tau) / (1 + s * tau)
 
     def impedance(self, s):
         """Z(s) = (R + 1/sC1) || 1/sC2."""
@@ -63,9 +90,10 @@ class Loop:
         return series / (1 + s * self.c2 * series)
 
     def open_loop(self, freqs):
-        """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco / (s N), times exp(-s delay)."""
+        """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco D(s) / (s N), times exp(-s delay)."""
         s = 2j * math.pi * _grid(freqs)
-        gain = self.icp / (2 * math.pi) * self.impedance(s) * 2 * math.pi * self.kvco / (s * self.n)
+        kvco = self.kvco * self.oscillator_gain(s)
+        gain = self.icp / (2 * math.pi) * self.impedance(s) * 2 * math.pi * kvco / (s * self.n)
         return gain * np.exp(-s * self.delay)
 
     def closed_loop(self, freqs):
@@ -126,33 +154,41 @@ def bandwidth_hz(loop):
 # phase-step response
 
 def _error_state_space(loop):
-    """State space of E(s)/e0 = 1/(s + K Z(s)), K = Icp Kvco / N."""
+    """State space of E(s)/e0 = 1/(s + K Z(s) D(s)), K = Icp Kvco / N."""
     gain = loop.icp * loop.kvco / loop.n
     total = loop.c1 + loop.c2
     tau_z = loop.r * loop.c1
     tau_p = loop.r * loop.c1 * loop.c2 / total
-    # E(s)/e0 = s C (1 + s tau_p) / (s^2 C (1 + s tau_p) + K (1 + s tau_z))
-    numerator = np.array([total * tau_p, total, 0.0])
-    denominator = np.array([total * tau_p, total, gain * tau_z, gain])
+
+    # E(s)/e0 = s C (1 + s tau_p) P(s) / (s^2 C (1 + s tau_p) P(s) + K (1 + s tau_z) Q(s)), D = Q/P
+    pole, zero = np.array([1.0]), np.array([1.0])
+    if loop.doublet is not None:
+        fraction, tau = loop.doublet
+        pole, zero = np.array([tau, 1.0]), np.array([fraction * tau, 1.0])
+    charge = np.polymul([total * tau_p, total, 0.0], pole)
+    numerator = charge
+    denominator = np.polyadd(np.polymul(charge, [1.0, 0.0]), np.polymul([gain * tau_z, gain], zero))
     numerator = numerator / denominator[0]
     denominator = denominator / denominator[0]
-    a = np.zeros((3, 3))
+    order = denominator.size - 1
+    a = np.zeros((order, order))
     a[0, :] = -denominator[1:]
-    a[1, 0] = 1.0
-    a[2, 1] = 1.0
-    b = np.array([1.0, 0.0, 0.0])
-    c = numerator
+    a[np.arange(1, order), np.arange(order - 1)] = 1.0
+    b = np.zeros(order)
+    b[0] = 1.0
+    c = numerator[-order:]
     return a, b, c
 
 
-def phase_error_response(icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, n, fref_hz, times_s, initial_error_s):
+def phase_error_response(icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, n, fref_hz, times_s, initial_error_s,
+                         doublet=None):
     """Detector phase error in seconds (positive: feedback edge late) after the loop closes.
 
     The loop starts settled in frequency, with the feedback edge initial_error_s behind the
     reference. c2_f includes every capacitance on vctrl. The pump is averaged over each
     reference period, which holds while the bandwidth is far below fref.
     """
-    loop = Loop(icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, n, fref_hz)
+    loop = Loop(icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, n, fref_hz, doublet=doublet)
     times = np.asarray(times_s, dtype=float)
     if times.ndim != 1 or times.size == 0:
         raise ModelError("times must be a non-empty 1-D array")
@@ -256,7 +292,8 @@ def oscillator_source(loop, freqs, free_running_rad2):
 def resistor_source(loop, freqs, temp_c):
     """Thermal noise of the filter resistor, in series with C1, to the oscillator phase.
 
-    The source reaches vctrl through C2 / (C1 + C2 + s R C1 C2) and the loop divides it by 1 + G.
+    The source reaches vctrl through C1 / (C1 + C2 + s R C1 C2), the oscillator through Kvco D(s),
+    and the loop divides it by 1 + G.
     """
     freqs = _grid(freqs)
     kelvin = temp_c + KELVIN
@@ -265,7 +302,8 @@ def resistor_source(loop, freqs, temp_c):
     s = 2j * math.pi * freqs
     divider = loop.c1 / (loop.c1 + loop.c2 + s * loop.r * loop.c1 * loop.c2)
     voltage = 4 * BOLTZMANN * kelvin * loop.r * np.abs(divider) ** 2
-    return voltage * (loop.kvco / freqs) ** 2 * np.abs(loop.error_transfer(freqs)) ** 2
+    kvco = loop.kvco * np.abs(loop.oscillator_gain(s))
+    return voltage * (kvco / freqs) ** 2 * np.abs(loop.error_transfer(freqs)) ** 2
 
 
 def oscillator_density(freqs, white_1mhz_dbc, flicker_1mhz_dbc=None):

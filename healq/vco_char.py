@@ -10,14 +10,14 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from healq.corner import control_window, header_at_temp, header_vdd
-from healq.measure import MeasureError, frequency as rising_frequency, read_points, read_wrdata, write_spiceinit
+from healq.measure import MeasureError, crossings, frequency as rising_frequency, read_points, read_wrdata, write_spiceinit
 
 __all__ = [
     "MeasureError", "write_spiceinit", "control_window", "header_vdd", "header_temp", "bench_deck", "check_settled",
     "amplitude_drift", "measure_run", "next_control", "simulate", "settle_point", "run_points",
     "frequency", "tuning_curve", "differential_peak", "band_overlap_steps", "local_slope",
     "largest_step_near", "window_slopes", "smallest_slope", "worst_amplitude", "settling_time",
-    "enable_run", "first_control", "predict_control", "track_points", "bias_currents",
+    "enable_run", "first_control", "predict_control", "track_points", "bias_currents", "step_deck", "step_edges",
 ]
 
 BANDS = 8
@@ -630,3 +630,31 @@ def worst_amplitude(amplitudes, target=0.8):
     if not all(math.isfinite(a) and a > 0 for a in values):
         raise MeasureError("amplitudes must be finite and positive")
     return max(values, key=lambda a: abs(a - target))
+
+
+# control step
+
+def step_deck(header, netlist, band, vctrl, bias, vc, low, high, step_at, stop, max_step=TRACK_TIMING[2]):
+    """bench_deck with vctrl stepped from low to high at step_at; low == high keeps the same time points."""
+    deck = bench_deck(header, netlist, band, vctrl, bias, vc, stop, max_step)
+    if deck.count("\ntran ") != 1:
+        raise MeasureError("the oscillator deck does not hold exactly one transient")
+    step = f"alter @vctrl[pulse] = [ {low:.6f} {high:.6f} {step_at:g} 10p 10p 1 2 ]"
+    return deck.replace("\ntran ", f"\n{step}\ntran ", 1)
+
+
+def step_edges(workdir, header, netlist, band, vctrl, vc, step_v, step_at, stop):
+    """Rising tank edges of two runs from amp_ctrl's rest hold vc, vctrl held at vctrl - step_v/2 in
+    one and stepped by step_v at step_at in the other; returns (unstepped, stepped) edges."""
+    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+    bias = bias_currents(workdir, header, netlist)
+    low = vctrl - step_v / 2
+
+    def run(tag, high):
+        deck = step_deck(header, netlist, band, vctrl, bias, vc, low, high, step_at, stop)
+        data = _run_deck(os.path.join(workdir, tag), deck, VECTORS, stop)
+        return crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run, "rest", low), pool.submit(run, "step", low + step_v)]
+        return tuple(job.result() for job in jobs)

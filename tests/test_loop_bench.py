@@ -1,11 +1,14 @@
 """Loop bench reference edges and lane loads"""
 
 import os
+import subprocess
 
+import numpy as np
 import pytest
 
-from healq.measure import MeasureError
+from healq.measure import MeasureError, read_wrdata
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
@@ -79,3 +82,62 @@ def test_preset_hold_opens_at_release(load_bench):
     assert "Vforcectl forcectl 0 PWL(0 1 5.500000e-09 1 5.530000e-09 0)" in lines
     assert any(line.startswith(".model forceswitch sw") and "ron=10" in line for line in lines)
     assert loop.preset_hold(0.6123).splitlines() == ["Vforce vforce 0 0.612300", "Rforce vforce vctrl 10"]
+
+
+# varactor bias doublet
+
+def doublet_lines():
+    """The settling deck's doublet network, from its comment line to the blank line after it."""
+    lines = open(os.path.join(ROOT, "benches", "loop_settle.spice")).read().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith("* varactor bias doublet"))
+    stop = next(k for k in range(start, len(lines)) if not lines[k].strip())
+    return "\n".join(lines[start:stop])
+
+
+@pytest.mark.parametrize("fraction, tau", [(0.85, 5e-9), (0.6, 10e-9)])
+def test_settling_deck_doublet_answers_a_step(tmp_path, fraction, tau):
+    print(f"the settling deck's doublet, {fraction} at once and {tau * 1e9:.0f} ns, under a 20 mV step")
+    deck = f"""doublet network
+.param doublet_fraction={fraction} doublet_tau={tau:.6e}
+Vctrl vctrl 0 PWL(0 0.6 1n 0.6 1.001n 0.62)
+{doublet_lines()}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 60n 0 50p
+wrdata doublet.txt v(vtune)
+quit
+.endc
+.end
+"""
+    (tmp_path / "doublet.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "doublet.cir"], cwd=tmp_path, capture_output=True, check=True)
+    data = read_wrdata(str(tmp_path / "doublet.txt"), ["v(vtune)"])
+    t, tune = data["time"], data["v(vtune)"] - 0.6
+    assert np.interp(0.9e-9, t, tune) == pytest.approx(0, abs=1e-9)
+    assert np.interp(1.01e-9, t, tune) == pytest.approx(0.02 * fraction, rel=0.01)
+    later = 1.001e-9 + tau
+    assert np.interp(later, t, tune) == pytest.approx(0.02 * (1 - (1 - fraction) / np.e), rel=0.005)
+    assert tune[-1] == pytest.approx(0.02 * (1 - (1 - fraction) * np.exp(-(t[-1] - 1.001e-9) / tau)), rel=1e-3)
+
+
+def test_settling_run_takes_the_fitted_doublet(load_bench):
+    loop = load_bench("loop")
+    tuning = {"fit": [-100e6, 0, 0], "vlock": 0.63, "kvco": 1e9, "doublet": (0.8312, 9.5e-9)}
+    params = loop.settle_params(tuning)
+    assert params["doublet_fraction"] == "0.831200"
+    assert float(params["doublet_tau"]) == pytest.approx(9.5e-9)
+    deck = open(os.path.join(ROOT, "benches", "loop_settle.spice")).read()
+    assert "v(vtune)" in deck.split("Bph", 1)[1].splitlines()[0]
+    assert "v(vctrl)" not in deck.split("Bph", 1)[1].splitlines()[0]
+
+
+def test_step_deck_steps_vctrl_before_the_transient():
+    from healq import vco_char
+    bias = {"ivco": 52.5e-6, "ivbuf": 52.4e-6, "iq1": 52.3e-6, "iq2": 52.2e-6}
+    deck = vco_char.step_deck("h.spice", "n.spice", 3, 0.632, bias, 0.56, 0.622, 0.642, 2e-9, 26e-9)
+    lines = deck.splitlines()
+    alter = lines.index("alter @vctrl[pulse] = [ 0.622000 0.642000 2e-09 10p 10p 1 2 ]")
+    assert lines[alter + 1].startswith("tran 2.5e-12 2.6e-08 ")
+    flat = vco_char.step_deck("h.spice", "n.spice", 3, 0.632, bias, 0.56, 0.622, 0.622, 2e-9, 26e-9)
+    assert "alter @vctrl[pulse] = [ 0.622000 0.622000 2e-09 10p 10p 1 2 ]" in flat

@@ -580,3 +580,123 @@ def test_bands_to_confirm_rejects_garbled():
         loop_meas.bands_to_confirm({8: 8.0e9}, 8e9, 8)
     with pytest.raises(MeasureError):
         loop_meas.bands_to_confirm({3: float("nan")}, 8e9, 8)
+
+
+# oscillator answer to a control step
+
+def doublet_numeric(t, fraction, tau):
+    """Filter response seen through fraction + (1 - fraction)/(1 + s tau), by Euler steps."""
+    step = 1e-12
+    times = np.arange(0, t[-1] + step, step)
+    raw = numeric_response(times)
+    slow, seen = 0.0, []
+    for value in raw:
+        seen.append(fraction * value + (1 - fraction) * slow)
+        slow += (value - slow) / tau * step
+    return np.interp(t, times, seen)
+
+
+@pytest.mark.parametrize("doublet", [(0.85, 5e-9), (0.6, 2e-9), (0.9, R * C1 * C2 / (C1 + C2))])
+def test_filter_integral_through_a_doublet_matches_euler(doublet):
+    print(f"filter response through a doublet of {doublet[0]:.2f} and {doublet[1] * 1e9:.2f} ns")
+    filter_ = loop_meas.Filter(R, C1, C2)
+    grid = np.linspace(0, 12e-9, 12001)
+    seen = doublet_numeric(grid, *doublet)
+    inside = (grid >= 3e-9) & (grid <= 7e-9)
+    expected = np.trapezoid(seen[inside], grid[inside])
+    assert filter_.integral(3e-9, 7e-9, doublet) == pytest.approx(expected, rel=2e-3)
+    assert filter_.integral(3e-9, 7e-9, (1.0, doublet[1])) == pytest.approx(filter_.integral(3e-9, 7e-9), rel=1e-9)
+
+    # the doublet takes away from the early part and gives it back later
+    assert filter_.integral(0, 4e-9, doublet) < filter_.integral(0, 4e-9)
+    long = filter_.integral(0, 1e-6, doublet) - filter_.integral(0, 1e-6)
+    assert abs(long) < 1e-3 * filter_.integral(0, 1e-6)
+
+
+def test_charge_declines_shrink_with_the_doublet():
+    filter_ = loop_meas.Filter(R, C1, C2)
+    fb = np.arange(4) * PERIOD + 10e-9
+    plain = loop_meas.charge_declines(filter_, fb, [fb[0] - 50e-12], [17.5e-15], KVCO, F0)
+    seen = loop_meas.charge_declines(filter_, fb, [fb[0] - 50e-12], [17.5e-15], KVCO, F0, (0.85, 5e-9))
+    print(f"declines {plain * 1e12} ps plain, {seen * 1e12} ps through the doublet")
+    assert seen[0] < 0.95 * plain[0]
+    assert seen[0] > 0.8 * plain[0]
+    with pytest.raises(MeasureError):
+        loop_meas.charge_declines(filter_, fb, [fb[0]], [17.5e-15], KVCO, F0, (0.85, -5e-9))
+
+
+def step_edges(fraction, tau, step_v=0.03, gain=800e6, step_at=2e-9, stop=24e-9, drift=-0.3e15):
+    """Rising edges of an oscillator at 8 GHz that drifts, with and without a control step."""
+    t = np.arange(0, stop, 0.1e-12)
+    after = np.maximum(t - step_at, 0.0)
+    added = np.where(t >= step_at, step_v * gain * (1 - (1 - fraction) * np.exp(-after / tau)), 0.0)
+    rest = 8e9 + drift * t
+    edges = []
+    for frequency in (rest, rest + added):
+        phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2) * 0.1e-12))
+        whole = np.floor(phase)
+        index = np.nonzero(np.diff(whole) > 0)[0]
+        edges.append(t[index] + (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index]) * 0.1e-12)
+    return edges
+
+
+@pytest.mark.parametrize("fraction, tau", [(0.85, 5e-9), (0.7, 2.5e-9), (1.05, 3e-9)])
+def test_doublet_fit_recovers_a_known_answer(fraction, tau):
+    print(f"step answer of {fraction:.2f} at once, {tau * 1e9:.1f} ns to the full gain, on a drifting run")
+    rest, stepped = step_edges(fraction, tau)
+    times, added = loop_meas.step_frequency(rest, stepped, 2e-9)
+    found = loop_meas.fit_doublet(times, added, 0.03)
+    print(found)
+    assert found["fraction"] == pytest.approx(fraction, abs=0.01)
+    assert found["tau"] == pytest.approx(tau, rel=0.05)
+    assert found["gain"] == pytest.approx(800e6, rel=0.005)
+
+
+def test_doublet_fit_tells_a_factor_of_two():
+    rest, stepped = step_edges(0.85, 5e-9)
+    found = loop_meas.fit_doublet(*loop_meas.step_frequency(rest, stepped, 2e-9), 0.03)
+    rest, stepped = step_edges(0.85, 2.5e-9)
+    faster = loop_meas.fit_doublet(*loop_meas.step_frequency(rest, stepped, 2e-9), 0.03)
+    assert found["tau"] / faster["tau"] == pytest.approx(2, rel=0.05)
+    rest, stepped = step_edges(0.7, 5e-9, gain=1600e6)
+    doubled = loop_meas.fit_doublet(*loop_meas.step_frequency(rest, stepped, 2e-9), 0.03)
+    assert doubled["gain"] / found["gain"] == pytest.approx(2, rel=0.01)
+    assert doubled["fraction"] == pytest.approx(0.7, abs=0.01)
+
+    print("a falling step and a falling gain give the same answer")
+    rest, stepped = step_edges(0.85, 5e-9, step_v=-0.03)
+    falling = loop_meas.fit_doublet(*loop_meas.step_frequency(rest, stepped, 2e-9), -0.03)
+    assert falling["gain"] == pytest.approx(found["gain"], rel=0.005)
+    assert falling["fraction"] == pytest.approx(0.85, abs=0.01)
+
+
+def test_doublet_fit_refuses_garbled_records():
+    rest, stepped = step_edges(0.85, 5e-9)
+    times, added = loop_meas.step_frequency(rest, stepped, 2e-9)
+
+    print("the runs swapped: the stepped one is taken as the rest run")
+    swapped = loop_meas.fit_doublet(*loop_meas.step_frequency(stepped, rest, 2e-9), 0.03)
+    assert swapped["gain"] < 0
+
+    print("runs that part before the step")
+    with pytest.raises(MeasureError):
+        loop_meas.step_frequency(rest, stepped, 6e-9)
+    print("a noisy record")
+    noisy = added + np.where(np.arange(added.size) % 2, 3e6, -3e6)
+    with pytest.raises(MeasureError):
+        loop_meas.fit_doublet(times, noisy, 0.03)
+    print("no answer, a zero step, too few points and a missing value")
+    with pytest.raises(MeasureError):
+        loop_meas.fit_doublet(times, np.zeros(times.size), 0.03)
+    with pytest.raises(MeasureError):
+        loop_meas.fit_doublet(times, added, 0.0)
+    with pytest.raises(MeasureError):
+        loop_meas.fit_doublet(times[:5], added[:5], 0.03)
+    bad = added.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError):
+        loop_meas.fit_doublet(times, bad, 0.03)
+    print("a step with no relaxation in the record has no doublet")
+    assert loop_meas.fit_doublet(times, np.full(times.size, 24e6), 0.03)["fraction"] == pytest.approx(1, abs=1e-3)
+    with pytest.raises(MeasureError):
+        loop_meas.step_frequency(rest[:10], stepped, 2e-9)

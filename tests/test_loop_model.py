@@ -151,6 +151,77 @@ def test_open_loop_rejects_an_empty_grid():
             loop.open_loop(grid)
 
 
+# varactor bias doublet
+
+def test_doublet_limits_are_the_plain_loops():
+    print("a doublet of fraction 1, and one far below or far above the loop, against plain loops")
+    plain = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    unity = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=(1.0, 5e-9))
+    freqs = np.logspace(4, 9, 11)
+    np.testing.assert_allclose(unity.open_loop(freqs), plain.open_loop(freqs), rtol=1e-12)
+
+    # A doublet far above the loop leaves it alone, and one far below leaves fraction of Kvco.
+    fast = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=(0.5, 1e-13))
+    slow = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=(0.5, 1e-3))
+    half = model.Loop(ICP, R, C1, C2, 0.5 * KVCO, N, FREF)
+    assert model.phase_margin_deg(fast) == pytest.approx(model.phase_margin_deg(plain), abs=1e-3)
+    assert model.crossover_hz(slow) == pytest.approx(model.crossover_hz(half), rel=1e-3)
+    assert model.phase_margin_deg(slow) == pytest.approx(model.phase_margin_deg(half), abs=0.05)
+    assert model.bandwidth_hz(slow) == pytest.approx(model.bandwidth_hz(half), rel=2e-3)
+
+
+def test_doublet_gain_falls_from_one_to_its_fraction():
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=(0.85, 5e-9))
+    s = 2j * math.pi * np.array([1e3, 1 / (2 * math.pi * 5e-9), 1e12])
+    gain = loop.oscillator_gain(s)
+    assert gain[0] == pytest.approx(1, abs=1e-5)
+    assert gain[-1] == pytest.approx(0.85, abs=1e-5)
+    assert abs(gain[1]) == pytest.approx(abs((1 + 0.85j) / (1 + 1j)), rel=1e-9)
+    assert np.angle(gain[1]) < 0
+
+
+def test_doublet_costs_its_phase_at_crossover():
+    plain = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=(0.85, 5e-9))
+    crossover = model.crossover_hz(loop)
+    omega = 2 * math.pi * crossover
+    lag = math.degrees(math.atan(omega * 5e-9) - math.atan(omega * 0.85 * 5e-9))
+    print(f"crossover {crossover / 1e6:.3f} MHz, doublet lag {lag:.3f} deg")
+    assert crossover < model.crossover_hz(plain)
+    gain = plain.open_loop([crossover])[0]
+    expected = 180 + math.degrees(np.angle(gain)) - lag
+    assert model.phase_margin_deg(loop) == pytest.approx(expected, abs=1e-6)
+    assert model.phase_margin_deg(loop) < model.phase_margin_deg(plain)
+
+
+def test_step_with_a_doublet_starts_at_its_fraction_of_the_slope():
+    times = np.array([0.05e-9, 0.1e-9])
+    for fraction in (0.85, 0.5):
+        got = model.phase_error_response(ICP, R, C1, 1e-15, KVCO, N, FREF, times, 100e-12,
+                                         doublet=(fraction, 5e-9))
+        slope = (got[1] - got[0]) / 0.05e-9
+        print(f"fraction {fraction}: slope {slope:.4g} s/s")
+        assert slope == pytest.approx(-fraction * ICP * R * KVCO / N * 100e-12, rel=0.02)
+
+
+def test_step_with_a_doublet_matches_the_plain_loops_at_its_ends():
+    times = np.linspace(0, 2e-6, 401)
+    plain = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12)
+    fast = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12, doublet=(0.6, 1e-13))
+    assert np.max(np.abs(fast - plain)) < 0.01e-12
+    half = model.phase_error_response(ICP, R, C1, C2, 0.6 * KVCO, N, FREF, times, 100e-12)
+    slow = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12, doublet=(0.6, 1e-2))
+    assert np.max(np.abs(slow - half)) < 0.05e-12
+    middle = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12, doublet=(0.6, 20e-9))
+    assert np.max(np.abs(middle - plain)) > 1e-12
+
+
+@pytest.mark.parametrize("bad", [(0.0, 5e-9), (2.5, 5e-9), (0.85, 0.0), (0.85, float("nan")), (0.85,), "pole"])
+def test_loop_rejects_a_bad_doublet(bad):
+    with pytest.raises(model.ModelError):
+        model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=bad)
+
+
 # jitter
 
 def test_flat_density_integrates_in_closed_form():
