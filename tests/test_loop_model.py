@@ -819,3 +819,58 @@ def test_worst_case_rejects_empty_and_missing_figures():
         model.worst_case([{"margin": float("nan")}, {"margin": 50.0}], lambda c: c["margin"], largest=False)
     with pytest.raises(model.ModelError):
         model.worst_case([{"margin": None}], lambda c: c["margin"], largest=False)
+
+
+def synthetic_step_edges(fraction, tau, gain, step_v, step_at, stop):
+    """Rising edges at 8 GHz with and without a control step answered by a known doublet."""
+    t = np.arange(0, stop, 0.1e-12)
+    after = np.maximum(t - step_at, 0.0)
+    added = np.where(t >= step_at, step_v * gain * (1 - (1 - fraction) * np.exp(-after / tau)), 0.0)
+    edges = []
+    for frequency in (np.full(t.size, 8e9), 8e9 + added):
+        phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2) * 0.1e-12))
+        whole = np.floor(phase)
+        index = np.nonzero(np.diff(whole) > 0)[0]
+        edges.append(t[index] + (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index]) * 0.1e-12)
+    return tuple(edges)
+
+
+def test_bench_steps_the_lock_point_nearest_the_target(monkeypatch, load_bench):
+    bench = load_bench("model")
+    calls = []
+
+    def step_edges(folder, header, netlist, band, vctrl, hold, step_v, step_at, stop):
+        calls.append((header, band, vctrl, hold, step_v))
+        return synthetic_step_edges(0.82, 4e-9, 950e6, step_v, step_at, stop)
+    monkeypatch.setattr(bench.vco_char, "step_edges", step_edges)
+    monkeypatch.setattr(bench, "say", lambda text: None)
+    cases = [{"band": 2, "temp": -40, "locks": [(7.8e9, 0.55), (7.93e9, 0.70)], "kvco": [1e9, 0.9e9],
+              "holds": [0.50, 0.52]},
+             {"band": 3, "temp": -40, "locks": [(7.93e9, 0.45), (8.06e9, 0.62)], "kvco": [1e9, 0.9e9],
+              "holds": [0.53, 0.54]},
+             {"band": 3, "temp": 125, "locks": [(8.02e9, 0.58)], "kvco": [1e9], "holds": [0.61]}]
+    corner = FakeCorner()
+    corner.workdir = "work"
+    found = bench.doublet_at(corner, cases, -40)
+    assert calls[-1] == ("header_-40.spice", 3, 0.62, 0.54, bench.DOUBLET_STEP_V)
+    assert found["fraction"] == pytest.approx(0.82, abs=0.01)
+    assert found["tau"] == pytest.approx(4e-9, rel=0.05)
+    assert found["gain"] == pytest.approx(950e6, rel=0.01)
+    bench.doublet_at(corner, cases, 125)
+    assert calls[-1][:4] == ("header_125.spice", 3, 0.58, 0.61)
+    with pytest.raises(bench.MeasureError):
+        bench.doublet_at(corner, cases, 25)
+
+
+def test_loop_bench_steps_its_lock_point(monkeypatch, load_bench):
+    bench = load_bench("loop")
+    calls = []
+
+    def step_edges(folder, header, netlist, band, vctrl, hold, step_v, step_at, stop):
+        calls.append((band, vctrl, hold, step_v, step_at, stop))
+        return synthetic_step_edges(0.8, 6e-9, 1.0e9, step_v, step_at, stop)
+    monkeypatch.setattr(bench.vco_char, "step_edges", step_edges)
+    monkeypatch.setattr(bench, "say", lambda text: None)
+    found = bench.doublet("work", "h", "n", {"band": 3, "vlock": 0.6322, "amp_rest": 0.5678})
+    assert calls == [(3, 0.6322, 0.5678, bench.DOUBLET_STEP, bench.DOUBLET_AT, bench.DOUBLET_STOP)]
+    assert (found["fraction"], found["tau"]) == pytest.approx((0.8, 6e-9), rel=0.02)
