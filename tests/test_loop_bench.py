@@ -122,8 +122,9 @@ quit
 
 
 def test_settling_run_takes_the_fitted_doublet(load_bench):
+    print("settling parameters with a fitted doublet")
     loop = load_bench("loop")
-    tuning = {"fit": [-100e6, 0, 0], "vlock": 0.63, "kvco": 1e9, "doublet": (0.8312, 9.5e-9)}
+    tuning = {"fit": [-100e6, 0, 0], "vlock": 0.63, "kvco": 1e9, "doublet": (0.8312, 9.5e-9), "vctrl_load": 2e-9}
     params = loop.settle_params(tuning)
     assert params["doublet_fraction"] == "0.831200"
     assert float(params["doublet_tau"]) == pytest.approx(9.5e-9)
@@ -133,6 +134,7 @@ def test_settling_run_takes_the_fitted_doublet(load_bench):
 
 
 def test_step_deck_steps_vctrl_before_the_transient():
+    print("oscillator deck with a vctrl step and preset gates")
     from healq import vco_char
     bias = {"ivco": 52.5e-6, "ivbuf": 52.4e-6, "iq1": 52.3e-6, "iq2": 52.2e-6}
     deck = vco_char.step_deck("h.spice", "n.spice", 3, 0.632, bias, 0.56, 0.622, 0.642, 2e-9, 26e-9)
@@ -141,3 +143,35 @@ def test_step_deck_steps_vctrl_before_the_transient():
     assert lines[alter + 1].startswith("tran 2.5e-12 2.6e-08 ")
     flat = vco_char.step_deck("h.spice", "n.spice", 3, 0.632, bias, 0.56, 0.622, 0.622, 2e-9, 26e-9)
     assert "alter @vctrl[pulse] = [ 0.622000 0.622000 2e-09 10p 10p 1 2 ]" in flat
+    quiet = {"vgb": 0.31, "resistance": 4e5}
+    gates = {"offsets": (0.04, -0.02), "current": 5e-9, "step": 1e-3}
+    preset = vco_char.step_deck("h.spice", "n.spice", 3, 0.632, bias, 0.56, 0.622, 0.642, 2e-9, 26e-9,
+                                presets=vco_char.gate_presets(quiet, gates))
+    assert ".ic v(xcore.vgb)=0.309000" in preset.splitlines()
+    assert ".ic v(xcore.vgp)=0.349000" in preset.splitlines()
+    assert ".ic v(xcore.vgn)=0.289000" in preset.splitlines()
+
+
+def test_nearest_run_to_the_lock_point_in_both_orders(load_bench):
+    print("tuning run nearest the lock point")
+    loop = load_bench("loop")
+    runs = [(0.35, {"vctrl_current": 0.2e-6}), (0.6, {"vctrl_current": 0.5e-6}), (0.85, {"vctrl_current": 1.1e-6}),
+            (0.5, {"vctrl_current": 0.4e-6}), (0.55, {"vctrl_current": 0.45e-6})]
+    assert loop.nearest_run(runs, 0.528) == runs[4]
+    assert loop.nearest_run(runs[::-1], 0.528) == runs[4]
+    assert loop.nearest_run(runs, 0.52)[1]["vctrl_current"] == pytest.approx(0.4e-6)
+    assert loop.nearest_run(runs[::-1], 0.59)[0] == 0.6
+    with pytest.raises(MeasureError):
+        loop.nearest_run([], 0.5)
+    with pytest.raises(MeasureError):
+        loop.nearest_run([(float("nan"), {}), (0.6, {})], 0.5)
+
+
+def test_settling_deck_carries_the_load(load_bench):
+    print("settling deck with the oscillator's vctrl current")
+    loop = load_bench("loop")
+    tuning = {"fit": [-300e6, 1.2e9, 7.5e9], "vlock": 0.55, "kvco": 850e6, "vctrl_load": 0.67e-6,
+              "doublet": (0.9, 2.5e-9)}
+    deck = loop.settling_deck("header.spice", "cells.spice", tuning, 10e-9)
+    assert "vctrl_load=6.700000e-07" in deck
+    assert "Iosc 0 vctrl {vctrl_load}" in open(loop.SETTLE_DECK).read()

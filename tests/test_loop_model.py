@@ -737,7 +737,7 @@ def test_bench_tuning_walks_taps_and_interpolates(monkeypatch, tmp_path, load_be
 
     def simulate_point(folder, header, netlist, band, vctrl, hold, timing):
         runs.append((band, round(vctrl, 4)))
-        return {"frequency": tank_frequency(band, vctrl) + 50e6, "error": 1.5 * (rest(band, vctrl) - hold),
+        return {"frequency": tank_frequency(band, vctrl) + 50e6, "error": 1.5 * (hold - rest(band, vctrl)),
                 "drift": 0.0, "tank_amplitude": 0.8, "start_vc": hold}
     monkeypatch.setattr(bench, "simulate_point", simulate_point)
     monkeypatch.setattr(bench, "say", lambda text: None)
@@ -768,14 +768,14 @@ def test_bench_search_reports_the_zero_error_hold(monkeypatch, tmp_path, rest, l
 
     def simulate_point(folder, header, netlist, band, vctrl, hold, timing):
         holds.append(hold)
-        return {"frequency": 8e9, "error": -1.2 * (hold - rest), "drift": 0.0, "tank_amplitude": 0.8,
+        return {"frequency": 8e9, "error": 1.2 * (hold - rest), "drift": 0.0, "tank_amplitude": 0.8,
                 "start_vc": hold}
     monkeypatch.setattr(bench, "simulate_point", simulate_point)
     result = bench.settle_at(str(tmp_path), "h", "n", 3, 0.6, 0.6, None)
     print(holds, result["rest"])
     assert abs(result["error"]) <= 2e-3
     assert result["rest"] == pytest.approx(rest, abs=1e-6)
-    assert result["slope"] == pytest.approx(-1.2)
+    assert result["slope"] == pytest.approx(1.2)
     assert result["runs"] == len(holds)
 
     # a search that never meets the tolerance, or an amplitude still moving, fails
@@ -866,11 +866,13 @@ def test_loop_bench_steps_its_lock_point(monkeypatch, load_bench):
     bench = load_bench("loop")
     calls = []
 
-    def step_edges(folder, header, netlist, band, vctrl, hold, step_v, step_at, stop):
-        calls.append((band, vctrl, hold, step_v, step_at, stop))
+    gates = {"offsets": (0.03, -0.01), "current": 4e-9, "step": 0.0}
+
+    def step_edges(folder, header, netlist, band, vctrl, hold, step_v, step_at, stop, start_gates):
+        calls.append((band, vctrl, hold, step_v, step_at, stop, start_gates))
         return synthetic_step_edges(0.8, 6e-9, 1.0e9, step_v, step_at, stop)
     monkeypatch.setattr(bench.vco_char, "step_edges", step_edges)
     monkeypatch.setattr(bench, "say", lambda text: None)
-    found = bench.doublet("work", "h", "n", {"band": 3, "vlock": 0.6322, "amp_rest": 0.5678})
-    assert calls == [(3, 0.6322, 0.5678, bench.DOUBLET_STEP, bench.DOUBLET_AT, bench.DOUBLET_STOP)]
+    found = bench.doublet("work", "h", "n", {"band": 3, "vlock": 0.6322, "amp_rest": 0.5678, "gates": gates})
+    assert calls == [(3, 0.6322, 0.5678, bench.DOUBLET_STEP, bench.DOUBLET_AT, bench.DOUBLET_STOP, gates)]
     assert (found["fraction"], found["tau"]) == pytest.approx((0.8, 6e-9), rel=0.02)
