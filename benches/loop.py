@@ -73,6 +73,7 @@ QUIET_HALF_WIDTH = 0.25e-9
 # the pump-off run whose edges place the reference.
 HOLD_RELEASE_BEFORE = 1e-9
 FIRST_LAG_LIMIT = 30e-12
+LONGEST_LATENCY = PERIOD / 2
 SMALLEST_DECLINE = 0.5e-12
 SMALLEST_VCTRL_CHANGE = 0.5e-3
 
@@ -343,7 +344,7 @@ def settle_phase0():
 
 
 def settle_params(tuning):
-    a2, a1, a0 = loop_meas.behavioural_tuning(tuning["fit"][0], tuning["vlock"], tuning["kvco"], TARGET)
+    a2, a1, a0 = loop_meas.behavioural_tuning(tuning["fit"][0], tuning["vlock"], tuning["loop_gain"], TARGET)
     fraction, tau = tuning["doublet"]
     return {"a0": f"{a0:.9e}", "a1": f"{a1:.9e}", "a2": f"{a2:.9e}", "phase0": f"{settle_phase0():.9f}",
             "clear_at": f"{CLEAR_AT:g}", "ratio": RATIO, "fref": f"{FREF:g}",
@@ -396,7 +397,7 @@ def settle(workdir, header, netlist, vdd, tuning, loop, stop=SETTLE_STOP):
     # The load holds the lag at a static offset, which the model approaches from the initial error.
     static = -tuning["vctrl_load"] * PERIOD / loop["icp"]
     model = static + loop_model.phase_error_response(loop["icp"], loop["r"], loop["c1"], loop["c2_settle"],
-                                                     tuning["kvco"], RATIO, FREF, times[inside], lags[0] - static,
+                                                     tuning["loop_gain"], RATIO, FREF, times[inside], lags[0] - static,
                                                      doublet=tuning["doublet"])
     result["model_error"] = loop_meas.model_error_pct(lags[inside], model, lags[0])
     worst = int(np.argmax(np.abs(lags[inside] - model)))
@@ -552,12 +553,12 @@ def detector_edges(data, vdd, tag):
     counts = loop_meas.centred_counts(fb, vco)
     say(f"{tag}: lags {np.round((fb - ref) * 1e12, 1).tolist()} ps, step before cycle {REST_CYCLES}; "
         f"{counts.size} feedback periods of {counts.tolist()} oscillator cycles")
-    return ref, fb, loop_meas.centred_count_error(fb, vco, RATIO)
+    return ref, fb, loop_meas.centred_count_error(fb, vco, RATIO), vco
 
 
 def measure_step(step_data, rest_data, vdd, loop, kvco, doublet):
-    ref, fb, step_count = detector_edges(step_data, vdd, "whole_step")
-    ref_rest, fb_rest, rest_count = detector_edges(rest_data, vdd, "whole_rest")
+    ref, fb, step_count, vco = detector_edges(step_data, vdd, "whole_step")
+    ref_rest, fb_rest, rest_count, vco_rest = detector_edges(rest_data, vdd, "whole_rest")
     if abs(fb_rest[0] - ref_rest[0]) > FIRST_LAG_LIMIT:
         raise MeasureError(f"the pump-on runs start {(fb_rest[0] - ref_rest[0]) * 1e12:+.1f} ps from the reference "
                            "that the pump-off run's feedback edges placed")
@@ -577,11 +578,18 @@ def measure_step(step_data, rest_data, vdd, loop, kvco, doublet):
         quiet(rest_to, "v(vctrl)") - quiet(rest_from, "v(vctrl)"),
         loop["icp"] * float(np.sum((fb_rest - ref_rest)[first - 4:first])), rest_to - rest_from)
 
-    # fall of the added lag against the pump's expected steps
+    # delay from the oscillator's phase to the feedback edges, from the step's shift of both
     stepped = slice(first, last + 1)
+    result["latency"], miss = loop_meas.feedback_latency(vco_rest, vco, fb[stepped], (fb_rest - fb)[stepped],
+                                                         LONGEST_LATENCY)
+    say(f"whole loop: the feedback edges follow the oscillator's phase by {result['latency'] * 1e9:.3f} ns, "
+        f"every stepped edge within {miss * 1e12:.2f} ps")
+
+    # fall of the added lag against the pump's expected steps
     pairs, rest_pairs = (ref[stepped], fb[stepped]), (ref_rest[stepped], fb_rest[stepped])
     filter_ = loop_meas.Filter(loop["r"], loop["c1"], loop["c2_whole"])
-    measured, expected = loop_meas.step_declines(pairs, rest_pairs, loop["icp"], filter_, kvco, TARGET, doublet)
+    measured, expected = loop_meas.step_declines(pairs, rest_pairs, loop["icp"], filter_, kvco, TARGET, doublet,
+                                                 result["latency"])
     result["step_error"] = loop_meas.worst_ratio_error_pct(measured, expected, SMALLEST_DECLINE)
     added = (fb - ref - fb_rest + ref_rest)[first:last]
     proportional = loop["icp"] * loop["r"] * kvco / TARGET * added
@@ -644,6 +652,9 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = doublet(workdir, header, netlist, tuning)
     tuning["doublet"] = (found["fraction"], found["tau"])
+    tuning["loop_gain"] = loop_meas.loop_gain(tuning["kvco"], found["gain"])
+    say(f"the loop takes the step's {found['gain'] / 1e6:.0f} MHz/V, the tuning curve's slope with amp_ctrl "
+        f"settled being {tuning['kvco'] / 1e6:.0f} MHz/V")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     doublet_seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
@@ -677,7 +688,17 @@ def main():
         vctrl, free = free_search(workdir, header, netlist, vdd, tuning)
         step_data, rest_data, whole_cpu = step_runs(workdir, header, netlist, vdd, tuning, vctrl, free[-1])
         settled = settling.result()
-    stepped = measure_step(step_data, rest_data, vdd, loop, tuning["kvco"], tuning["doublet"])
+    stepped = measure_step(step_data, rest_data, vdd, loop, tuning["loop_gain"], tuning["doublet"])
+
+    # loop figures of the linear model with the measured values
+    margins = {}
+    for name, shape in (("doublet", tuning["doublet"]), ("none", None)):
+        linear = loop_model.Loop(loop["icp"], r, c1, c2_whole, tuning["loop_gain"], RATIO, FREF, stepped["latency"],
+                                 doublet=shape)
+        margins[name] = (loop_model.phase_margin_deg(linear), loop_model.bandwidth_hz(linear))
+    say(f"linear model with the whole loop's values: phase margin {margins['doublet'][0]:.1f} deg and bandwidth "
+        f"{margins['doublet'][1] / 1e6:.2f} MHz, {margins['none'][0]:.1f} deg and {margins['none'][1] / 1e6:.2f} MHz "
+        "without the doublet")
 
     say("lock_error_ps, settle_flags and model_error_pct come from the settling run "
         "(behavioural oscillator and dividers, transistor detector, pump and filter)")
@@ -707,6 +728,9 @@ def main():
         "count_error": stepped["count_error"],
         "correction_sign": stepped["correction_sign"],
         "start_lag_ps": stepped["mean_lag"] * 1e12,
+        "feedback_latency_ns": stepped["latency"] * 1e9,
+        "model_phase_margin_deg": margins["doublet"][0],
+        "model_bandwidth_mhz": margins["doublet"][1] / 1e6,
         "step_error_pct": stepped["step_error"],
         "charge_error_pct": stepped["charge_error"],
         "rest_current_na": stepped["rest_current"] * 1e9,

@@ -330,17 +330,74 @@ def _difference(step_pairs, rest_pairs):
     return ref, fb, (fb - ref) - (fb_rest - ref_rest)
 
 
-def step_declines(step_pairs, rest_pairs, icp, filter_, kvco, f_osc, doublet=None):
+def step_declines(step_pairs, rest_pairs, icp, filter_, kvco, f_osc, doublet=None, latency=0.0):
     """Measured and expected fall, over each feedback period, of the lag that the step added.
 
     step_pairs and rest_pairs hold the (reference, feedback) detector edges of the stepped
     run and of the same run without the step, from the first stepped cycle to one past the
-    last. Each pulse of the difference carries icp times the added lag.
+    last. Each pulse of the difference carries icp times the added lag. A feedback edge
+    reports the oscillator's phase latency seconds before it (feedback_latency).
     """
     ref, fb, added = _difference(step_pairs, rest_pairs)
+    latency = _finite("feedback latency", latency)
+    if latency < 0:
+        raise MeasureError(f"feedback latency {latency:g} s is negative")
     charges = _finite("pump current", icp) * added
-    expected = charge_declines(filter_, fb, (ref + fb) / 2, charges, kvco, f_osc, doublet)
+    expected = charge_declines(filter_, fb - latency, (ref + fb) / 2, charges, kvco, f_osc, doublet)
     return added[:-1] - added[1:], expected
+
+
+def feedback_latency(vco_rest, vco_step, fb_step, fb_shift, longest, resolution=0.5e-12, worst=0.03):
+    """Time by which the feedback edges follow the oscillator's phase, from a stepped run and the same
+    run without the step.
+
+    vco_rest and vco_step are the oscillator's rising edges of the two runs, equal up to the step.
+    fb_step holds the stepped run's feedback edges and fb_shift how much earlier each came than in
+    the unstepped run. The latency is the delay, up to longest, at which the oscillator edges' own
+    shift best matches fb_shift; every edge must then lie within `worst` of the largest shift.
+    Returns (latency, worst miss in seconds).
+    """
+    rest, step = _rising("unstepped oscillator", vco_rest), _rising("stepped oscillator", vco_step)
+    fb = _rising("stepped feedback", fb_step)
+    shift = np.asarray(fb_shift, dtype=float)
+    longest = _positive("longest latency", longest)
+    if shift.shape != fb.shape or fb.size < 3:
+        raise MeasureError("three or more feedback edges are needed, one shift each")
+    if not np.all(np.isfinite(shift)):
+        raise MeasureError("a feedback shift is not finite")
+    scale = float(np.max(np.abs(shift)))
+    if scale < 1e-12:
+        raise MeasureError("the step moves the feedback edges by under 1 ps")
+    count = min(rest.size, step.size)
+    times, moved = step[:count], rest[:count] - step[:count]
+    if fb[0] - longest < times[0] or fb[-1] > times[-1]:
+        raise MeasureError("the oscillator edges do not cover the feedback edges and the longest latency")
+    if abs(moved[np.searchsorted(times, fb[0] - longest)]) > worst * scale:
+        raise MeasureError("the two runs' oscillator edges differ before the feedback edges")
+    delays = np.arange(0.0, longest + resolution / 2, resolution)
+    misses = np.array([np.max(np.abs(np.interp(fb - delay, times, moved) - shift)) for delay in delays])
+    best = int(np.argmin(misses))
+    if misses[best] > worst * scale:
+        raise MeasureError(f"the feedback edges follow the oscillator at no one latency (best {misses[best] * 1e12:.2f} "
+                           f"ps off at {delays[best] * 1e9:.3f} ns)")
+    if best == delays.size - 1:
+        raise MeasureError(f"the best latency lies at the longest, {longest * 1e9:.3f} ns")
+    return float(delays[best]), float(misses[best])
+
+
+def loop_gain(static_hz_per_v, step_hz_per_v, spread=0.25):
+    """The oscillator gain that the loop sees, the step's, after checking it against the tuning curve's.
+
+    amp_ctrl and the varactor gate bias follow vctrl only over microseconds, so within the loop's
+    time scale the oscillator keeps the gain of a vctrl step with both held. It must lie within
+    `spread` of the static slope, which includes their answer.
+    """
+    static = _finite("static Kvco", static_hz_per_v)
+    step = _finite("step gain", step_hz_per_v)
+    if static == 0 or not abs(step / static - 1) <= spread:
+        raise MeasureError(f"the step gain of {step / 1e6:.0f} MHz/V lies more than {spread * 100:.0f} % from "
+                           f"the tuning curve's {static / 1e6:.0f} MHz/V")
+    return step
 
 
 def step_vctrl(t, vctrl_step, vctrl_rest, step_pairs, rest_pairs, icp, filter_, period, half_width):

@@ -124,8 +124,11 @@ quit
 def test_settling_run_takes_the_fitted_doublet(load_bench):
     print("settling parameters with a fitted doublet")
     loop = load_bench("loop")
-    tuning = {"fit": [-100e6, 0, 0], "vlock": 0.63, "kvco": 1e9, "doublet": (0.8312, 9.5e-9), "vctrl_load": 2e-9}
+    tuning = {"fit": [-100e6, 0, 0], "vlock": 0.63, "kvco": 1e9, "loop_gain": 0.9e9, "doublet": (0.8312, 9.5e-9),
+              "vctrl_load": 2e-9}
     params = loop.settle_params(tuning)
+    slope = float(params["a1"]) + 2 * float(params["a2"]) * 0.63
+    assert slope == pytest.approx(0.9e9, rel=1e-6)
     assert params["doublet_fraction"] == "0.831200"
     assert float(params["doublet_tau"]) == pytest.approx(9.5e-9)
     deck = open(os.path.join(ROOT, "benches", "loop_settle.spice")).read()
@@ -170,7 +173,7 @@ def test_nearest_run_to_the_lock_point_in_both_orders(load_bench):
 def test_settling_deck_carries_the_load(load_bench):
     print("settling deck with the oscillator's vctrl current")
     loop = load_bench("loop")
-    tuning = {"fit": [-300e6, 1.2e9, 7.5e9], "vlock": 0.55, "kvco": 850e6, "vctrl_load": 0.67e-6,
+    tuning = {"fit": [-300e6, 1.2e9, 7.5e9], "vlock": 0.55, "kvco": 850e6, "loop_gain": 800e6, "vctrl_load": 0.67e-6,
               "doublet": (0.9, 2.5e-9)}
     deck = loop.settling_deck("header.spice", "cells.spice", tuning, 10e-9)
     assert "vctrl_load=6.700000e-07" in deck

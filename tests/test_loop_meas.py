@@ -343,8 +343,9 @@ def test_charge_vctrl_at_once_and_later():
 REST_LAGS = np.array([-0.2, -2.6, -5.6, -7.6, -9.1, -10.2, -10.8, -11.2, -11.0, -10.5, -9.9]) * 1e-12
 
 
-def stepped_pair(step, icp=175e-6):
-    """Detector edges of an unstepped run that drifts, and of the same run with the model's response to a step."""
+def stepped_pair(step, icp=175e-6, latency=0.0):
+    """Detector edges of an unstepped run that drifts, and of the same run with the model's response to a step
+    seen through the feedback latency."""
     filter_ = loop_meas.Filter(R, C1, C2)
     ref_rest = 10e-9 + PERIOD * np.arange(REST_LAGS.size)
     fb_rest = ref_rest + REST_LAGS
@@ -356,7 +357,7 @@ def stepped_pair(step, icp=175e-6):
             trial = np.array(added + [guess])
             fb_step = ref_step[:k + 2] + REST_LAGS[:k + 2] + trial
             centres = (ref_step[:k + 2] + fb_step) / 2
-            declines = loop_meas.charge_declines(filter_, fb_step, centres, icp * trial, KVCO, F0)
+            declines = loop_meas.charge_declines(filter_, fb_step - latency, centres, icp * trial, KVCO, F0)
             guess = added[-1] - declines[-1]
         added.append(guess)
     fb_step = ref_step + REST_LAGS + np.array(added)
@@ -388,6 +389,91 @@ def test_step_declines_match_the_model_and_catch_errors(step):
     print("a pump at half its current")
     half = loop_meas.step_declines(stepped, rest, 87.5e-6, filter_, KVCO, F0)
     assert loop_meas.worst_ratio_error_pct(*half, 0.1e-12) == pytest.approx(100, rel=0.05)
+
+
+def test_step_declines_through_the_feedback_latency():
+    print("a step seen 0.5 ns late at the feedback edges")
+    filter_, stepped, rest = stepped_pair(100e-12, latency=0.5e-9)
+    measured, expected = loop_meas.step_declines(stepped, rest, 175e-6, filter_, KVCO, F0, latency=0.5e-9)
+    assert np.allclose(measured, expected, rtol=1e-6, atol=1e-17)
+
+    print("the same step judged without the latency, and with twice it")
+    early = loop_meas.step_declines(stepped, rest, 175e-6, filter_, KVCO, F0)
+    late = loop_meas.step_declines(stepped, rest, 175e-6, filter_, KVCO, F0, latency=1e-9)
+    assert loop_meas.worst_ratio_error_pct(*early, 0.1e-12) < -10
+    assert loop_meas.worst_ratio_error_pct(*late, 0.1e-12) > 10
+    with pytest.raises(MeasureError):
+        loop_meas.step_declines(stepped, rest, 175e-6, filter_, KVCO, F0, latency=-0.1e-9)
+    with pytest.raises(MeasureError):
+        loop_meas.step_declines(stepped, rest, 175e-6, filter_, KVCO, F0, latency=float("nan"))
+
+
+def latency_runs(latency, step_at=20e-9, stop=70e-9):
+    """Oscillator edges of a run and of the same run whose frequency a step lifts and lets fall, with
+    feedback edges every 4 ns that report the oscillator's phase latency seconds late."""
+    t = np.arange(0, stop, 0.1e-12)
+    after = np.maximum(t - step_at, 0.0)
+    added = 20e6 * (np.exp(-after / 15e-9) - np.exp(-after / 2e-9))
+    edges = []
+    for frequency in (np.full(t.size, 8e9), 8e9 + added):
+        phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2) * 0.1e-12))
+        whole = np.floor(phase)
+        index = np.nonzero(np.diff(whole) > 0)[0]
+        edges.append(t[index] + (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index]) * 0.1e-12)
+    rest, step = edges
+    fb = step_at - 0.05e-9 + PERIOD * np.arange(11)
+    count = min(rest.size, step.size)
+    shift = np.interp(fb - latency, step[:count], rest[:count] - step[:count])
+    return rest, step, fb, shift
+
+
+@pytest.mark.parametrize("latency", [0.3e-9, 0.6e-9])
+def test_feedback_latency_recovers_known_delays(latency):
+    print(f"feedback edges {latency * 1e9:.1f} ns behind the oscillator's phase")
+    rest, step, fb, shift = latency_runs(latency)
+    assert shift[-1] > 20e-12
+    found, miss = loop_meas.feedback_latency(rest, step, fb, shift, 2e-9)
+    assert found == pytest.approx(latency, abs=1e-12)
+    assert miss < 0.05e-12
+
+
+def test_feedback_latency_refuses_swapped_and_garbled_runs():
+    rest, step, fb, shift = latency_runs(0.5e-9)
+    print("runs swapped")
+    with pytest.raises(MeasureError):
+        loop_meas.feedback_latency(step, rest, fb, shift, 2e-9)
+    print("a latency beyond the longest")
+    with pytest.raises(MeasureError):
+        loop_meas.feedback_latency(rest, step, fb, shift, 0.4e-9)
+    print("feedback shifts off one latency")
+    bent = shift.copy()
+    bent[5] *= 1.2
+    with pytest.raises(MeasureError):
+        loop_meas.feedback_latency(rest, step, fb, bent, 2e-9)
+    print("runs that differ before the step")
+    with pytest.raises(MeasureError):
+        loop_meas.feedback_latency(rest + 2e-12, step, fb, shift, 2e-9)
+    print("missing, short and garbled records")
+    with pytest.raises(MeasureError):
+        loop_meas.feedback_latency(rest, step, fb, shift[:-1], 2e-9)
+    with pytest.raises(MeasureError):
+        loop_meas.feedback_latency(rest, step, fb, np.where(np.arange(fb.size) == 3, np.nan, shift), 2e-9)
+    with pytest.raises(MeasureError):
+        loop_meas.feedback_latency(rest, step, fb, shift * 1e-3, 2e-9)
+    with pytest.raises(MeasureError):
+        loop_meas.feedback_latency(rest[:100], step[:100], fb, shift, 2e-9)
+    with pytest.raises(MeasureError):
+        loop_meas.feedback_latency([], step, fb, shift, 2e-9)
+
+
+def test_loop_gain_takes_the_step_within_its_spread():
+    print("step gain against the tuning curve's slope")
+    assert loop_meas.loop_gain(1050e6, 947e6) == 947e6
+    assert loop_meas.loop_gain(-900e6, -1000e6) == -1000e6
+    for static, step in ((1000e6, 700e6), (700e6, 1000e6), (1000e6, 2000e6), (1000e6, -1000e6),
+                         (0.0, 1e9), (1e9, float("nan"))):
+        with pytest.raises(MeasureError):
+            loop_meas.loop_gain(static, step)
 
 
 def test_step_declines_rejects_garbled():
