@@ -151,6 +151,77 @@ def test_open_loop_rejects_an_empty_grid():
             loop.open_loop(grid)
 
 
+# varactor bias doublet
+
+def test_doublet_limits_are_the_plain_loops():
+    print("a doublet of fraction 1, and one far below or far above the loop, against plain loops")
+    plain = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    unity = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=(1.0, 5e-9))
+    freqs = np.logspace(4, 9, 11)
+    np.testing.assert_allclose(unity.open_loop(freqs), plain.open_loop(freqs), rtol=1e-12)
+
+    # A doublet far above the loop leaves it alone, and one far below leaves fraction of Kvco.
+    fast = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=(0.5, 1e-13))
+    slow = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=(0.5, 1e-3))
+    half = model.Loop(ICP, R, C1, C2, 0.5 * KVCO, N, FREF)
+    assert model.phase_margin_deg(fast) == pytest.approx(model.phase_margin_deg(plain), abs=1e-3)
+    assert model.crossover_hz(slow) == pytest.approx(model.crossover_hz(half), rel=1e-3)
+    assert model.phase_margin_deg(slow) == pytest.approx(model.phase_margin_deg(half), abs=0.05)
+    assert model.bandwidth_hz(slow) == pytest.approx(model.bandwidth_hz(half), rel=2e-3)
+
+
+def test_doublet_gain_falls_from_one_to_its_fraction():
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=(0.85, 5e-9))
+    s = 2j * math.pi * np.array([1e3, 1 / (2 * math.pi * 5e-9), 1e12])
+    gain = loop.oscillator_gain(s)
+    assert gain[0] == pytest.approx(1, abs=1e-5)
+    assert gain[-1] == pytest.approx(0.85, abs=1e-5)
+    assert abs(gain[1]) == pytest.approx(abs((1 + 0.85j) / (1 + 1j)), rel=1e-9)
+    assert np.angle(gain[1]) < 0
+
+
+def test_doublet_costs_its_phase_at_crossover():
+    plain = model.Loop(ICP, R, C1, C2, KVCO, N, FREF)
+    loop = model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=(0.85, 5e-9))
+    crossover = model.crossover_hz(loop)
+    omega = 2 * math.pi * crossover
+    lag = math.degrees(math.atan(omega * 5e-9) - math.atan(omega * 0.85 * 5e-9))
+    print(f"crossover {crossover / 1e6:.3f} MHz, doublet lag {lag:.3f} deg")
+    assert crossover < model.crossover_hz(plain)
+    gain = plain.open_loop([crossover])[0]
+    expected = 180 + math.degrees(np.angle(gain)) - lag
+    assert model.phase_margin_deg(loop) == pytest.approx(expected, abs=1e-6)
+    assert model.phase_margin_deg(loop) < model.phase_margin_deg(plain)
+
+
+def test_step_with_a_doublet_starts_at_its_fraction_of_the_slope():
+    times = np.array([0.05e-9, 0.1e-9])
+    for fraction in (0.85, 0.5):
+        got = model.phase_error_response(ICP, R, C1, 1e-15, KVCO, N, FREF, times, 100e-12,
+                                         doublet=(fraction, 5e-9))
+        slope = (got[1] - got[0]) / 0.05e-9
+        print(f"fraction {fraction}: slope {slope:.4g} s/s")
+        assert slope == pytest.approx(-fraction * ICP * R * KVCO / N * 100e-12, rel=0.02)
+
+
+def test_step_with_a_doublet_matches_the_plain_loops_at_its_ends():
+    times = np.linspace(0, 2e-6, 401)
+    plain = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12)
+    fast = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12, doublet=(0.6, 1e-13))
+    assert np.max(np.abs(fast - plain)) < 0.01e-12
+    half = model.phase_error_response(ICP, R, C1, C2, 0.6 * KVCO, N, FREF, times, 100e-12)
+    slow = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12, doublet=(0.6, 1e-2))
+    assert np.max(np.abs(slow - half)) < 0.05e-12
+    middle = model.phase_error_response(ICP, R, C1, C2, KVCO, N, FREF, times, 100e-12, doublet=(0.6, 20e-9))
+    assert np.max(np.abs(middle - plain)) > 1e-12
+
+
+@pytest.mark.parametrize("bad", [(0.0, 5e-9), (2.5, 5e-9), (0.85, 0.0), (0.85, float("nan")), (0.85,), "pole"])
+def test_loop_rejects_a_bad_doublet(bad):
+    with pytest.raises(model.ModelError):
+        model.Loop(ICP, R, C1, C2, KVCO, N, FREF, doublet=bad)
+
+
 # jitter
 
 def test_flat_density_integrates_in_closed_form():
@@ -748,3 +819,60 @@ def test_worst_case_rejects_empty_and_missing_figures():
         model.worst_case([{"margin": float("nan")}, {"margin": 50.0}], lambda c: c["margin"], largest=False)
     with pytest.raises(model.ModelError):
         model.worst_case([{"margin": None}], lambda c: c["margin"], largest=False)
+
+
+def synthetic_step_edges(fraction, tau, gain, step_v, step_at, stop):
+    """Rising edges at 8 GHz with and without a control step answered by a known doublet."""
+    t = np.arange(0, stop, 0.1e-12)
+    after = np.maximum(t - step_at, 0.0)
+    added = np.where(t >= step_at, step_v * gain * (1 - (1 - fraction) * np.exp(-after / tau)), 0.0)
+    edges = []
+    for frequency in (np.full(t.size, 8e9), 8e9 + added):
+        phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2) * 0.1e-12))
+        whole = np.floor(phase)
+        index = np.nonzero(np.diff(whole) > 0)[0]
+        edges.append(t[index] + (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index]) * 0.1e-12)
+    return tuple(edges)
+
+
+def test_bench_steps_the_lock_point_nearest_the_target(monkeypatch, load_bench):
+    bench = load_bench("model")
+    calls = []
+
+    def step_edges(folder, header, netlist, band, vctrl, hold, step_v, step_at, stop):
+        calls.append((header, band, vctrl, hold, step_v))
+        return synthetic_step_edges(0.82, 4e-9, 950e6, step_v, step_at, stop)
+    monkeypatch.setattr(bench.vco_char, "step_edges", step_edges)
+    monkeypatch.setattr(bench, "say", lambda text: None)
+    cases = [{"band": 2, "temp": -40, "locks": [(7.8e9, 0.55), (7.93e9, 0.70)], "kvco": [1e9, 0.9e9],
+              "holds": [0.50, 0.52]},
+             {"band": 3, "temp": -40, "locks": [(7.93e9, 0.45), (8.06e9, 0.62)], "kvco": [1e9, 0.9e9],
+              "holds": [0.53, 0.54]},
+             {"band": 3, "temp": 125, "locks": [(8.02e9, 0.58)], "kvco": [1e9], "holds": [0.61]}]
+    corner = FakeCorner()
+    corner.workdir = "work"
+    found = bench.doublet_at(corner, cases, -40)
+    assert calls[-1] == ("header_-40.spice", 3, 0.62, 0.54, bench.DOUBLET_STEP_V)
+    assert found["fraction"] == pytest.approx(0.82, abs=0.01)
+    assert found["tau"] == pytest.approx(4e-9, rel=0.05)
+    assert found["gain"] == pytest.approx(950e6, rel=0.01)
+    bench.doublet_at(corner, cases, 125)
+    assert calls[-1][:4] == ("header_125.spice", 3, 0.58, 0.61)
+    with pytest.raises(bench.MeasureError):
+        bench.doublet_at(corner, cases, 25)
+
+
+def test_loop_bench_steps_its_lock_point(monkeypatch, load_bench):
+    bench = load_bench("loop")
+    calls = []
+
+    gates = {"offsets": (0.03, -0.01), "current": 4e-9, "step": 0.0}
+
+    def step_edges(folder, header, netlist, band, vctrl, hold, step_v, step_at, stop, start_gates):
+        calls.append((band, vctrl, hold, step_v, step_at, stop, start_gates))
+        return synthetic_step_edges(0.8, 6e-9, 1.0e9, step_v, step_at, stop)
+    monkeypatch.setattr(bench.vco_char, "step_edges", step_edges)
+    monkeypatch.setattr(bench, "say", lambda text: None)
+    found = bench.doublet("work", "h", "n", {"band": 3, "vlock": 0.6322, "amp_rest": 0.5678, "gates": gates})
+    assert calls == [(3, 0.6322, 0.5678, bench.DOUBLET_STEP, bench.DOUBLET_AT, bench.DOUBLET_STOP, gates)]
+    assert (found["fraction"], found["tau"]) == pytest.approx((0.8, 6e-9), rel=0.02)
