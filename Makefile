@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature vco-enable model
+.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature vco-enable model vctrl-currents
 
 all: test
 
@@ -52,3 +52,7 @@ vco-enable:
 # Loop model: block runs at the corner, then bandwidth, phase margin and the jitter budget
 model:
 	signoff sim signoff/healq.toml model --corner $(CORNER)
+
+# DC current into vctrl from every terminal on it, whole loop with the pump off, at the corner and at -40 and 125 C
+vctrl-currents:
+	$(PYTHON) scripts/vctrl_currents.py --corner $(CORNER)
