@@ -263,7 +263,8 @@ def characterise(workdir, header, netlist, vdd):
     # oscillator's current into vctrl in the run nearest the lock point
     load_at, load_run = nearest_run(zip(volts, [edges[0], runs_at_vmid[band], edges[1]] + close), vlock)
     return {"band": band, "vlock": vlock, "vfit": vfit, "kvco": kvco, "fit": fit, "residual": residual,
-            "amp_vc": close[0].get("start_vc"), "vctrl_load": load_run["vctrl_current"], "vctrl_load_at": load_at}
+            "amp_vc": close[0].get("start_vc"), "vctrl_load": load_run["vctrl_current"], "vctrl_load_at": load_at,
+            "vctrl_conduction": load_run["vctrl_conduction"]}
 
 
 # pump current and filter values
