@@ -30,6 +30,8 @@ LANE_CIN = 62.8e-15
 KCL_ABS = 10e-12
 KCL_REL = 1e-3
 LEVEL_TOLERANCE = 1e-3
+# Start the operating point from the detector in reset, because from a free start it failed at -40 C.
+NODESET = ".nodeset v(xtop.xpfd.rstb)=0"
 
 BLOCK_LABELS = {"vco_core": "varactor", "cp": "pump", "loop_filter": "filter", "vctrl_ref": "vctrl_ref",
                 "window_cmp": "window_cmp"}
@@ -305,7 +307,8 @@ def op_deck(folder, header, netlist, band, vctrl, vdd):
     tuning = {"band": band, "lane_cin": LANE_CIN}
     deck = loop.wrapper("whole loop operating points, pump disabled and idle", header, cells_path,
                         loop.whole_params(tuning, False), body_path,
-                        sources="Vref refin 0 0\n" + loop.preset_hold(vctrl), control="\n".join(control))
+                        sources="Vref refin 0 0\n" + loop.preset_hold(vctrl), initial=NODESET,
+                        control="\n".join(control))
     return deck, probes
 
 
