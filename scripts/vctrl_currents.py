@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import resource
 import sys
 import tomllib
 
@@ -30,8 +31,11 @@ LANE_CIN = 62.8e-15
 KCL_ABS = 10e-12
 KCL_REL = 1e-3
 LEVEL_TOLERANCE = 1e-3
-# Start the operating point from the detector in reset, because from a free start it failed at -40 C.
+# Start the operating point from the detector in reset, and tie every node to ground through 1e14 ohm
+# (at most 12 fA a node), because off switches leave nodes nearly floating and the operating point
+# failed at -40 C without both.
 NODESET = ".nodeset v(xtop.xpfd.rstb)=0"
+SHUNT = "rshunt=1e14"
 
 BLOCK_LABELS = {"vco_core": "varactor", "cp": "pump", "loop_filter": "filter", "vctrl_ref": "vctrl_ref",
                 "window_cmp": "window_cmp"}
@@ -308,7 +312,7 @@ def op_deck(folder, header, netlist, band, vctrl, vdd):
     deck = loop.wrapper("whole loop operating points, pump disabled and idle", header, cells_path,
                         loop.whole_params(tuning, False), body_path,
                         sources="Vref refin 0 0\n" + loop.preset_hold(vctrl), initial=NODESET,
-                        control="\n".join(control))
+                        control="\n".join(control), options=SHUNT)
     return deck, probes
 
 
@@ -452,6 +456,8 @@ def main():
                 figures[f"vctrl_{state}_{block}_{tag}_na"] = value * 1e9
     worst = max((value for name, value in figures.items() if name.startswith("vctrl_lock_")), key=abs)
     figures["vctrl_lock_worst_na"] = worst
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     if abs(worst) > LIMIT_A * 1e9:
