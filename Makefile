@@ -46,6 +46,6 @@ quadrature:
 model:
 	signoff sim signoff/healq.toml model --corner $(CORNER)
 
-# DC current into vctrl from every terminal on it, whole loop with the pump off, at the corner and at -40 and 125 C
+# DC current into vctrl from every terminal on it in the whole loop at the lock point, at the corner and at -40 and 125 C, outside CI
 vctrl-currents:
 	$(PYTHON) scripts/vctrl_currents.py --corner $(CORNER)
