@@ -36,6 +36,9 @@ LEVEL_TOLERANCE = 1e-3
 # failed at -40 C without both.
 NODESET = ".nodeset v(xtop.xpfd.rstb)=0"
 SHUNT = "rshunt=1e14"
+# Solve each operating point first with a thousand times the usual gmin and then again from there with
+# the usual one, because a free start still failed at typical and -40 C.
+OPERATING_POINT = ["option gmin=1e-9", "op", "option gmin=1e-12", "op"]
 
 BLOCK_LABELS = {"vco_core": "varactor", "cp": "pump", "loop_filter": "filter", "vctrl_ref": "vctrl_ref",
                 "window_cmp": "window_cmp"}
@@ -306,8 +309,8 @@ def op_deck(folder, header, netlist, band, vctrl, vdd):
     for index, item in enumerate(terminals):
         probes.append({"name": f"{item['path']} pin {item['pin'] + 1}", "block": block_of(item["chain"]),
                        "key": f"term{index}", "expression": ammeter_probe(item["path"], item["pin"])})
-    control = ["op"] + state_points(PUMP_STATES[0], probes)
-    control += [f"alter {PUMP_ENABLE} dc={vdd:g}", "op"] + state_points(PUMP_STATES[1], probes)
+    control = OPERATING_POINT + state_points(PUMP_STATES[0], probes)
+    control += [f"alter {PUMP_ENABLE} dc={vdd:g}"] + OPERATING_POINT + state_points(PUMP_STATES[1], probes)
     tuning = {"band": band, "lane_cin": LANE_CIN}
     deck = loop.wrapper("whole loop operating points, pump disabled and idle", header, cells_path,
                         loop.whole_params(tuning, False), body_path,
