@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature model sideband
+.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents
 
 all: test
 
@@ -59,3 +59,7 @@ sideband:
 	    END { if (!found) { print "no sideband_ratio in the run"; exit 1 } \
 	          printf "measured over predicted deviation: %.3f\n", ratio; exit (ratio < 0.708 || ratio > 1.413) }' \
 	    $(SIDEBAND_RUN)/spec/vco_noise/$(CORNER)/command.log
+
+# DC current into vctrl from every terminal on it in the whole loop at the lock point, at the corner and at -40 and 125 C, outside CI
+vctrl-currents:
+	$(PYTHON) scripts/vctrl_currents.py --corner $(CORNER)

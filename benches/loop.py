@@ -275,7 +275,8 @@ def characterise(workdir, header, netlist, vdd):
     load_at, load_run = nearest_run(zip(volts, [edges[0], runs_at_vmid[band], edges[1]] + close), vlock)
     return {"band": band, "vlock": vlock, "vfit": vfit, "kvco": kvco, "fit": fit, "residual": residual,
             "amp_vc": close[0].get("start_vc"), "amp_rest": float(np.mean(rests)), "gates": gate_run.get("gates"),
-            "vctrl_load": load_run["vctrl_current"], "vctrl_load_at": load_at}
+            "vctrl_load": load_run["vctrl_current"], "vctrl_load_at": load_at,
+            "vctrl_conduction": load_run["vctrl_conduction"]}
 
 
 def doublet(workdir, header, netlist, tuning):
