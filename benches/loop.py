@@ -60,6 +60,9 @@ LAST_CYCLES = 10
 PRE_STOP = 10e-9
 FREE_RUNS = 3
 FREE_RUN_PPM = 60
+# Starting guesses only: with the pump off the whole loop ran this far above 32 fref at the tuning runs'
+# lock point (loop bench on the third cut), from the dividers' and lanes' load on the oscillator.
+WHOLE_LOOP_OFFSET_PPM = {"typ": 518, "slow": 949, "fast": 272}
 PRE_REF_AT = 1e-9
 FREQUENCY_FROM = 4e-9
 WHOLE_STEP = 2.5e-12
@@ -613,9 +616,10 @@ def measure_step(step_data, rest_data, vdd, loop, kvco, doublet):
     return result
 
 
-def free_search(workdir, header, netlist, vdd, tuning):
-    """Search vctrl for 32 fref with the pump off, stepping by the measured Kvco and then by the secant."""
-    vctrl = tuning["vlock"]
+def free_search(workdir, header, netlist, vdd, tuning, corner=None):
+    """Search vctrl for 32 fref with the pump off, stepping by the step's gain and then by the secant."""
+    offset_hz = WHOLE_LOOP_OFFSET_PPM.get(corner, 0) * 1e-6 * TARGET
+    vctrl = tuning["vlock"] - offset_hz / tuning["loop_gain"]
     runs, history = [], []
     for count in range(FREE_RUNS):
         runs.append(free_run(workdir, header, netlist, vdd, tuning, vctrl, f"free{count}"))
@@ -623,7 +627,7 @@ def free_search(workdir, header, netlist, vdd, tuning):
         if abs(loop_meas.offset_ppm(runs[-1]["frequency"], TARGET)) <= FREE_RUN_PPM:
             break
         if count < FREE_RUNS - 1:
-            vctrl = loop_meas.next_preset(history, TARGET, tuning["kvco"])
+            vctrl = loop_meas.next_preset(history, TARGET, tuning["loop_gain"])
     return vctrl, runs
 
 
@@ -686,7 +690,7 @@ def main():
     # settling run beside the whole loop, at most three ngspice runs at a time
     with ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(settle, workdir, header, netlist, vdd, tuning, loop)
-        vctrl, free = free_search(workdir, header, netlist, vdd, tuning)
+        vctrl, free = free_search(workdir, header, netlist, vdd, tuning, os.environ.get("SIGNOFF_CORNER"))
         step_data, rest_data, whole_cpu = step_runs(workdir, header, netlist, vdd, tuning, vctrl, free[-1])
         settled = settling.result()
     stepped = measure_step(step_data, rest_data, vdd, loop, tuning["loop_gain"], tuning["doublet"])
