@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model.
+The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). The second cut was reviewed from a clean-clone CI run, single-purpose audits with single-bench runs and planted mutations (V1 to V5), and its revised plan by reading and arithmetic (P6 to P10). The second cut's logic, test and CI-time findings (L1 to L7, T2 and C1) are not in this table yet, because their fixes are not built. Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model.
 
 .. list-table::
    :header-rows: 1
@@ -128,3 +128,53 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Blocks lock recovery
      - cal_fail on a gain count that times out or lies out of range, and a lock timeout of 16 windows after closing.
      - ``logic`` cases ``fb_stop_gain``, ``cal_fail_gain`` and ``lock_timeout``.
+   * - V1
+     - Phase noise missed at every corner (-92.0, -100.7 and -80.9 dBc/Hz), because the amplitude loop settled in tens to hundreds of nanoseconds and passed amp_ctrl's own noise to the tail gate up to about 10 MHz.
+     - Blocks phase_noise and jitter
+     - A 1.33 MΩ, 21.6 pF low-pass between the tail diode and the tail gate, a 280/0.52 µm tail device, a slow degenerated integrator in amp_ctrl, the replica filtered by 330 kΩ and 20 pF (15 to 34 kHz) and 2 kΩ varactor gate resistors.
+     - ``vco_noise`` row phase_noise at every corner (-106.7, -104.5 and -108.2 dBc/Hz, estimates), with each source and each filter resistor printed. Own rows amp_loop_crossover, amp_loop_margin and amp_loop_settle (2.04, 1.29 and 3.07 kHz, 69.1, 75.7 and 65.6°, 0.31, 0.37 and 0.22 ms, model from stage gains measured at the corner). ``model`` row jitter. Every ``vco`` row at every corner.
+   * - V2
+     - The noise estimate read the amplitude loop's gain through the detector's high-pass on a forced tank, left the tail device out, kicked below the rest amplitude and took sensitivities from one step.
+     - Estimate wrong in both directions
+     - The loop gain at 1 MHz is composed from stage gains measured on the running oscillator. The detector is averaged over both half-cycles, the tail device and every filter resistor are sources, the kicks run at the rest point with the slow nodes preset, and each sensitivity comes from steps of both signs with its scatter printed.
+     - ``vco_noise`` bench at every corner and the tests of ``healq/noise_char.py`` and ``healq/amp_loop.py``. ``make sideband`` (outside CI) at typical, a 3 mV tone at 10 MHz on the tail gate: 0.82 of the estimated sideband (-1.7 dB).
+   * - V3
+     - The oscillator was read as pushing 0.67 µA into vctrl at typical, and the whole loop as carrying 1.19 µA of rest current, which no spur or lock bench carried.
+     - Spur and lock figures optimistic
+     - The oscillator's figure was a measurement artefact (a window not aligned to tank cycles while the varactor gates settled). The vco bench now takes whole-cycle means with the gate bias preset, the pfdcp bench carries the largest current of its own oscillator runs on vctrl, and the settling run carries the current of the tuning run nearest the lock point.
+     - Own row vctrl_load at every corner (-0.051, -0.034 and -0.041 µA). ``pfdcp`` row spur with the load at codes 4 and 0 (-68.5, -68.8 and -68.1 dBc). ``loop`` rows lock and lock_typ with the load. ``make vctrl-currents`` (outside CI), an ammeter on every terminal of vctrl in the whole loop at the lock point: at most 5.9 nA at every corner and at -40 and 125 °C. The whole loop's 1.19 µA of rest current was a timing offset at the detector (the feedback edge rises in 50 ps against 23 ps for the reference), which the rest figure read as a current.
+   * - V4
+     - lock_step missed at every corner, because a fast vctrl step reaches the varactor gate through the coupling capacitor and the oscillator first answers with about 85 % of its static gain.
+     - lock_step compares with a wrong expectation
+     - The varactor bias network's pole and zero are fitted from the oscillator's response to a vctrl step at the corner and carried in the loop model's phase margin and expected step. The expected step also takes the step's own gain, because amp_ctrl does not settle again within the ten cycles, and the feedback divider's latency measured from the oscillator's phase.
+     - ``loop`` row lock_step at every corner (-20.4, +24.1 and -16.3 % on commit febb6df), with immediate fractions of 0.89, 0.90 and 0.86, time constants of 2.4, 2.7 and 2.1 ns, step gains of 947, 1143 and 951 MHz/V against tuning slopes of 1050, 1168 and 1065 MHz/V, and latencies of 0.49, 0.69 and 0.38 ns. ``model`` rows bandwidth and phase_margin with the doublet. Tests of ``healq/loop_meas.py`` and ``healq/loop_model.py``.
+   * - V5
+     - Quadrature missed by about six times at slow, where the edges past the tank are near-sinusoidal and the kit draws length and width errors once per instance.
+     - Blocks quadrature
+     - No new attempt. The analysis with edge rates per stage, the kit's mismatch terms and the error per spacing that the row needs is in the design failures note. The next attempt, once the specification is built, is a DC-only duty servo on each lane buffer.
+     - ``divider`` row quadrature, pending. Edge rates per stage at slow from the ``divider`` bench without mismatch (35.9 V/ns at the tank down to 5.16 V/ns at the lanes), and four mismatch samples at slow (1.54° σ per spacing against about 0.34° that the row needs).
+   * - P6
+     - The varactor gates' only DC path runs through their resistors and the replica filter, so their gate current sets a bias drop that follows temperature and that no bench saw.
+     - Blocks drift rows
+     - A 330 kΩ filter resistor, a thick-oxide filter capacitor without gate current, and benches that preset the gate bias at its loaded value. The varactors conduct under 5 nA.
+     - Own row gate_bias_drop at every corner, worst over the bands and temperature points (0.72, 0.20 and 1.63 mV).
+   * - P7
+     - A vctrl current of 1.3 µA at the 123 µA code gives about 43 ps of static offset against the 50 ps lock rows, and brings the lock pulse near lock_sense's threshold.
+     - Blocks lock rows
+     - The vctrl current is at most 0.4 µA, and lock_sense's threshold keeps 100 ps over the overlap plus the static offset.
+     - Own rows vctrl_load (see V3) and lock_sense_margin at code 0 (173.8, 248.4 and 135.4 ps, thresholds bisected at 304.8, 434.0 and 227.0 ps).
+   * - P8
+     - With a slow amplitude loop, a temperature point that starts from the 25 °C rest point keeps the wrong tail current, and a closed-loop step of a 1 ms loop cannot be simulated.
+     - Drift figures prove less
+     - Each band and each temperature point finds its own rest point on the preset slow nodes, and the loop's gain, margin and settling come from a model of stage gains measured on the running oscillator.
+     - ``vco`` bench at every corner (tank_amplitude 0.823, 0.746 and 0.857 V at worst). Own amplitude-loop rows in ``vco_noise`` (see V1) and the tests of ``healq/amp_loop.py``.
+   * - P9
+     - The loop gain spreads about 4 to 1 over the corners, so a 2 kHz crossover leaves slow settling in 1.5 ms, and a band step that has not settled biases the two-band comparison.
+     - Blocks settling, degrades drift margin
+     - The integrator's gain is set by its degeneration resistor, the crossover may reach 4 kHz at fast, and healq_ctrl waits for the amplitude loop after enable, before each fine window and before the gain calibration, with the wait in register 7.
+     - Own rows amp_loop_crossover, amp_loop_margin and amp_loop_settle (see V1). ``logic`` cases ``amplitude_wait`` and ``amplitude_wait_register`` with the oscillator model's amplitude settling and its AM-to-FM gain.
+   * - P10
+     - The quadrature verdict overlooked a DC-only duty servo on each lane buffer.
+     - Row not shown out of reach
+     - The row stays pending, and the duty servo is its next attempt once the specification is built.
+     - ``divider`` row quadrature, pending.
