@@ -251,6 +251,16 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **`make sideband` could not pass as first written,** because it searched signoff's summary line for a format that line does not use. It reads the bench's own log and fails when no ratio is printed or the ratio is more than 3 dB from 1. Its run at typical on the tail gate read 0.82 (-1.7 dB) of the estimate.
 
+## Loop bench, third cut
+
+**lock_step missed at every corner (-37, +35 and -34 %).** The expected step took the tuning curve's slope, measured with amp_ctrl settled again at each point, which reads about 10 % high at typical and fast against the gain of a fast vctrl step. It had no varactor doublet, and it judged each feedback edge against the oscillator's phase at the same instant, although the divider reports the phase 0.4 to 0.7 ns later. The loop bench now fits the doublet and the step's gain from a 20 mV vctrl step of the oscillator bench deck with the varactor gates preset, measures the latency from the stepped and unstepped runs' oscillator and feedback edges, and takes all three into the expected step. lock_step then reads -20.4, +24.1 and -16.3 % (loop bench, schematic, commit febb6df). The doublet alone left typical at -35.7 %.
+
+**The whole loop's rest current was a timing offset at the detector.** The loop bench showed about 1.2 µA flowing into the filter beyond the pump's charge (1,175 nA at typical). Operating points of the whole loop with an ammeter on every terminal of vctrl gave at most 5.9 nA at every corner and temperature end (`make vctrl-currents`). An ammeter on the pump output in the pump-on run showed that the pump itself delivered 4.3 fC a cycle at zero measured lag. The feedback edge at the detector rises in 50 ps against 23 ps for the reference, because a 1x flip-flop in div4_static drives it, and the detector fires later on the slower edge. The rest figure subtracts only Icp times the lag, so it counted this offset of about 21 ps as a current. The offset loads no node, so neither the spur nor the lock rows carry it. A trial with the reference receiver's stage on fb cut it to 3 ps and the rest figure to 182 nA at typical. That buffer is not in the circuits yet (open).
+
+**The whole-loop operating point failed at -40 °C from a free start.** The current audit starts it from the detector in reset, with a 1e14 Ω shunt on every node and a first solution at a raised gmin.
+
+**The pump-off search took two or three 10 ns runs a corner.** With the pump off, the whole loop runs 272 to 949 ppm above 32 fref at the tuning runs' lock point, and the first step by the tuning slope overshot by about a tenth. The search starts from that offset at the corner and steps by the step's gain.
+
 ## CI time
 
 **CI ran over its budget of 30 minutes and 9,000 s of CPU.** The second cut's `.ci/run` took 78 minutes and 20,941 s on a shared machine. The first round of cuts (shorter amp_ctrl searches and settling, fewer kicks) brought it to 37 minutes and 11,225 s, but the model bench then stopped at fast on a gain count that the calibration rejected (see Loop model). The second round (better first guesses, swept pump decks, one process for the bias points, a 100 ps settling step, a 60 ppm pump-off search) gave 33 minutes 45 s and 10,806 s in a fresh clone on commit 758ad5b. The loop bench alone takes 4,880 s, and the model bench runs six times because its fault reruns phase_margin at every corner. After the review mends (one amp_ctrl tracker whose points start from the rest point that the run before points to, and the bias points in one process for both noise benches) the run on commit 976fd62 took 29 minutes 6 s and 9,238 s, within the wall-time budget and 2.6 % over the CPU budget. The loop bench then took 4,163 s. The third round ran the oscillator transients on bias_gen's output currents as sources, which halved the vco bench, forked the stepped and unstepped whole-loop runs in memory after their shared start, loaded the loop's lanes with the lane loads' input capacitance, and left the 250 MHz dividers out of the quadrature samples. Settling-run shortcuts were tried and dropped, because a looser step control (trtol 2) moved the detector lags by up to 4.8 ps and model agreement from 11.5 to 13.1 %, and a 2.5 ps step in the ISF run moved the varactor gate sensitivity from -431 to -291 MHz/V. The run on commit 60616f6 took 26 minutes 51 s and 8,231 s, within both budgets.
