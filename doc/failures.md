@@ -261,6 +261,8 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **The pump-off search took two or three 10 ns runs a corner.** With the pump off, the whole loop runs 272 to 949 ppm above 32 fref at the tuning runs' lock point, and the first step by the tuning slope overshot by about a tenth. The search starts from that offset at the corner and steps by the step's gain.
 
+**The model bench takes the tuning slope as Kvco (open).** Inside the loop the oscillator answers with the gain of a fast vctrl step, 947, 1143 and 951 MHz/V against tuning slopes of 1050, 1168 and 1065 MHz/V (loop bench, commit febb6df), because the amplitude loop does not settle again within the loop's time constants. The model bench's bandwidth and phase_margin figures therefore take a Kvco about 10 % high at typical and fast and 2 % high at slow, which puts the bandwidth a few percent high. healq_ctrl's gain calibration measures the settled slope as well, since it waits for the amplitude loop at the gain tap. The model bench does not fit the step's gain yet.
+
 ## CI time
 
 **CI ran over its budget of 30 minutes and 9,000 s of CPU.** The second cut's `.ci/run` took 78 minutes and 20,941 s on a shared machine. The first round of cuts (shorter amp_ctrl searches and settling, fewer kicks) brought it to 37 minutes and 11,225 s, but the model bench then stopped at fast on a gain count that the calibration rejected (see Loop model). The second round (better first guesses, swept pump decks, one process for the bias points, a 100 ps settling step, a 60 ppm pump-off search) gave 33 minutes 45 s and 10,806 s in a fresh clone on commit 758ad5b. The loop bench alone takes 4,880 s, and the model bench runs six times because its fault reruns phase_margin at every corner. After the review mends (one amp_ctrl tracker whose points start from the rest point that the run before points to, and the bias points in one process for both noise benches) the run on commit 976fd62 took 29 minutes 6 s and 9,238 s, within the wall-time budget and 2.6 % over the CPU budget. The loop bench then took 4,163 s. The third round ran the oscillator transients on bias_gen's output currents as sources, which halved the vco bench, forked the stepped and unstepped whole-loop runs in memory after their shared start, loaded the loop's lanes with the lane loads' input capacitance, and left the 250 MHz dividers out of the quadrature samples. Settling-run shortcuts were tried and dropped, because a looser step control (trtol 2) moved the detector lags by up to 4.8 ps and model agreement from 11.5 to 13.1 %, and a 2.5 ps step in the ISF run moved the varactor gate sensitivity from -431 to -291 MHz/V. The run on commit 60616f6 took 26 minutes 51 s and 8,231 s, within both budgets.
