@@ -110,14 +110,19 @@ XMrn nr4 vn vss vss sg13_lv_nmos w=22.5u l=1u ng=9 ; quarter of XMdn
 * Matching amplifier: its output current trims the vp diode until the replica node sits at out.
 * NMOS and PMOS pairs share the output so that it works from vlo to vhi.
 * The replica node carries the dominant pole, because vp is a diode and stays fast.
+* The amplifier sees out through a 0.5 us low-pass, so that the trim does not follow each pulse's
+* step on vctrl. Following it, vp raised the up current for tens of ns after every rise of vctrl,
+* and the pump then delivered up to 1.4 times Icp per ps of lag after a phase step at slow.
+XRaf out outf vss rhigh w=0.5u l=170u ; 500 kohm, gate current only
+XCaf outf vss cap_cmim w=25.8u l=25.8u ; 1 pF, pole near 320 kHz, far under the 8 MHz loop
 XMat1 nat1 vn vss vss sg13_lv_nmos w=5u l=1u ng=2 ; Im/8 tail
 XMa1 nad1 nrep nat1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ; long pair for offset
-XMa2 vp out nat1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ; matches XMa1
+XMa2 vp outf nat1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ; matches XMa1
 XMa3 nad1 nad1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; mirror load
 XMa4 vp nad1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; matches XMa3
 XMat2 nat2 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; Im/8 tail
 XMa5 nad2 nrep nat2 vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; PMOS pair, twice the NMOS width for equal gm
-XMa6 vp out nat2 vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; matches XMa5
+XMa6 vp outf nat2 vdd sg13_lv_pmos w=8u l=0.5u ng=1 ; matches XMa5
 XMa7 nad2 nad2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; mirror load
 XMa8 vp nad2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; matches XMa7
 XCrep nrep vss cap_cmim w=36.5u l=36.5u ; 2 pF for about 15 MHz loop crossover
