@@ -200,8 +200,12 @@ def split_time(rest_middles, step_middles):
     return (fall_end + rise_start) / 2
 
 
+# Solve the operating point at a raised gmin first and start the AC run's own from there, because the
+# whole loop's failed at fast from a free start once the pump's matching amplifier had its input filter.
 def admittance_control(node):
-    return f"""op
+    return f"""option gmin=1e-9
+op
+option gmin=1e-12
 ac {AC_SWEEP}
 let zr = real(v({node}))
 let zi = imag(v({node}))
