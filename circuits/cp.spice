@@ -110,11 +110,11 @@ XMrn nr4 vn vss vss sg13_lv_nmos w=22.5u l=1u ng=9 ; quarter of XMdn
 * Matching amplifier: its output current trims the vp diode until the replica node sits at out.
 * NMOS and PMOS pairs share the output so that it works from vlo to vhi.
 * The replica node carries the dominant pole, because vp is a diode and stays fast.
-* The amplifier sees out through a 0.5 us low-pass, so that the trim does not follow each pulse's
+* The amplifier sees out through a low-pass of about 0.8 us, so that the trim does not follow each pulse's
 * step on vctrl. Following it, vp raised the up current for tens of ns after every rise of vctrl,
 * and the pump then delivered up to 1.4 times Icp per ps of lag after a phase step at slow.
-XRaf out outf vss rhigh w=0.5u l=170u ; 500 kohm, gate current only
-XCaf outf vss cap_cmim w=25.8u l=25.8u ; 1 pF, pole near 320 kHz, far under the 8 MHz loop
+XRaf out outf vss rhigh w=0.5u l=1700u ; 5.5 Mohm, gate current only
+XCaf outf vss cap_cmim w=8.2u l=8.2u ; 0.1 pF, pole near 200 kHz with the pair's gates, so that vctrl sees little more than a capacitor
 XMat1 nat1 vn vss vss sg13_lv_nmos w=5u l=1u ng=2 ; Im/8 tail
 XMa1 nad1 nrep nat1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ; long pair for offset
 XMa2 vp outf nat1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ; matches XMa1

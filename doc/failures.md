@@ -261,6 +261,8 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **The pump-off search took two or three 10 ns runs a corner.** With the pump off, the whole loop runs 272 to 949 ppm above 32 fref at the tuning runs' lock point, and the first step by the tuning slope overshot by about a tenth. The search starts from that offset at the corner and steps by the step's gain.
 
+**The pump delivered more charge than Icp times the lag after a phase step (lock_charge).** vctrl moved 35.1 % more than the pump's charge explained over the ten stepped cycles at slow (+24.4 % at typical, +10.3 % at fast, loop bench, commit febb6df). The first stepped pulse carried Icp times its added lag within 5 %, the later ones up to 39 % more, while the stored charge stayed flat between pulses. The pump's matching amplifier compared the replica with out itself, so it followed each pulse's step on vctrl and raised the up current for tens of nanoseconds after every rise. A 500 kΩ and 1 pF low-pass on the amplifier's input brought lock_charge at slow to +10.3 % (loop bench, schematic, commit c8e9e40). Its 1 pF, though, hung on vctrl through 500 kΩ, so that below 320 kHz vctrl carried a pF more than above it, and the model bench rejected the load as no capacitance. The low-pass is now 5.5 MΩ of rhigh and 0.1 pF, with the same time constant and a tenth of the load. With the filter the whole loop's operating point failed at fast from a free start, so the admittance runs solve it at a raised gmin first.
+
 **The model bench takes the tuning slope as Kvco (open).** Inside the loop the oscillator answers with the gain of a fast vctrl step, 947, 1143 and 951 MHz/V against tuning slopes of 1050, 1168 and 1065 MHz/V (loop bench, commit febb6df), because the amplitude loop does not settle again within the loop's time constants. The model bench's bandwidth and phase_margin figures therefore take a Kvco about 10 % high at typical and fast and 2 % high at slow, which puts the bandwidth a few percent high. healq_ctrl's gain calibration measures the settled slope as well, since it waits for the amplitude loop at the gain tap. The model bench does not fit the step's gain yet.
 
 ## CI time
