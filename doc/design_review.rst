@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). The second cut was reviewed from a clean-clone CI run, single-purpose audits with single-bench runs and planted mutations (V1 to V5), and its revised plan by reading and arithmetic (P6 to P10). The second cut's logic, test and CI-time findings (L1 to L7, T2 and C1) are not in this table yet, because their fixes are not built. Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model.
+The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). The second cut was reviewed from a clean-clone CI run, single-purpose audits with single-bench runs and planted mutations (V1 to V5), and its revised plan by reading and arithmetic (P6 to P10). The second cut's logic, test and CI-time findings (L1 to L7, T2 and C1) are not in this table yet, because their fixes are not built. Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model. Figures of V1 to V5 and P6 to P10 come from the CI run on commit e44fc45 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -142,12 +142,12 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - The oscillator was read as pushing 0.67 µA into vctrl at typical, and the whole loop as carrying 1.19 µA of rest current, which no spur or lock bench carried.
      - Spur and lock figures optimistic
      - The oscillator's figure was a measurement artefact (a window not aligned to tank cycles while the varactor gates settled). The vco bench now takes whole-cycle means with the gate bias preset, the pfdcp bench carries the largest current of its own oscillator runs on vctrl, and the settling run carries the current of the tuning run nearest the lock point.
-     - Own row vctrl_load at every corner (-0.051, -0.034 and -0.041 µA). ``pfdcp`` row spur with the load at codes 4 and 0 (-68.5, -68.8 and -68.1 dBc). ``loop`` rows lock and lock_typ with the load. ``make vctrl-currents`` (outside CI), an ammeter on every terminal of vctrl in the whole loop at the lock point: at most 5.9 nA at every corner and at -40 and 125 °C. The whole loop's 1.19 µA of rest current was a timing offset at the detector (the feedback edge rises in 50 ps against 23 ps for the reference), which the rest figure read as a current.
+     - Own row vctrl_load at every corner (-0.051, -0.034 and -0.041 µA). ``pfdcp`` row spur with the load at codes 4 and 0 (-68.9, -69.2 and -68.3 dBc). ``loop`` row lock_charge (+12.2, +9.6 and +9.0 %), after the pump's matching amplifier was made to ignore each pulse's step on vctrl. ``loop`` rows lock and lock_typ with the load. ``make vctrl-currents`` (outside CI), an ammeter on every terminal of vctrl in the whole loop at the lock point: at most 5.9 nA at every corner and at -40 and 125 °C. The whole loop's 1.19 µA of rest current was a timing offset at the detector (the feedback edge rises in 50 ps against 23 ps for the reference), which the rest figure read as a current.
    * - V4
      - lock_step missed at every corner, because a fast vctrl step reaches the varactor gate through the coupling capacitor and the oscillator first answers with about 85 % of its static gain.
      - lock_step compares with a wrong expectation
      - The varactor bias network's pole and zero are fitted from the oscillator's response to a vctrl step at the corner and carried in the loop model's phase margin and expected step. The expected step also takes the step's own gain, because amp_ctrl does not settle again within the ten cycles, and the feedback divider's latency measured from the oscillator's phase.
-     - ``loop`` row lock_step at every corner (-20.4, +24.1 and -16.3 % on commit febb6df), with immediate fractions of 0.89, 0.90 and 0.86, time constants of 2.4, 2.7 and 2.1 ns, step gains of 947, 1143 and 951 MHz/V against tuning slopes of 1050, 1168 and 1065 MHz/V, and latencies of 0.49, 0.69 and 0.38 ns. ``model`` rows bandwidth and phase_margin with the doublet. Tests of ``healq/loop_meas.py`` and ``healq/loop_model.py``.
+     - ``loop`` row lock_step at every corner (-19.2, -18.0 and -15.5 % in the CI run on commit e44fc45), with immediate fractions of 0.89, 0.90 and 0.86, time constants of 2.4, 2.7 and 2.1 ns, step gains of 947, 1143 and 951 MHz/V against tuning slopes of 1050, 1168 and 1065 MHz/V, and latencies of 0.49, 0.69 and 0.38 ns. ``model`` rows bandwidth and phase_margin with the doublet. Tests of ``healq/loop_meas.py`` and ``healq/loop_model.py``.
    * - V5
      - Quadrature missed by about six times at slow, where the edges past the tank are near-sinusoidal and the kit draws length and width errors once per instance.
      - Blocks quadrature

@@ -17,46 +17,52 @@ bias_gen: vdd/4 across an rppd, cascoded mirrors to every block
 
 ## Results
 
-This is the second cut. amp_ctrl holds the tank amplitude, iq_driver drives each 4 GHz bus, the pump has eight codes, the window comparators have hysteresis, and healq_ctrl calibrates the band and the loop gain around real-number models of the blocks. Nothing is drawn yet, so every transistor figure comes from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit 60616f6 (`signoff run -j 6 signoff/healq.toml`), and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
+This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.1 kHz), so amp_ctrl's own noise stays off the tail at 1 MHz, the varactor gates are biased from a filtered replica, and the pump's matching amplifier no longer follows each pulse on vctrl. healq_ctrl calibrates the band and the loop gain around real-number models of the blocks and waits for the amplitude loop where it matters. Nothing is drawn yet, so every transistor figure comes from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit e44fc45 (`signoff run -j 6 signoff/healq.toml`), and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
 
 | Row (limit) | typ | slow | fast | Bench, source |
 |---|---|---|---|---|
-| range_low (≤ 7.8 GHz) | 7.462 GHz | 7.386 GHz | 7.481 GHz | vco, schematic |
-| range_high (≥ 8.2 GHz) | 8.617 GHz | 8.628 GHz | 8.547 GHz | vco, schematic |
-| band_overlap (≥ 0.25 steps) | 3.91 | 3.26 | 4.67 | vco, schematic |
-| end_band_low, own (≤ 7.8 GHz) | 7.698 GHz | 7.622 GHz | 7.709 GHz | vco, schematic |
-| end_band_high, own (≥ 8.2 GHz) | 8.374 GHz | 8.391 GHz | 8.291 GHz | vco, schematic |
-| band_step, own (≤ 140 MHz) | 103.6 MHz | 119.4 MHz | 88.3 MHz | vco, schematic |
-| tuning_slope, own (≥ 720 MHz/V) | 809 MHz/V | 806 MHz/V | 832 MHz/V | vco, schematic |
-| tank_amplitude, own (0.72 to 0.88 V) | 0.817 V | 0.744 V | 0.858 V | vco, schematic |
-| phase_noise (≤ -103 dBc/Hz), estimate | -92.0 | -100.7 | -80.9 | vco_noise, schematic, not met |
-| phase_noise_closed_form, stretch | -111.5 | -108.8 | -113.4 | vco_noise, schematic |
-| jitter (≤ 1.5 ps), estimate | 0.74 ps | 0.64 ps | 2.01 ps | model, not met at fast |
-| jitter_stretch (≤ 1.0 ps), estimate | 0.74 ps | 0.64 ps | 2.01 ps | model |
-| bandwidth (3.5 to 7 MHz) | 5.89 MHz | 5.94 MHz | 6.24 MHz | model, worst over 7.8 to 8.2 GHz and -40 to 125 °C |
-| phase_margin (≥ 55°) | 62.5° | 63.2° | 60.7° | model, as bandwidth |
-| spur (≤ -42 dBc) | -70.4 dBc | -72.8 dBc | -69.2 dBc | pfdcp, schematic |
-| spur_mismatch (≤ -42 dBc, 10 samples) | -66.6 dBc | | | pfdcp, schematic, worst sample |
+| range_low (≤ 7.8 GHz) | 7.457 GHz | 7.379 GHz | 7.477 GHz | vco, schematic |
+| range_high (≥ 8.2 GHz) | 8.617 GHz | 8.627 GHz | 8.547 GHz | vco, schematic |
+| band_overlap (≥ 0.25 steps) | 3.98 | 3.35 | 4.72 | vco, schematic |
+| end_band_low, own (≤ 7.8 GHz) | 7.690 GHz | 7.611 GHz | 7.700 GHz | vco, schematic |
+| end_band_high, own (≥ 8.2 GHz) | 8.364 GHz | 8.379 GHz | 8.283 GHz | vco, schematic |
+| band_step, own (≤ 140 MHz) | 103.4 MHz | 118.9 MHz | 91.9 MHz | vco, schematic |
+| tuning_slope, own (≥ 720 MHz/V) | 841 MHz/V | 843 MHz/V | 848 MHz/V | vco, schematic |
+| tank_amplitude, own (0.72 to 0.88 V) | 0.823 V | 0.746 V | 0.857 V | vco, schematic |
+| vctrl_load, own (±0.4 µA) | -0.051 µA | -0.034 µA | -0.041 µA | vco, schematic, worst over the bands and temperature points |
+| gate_bias_drop, own (±5 mV) | 0.72 mV | 0.20 mV | 1.63 mV | vco, schematic, as vctrl_load |
+| phase_noise (≤ -103 dBc/Hz), estimate | -106.7 | -104.5 | -108.2 | vco_noise, schematic |
+| phase_noise_closed_form, stretch | -111.7 | -109.2 | -113.7 | vco_noise, schematic |
+| amp_loop_crossover, own (1 to 4 kHz) | 2.04 kHz | 1.29 kHz | 3.07 kHz | vco_noise, model from stage gains measured on the schematic |
+| amp_loop_margin, own (≥ 60°) | 69.1° | 75.7° | 65.6° | vco_noise, as amp_loop_crossover |
+| amp_loop_settle, own (≤ 1 ms) | 0.31 ms | 0.37 ms | 0.22 ms | vco_noise, as amp_loop_crossover |
+| jitter (≤ 1.5 ps), estimate | 0.50 ps | 0.63 ps | 0.40 ps | model |
+| jitter_stretch (≤ 1.0 ps), estimate | 0.50 ps | 0.63 ps | 0.40 ps | model |
+| bandwidth (3.5 to 7 MHz) | 5.97 MHz | 5.92 MHz | 6.32 MHz | model, worst over 7.8 to 8.2 GHz and -40 to 125 °C |
+| phase_margin (≥ 55°) | 61.5° | 62.0° | 59.9° | model, as bandwidth |
+| spur (≤ -42 dBc) | -68.9 dBc | -69.2 dBc | -68.3 dBc | pfdcp, schematic, worse of codes 4 and 0 with the oscillator's vctrl current |
+| spur_mismatch (≤ -42 dBc, 10 samples) | -66.2 dBc | | | pfdcp, schematic, worst sample |
 | icpr_spread, own (±8 %) | -1.3 % | -7.7 % | +7.5 % | pfdcp, schematic, worst code at -40, 25 and 125 °C |
 | code_step_min and max, own (8 to 16 %) | 10.1 to 14.4 % | 10.1 to 14.2 % | 10.1 to 14.4 % | pfdcp, schematic |
 | window_trip_hi and lo, own (±10 mV) | -1.9, +2.1 mV | -4.4, +5.6 mV | -0.2, +1.0 mV | pfdcp, schematic |
 | window_hysteresis_hi and lo, own (10 to 30 mV) | 17.8, 24.9 mV | 19.8, 24.1 mV | 16.5, 23.4 mV | pfdcp, schematic |
-| quadrature (±2°, 3σ of 20 samples) | -6.8 to 5.8° | -13.2 to 12.8° | -5.8 to 5.0° | divider, schematic, not met |
+| lock_sense_margin, own (≥ 100 ps) | 173.8 ps | 248.4 ps | 135.5 ps | pfdcp, schematic, at code 0 |
+| quadrature (±2°, 3σ of 20 samples) | -6.6 to 5.5° | -11.0 to 10.4° | -5.7 to 5.6° | divider, schematic, not met |
 | divider_count, own (32) | 32 | 32 | 32 | divider, schematic |
-| power (≤ 50 mW, typical) | 47.8 mW | 37.1 mW | 61.3 mW | loop, whole transistor loop with the lanes loaded by the lane loads' input capacitance; judged at typical only |
-| lock_typ and lock (≤ 50 ps) | 0.54 ps | 0.82 ps | 0.83 ps | loop, settling run |
+| power (≤ 50 mW, typical) | 48.2 mW | | | loop, whole transistor loop with the lanes loaded by the lane loads' input capacitance |
+| lock_typ and lock (≤ 50 ps) | 0.65 ps | 1.59 ps | 0.02 ps | loop, settling run with the vctrl load |
 | lock_flags, own (0) | 0 | 0 | 0 | loop, settling run |
-| model_agreement (≤ 20 %) | 11.3 % | 12.4 % | 10.7 % | loop, settling run against the model |
+| model_agreement (≤ 20 %) | 2.5 % | 3.8 % | 2.7 % | loop, settling run against the model |
 | lock_count (0 cycles) | 0 | 0 | 0 | loop, whole transistor loop |
 | lock_sign (1) | 1 | 1 | 1 | loop, whole transistor loop |
-| lock_frequency, own (±100 ppm) | +49.1 ppm | +9.6 ppm | +7.2 ppm | loop, whole transistor loop, pump off |
-| lock_step, own (±30 %) | -37.4 % | +35.2 % | -34.2 % | loop, whole transistor loop, not met |
-| lock_charge, own (±30 %) | +23.7 % | +34.3 % | +6.5 % | loop, whole transistor loop, not met at slow |
+| lock_frequency, own (±100 ppm) | +24.4 ppm | +25.8 ppm | +20.3 ppm | loop, whole transistor loop, pump off |
+| lock_step, own (±30 %) | -19.2 % | -18.0 % | -15.5 % | loop, whole transistor loop |
+| lock_charge, own (±30 %) | +12.2 % | +9.6 % | +9.0 % | loop, whole transistor loop |
 | logic_bench (0 failures) | 0 | | | logic, RTL with block models |
 | logic_reset (0 unknown outputs) | 0 | | | logic, RTL in Icarus |
 | drift rows, logic_routed, logic slack | | | | not built |
 
-The model rows take the pump code that the gain calibration picks (codes 0 and 1 at every corner), and the spur takes the larger Kvco at vmid of bands 0 and 7.
+The model rows take the pump code that the gain calibration picks, and the spur takes the larger Kvco at vmid of bands 0 and 7. The three planted faults (window_cross_gate, filter_resistor_half and window_close_timeout) are caught in the same run. With the filter resistor halved the phase margin falls to 45.3, 48.6 and 41.6° (typical, slow, fast).
 
 ## Tools
 
@@ -76,16 +82,16 @@ Run the tests:
 make test
 ```
 
-`make vco`, `make divider`, `make pfdcp`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair. `make signoff` runs every bench at every corner and judges each row, which took 27 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
+`make vco`, `make divider`, `make pfdcp`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair. `make sideband` injects a 3 mV tone at 10 MHz on the tail gate (or, with `SIDEBAND_NODE=gate`, on the varactor gate bias) and compares the measured FM sideband with the estimate for that node, and fails beyond 3 dB. `make vctrl-currents` places an ammeter on every terminal of vctrl in the whole loop at the lock point, at the corner and at -40 and 125 °C, prints each DC current with the pump disabled and idle and the total in lock with the running oscillator's conducted current, and fails above 0.4 µA. Neither runs in CI. `make signoff` runs every bench at every corner and judges each row, which took 27 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
 
 ## The loop bench
 
-The loop bench first measures the oscillator at the corner with amp_ctrl settled, finds the band nearest 32·fref at vmid, and fits a quadratic tuning curve whose local slope at the lock point is the Kvco that the bench reports. It also measures the pump current of the code in use and fits R, C1 and C2 to an AC admittance of vctrl.
+The loop bench first measures the oscillator at the corner with amp_ctrl settled, finds the band nearest 32·fref at vmid, and fits a quadratic tuning curve whose local slope at the lock point is the Kvco that the bench reports. It then steps vctrl by 20 mV in the oscillator bench deck, with the varactor gates preset, and fits the varactor bias network's doublet and the step's own gain (about 10 % below the tuning slope at typical and fast, because amp_ctrl does not settle again within the loop's time constants). The settling run's oscillator, the linear model and the expected step take that gain and doublet. It also measures the pump current of the code in use, fits R, C1 and C2 to an AC admittance of vctrl, and carries the oscillator's DC current into vctrl from the tuning run nearest the lock point.
 
 Two runs follow, because the whole transistor loop runs at about 7 s of CPU per simulated nanosecond.
 
 1. The settling run has a behavioural oscillator and feedback divider fitted to the measured tuning curve, with ref_rx, pfd, cp, loop_filter, vctrl_ref, window_cmp, lock_sense and bias_gen as transistors. It starts with the feedback edge about 240 ps late at the detector and runs 1 µs. lock_error_ps is the largest detector phase error over the last ten reference cycles, settle_flags counts hi, lo and wide over those cycles, and model_error_pct is the largest difference between the detector phase error and the linear model's response (`healq/loop_model.py`) over the microsecond, as a share of the initial error.
-2. The whole-loop runs have every block as transistors. Each of the eight lane buffers drives the capacitance that a lane load (receiver pair and wire) shows at 4 GHz, which the bench measures at the corner with an AC run (62.8 fF a side at typical, 60.1 at slow and 65.3 at fast). The receivers themselves run in the divider bench. Up to three runs with the pump off step vctrl by the measured Kvco until the oscillator is within 60 ppm of 32·fref (free_run_ppm). Two runs with the pump on from the operating point follow, so that its servo and dump buffer start settled. They hold vctrl at the preset through 10 Ω until a nanosecond before the first reference edge, as the pump-off runs do throughout, so that the feedback divider leaves reset as it did in the pump-off run whose edges place the reference, and the bench fails if the first detector lag exceeds 30 ps. Both have five cycles at rest, and in one the reference then steps 100 ps ahead for ten cycles. They are one transient up to the quiet half-cycle before the step, where `healq/spice_fork.py` forks the ngspice shared library in memory and the stepped branch switches its reference source, so the shared start is simulated once. The difference of the two cancels the start-up drift, and it gives step_error_pct (the fall of the lag in each cycle against the proportional path's expected step) and charge_error_pct (the change of vctrl against the pump's charge). count_error counts oscillator cycles in each feedback period, correction_sign is 1 when the lag shrinks, and power_mw is the mean supply power over the ten stepped cycles.
+2. The whole-loop runs have every block as transistors. Each of the eight lane buffers drives the capacitance that a lane load (receiver pair and wire) shows at 4 GHz, which the bench measures at the corner with an AC run (62.8 fF a side at typical, 60.1 at slow and 65.3 at fast). The receivers themselves run in the divider bench. Up to three runs with the pump off step vctrl by the step's gain until the oscillator is within 60 ppm of 32·fref (free_run_ppm), starting from the whole loop's offset at the corner as a first guess. Two runs with the pump on from the operating point follow, so that its servo and dump buffer start settled. They hold vctrl at the preset through 10 Ω until a nanosecond before the first reference edge, as the pump-off runs do throughout, so that the feedback divider leaves reset as it did in the pump-off run whose edges place the reference, and the bench fails if the first detector lag exceeds 30 ps. Both have five cycles at rest, and in one the reference then steps 100 ps ahead for ten cycles. They are one transient up to the quiet half-cycle before the step, where `healq/spice_fork.py` forks the ngspice shared library in memory and the stepped branch switches its reference source, so the shared start is simulated once. The difference of the two cancels the start-up drift, and it gives step_error_pct (the fall of the lag in each cycle against the expected step through the doublet, with the feedback divider's latency measured from the oscillator's phase in both runs) and charge_error_pct (the change of vctrl against the pump's charge). count_error counts oscillator cycles in each feedback period, correction_sign is 1 when the lag shrinks, and power_mw is the mean supply power over the ten stepped cycles.
 
 `doc/simulation_time.md` gives the CPU time of each part and of every bench.
 
@@ -95,14 +101,14 @@ Two runs follow, because the whole transistor loop runs at about 7 s of CPU per 
 
 ![Phase noise by source at slow](doc/phase_noise_slow.png)
 
-The lock transient and tuning curves were drawn from the first cut's typical runs and have not been redrawn since.
+`scripts/plots.py` drew the lock transient from the settling run of `make loop` at typical on commit 48ff1de and the tuning curves from a vco bench run at typical on commit a80c679. `scripts/phase_noise_plot.py` drew the phase noise by source from a vco_noise run at slow on commit ea6a45b. All three come from the schematic.
 
 ## Blocks
 
 | Block | Ports | Typical current |
 |---|---|---|
-| vco_core | outp outn vctrl b0 b1 b2 itail vdd vss | about 4.3 mA tail, 4.6 mA with the varactor bias |
-| amp_ctrl | outp outn itail ibias en vdd vss | 0.12 mA, holds 0.8 V differential peak |
+| vco_core | outp outn vctrl b0 b1 b2 itail vdd vss | 4.7 mA with the varactor bias, tail gate filtered at 5.2 kHz |
+| amp_ctrl | outp outn itail ibias en vdd vss | 0.12 mA, holds 0.8 V differential peak, loop crossover 1.3 to 3.1 kHz |
 | coil | outp outn ct vss | pi model, 1.0 nH, Q = 10 at 8 GHz and 25 °C |
 | vco_buffer | inp inn outp outn ibias vdd vss | 4.2 mA |
 | cml_latch, cml_latch_lp | dp dn ckp ckn qp qn ibias vdd vss | div2_quad 9.6 mA for both latches |
@@ -129,13 +135,14 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, each with its reason, and CI prints it after the sign-off run. In short:
 
-- Phase noise is not met at any corner (about -92, -101 and -81 dBc/Hz at typical, slow and fast). amp_ctrl's own noise reaches the tail and the tank turns it into frequency noise. Jitter therefore misses at fast.
-- Quadrature is not met after five recorded attempts (3σ bounds up to ±13° at slow).
-- In the loop bench the lag's fall after a phase step misses the proportional path's step by about a third (short at typical and fast, over at slow), and at slow vctrl moves 34 % more than the pump's charge explains.
+- Quadrature is not met after five recorded attempts (3σ bounds of -11.0 to +10.4° at slow). The next attempt, once the specification is built, is a DC-only duty servo on each lane buffer. `doc/failures.md` gives the analysis per stage.
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
 - The oscillator core is not drawn, so the range and phase-noise rows are judged on the schematic and not on the extracted core.
-- The vco bench finds amp_ctrl's rest point in short runs and reads the settled amplitude up to 5 % high at slow, so tank_amplitude at slow may be closer to its 0.72 V limit than it shows.
-- CI runs within its budget, 26 minutes 51 s and 8,231 s of CPU in the last run against 30 minutes and 9,000 s, with about 8 % to spare on CPU (`doc/simulation_time.md`).
+- The blocks' shortest benches have not been run at the crossings of the specification's ranges.
+- The feedback edge reaches the detector in 50 ps against 23 ps for the reference, which leaves a static phase offset of about 21 ps at the detector inputs. It loads no node, and a buffer on fb is not in the circuits yet.
+- On the second cut the vco bench read the settled amplitude up to 5 % high at slow, because it finds amp_ctrl's rest point in short runs. This has not been rechecked with the slow amplitude loop, so tank_amplitude at slow (0.746 V) may be closer to its 0.72 V limit than it shows.
+- The model bench takes the settled tuning slope as Kvco, about 10 % above the gain with which the oscillator answers inside the loop at typical and fast.
+- CI runs within its budget, 26 minutes 17 s and 8,943 s of CPU in the last run against 30 minutes and 9,000 s, with under 1 % to spare on CPU (`doc/simulation_time.md`). The CI-room work of the second cut's review (C1) is not done yet.
 
 `doc/failures.md` notes each design failure met so far, with its cause and fix, and `doc/design_review.rst` maps each finding of the plan's reviews to the run that covers it.
 
@@ -151,5 +158,5 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 | `healq/` | measurement, characterisation and loop model code |
 | `tests/` | tests of the measurement and model code, their cases, and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `scripts/` | plot generators |
+| `scripts/` | plot generators and the vctrl current audit |
 | `doc/` | logic guide, design review table, design failures, simulation time, plots |

@@ -253,7 +253,7 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 ## Loop bench, third cut
 
-**lock_step missed at every corner (-37, +35 and -34 %).** The expected step took the tuning curve's slope, measured with amp_ctrl settled again at each point, which reads about 10 % high at typical and fast against the gain of a fast vctrl step. It had no varactor doublet, and it judged each feedback edge against the oscillator's phase at the same instant, although the divider reports the phase 0.4 to 0.7 ns later. The loop bench now fits the doublet and the step's gain from a 20 mV vctrl step of the oscillator bench deck with the varactor gates preset, measures the latency from the stepped and unstepped runs' oscillator and feedback edges, and takes all three into the expected step. lock_step then reads -20.4, +24.1 and -16.3 % (loop bench, schematic, commit febb6df). The doublet alone left typical at -35.7 %.
+**lock_step missed at every corner (-37, +35 and -34 %).** The expected step took the tuning curve's slope, measured with amp_ctrl settled again at each point, which reads about 10 % high at typical and fast against the gain of a fast vctrl step. It had no varactor doublet, and it judged each feedback edge against the oscillator's phase at the same instant, although the divider reports the phase 0.4 to 0.7 ns later. The loop bench now fits the doublet and the step's gain from a 20 mV vctrl step of the oscillator bench deck with the varactor gates preset, measures the latency from the stepped and unstepped runs' oscillator and feedback edges, and takes all three into the expected step. lock_step then read -20.4, +24.1 and -16.3 % (loop bench, schematic, commit febb6df), and -19.2, -18.0 and -15.5 % once the pump fix below was in (CI run on commit e44fc45). The doublet alone left typical at -35.7 %.
 
 **The whole loop's rest current was a timing offset at the detector.** The loop bench showed about 1.2 µA flowing into the filter beyond the pump's charge (1,175 nA at typical). Operating points of the whole loop with an ammeter on every terminal of vctrl gave at most 5.9 nA at every corner and temperature end (`make vctrl-currents`). An ammeter on the pump output in the pump-on run showed that the pump itself delivered 4.3 fC a cycle at zero measured lag. The feedback edge at the detector rises in 50 ps against 23 ps for the reference, because a 1x flip-flop in div4_static drives it, and the detector fires later on the slower edge. The rest figure subtracts only Icp times the lag, so it counted this offset of about 21 ps as a current. The offset loads no node, so neither the spur nor the lock rows carry it. A trial with the reference receiver's stage on fb cut it to 3 ps and the rest figure to 182 nA at typical. That buffer is not in the circuits yet (open).
 
@@ -261,7 +261,7 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **The pump-off search took two or three 10 ns runs a corner.** With the pump off, the whole loop runs 272 to 949 ppm above 32 fref at the tuning runs' lock point, and the first step by the tuning slope overshot by about a tenth. The search starts from that offset at the corner and steps by the step's gain.
 
-**The pump delivered more charge than Icp times the lag after a phase step (lock_charge).** vctrl moved 35.1 % more than the pump's charge explained over the ten stepped cycles at slow (+24.4 % at typical, +10.3 % at fast, loop bench, commit febb6df). The first stepped pulse carried Icp times its added lag within 5 %, the later ones up to 39 % more, while the stored charge stayed flat between pulses. The pump's matching amplifier compared the replica with out itself, so it followed each pulse's step on vctrl and raised the up current for tens of nanoseconds after every rise. A 500 kΩ and 1 pF low-pass on the amplifier's input brought lock_charge at slow to +10.3 % (loop bench, schematic, commit c8e9e40). Its 1 pF, though, hung on vctrl through 500 kΩ, so that below 320 kHz vctrl carried a pF more than above it, and the model bench rejected the load as no capacitance. The low-pass is now 5.5 MΩ of rhigh and 0.1 pF, with the same time constant and a tenth of the load. With the filter the whole loop's operating point failed at fast from a free start, so the admittance runs solve it at a raised gmin first.
+**The pump delivered more charge than Icp times the lag after a phase step (lock_charge).** vctrl moved 35.1 % more than the pump's charge explained over the ten stepped cycles at slow (+24.4 % at typical, +10.3 % at fast, loop bench, commit febb6df). The first stepped pulse carried Icp times its added lag within 5 %, the later ones up to 39 % more, while the stored charge stayed flat between pulses. The pump's matching amplifier compared the replica with out itself, so it followed each pulse's step on vctrl and raised the up current for tens of nanoseconds after every rise. A 500 kΩ and 1 pF low-pass on the amplifier's input brought lock_charge at slow to +10.3 % (loop bench, schematic, commit c8e9e40). Its 1 pF, though, hung on vctrl through 500 kΩ, so that below 320 kHz vctrl carried a pF more than above it, and the model bench rejected the load as no capacitance. The low-pass is now 5.5 MΩ of rhigh and 0.1 pF, with about the same time constant and a tenth of the load, and lock_charge reads +12.2, +9.6 and +9.0 % (typical, slow, fast, CI run on commit e44fc45), with model agreement at 2.5 to 3.8 %. About +10 % remains. In the pump-only deck with the first low-pass, small pulses near balance still carried up to 1.26 times Icp per ps of lag. With the filter the whole loop's operating point failed at fast from a free start, so the admittance runs solve it at a raised gmin first.
 
 **The model bench takes the tuning slope as Kvco (open).** Inside the loop the oscillator answers with the gain of a fast vctrl step, 947, 1143 and 951 MHz/V against tuning slopes of 1050, 1168 and 1065 MHz/V (loop bench, commit febb6df), because the amplitude loop does not settle again within the loop's time constants. The model bench's bandwidth and phase_margin figures therefore take a Kvco about 10 % high at typical and fast and 2 % high at slow, which puts the bandwidth a few percent high. healq_ctrl's gain calibration measures the settled slope as well, since it waits for the amplitude loop at the gain tap. The model bench does not fit the step's gain yet.
 

@@ -1,49 +1,52 @@
 # Simulation time
 
-Every ngspice run has one thread. The CPU time below is that of each bench's own simulator processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit 60616f6, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints its CPU time in its log rather than as a figure.
+Every ngspice run has one thread. The CPU time below is that of each bench's own simulator processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit e44fc45, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints its CPU time in its log rather than as a figure.
 
 ## Whole run
 
 | Part | Wall time | CPU time |
 |---|---|---|
-| Set-up and tests (`make test`, Python environment included) | about 20 s | about 20 s |
-| `signoff run -j 6`, spec group | 1,173 s | |
-| `signoff run -j 6`, faults | 419 s | |
-| `signoff run -j 6`, in all | 1,592 s | 8,211 s (8,128 s user, 82 s system) |
-| `.ci/run` in all | 1,611 s (26 min 51 s) | 8,231 s (8,147 s user, 84 s system) |
+| Set-up and tests (`make test`, Python environment included) | about 28 s | about 28 s |
+| `signoff run -j 6`, spec group | 1,186 s | |
+| `signoff run -j 6`, faults | 363 s | |
+| `signoff run -j 6`, in all | 1,549 s | 8,913 s (8,855 s user, 58 s system) |
+| `.ci/run` in all | 1,577 s (26 min 17 s) | 8,943 s (8,883 s user, 60 s system) |
 
-The budget is 30 minutes and 9,000 s (2.5 CPU-hours), so that a two-core machine finishes within 120 minutes. The run used 90 % of the wall time and 91 % of the CPU time. The CPU time of the same bench code moves by up to 15 % from run to run with the machine's load, and a bench run alone takes less than the same bench inside CI (the model bench's tuning took 49 s alone at typical and 82 s in CI).
+The budget is 30 minutes and 9,000 s (2.5 CPU-hours), so that a two-core machine finishes within 120 minutes. The run used 88 % of the wall time and 99.4 % of the CPU time. The CPU time of the same bench code moves by up to 15 % from run to run with the machine's load, and a bench run alone takes less than the same bench inside CI, so the next run may exceed the CPU budget without any change. The second cut's review asks for 24 minutes and 7,500 s before the layout (C1), which is not done yet.
 
 ## Benches
 
 | Bench | typ | slow | fast | Runs in CI | CPU in CI |
 |---|---|---|---|---|---|
-| loop | 1,171 s | 1,256 s | 1,291 s | each corner | 3,718 s |
-| divider | 51 s, samples 14 to 27 s (mean 16.6 s) | 50 s | 48 s | each corner and 20 mismatch samples at each | 1,147 s |
-| model | 269 s | 293 s | 277 s | each corner, and again under the fault filter_resistor_half (252, 268 and 226 s) | 1,584 s |
-| pfdcp | 52 s, samples 35 to 56 s (mean 43.8 s) | 66 s | 56 s | each corner, ten mismatch samples at typical, and each corner under the fault window_cross_gate (59, 72 and 58 s) | 801 s |
-| vco | 138 s | 136 s | 108 s | each corner | 382 s |
-| vco_noise | 127 s | 123 s | 125 s | each corner | 376 s |
-| logic | 54 s | | | once, and once under the fault window_close_timeout | about 110 s |
+| loop | 1,357 s | 1,322 s | 1,366 s | each corner | 4,045 s |
+| divider | 52 s, samples 15 to 25 s (mean 17.1 s) | 51 s | 56 s | each corner and 20 mismatch samples at each | 1,187 s |
+| model | 288 s | 287 s | 286 s | each corner, and again under the fault filter_resistor_half (246, 266 and 246 s) | 1,619 s |
+| pfdcp | 99 s, samples 43 to 62 s (mean 55.1 s) | 96 s | 101 s | each corner, ten mismatch samples at typical, and each corner under the fault window_cross_gate (79, 87 and 83 s) | 1,096 s |
+| vco | 148 s | 130 s | 116 s | each corner | 394 s |
+| vco_noise | 128 s | 118 s | 126 s | each corner | 372 s |
+| logic | 58 s | | | once, and once under the fault window_close_timeout (52 s) | 110 s |
 
-The bench figures add up to 8,118 s. The rest is signoff's own work and the tests.
+The bench figures add up to 8,823 s. The rest is signoff's own work and the tests.
+
+Against the second cut's run on commit 60616f6 (8,231 s) the third cut added 327 s to the loop bench (the doublet fit and slower whole-loop branches, less one pump-off run), 295 s to the pump bench (the Kvco runs for the vctrl load, the second servo code and the lock_sense threshold), 40 s to the divider bench, 35 s to the model bench (its doublet runs) and 12 s to the vco bench, and took 4 s off the vco_noise bench. The model bench still runs its own oscillator noise estimate, about 100 s a run.
 
 ## The loop bench
 
-The whole transistor loop (`healq_top` with each lane loaded by the lane loads' input capacitance) runs at about 6.3 s of CPU per simulated nanosecond, so one microsecond of it would take close to two hours a corner. The loop bench therefore settles the loop with a behavioural oscillator and feedback divider fitted at the corner, and runs the whole transistor loop for about 69 ns only. It runs at most three simulator processes at once.
+The whole transistor loop (`healq_top` with each lane loaded by the lane loads' input capacitance) runs at about 7 s of CPU per simulated nanosecond, so one microsecond of it would take close to two hours a corner. The loop bench therefore settles the loop with a behavioural oscillator and feedback divider fitted at the corner, and runs the whole transistor loop for about 69 ns only. It runs at most three simulator processes at once.
 
 | Part | Simulated | CPU at slow |
 |---|---|---|
-| Tuning, oscillator points with amp_ctrl settled at each | 5 ns a run | 54 s |
-| Lane input, pump current and filter admittance | AC and DC | 27 s |
-| Settling run, 100 ps largest step | 1 µs | 346 s |
-| Pump-off runs of the whole loop, one or two of at most three | 10 ns each | 125 s |
-| Pump-on runs of the whole loop, shared start | 26 ns | 168 s |
-| Pump-on runs, unstepped branch after the fork | 43 ns | 264 s |
-| Pump-on runs, stepped branch after the fork | 43 ns | 272 s |
-| Total | | 1,256 s |
+| Tuning, oscillator points with amp_ctrl settled at each | 5 ns a run | 50 s |
+| Doublet, a 20 mV vctrl step of the oscillator bench deck, with and without the step | 26 ns each | 23 s |
+| Lane input, pump current and filter admittance | AC and DC | 24 s |
+| Settling run, 100 ps largest step | 1 µs | 387 s |
+| Pump-off run of the whole loop, one of at most three | 10 ns | 71 s |
+| Pump-on runs of the whole loop, shared start | 26 ns | 186 s |
+| Pump-on runs, unstepped branch after the fork | 43 ns | 291 s |
+| Pump-on runs, stepped branch after the fork | 43 ns | 290 s |
+| Total | | 1,322 s |
 
-The slow column comes from the CI run on commit 60616f6.
+The slow column comes from the CI run on commit e44fc45, at 6.8 s of CPU per simulated nanosecond of the whole loop (6.3 s on commit 60616f6).
 
 ## What was cut, and what is left
 
