@@ -206,22 +206,27 @@ def bias_currents(workdir, header, netlist):
     """
     with open(header) as handle:
         key = (handle.read(), os.path.abspath(netlist))
+    vctrl = control_window(header_vdd(header))[1]
+    return _cached_run(_bias_found, key, os.path.join(workdir, "bias"), "bias",
+                       lambda: bias_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl=vctrl), read_bias)
+
+
+def _cached_run(found, key, folder, name, deck, reader):
+    """reader's result for the log of deck() run in folder, once for each key in a bench process."""
     with _bias_lock:
-        if key not in _bias_found:
-            folder = os.path.join(workdir, "bias")
+        if key not in found:
             os.makedirs(folder, exist_ok=True)
             write_spiceinit(folder)
-            vctrl = control_window(header_vdd(header))[1]
-            with open(os.path.join(folder, "bias.spice"), "w") as handle:
-                handle.write(bias_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl=vctrl))
+            with open(os.path.join(folder, f"{name}.spice"), "w") as handle:
+                handle.write(deck())
             with open(os.path.join(folder, "ngspice.log"), "w") as log:
-                done = subprocess.run(["ngspice", "-b", "bias.spice"], cwd=folder, stdout=log,
+                done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdout=log,
                                       stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
             if done.returncode != 0:
                 raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode})")
             with open(os.path.join(folder, "ngspice.log")) as handle:
-                _bias_found[key] = read_bias(handle.read())
-        return dict(_bias_found[key])
+                found[key] = reader(handle.read())
+        return dict(found[key])
 
 
 def quiet_deck(header, netlist, vctrl, bias):
@@ -264,21 +269,9 @@ def quiet_point(workdir, header, netlist, vctrl, bias):
     """Gate bias node with the tank quiet and its DC resistance, once for each header text and vctrl."""
     with open(header) as handle:
         key = (handle.read(), os.path.abspath(netlist), round(vctrl, 6))
-    with _bias_lock:
-        if key not in _quiet_found:
-            folder = os.path.join(workdir, "quiet")
-            os.makedirs(folder, exist_ok=True)
-            write_spiceinit(folder)
-            with open(os.path.join(folder, "quiet.spice"), "w") as handle:
-                handle.write(quiet_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl, bias))
-            with open(os.path.join(folder, "ngspice.log"), "w") as log:
-                done = subprocess.run(["ngspice", "-b", "quiet.spice"], cwd=folder, stdout=log,
-                                      stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-            if done.returncode != 0:
-                raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode})")
-            with open(os.path.join(folder, "ngspice.log")) as handle:
-                _quiet_found[key] = read_quiet(handle.read())
-        return dict(_quiet_found[key])
+    return _cached_run(_quiet_found, key, os.path.join(workdir, "quiet"), "quiet",
+                       lambda: quiet_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl, bias),
+                       read_quiet)
 
 
 def _run_deck(workdir, deck, names, stop):
