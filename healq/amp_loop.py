@@ -7,7 +7,7 @@ import resource
 
 import numpy as np
 
-from healq.measure import MeasureError, crossings, read_columns, read_wrdata
+from healq.measure import MeasureError, crossings, read_columns
 from healq.vco_char import amplitude_drift, differential_peak
 
 # transients at two presets of vc
@@ -237,21 +237,12 @@ def amplitude_run(folder, header, netlist, band, vctrl, vc):
     The detector gain is taken from such runs of the running oscillator, because a tone on a forced
     tank through the detector's AC coupling reads it 15 to 20 times low.
     """
-    from healq.noise_char import run_deck, span_mean, start_pulse, wrapper  # noise_char calls this module
+    from healq.noise_char import span_mean, start_pulse, transient_run  # noise_char calls this module
     saves = ["v(outp)", "v(outn)", f"v({DETECTOR[0]})", f"v({DETECTOR[1]})", f"v({HOLD})"]
-    body = f"""{start_pulse(START_PEAK_V, START_HZ)}
-.ic v({HOLD})={vc:.6f}
-.control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(saves)}
-tran {MAX_STEP_S:g} {STOP_S:g} 0 {MAX_STEP_S:g}
-wrdata amp.txt {' '.join(saves)}
-quit
-.endc"""
-    run_deck(folder, "amp", wrapper(header, netlist, band, vctrl, body))
-    data = read_wrdata(os.path.join(folder, "amp.txt"), saves)
-    t = data["time"]
+    sources = f"{start_pulse(START_PEAK_V, START_HZ)}\n.ic v({HOLD})={vc:.6f}"
+    table = transient_run(folder, header, netlist, band, vctrl, sources, saves, STOP_S, MAX_STEP_S)
+    data = {name: table[:, column + 1] for column, name in enumerate(saves)}
+    t = table[:, 0]
     if t[-1] < 0.99 * STOP_S:
         raise MeasureError(f"{folder}: the run stopped at {t[-1]:g} s")
     # average over whole tank cycles, so that both detector halves count alike

@@ -187,7 +187,9 @@ def test_amplitude_run_starts_symmetric_and_averages_whole_cycles(monkeypatch, t
     columns = {"time": t, "v(outp)": 1.2 + wave, "v(outn)": 1.2 - wave, "v(xamp.vpk)": vpk,
                "v(xamp.vrep)": np.full(t.size, 0.5), "v(xamp.vc)": np.full(t.size, 0.45)}
     monkeypatch.setattr(noise_char, "run_deck", lambda folder, name, text: decks.append(text))
-    monkeypatch.setattr(amp_loop, "read_wrdata", lambda path, names: columns)
+    saves = ["v(outp)", "v(outn)", "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)"]
+    monkeypatch.setattr(noise_char, "read_table",
+                        lambda path, count: np.column_stack([columns["time"]] + [columns[name] for name in saves]))
     run = amp_loop.amplitude_run(str(tmp_path), "h.spice", "n.spice", 3, 0.6, 0.45)
     assert "Istart outn outp" in decks[0] and ".ic v(outp)" not in decks[0]
     assert ".ic v(xamp.vc)=0.450000" in decks[0]
