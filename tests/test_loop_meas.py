@@ -5,6 +5,7 @@ import pytest
 
 from healq import loop_meas
 from healq.measure import MeasureError
+from synthetic import rising_edges
 
 PERIOD = 4e-9
 
@@ -414,12 +415,7 @@ def latency_runs(latency, step_at=20e-9, stop=70e-9):
     t = np.arange(0, stop, 0.1e-12)
     after = np.maximum(t - step_at, 0.0)
     added = 20e6 * (np.exp(-after / 15e-9) - np.exp(-after / 2e-9))
-    edges = []
-    for frequency in (np.full(t.size, 8e9), 8e9 + added):
-        phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2) * 0.1e-12))
-        whole = np.floor(phase)
-        index = np.nonzero(np.diff(whole) > 0)[0]
-        edges.append(t[index] + (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index]) * 0.1e-12)
+    edges = [rising_edges(t, frequency) for frequency in (np.full(t.size, 8e9), 8e9 + added)]
     rest, step = edges
     fb = step_at - 0.05e-9 + PERIOD * np.arange(11)
     count = min(rest.size, step.size)

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from healq import loop_model as model
+from synthetic import rising_edges
 
 ICP = 150e-6
 R = 6.2e3
@@ -826,12 +827,7 @@ def synthetic_step_edges(fraction, tau, gain, step_v, step_at, stop):
     t = np.arange(0, stop, 0.1e-12)
     after = np.maximum(t - step_at, 0.0)
     added = np.where(t >= step_at, step_v * gain * (1 - (1 - fraction) * np.exp(-after / tau)), 0.0)
-    edges = []
-    for frequency in (np.full(t.size, 8e9), 8e9 + added):
-        phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2) * 0.1e-12))
-        whole = np.floor(phase)
-        index = np.nonzero(np.diff(whole) > 0)[0]
-        edges.append(t[index] + (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index]) * 0.1e-12)
+    edges = [rising_edges(t, frequency) for frequency in (np.full(t.size, 8e9), 8e9 + added)]
     return tuple(edges)
 
 
