@@ -200,8 +200,8 @@ def split_time(rest_middles, step_middles):
     return (fall_end + rise_start) / 2
 
 
-# Solve the operating point at a raised gmin first and start the AC run's own from there, because the
-# whole loop's failed at fast from a free start once the pump's matching amplifier had its input filter.
+# Solve the operating point at a raised gmin before the AC run solves its own at the usual gmin, because
+# the whole loop's failed at fast from a free start once the pump's matching amplifier had its input filter.
 def admittance_control(node):
     return f"""option gmin=1e-9
 op

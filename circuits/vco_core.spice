@@ -2,7 +2,7 @@
 .subckt vco_core outp outn vctrl b0 b1 b2 itail vdd vss
 
 * tail mirror with a low-pass between its diode and its gate
-* The tank turns tail gate voltage into frequency (up to about -1000 MHz/V at fast), so the gate sees
+* The tank turns tail gate voltage into frequency (about -1200 MHz/V at fast), so the gate sees
 * amp_ctrl and the diode only through a pole near 5 kHz, and the tail's own flicker sits low by its area.
 XMD itail itail vss vss sg13_lv_nmos w=4u l=0.52u ng=2 ; diode for the amp_ctrl current, one tail unit
 XRTG itail tailg vss rhigh w=0.5u l=410u ; 1.33 Mohm, with XCTG and XMT's gate a pole of 5.2 kHz typ, 4.8 slow, 6.6 fast, 9.6 at fast and 125 C
