@@ -76,6 +76,29 @@ def test_frequency_uses_its_level():
         measure.frequency(t, v, 0.0)
 
 
+def pulses(rises, width=0.2e-9, edge=2e-12):
+    """Piecewise-linear 0 to 1 V pulses that cross 0.5 V at each rise."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, 1.0), (rise + width, 1.0), (rise + width + edge, 0.0)]
+    points.append((rises[-1] + 1e-9, 0.0))
+    t, v = zip(*points)
+    return np.array(t), np.array(v)
+
+
+def test_frequency_needs_three_edges():
+    print("frequency from two and from three unevenly spaced edges")
+    t, v = pulses([0.5e-9, 1.5e-9])
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v, 0.5)
+
+    # two periods over 3 ns, where the first period alone would read 1 GHz
+    t, v = pulses([0.5e-9, 1.5e-9, 3.5e-9])
+    assert measure.frequency(t, v, 0.5) == pytest.approx(2 / 3e-9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v, 0.5, 1e-9)
+
+
 def test_frequency_needs_edges():
     print("frequency of a flat line and after the run")
     t = np.linspace(0, 1e-9, 100)
