@@ -22,6 +22,16 @@ def test_lock_error_picks_worst_of_last_ten():
     assert loop_meas.lock_error_s(ref, ref + lags, PERIOD) == pytest.approx(40e-12)
 
 
+@pytest.mark.parametrize("outside, inside", [(300e-12, 40e-12), (40e-12, 300e-12)])
+def test_lock_error_window_ends_at_the_last_cycle(outside, inside):
+    print(f"{outside * 1e12:.0f} ps eleven cycles from the end, {inside * 1e12:.0f} ps in the last cycle")
+    ref = np.arange(30) * PERIOD
+    lags = np.zeros(30)
+    lags[19] = outside
+    lags[29] = -inside
+    assert loop_meas.lock_error_s(ref, ref + lags, PERIOD) == pytest.approx(inside)
+
+
 def test_lock_error_needs_ten_cycles():
     ref = np.arange(5) * PERIOD
     with pytest.raises(MeasureError):
