@@ -21,7 +21,7 @@ def header_vdd(path):
 
 def header_at_temp(text, temp):
     """The header's text with its one .temp line set to temp."""
-    text, count = re.subn(r"^\s*\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE)
+    text, count = re.subn(r"^\s*\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE)
     if count != 1:
         raise MeasureError(f"expected one .temp line in the header, found {count}")
     return text
