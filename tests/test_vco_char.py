@@ -97,6 +97,20 @@ def test_overlap_picks_worst_pair_in_either_order():
     assert vco_char.band_overlap_steps(*reverse) == pytest.approx(0.5)
 
 
+@pytest.mark.parametrize("low, mid, high", [
+    ([7.9e9, 8.0e9, 8.2e9], [8.0e9, 8.1e9, 8.3e9], [8.06e9, 8.27e9, 8.4e9]),
+    ([7.9e9, 8.1e9, 8.2e9], [8.0e9, 8.2e9, 8.3e9], [8.17e9, 8.26e9, 8.4e9]),
+])
+def test_overlap_takes_each_pair_over_its_own_step(low, mid, high):
+    print(f"overlaps of 60 and 70 MHz over steps of {(mid[1] - mid[0]) / 1e6:.0f} "
+          f"and {(mid[2] - mid[1]) / 1e6:.0f} MHz")
+
+    # 70 MHz over the 200 MHz step, where the 100 MHz step alone would read 0.3 or 0.6
+    assert vco_char.band_overlap_steps(low, mid, high) == pytest.approx(0.35)
+    reverse = [list(reversed(x)) for x in (low, mid, high)]
+    assert vco_char.band_overlap_steps(*reverse) == pytest.approx(0.35)
+
+
 def test_overlap_gap_is_negative():
     low, mid, high = [7.95e9, 8.15e9], [8.0e9, 8.2e9], [8.05e9, 8.25e9]
     assert vco_char.band_overlap_steps(low, mid, high) == pytest.approx(-0.5)
