@@ -178,3 +178,64 @@ def test_settling_deck_carries_the_load(load_bench):
     deck = loop.settling_deck("header.spice", "cells.spice", tuning, 10e-9)
     assert "vctrl_load=6.700000e-07" in deck
     assert "Iosc 0 vctrl {vctrl_load}" in open(loop.SETTLE_DECK).read()
+
+
+# settling run windows
+
+def pulse_wave(middles, high, width):
+    """Breakpoints of pulses that rise through high/2 at each middle and stay up for width."""
+    edge = 30e-12
+    points = [(0.0, 0.0)]
+    for middle in middles:
+        points += [(middle - edge / 2, 0.0), (middle + edge / 2, high), (middle + width - edge / 2, high),
+                   (middle + width + edge / 2, 0.0)]
+    return points
+
+
+def settle_file(path, loop, lags, flags):
+    """settle.txt of a run whose feedback edges lag the reference by lags, with flag pulses at given times."""
+    vdd, period = 1.2, loop.PERIOD
+    stop = loop.SETTLE_STOP
+    ref = loop.SETTLE_REF_AT + period * np.arange(lags.size)
+    fb = ref + lags
+
+    # advance the divider phase by one cycle at each feedback edge
+    cycles = np.arange(1, fb.size + 1) - loop.FREF * fb - loop.settle_phase0()
+    waves = {"v(ref)": pulse_wave(ref, vdd, period / 2), "v(fb)": pulse_wave(fb, vdd, period / 2),
+             "v(ph)": [(0.0, cycles[0])] + list(zip(fb, cycles)) + [(stop, cycles[-1])],
+             "v(vctrl)": [(0.0, 0.6), (stop, 0.6)]}
+    for name in ("hi", "lo", "wide"):
+        waves[f"v({name})"] = pulse_wave(flags.get(name, []), vdd, 1e-9)
+    t = np.unique(np.concatenate([np.linspace(0, stop, 4001)] + [[p[0] for p in w] for w in waves.values()]))
+    t = t[t <= stop]
+    columns = [t] + [np.interp(t, *zip(*waves[name])) for name in waves]
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(waves) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("outside, inside", [(200e-12, 30e-12), (30e-12, 200e-12)])
+def test_settling_figures_take_the_last_ten_cycles(load_bench, tmp_path, monkeypatch, outside, inside):
+    print(f"settling run with {outside * 1e12:.0f} ps eleven cycles from the end and {inside * 1e12:.0f} ps "
+          "in the last cycle, and a flag pulse either side of the flag window")
+    loop = load_bench("loop")
+    count = int((loop.SETTLE_STOP - loop.PERIOD / 2 - loop.SETTLE_REF_AT) / loop.PERIOD) + 1
+    lags = np.zeros(count)
+    lags[0] = loop.INITIAL_LAG
+    lags[-11] = outside
+    lags[-1] = -inside
+    end = loop.SETTLE_STOP
+    flags = {"hi": [end - 10.5 * loop.PERIOD], "wide": [end - 9.5 * loop.PERIOD]}
+
+    def fake_run(folder, deck_name, text):
+        settle_file(os.path.join(folder, "settle.txt"), loop, lags, flags)
+        return 0.0
+
+    monkeypatch.setattr(loop, "run_ngspice", fake_run)
+    tuning = {"fit": [-300e6, 1.2e9, 7.5e9], "vlock": 0.6, "kvco": 850e6, "loop_gain": 800e6, "vctrl_load": 0.0,
+              "doublet": (0.9, 2.5e-9)}
+    filter_values = {"icp": 150e-6, "r": 6.2e3, "c1": 28e-12, "c2_settle": 2.2e-12}
+    result = loop.settle(str(tmp_path), "header.spice", "cells.spice", 1.2, tuning, filter_values)
+    assert result["lock_error"] == pytest.approx(inside, abs=1e-15)
+    assert result["flags"] == 1
