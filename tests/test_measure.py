@@ -162,6 +162,14 @@ def test_tone_amplitude_counts_only_after_start():
     assert measure.tone_amplitude(t, v, 250e6, 0.0) > 2e-3
 
 
+def test_tone_amplitude_takes_every_whole_period():
+    print("tone of 1 mV for three periods, 3 mV in the fourth, 20 mV in a last half period")
+    t = np.linspace(0, 18e-9, 18001)
+    amplitude = np.select([t < 12e-9, t < 16e-9], [1e-3, 3e-3], 20e-3)
+    v = 0.6 + amplitude * np.sin(2 * math.pi * 250e6 * t)
+    assert measure.tone_amplitude(t, v, 250e6, 0.0) == pytest.approx(1.5e-3, rel=1e-3)
+
+
 def test_tone_amplitude_of_a_slice_cut_at_start():
     print("tone of a slice whose first sample lies 10 ps after start")
     t = np.linspace(8.01e-9, 40e-9, 32001)
