@@ -75,6 +75,11 @@ def test_lock_point_known_root_and_misses():
     with pytest.raises(MeasureError):
         loop_meas.lock_point(volts, freqs, 9e9, 0.35, 0.85)
 
+    # refuse a curve that meets the target twice inside the window
+    peaked = [8.0e9 - 1e9 * (v - 0.6) ** 2 for v in volts]
+    with pytest.raises(MeasureError):
+        loop_meas.lock_point(volts, peaked, 7.99e9, 0.35, 0.85)
+
 
 # lock point and behavioural oscillator
 
@@ -210,6 +215,9 @@ def test_frequency_between_uses_its_window():
     assert loop_meas.frequency_between(edges, slow[-1] + 1e-12, edges[-1]) == pytest.approx(10e9, rel=1e-9)
     with pytest.raises(MeasureError):
         loop_meas.frequency_between(edges, 0, 500e-12)
+    assert loop_meas.frequency_between(edges, 0, 9 * 125e-12) == pytest.approx(8e9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        loop_meas.frequency_between(edges, 0, 8 * 125e-12)
 
 
 def test_frequency_at_preset_and_offset():
