@@ -446,6 +446,8 @@ def test_window_slopes_known_answer_and_worst():
     assert vco_char.smallest_slope([(650e6, 800e6), (900e6, 700e6)]) == pytest.approx(650e6)
     falling = vco_char.window_slopes([8.1e9, 8.0e9], [8.0e9, 8.1e9], [8.2e9, 8.3e9], 0.35, 0.6, 0.85)
     assert falling[0][0] == pytest.approx(-400e6)
+    uneven = vco_char.window_slopes([7.76e9, 7.88e9], [8.0e9, 8.1e9], [8.18e9, 8.26e9], 0.3, 0.6, 0.8)
+    assert np.array(uneven) == pytest.approx(np.array([[800e6, 900e6], [733.3e6, 800e6]]), rel=1e-4)
 
 
 def test_window_slopes_garbled_fails():
@@ -474,9 +476,12 @@ def test_header_temp(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* fast\n.temp -40\n.param vdd=1.26\n")
     assert vco_char.header_temp(str(header)) == pytest.approx(-40)
-    header.write_text("* garbled\n.param vdd=1.26\n")
-    with pytest.raises(MeasureError):
-        vco_char.header_temp(str(header))
+    header.write_text("* fast\n.TEMP 125\n.param vdd=1.26\n")
+    assert vco_char.header_temp(str(header)) == pytest.approx(125)
+    for garbled in ("* garbled\n.param vdd=1.26\n", "* fast\n.temp -40\n.temp 125\n", "* fast\n.temp -40\n.TEMP 125\n"):
+        header.write_text(garbled)
+        with pytest.raises(MeasureError):
+            vco_char.header_temp(str(header))
 
 
 def test_run_points_keeps_order_and_seeds_groups(monkeypatch):
