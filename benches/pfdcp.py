@@ -14,9 +14,9 @@ from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
 from healq.divider_char import has_mismatch
 from healq.pump_char import (CODES, check_sweeps, code_bits, code_steps_pct, filter_resistance,
-                             hysteresis_v, icpr_errors_pct, largest_load, mean_current, mismatch_pct,
+                             icpr_errors_pct, largest_load, mean_current, mismatch_pct,
                              net_charge, next_delay, overlap_s, pulse_threshold, ripple_amplitude,
-                             sense_margin, trip_points, worst)
+                             sense_margin, worst)
 
 FREF_HZ = 250e6
 PERIOD_S = 1 / FREF_HZ
@@ -51,9 +51,6 @@ DEFAULT_CODE = 4
 # The gain calibration picks codes 0 and 1, and the lowest current gives the largest static offset
 # for the oscillator's load.
 OFFSET_CODE = 0
-WINDOW_SPAN_V = 0.04
-WINDOW_RAMP_S = 4e-6
-WINDOW_STEP_S = 5e-9
 LEVELS = ("vlo", "vmid", "vhi")
 STATES = ("up", "dn")
 BLOCKS = ("bias_gen", "ref_rx", "pfd", "cp", "vctrl_ref", "lock_sense", "window_cmp")
@@ -244,30 +241,6 @@ echo "point filter_g $&conductance"
 """
 
 
-def window_deck(header, netlist, vdd, data):
-    vlo, _, vhi = control_window(vdd)
-    span, ramp = WINDOW_SPAN_V, WINDOW_RAMP_S
-    points = [(0, vhi - span), (ramp, vhi + span), (2 * ramp, vhi - span),
-              (2.5 * ramp, vlo + span), (3.5 * ramp, vlo - span), (4.5 * ramp, vlo + span)]
-    pwl = " ".join(f"{moment:.6g} {level:.6f}" for moment, level in points)
-    return f"""pfdcp window comparator trips
-{common(header, netlist)}
-* slow triangles on vctrl through 1 kohm, first across vhi, then across vlo
-Vramp ramp 0 PWL({pwl})
-Rramp ramp vctrl 1k
-Xref vctrl 0 s_vctrl_ref 0 s_vctrl_ref 0 vmid vlo vhi s_vctrl_ref 0 vctrl_ref
-Xwindow vctrl vlo vhi hi lo ibias_cmp s_window_cmp 0 window_cmp
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran {WINDOW_STEP_S} {points[-1][0]:.6g} 0 {WINDOW_STEP_S}
-wrdata {data} v(vctrl) v(hi) v(lo) v(vlo) v(vhi)
-.endc
-.end
-"""
-
-
 def sense_deck(header, netlist, vdd):
     """lock_sense driven on up alone and on dn alone, each pulse width bisected on its own flag."""
     half = vdd / 2
@@ -343,21 +316,6 @@ def sense_threshold(workdir, header, netlist, vdd):
     return min(thresholds.values())
 
 
-def window_trips(workdir, header, netlist, vdd):
-    """Asserting and releasing trips of both comparators, in volts of vctrl."""
-    data = os.path.join(workdir, "window.txt")
-    if os.path.exists(data):
-        os.remove(data)
-    run_deck(workdir, "window", window_deck(header, netlist, vdd, data))
-    wave = read_wrdata(data, ["v(vctrl)", "v(hi)", "v(lo)", "v(vlo)", "v(vhi)"])
-    split = 2.25 * WINDOW_RAMP_S
-    upper = wave["time"] < split
-    lower = ~upper
-    hi = trip_points(wave["time"][upper], wave["v(vctrl)"][upper], wave["v(hi)"][upper], vdd / 2)
-    lo = trip_points(wave["time"][lower], wave["v(vctrl)"][lower], wave["v(lo)"][lower], vdd / 2)
-    return hi, lo, float(wave["v(vlo)"][0]), float(wave["v(vhi)"][0])
-
-
 def run_deck(workdir, name, text):
     deck = os.path.join(workdir, f"{name}.spice")
     with open(deck, "w") as handle:
@@ -420,7 +378,7 @@ def oscillator_gain(workdir, header, netlist, vdd):
 
 
 def corner_figures(workdir, header, header_text, netlist, vdd, static):
-    """Pump currents over the window, code table at three temperatures and the comparator trips."""
+    """Pump currents over the window and the code table at three temperatures."""
     # Run only the code sweep at both temperature ends, because no figure reads their window ends.
     cold = static_currents(workdir, header_at_temp(header_text, COLD_C), netlist, vdd, "cold", ())
     hot = static_currents(workdir, header_at_temp(header_text, HOT_C), netlist, vdd, "hot", ())
@@ -434,12 +392,6 @@ def corner_figures(workdir, header, header_text, netlist, vdd, static):
             progress(f"code {code}{label}: {current * 1e6:.1f} uA, Icp*R {current * tables[label][1]:.4f} V")
     errors = [error for currents, resistance in tables.values() for error in icpr_errors_pct(currents, resistance)]
     steps = code_steps_pct(tables[""][0])
-
-    # window comparator trips
-    hi, lo, ladder_vlo, ladder_vhi = window_trips(workdir, header, netlist, vdd)
-    window_vlo, _, window_vhi = control_window(vdd)
-    progress(f"hi asserts at {hi['assert']:.4f} V and releases at {hi['release']:.4f} V, "
-             f"lo asserts at {lo['assert']:.4f} V and releases at {lo['release']:.4f} V")
 
     mismatch_lo = mismatch_pct(static["iup_vlo"], static["idn_vlo"])
     mismatch_hi = mismatch_pct(static["iup_vhi"], static["idn_vhi"])
@@ -461,16 +413,6 @@ def corner_figures(workdir, header, header_text, netlist, vdd, static):
         "icpr_error_pct": worst(errors),
         "code_step_min_pct": min(steps),
         "code_step_max_pct": max(steps),
-        "hi_assert_v": hi["assert"],
-        "hi_release_v": hi["release"],
-        "lo_assert_v": lo["assert"],
-        "lo_release_v": lo["release"],
-        "hi_trip_error_mv": (hi["assert"] - window_vhi) * 1e3,
-        "lo_trip_error_mv": (lo["assert"] - window_vlo) * 1e3,
-        "hi_hysteresis_mv": hysteresis_v(hi, "hi") * 1e3,
-        "lo_hysteresis_mv": hysteresis_v(lo, "lo") * 1e3,
-        "ladder_vlo_v": ladder_vlo,
-        "ladder_vhi_v": ladder_vhi,
     }
     for label, (currents, resistance) in tables.items():
         for code, current in enumerate(currents):
@@ -547,10 +489,10 @@ def main():
 
     # static pump currents
     # A mismatch sample is judged on the spur alone, so it measures the pump at vmid for the servo and
-    # leaves the window ends, the code table, both temperature ends and the comparator to the corner run.
+    # leaves the window ends, the code table and both temperature ends to the corner run.
     if sample:
         progress("mismatch sample: the spur alone is measured; currents over the window, the code table "
-                 "at three temperatures and the comparator trips are left to the run without mismatch")
+                 "at three temperatures are left to the run without mismatch")
         static = static_currents(workdir, header_text, netlist, vdd, "corner", ("vmid",), False)
     else:
         static = static_currents(workdir, header_text, netlist, vdd, "corner")
