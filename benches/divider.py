@@ -8,9 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from healq.corner import header_vdd  # noqa: E402
-from healq.divider_char import (  # noqa: E402
-    SEARCH_HANDOFF_V_PER_S, SPACINGS, checked_divider_run, has_mismatch, settle_amplitude,
-)
+from healq.divider_char import SPACINGS, Rest, checked_divider_run, has_mismatch, rest_guess  # noqa: E402
 from healq.measure import MeasureError  # noqa: E402
 
 CURRENTS = {
@@ -45,13 +43,9 @@ def main():
             with_fb = not has_mismatch(handle.read())
         run = "without mismatch" if with_fb else f"mismatch sample {seed}"
 
-        # settle the amplitude loop
-        # Only the mismatch samples hand a predicted rest point to the divider run, because a failed
-        # check costs another divider run, and with the feedback count that is as long as seven search runs.
-        say(f"divider bench at {corner}, {run}: searching the amplitude loop's rest point")
-        handoff = 0.0 if with_fb else SEARCH_HANDOFF_V_PER_S
-        rest = settle_amplitude(workdir / "search", header, netlist, vdd, report=say, handoff=handoff)
-        say(f"amplitude loop starts at {rest.control_v:.4f} V after {cpu_seconds():.0f} s of CPU")
+        # start the amplitude loop at its rest point without mismatch, checked by the divider run's own slope
+        rest = Rest(rest_guess(vdd)[0], [])
+        say(f"divider bench at {corner}, {run}: amplitude loop starts at {rest.control_v:.4f} V")
 
         # whole divider, with the feedback count in the run without mismatch
         say("running oscillator, dividers, bus drivers and lanes" + (" with the feedback count" if with_fb else ""))

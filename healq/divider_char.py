@@ -209,23 +209,16 @@ DETECTOR_NODE = "xamp.vpk"
 BAND = 3
 MAX_STEP_S = 2.5e-12
 # Judge the slope from 3 ns on, because the tank and the core's tail take a few ns to settle after the kick.
-SEARCH_STOP_S = 5e-9
-SEARCH_FROM_S = 3e-9
-SEARCH_RUNS = 8
-SEARCH_TOLERANCE_V = 4e-3
-SEARCH_STILL_V_PER_S = 0.2e6
-# Rest points and slope derivatives of the three corners without mismatch. The supply stands in for the
-# corner, as it does for the oscillator bench's first guess. amp_ctrl's integrator is slow (about 15000
-# per second from vpk to vc), so a short run moves vc by well under the still slope and the first run
-# accepts the guess: the guesses are the vco bench's rest points of band 3 at vmid.
+SLOPE_STOP_S = 5e-9
+SLOPE_FROM_S = 3e-9
+STILL_V_PER_S = 0.2e6
+# Rest points and slope derivatives of the three corners without mismatch, from the vco bench's rest
+# points of band 3 at vmid. The supply stands in for the corner, as it does for the oscillator bench's
+# first guess. amp_ctrl's integrator is slow (about 15000 per second from vpk to vc), so the divider run
+# starts at the guess and its own slope check moves it only if the node still runs.
 REST_VDD_V = (1.14, 1.2, 1.26)
 REST_GUESS_V = (0.584, 0.487, 0.429)
 REST_DERIVATIVE = (-0.009e6, -0.012e6, -0.017e6)
-# The first step stops at 50 mV, because away from rest the slope saturates near 3.5 V/us.
-SEARCH_FIRST_STEP_V = 0.05
-# A slope under 1 V/us lies where the derivative holds to about 10 %, so one step from there lands
-# within the still slope and the divider run checks it.
-SEARCH_HANDOFF_V_PER_S = 1.0e6
 DIVIDER_RUNS = 2
 PARENTS = ("circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_divider.spice",
            "benches/lane_load.spice")
@@ -263,26 +256,6 @@ def _tank_start(vdd, vc):
     return {AMP_NODE: vc, DETECTOR_NODE: vdd / 4, "xquad.ipw": vdd, "xquad.inw": vdd - 0.4}
 
 
-def amplitude_slope(workdir, header, netlist, vdd, vc):
-    """Slope of the amplitude loop's control node, started at vc, over a short run."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(workdir)
-    vectors = [f"v({AMP_NODE})", "v(outp)", "v(outn)"]
-    deck = _deck("divider bench, amplitude loop search", header, netlist, vdd,
-                 ["divider_tank.spice", "divider_bias_loads.spice"],
-                 _tank_start(vdd, vc), SEARCH_STOP_S, vectors, "search.txt")
-    (workdir / "search.sp").write_text(deck)
-    run_ngspice(workdir, "search.sp")
-    wave = read_wrdata(workdir / "search.txt", vectors)
-    t = wave["time"]
-    if t[-1] < 0.999 * SEARCH_STOP_S:
-        raise MeasureError(f"search run stopped at {t[-1]:g} s")
-    slope = mean_slope(t, wave[f"v({AMP_NODE})"], SEARCH_FROM_S, SEARCH_STOP_S)
-    amplitude = differential_peak(t, wave["v(outp)"], wave["v(outn)"], SEARCH_FROM_S)
-    return slope, amplitude
-
-
 class Rest(NamedTuple):
     control_v: float
     runs: list
@@ -296,82 +269,15 @@ def rest_guess(vdd):
     return float(np.interp(vdd, REST_VDD_V, REST_GUESS_V)), float(np.interp(vdd, REST_VDD_V, REST_DERIVATIVE))
 
 
-def rest_point(measure, low, high, first, derivative, runs, still, tolerance, report=print,
-               first_step=SEARCH_FIRST_STEP_V, handoff=0.0):
-    """Control node value at which measure(x), the node's slope, is below still.
-
-    The slope falls as x rises. Steps follow the secant through the last two runs, or derivative
-    for the first one, which is at most first_step long, and stay inside any bracket found. A node
-    whose slope at low or high points out of the range rests at that end. Once a slope is below
-    handoff, the next step is returned unmeasured, so the caller must check it.
-    """
-    if not low < first < high or not low < high:
-        raise MeasureError(f"first guess {first:g} outside the search range {low:g} to {high:g}")
-    history = []
-    x = first
-    for _ in range(runs):
-        f_x = measure(x)
-        if not np.isfinite(f_x):
-            raise MeasureError(f"non-finite slope at {x:g}")
-        history.append((x, f_x))
-        if abs(f_x) < still:
-            return Rest(x, history)
-
-        # an end that the node runs past
-        if (x <= low and f_x < 0) or (x >= high and f_x > 0):
-            report(f"amplitude loop: no rest point in the search range, the control node runs to {x:.3f} V")
-            return Rest(x, history, at_end=True)
-
-        # a bracket narrower than the tolerance
-        below = [v for v, f in history if f > 0]
-        above = [v for v, f in history if f < 0]
-        if below and above and 0 < min(above) - max(below) < tolerance:
-            slopes = dict(history)
-            x_low, x_high = max(below), min(above)
-            return Rest(x_low - slopes[x_low] * (x_high - x_low) / (slopes[x_high] - slopes[x_low]), history)
-
-        linear = abs(f_x) < handoff
-        if len(history) == 1 and not linear:
-            x = next_control(history, derivative, first_step)
-        else:
-            x = next_control(history, derivative)
-        x = min(high, max(low, x))
-
-        # hand off one step from a slope in the linear range
-        if linear:
-            report(f"amplitude loop: rest point predicted at {x:.4f} V, left to the divider run to check")
-            return Rest(x, history)
-    last, f_last = history[-1]
-    raise MeasureError(f"amplitude loop found no rest point in {runs} runs (last slope {f_last * 1e-6:+.3f} V/us "
-                       f"at {last:.4f} V)")
-
-
 def search_range(vdd):
     return 0.15, vdd - 0.25
-
-
-def settle_amplitude(workdir, header, netlist, vdd, report=print, handoff=0.0):
-    """Control node value at which the amplitude loop stands still, or one step short of it with handoff."""
-    low, high = search_range(vdd)
-    guess, derivative = rest_guess(vdd)
-    first = min(high - 0.05, max(low + 0.05, guess))
-    count = [0]
-
-    def measure(x):
-        slope, amplitude = amplitude_slope(Path(workdir) / f"run{count[0]}", header, netlist, vdd, x)
-        count[0] += 1
-        report(f"amplitude loop: slope {slope * 1e-6:+.3f} V/us at {x:.4f} V, tank {amplitude:.3f} V")
-        return slope
-
-    return rest_point(measure, low, high, first, derivative, SEARCH_RUNS, SEARCH_STILL_V_PER_S,
-                      SEARCH_TOLERANCE_V, report, handoff=handoff)
 
 
 def run_until_still(run, rest, low, high, derivative, attempts, still, report=print):
     """Result of run(x) once the control node's slope that it returns is below still.
 
-    run(x) gives (result, slope). A failed check moves x along the secant through the search runs
-    and the divider runs, and after attempts runs the search fails. A rest at a range end is not
+    run(x) gives (result, slope). A failed check moves x along the secant through the earlier runs,
+    and after attempts runs the check fails. A rest at a range end is not
     checked, because the node would run past it.
     """
     if attempts < 1:
@@ -430,7 +336,7 @@ def divider_run(workdir, header, netlist, vdd, vc, with_fb):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)
-    stop_s = RESET_S + FB_PERIODS * 32 / 8e9 if with_fb else max(QUAD_STOP_S, SEARCH_STOP_S)
+    stop_s = RESET_S + FB_PERIODS * 32 / 8e9 if with_fb else max(QUAD_STOP_S, SLOPE_STOP_S)
     nodes = ["outp", "outn", "ckp", "ckn", "ip", "in", "qp", "qn", "id_p", "id_n", "qd_p", "qd_n",
              "ipl", "inl", "qpl", "qnl", AMP_NODE]
     if with_fb:
@@ -455,12 +361,12 @@ def divider_run(workdir, header, netlist, vdd, vc, with_fb):
 def measure_divider(wave, vdd, with_fb):
     """Figures of a divider run from QUAD_FROM_S to QUAD_STOP_S, or to its end with the feedback count.
 
-    rest_slope_v_per_s is taken over the search's own window, so it checks the rest point that the
+    rest_slope_v_per_s is taken from SLOPE_FROM_S to SLOPE_STOP_S, so it checks the rest point that the
     run started from.
     """
     if "time" not in wave or f"v({AMP_NODE})" not in wave:
         raise MeasureError("the divider run needs time and the amplitude loop's control node")
-    rest_slope = mean_slope(wave["time"], wave[f"v({AMP_NODE})"], SEARCH_FROM_S, SEARCH_STOP_S)
+    rest_slope = mean_slope(wave["time"], wave[f"v({AMP_NODE})"], SLOPE_FROM_S, SLOPE_STOP_S)
 
     # cut the waveforms to the measurement window
     end = wave["time"][-1] if with_fb else QUAD_STOP_S
@@ -527,4 +433,4 @@ def checked_divider_run(workdir, header, netlist, vdd, rest, with_fb, report=pri
         count[0] += 1
         return result, result["rest_slope_v_per_s"]
 
-    return run_until_still(run, rest, low, high, derivative, DIVIDER_RUNS, SEARCH_STILL_V_PER_S, report)
+    return run_until_still(run, rest, low, high, derivative, DIVIDER_RUNS, STILL_V_PER_S, report)

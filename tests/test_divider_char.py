@@ -18,7 +18,6 @@ from healq.divider_char import (
     quad_error_deg,
     Rest,
     rest_guess,
-    rest_point,
     run_until_still,
     slowest_edge_rate,
     trace_latency,
@@ -309,7 +308,7 @@ def test_slowest_edge_rate_rejects_garbled_input():
         slowest_edge_rate(t, nodes, (("p0", "n0"),))
 
 
-# amplitude loop search
+# amplitude loop rest check
 
 def saturating_loop(rest, gain=30e6, ceiling=3.5e6):
     """Slope of a control node that falls through zero at rest and saturates either side."""
@@ -319,78 +318,6 @@ def saturating_loop(rest, gain=30e6, ceiling=3.5e6):
         calls.append(x)
         return ceiling * np.tanh(gain * (rest - x) / ceiling)
     return measure, calls
-
-
-def test_rest_point_of_a_saturating_loop():
-    for rest, gain, first in ((0.552, 33e6, 0.55), (0.338, 11e6, 0.376), (0.69, 56e6, 0.724), (0.45, 30e6, 0.7)):
-        measure, calls = saturating_loop(rest, gain)
-        found = rest_point(measure, 0.15, 0.95, first, -30e6, 8, 0.2e6, 4e-3, report=lambda text: None)
-        runs = len(calls)
-        print(f"rest {rest} V found at {found.control_v:.4f} V in {runs} runs from {first} V")
-        assert abs(measure(found.control_v)) < 0.2e6
-        assert found.control_v == pytest.approx(rest, abs=0.2e6 / gain)
-        assert [x for x, _ in found.runs] == calls[:runs]
-        assert not found.at_end
-        assert runs <= (3 if abs(first - rest) < 0.05 else 6)
-
-
-def test_rest_point_from_either_side_in_few_runs():
-    for first in (0.5, 0.6):
-        measure, calls = saturating_loop(0.552, 33e6)
-        found = rest_point(measure, 0.15, 0.95, first, -30e6, 8, 0.2e6, 4e-3, report=print)
-        assert found.control_v == pytest.approx(0.552, abs=7e-3)
-        assert len(calls) <= 3
-
-
-def test_rest_point_at_an_end_that_the_node_runs_to():
-    measure, _ = saturating_loop(0.05)
-    found = rest_point(measure, 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print)
-    assert found.control_v == pytest.approx(0.15)
-    assert found.at_end
-    measure, _ = saturating_loop(1.1)
-    found = rest_point(measure, 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print)
-    assert found.control_v == pytest.approx(0.95)
-    assert found.at_end
-
-
-def test_rest_point_fails_when_the_runs_run_out():
-    measure, calls = saturating_loop(0.552, 33e6)
-    with pytest.raises(MeasureError):
-        rest_point(measure, 0.15, 0.95, 0.3, -30e6, 1, 0.2e6, 4e-3, report=print)
-    assert len(calls) == 1
-
-
-def test_rest_point_rejects_garbled_input():
-    with pytest.raises(MeasureError):
-        rest_point(lambda x: float("nan"), 0.15, 0.95, 0.5, -30e6, 8, 0.2e6, 4e-3, report=print)
-    with pytest.raises(MeasureError):
-        rest_point(lambda x: 0.0, 0.15, 0.95, 1.2, -30e6, 8, 0.2e6, 4e-3, report=print)
-
-
-def test_rest_point_hands_off_one_step_from_a_small_slope():
-    # 0.6 V/us at 0.55 V with 31 V/us per volt puts the rest at 0.5306 V
-    measure, calls = saturating_loop(0.5306, 31e6)
-    found = rest_point(measure, 0.15, 0.95, 0.55, -31e6, 8, 0.2e6, 4e-3, report=print, handoff=1e6)
-    assert calls == [0.55]
-    assert found.runs[0][1] == pytest.approx(-0.6e6, rel=0.02)
-    assert found.control_v == pytest.approx(0.5306, abs=1e-3)
-    assert abs(measure(found.control_v)) < 0.2e6
-
-
-def test_rest_point_hand_off_is_not_capped_by_the_first_step():
-    # slow corner: 0.8 V/us with 10 V/us per volt is an 80 mV step
-    measure, calls = saturating_loop(0.432, 10e6)
-    found = rest_point(measure, 0.15, 0.89, 0.352, -10e6, 8, 0.2e6, 4e-3, report=print, handoff=1e6)
-    assert len(calls) == 1
-    assert found.control_v == pytest.approx(0.432, abs=2e-3)
-
-
-def test_rest_point_keeps_searching_from_a_saturated_slope():
-    measure, calls = saturating_loop(0.45, 30e6)
-    found = rest_point(measure, 0.15, 0.95, 0.55, -30e6, 8, 0.2e6, 4e-3, report=print, handoff=1e6)
-    assert len(calls) >= 2
-    assert calls[1] == pytest.approx(0.50)
-    assert abs(measure(found.control_v)) < 0.2e6
 
 
 def test_rest_guess_follows_the_corner_supply():
@@ -574,7 +501,7 @@ def test_divider_figures_of_a_sample_stop_at_the_quadrature_window():
     assert result["currents_a"]["vosc"] == pytest.approx(2e-3)
 
 
-def test_divider_figures_give_the_control_node_slope_over_the_search_window():
+def test_divider_figures_give_the_control_node_slope_over_its_window():
     wave = divider_wave()
     t = wave["time"]
     # a step before 3 ns and a -0.3 V/us ramp from 3 ns on
