@@ -29,10 +29,12 @@ SLOPE_STEP = 0.025
 TUNING_TIMING = vco_char.TRACK_TIMING
 TIMEOUT = 3600
 
-# control step for the varactor bias doublet, from the unsettled start's gate drift to 24 ns after the step
+# control step for the varactor bias doublet, from the unsettled start's gate drift to 12 ns after the step.
+# 12 ns is about five time constants, and the fits moved by under 0.1 % in gain and 4 % in time
+# constant from 24 ns (loop and model benches' doublet runs at every corner on commit e44fc45).
 DOUBLET_STEP = 0.02
 DOUBLET_AT = 2e-9
-DOUBLET_STOP = 26e-9
+DOUBLET_STOP = 14e-9
 
 SETTLE_DECK = os.path.join(ROOT, "benches", "loop_settle.spice")
 WHOLE_DECK = os.path.join(ROOT, "benches", "loop_whole.spice")
@@ -43,7 +45,7 @@ PARENTS = ["circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_d
 
 # settling run
 SETTLE_REF_AT = 1e-9
-SETTLE_SPAN = 1e-6
+SETTLE_SPAN = 0.5e-6
 SETTLE_STOP = SETTLE_REF_AT + SETTLE_SPAN + 2.5e-9
 # A 100 ps step with trtol=1 follows the loop at a fraction of the CPU time of 10 ps with the default
 # trtol, but the divider's 15 ps output edge falls between points, so its edges come from its phase.
@@ -51,7 +53,7 @@ SETTLE_STEP = 100e-12
 SETTLE_OPTIONS = "trtol=1"
 FB_AGREEMENT = 20e-12
 INITIAL_LAG = 300e-12
-CLEAR_AT = 0.5e-6
+CLEAR_AT = 0.4e-6
 LAST_CYCLES = 10
 
 # whole loop
@@ -66,7 +68,7 @@ WHOLE_LOOP_OFFSET_PPM = {"typ": 518, "slow": 949, "fast": 272}
 PRE_REF_AT = 1e-9
 FREQUENCY_FROM = 4e-9
 WHOLE_STEP = 2.5e-12
-REST_CYCLES = 5
+REST_CYCLES = 3
 STEP_LAG = 100e-12
 STEP_CYCLES = 10
 QUIET_HALF_WIDTH = 0.25e-9
@@ -580,11 +582,11 @@ def measure_step(step_data, rest_data, vdd, loop, kvco, doublet):
         return loop_meas.window_mean(rest_data["time"], rest_data[name], time - QUIET_HALF_WIDTH,
                                      time + QUIET_HALF_WIDTH)
 
-    rest_from, rest_to = ref_rest[first - 4] - PERIOD / 2, ref_rest[first] - PERIOD / 2
+    rest_from, rest_to = ref_rest[1] - PERIOD / 2, ref_rest[first] - PERIOD / 2
     result["rest_current"] = loop_meas.rest_current(
         loop["c1"], loop["c2_whole"], quiet(rest_to, "v(xtop.xlf.nz)") - quiet(rest_from, "v(xtop.xlf.nz)"),
         quiet(rest_to, "v(vctrl)") - quiet(rest_from, "v(vctrl)"),
-        loop["icp"] * float(np.sum((fb_rest - ref_rest)[first - 4:first])), rest_to - rest_from)
+        loop["icp"] * float(np.sum((fb_rest - ref_rest)[1:first])), rest_to - rest_from)
 
     # delay from the oscillator's phase to the feedback edges, from the step's shift of both
     stepped = slice(first, last + 1)
@@ -613,7 +615,7 @@ def measure_step(step_data, rest_data, vdd, loop, kvco, doublet):
     result["charge_error"] = loop_meas.worst_ratio_error_pct([change], [explained], SMALLEST_VCTRL_CHANGE)
     say(f"whole loop: the step adds {change * 1e3:.3f} mV to vctrl over the ten cycles, the pump's charge "
         f"explains {explained * 1e3:.3f} mV; at rest {result['rest_current'] * 1e9:.0f} nA beyond the pump's "
-        f"flowed into the filter over the four cycles before the step")
+        f"flowed into the filter over the {first - 1} cycles before the step")
 
     result["mean_lag"] = float(np.mean(added))
     result["correction_sign"] = loop_meas.correction_sign(result["mean_lag"], change, kvco)

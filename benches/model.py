@@ -48,10 +48,11 @@ SWEEP_STEP_V = 0.01
 WORKERS = 2
 TIMEOUT_S = 900
 BANDWIDTH_LIMITS_HZ = (3.5e6, 7e6)
-# control step for the varactor bias doublet, from the unsettled start's gate drift to 24 ns after the step
+# control step for the varactor bias doublet, from the unsettled start's gate drift to 12 ns after the step,
+# about five time constants (the loop bench has the comparison with 24 ns)
 DOUBLET_STEP_V = 0.02
 DOUBLET_AT_S = 2e-9
-DOUBLET_STOP_S = 26e-9
+DOUBLET_STOP_S = 14e-9
 
 VCTRL_WIRE = "Cwire vctrl 0 20f ; vctrl wire estimate, 100 um"
 PARENTS = ("circuits/div2_cml.spice", "circuits/fb_divider.spice")

@@ -866,9 +866,9 @@ def test_loop_bench_steps_its_lock_point(monkeypatch, load_bench):
 
     def step_edges(folder, header, netlist, band, vctrl, hold, step_v, step_at, stop, start_gates):
         calls.append((band, vctrl, hold, step_v, step_at, stop, start_gates))
-        return synthetic_step_edges(0.8, 6e-9, 1.0e9, step_v, step_at, stop)
+        return synthetic_step_edges(0.8, 3e-9, 1.0e9, step_v, step_at, stop)
     monkeypatch.setattr(bench.vco_char, "step_edges", step_edges)
     monkeypatch.setattr(bench, "say", lambda text: None)
     found = bench.doublet("work", "h", "n", {"band": 3, "vlock": 0.6322, "amp_rest": 0.5678, "gates": gates})
     assert calls == [(3, 0.6322, 0.5678, bench.DOUBLET_STEP, bench.DOUBLET_AT, bench.DOUBLET_STOP, gates)]
-    assert (found["fraction"], found["tau"]) == pytest.approx((0.8, 6e-9), rel=0.02)
+    assert (found["fraction"], found["tau"]) == pytest.approx((0.8, 3e-9), rel=0.02)
