@@ -33,13 +33,15 @@ MAX_STEP_S = 5e-12
 FORCE_OHM = 10
 KVCO_STEP_V = 0.025
 SERVO_RUNS = 5
-# Over the first measured period the mean charge moves 1.19 to 1.22 times the static pump current per
-# second of fb delay at typical with two mismatch samples (1.14 at slow, 1.27 at fast). The first step
-# uses 1.2 times it, so that the mismatch samples mostly land within the tolerance.
-SERVO_GAIN = 1.2
+# Over the first measured period the mean charge at code 4 moved 1.04, 1.07 and 1.10 times the static
+# pump current per second of fb delay at slow, typical and fast, and 1.06 to 1.07 in three mismatch
+# samples (CI run on commit e44fc45), so the first step lands within the tolerance.
+SERVO_GAIN = 1.07
 # Only the end bands are run, because Kvco at vmid rises steadily from band 0 to band 7
 # (630 to 698 MHz/V at typical before amplitude control) and each point costs minutes with amp_ctrl.
-# Band 7 goes first, so that its points start from the closest amplifier outputs.
+# Band 7 goes first, so that its points start from the closest amplifier outputs. A mismatch sample runs
+# band 7 alone, because band 0's Kvco lay 14 to 20 % below band 7's at every corner and 17 to 18 % below in
+# all ten samples at typical (CI run on commit e44fc45).
 KVCO_BANDS = (7, 0)
 # Stop Kvco runs at 4 ns and measure from 2 ns, which moved Kvco by under 0.5 % at typical against 5 and 3 ns.
 KVCO_TIMING = (4e-9, 2e-9, 2.5e-12)
@@ -360,15 +362,15 @@ def transient(workdir, header, netlist, vdd, delay, name, code, load):
     return read_wrdata(data, names)
 
 
-def oscillator_gain(workdir, header, netlist, vdd):
-    """Larger local Kvco at vmid of the two end bands, the worst case for the spur, and the largest
-    current into vctrl of the same runs."""
+def oscillator_gain(workdir, header, netlist, vdd, bands=KVCO_BANDS):
+    """Larger local Kvco at vmid of the bands, the worst case for the spur, and the largest current
+    into vctrl of the same runs."""
     vmid = control_window(vdd)[1]
-    points = [(band, vmid + sign * KVCO_STEP_V, None) for band in KVCO_BANDS for sign in (-1, 1)]
+    points = [(band, vmid + sign * KVCO_STEP_V, None) for band in bands for sign in (-1, 1)]
     runs = vco_char.track_points(os.path.join(workdir, "kvco"), header, netlist, points, report=progress,
                                  timing=KVCO_TIMING)
     gains = []
-    for index, band in enumerate(KVCO_BANDS):
+    for index, band in enumerate(bands):
         gains.append(vco_char.local_slope(runs[2 * index]["frequency"], runs[2 * index + 1]["frequency"],
                                           2 * KVCO_STEP_V))
         progress(f"Kvco of band {band} at vmid {gains[-1] / 1e6:.0f} MHz/V")
@@ -437,10 +439,10 @@ def servo(workdir, header, netlist, vdd, code, icp, load, first):
     raise MeasureError(f"fb delay servo at code {code} did not settle in {SERVO_RUNS} runs")
 
 
-def spur_figures(workdir, header, netlist, vdd, pumps):
-    """Kvco and the load, then at each code of pumps (code: current) the fb delay servoed to zero
-    net charge on vctrl, the ripple, the spur and the overlap there."""
-    kvco, load = oscillator_gain(workdir, header, netlist, vdd)
+def spur_figures(workdir, header, netlist, vdd, pumps, bands=KVCO_BANDS):
+    """Kvco and the load of the bands, then at each code of pumps (code: current) the fb delay servoed
+    to zero net charge on vctrl, the ripple, the spur and the overlap there."""
+    kvco, load = oscillator_gain(workdir, header, netlist, vdd, bands)
     progress(f"largest Kvco at vmid {kvco / 1e6:.0f} MHz/V, largest vctrl load {load * 1e6:.4f} uA")
     figures = {"kvco_used_mhz_per_v": kvco / 1e6, "vctrl_load_ua": load * 1e6}
 
@@ -503,7 +505,7 @@ def main():
     pumps = {DEFAULT_CODE: icp}
     if not sample:
         pumps[OFFSET_CODE] = (static[f"iup_code{OFFSET_CODE}"] + static[f"idn_code{OFFSET_CODE}"]) / 2
-    spur, offsets = spur_figures(workdir, header, netlist, vdd, pumps)
+    spur, offsets = spur_figures(workdir, header, netlist, vdd, pumps, KVCO_BANDS[:1] if sample else KVCO_BANDS)
     figures.update(spur)
     figures["icp_vmid_ua"] = icp * 1e6
     progress("spur_dbc is the worse of codes " + " and ".join(map(str, pumps)) if len(pumps) > 1

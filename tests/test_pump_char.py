@@ -402,3 +402,19 @@ def test_oscillator_gain_takes_the_largest_load_in_both_orders(load_bench, monke
         kvco, load = bench.oscillator_gain("", "", "", 1.2)
         assert kvco == pytest.approx(0.05e9 / (2 * bench.KVCO_STEP_V))
         assert load == pytest.approx(1.2e-6)
+
+
+def test_oscillator_gain_of_one_band_runs_its_two_points(load_bench, monkeypatch):
+    print("Kvco and vctrl load of band 7 alone, as a mismatch sample runs it")
+    bench = load_bench("pfdcp")
+    asked = []
+
+    def track_points(folder, header, netlist, points, **kwargs):
+        asked.extend(points)
+        return [{"frequency": 8.30e9, "vctrl_current": -0.2e-6}, {"frequency": 8.36e9, "vctrl_current": 0.1e-6}]
+    monkeypatch.setattr(bench.vco_char, "track_points", track_points)
+    kvco, load = bench.oscillator_gain("", "", "", 1.2, bands=(7,))
+    assert [point[0] for point in asked] == [7, 7]
+    assert [point[1] for point in asked] == pytest.approx([0.6 - bench.KVCO_STEP_V, 0.6 + bench.KVCO_STEP_V])
+    assert kvco == pytest.approx(0.06e9 / (2 * bench.KVCO_STEP_V))
+    assert load == pytest.approx(0.1e-6)
