@@ -13,7 +13,7 @@ from healq.logic_log import case_result, failures, unknown_outputs
 from healq.measure import MeasureError
 from healq.model_params import write_package
 
-FIGURES = "tests/cases/model_typ.json"
+FIGURES = "tests/cases/model_typed.json"
 RTL = ["rtl/healq_sync.sv", "rtl/healq_fb_counter.sv", "rtl/healq_window.sv",
        "rtl/healq_drift.sv", "rtl/healq_regs.sv", "rtl/healq_ctrl.sv"]
 MODELS = ["models/healq_model_pkg.sv", "models/healq_vco_model.sv",

@@ -17,7 +17,8 @@ KEYS = ("corner", "vdd", "temps_c", "tuning_ghz", "pump_ua", "pump_mismatch_pct"
         "headroom_v", "filter", "comparator", "lock_sense_ps", "pfd_overlap_ps",
         "hold_ohm", "gain_target", "sources")
 FILTER_KEYS = ("r_ohm", "c1_f", "c2_f", "c_vctrl_f")
-COMPARATOR_KEYS = ("vlo_trip_v", "vhi_trip_v", "hysteresis_v")
+COMPARATOR_KEYS = ("vlo_trip_v", "vhi_trip_v", "hi_hysteresis_v", "lo_hysteresis_v")
+SLOPE_UNIT = 64
 
 
 def _number(value, name, low, high):
@@ -50,6 +51,28 @@ def error_limit(band_vmid_hz):
     largest = max(steps)
     at = band_vmid_hz[steps.index(largest)] + largest / 2
     return math.ceil(largest / 2 / at * FINE_CYCLES) + 1
+
+
+def slope_ratio(fits, half_step_hz):
+    """Slope above vmid over the slope below, in 1/64, for the band search's weighting.
+
+    Each slope is the mean over the span that half_step_hz takes at the slope at vmid, on its
+    own side, because the two candidate bands of a close choice lock about that far from vmid.
+    Both are averaged over every fitted curve.
+    """
+    above = below = 0.0
+    for _, f1, f2 in fits:
+        if f1 <= 0:
+            raise MeasureError(f"tuning slope {f1:g} Hz/V at vmid is not positive")
+        dv = half_step_hz / f1
+        above += f1 + f2 * dv
+        below += f1 - f2 * dv
+    if above <= 0 or below <= 0:
+        raise MeasureError("tuning curves turn over within half a band step of vmid")
+    ratio = round(SLOPE_UNIT * above / below)
+    if not 1 <= ratio <= 255:
+        raise MeasureError(f"slope ratio {ratio}/{SLOPE_UNIT} does not fit the 8-bit field")
+    return ratio
 
 
 def gain_target_product(vdd, kvco_hz_per_v, icp_ua, fosc_hz):
@@ -89,6 +112,9 @@ def check(figures):
         error_limit([fit[0] for fit in fits])
         curves.append(fits)
 
+    half_step = max(b[0] - a[0] for fits in curves for a, b in zip(fits, fits[1:])) / 2
+    ratio = slope_ratio([fit for fits in curves for fit in fits], half_step)
+
     # pump, filter, comparator and sense figures
     pump = figures["pump_ua"]
     if len(pump) != CODES:
@@ -119,6 +145,7 @@ def check(figures):
         "overlap_ps": _number(figures["pfd_overlap_ps"], "pfd_overlap_ps", 0, 1000),
         "hold_ohm": _number(figures["hold_ohm"], "hold_ohm", 10, 1e5),
         "error_limit": max(error_limit([fit[0] for fit in fits]) for fits in curves),
+        "slope_ratio": ratio,
         "gain_target": product,
     }
 
@@ -162,11 +189,13 @@ def package_text(figures, source):
         "  // window comparator and lock_sense",
         f"  localparam real VLO_TRIP = {comparator['vlo_trip_v']:.6f};",
         f"  localparam real VHI_TRIP = {comparator['vhi_trip_v']:.6f};",
-        f"  localparam real HYSTERESIS = {comparator['hysteresis_v']:.6f};",
+        f"  localparam real HI_HYSTERESIS = {comparator['hi_hysteresis_v']:.6f};",
+        f"  localparam real LO_HYSTERESIS = {comparator['lo_hysteresis_v']:.6f};",
         f"  localparam real WIDE_PS = {p['wide_ps']:.3f};",
         "",
         "  // calibration settings for healq_ctrl",
         f"  localparam int ERROR_LIMIT = {p['error_limit']};",
+        f"  localparam int SLOPE_RATIO = {p['slope_ratio']};",
         f"  localparam int GAIN_TARGET = {p['gain_target']};",
         f"  localparam logic [63:0] ICP_UA = {{{codes}}};",
         "",

@@ -7,7 +7,8 @@ module healq_window_cmp_model (
 );
 
   import healq_model_pkg::*;
-  import healq_corner_pkg::VLO_TRIP, healq_corner_pkg::VHI_TRIP, healq_corner_pkg::HYSTERESIS;
+  import healq_corner_pkg::VLO_TRIP, healq_corner_pkg::VHI_TRIP;
+  import healq_corner_pkg::HI_HYSTERESIS, healq_corner_pkg::LO_HYSTERESIS;
 
   initial begin
     hi = 1'b0;
@@ -18,11 +19,11 @@ module healq_window_cmp_model (
   always @(vctrl) begin
     if (vctrl > VHI_TRIP)
       hi = 1'b1;
-    else if (vctrl < VHI_TRIP - HYSTERESIS)
+    else if (vctrl < VHI_TRIP - HI_HYSTERESIS)
       hi = 1'b0;
     if (vctrl < VLO_TRIP)
       lo = 1'b1;
-    else if (vctrl > VLO_TRIP + HYSTERESIS)
+    else if (vctrl > VLO_TRIP + LO_HYSTERESIS)
       lo = 1'b0;
     if (hi && lo)
       model_error("window comparator reports both trips");
