@@ -6,6 +6,7 @@ from healq.measure import MeasureError
 
 RESULT = re.compile(r"^result (\S+) checks=(\d+) missed=(\d+) assertions=(\d+) time_us=([0-9.]+)\s*$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$")
+PARTS = re.compile(r"^unknown outputs (\d+), unknown state bits (\d+), judged as their sum\s*$")
 
 
 def case_result(text, name):
@@ -34,9 +35,20 @@ def failures(results):
 
 
 def unknown_outputs(text):
-    """The reset test's count of outputs that were ever unknown."""
+    """The reset test's judged count: outputs ever unknown plus state bits ever unknown.
+
+    The test prints both parts and their sum, and a sum that does not match its parts raises.
+    """
     found = [UNKNOWN.match(line) for line in text.splitlines()]
     found = [match for match in found if match]
     if len(found) != 1:
         raise MeasureError(f"expected one unknown_outputs line, found {len(found)}")
-    return int(found[0].group(1))
+    parts = [PARTS.match(line) for line in text.splitlines()]
+    parts = [match for match in parts if match]
+    if len(parts) != 1:
+        raise MeasureError(f"expected one line with the unknown outputs and state bits, found {len(parts)}")
+    total = int(found[0].group(1))
+    if total != int(parts[0].group(1)) + int(parts[0].group(2)):
+        raise MeasureError(f"unknown_outputs = {total} is not the sum of {parts[0].group(1)} outputs and "
+                           f"{parts[0].group(2)} state bits")
+    return total

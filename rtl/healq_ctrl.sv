@@ -66,6 +66,7 @@ module healq_ctrl #(
   } state_t;
 
   state_t state;
+  logic   reset_ref_n;
 
   // Register fields
   logic        enable, fixed_band, fixed_code, search_request;
@@ -105,12 +106,15 @@ module healq_ctrl #(
   logic        [2:0]       sar_result, fine_pick;
   logic                    settled, amplitude_settled;
 
+  // Assert reset at once, release on clk_ref4
+  healq_sync reset_synchroniser (.clk(clk_ref4), .rst_n(rst_n), .d(1'b1), .q(reset_ref_n));
+
   healq_regs #(
     .ERROR_LIMIT_RESET(ERROR_LIMIT_RESET),
     .GAIN_TARGET_RESET(GAIN_TARGET_RESET),
     .AMPLITUDE_WAIT_RESET(AMPLITUDE_WAIT_RESET)
   ) registers (
-    .clk(clk_ref4), .rst_n(rst_n),
+    .clk(clk_ref4), .rst_n(reset_ref_n),
     .addr(reg_addr), .write(reg_write), .wdata(reg_wdata), .rdata(reg_rdata),
     .enable(enable), .fixed_band(fixed_band), .fixed_code(fixed_code),
     .search_request(search_request), .lane_en(lane_field),
@@ -126,22 +130,22 @@ module healq_ctrl #(
   );
 
   healq_window #(.WIDTH(WIDTH)) window (
-    .clk(clk_ref4), .rst_n(rst_n), .start(window_start), .length(window_length),
+    .clk(clk_ref4), .rst_n(reset_ref_n), .start(window_start), .length(window_length),
     .ack(window_ack), .fb_count(fb_count), .run(window_run), .done(window_done),
     .timed_out(window_timed_out), .count(window_count)
   );
 
   healq_drift #(.DEBOUNCE(DEBOUNCE)) drift_monitor (
-    .clk(clk_ref4), .rst_n(rst_n), .vctrl_hi(vctrl_hi), .vctrl_lo(vctrl_lo), .drift(drift)
+    .clk(clk_ref4), .rst_n(reset_ref_n), .vctrl_hi(vctrl_hi), .vctrl_lo(vctrl_lo), .drift(drift)
   );
 
-  healq_sync wide_synchroniser (.clk(clk_ref4), .rst_n(rst_n), .d(wide), .q(wide_sync));
+  healq_sync wide_synchroniser (.clk(clk_ref4), .rst_n(reset_ref_n), .d(wide), .q(wide_sync));
 
   assign lane_en = bias_en ? lane_field : 4'b0000;
 
   // Window engine is idle between its done pulse and the next start
-  always_ff @(posedge clk_ref4 or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge clk_ref4 or negedge reset_ref_n) begin
+    if (!reset_ref_n)
       window_idle <= 1'b1;
     else if (window_start)
       window_idle <= 1'b0;
@@ -168,8 +172,8 @@ module healq_ctrl #(
   // 16 cycles a step so that 16 bits reach past 1 ms at 64 MHz.
   assign amplitude_settled = timer >= {amplitude_wait, 4'b0000};
 
-  always_ff @(posedge clk_ref4 or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_ref4 or negedge reset_ref_n) begin
+    if (!reset_ref_n) begin
       state           <= OFF;
       bias_en         <= 1'b0;
       band            <= 3'd4;
@@ -205,6 +209,10 @@ module healq_ctrl #(
     end else begin
       window_start <= 1'b0;
       wide_clear   <= !cp_en;
+
+      // The bias is on in every state but OFF, even if this flop left reset late
+      bias_en <= enable;
+
       if (timer != '1)
         timer <= timer + 1'b1;
       if (window_done)
@@ -213,7 +221,6 @@ module healq_ctrl #(
       if (!enable) begin
         // Power down and wait for enable
         state    <= OFF;
-        bias_en  <= 1'b0;
         hold     <= 1'b0;
         gain     <= 1'b0;
         cp_en    <= 1'b0;
@@ -232,9 +239,8 @@ module healq_ctrl #(
       end else begin
         case (state)
           OFF: begin
-            bias_en <= 1'b1;
-            timer   <= '0;
-            state   <= BIAS;
+            timer <= '0;
+            state <= BIAS;
           end
 
           // Wait for the bias and the amplitude loop

@@ -219,11 +219,14 @@ module healq_ctrl_tb;
     end
   endtask
 
+  // Reset, and write the quick amplitude wait once the logic has left reset
+  // The clk_ref4 side leaves reset two edges after rst_n rises, and ignores writes before.
   task automatic start_loop();
     amplitude_time_scale = quick_amplitude ? QUICK_SCALE : 1.0;
     rst_n = 1'b0;
     #(200000.0);
     rst_n = 1'b1;
+    repeat (2) @(posedge clk_ref4);
     if (quick_amplitude)
       reg_write_word(AMPLITUDE_WAIT, QUICK_WAIT);
   endtask
@@ -602,6 +605,7 @@ module healq_ctrl_tb;
     rst_n = 1'b0;
     #(200000.0);
     rst_n = 1'b1;
+    repeat (2) @(posedge clk_ref4);
     reg_read(AMPLITUDE_WAIT, wait_value);
     expect_that(wait_value == AMPLITUDE_WAIT_RESET,
                 $sformatf("amplitude wait resets to %0d, read %0d", AMPLITUDE_WAIT_RESET, wait_value));
@@ -619,6 +623,27 @@ module healq_ctrl_tb;
     expect_that(mid_wait_min >= 16 * int'(QUICK_WAIT), "the vmid window waits for the amplitude");
     expect_that(tap_wait_min >= 96 && tap_wait_max < 16 * int'(QUICK_WAIT),
                 "the tap window waits 96 cycles and not for the amplitude");
+  endtask
+
+  // The bias_en flop leaves reset one edge after the state register
+  task automatic case_reset_skew();
+    fref_hz              = 250.0e6;
+    amplitude_time_scale = QUICK_SCALE;
+    force dut.ctrl.bias_en = 1'b0;
+    rst_n = 1'b0;
+    #(200000.0);
+    rst_n = 1'b1;
+    while (dut.ctrl.state == 4'd0) begin
+      @(posedge clk_ref4);
+      #(1.0);
+    end
+    release dut.ctrl.bias_en;
+    $display("  state left OFF at %0.3f us, bias_en released one edge later", now_us());
+    reg_write_word(AMPLITUDE_WAIT, QUICK_WAIT);
+    expect_that(bias_en, "bias_en high one cycle after its late release");
+    check_lock(400.0);
+    if (cal_fail)
+      $display("  cal_fail at %0.1f us with bias_en %0d", now_us(), bias_en);
   endtask
 
   // Stop a case that runs past its time
@@ -655,6 +680,7 @@ module healq_ctrl_tb;
       "registers":            case_registers();
       "amplitude_wait":       case_amplitude_wait();
       "amplitude_wait_register": case_amplitude_wait_register();
+      "reset_skew":           case_reset_skew();
       "lock_cold_243p75": begin
         temp_c = TEMP_COLD;
         case_lock(243.75e6);

@@ -46,10 +46,30 @@ def test_failures_add_misses_and_assertions_in_any_order():
         failures({})
 
 
-def test_unknown_outputs():
+def reset_log(ports, bits, total):
+    return ("reset released, running up to 360000 cycles of clk_ref4\n"
+            f"unknown outputs {ports}, unknown state bits {bits}, judged as their sum\n"
+            f"unknown_outputs = {total}\n$finish called\n")
+
+
+def test_unknown_outputs_add_ports_and_state_bits():
     print("reset test count")
-    assert unknown_outputs("reset released\nunknown_outputs = 3\n") == 3
-    assert unknown_outputs("unknown_outputs = 0\n$finish called\n") == 0
-    for text in ("", "unknown_outputs = x\n", "unknown_outputs = 1\nunknown_outputs = 0\n"):
-        with pytest.raises(MeasureError):
-            unknown_outputs(text)
+    assert unknown_outputs(reset_log(0, 0, 0)) == 0
+    assert unknown_outputs(reset_log(3, 21, 24)) == 24
+    assert unknown_outputs(reset_log(21, 3, 24)) == 24
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "unknown_outputs = 0\n",
+    reset_log(0, 21, 0),
+    reset_log(2, 0, 1),
+    reset_log(0, 0, "x"),
+    reset_log(0, 0, 0) + "unknown_outputs = 0\n",
+    reset_log(0, 0, 0) + "unknown outputs 0, unknown state bits 0, judged as their sum\n",
+    reset_log(0, 0, 0).replace("state bits 0", "state bits none"),
+])
+def test_bad_reset_logs_raise(text):
+    print("missing, repeated, garbled and inconsistent reset counts")
+    with pytest.raises(MeasureError):
+        unknown_outputs(text)
