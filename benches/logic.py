@@ -25,7 +25,8 @@ CASES = ["lock_243p75", "lock_250", "lock_256p25", "lock_between_bands",
          "lock_cold_243p75", "lock_hot_256p25",
          "cal_fail_reference", "cal_fail_gain", "fb_stop_search", "fb_stop_gain",
          "lock_timeout", "same_band", "slipping", "drift_in_lock", "relock", "registers",
-         "amplitude_wait", "amplitude_wait_register", "reset_skew"]
+         "amplitude_wait", "amplitude_wait_register", "reset_skew", "disable_retry",
+         "fixed_code_search", "drift_after_loss"]
 COMPILE_TIMEOUT_S = 600
 CASE_TIMEOUT_S = 120
 

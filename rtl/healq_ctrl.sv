@@ -95,7 +95,7 @@ module healq_ctrl #(
   logic [4:0]        window_number;
   logic              good_window;
   logic [2:0]        wide_run;
-  logic              retry, after_loss;
+  logic              retry, after_loss, lost;
   logic [2:0]        loss_band;
   logic              wide_sync;
 
@@ -205,6 +205,7 @@ module healq_ctrl #(
       wide_run        <= '0;
       retry           <= 1'b0;
       after_loss      <= 1'b0;
+      lost            <= 1'b0;
       loss_band       <= 3'd0;
     end else begin
       window_start <= 1'b0;
@@ -219,14 +220,18 @@ module healq_ctrl #(
         last_count <= window_count;
 
       if (!enable) begin
-        // Power down and wait for enable
-        state    <= OFF;
-        hold     <= 1'b0;
-        gain     <= 1'b0;
-        cp_en    <= 1'b0;
-        locked   <= 1'b0;
-        cal_fail <= 1'b0;
-        band     <= 3'd4;
+        // Power down and forget every retry and loss
+        state      <= OFF;
+        hold       <= 1'b0;
+        gain       <= 1'b0;
+        cp_en      <= 1'b0;
+        locked     <= 1'b0;
+        cal_fail   <= 1'b0;
+        band       <= 3'd4;
+        retry      <= 1'b0;
+        after_loss <= 1'b0;
+        lost       <= 1'b0;
+        loss_band  <= 3'd0;
       end else if (search_request && state != OFF && state != BIAS) begin
         // Restart the search on request
         state      <= SEARCH;
@@ -236,7 +241,15 @@ module healq_ctrl #(
         cal_fail   <= 1'b0;
         retry      <= 1'b0;
         after_loss <= 1'b0;
+        lost       <= 1'b0;
+      end else if (fixed_band && band != band_override && state >= SAR_SETTLE && state <= CODE) begin
+        // Start again in the fixed band
+        state <= SEARCH;
       end else begin
+        // A fixed pump code applies in every state with the pump off
+        if (fixed_code && !cp_en)
+          icp <= code_override;
+
         case (state)
           OFF: begin
             timer <= '0;
@@ -259,8 +272,7 @@ module healq_ctrl #(
             cp_en    <= 1'b0;
             timer    <= '0;
             sar_bit  <= 2'd2;
-            if (fixed_code)
-              icp <= code_override;
+            lost     <= 1'b0;
             if (fixed_band) begin
               band  <= band_override;
               if (fixed_code)
@@ -393,31 +405,48 @@ module healq_ctrl #(
               end
               code_index <= code_index + 1'b1;
               if (code_index == 3'd7) begin
-                icp <= difference < best_difference ? code_index : best_code;
-                if ((difference < best_difference ? difference : best_difference)
-                    > {10'd0, gain_target[15:2]})
-                  state <= FAIL;
-                else
+                if (fixed_code) begin
                   state <= CLOSE;
+                end else begin
+                  icp <= difference < best_difference ? code_index : best_code;
+                  if ((difference < best_difference ? difference : best_difference)
+                      > {10'd0, gain_target[15:2]})
+                    state <= FAIL;
+                  else
+                    state <= CLOSE;
+                end
               end
             end
           end
 
           // Close the loop
+          // A search restarted during a window reaches CLOSE before that window ends, and the
+          // pump must not turn on in the cycle that loads a new fixed code, so CLOSE waits for both.
           CLOSE: begin
-            hold          <= 1'b0;
-            gain          <= 1'b0;
-            cp_en         <= 1'b1;
-            window_number <= '0;
-            good_window   <= 1'b0;
-            wide_run      <= '0;
-            timer         <= '0;
-            state         <= LOCKING;
+            if (window_idle && !(fixed_code && icp != code_override)) begin
+              hold          <= 1'b0;
+              gain          <= 1'b0;
+              cp_en         <= 1'b1;
+              window_number <= '0;
+              good_window   <= 1'b0;
+              wide_run      <= '0;
+              timer         <= '0;
+              state         <= LOCKING;
+            end
           end
 
           // Two good 256-cycle windows in a row, or a failed lock after 16
+          // A drift flag that rises after a loss of lock searches at once, as one
+          // present at the loss does.
           LOCKING: begin
-            if (window_idle && !window_start && !window_done) begin
+            if (lost && drift) begin
+              lost       <= 1'b0;
+              after_loss <= 1'b1;
+              loss_band  <= band;
+              cp_en      <= 1'b0;
+              hold       <= 1'b1;
+              state      <= SEARCH;
+            end else if (window_idle && !window_start && !window_done) begin
               wide_clear    <= 1'b1;
               window_start  <= 1'b1;
               window_length <= (WIDTH-1)'(COARSE_CYCLES);
@@ -429,6 +458,7 @@ module healq_ctrl #(
                   locked     <= 1'b1;
                   retry      <= 1'b0;
                   after_loss <= 1'b0;
+                  lost       <= 1'b0;
                   wide_run   <= '0;
                   state      <= LOCKED;
                 end
@@ -468,6 +498,7 @@ module healq_ctrl #(
                   hold       <= 1'b1;
                   state      <= SEARCH;
                 end else begin
+                  lost  <= 1'b1;
                   state <= LOCKING;
                 end
               end

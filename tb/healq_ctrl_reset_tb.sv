@@ -10,7 +10,7 @@
   ctrl.sar_bit, ctrl.fine_index, ctrl.fine_low, ctrl.low_count, ctrl.mid_count, ctrl.last_count, \
   ctrl.kvco_count, ctrl.code_index, ctrl.best_code, ctrl.product_ready, ctrl.product, \
   ctrl.best_difference, ctrl.window_number, ctrl.good_window, ctrl.wide_run, ctrl.retry, \
-  ctrl.after_loss, ctrl.loss_band, ctrl.window_idle, \
+  ctrl.after_loss, ctrl.lost, ctrl.loss_band, ctrl.window_idle, \
   ctrl.registers.enable, ctrl.registers.fixed_band, ctrl.registers.fixed_code, \
   ctrl.registers.search_request, ctrl.registers.lane_en, ctrl.registers.band_override, \
   ctrl.registers.code_override, ctrl.registers.error_limit, \

@@ -55,11 +55,15 @@ module healq_ctrl_tb;
   int    lock_falls = 0;
   int    search_starts = 0;
   int    cp_en_rises = 0;
+  int    gain_windows = 0;
+  logic  [2:0] code_at_close = 3'd0;
   bit    drift_at_loss = 1'b0;
   bit    gain_side = 1'b0;
   real   loss_us = 0.0;
   real   search_us = 0.0;
   real   bias_us = 0.0;
+  real   drift_us = 0.0;
+  real   flag_lead_us = -1.0;
   real   watchdog_us = WATCHDOG_US;
 
   // Amplitude and settling seen as each window opens
@@ -99,12 +103,19 @@ module healq_ctrl_tb;
     drift_at_loss = drift;
   end
 
+  // Time from the drift flag's rise to each search start, or -1 with the flag low
   always @(posedge searching) begin
     search_starts++;
-    search_us = now_us();
+    search_us    = now_us();
+    flag_lead_us = drift ? search_us - drift_us : -1.0;
   end
 
-  always @(posedge cp_en) cp_en_rises++;
+  always @(posedge cp_en) begin
+    cp_en_rises++;
+    code_at_close = icp;
+  end
+
+  always @(posedge drift) drift_us = now_us();
   always @(negedge gain) gain_side = gain_up;
   always @(posedge bias_en) bias_us = now_us();
 
@@ -131,8 +142,12 @@ module healq_ctrl_tb;
         if (settle > coarse_wait_max) coarse_wait_max = settle;
       end
       FINE_COUNT: if (settle < fine_wait_min) fine_wait_min = settle;
-      MID_COUNT:  if (settle < mid_wait_min) mid_wait_min = settle;
+      MID_COUNT: begin
+        gain_windows++;
+        if (settle < mid_wait_min) mid_wait_min = settle;
+      end
       TAP_COUNT: begin
+        gain_windows++;
         if (settle < tap_wait_min) tap_wait_min = settle;
         if (settle > tap_wait_max) tap_wait_max = settle;
       end
@@ -533,8 +548,12 @@ module healq_ctrl_tb;
     expect_that(met, "loss of lock within 100 us of the up source failing");
     if (met)
       $display("  lock lost at %0.1f us, drift flag %0d", loss_us, drift_at_loss);
-    expect_that(drift_at_loss, "drift flag at the loss");
     wait_until(IS_CAL_FAIL, 400.0, met);
+    if (!drift_at_loss)
+      $display("  drift flag after the loss, %0.2f us before the search", flag_lead_us);
+    expect_that(search_starts == 2 && flag_lead_us >= 0.0
+                && (drift_at_loss ? search_us - loss_us < 1.0 : flag_lead_us < 0.5),
+                $sformatf("drift flag %s the loss started the search", drift_at_loss ? "at" : "after"));
     expect_that(met, "cal_fail within 400 us of the loss");
     if (met)
       $display("  cal_fail at %0.1f us in band %0d after %0d searches", now_us(), band, search_starts);
@@ -646,6 +665,86 @@ module healq_ctrl_tb;
       $display("  cal_fail at %0.1f us with bias_en %0d", now_us(), bias_en);
   endtask
 
+  // Disable and enable after a failed first lock; the new start gets two searches of its own
+  task automatic case_disable_retry();
+    bit met;
+    int searches;
+    fref_hz       = 250.0e6;
+    pump_up_scale = 0.0;
+    start_loop();
+    while (search_starts < 2 && now_us() < 800.0)
+      #(POLL_PS);
+    expect_that(search_starts == 2, "a second search after the first failed lock");
+    $display("  second search at %0.1f us, disable and enable", now_us());
+    reg_write_word(3'd0, 16'h00f0);
+    wait_us(1.0);
+    expect_that(!bias_en && !cp_en, "disabled");
+    searches = search_starts;
+    reg_write_word(3'd0, 16'h00f1);
+    wait_until(IS_CAL_FAIL, 1000.0, met);
+    expect_that(met, "cal_fail within 1000 us of the enable");
+    if (met)
+      $display("  cal_fail at %0.1f us after %0d searches since the enable", now_us(),
+               search_starts - searches);
+    expect_that(search_starts - searches == 2, "two searches since the enable before cal_fail");
+  endtask
+
+  // Set the fixed code during the coarse search; the loop closes with the override code
+  task automatic case_fixed_code_search();
+    bit met;
+    fref_hz = 250.0e6;
+    start_loop();
+    reg_write_word(3'd1, 16'h0064);
+    wait_window(SAR_COUNT, 2'd1, 400.0, met);
+    expect_that(met, "reached the second coarse window");
+    reg_write_word(3'd0, 16'h00f5);
+    $display("  fixed code 6 set at %0.1f us in state %0d", now_us(), dut.ctrl.state);
+    wait_until(IS_LOCKED, 400.0, met);
+    expect_that(met, "locked within 400 us");
+    if (met)
+      $display("  locked at %0.1f us in band %0d, pump on with code %0d, code %0d now", now_us(), band,
+               code_at_close, icp);
+    expect_that(!expected_codes(int'(band))[6], "the gain calibration would pick another code");
+    expect_that(code_at_close == 3'd6 && icp == 3'd6, "pump on and locked with override code 6");
+    expect_that(gain_windows == 0, $sformatf("gain calibration skipped, %0d gain windows", gain_windows));
+    expect_that(nearest_band(int'(band)), "band from the search");
+    expect_that(!cal_fail, "cal_fail low");
+  endtask
+
+  // A loss of lock with the drift flag low, then a reference that the band meets only past vhi,
+  // so that the flag rises while the loop locks again
+  task automatic case_drift_after_loss();
+    bit  met;
+    int  first_band, searches;
+    real delay_us;
+    fref_hz = 243.75e6;
+    start_loop();
+    check_lock(400.0);
+    first_band = int'(band);
+    searches   = search_starts;
+    ref_gap    = 1'b1;
+    wait_us(1.0);
+    ref_gap = 1'b0;
+    wait_until(IS_UNLOCKED, 20.0, met);
+    expect_that(met && !drift_at_loss, "loss of lock with the drift flag low");
+    fref_hz = osc_hz(first_band, VHI_TRIP + 0.05, temp_c, varactor_scale) / 32.0;
+    $display("  lock lost at %0.1f us, reference stepped to %0.4f MHz, band %0d 50 mV past vhi", loss_us,
+             fref_hz / 1.0e6, first_band);
+    wait_until(IS_DRIFT, 20.0, met);
+    expect_that(met, "drift flag within 20 us of the step");
+    while (search_starts == searches && now_us() < drift_us + 100.0)
+      #(POLL_PS);
+    delay_us = flag_lead_us;
+    if (search_starts > searches)
+      $display("  drift flag at %0.2f us, search %0.2f us later", drift_us, delay_us);
+    else
+      $display("  drift flag at %0.2f us, no search within 100 us, locked %0d in band %0d", drift_us,
+               locked, band);
+    expect_that(search_starts == searches + 1 && delay_us >= 0.0 && delay_us < 0.5,
+                "search within 0.5 us of the drift flag");
+    check_lock(400.0);
+  endtask
+
   // Stop a case that runs past its time
   initial begin
     while (now_us() < watchdog_us)
@@ -681,6 +780,9 @@ module healq_ctrl_tb;
       "amplitude_wait":       case_amplitude_wait();
       "amplitude_wait_register": case_amplitude_wait_register();
       "reset_skew":           case_reset_skew();
+      "disable_retry":        case_disable_retry();
+      "fixed_code_search":    case_fixed_code_search();
+      "drift_after_loss":     case_drift_after_loss();
       "lock_cold_243p75": begin
         temp_c = TEMP_COLD;
         case_lock(243.75e6);
