@@ -26,7 +26,7 @@ CASES = ["lock_243p75", "lock_250", "lock_256p25", "lock_between_bands",
          "cal_fail_reference", "cal_fail_gain", "fb_stop_search", "fb_stop_gain",
          "lock_timeout", "same_band", "slipping", "drift_in_lock", "relock", "registers",
          "amplitude_wait", "amplitude_wait_register", "reset_skew", "disable_retry",
-         "fixed_code_search", "drift_after_loss"]
+         "fixed_code_search", "drift_after_loss", "band_slope"]
 COMPILE_TIMEOUT_S = 600
 CASE_TIMEOUT_S = 120
 

@@ -5,6 +5,7 @@ module healq_loop_model (
   input  logic        rst_n,
   input  real         temp_c,
   input  real         varactor_scale,
+  input  real         upper_scale,
   input  real         pump_up_scale,
   input  real         amplitude_time_scale,
   input  logic        fb_stopped,
@@ -44,6 +45,7 @@ module healq_loop_model (
   healq_ctrl #(
     .ICP_UA(healq_corner_pkg::ICP_UA),
     .ERROR_LIMIT_RESET(6'(healq_corner_pkg::ERROR_LIMIT)),
+    .SLOPE_RATIO_RESET(8'(healq_corner_pkg::SLOPE_RATIO)),
     .GAIN_TARGET_RESET(16'(healq_corner_pkg::GAIN_TARGET))
   ) ctrl (
     .clk_ref4(clk_ref4), .clk_fb4(clk_fb4), .rst_n(rst_n),
@@ -58,7 +60,8 @@ module healq_loop_model (
 
   healq_vco_model vco (
     .bias_en(bias_en), .band(band), .vctrl(vctrl), .temp_c(temp_c),
-    .varactor_scale(varactor_scale), .amplitude_time_scale(amplitude_time_scale),
+    .varactor_scale(varactor_scale), .upper_scale(upper_scale),
+    .amplitude_time_scale(amplitude_time_scale),
     .freq_hz(freq_hz), .amplitude_v(amplitude_v)
   );
 

@@ -21,13 +21,15 @@ package healq_model_pkg;
   endfunction
 
   // Oscillator frequency from band, vctrl and temperature
-  // The tuning curves are interpolated linearly between the two temperature ends.
+  // The tuning curves are interpolated linearly between the two temperature ends. upper_scale
+  // scales the curve above vmid only, for cases whose slopes differ from side to side.
   function automatic real osc_hz(input int band, input real vctrl, input real temp_c,
-                                 input real varactor_scale);
-    real dv, cold, hot, weight;
+                                 input real varactor_scale, input real upper_scale);
+    real dv, scale, cold, hot, weight;
     dv     = vctrl - vmid();
-    cold   = F0_COLD[band] + varactor_scale * (F1_COLD[band] * dv + F2_COLD[band] * dv * dv);
-    hot    = F0_HOT[band] + varactor_scale * (F1_HOT[band] * dv + F2_HOT[band] * dv * dv);
+    scale  = dv > 0.0 ? varactor_scale * upper_scale : varactor_scale;
+    cold   = F0_COLD[band] + scale * (F1_COLD[band] * dv + F2_COLD[band] * dv * dv);
+    hot    = F0_HOT[band] + scale * (F1_HOT[band] * dv + F2_HOT[band] * dv * dv);
     weight = (temp_c - TEMP_COLD) / (TEMP_HOT - TEMP_COLD);
     return cold + weight * (hot - cold);
   endfunction

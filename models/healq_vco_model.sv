@@ -18,6 +18,7 @@ module healq_vco_model #(
   input  real        vctrl,
   input  real        temp_c,
   input  real        varactor_scale,
+  input  real        upper_scale,
   input  real        amplitude_time_scale,
   output real        freq_hz,
   output real        amplitude_v
@@ -74,7 +75,7 @@ module healq_vco_model #(
   end
 
   // Frequency from the tuning curves, moved by the amplitude's error
-  always @(running or band or vctrl or temp_c or varactor_scale or amplitude_v) begin
+  always @(running or band or vctrl or temp_c or varactor_scale or upper_scale or amplitude_v) begin
     if (!running) begin
       freq_hz = 0.0;
     end else begin
@@ -84,7 +85,7 @@ module healq_vco_model #(
         model_error($sformatf("vctrl %0.3f V outside the supply", vctrl));
       if (temp_c < healq_corner_pkg::TEMP_COLD || temp_c > healq_corner_pkg::TEMP_HOT)
         model_error($sformatf("temperature %0.1f C outside the tuning data", temp_c));
-      freq_hz = osc_hz(int'(band), vctrl, temp_c, varactor_scale)
+      freq_hz = osc_hz(int'(band), vctrl, temp_c, varactor_scale, upper_scale)
                 + AM_FM_HZ_PER_V * (amplitude_v - AMPLITUDE_V);
     end
   end

@@ -11,6 +11,7 @@ module healq_ctrl #(
   parameter logic [63:0] ICP_UA               = {8'd250, 8'd222, 8'd198, 8'd176,
                                                  8'd156, 8'd139, 8'd124, 8'd110},
   parameter logic [5:0]  ERROR_LIMIT_RESET    = 6'd12,
+  parameter logic [7:0]  SLOPE_RATIO_RESET    = 8'd62,
   parameter logic [15:0] GAIN_TARGET_RESET    = 16'd7188,
   parameter logic [15:0] AMPLITUDE_WAIT_RESET = 16'd5000
 ) (
@@ -44,6 +45,7 @@ module healq_ctrl #(
 
   localparam logic signed [WIDTH+1:0] COARSE_TARGET = (WIDTH+2)'(COARSE_CYCLES);
   localparam logic signed [WIDTH+1:0] FINE_TARGET   = (WIDTH+2)'(FINE_CYCLES);
+  localparam logic [7:0]              SLOPE_UNIT    = 8'd64;
 
   // Codes as read in the status register
   typedef enum logic [3:0] {
@@ -73,6 +75,7 @@ module healq_ctrl #(
   logic [3:0]  lane_field;
   logic [2:0]  band_override, code_override;
   logic [5:0]  error_limit;
+  logic [7:0]  slope_ratio;
   logic [15:0] gain_target;
   logic [15:0] amplitude_wait;
 
@@ -102,6 +105,10 @@ module healq_ctrl #(
   // Count differences
   logic signed [WIDTH+1:0] coarse_error, fine_error, low_error, kvco_signed;
   logic        [WIDTH:0]   fine_distance, low_distance, lock_distance;
+  logic        [WIDTH:0]   multiplier_a;
+  logic        [7:0]       multiplier_b;
+  logic        [23:0]      multiplied, weighted_below;
+  logic                    fine_wins;
   logic        [23:0]      difference;
   logic        [2:0]       sar_result, fine_pick;
   logic                    settled, amplitude_settled;
@@ -111,6 +118,7 @@ module healq_ctrl #(
 
   healq_regs #(
     .ERROR_LIMIT_RESET(ERROR_LIMIT_RESET),
+    .SLOPE_RATIO_RESET(SLOPE_RATIO_RESET),
     .GAIN_TARGET_RESET(GAIN_TARGET_RESET),
     .AMPLITUDE_WAIT_RESET(AMPLITUDE_WAIT_RESET)
   ) registers (
@@ -119,7 +127,8 @@ module healq_ctrl #(
     .enable(enable), .fixed_band(fixed_band), .fixed_code(fixed_code),
     .search_request(search_request), .lane_en(lane_field),
     .band_override(band_override), .code_override(code_override),
-    .error_limit(error_limit), .gain_target(gain_target), .amplitude_wait(amplitude_wait),
+    .error_limit(error_limit), .slope_ratio(slope_ratio), .gain_target(gain_target),
+    .amplitude_wait(amplitude_wait),
     .locked(locked), .searching(state >= SEARCH && state <= CODE), .cal_fail(cal_fail),
     .drift(drift), .band(band), .icp(icp), .state(state),
     .last_count(last_count), .kvco_count(kvco_count)
@@ -164,8 +173,24 @@ module healq_ctrl #(
                                  : $signed({2'b00, mid_count}) - $signed({2'b00, window_count});
   assign difference    = product > {8'd0, gain_target} ? product - {8'd0, gain_target}
                                                        : {8'd0, gain_target} - product;
-  assign fine_pick     = fine_distance < low_distance ? fine_low + 1'b1 : fine_low;
   assign sar_result    = coarse_error > 0 ? (band & ~(3'b001 << sar_bit)) : band;
+
+  // One multiplier serves the pump code choice and the band choice, which never overlap
+  assign multiplier_a = state == CODE ? (WIDTH+1)'(kvco_count) : fine_error < 0 ? low_distance : fine_distance;
+  assign multiplier_b = state == CODE ? ICP_UA[8*code_index +: 8] : slope_ratio;
+  assign multiplied   = 24'(multiplier_a) * 24'(multiplier_b);
+
+  // Divide each count error by the slope on its side of vmid, so that the band nearer vmid in
+  // vctrl wins. A band below the target locks above vmid. Both weights are multiplied by the
+  // two slopes, which leaves the slope below vmid (SLOPE_UNIT, a shift) on an error below the
+  // target and the slope above (slope_ratio) on an error above it. Errors of one sign share
+  // one factor, so only errors of opposite sign need the multiplier, and then on one side only.
+  assign weighted_below = 24'(fine_error < 0 ? fine_distance : low_distance) * 24'(SLOPE_UNIT);
+  assign fine_wins      = (fine_error < 0) == (low_error < 0) ? fine_distance < low_distance
+                        : fine_error < 0                      ? weighted_below < multiplied
+                                                              : multiplied < weighted_below;
+  assign fine_pick      = fine_wins ? fine_low + 1'b1 : fine_low;
+
   assign settled       = timer >= 20'(SETTLE_CYCLES - 1) && window_idle && !window_start;
 
   // amp_ctrl settles within about 1 ms of enable or of a band step, and the register counts
@@ -397,7 +422,7 @@ module healq_ctrl #(
           CODE: begin
             product_ready <= !product_ready;
             if (!product_ready) begin
-              product <= 24'(kvco_count) * 24'(ICP_UA[8*code_index +: 8]);
+              product <= multiplied;
             end else begin
               if (difference < best_difference) begin
                 best_difference <= difference;

@@ -2,6 +2,7 @@
 
 module healq_regs #(
   parameter logic [5:0]  ERROR_LIMIT_RESET    = 6'd12,
+  parameter logic [7:0]  SLOPE_RATIO_RESET    = 8'd62,
   parameter logic [15:0] GAIN_TARGET_RESET    = 16'd7188,
   parameter logic [15:0] AMPLITUDE_WAIT_RESET = 16'd5000
 ) (
@@ -21,6 +22,7 @@ module healq_regs #(
   output logic [2:0]  band_override,
   output logic [2:0]  code_override,
   output logic [5:0]  error_limit,
+  output logic [7:0]  slope_ratio,
   output logic [15:0] gain_target,
   output logic [15:0] amplitude_wait,
 
@@ -40,7 +42,7 @@ module healq_regs #(
   localparam logic [2:0] STATUS         = 3'd2;
   localparam logic [2:0] COUNT          = 3'd3;
   localparam logic [2:0] KVCO           = 3'd4;
-  localparam logic [2:0] ERROR_LIMIT    = 3'd5;
+  localparam logic [2:0] SEARCH_LIMITS  = 3'd5;
   localparam logic [2:0] GAIN_TARGET    = 3'd6;
   localparam logic [2:0] AMPLITUDE_WAIT = 3'd7;
 
@@ -55,6 +57,7 @@ module healq_regs #(
       band_override  <= 3'd4;
       code_override  <= 3'd3;
       error_limit    <= ERROR_LIMIT_RESET;
+      slope_ratio    <= SLOPE_RATIO_RESET;
       gain_target    <= GAIN_TARGET_RESET;
       amplitude_wait <= AMPLITUDE_WAIT_RESET;
     end else begin
@@ -72,7 +75,10 @@ module healq_regs #(
             band_override <= wdata[2:0];
             code_override <= wdata[6:4];
           end
-          ERROR_LIMIT:    error_limit    <= wdata[5:0];
+          SEARCH_LIMITS: begin
+            error_limit <= wdata[5:0];
+            slope_ratio <= wdata[15:8];
+          end
           GAIN_TARGET:    gain_target    <= wdata;
           AMPLITUDE_WAIT: amplitude_wait <= wdata;
           default: ;
@@ -92,7 +98,7 @@ module healq_regs #(
         STATUS:         rdata <= {state, 1'b0, icp, 1'b0, band, drift, cal_fail, searching, locked};
         COUNT:          rdata <= {2'd0, last_count};
         KVCO:           rdata <= {2'd0, kvco_count};
-        ERROR_LIMIT:    rdata <= {10'd0, error_limit};
+        SEARCH_LIMITS:  rdata <= {slope_ratio, 2'd0, error_limit};
         GAIN_TARGET:    rdata <= gain_target;
         AMPLITUDE_WAIT: rdata <= amplitude_wait;
         default:        rdata <= '0;

@@ -13,7 +13,7 @@
   ctrl.after_loss, ctrl.lost, ctrl.loss_band, ctrl.window_idle, \
   ctrl.registers.enable, ctrl.registers.fixed_band, ctrl.registers.fixed_code, \
   ctrl.registers.search_request, ctrl.registers.lane_en, ctrl.registers.band_override, \
-  ctrl.registers.code_override, ctrl.registers.error_limit, \
+  ctrl.registers.code_override, ctrl.registers.error_limit, ctrl.registers.slope_ratio, \
   ctrl.registers.gain_target, ctrl.registers.amplitude_wait, ctrl.registers.rdata, \
   ctrl.fb_counter.reset_meta, ctrl.fb_counter.reset_fb_n, ctrl.fb_counter.run_meta, \
   ctrl.fb_counter.run_sync, ctrl.fb_counter.ack, ctrl.fb_counter.count, \

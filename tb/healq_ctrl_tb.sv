@@ -14,6 +14,7 @@ module healq_ctrl_tb;
   localparam logic [3:0] FINE_COUNT = 4'd6;
   localparam logic [3:0] MID_COUNT = 4'd8;
   localparam logic [3:0] TAP_COUNT = 4'd10;
+  localparam logic [2:0] SEARCH_LIMITS = 3'd5;
   localparam logic [2:0] AMPLITUDE_WAIT = 3'd7;
   localparam logic [15:0] AMPLITUDE_WAIT_RESET = 16'd5000;
 
@@ -31,6 +32,7 @@ module healq_ctrl_tb;
   logic        rst_n = 1'b0;
   real         temp_c = ROOM_C;
   real         varactor_scale = 1.0;
+  real         upper_scale = 1.0;
   real         pump_up_scale = 1.0;
   real         amplitude_time_scale = QUICK_SCALE;
   bit          quick_amplitude = 1'b1;
@@ -79,7 +81,7 @@ module healq_ctrl_tb;
 
   healq_loop_model dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .temp_c(temp_c), .varactor_scale(varactor_scale),
-    .pump_up_scale(pump_up_scale), .amplitude_time_scale(amplitude_time_scale),
+    .upper_scale(upper_scale), .pump_up_scale(pump_up_scale), .amplitude_time_scale(amplitude_time_scale),
     .fb_stopped(fb_stopped),
     .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .clk_ref4(clk_ref4), .clk_fb4(clk_fb4), .bias_en(bias_en), .band(band), .hold(hold),
@@ -252,18 +254,47 @@ module healq_ctrl_tb;
     return 32.0 * fref_hz;
   endfunction
 
-  function automatic real band_error(input int candidate);
-    return osc_hz(candidate, vmid(), temp_c, varactor_scale) - target_hz();
+  function automatic real model_hz(input int candidate, input real v);
+    return osc_hz(candidate, v, temp_c, varactor_scale, upper_scale);
   endfunction
 
-  // A band within one fine count of the nearest also counts as nearest
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // vctrl less vmid where a band meets a target, by bisection over the supply
+  // A band that cannot reach the target gets the whole supply, more than any band that can.
+  // The function is kept out of line, because Verilator otherwise copies its loop into every call.
+  function automatic real lock_offset_at(input int candidate, input real target, input real temp,
+                                         input real scale, input real upper);
+    /* verilator no_inline_task */
+    real low, high, middle;
+    low  = 0.0;
+    high = VDD;
+    if (target < osc_hz(candidate, low, temp, scale, upper) || target > osc_hz(candidate, high, temp, scale, upper))
+      return VDD;
+    for (int step = 0; step < 40; step++) begin
+      middle = 0.5 * (low + high);
+      if (osc_hz(candidate, middle, temp, scale, upper) < target)
+        low = middle;
+      else
+        high = middle;
+    end
+    return 0.5 * (low + high) - vmid();
+  endfunction
+
+  function automatic real lock_offset(input int candidate);
+    return lock_offset_at(candidate, target_hz(), temp_c, varactor_scale, upper_scale);
+  endfunction
+
+  // A band within one fine count's worth of vctrl of the nearest in vctrl also counts as nearest
   function automatic bit nearest_band(input int candidate);
-    real own;
-    own = band_error(candidate) < 0.0 ? -band_error(candidate) : band_error(candidate);
+    real own, count_v;
+    own     = magnitude(lock_offset(candidate));
+    count_v = target_hz() / 1024.0 * 0.02
+              / (model_hz(candidate, vmid() + 0.01) - model_hz(candidate, vmid() - 0.01));
     for (int other = 0; other < 8; other++) begin
-      real distance;
-      distance = band_error(other) < 0.0 ? -band_error(other) : band_error(other);
-      if (distance < own - target_hz() / 1024.0)
+      if (magnitude(lock_offset(other)) < own - count_v)
         return 1'b0;
     end
     return 1'b1;
@@ -271,8 +302,8 @@ module healq_ctrl_tb;
 
   function automatic real expected_kvco_count(input int chosen);
     real mid, tap;
-    mid = osc_hz(chosen, vmid(), temp_c, varactor_scale);
-    tap = osc_hz(chosen, gain_tap(mid < target_hz()), temp_c, varactor_scale);
+    mid = model_hz(chosen, vmid());
+    tap = model_hz(chosen, gain_tap(mid < target_hz()));
     return (mid < target_hz() ? tap - mid : mid - tap) / target_hz() * 4096.0;
   endfunction
 
@@ -319,10 +350,11 @@ module healq_ctrl_tb;
     if (met)
       $display("  locked at %0.1f us in band %0d, code %0d, vctrl %0.3f V", now_us(), band, icp, vctrl);
     expect_that(!cal_fail, "cal_fail low");
-    expect_that(nearest_band(int'(band)), $sformatf("band %0d nearest %0.4f GHz at vmid",
-                                                    band, target_hz() / 1.0e9));
+    expect_that(nearest_band(int'(band)), $sformatf("band %0d nearest %0.4f GHz in vctrl, %0.1f mV from vmid",
+                                                    band, target_hz() / 1.0e9,
+                                                    1.0e3 * lock_offset(int'(band))));
     reg_read(3'd4, kvco);
-    expect_that(gain_side == (osc_hz(int'(band), vmid(), temp_c, varactor_scale) < target_hz()),
+    expect_that(gain_side == (model_hz(int'(band), vmid()) < target_hz()),
                 "gain tap on the lock point's side");
     expect_that(near(int'(kvco), int'(expected_kvco_count(int'(band))), 2),
                 $sformatf("Kvco count %0d within two of %0.1f", kvco, expected_kvco_count(int'(band))));
@@ -363,14 +395,14 @@ module healq_ctrl_tb;
     largest = 0.0;
     lower   = 0;
     for (int b = 0; b < 7; b++) begin
-      step     = osc_hz(b + 1, vmid(), ROOM_C, 1.0) - osc_hz(b, vmid(), ROOM_C, 1.0);
-      midpoint = 0.5 * (osc_hz(b + 1, vmid(), ROOM_C, 1.0) + osc_hz(b, vmid(), ROOM_C, 1.0));
+      step     = osc_hz(b + 1, vmid(), ROOM_C, 1.0, 1.0) - osc_hz(b, vmid(), ROOM_C, 1.0, 1.0);
+      midpoint = 0.5 * (osc_hz(b + 1, vmid(), ROOM_C, 1.0, 1.0) + osc_hz(b, vmid(), ROOM_C, 1.0, 1.0));
       if (step > largest + 1.0e3 && midpoint >= 32.0 * 243.75e6 && midpoint <= 32.0 * 256.25e6) begin
         largest = step;
         lower   = b;
       end
     end
-    fref_hz = (osc_hz(lower + 1, vmid(), ROOM_C, 1.0) + osc_hz(lower, vmid(), ROOM_C, 1.0)) / 64.0;
+    fref_hz = (osc_hz(lower + 1, vmid(), ROOM_C, 1.0, 1.0) + osc_hz(lower, vmid(), ROOM_C, 1.0, 1.0)) / 64.0;
     $display("  reference %0.4f MHz, halfway between bands %0d and %0d", fref_hz / 1.0e6, lower,
              lower + 1);
     start_loop();
@@ -445,7 +477,7 @@ module healq_ctrl_tb;
     start_loop();
     check_lock(400.0);
     first_band = int'(band);
-    slip_hz    = (osc_hz(first_band, VDD, temp_c, 1.0) + 25.0e6) / 32.0;
+    slip_hz    = (model_hz(first_band, VDD) + 25.0e6) / 32.0;
     $display("  ramping the reference to %0.4f MHz, 25 MHz past band %0d at the rail",
              slip_hz / 1.0e6, first_band);
     ramp_reference(slip_hz, 80.0);
@@ -477,7 +509,7 @@ module healq_ctrl_tb;
     first_code = int'(icp);
     falls      = lock_falls;
     searches   = search_starts;
-    drift_hz   = osc_hz(first_band, vmid() + 0.3 * VDD / 1.2, temp_c, 1.0) / 32.0;
+    drift_hz   = model_hz(first_band, vmid() + 0.3 * VDD / 1.2) / 32.0;
     ramp_reference(drift_hz, 40.0);
     wait_until(IS_DRIFT, 60.0, met);
     expect_that(met, "drift flag with vctrl past vhi");
@@ -569,6 +601,10 @@ module healq_ctrl_tb;
     start_loop();
     reg_read(3'd0, control);
     expect_that(control == 16'h00f1, $sformatf("control resets to 00f1, read %04h", control));
+    reg_read(SEARCH_LIMITS, control);
+    expect_that(control == {8'(SLOPE_RATIO), 2'b00, 6'(ERROR_LIMIT)},
+                $sformatf("search limits reset to slope ratio %0d and error limit %0d, read %04h",
+                          SLOPE_RATIO, ERROR_LIMIT, control));
     reg_write_word(3'd1, 16'h0025);
     reg_write_word(3'd0, 16'h00ff);
     wait_until(IS_LOCKED, 100.0, met);
@@ -727,7 +763,7 @@ module healq_ctrl_tb;
     ref_gap = 1'b0;
     wait_until(IS_UNLOCKED, 20.0, met);
     expect_that(met && !drift_at_loss, "loss of lock with the drift flag low");
-    fref_hz = osc_hz(first_band, VHI_TRIP + 0.05, temp_c, varactor_scale) / 32.0;
+    fref_hz = model_hz(first_band, VHI_TRIP + 0.05) / 32.0;
     $display("  lock lost at %0.1f us, reference stepped to %0.4f MHz, band %0d 50 mV past vhi", loss_us,
              fref_hz / 1.0e6, first_band);
     wait_until(IS_DRIFT, 20.0, met);
@@ -743,6 +779,32 @@ module healq_ctrl_tb;
     expect_that(search_starts == searches + 1 && delay_us >= 0.0 && delay_us < 0.5,
                 "search within 0.5 us of the drift flag");
     check_lock(400.0);
+  endtask
+
+  // Flatten the curves above vmid and program the slope ratio to match; at 32 fref 46 % of
+  // the step above the band below, that band is nearer in frequency and the band above is
+  // nearer in vctrl
+  task automatic case_band_slope();
+    int  lower;
+    real low_hz, high_hz;
+    upper_scale = 0.6;
+    temp_c      = ROOM_C;
+    lower       = 0;
+    for (int b = 0; b < 7; b++)
+      if (osc_hz(b, vmid(), ROOM_C, 1.0, 1.0) < 32.0 * 255.9e6)
+        lower = b;
+    low_hz  = osc_hz(lower, vmid(), ROOM_C, 1.0, 1.0);
+    high_hz = osc_hz(lower + 1, vmid(), ROOM_C, 1.0, 1.0);
+    fref_hz = (low_hz + 0.46 * (high_hz - low_hz)) / 32.0;
+    $display("  reference %0.4f MHz between bands %0d and %0d, %0.1f and %0.1f mV from vmid",
+             fref_hz / 1.0e6, lower, lower + 1, 1.0e3 * lock_offset(lower),
+             1.0e3 * lock_offset(lower + 1));
+    expect_that(magnitude(lock_offset(lower + 1)) < magnitude(lock_offset(lower)),
+                "the band above is nearer in vctrl");
+    start_loop();
+    reg_write_word(SEARCH_LIMITS, {8'(int'(0.6 * SLOPE_RATIO + 0.5)), 2'b00, 6'(ERROR_LIMIT)});
+    check_lock(400.0);
+    expect_that(int'(band) == lower + 1, $sformatf("band %0d, the band above", band));
   endtask
 
   // Stop a case that runs past its time
@@ -783,6 +845,7 @@ module healq_ctrl_tb;
       "disable_retry":        case_disable_retry();
       "fixed_code_search":    case_fixed_code_search();
       "drift_after_loss":     case_drift_after_loss();
+      "band_slope":           case_band_slope();
       "lock_cold_243p75": begin
         temp_c = TEMP_COLD;
         case_lock(243.75e6);
