@@ -1,5 +1,6 @@
 """Logic bench"""
 
+import json
 import os
 import resource
 import shutil
@@ -13,7 +14,7 @@ from healq.logic_log import case_result, failures, unknown_outputs
 from healq.measure import MeasureError
 from healq.model_params import write_package
 
-FIGURES = "tests/cases/model_typed.json"
+FIGURES = "models/model_typ.json"
 RTL = ["rtl/healq_sync.sv", "rtl/healq_fb_counter.sv", "rtl/healq_window.sv",
        "rtl/healq_drift.sv", "rtl/healq_regs.sv", "rtl/healq_ctrl.sv"]
 MODELS = ["models/healq_model_pkg.sv", "models/healq_vco_model.sv",
@@ -64,10 +65,19 @@ def main():
     iverilog = tool("iverilog")
     vvp = tool("vvp")
 
-    # Write the model parameters
+    # Write the model parameters, which must come from the generator's block runs
+    try:
+        with open(os.path.join(root, FIGURES)) as handle:
+            source = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise MeasureError(f"cannot read {FIGURES}: {error}") from error
+    if "generator" not in source:
+        raise MeasureError(f"{FIGURES} names no generator, so no block run made it")
     package = os.path.join(workdir, "healq_corner_pkg.sv")
-    write_package(os.path.join(root, FIGURES), package)
-    progress(f"model parameters from {FIGURES}")
+    params = write_package(os.path.join(root, FIGURES), package)
+    progress(f"model parameters from {FIGURES}, written by {source['generator']} at commit "
+             f"{str(source.get('commit', 'unknown'))[:7]}: error limit {params['error_limit']}, "
+             f"slope ratio {params['slope_ratio']}/64")
 
     # Build the Verilator bench
     # Two build jobs at most, and no host-specific code generation. Inlining is off because

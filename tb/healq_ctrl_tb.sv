@@ -469,11 +469,13 @@ module healq_ctrl_tb;
   endtask
 
   // Ramp the reference past the band's reach, so that the loop slips slowly
+  // Every band reaches about 500 MHz past vmid at the rail, so the case starts at the bottom
+  // of the reference range and its slip leaves the range.
   task automatic case_slipping();
     bit   met;
     int   first_band, loss_count;
     real  slip_hz;
-    fref_hz = 250.0e6;
+    fref_hz = 243.75e6;
     start_loop();
     check_lock(400.0);
     first_band = int'(band);
