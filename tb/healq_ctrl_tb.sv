@@ -787,8 +787,9 @@ module healq_ctrl_tb;
   // the step above the band below, that band is nearer in frequency and the band above is
   // nearer in vctrl
   task automatic case_band_slope();
-    int  lower;
-    real low_hz, high_hz;
+    int          lower;
+    logic [15:0] limits;
+    real         low_hz, high_hz;
     upper_scale = 0.6;
     temp_c      = ROOM_C;
     lower       = 0;
@@ -804,7 +805,9 @@ module healq_ctrl_tb;
     expect_that(magnitude(lock_offset(lower + 1)) < magnitude(lock_offset(lower)),
                 "the band above is nearer in vctrl");
     start_loop();
-    reg_write_word(SEARCH_LIMITS, {8'(int'(0.6 * SLOPE_RATIO + 0.5)), 2'b00, 6'(ERROR_LIMIT)});
+    reg_write_word(SEARCH_LIMITS, {8'(int'(0.6 * SLOPE_RATIO)), 2'b00, 6'(ERROR_LIMIT)});
+    reg_read(SEARCH_LIMITS, limits);
+    $display("  search limits written to %04h", limits);
     check_lock(400.0);
     expect_that(int'(band) == lower + 1, $sformatf("band %0d, the band above", band));
   endtask
