@@ -11,6 +11,7 @@ module healq_ctrl #(
   parameter logic [63:0] ICP_UA               = {8'd250, 8'd222, 8'd198, 8'd176,
                                                  8'd156, 8'd139, 8'd124, 8'd110},
   parameter logic [5:0]  ERROR_LIMIT_RESET    = 6'd12,
+  parameter logic [7:0]  SLOPE_RATIO_RESET    = 8'd62,
   parameter logic [15:0] GAIN_TARGET_RESET    = 16'd7188,
   parameter logic [15:0] AMPLITUDE_WAIT_RESET = 16'd5000
 ) (
@@ -44,6 +45,7 @@ module healq_ctrl #(
 
   localparam logic signed [WIDTH+1:0] COARSE_TARGET = (WIDTH+2)'(COARSE_CYCLES);
   localparam logic signed [WIDTH+1:0] FINE_TARGET   = (WIDTH+2)'(FINE_CYCLES);
+  localparam logic [7:0]              SLOPE_UNIT    = 8'd64;
 
   // Codes as read in the status register
   typedef enum logic [3:0] {
@@ -66,12 +68,14 @@ module healq_ctrl #(
   } state_t;
 
   state_t state;
+  logic   reset_ref_n;
 
   // Register fields
   logic        enable, fixed_band, fixed_code, search_request;
   logic [3:0]  lane_field;
   logic [2:0]  band_override, code_override;
   logic [5:0]  error_limit;
+  logic [7:0]  slope_ratio;
   logic [15:0] gain_target;
   logic [15:0] amplitude_wait;
 
@@ -94,28 +98,37 @@ module healq_ctrl #(
   logic [4:0]        window_number;
   logic              good_window;
   logic [2:0]        wide_run;
-  logic              retry, after_loss;
+  logic              retry, after_loss, lost;
   logic [2:0]        loss_band;
   logic              wide_sync;
 
   // Count differences
   logic signed [WIDTH+1:0] coarse_error, fine_error, low_error, kvco_signed;
   logic        [WIDTH:0]   fine_distance, low_distance, lock_distance;
+  logic        [WIDTH:0]   multiplier_a;
+  logic        [7:0]       multiplier_b;
+  logic        [23:0]      multiplied, weighted_below;
+  logic                    fine_wins;
   logic        [23:0]      difference;
   logic        [2:0]       sar_result, fine_pick;
   logic                    settled, amplitude_settled;
 
+  // Assert reset at once, release on clk_ref4
+  healq_sync reset_synchroniser (.clk(clk_ref4), .rst_n(rst_n), .d(1'b1), .q(reset_ref_n));
+
   healq_regs #(
     .ERROR_LIMIT_RESET(ERROR_LIMIT_RESET),
+    .SLOPE_RATIO_RESET(SLOPE_RATIO_RESET),
     .GAIN_TARGET_RESET(GAIN_TARGET_RESET),
     .AMPLITUDE_WAIT_RESET(AMPLITUDE_WAIT_RESET)
   ) registers (
-    .clk(clk_ref4), .rst_n(rst_n),
+    .clk(clk_ref4), .rst_n(reset_ref_n),
     .addr(reg_addr), .write(reg_write), .wdata(reg_wdata), .rdata(reg_rdata),
     .enable(enable), .fixed_band(fixed_band), .fixed_code(fixed_code),
     .search_request(search_request), .lane_en(lane_field),
     .band_override(band_override), .code_override(code_override),
-    .error_limit(error_limit), .gain_target(gain_target), .amplitude_wait(amplitude_wait),
+    .error_limit(error_limit), .slope_ratio(slope_ratio), .gain_target(gain_target),
+    .amplitude_wait(amplitude_wait),
     .locked(locked), .searching(state >= SEARCH && state <= CODE), .cal_fail(cal_fail),
     .drift(drift), .band(band), .icp(icp), .state(state),
     .last_count(last_count), .kvco_count(kvco_count)
@@ -126,22 +139,22 @@ module healq_ctrl #(
   );
 
   healq_window #(.WIDTH(WIDTH)) window (
-    .clk(clk_ref4), .rst_n(rst_n), .start(window_start), .length(window_length),
+    .clk(clk_ref4), .rst_n(reset_ref_n), .start(window_start), .length(window_length),
     .ack(window_ack), .fb_count(fb_count), .run(window_run), .done(window_done),
     .timed_out(window_timed_out), .count(window_count)
   );
 
   healq_drift #(.DEBOUNCE(DEBOUNCE)) drift_monitor (
-    .clk(clk_ref4), .rst_n(rst_n), .vctrl_hi(vctrl_hi), .vctrl_lo(vctrl_lo), .drift(drift)
+    .clk(clk_ref4), .rst_n(reset_ref_n), .vctrl_hi(vctrl_hi), .vctrl_lo(vctrl_lo), .drift(drift)
   );
 
-  healq_sync wide_synchroniser (.clk(clk_ref4), .rst_n(rst_n), .d(wide), .q(wide_sync));
+  healq_sync wide_synchroniser (.clk(clk_ref4), .rst_n(reset_ref_n), .d(wide), .q(wide_sync));
 
   assign lane_en = bias_en ? lane_field : 4'b0000;
 
   // Window engine is idle between its done pulse and the next start
-  always_ff @(posedge clk_ref4 or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge clk_ref4 or negedge reset_ref_n) begin
+    if (!reset_ref_n)
       window_idle <= 1'b1;
     else if (window_start)
       window_idle <= 1'b0;
@@ -160,16 +173,32 @@ module healq_ctrl #(
                                  : $signed({2'b00, mid_count}) - $signed({2'b00, window_count});
   assign difference    = product > {8'd0, gain_target} ? product - {8'd0, gain_target}
                                                        : {8'd0, gain_target} - product;
-  assign fine_pick     = fine_distance < low_distance ? fine_low + 1'b1 : fine_low;
   assign sar_result    = coarse_error > 0 ? (band & ~(3'b001 << sar_bit)) : band;
+
+  // One multiplier serves the pump code choice and the band choice, which never overlap
+  assign multiplier_a = state == CODE ? (WIDTH+1)'(kvco_count) : fine_error < 0 ? low_distance : fine_distance;
+  assign multiplier_b = state == CODE ? ICP_UA[8*code_index +: 8] : slope_ratio;
+  assign multiplied   = 24'(multiplier_a) * 24'(multiplier_b);
+
+  // Divide each count error by the slope on its side of vmid, so that the band nearer vmid in
+  // vctrl wins. A band below the target locks above vmid. Both weights are multiplied by the
+  // two slopes, which leaves the slope below vmid (SLOPE_UNIT, a shift) on an error below the
+  // target and the slope above (slope_ratio) on an error above it. Errors of one sign share
+  // one factor, so only errors of opposite sign need the multiplier, and then on one side only.
+  assign weighted_below = 24'(fine_error < 0 ? fine_distance : low_distance) * 24'(SLOPE_UNIT);
+  assign fine_wins      = (fine_error < 0) == (low_error < 0) ? fine_distance < low_distance
+                        : fine_error < 0                      ? weighted_below < multiplied
+                                                              : multiplied < weighted_below;
+  assign fine_pick      = fine_wins ? fine_low + 1'b1 : fine_low;
+
   assign settled       = timer >= 20'(SETTLE_CYCLES - 1) && window_idle && !window_start;
 
   // amp_ctrl settles within about 1 ms of enable or of a band step, and the register counts
   // 16 cycles a step so that 16 bits reach past 1 ms at 64 MHz.
   assign amplitude_settled = timer >= {amplitude_wait, 4'b0000};
 
-  always_ff @(posedge clk_ref4 or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_ref4 or negedge reset_ref_n) begin
+    if (!reset_ref_n) begin
       state           <= OFF;
       bias_en         <= 1'b0;
       band            <= 3'd4;
@@ -201,25 +230,33 @@ module healq_ctrl #(
       wide_run        <= '0;
       retry           <= 1'b0;
       after_loss      <= 1'b0;
+      lost            <= 1'b0;
       loss_band       <= 3'd0;
     end else begin
       window_start <= 1'b0;
       wide_clear   <= !cp_en;
+
+      // The bias is on in every state but OFF, even if this flop left reset late
+      bias_en <= enable;
+
       if (timer != '1)
         timer <= timer + 1'b1;
       if (window_done)
         last_count <= window_count;
 
       if (!enable) begin
-        // Power down and wait for enable
-        state    <= OFF;
-        bias_en  <= 1'b0;
-        hold     <= 1'b0;
-        gain     <= 1'b0;
-        cp_en    <= 1'b0;
-        locked   <= 1'b0;
-        cal_fail <= 1'b0;
-        band     <= 3'd4;
+        // Power down and forget every retry and loss
+        state      <= OFF;
+        hold       <= 1'b0;
+        gain       <= 1'b0;
+        cp_en      <= 1'b0;
+        locked     <= 1'b0;
+        cal_fail   <= 1'b0;
+        band       <= 3'd4;
+        retry      <= 1'b0;
+        after_loss <= 1'b0;
+        lost       <= 1'b0;
+        loss_band  <= 3'd0;
       end else if (search_request && state != OFF && state != BIAS) begin
         // Restart the search on request
         state      <= SEARCH;
@@ -229,12 +266,19 @@ module healq_ctrl #(
         cal_fail   <= 1'b0;
         retry      <= 1'b0;
         after_loss <= 1'b0;
+        lost       <= 1'b0;
+      end else if (fixed_band && band != band_override && state >= SAR_SETTLE && state <= CODE) begin
+        // Start again in the fixed band
+        state <= SEARCH;
       end else begin
+        // A fixed pump code applies in every state with the pump off
+        if (fixed_code && !cp_en)
+          icp <= code_override;
+
         case (state)
           OFF: begin
-            bias_en <= 1'b1;
-            timer   <= '0;
-            state   <= BIAS;
+            timer <= '0;
+            state <= BIAS;
           end
 
           // Wait for the bias and the amplitude loop
@@ -253,8 +297,7 @@ module healq_ctrl #(
             cp_en    <= 1'b0;
             timer    <= '0;
             sar_bit  <= 2'd2;
-            if (fixed_code)
-              icp <= code_override;
+            lost     <= 1'b0;
             if (fixed_band) begin
               band  <= band_override;
               if (fixed_code)
@@ -379,7 +422,7 @@ module healq_ctrl #(
           CODE: begin
             product_ready <= !product_ready;
             if (!product_ready) begin
-              product <= 24'(kvco_count) * 24'(ICP_UA[8*code_index +: 8]);
+              product <= multiplied;
             end else begin
               if (difference < best_difference) begin
                 best_difference <= difference;
@@ -387,31 +430,48 @@ module healq_ctrl #(
               end
               code_index <= code_index + 1'b1;
               if (code_index == 3'd7) begin
-                icp <= difference < best_difference ? code_index : best_code;
-                if ((difference < best_difference ? difference : best_difference)
-                    > {10'd0, gain_target[15:2]})
-                  state <= FAIL;
-                else
+                if (fixed_code) begin
                   state <= CLOSE;
+                end else begin
+                  icp <= difference < best_difference ? code_index : best_code;
+                  if ((difference < best_difference ? difference : best_difference)
+                      > {10'd0, gain_target[15:2]})
+                    state <= FAIL;
+                  else
+                    state <= CLOSE;
+                end
               end
             end
           end
 
           // Close the loop
+          // A search restarted during a window reaches CLOSE before that window ends, and the
+          // pump must not turn on in the cycle that loads a new fixed code, so CLOSE waits for both.
           CLOSE: begin
-            hold          <= 1'b0;
-            gain          <= 1'b0;
-            cp_en         <= 1'b1;
-            window_number <= '0;
-            good_window   <= 1'b0;
-            wide_run      <= '0;
-            timer         <= '0;
-            state         <= LOCKING;
+            if (window_idle && !(fixed_code && icp != code_override)) begin
+              hold          <= 1'b0;
+              gain          <= 1'b0;
+              cp_en         <= 1'b1;
+              window_number <= '0;
+              good_window   <= 1'b0;
+              wide_run      <= '0;
+              timer         <= '0;
+              state         <= LOCKING;
+            end
           end
 
           // Two good 256-cycle windows in a row, or a failed lock after 16
+          // A drift flag that rises after a loss of lock searches at once, as one
+          // present at the loss does.
           LOCKING: begin
-            if (window_idle && !window_start && !window_done) begin
+            if (lost && drift) begin
+              lost       <= 1'b0;
+              after_loss <= 1'b1;
+              loss_band  <= band;
+              cp_en      <= 1'b0;
+              hold       <= 1'b1;
+              state      <= SEARCH;
+            end else if (window_idle && !window_start && !window_done) begin
               wide_clear    <= 1'b1;
               window_start  <= 1'b1;
               window_length <= (WIDTH-1)'(COARSE_CYCLES);
@@ -423,6 +483,7 @@ module healq_ctrl #(
                   locked     <= 1'b1;
                   retry      <= 1'b0;
                   after_loss <= 1'b0;
+                  lost       <= 1'b0;
                   wide_run   <= '0;
                   state      <= LOCKED;
                 end
@@ -462,6 +523,7 @@ module healq_ctrl #(
                   hold       <= 1'b1;
                   state      <= SEARCH;
                 end else begin
+                  lost  <= 1'b1;
                   state <= LOCKING;
                 end
               end
