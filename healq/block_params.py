@@ -62,8 +62,8 @@ def tuning(vco, cold_c, hot_c):
     return curves
 
 
-def logic_figures(vco, model, pfdcp, vdd, corner_temp, cold_c, hot_c):
-    """The model parameter file's figures, each with its source, from the three benches' figures."""
+def logic_figures(vco, model, pfdcp, window, vdd, corner_temp, cold_c, hot_c):
+    """The model parameter file's figures, each with its source, from the four benches' figures."""
     pump = [need(pfdcp, "pfdcp", f"icp_code{code}_ua") for code in range(CODES)]
     vmid_ua = need(pfdcp, "pfdcp", "icp_vmid_ua")
     edges = [need(pfdcp, "pfdcp", f"i{side}_{end}_ua") for side in ("up", "dn") for end in ("vlo", "vhi")]
@@ -73,10 +73,10 @@ def logic_figures(vco, model, pfdcp, vdd, corner_temp, cold_c, hot_c):
     c2 = [need(model, "model", f"filter_c2_{tag}_pf") for tag in ("cold", "hot")]
     node = [need(model, "model", f"vctrl_c_{tag}_pf") for tag in ("cold", "hot")]
 
-    hi_assert = need(pfdcp, "pfdcp", "hi_assert_v")
-    lo_assert = need(pfdcp, "pfdcp", "lo_assert_v")
-    hi_release = need(pfdcp, "pfdcp", "hi_release_v")
-    lo_release = need(pfdcp, "pfdcp", "lo_release_v")
+    hi_assert = need(window, "window", "hi_assert_v")
+    lo_assert = need(window, "window", "lo_assert_v")
+    hi_release = need(window, "window", "hi_release_v")
+    lo_release = need(window, "window", "lo_release_v")
     ends = f"{cold_c:g} and {hot_c:g} C"
     return {
         "corner": "typ",
@@ -112,7 +112,7 @@ def logic_figures(vco, model, pfdcp, vdd, corner_temp, cold_c, hot_c):
                            f"down currents at vlo and vhi lie within {edge_pct:.2f} % of the current at vmid"),
             "filter": (f"pfdcp bench: filter_r_kohm at {corner_temp:g} C. model bench: filter_c1 and filter_c2 "
                        f"as the mean of {ends}, and vctrl_c less filter_c2 for the other blocks on vctrl"),
-            "comparator": "pfdcp bench: hi_assert_v, hi_release_v, lo_assert_v and lo_release_v",
+            "comparator": "window bench: hi_assert_v, hi_release_v, lo_assert_v and lo_release_v",
             "lock_sense_ps": "pfdcp bench: lock_sense_threshold_ps, the shorter of the up and dn thresholds",
             "pfd_overlap_ps": "model bench: pump_overlap_ps, up and dn overlap with aligned edges",
             "hold_ohm": "assumed on-resistance of the vctrl_ref hold and gain gates, which no bench measures",

@@ -18,7 +18,7 @@ from healq.model_params import check  # noqa: E402
 from healq.vco_char import header_temp  # noqa: E402
 
 CORNER = "typ"
-BENCHES = ("vco", "model", "pfdcp")
+BENCHES = ("vco", "model", "pfdcp", "window")
 RUNS = "build/params"
 OUT = "models/model_typ.json"
 SOURCES = ["circuits", "benches", "healq", "signoff"]
@@ -65,7 +65,8 @@ def git(*arguments):
     done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasureError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-    return done.stdout.strip()
+    # Keep leading blanks, because porcelain status lines begin with them
+    return done.stdout.rstrip("\n")
 
 
 def main():
@@ -85,7 +86,7 @@ def main():
     header = os.path.join(run_folder("vco"), "header.spice")
     vdd = header_vdd(header)
     corner_temp = header_temp(header)
-    figures = logic_figures(logs["vco"], logs["model"], logs["pfdcp"], vdd, corner_temp, COLD_C, HOT_C)
+    figures = logic_figures(logs["vco"], logs["model"], logs["pfdcp"], logs["window"], vdd, corner_temp, COLD_C, HOT_C)
 
     # Refuse a set the parameter writer would refuse
     params = check(figures)

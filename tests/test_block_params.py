@@ -6,7 +6,7 @@ from healq.block_params import logic_figures, read_figures
 from healq.measure import MeasureError
 from healq.model_params import check
 
-LOGS = {bench: f"tests/cases/params_{bench}.log" for bench in ("vco", "model", "pfdcp")}
+LOGS = {bench: f"tests/cases/params_{bench}.log" for bench in ("vco", "model", "pfdcp", "window")}
 
 
 def log_text(bench):
@@ -16,7 +16,7 @@ def log_text(bench):
 
 def figures_of(texts):
     logs = {bench: read_figures(text, bench) for bench, text in texts.items()}
-    return logic_figures(logs["vco"], logs["model"], logs["pfdcp"], 1.2, 25, -40, 125)
+    return logic_figures(logs["vco"], logs["model"], logs["pfdcp"], logs["window"], 1.2, 25, -40, 125)
 
 
 def known():
@@ -44,7 +44,7 @@ def test_garbled_or_empty_logs_raise(text):
 
 
 def test_known_logs_give_known_parameters():
-    print("known logs of the three benches")
+    print("known logs of the four benches")
     figures = known()
     assert figures["tuning_ghz"]["-40"][3] == pytest.approx([7.58, 7.83, 8.03])
     assert figures["tuning_ghz"]["125"][3] == pytest.approx([7.52, 7.77, 7.97])
@@ -76,7 +76,8 @@ def test_known_logs_give_known_parameters():
     ("model", "vctrl_c_hot_pf"),
     ("model", "pump_overlap_ps"),
     ("pfdcp", "icp_code3_ua"),
-    ("pfdcp", "lo_release_v"),
+    ("window", "lo_release_v"),
+    ("window", "hi_assert_v"),
     ("pfdcp", "lock_sense_threshold_ps"),
 ])
 def test_missing_figure_raises(bench, name):
