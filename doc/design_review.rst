@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). The second cut was reviewed from a clean-clone CI run, single-purpose audits with single-bench runs and planted mutations (V1 to V5), and its revised plan by reading and arithmetic (P6 to P10). The second cut's logic, test and CI-time findings (L1 to L7, T2 and C1) are not in this table yet, because their fixes are not built. Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model. Figures of V1 to V5 and P6 to P10 come from the CI run on commit e44fc45 unless another run is named.
+The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). The second cut was reviewed from a clean-clone CI run, single-purpose audits with single-bench runs and planted mutations (V1 to V5), and its revised plan by reading and arithmetic (P6 to P10). The second cut's logic, test and CI-time findings (L1 to L7, T2 and C1) were mended next. Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model. Figures of V1 to V5 and P6 to P10 come from the CI run on commit e44fc45 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +178,43 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Row not shown out of reach
      - The row stays pending, and the duty servo is its next attempt once the specification is built.
      - ``divider`` row quadrature, pending.
+   * - L1
+     - The clk_ref4 side left reset asynchronously, so a state register released one edge before bias_en left the sequencer in BIAS with the bias off, ending in cal_fail.
+     - Blocks start-up
+     - A two-flop reset synchroniser for the clk_ref4 side, asserted at once and released on clk_ref4, and bias_en high in every state but OFF.
+     - ``logic`` case ``reset_skew`` (bias_en's flop released one clk_ref4 edge after the state register). On the logic of commit e3100b9 it missed 10 checks and ended in cal_fail at 440.3 µs.
+   * - L2
+     - The Icarus reset test passed through X-optimism: rst_n started low with no falling edge and clk_fb4 was held, so the clk_fb4 side was never reset.
+     - logic_reset passes falsely
+     - rst_n starts high and falls while clk_fb4 runs, and the test counts unknown state bits as well as outputs.
+     - ``logic`` row logic_reset, 13 outputs and 332 state bits, the judged figure their sum. The old set-up on today's logic leaves 21 state bits unknown.
+   * - L3
+     - retry, after_loss and loss_band survived a disable and enable, so a second start reached cal_fail after one search.
+     - Degrades recovery
+     - A disable clears the retry and loss records.
+     - ``logic`` case ``disable_retry`` (cal_fail after one search on commit e3100b9).
+   * - L4
+     - Setting the fixed-code bit during a search closed the loop with the reset pump code.
+     - Wrong loop gain
+     - A fixed code or band takes effect at once with the pump off, and a fixed band set during a search restarts it in that band.
+     - ``logic`` case ``fixed_code_search`` (locked with code 3 on commit e3100b9).
+   * - L5
+     - A drift flag that rose after a loss of lock waited for the 16-window timeout before a search started.
+     - Slow recovery
+     - After a loss, the flag starts the search at once.
+     - ``logic`` cases ``drift_after_loss`` (no search within 100 µs of the flag on commit e3100b9) and ``same_band``.
+   * - L6
+     - The search picked the band nearest in frequency, although the slopes below and above vmid differ.
+     - Degrades drift margin
+     - Each fine count error is weighted by the tuning slope on its side of vmid, from a slope ratio in register 5 (reset value 62/64 from the typical block runs).
+     - ``logic`` case ``band_slope``, with the curve above vmid scaled to 0.6 and the matching ratio written (locked in band 5 at 0.679 V on commit e3100b9).
+   * - L7
+     - The logic bench's typed-in block parameters no longer matched the oscillator, and cal_fail's allowance depends on them.
+     - Logic bench judged an old design
+     - The typical parameters are generated from the vco, model, pfdcp and window benches at typical by ``scripts/model_params_typ.py`` into ``models/model_typ.json``, which names its generator, commit and runs. The bench refuses a parameter file without a generator.
+     - ``logic`` bench with the generated set, and the tests of ``healq/block_params.py``. The model's drift and cold-start runs at each corner are pending (drift rows).
+   * - T2
+     - Four of 35 planted mutations of the measurement code survived: frequency from fewer than three edges, the lock window one cycle early, a duplicate .temp line in a header, and band overlap over the first step only.
+     - Figures can pass falsely
+     - Tests that tell each mutation apart, and a case-insensitive count of .temp lines, because a second upper-case line passed the header check.
+     - The project's tests ``test_frequency_needs_three_edges``, ``test_lock_error_window_ends_at_the_last_cycle`` with ``test_settling_figures_take_the_last_ten_cycles``, ``test_header_at_temp_needs_exactly_one_line`` and ``test_overlap_takes_each_pair_over_its_own_step``, each failing under its mutation. Tests for six nearby gaps: the tone window, the pump-off edge count, a double lock point, the slope over an uneven window, a duplicate .temp in header_temp and the oscillator bench's signed largest.

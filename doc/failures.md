@@ -74,6 +74,16 @@ Each entry is a failure met in simulation, with its cause and the fix that follo
 
 **Two simulator limits shaped the RTL.** Verilator stopped with an internal error on hierarchical references to enum items, so the states have fixed codes, which the status register also shows. Icarus rejects an enum assigned from a conditional expression, so those assignments are if/else.
 
+**Register writes were lost after the reset synchroniser went in.** With its own synchroniser, the clk_ref4 domain leaves reset two edges after rst_n rises, so the testbench's first register write was lost and every case stayed in BIAS. The testbench now waits two edges before writing, and the logic guide gives that timing.
+
+**A bisection in the testbench blew up the Verilator build** to 78 MB of C++ and 4 minutes, because it was inlined into every call. It is now a pure function marked `/* verilator no_inline_task */`.
+
+**Two cases depended on the typed-in slopes.** With the measured slope (about 1000 MHz/V against the 640 typed in), `same_band` lost lock before the drift flag rose, and the check now accepts a flag that rises after the loss and starts the search. `slipping` ramped to 267.7 MHz, which no band covers, and now starts at 243.75 MHz.
+
+**The slope weighting added about 50 % to the cell count** in a generic synthesis (4055 cells against 2718), with a multiplier of its own. It shares the gain calibration's multiplier and shifts for the 1/64 side, which gives 3008 cells.
+
+**`int'()` already rounds,** so `int'(x + 0.5)` rounded twice, and `band_slope` wrote a ratio of 38 instead of 37.
+
 ## Measurement code
 
 **division_ratio hid a wrong count.** It returned the mean of the per-period counts, so a divider alternating 31 and 33 read as 32. It now raises and names the counts.
