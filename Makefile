@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents
+.PHONY: all test loop vco divider pfdcp window signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents params
 
 all: test
 
@@ -18,7 +18,7 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-loop vco divider pfdcp: $(VENV)/ready
+loop vco divider pfdcp window: $(VENV)/ready
 	signoff sim signoff/healq.toml $@ --corner $(CORNER) -j 2
 
 signoff: $(VENV)/ready
@@ -34,6 +34,10 @@ clean:
 PAIR_WIDTHS ?= 40 48 56 64
 pair-sweep:
 	HEALQ_PAIR_WIDTHS="$(PAIR_WIDTHS)" signoff sim signoff/healq.toml vco_noise --corner slow
+
+# Logic bench's typical parameters: the vco, model, pfdcp and window benches at typ, into models/model_typ.json
+params: $(VENV)/ready
+	$(PYTHON) scripts/model_params_typ.py
 
 # Logic bench: Verilator cases around the block models and the Icarus reset test
 logic:
