@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test loop vco divider pfdcp window signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents params
+.PHONY: all test loop vco divider pfdcp window signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents params osc-noise
 
 all: test
 
@@ -67,3 +67,7 @@ sideband:
 # DC current into vctrl from every terminal on it in the whole loop at the lock point, at the corner and at -40 and 125 C, outside CI
 vctrl-currents:
 	$(PYTHON) scripts/vctrl_currents.py --corner $(CORNER)
+
+# Oscillator noise table of the model bench: the vco_noise bench at every corner, into models/osc_noise.json
+osc-noise: $(VENV)/ready
+	$(PYTHON) scripts/osc_noise_table.py

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from healq import loop_meas, noise_char, vco_char  # noqa: E402
+from healq import loop_meas, osc_table, vco_char  # noqa: E402
 from healq import loop_model as model  # noqa: E402
 from healq.corner import control_window, header_at_temp, supply_of  # noqa: E402
 from healq.measure import MeasureError, crossings, read_points, read_wrdata, write_spiceinit  # noqa: E402
@@ -99,7 +99,7 @@ class Corner:
         with open(header) as handle:
             self.header_text = handle.read()
         with open(netlist) as handle:
-            text = handle.read()
+            self.netlist_text = text = handle.read()
         for name in PARENTS:
             with open(os.path.join(ROOT, name)) as handle:
                 text += handle.read()
@@ -624,19 +624,18 @@ def detector(corner):
 
 # budget
 
-def oscillator_noise(corner):
-    """The oscillator's own estimate at this corner, from its ISF run, split by offset slope.
+def oscillator_noise(corner, name):
+    """The oscillator's own estimate at this corner, split by offset slope, from the vco_noise bench's
+    runs that models/osc_noise.json holds.
 
     The upconverted flicker falls 30 dB a decade and every other source 20, all given at 1 MHz.
     """
-    result = noise_char.oscillator_noise(os.path.join(corner.workdir, "isf"), corner.header, corner.netlist,
-                                         corner.vdd, report=lambda text: say(f"isf: {text}"))
-    total = result["pn_1mhz_dbc"]
-    flicker = result["sources"]["upconverted"]
+    found = osc_table.lookup(name, corner.header_text, corner.netlist_text)
+    total, flicker = found["pn_1mhz_dbc"], found["flicker_1mhz_dbc"]
     white = model.rad2_to_dbc(model.dbc_to_rad2(total) - model.dbc_to_rad2(flicker))
     return {"pn_1mhz_dbc": total, "white_1mhz_dbc": float(white), "flicker_1mhz_dbc": flicker,
-            "hold_zero_error_v": result["hold_zero_error_v"], "temp_c": result["temp_c"],
-            "cpu_s": result.get("cpu_s", float("nan"))}
+            "hold_zero_error_v": found["hold_zero_error_v"], "temp_c": found["temp_c"],
+            "run": found["run"], "commit": found["commit"]}
 
 
 def main():
@@ -676,11 +675,12 @@ def main():
 
     say(f"pump, filter, divider and detector runs took {cpu_seconds():.0f} s of CPU")
 
-    # oscillator noise, then tuning
-    before = cpu_seconds()
-    osc = oscillator_noise(corner)
+    # oscillator noise from the vco_noise bench's table, then tuning
+    osc = oscillator_noise(corner, name)
     say(f"oscillator estimate at the corner: {osc['pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz, "
-        f"{osc['flicker_1mhz_dbc']:.1f} of it upconverted flicker, {cpu_seconds() - before:.0f} s of CPU")
+        f"{osc['flicker_1mhz_dbc']:.1f} of it upconverted flicker, from models/osc_noise.json "
+        f"({osc['run']}, commit {osc['commit'][:7]}), whose fingerprint matches this corner's header, "
+        "oscillator circuits and estimate code")
     before = cpu_seconds()
     middles, cases = oscillator(corner, osc)
     say(f"tuning runs took {cpu_seconds() - before:.0f} s of CPU")
