@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). The second cut was reviewed from a clean-clone CI run, single-purpose audits with single-bench runs and planted mutations (V1 to V5), and its revised plan by reading and arithmetic (P6 to P10). The second cut's logic, test and CI-time findings (L1 to L7, T2 and C1) were mended next. Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model. Figures of V1 to V5 and P6 to P10 come from the CI run on commit e44fc45 unless another run is named.
+The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). The second cut was reviewed from a clean-clone CI run, single-purpose audits with single-bench runs and planted mutations (V1 to V5), and its revised plan by reading and arithmetic (P6 to P10). The second cut's logic, test and CI-time findings (L1 to L7, T2 and C1) were mended next. Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model. Figures of V1 to V5 and P6 to P10 come from the CI run on commit e44fc45, and those of L1 to L7, T2 and C1 from the CI run on commit a7822bf, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -218,3 +218,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Figures can pass falsely
      - Tests that tell each mutation apart, and a case-insensitive count of .temp lines, because a second upper-case line passed the header check.
      - The project's tests ``test_frequency_needs_three_edges``, ``test_lock_error_window_ends_at_the_last_cycle`` with ``test_settling_figures_take_the_last_ten_cycles``, ``test_header_at_temp_needs_exactly_one_line`` and ``test_overlap_takes_each_pair_over_its_own_step``, each failing under its mutation. Tests for six nearby gaps: the tone window, the pump-off edge count, a double lock point, the slope over an uneven window, a duplicate .temp in header_temp and the oscillator bench's signed largest.
+   * - C1
+     - A clean-clone ``.ci/run`` took about 27 to 34 minutes and 8,231 to 10,073 s of CPU, against 30 minutes and 9,000 s, leaving no room for the layout and the logic flow. The loop bench took 45 % of the CPU, and the model bench ran six times because its fault reran the whole bench.
+     - Blocks CI
+     - The model bench takes the oscillator's noise estimate from a table of vco_noise runs that a committed script writes, guarded by a fingerprint of the header, the oscillator's subcircuits and the estimate's code, because the locked limits name jitter, bandwidth and phase margin all on the model bench. The window comparator has its own short bench for its fault. The divider runs start at the amplitude loop's rest guess, the pump servo starts at its measured gain, the settling run lasts 0.5 µs, the whole loop has three rest cycles before its fork and the doublet runs stop 12 ns after the step.
+     - ``.ci/run`` in a fresh clone on commit a7822bf on an idle eight-core machine: 17 minutes 11 s and 5,636 s of CPU (target 24 minutes and 7,500 s), each bench in the simulation-time note in ``doc/``. The run on commit a111a52 without the noise table took 26 minutes 34 s and 7,753 s.

@@ -17,7 +17,7 @@ bias_gen: vdd/4 across an rppd, cascoded mirrors to every block
 
 ## Results
 
-This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.1 kHz), so amp_ctrl's own noise stays off the tail at 1 MHz, the varactor gates are biased from a filtered replica, and the pump's matching amplifier no longer follows each pulse on vctrl. healq_ctrl calibrates the band and the loop gain around real-number models of the blocks and waits for the amplitude loop where it matters. Nothing is drawn yet, so every transistor figure comes from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit e44fc45 (`signoff run -j 6 signoff/healq.toml`), and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
+This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.1 kHz), so amp_ctrl's own noise stays off the tail at 1 MHz, the varactor gates are biased from a filtered replica, and the pump's matching amplifier no longer follows each pulse on vctrl. healq_ctrl calibrates the band and the loop gain around real-number models of the blocks, whose typical parameters are generated from block runs, and waits for the amplitude loop where it matters. Nothing is drawn yet, so every transistor figure comes from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit a7822bf (`signoff run -j 6 signoff/healq.toml`), and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
 
 | Row (limit) | typ | slow | fast | Bench, source |
 |---|---|---|---|---|
@@ -44,25 +44,25 @@ This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.1 kHz), so
 | spur_mismatch (≤ -42 dBc, 10 samples) | -66.2 dBc | | | pfdcp, schematic, worst sample |
 | icpr_spread, own (±8 %) | -1.3 % | -7.7 % | +7.5 % | pfdcp, schematic, worst code at -40, 25 and 125 °C |
 | code_step_min and max, own (8 to 16 %) | 10.1 to 14.4 % | 10.1 to 14.2 % | 10.1 to 14.4 % | pfdcp, schematic |
-| window_trip_hi and lo, own (±10 mV) | -1.9, +2.1 mV | -4.4, +5.6 mV | -0.2, +1.0 mV | pfdcp, schematic |
-| window_hysteresis_hi and lo, own (10 to 30 mV) | 17.8, 24.9 mV | 19.8, 24.1 mV | 16.5, 23.4 mV | pfdcp, schematic |
+| window_trip_hi and lo, own (±10 mV) | -1.9, +2.1 mV | -4.4, +5.6 mV | -0.2, +1.0 mV | window, schematic |
+| window_hysteresis_hi and lo, own (10 to 30 mV) | 17.8, 24.9 mV | 19.8, 24.1 mV | 16.5, 23.4 mV | window, schematic |
 | lock_sense_margin, own (≥ 100 ps) | 173.8 ps | 248.4 ps | 135.5 ps | pfdcp, schematic, at code 0 |
 | quadrature (±2°, 3σ of 20 samples) | -6.6 to 5.5° | -11.0 to 10.4° | -5.7 to 5.6° | divider, schematic, not met |
 | divider_count, own (32) | 32 | 32 | 32 | divider, schematic |
 | power (≤ 50 mW, typical) | 48.2 mW | | | loop, whole transistor loop with the lanes loaded by the lane loads' input capacitance |
-| lock_typ and lock (≤ 50 ps) | 0.65 ps | 1.59 ps | 0.02 ps | loop, settling run with the vctrl load |
+| lock_typ and lock (≤ 50 ps) | 1.19 ps | 2.09 ps | 1.82 ps | loop, settling run with the vctrl load |
 | lock_flags, own (0) | 0 | 0 | 0 | loop, settling run |
-| model_agreement (≤ 20 %) | 2.5 % | 3.8 % | 2.7 % | loop, settling run against the model |
+| model_agreement (≤ 20 %) | 2.5 % | 3.9 % | 2.7 % | loop, settling run against the model |
 | lock_count (0 cycles) | 0 | 0 | 0 | loop, whole transistor loop |
 | lock_sign (1) | 1 | 1 | 1 | loop, whole transistor loop |
-| lock_frequency, own (±100 ppm) | +24.4 ppm | +25.8 ppm | +20.3 ppm | loop, whole transistor loop, pump off |
-| lock_step, own (±30 %) | -19.2 % | -18.0 % | -15.5 % | loop, whole transistor loop |
-| lock_charge, own (±30 %) | +12.2 % | +9.6 % | +9.0 % | loop, whole transistor loop |
-| logic_bench (0 failures) | 0 | | | logic, RTL with block models |
-| logic_reset (0 unknown outputs) | 0 | | | logic, RTL in Icarus |
+| lock_frequency, own (±100 ppm) | +24.4 ppm | +25.2 ppm | +20.4 ppm | loop, whole transistor loop, pump off |
+| lock_step, own (±30 %) | -20.0 % | -18.4 % | -15.8 % | loop, whole transistor loop |
+| lock_charge, own (±30 %) | +11.6 % | +9.0 % | +8.7 % | loop, whole transistor loop |
+| logic_bench (0 failures) | 0 | | | logic, RTL with block models, 23 cases |
+| logic_reset (0 unknown outputs) | 0 | | | logic, RTL in Icarus, 13 outputs and 332 state bits |
 | drift rows, logic_routed, logic slack | | | | not built |
 
-The model rows take the pump code that the gain calibration picks, and the spur takes the larger Kvco at vmid of bands 0 and 7. The three planted faults (window_cross_gate, filter_resistor_half and window_close_timeout) are caught in the same run. With the filter resistor halved the phase margin falls to 45.3, 48.6 and 41.6° (typical, slow, fast).
+The model rows take the pump code that the gain calibration picks, and the oscillator's noise estimate from `models/osc_noise.json`, which `make osc-noise` writes from the vco_noise bench at every corner and which the model bench refuses when the oscillator's circuits, the corner header or the estimate's code have changed since. The spur takes the larger Kvco at vmid of bands 0 and 7. The three planted faults (window_cross_gate, filter_resistor_half and window_close_timeout) are caught in the same run. With the filter resistor halved the phase margin falls to 45.3, 48.6 and 41.6° (typical, slow, fast).
 
 ## Tools
 
@@ -82,18 +82,18 @@ Run the tests:
 make test
 ```
 
-`make vco`, `make divider`, `make pfdcp`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair. `make sideband` injects a 3 mV tone at 10 MHz on the tail gate (or, with `SIDEBAND_NODE=gate`, on the varactor gate bias) and compares the measured FM sideband with the estimate for that node, and fails beyond 3 dB. `make vctrl-currents` places an ammeter on every terminal of vctrl in the whole loop at the lock point, at the corner and at -40 and 125 °C, prints each DC current with the pump disabled and idle and the total in lock with the running oscillator's conducted current, and fails above 0.4 µA. Neither runs in CI. `make signoff` runs every bench at every corner and judges each row, which took 27 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
+`make vco`, `make divider`, `make pfdcp`, `make window`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair. `make sideband` injects a 3 mV tone at 10 MHz on the tail gate (or, with `SIDEBAND_NODE=gate`, on the varactor gate bias) and compares the measured FM sideband with the estimate for that node, and fails beyond 3 dB. `make vctrl-currents` places an ammeter on every terminal of vctrl in the whole loop at the lock point, at the corner and at -40 and 125 °C, prints each DC current with the pump disabled and idle and the total in lock with the running oscillator's conducted current, and fails above 0.4 µA. Neither runs in CI. `make params` reruns the vco, model, pfdcp and window benches at typical and writes the logic bench's parameters (`models/model_typ.json`), and `make osc-noise` writes the model bench's oscillator noise table. Both files name their generator, commit and runs. `make signoff` runs every bench at every corner and judges each row, which took 17 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
 
 ## The loop bench
 
 The loop bench first measures the oscillator at the corner with amp_ctrl settled, finds the band nearest 32·fref at vmid, and fits a quadratic tuning curve whose local slope at the lock point is the Kvco that the bench reports. It then steps vctrl by 20 mV in the oscillator bench deck, with the varactor gates preset, and fits the varactor bias network's doublet and the step's own gain (about 10 % below the tuning slope at typical and fast, because amp_ctrl does not settle again within the loop's time constants). The settling run's oscillator, the linear model and the expected step take that gain and doublet. It also measures the pump current of the code in use, fits R, C1 and C2 to an AC admittance of vctrl, and carries the oscillator's DC current into vctrl from the tuning run nearest the lock point.
 
-Two runs follow, because the whole transistor loop runs at about 7 s of CPU per simulated nanosecond.
+Two runs follow, because the whole transistor loop runs at about 6 s of CPU per simulated nanosecond.
 
-1. The settling run has a behavioural oscillator and feedback divider fitted to the measured tuning curve, with ref_rx, pfd, cp, loop_filter, vctrl_ref, window_cmp, lock_sense and bias_gen as transistors. It starts with the feedback edge about 240 ps late at the detector and runs 1 µs. lock_error_ps is the largest detector phase error over the last ten reference cycles, settle_flags counts hi, lo and wide over those cycles, and model_error_pct is the largest difference between the detector phase error and the linear model's response (`healq/loop_model.py`) over the microsecond, as a share of the initial error.
-2. The whole-loop runs have every block as transistors. Each of the eight lane buffers drives the capacitance that a lane load (receiver pair and wire) shows at 4 GHz, which the bench measures at the corner with an AC run (62.8 fF a side at typical, 60.1 at slow and 65.3 at fast). The receivers themselves run in the divider bench. Up to three runs with the pump off step vctrl by the step's gain until the oscillator is within 60 ppm of 32·fref (free_run_ppm), starting from the whole loop's offset at the corner as a first guess. Two runs with the pump on from the operating point follow, so that its servo and dump buffer start settled. They hold vctrl at the preset through 10 Ω until a nanosecond before the first reference edge, as the pump-off runs do throughout, so that the feedback divider leaves reset as it did in the pump-off run whose edges place the reference, and the bench fails if the first detector lag exceeds 30 ps. Both have five cycles at rest, and in one the reference then steps 100 ps ahead for ten cycles. They are one transient up to the quiet half-cycle before the step, where `healq/spice_fork.py` forks the ngspice shared library in memory and the stepped branch switches its reference source, so the shared start is simulated once. The difference of the two cancels the start-up drift, and it gives step_error_pct (the fall of the lag in each cycle against the expected step through the doublet, with the feedback divider's latency measured from the oscillator's phase in both runs) and charge_error_pct (the change of vctrl against the pump's charge). count_error counts oscillator cycles in each feedback period, correction_sign is 1 when the lag shrinks, and power_mw is the mean supply power over the ten stepped cycles.
+1. The settling run has a behavioural oscillator and feedback divider fitted to the measured tuning curve, with ref_rx, pfd, cp, loop_filter, vctrl_ref, window_cmp, lock_sense and bias_gen as transistors. It starts with the feedback edge about 240 ps late at the detector and runs 0.5 µs. lock_error_ps is the largest detector phase error over the last ten reference cycles, settle_flags counts hi, lo and wide over those cycles, and model_error_pct is the largest difference between the detector phase error and the linear model's response (`healq/loop_model.py`) over the half microsecond, as a share of the initial error.
+2. The whole-loop runs have every block as transistors. Each of the eight lane buffers drives the capacitance that a lane load (receiver pair and wire) shows at 4 GHz, which the bench measures at the corner with an AC run (62.8 fF a side at typical, 60.1 at slow and 65.3 at fast). The receivers themselves run in the divider bench. Up to three runs with the pump off step vctrl by the step's gain until the oscillator is within 60 ppm of 32·fref (free_run_ppm), starting from the whole loop's offset at the corner as a first guess. Two runs with the pump on from the operating point follow, so that its servo and dump buffer start settled. They hold vctrl at the preset through 10 Ω until a nanosecond before the first reference edge, as the pump-off runs do throughout, so that the feedback divider leaves reset as it did in the pump-off run whose edges place the reference, and the bench fails if the first detector lag exceeds 30 ps. Both have three cycles at rest, and in one the reference then steps 100 ps ahead for ten cycles. They are one transient up to the quiet half-cycle before the step, where `healq/spice_fork.py` forks the ngspice shared library in memory and the stepped branch switches its reference source, so the shared start is simulated once. The difference of the two cancels the start-up drift, and it gives step_error_pct (the fall of the lag in each cycle against the expected step through the doublet, with the feedback divider's latency measured from the oscillator's phase in both runs) and charge_error_pct (the change of vctrl against the pump's charge). count_error counts oscillator cycles in each feedback period, correction_sign is 1 when the lag shrinks, and power_mw is the mean supply power over the ten stepped cycles.
 
-`doc/simulation_time.md` gives the CPU time of each part and of every bench.
+`doc/simulation_time.md` gives the CPU time of each part and of every bench. The last `.ci/run` in a fresh clone took 17 minutes 11 s and 5,636 s of CPU against 30 minutes and 9,000 s.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -129,7 +129,7 @@ Each ibias or itail input takes a current from bias_gen (or, for vco_core, from 
 
 ## Logic
 
-healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it enables the bias, searches the band by successive approximation over 256-cycle windows, compares the two nearest bands over 1024-cycle windows, measures Kvco between vmid and the gain tap on the lock point's side, picks the pump code, closes the loop and supervises lock and drift. `doc/healq_ctrl.md` gives its ports, registers, sequence and times, and the block models of the logic bench.
+healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it enables the bias, searches the band by successive approximation over 256-cycle windows, compares the two nearest bands over 1024-cycle windows, measures Kvco between vmid and the gain tap on the lock point's side, picks the pump code, closes the loop and supervises lock and drift. The clk_ref4 side leaves reset through its own synchroniser, and the choice between the two fine bands weighs each count error by the tuning slope on its side of vmid. `doc/healq_ctrl.md` gives its ports, registers, sequence and times, and the block models of the logic bench.
 
 ## Open items
 
@@ -142,7 +142,6 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 - The feedback edge reaches the detector in 50 ps against 23 ps for the reference, which leaves a static phase offset of about 21 ps at the detector inputs. It loads no node, and a buffer on fb is not in the circuits yet.
 - On the second cut the vco bench read the settled amplitude up to 5 % high at slow, because it finds amp_ctrl's rest point in short runs. This has not been rechecked with the slow amplitude loop, so tank_amplitude at slow (0.746 V) may be closer to its 0.72 V limit than it shows.
 - The model bench takes the settled tuning slope as Kvco, about 10 % above the gain with which the oscillator answers inside the loop at typical and fast.
-- CI runs within its budget, 26 minutes 17 s and 8,943 s of CPU in the last run against 30 minutes and 9,000 s, with under 1 % to spare on CPU (`doc/simulation_time.md`). The CI-room work of the second cut's review (C1) is not done yet.
 
 `doc/failures.md` notes each design failure met so far, with its cause and fix, and `doc/design_review.rst` maps each finding of the plan's reviews to the run that covers it.
 

@@ -281,4 +281,6 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **CI ran over its budget of 30 minutes and 9,000 s of CPU.** The second cut's `.ci/run` took 78 minutes and 20,941 s on a shared machine. The first round of cuts (shorter amp_ctrl searches and settling, fewer kicks) brought it to 37 minutes and 11,225 s, but the model bench then stopped at fast on a gain count that the calibration rejected (see Loop model). The second round (better first guesses, swept pump decks, one process for the bias points, a 100 ps settling step, a 60 ppm pump-off search) gave 33 minutes 45 s and 10,806 s in a fresh clone on commit 758ad5b. The loop bench alone takes 4,880 s, and the model bench runs six times because its fault reruns phase_margin at every corner. After the review mends (one amp_ctrl tracker whose points start from the rest point that the run before points to, and the bias points in one process for both noise benches) the run on commit 976fd62 took 29 minutes 6 s and 9,238 s, within the wall-time budget and 2.6 % over the CPU budget. The loop bench then took 4,163 s. The third round ran the oscillator transients on bias_gen's output currents as sources, which halved the vco bench, forked the stepped and unstepped whole-loop runs in memory after their shared start, loaded the loop's lanes with the lane loads' input capacitance, and left the 250 MHz dividers out of the quadrature samples. Settling-run shortcuts were tried and dropped, because a looser step control (trtol 2) moved the detector lags by up to 4.8 ps and model agreement from 11.5 to 13.1 %, and a 2.5 ps step in the ISF run moved the varactor gate sensitivity from -431 to -291 MHz/V. The run on commit 60616f6 took 26 minutes 51 s and 8,231 s, within both budgets.
 
+**The first cuts for the layout's room missed the review's target.** With the window bench, the shorter settling and doublet runs, three rest cycles and the leaner divider and pump benches, the run on commit a111a52 took 26 minutes 34 s and 7,753 s against 24 minutes and 7,500 s. The fault on phase_margin still reran the model bench's own oscillator noise estimate, so the faults took 464 s, and the three loop benches started last and ran side by side at 8.4 s of CPU per simulated nanosecond against 6.5 s alone. The model bench now takes the estimate from a fingerprinted table of vco_noise runs, and the run on commit a7822bf took 17 minutes 11 s and 5,636 s.
+
 **A noise-estimate cut moved the upconverted flicker by 17 dB.** Before the fourth round, the ISF kick run at the 2.5 ps step of the other oscillator runs was tried in place of 1 ps. It saved 50 s of the vco_noise bench's 128 s and moved the total at 1 MHz by only 0.03 dB, but the upconverted flicker rose from -153.1 to -136.5 dBc/Hz, because the ISF's average, which sets the upconversion, is a small difference of large phase steps and follows the integration error (vco_noise bench at typical, commit e3100b9). The kicks stay at 1 ps.
