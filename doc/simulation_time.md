@@ -14,6 +14,8 @@ Every ngspice run has one thread. The CPU time below is that of each bench's own
 
 The budget is 30 minutes and 9,000 s (2.5 CPU-hours), so that a two-core machine finishes within 120 minutes, and the second cut's review asks for at most 24 minutes and 7,500 s before the oscillator layout and the logic flow are added (C1). The run used 57 % of the wall time and 63 % of the CPU time of the budget, and 72 % and 75 % of the review's target. The CPU time of the same bench code moves by up to 30 % with the machine's load, because the benches then share caches and memory: the whole loop ran at 5.6 to 5.8 s of CPU per simulated nanosecond in this run and at 7.6 to 8.4 s in the run on commit a111a52, where all three loop benches and their nine simulator processes ran at once at the end.
 
+A second run of `.ci/run` in a fresh clone on commit 83a3e04, which differs from a7822bf in docs alone, took 23 minutes 35 s and 7,604 s of CPU (7,549 s user, 56 s system) on the same machine with no other work running. Its spec group took 1,094 s and its faults 295 s, the loop bench 3,640 s (7.1 to 7.4 s per simulated nanosecond of the whole loop), the divider bench 1,184 s and the pump bench 672 s. The same code thus took 35 % more CPU and 37 % more wall time from one run to the next, which points at the host rather than the project. That run met the review's 24 minutes but was 1.4 % over its 7,500 s, and both runs met the budget of 30 minutes and 9,000 s.
+
 ## Benches
 
 | Bench | typ | slow | fast | Runs in CI | CPU in CI |
