@@ -3,12 +3,12 @@
 
 import os
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from healq.corner import control_window, header_vdd
+from healq.divider_char import run_ngspice
 from healq.measure import MeasureError, read_wrdata, write_spiceinit
 from healq.pump_char import hysteresis_v, trip_points
 
@@ -16,7 +16,6 @@ DECK = "benches/window.spice"
 SPAN_V = 0.04
 RAMP_S = 4e-6
 STEP_S = 5e-9
-TIMEOUT_S = 600
 VECTORS = ["v(vctrl)", "v(hi)", "v(lo)", "v(vlo)", "v(vhi)"]
 
 
@@ -45,15 +44,7 @@ quit
 def run(workdir, text):
     with open(os.path.join(workdir, "window.spice"), "w") as handle:
         handle.write(text)
-    with open(os.path.join(workdir, "window.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "window.spice"], cwd=workdir, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    with open(os.path.join(workdir, "window.log")) as handle:
-        for line in handle:
-            if line.lower().startswith("error"):
-                raise MeasureError(f"window run: {line.strip()}")
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice failed on the window run (exit {done.returncode})")
+    run_ngspice(workdir, "window.spice")
 
 
 def trips(wave, vdd):
@@ -109,6 +100,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, subprocess.TimeoutExpired, OSError) as error:
+    except (MeasureError, OSError) as error:
         print(f"window bench failed: {error}".replace("=", ":"), file=sys.stderr, flush=True)
         sys.exit(1)

@@ -15,6 +15,7 @@ from healq.block_params import logic_figures, read_figures  # noqa: E402
 from healq.corner import header_vdd  # noqa: E402
 from healq.measure import MeasureError  # noqa: E402
 from healq.model_params import check  # noqa: E402
+from healq.provenance import git, local_changes  # noqa: E402
 from healq.vco_char import header_temp  # noqa: E402
 
 CORNER = "typ"
@@ -61,12 +62,6 @@ def read_log(bench):
     return figures
 
 
-def git(*arguments):
-    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise MeasureError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-    # Keep leading blanks, because porcelain status lines begin with them
-    return done.stdout.rstrip("\n")
 
 
 def main():
@@ -93,13 +88,13 @@ def main():
     print(f"error limit {params['error_limit']} counts, slope ratio {params['slope_ratio']}/64, "
           f"gain target {params['gain_target']}", flush=True)
 
-    changed = git("status", "--porcelain", "--", *SOURCES).splitlines()
+    changed = local_changes(ROOT, SOURCES)
     header_text = {
         "generator": "scripts/model_params_typ.py",
         "about": ("Generated from block runs at typ by scripts/model_params_typ.py. Do not edit it by hand; "
                   "run the script again after a change to a block."),
-        "commit": git("rev-parse", "HEAD"),
-        "local_changes": [line[3:] for line in changed],
+        "commit": git(ROOT, "rev-parse", "HEAD"),
+        "local_changes": changed,
         "runs": [" ".join(command_for(bench)) for bench in BENCHES],
     }
     if options.no_run:

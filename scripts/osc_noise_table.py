@@ -16,6 +16,7 @@ sys.path.insert(0, ROOT)
 
 from healq.measure import MeasureError  # noqa: E402
 from healq.osc_table import CODE, GENERATOR, TABLE, entry, fingerprint  # noqa: E402
+from healq.provenance import git, local_changes  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
 RUNS = "build/osc_noise"
@@ -57,11 +58,6 @@ def read_run(corner):
     return values
 
 
-def git(*arguments):
-    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise MeasureError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-    return done.stdout.rstrip("\n")
 
 
 def main():
@@ -83,8 +79,8 @@ def main():
                   "entry holds a fingerprint of the corner header, the oscillator's subcircuits and the "
                   "estimate's code, and the model bench refuses an entry whose fingerprint differs. Do not "
                   "edit it by hand."),
-        "commit": git("rev-parse", "HEAD"),
-        "local_changes": [line[3:] for line in git("status", "--porcelain", "--", *sources).splitlines()],
+        "commit": git(ROOT, "rev-parse", "HEAD"),
+        "local_changes": local_changes(ROOT, sources),
         "corners": corners,
     }
     if options.no_run:
