@@ -30,7 +30,6 @@ SETTLE_PERIODS = 0.5
 MEASURE_PERIODS = 1
 TAIL_PERIODS = 0.1
 MAX_STEP_S = 5e-12
-FORCE_OHM = 10
 KVCO_STEP_V = 0.025
 SERVO_RUNS = 5
 # Over the first measured period the mean charge at code 4 moved 1.04, 1.07 and 1.10 times the static
@@ -56,6 +55,10 @@ OFFSET_CODE = 0
 LEVELS = ("vlo", "vmid", "vhi")
 STATES = ("up", "dn")
 BLOCKS = ("bias_gen", "ref_rx", "pfd", "cp", "vctrl_ref", "lock_sense", "window_cmp")
+DECKS = os.path.dirname(os.path.abspath(__file__))
+SERVO_DECK = os.path.join(DECKS, "pfdcp_servo.spice")
+STATIC_DECK = os.path.join(DECKS, "pfdcp_static.spice")
+SENSE_DECK = os.path.join(DECKS, "pfdcp_sense.spice")
 
 # lock_sense threshold, bisected on the source pulse width to 1.6 ps
 SENSE_LOW_S = 150e-12
@@ -71,102 +74,38 @@ SENSE_STEP_S = 10e-12
 SENSE_RESOLUTION_S = 3e-12
 SENSE_BUFFER_SPREAD_S = 100e-12
 
-# bias_gen outputs other than icp end in diodes like their consumers' own
-OTHER_BIAS = ("ivco ivbuf iq1 iq2 iqd1 iqd2 id1 id2 idm1 idm2 il0 il1 il2 il3 il4 il5 il6 il7 ic2c").split()
-
 
 def progress(text):
     print(text.replace("=", ":"), flush=True)
 
 
-def fixed_code(code):
-    return "\n".join(f"Vicp{k} icp{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(code_bits(code)))
-
-
-def common(header, netlist, code_sources=None):
-    if code_sources is None:
-        code_sources = fixed_code(DEFAULT_CODE)
-    loads = "\n".join(f"XMload_{name} b_{name} b_{name} 0 0 sg13_lv_nmos w=4u l=1u ng=2"
-                      for name in OTHER_BIAS)
-    outputs = " ".join(f"b_{name}" for name in OTHER_BIAS)
-    return f"""
+def wrapper(title, header, netlist, params, deck, control):
+    values = " ".join(f"{name}={value}" for name, value in params.items())
+    return f"""{title}
 .include {header}
 .include {netlist}
-
-* block supplies, each through its own sense source
-Vsup vdd 0 {{vdd}}
-Vbias_gen vdd s_bias_gen 0
-Vref_rx vdd s_ref_rx 0
-Vpfd vdd s_pfd 0
-Vcp vdd s_cp 0
-Vvctrl_ref vdd s_vctrl_ref 0
-Vlock_sense vdd s_lock_sense 0
-Vwindow_cmp vdd s_window_cmp 0
-
-* bias
-Xbias s_bias_gen {outputs} ibias_cp ibias_cmp s_bias_gen 0 bias_gen
-{loads}
-
-* pump code
-{code_sources}
-"""
-
-
-def transient_deck(header, netlist, vdd, delay, data, code=DEFAULT_CODE, load=0.0):
-    stop = FIRST_EDGE_S + (SETTLE_PERIODS + MEASURE_PERIODS + TAIL_PERIODS) * PERIOD_S
-    high = PERIOD_S / 2 - EDGE_S
-    # Sense sources carry supply current into their plus node, so flip the sign for mean_power_w.
-    supply_vectors = "\n".join(f"let i{block} = -i(v{block})" for block in BLOCKS)
-    return f"""pfdcp transient, code {code}, fb delay {delay * 1e12:.4f} ps, load {load * 1e6:.4f} uA
-{common(header, netlist, fixed_code(code))}
-* Place the pump and filter in the static deck's order, so that both decks draw the same mismatch for them.
-Xcp up upb dn dnb pump_out s_cp icp0 icp1 icp2 ibias_cp s_cp 0 cp
-Vpump pump_out vctrl 0
-Xfilter vctrl 0 loop_filter
-
-* oscillator's dc current into vctrl, measured in the Kvco runs
-Iosc 0 vctrl {load:.6e}
-
-* reference and feedback sources behind 50 ohm
-Vref ref_src 0 PULSE(0 {vdd} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {high} {PERIOD_S})
-Rref ref_src ref_in 50
-Xrx_ref ref_in ref s_ref_rx 0 ref_rx
-Vfb fb_src 0 PULSE(0 {vdd} {FIRST_EDGE_S + delay} {EDGE_S} {EDGE_S} {high} {PERIOD_S})
-Rfb fb_src fb_in 50
-Xrx_fb fb_in fb s_fb 0 ref_rx
-Vfb_supply vdd s_fb 0
-
-* detector, references with hold and gain low
-Xpfd ref fb up upb dn dnb s_pfd 0 pfd
-Xref vctrl 0 s_vctrl_ref 0 s_vctrl_ref 0 vmid vlo vhi s_vctrl_ref 0 vctrl_ref
-
-* next stages on up, dn and vctrl
-Xsense up dn 0 wide s_lock_sense 0 lock_sense
-Xwindow vctrl vlo vhi hi lo ibias_cmp s_window_cmp 0 window_cmp
-.ic v(vctrl)={vdd / 2} v(xfilter.nz)={vdd / 2}
-
-* Use KLU for this deck, because Sparse 1.3 returns NaN on its operating point for some mismatch draws.
-.options klu
+.param {values}
+.include {deck}
 
 .control
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop} 0 {MAX_STEP_S}
-let ipump = i(vpump)
-{supply_vectors}
-wrdata {data} ipump v(vctrl) v(up) v(dn) {" ".join("i" + block for block in BLOCKS)}
+{control}
 .endc
 .end
 """
 
 
-def swept_code(vdd):
-    """Code bits as tables over one code source, for dc sweeps across the codes."""
-    lines = [f"Vcode code 0 {DEFAULT_CODE}"]
-    for bit in range(3):
-        table = ", ".join(f"{code}, {code_bits(code)[bit] * vdd:g}" for code in range(len(CODES)))
-        lines.append(f"Bicp{bit} icp{bit} 0 V = pwl(v(code), {table})")
-    return "\n".join(lines)
+def transient_deck(header, netlist, delay, data, code=DEFAULT_CODE, load=0.0):
+    stop = FIRST_EDGE_S + (SETTLE_PERIODS + MEASURE_PERIODS + TAIL_PERIODS) * PERIOD_S
+    bits = code_bits(code)
+    params = {"code0": bits[0], "code1": bits[1], "code2": bits[2], "iosc": f"{load:.6e}",
+              "ref_period": f"{PERIOD_S:g}", "ref_edge": f"{EDGE_S:g}", "ref_at": f"{FIRST_EDGE_S:g}", "fb_at": repr(FIRST_EDGE_S + delay)}
+
+    # Sense sources carry supply current into their plus node, so flip the sign for mean_power_w.
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop} 0 {MAX_STEP_S}", "let ipump = i(vpump)"]
+    control += [f"let i{block} = -i(v{block})" for block in BLOCKS]
+    control.append(f"wrdata {data} ipump v(vctrl) v(up) v(dn) {' '.join('i' + block for block in BLOCKS)}")
+    return wrapper(f"pfdcp transient, code {code}, fb delay {delay * 1e12:.4f} ps, load {load * 1e6:.4f} uA",
+                   header, netlist, params, SERVO_DECK, "\n".join(control))
 
 
 def sweep_points(label, names):
@@ -210,37 +149,10 @@ def static_deck(header, netlist, vdd, levels=LEVELS, codes=True):
     if codes:
         steps += [f"alter vforce dc={vmid:.6f}", f"dc vcode 0 {len(CODES) - 1} 1 vstate 0 {vdd} {vdd}"]
         steps += sweep_points("codes", names["codes"])
-    sweep = "\n".join(steps)
-    return f"""pfdcp static currents
-{common(header, netlist, swept_code(vdd))}
-* switch states from one source, up at 0 and down at vdd, held through 50 ohm
-Vstate state 0 0
-Eup up_src 0 vdd state 1
-Rup up_src up 50
-Eupb upb_src 0 state 0 1
-Rupb upb_src upb 50
-Edn dn_src 0 state 0 1
-Rdn dn_src dn 50
-Ednb dnb_src 0 vdd state 1
-Rdnb dnb_src dnb 50
-
-* pump into a low-impedance forcing source
-Xcp up upb dn dnb pump_out s_cp icp0 icp1 icp2 ibias_cp s_cp 0 cp
-Rforce pump_out force {FORCE_OHM}
-Vforce force 0 {vdd / 2}
-
-* filter admittance for its resistance
-Vprobe probe 0 dc 0 ac 1
-Xfilter probe 0 loop_filter
-
-.control
-{sweep}
-ac lin 1 100meg 100meg
-let conductance = real(-i(vprobe))
-echo "point filter_g $&conductance"
-.endc
-.end
-"""
+    steps += ["ac lin 1 100meg 100meg", "let conductance = real(-i(vprobe))",
+              'echo "point filter_g $&conductance"']
+    return wrapper("pfdcp static currents", header, netlist, {"pump_code": DEFAULT_CODE}, STATIC_DECK,
+                   "\n".join(steps))
 
 
 def sense_deck(header, netlist, vdd):
@@ -249,6 +161,9 @@ def sense_deck(header, netlist, vdd):
     source = f"0 {vdd:g} {SENSE_START_S:g} {EDGE_S:g} {EDGE_S:g}"
     steps = [f"set up_low = {SENSE_LOW_S:g}", f"set up_high = {SENSE_HIGH_S:g}",
              f"set dn_low = {SENSE_LOW_S:g}", f"set dn_high = {SENSE_HIGH_S:g}"]
+
+    # Start each run from zero with uic, because the operating point of the flip-flops in reset needed
+    # 3.4 s of source stepping, against 1.3 s for the transient itself.
     for run in range(SENSE_RUNS):
         steps += [f"let up_source = ($up_low + $up_high) / 2", f"let dn_source = ($dn_low + $dn_high) / 2",
                   'set up_source = "$&up_source"', 'set dn_source = "$&dn_source"',
@@ -264,35 +179,9 @@ def sense_deck(header, netlist, vdd):
                       f'echo "point {side}_flag_{run} $&{side}_flag"',
                       f"if {side}_flag > {half:g}", f'set {side}_high = "${side}_source"',
                       "else", f'set {side}_low = "${side}_source"', "end"]
-    control = "\n".join(steps)
-    return f"""pfdcp lock_sense threshold
-.include {header}
-.include {netlist}
-
-Vsup vdd 0 {{vdd}}
-Vlow low 0 0
-Vclear clear 0 PWL(0 {{vdd}} {SENSE_CLEAR_S:g} {{vdd}} {SENSE_CLEAR_S + EDGE_S:g} 0)
-
-* pulses through two kit inverters, for the edges of a logic output
-Vup up_src 0 PULSE({source} {SENSE_LOW_S:g} {PERIOD_S:g})
-Xupa up_mid up_src vdd 0 sg13g2_inv_1
-Xupb up up_mid vdd 0 sg13g2_inv_1
-Vdn dn_src 0 PULSE({source} {SENSE_LOW_S:g} {PERIOD_S:g})
-Xdna dn_mid dn_src vdd 0 sg13g2_inv_1
-Xdnb dn dn_mid vdd 0 sg13g2_inv_1
-
-Xsense_up up low clear wide_up vdd 0 lock_sense
-Xsense_dn low dn clear wide_dn vdd 0 lock_sense
-
-* Start each run from zero with uic, because the operating point of the flip-flops in reset needed
-* 3.4 s of source stepping, against 1.3 s for the transient itself. clear holds the flags low until
-* the delay lines have settled.
-.options method=trap
-.control
-{control}
-.endc
-.end
-"""
+    params = {"clear_at": f"{SENSE_CLEAR_S:g}", "pulse_at": f"{SENSE_START_S:g}", "pulse_edge": f"{EDGE_S:g}",
+              "pulse_period": f"{PERIOD_S:g}", "pulse_width": f"{SENSE_LOW_S:g}"}
+    return wrapper("pfdcp lock_sense threshold", header, netlist, params, SENSE_DECK, "\n".join(steps))
 
 
 def sense_threshold(workdir, header, netlist, vdd):
@@ -357,7 +246,7 @@ def transient(workdir, header, netlist, vdd, delay, name, code, load):
     data = os.path.join(workdir, f"{name}.txt")
     if os.path.exists(data):
         os.remove(data)
-    run_deck(workdir, name, transient_deck(header, netlist, vdd, delay, data, code, load))
+    run_deck(workdir, name, transient_deck(header, netlist, delay, data, code, load))
     names = ["ipump", "v(vctrl)", "v(up)", "v(dn)"] + [f"i{block}" for block in BLOCKS]
     return read_wrdata(data, names)
 

@@ -219,14 +219,23 @@ def test_check_sweeps():
             check_sweeps(points, sweeps)
 
 
+def deck_params(text):
+    """Values of a wrapper's .param line, by name."""
+    lines = [line for line in text.splitlines() if line.startswith(".param ")]
+    assert len(lines) == 1
+    return dict(item.split("=") for item in lines[0].split()[1:])
+
+
 def test_static_deck_code_tables(load_bench):
     print("code bits as tables over the swept code")
     bench = load_bench("pfdcp")
-    text = bench.swept_code(1.2)
-    assert f"Vcode code 0 {bench.DEFAULT_CODE}" in text
+    text = open(bench.STATIC_DECK).read()
+    assert "Vcode code 0 {pump_code}" in text
+    wrapper = bench.static_deck("header.spice", "cells.spice", 1.2)
+    assert deck_params(wrapper) == {"pump_code": str(bench.DEFAULT_CODE)}
     for bit in range(3):
         table = re.search(rf"Bicp{bit} icp{bit} 0 V = pwl\(v\(code\), ([^)]*)\)", text).group(1)
-        values = [float(value) for value in table.split(",")]
+        values = [float(value.strip().replace("{vdd}", "1.2")) for value in table.split(",")]
         assert values[0::2] == list(range(len(CODES)))
         assert values[1::2] == [1.2 * code_bits(code)[bit] for code in range(len(CODES))]
 
@@ -311,11 +320,17 @@ def test_sense_margin_takes_the_offset_magnitude():
 def test_transient_deck_carries_the_load_and_code(load_bench):
     print("servo deck with the load and code 0")
     bench = load_bench("pfdcp")
-    deck = bench.transient_deck("header.spice", "cells.spice", 1.2, -20e-12, "wave.txt", 0, 0.67e-6)
-    assert "Iosc 0 vctrl 6.700000e-07" in deck
-    assert all(f"Vicp{bit} icp{bit} 0 {{0*vdd}}" in deck for bit in range(3))
-    default = bench.transient_deck("header.spice", "cells.spice", 1.2, 0.0, "wave.txt")
-    assert "Iosc 0 vctrl 0.000000e+00" in default and "Vicp2 icp2 0 {1*vdd}" in default
+    body = open(bench.SERVO_DECK).read()
+    assert "Iosc 0 vctrl {iosc}" in body
+    assert all(f"Vicp{bit} icp{bit} 0 {{code{bit}*vdd}}" in body for bit in range(3))
+    params = deck_params(bench.transient_deck("header.spice", "cells.spice", -20e-12, "wave.txt", 0, 0.67e-6))
+    assert params["iosc"] == "6.700000e-07"
+    assert [params[f"code{bit}"] for bit in range(3)] == ["0", "0", "0"]
+    assert float(params["fb_at"]) - float(params["ref_at"]) == pytest.approx(-20e-12, abs=1e-18)
+    default = deck_params(bench.transient_deck("header.spice", "cells.spice", 0.0, "wave.txt"))
+    assert default["iosc"] == "0.000000e+00"
+    assert [default[f"code{bit}"] for bit in range(3)] == ["0", "0", "1"]
+    assert default["fb_at"] == default["ref_at"] == "5e-10"
 
 
 def fake_transient(icp, mismatch):
@@ -385,8 +400,10 @@ def test_sense_deck_bisects_both_inputs(load_bench):
     bench = load_bench("pfdcp")
     deck = bench.sense_deck("header.spice", "cells.spice", 1.2)
     assert deck.count("\ntran 1p ") == bench.SENSE_RUNS
-    assert "Xsense_up up low clear wide_up vdd 0 lock_sense" in deck
-    assert "Xsense_dn low dn clear wide_dn vdd 0 lock_sense" in deck
+    assert f".include {bench.SENSE_DECK}" in deck.splitlines()
+    body = open(bench.SENSE_DECK).read()
+    assert "Xsense_up up low clear wide_up vdd 0 lock_sense" in body
+    assert "Xsense_dn low dn clear wide_dn vdd 0 lock_sense" in body
     last = bench.SENSE_RUNS - 1
     for side in ("up", "dn"):
         assert f'echo "point {side}_flag_{last} $&{side}_flag"' in deck
