@@ -35,3 +35,5 @@ Rwbn bn ckn 10 ; wire estimate, 60 um
 Cwbp ckp 0 12f ; wire estimate, 60 um
 Cwbn ckn 0 12f ; wire estimate, 60 um
 Xquad ckp ckn ip in qp qn iq1 iq2 vdd_quad 0 div2_quad
+
+.options method=trap

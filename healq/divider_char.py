@@ -233,7 +233,6 @@ def _deck(title, header, netlist, vdd, bodies, initial, stop_s, vectors, data):
     lines += [f".include {ROOT / 'benches' / body}" for body in bodies]
     lines += ["", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items())]
     lines += [
-        ".options method=trap",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -56,6 +56,7 @@ FIRST_GUESS_V = 0.50
 FIRST_GUESS_PER_VDD = -1.45
 DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "vco.spice")
 BIAS_DECK = os.path.join(os.path.dirname(DECK), "vco_bias.spice")
+QUIET_DECK = os.path.join(os.path.dirname(DECK), "vco_quiet.spice")
 BIAS_OUTPUTS = ("ivco", "ivbuf", "iq1", "iq2")
 # varactor gate bias
 # The bias node's filter takes microseconds, so every run presets it and both gates. The kit's model
@@ -238,7 +239,7 @@ def quiet_deck(header, netlist, vctrl, bias):
 .param ctrl_v={vctrl:.6f} bit0=0 bit1=0 bit2=0 en_start=1
 .param {bias_params(bias)}
 .include {DECK}
-Itest_bias {BIAS_NODE} 0 DC 0
+.include {QUIET_DECK}
 .control
 op
 echo "point quiet $&v({BIAS_NODE})"
