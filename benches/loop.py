@@ -40,6 +40,12 @@ SETTLE_DECK = os.path.join(ROOT, "benches", "loop_settle.spice")
 WHOLE_DECK = os.path.join(ROOT, "benches", "loop_whole.spice")
 PUMP_DECK = os.path.join(ROOT, "benches", "loop_pump.spice")
 LANE_DECK = os.path.join(ROOT, "benches", "loop_lane.spice")
+REF_DECK = os.path.join(ROOT, "benches", "loop_ref.spice")
+REF_STEP_DECK = os.path.join(ROOT, "benches", "loop_ref_step.spice")
+HOLD_DECK = os.path.join(ROOT, "benches", "loop_hold.spice")
+HOLD_RELEASE_DECK = os.path.join(ROOT, "benches", "loop_hold_release.spice")
+SETTLE_PROBE_DECK = os.path.join(ROOT, "benches", "loop_settle_probe.spice")
+WHOLE_PROBE_DECK = os.path.join(ROOT, "benches", "loop_whole_probe.spice")
 PARENTS = ["circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_divider.spice",
            "circuits/healq_top.spice", "benches/lane_load.spice"]
 
@@ -47,10 +53,10 @@ PARENTS = ["circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_d
 SETTLE_REF_AT = 1e-9
 SETTLE_SPAN = 0.5e-6
 SETTLE_STOP = SETTLE_REF_AT + SETTLE_SPAN + 2.5e-9
-# A 100 ps step with trtol=1 follows the loop at a fraction of the CPU time of 10 ps with the default
-# trtol, but the divider's 15 ps output edge falls between points, so its edges come from its phase.
+# A 100 ps step with the settling deck's trtol=1 follows the loop at a fraction of the CPU time of 10 ps
+# with the default trtol, but the divider's 15 ps output edge falls between points, so its edges come
+# from its phase.
 SETTLE_STEP = 100e-12
-SETTLE_OPTIONS = "trtol=1"
 FB_AGREEMENT = 20e-12
 INITIAL_LAG = 300e-12
 CLEAR_AT = 0.4e-6
@@ -129,23 +135,24 @@ def run_ngspice(workdir, deck_name, text):
     return seconds
 
 
-def circuit(title, header, netlist, params, body, sources="", initial="", options="", parents=()):
+def circuit(title, header, netlist, params, bodies, sources="", initial="", parents=()):
+    """Wrapper text up to the control block: the bench decks in bodies follow the generated sources."""
     includes = "\n".join(f".include {os.path.join(ROOT, name)}" for name in parents)
     values = " ".join(f"{name}={value}" for name, value in params.items())
+    decks = "\n".join(f".include {body}" for body in bodies)
     return f"""{title}
 .include {header}
 .include {netlist}
 {includes}
 .param {values}
 {sources}
-.include {body}
+{decks}
 {initial}
-.options method=trap {options}
 """
 
 
-def wrapper(title, header, netlist, params, body, sources="", initial="", control="", options="", parents=()):
-    return circuit(title, header, netlist, params, body, sources, initial, options, parents) + f""".control
+def wrapper(title, header, netlist, params, bodies, sources="", initial="", control="", parents=()):
+    return circuit(title, header, netlist, params, bodies, sources, initial, parents) + f""".control
 set wr_singlescale
 set wr_vecnames
 {control}
@@ -155,9 +162,9 @@ quit
 """
 
 
-def reference_pulse(start):
-    return (f"Vref refsrc 0 PULSE(0 {{vdd}} {start - EDGE / 2:.6e} {EDGE:g} {EDGE:g} "
-            f"{PERIOD / 2 - EDGE:g} {PERIOD:g})\nRref refsrc refin 50")
+def reference_params(start):
+    """Parameters of loop_ref.spice for a first reference edge centred on start."""
+    return {"ref_start": f"{start - EDGE / 2:.6e}", "ref_edge": f"{EDGE:g}", "ref_period": f"{PERIOD:g}"}
 
 
 def edge_wave(name, node, middles, vdd):
@@ -172,22 +179,18 @@ def edge_wave(name, node, middles, vdd):
 
 
 def reference_branches(rest_middles, step_middles, vdd):
-    """Reference through 50 ohm that follows rest_middles until refsel is altered to 1, then step_middles."""
+    """The two edge waves of loop_ref_step.spice, whose refin follows rest_middles until refsel is
+    altered to 1, then step_middles."""
     return "\n".join([edge_wave("Vrefrest", "refrest", rest_middles, vdd),
-                      edge_wave("Vrefstep", "refstep", step_middles, vdd),
-                      "Vrefsel refsel 0 0",
-                      "Bref refsrc 0 V = v(refrest) + v(refsel) * (v(refstep) - v(refrest))",
-                      "Rref refsrc refin 50"])
+                      edge_wave("Vrefstep", "refstep", step_middles, vdd)])
 
 
 def preset_hold(vctrl, release=None):
-    """10 ohm from the preset onto vctrl, opened at release or held throughout."""
+    """Deck and parameters of 10 ohm from the preset onto vctrl, opened at release or held throughout."""
     if release is None:
-        return f"Vforce vforce 0 {vctrl:.6f}\nRforce vforce vctrl 10"
-    return "\n".join([f"Vforce vforce 0 {vctrl:.6f}",
-                      "Sforce vforce vctrl forcectl 0 forceswitch",
-                      f"Vforcectl forcectl 0 PWL(0 1 {release:.6e} 1 {release + EDGE:.6e} 0)",
-                      ".model forceswitch sw vt=0.5 vh=0.2 ron=10 roff=1e12"])
+        return HOLD_DECK, {"preset_v": f"{vctrl:.6f}"}
+    return HOLD_RELEASE_DECK, {"preset_v": f"{vctrl:.6f}", "hold_until": f"{release:.6e}",
+                               "hold_ramp": f"{EDGE:g}"}
 
 
 def split_time(rest_middles, step_middles):
@@ -214,9 +217,20 @@ let zi = imag(v({node}))
 wrdata admittance.txt zr zi"""
 
 
-def admittance_sources(node, vctrl):
-    return (f"Lprobe {node} probe_dc {HOLD_HENRY:g}\nVprobe probe_dc 0 {vctrl:.6f}\n"
-            f"Iprobe 0 {node} dc 0 ac 1")
+def admittance_params(vctrl):
+    return {"probe_v": f"{vctrl:.6f}", "probe_henry": f"{HOLD_HENRY:g}"}
+
+
+def settle_admittance_deck(header, netlist, tuning):
+    params = {**settle_params(tuning), **reference_params(SETTLE_REF_AT), **admittance_params(tuning["vlock"])}
+    return wrapper("settling run admittance", header, netlist, params, [REF_DECK, SETTLE_PROBE_DECK, SETTLE_DECK],
+                   control=admittance_control("vctrl"))
+
+
+def whole_admittance_deck(header, netlist, tuning):
+    params = {**whole_params(tuning, True), **admittance_params(tuning["vlock"])}
+    return wrapper("whole loop admittance", header, netlist, params, [WHOLE_PROBE_DECK, WHOLE_DECK],
+                   control=admittance_control("vctrl"), parents=PARENTS)
 
 
 # tuning at the corner
@@ -310,7 +324,7 @@ def pump_current(workdir, header, netlist, vdd, vforce):
         steps.append(f"alter vup dc={up * vdd:g}\nalter vupb dc={(1 - up) * vdd:g}\n"
                      f"alter vdn dc={down * vdd:g}\nalter vdnb dc={(1 - down) * vdd:g}\nop\n"
                      f"let current = {'' if up else '-'}i(vout)\necho \"point {name} $&current\"")
-    text = wrapper("pump current", header, netlist, {"vforce": f"{vforce:.6f}"}, PUMP_DECK,
+    text = wrapper("pump current", header, netlist, {"vforce": f"{vforce:.6f}"}, [PUMP_DECK],
                    control="\n".join(steps))
     folder = os.path.join(workdir, "pump")
     seconds = run_ngspice(folder, "pump.spice", text)
@@ -328,7 +342,7 @@ def lane_capacitance(workdir, header, netlist, vdd, parents=("benches/lane_load.
     control = (f"ac lin 1 {LANE_FREQUENCY:g} {LANE_FREQUENCY:g}\n"
                f"let cin = -imag(i(vp)) / (2 * pi * {LANE_FREQUENCY:g} * 0.5)\n"
                "echo \"point cin $&cin\"")
-    text = wrapper("lane receiver input", header, netlist, {"vcm": f"{vdd - LANE_BELOW_VDD:.4f}"}, LANE_DECK,
+    text = wrapper("lane receiver input", header, netlist, {"vcm": f"{vdd - LANE_BELOW_VDD:.4f}"}, [LANE_DECK],
                    control=control, parents=parents)
     folder = os.path.join(workdir, "lane")
     seconds = run_ngspice(folder, "lane.spice", text)
@@ -367,9 +381,9 @@ def settling_deck(header, netlist, tuning, stop):
     initial = f".ic v(vctrl)={tuning['vlock']:.6f} v(ph)=0 v(xpfd.rstb)=0"
     control = (f"tran 1p {stop:g} 0 {SETTLE_STEP:g}\n"
                "wrdata settle.txt v(ref) v(fb) v(ph) v(vctrl) v(hi) v(lo) v(wide)")
-    return wrapper("loop settling run", header, netlist, settle_params(tuning), SETTLE_DECK,
-                   sources=reference_pulse(SETTLE_REF_AT), initial=initial, control=control,
-                   options=SETTLE_OPTIONS)
+    params = {**settle_params(tuning), **reference_params(SETTLE_REF_AT)}
+    return wrapper("loop settling run", header, netlist, params, [REF_DECK, SETTLE_DECK], initial=initial,
+                   control=control)
 
 
 def settle(workdir, header, netlist, vdd, tuning, loop, stop=SETTLE_STOP):
@@ -437,12 +451,12 @@ def whole_initial(tuning, vctrl):
             f" v(xtop.xamp.vc)={tuning['amp_vc']:.6f} v(xtop.xpfd.rstb)=0")
 
 
-def whole_deck(header, netlist, tuning, vctrl, sources, stop, pump_on, names):
+def whole_deck(header, netlist, tuning, vctrl, params, bodies, stop, pump_on, names):
     control = (f"save {' '.join(names)}\n"
                f"tran 1p {stop:g} 0 {WHOLE_STEP:g}\n"
                f"wrdata whole.txt {' '.join(names)}")
-    return wrapper("whole loop on transistors", header, netlist, whole_params(tuning, pump_on), WHOLE_DECK,
-                   sources=sources, initial=whole_initial(tuning, vctrl), control=control, parents=PARENTS)
+    return wrapper("whole loop on transistors", header, netlist, {**whole_params(tuning, pump_on), **params},
+                   bodies + [WHOLE_DECK], initial=whole_initial(tuning, vctrl), control=control, parents=PARENTS)
 
 
 def free_run(workdir, header, netlist, vdd, tuning, vctrl, tag):
@@ -452,8 +466,9 @@ def free_run(workdir, header, netlist, vdd, tuning, vctrl, tag):
 
     # Hold vctrl at the preset through 10 ohm: with the pump off, every detector pulse shares charge
     # from the pump's idle nodes onto vctrl, which moved it by 57 mV in 10 ns.
-    sources = f"{reference_pulse(PRE_REF_AT)}\n{preset_hold(vctrl)}"
-    text = whole_deck(header, netlist, tuning, vctrl, sources, PRE_STOP, False, names)
+    hold, held = preset_hold(vctrl)
+    text = whole_deck(header, netlist, tuning, vctrl, {**reference_params(PRE_REF_AT), **held}, [REF_DECK, hold],
+                      PRE_STOP, False, names)
     seconds = run_ngspice(folder, "whole.spice", text)
     data = read_wrdata(os.path.join(folder, "whole.txt"), names)
     t = data["time"]
@@ -531,9 +546,9 @@ def step_runs(workdir, header, netlist, vdd, tuning, vctrl, free):
             if os.path.exists(os.path.join(folder, name)):
                 os.remove(os.path.join(folder, name))
     release = sources[0.0][0] - EDGE / 2 - HOLD_RELEASE_BEFORE
-    text = circuit("whole loop on transistors", header, netlist, whole_params(tuning, True), WHOLE_DECK,
-                   sources=(reference_branches(sources[0.0], sources[STEP_LAG], vdd) + "\n"
-                            + preset_hold(vctrl, release)),
+    hold, held = preset_hold(vctrl, release)
+    text = circuit("whole loop on transistors", header, netlist, {**whole_params(tuning, True), **held},
+                   [REF_STEP_DECK, hold, WHOLE_DECK], sources=reference_branches(sources[0.0], sources[STEP_LAG], vdd),
                    initial=whole_initial(tuning, vctrl), parents=PARENTS) + ".end\n"
     seconds, parts = run_forked(folders["whole_rest"], text, f"1p {stop:g} 0 {WHOLE_STEP:g}", split,
                                 [(folders["whole_rest"], []), (folders["whole_step"], ["alter vrefsel dc=1"])],
@@ -675,17 +690,10 @@ def main():
         f"{LANE_FREQUENCY / 1e9:g} GHz")
     currents, pump_seconds = pump_current(workdir, header, netlist, vdd, tuning["vlock"])
     pump_seconds += lane_seconds
-    (r, c1, c2_settle), settle_ac = filter_values(
-        os.path.join(workdir, "settle_ac"),
-        wrapper("settling run admittance", header, netlist, settle_params(tuning), SETTLE_DECK,
-                sources=(reference_pulse(SETTLE_REF_AT) + "\n" + admittance_sources("vctrl", tuning["vlock"])
-                         + "\nVphase ph 0 0"),
-                control=admittance_control("vctrl")))
-    (_, _, c2_whole), whole_ac = filter_values(
-        os.path.join(workdir, "whole_ac"),
-        wrapper("whole loop admittance", header, netlist, whole_params(tuning, True), WHOLE_DECK,
-                sources="Vref refin 0 0\n" + admittance_sources("vctrl", tuning["vlock"]),
-                control=admittance_control("vctrl"), parents=PARENTS))
+    (r, c1, c2_settle), settle_ac = filter_values(os.path.join(workdir, "settle_ac"),
+                                                  settle_admittance_deck(header, netlist, tuning))
+    (_, _, c2_whole), whole_ac = filter_values(os.path.join(workdir, "whole_ac"),
+                                               whole_admittance_deck(header, netlist, tuning))
     loop = {"icp": (currents["up"] + currents["down"]) / 2, "r": r, "c1": c1,
             "c2_settle": c2_settle, "c2_whole": c2_whole}
     say(f"pump {currents['up'] * 1e6:.1f} uA up and {currents['down'] * 1e6:.1f} uA down at the lock point; "

@@ -5,3 +5,5 @@ Vlane vlane 0 {vdd}
 Vp inp 0 dc {vcm} ac 0.5
 Vn inn 0 dc {vcm} ac -0.5
 Xload inp inn vlane 0 lane_load
+
+.options method=trap

@@ -15,3 +15,5 @@ Vdnb dnb 0 {vdd}
 * pump into a held output
 Xcp up upb dn dnb out vdd 0 0 vdd ibcp vdd 0 cp
 Vout out 0 {vforce}
+
+.options method=trap

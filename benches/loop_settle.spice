@@ -1,5 +1,6 @@
 * Loop settling run
-* The wrapper sets the behavioural tuning a0 a1 a2, phase0, clear_at, ratio and fref, and drives refin.
+* The wrapper sets the behavioural tuning a0 a1 a2, phase0, clear_at, ratio and fref, and includes the
+* reference on refin ahead of this deck.
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -37,3 +38,6 @@ Cph ph 0 1
 Rph ph 0 1e12
 Bfb fbsrc 0 V=v(vbeh)/2*(1+tanh(70*sin(2*pi*({fref}*time+v(ph)+{phase0}))))
 Rfb fbsrc fb 100
+
+* Tight step control lets the bench take a 100 ps largest step through the run.
+.options method=trap trtol=1

@@ -34,3 +34,5 @@ Xload2i l2ip l2in vlane 0 lane_input cin={lane_cin}
 Xload2q l2qp l2qn vlane 0 lane_input cin={lane_cin}
 Xload3i l3ip l3in vlane 0 lane_input cin={lane_cin}
 Xload3q l3qp l3qn vlane 0 lane_input cin={lane_cin}
+
+.options method=trap

@@ -303,7 +303,7 @@ def op_deck(folder, header, netlist, band, vctrl, vdd):
         handle.write("* Cells with an ammeter on each terminal on vctrl\n" + ammeter_text(cell_text, terminals))
     with open(body_path, "w") as handle:
         handle.write("* Whole loop with an ammeter on each terminal on vctrl\n"
-                     + ammeter_text(top_text, terminals, top=True))
+                     + ammeter_text(top_text, terminals, top=True) + f".options {SHUNT}\n")
 
     probes = []
     for index, item in enumerate(terminals):
@@ -312,10 +312,10 @@ def op_deck(folder, header, netlist, band, vctrl, vdd):
     control = OPERATING_POINT + state_points(PUMP_STATES[0], probes)
     control += [f"alter {PUMP_ENABLE} dc={vdd:g}"] + OPERATING_POINT + state_points(PUMP_STATES[1], probes)
     tuning = {"band": band, "lane_cin": LANE_CIN}
+    hold, held = loop.preset_hold(vctrl)
     deck = loop.wrapper("whole loop operating points, pump disabled and idle", header, cells_path,
-                        loop.whole_params(tuning, False), body_path,
-                        sources="Vref refin 0 0\n" + loop.preset_hold(vctrl), initial=NODESET,
-                        control="\n".join(control), options=SHUNT)
+                        {**loop.whole_params(tuning, False), **held}, [hold, body_path], sources="Vref refin 0 0",
+                        initial=NODESET, control="\n".join(control))
     return deck, probes
 
 

@@ -41,11 +41,12 @@ def test_branch_reference_switches_on_refsel(load_bench):
     text = loop.reference_branches([10e-9, 14e-9], [10e-9, 13.9e-9], 1.2)
     lines = text.splitlines()
     assert lines[0].startswith("Vrefrest refrest 0 PWL(")
-    assert any(line.startswith("Vrefstep refstep 0 PWL(") for line in lines)
-    assert "Vrefsel refsel 0 0" in lines
-    assert "Bref refsrc 0 V = v(refrest) + v(refsel) * (v(refstep) - v(refrest))" in lines
-    assert lines[-1] == "Rref refsrc refin 50"
+    assert sum(line.startswith(("Vrefrest ", "Vrefstep refstep 0 PWL(")) for line in lines) == 2
     assert "1.388500e-08 0" in text and "1.398500e-08 0" in text
+    deck = open(loop.REF_STEP_DECK).read().splitlines()
+    assert "Vrefsel refsel 0 0" in deck
+    assert "Bref refsrc 0 V = v(refrest) + v(refsel) * (v(refstep) - v(refrest))" in deck
+    assert "Rref refsrc refin 50" in deck
 
 
 def test_lane_capacitance_of_known_loads(load_bench, tmp_path):
@@ -77,11 +78,16 @@ def test_lane_capacitance_refuses_a_garbled_run(load_bench, tmp_path, monkeypatc
 
 def test_preset_hold_opens_at_release(load_bench):
     loop = load_bench("loop")
-    lines = loop.preset_hold(0.6123, 5.5e-9).splitlines()
-    assert "Vforce vforce 0 0.612300" in lines
-    assert "Vforcectl forcectl 0 PWL(0 1 5.500000e-09 1 5.530000e-09 0)" in lines
+    deck, params = loop.preset_hold(0.6123, 5.5e-9)
+    assert params == {"preset_v": "0.612300", "hold_until": "5.500000e-09", "hold_ramp": "3e-11"}
+    lines = open(deck).read().splitlines()
+    assert "Vforce vforce 0 {preset_v}" in lines
+    assert "Vforcectl forcectl 0 PWL(0 1 {hold_until} 1 {hold_until+hold_ramp} 0)" in lines
     assert any(line.startswith(".model forceswitch sw") and "ron=10" in line for line in lines)
-    assert loop.preset_hold(0.6123).splitlines() == ["Vforce vforce 0 0.612300", "Rforce vforce vctrl 10"]
+    deck, params = loop.preset_hold(0.6123)
+    assert params == {"preset_v": "0.612300"}
+    assert [line for line in open(deck).read().splitlines() if line[:1].isalpha()] == [
+        "Vforce vforce 0 {preset_v}", "Rforce vforce vctrl 10"]
 
 
 # varactor bias doublet
