@@ -54,8 +54,8 @@ DOUBLET_STEP_V = 0.02
 DOUBLET_AT_S = 2e-9
 DOUBLET_STOP_S = 14e-9
 
-VCTRL_WIRE = "Cwire vctrl 0 20f ; vctrl wire estimate, 100 um"
 PARENTS = ("circuits/div2_cml.spice", "circuits/fb_divider.spice")
+DECKS = os.path.join(ROOT, "benches")
 
 
 def say(text):
@@ -90,7 +90,7 @@ def run_ngspice(workdir, name, text):
 
 
 class Corner:
-    """Header, netlist, ports and window of the corner."""
+    """Header, netlist, pump code ports and window of the corner."""
 
     def __init__(self, header, netlist, workdir):
         self.header = header
@@ -99,14 +99,7 @@ class Corner:
         with open(header) as handle:
             self.header_text = handle.read()
         with open(netlist) as handle:
-            text = handle.read()
-        for name in PARENTS:
-            with open(os.path.join(ROOT, name)) as handle:
-                text += handle.read()
-        self.ports = {cell: model.subckt_ports(text, cell) for cell in
-                      ("bias_gen", "cp", "loop_filter", "vctrl_ref", "window_cmp", "vco_core", "coil",
-                       "amp_ctrl", "pfd", "ref_rx", "fb_divider")}
-        self.codes = model.pump_code_ports(self.ports["cp"])
+            self.codes = model.pump_code_ports(model.subckt_ports(handle.read(), "cp"))
         self.vdd = supply_of(self.header_text)
         self.vlo, self.vmid, self.vhi = control_window(self.vdd)
         self.taps = (model.gain_tap(self.vdd, -1), model.gain_tap(self.vdd, 1))
@@ -120,25 +113,6 @@ class Corner:
                 handle.write(header_at_temp(self.header_text, temp))
             os.replace(partial, path)
         return path
-
-    def bias(self, used):
-        """bias_gen with the named outputs used and every other one into its own 0 V sink."""
-        nets = {"en": "vdd", "vdd": "vdd", "vss": "0", **used}
-        spares = []
-
-        def spare(port):
-            spares.append(port)
-            return f"sp_{port}"
-        line = model.instance("Xbias", "bias_gen", self.ports["bias_gen"], nets, spare)
-        sinks = "\n".join(f"Vsp_{port} sp_{port} 0 0" for port in spares)
-        return f"{line}\n{sinks}"
-
-    def pump(self, nets, code_nets):
-        nets = dict(nets)
-        for bit, port in enumerate(self.codes):
-            nets[port] = code_nets[bit]
-        return model.instance("Xcp", "cp", self.ports["cp"], nets)
-
 
 # oscillator
 
@@ -332,6 +306,17 @@ def doublet_at(corner, cases, temp):
 
 # pump
 
+def wrapper(title, header, corner, params, decks, control, lines=(), parents=()):
+    """Wrapper around bench decks: the generated lines follow the first deck."""
+    text = [title, f".include {header}", f".include {corner.netlist}"]
+    text += [f".include {os.path.join(ROOT, name)}" for name in parents]
+    text.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
+    text.append(f".include {os.path.join(DECKS, decks[0])}")
+    text += list(lines)
+    text += [f".include {os.path.join(DECKS, deck)}" for deck in decks[1:]]
+    return "\n".join(text + [".control", control, ".endc", ".end"]) + "\n"
+
+
 def pump_deck(corner, header, volts):
     """One DC sweep of the forced output a code and a switch state, read at the indices of volts."""
     step, indices = model.sweep_indices(volts, SWEEP_STEP_V * corner.vdd / 1.2)
@@ -348,37 +333,8 @@ def pump_deck(corner, header, volts):
             for index, position in enumerate(indices):
                 steps.append(f"let picked = current[{position}]\n"
                              f"echo \"point i{state}_{code}_{index} $&picked\"")
-    codes = "\n".join(f"Vcode{k} code{k} 0 0" for k in range(len(corner.codes)))
-    pump = corner.pump({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "out": "out", "en": "vdd",
-                        "ibias": "ibcp", "vdd": "vdd", "vss": "0"},
-                       [f"code{k}" for k in range(len(corner.codes))])
-    return f"""pump currents for every code
-.include {header}
-.include {corner.netlist}
-Vdd vdd 0 {{vdd}}
-{corner.bias({"icp": "ibcp"})}
-
-* switch states through 50 ohm
-Vup up_src 0 0
-Rup up_src up 50
-Vupb upb_src 0 {corner.vdd}
-Rupb upb_src upb 50
-Vdn dn_src 0 0
-Rdn dn_src dn 50
-Vdnb dnb_src 0 {corner.vdd}
-Rdnb dnb_src dnb 50
-{codes}
-
-* pump into a forcing source
-{pump}
-Rforce out force 10
-Vforce force 0 {corner.vmid}
-
-.control
-{chr(10).join(steps)}
-.endc
-.end
-"""
+    return wrapper("pump currents for every code", header, corner, {"force_v": repr(corner.vmid)},
+                   ["model_pump.spice"], "\n".join(steps))
 
 
 def pump_currents(corner, temp):
@@ -398,28 +354,17 @@ def pump_currents(corner, temp):
 
 
 def noise_deck(corner, header, vctrl, code):
-    bits = [(code >> k) & 1 for k in range(len(corner.codes))]
-    pump = corner.pump({"up": "vdd", "upb": "0", "dn": "vdd", "dnb": "0", "out": "out", "en": "vdd",
-                        "ibias": "ibcp", "vdd": "vdd", "vss": "0"},
-                       ["vdd" if bit else "0" for bit in bits])
-    return f"""pump noise with up and down on, code {code}
-.include {header}
-.include {corner.netlist}
-Vdd vdd 0 {{vdd}}
-{corner.bias({"icp": "ibcp"})}
-{pump}
-* A noiseless 1 ohm sense makes the output voltage density equal the current density.
-Rsense out force 1 noisy=0
-Vforce force 0 dc {vctrl:.6f} ac 1
-.control
-noise v(out,force) vforce dec 10 10k 100meg
+    codes = " ".join("vdd" if (code >> k) & 1 else "0" for k in range(len(corner.codes)))
+    control = f"""noise v(out,force) vforce dec 10 10k 100meg
 setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata pump_noise_{code}.txt onoise_spectrum
-.endc
-.end
-"""
+wrdata pump_noise_{code}.txt onoise_spectrum"""
+
+    # The code inputs are tied straight to vdd or ground, so the pump line is written here.
+    return wrapper(f"pump noise with up and down on, code {code}", header, corner, {"force_v": f"{vctrl:.6f}"},
+                   ["model_pump_bias.spice", "model_pump_noise.spice"], control,
+                   [f"Xcp vdd 0 vdd 0 out vdd {codes} ibcp vdd 0 cp"])
 
 
 def pump_noise(corner, temp, vctrl, code):
@@ -437,51 +382,13 @@ def pump_noise(corner, temp, vctrl, code):
 # filter and vctrl node
 
 def node_deck(corner, header, with_node):
-    filter_line = model.instance("Xlf", "loop_filter", corner.ports["loop_filter"], {"vctrl": "vctrl", "vss": "0"})
-    node = ""
-    if with_node:
-        pump = corner.pump({"up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "out": "vctrl", "en": "vdd",
-                            "ibias": "ibcp", "vdd": "vdd", "vss": "0"}, ["0"] * len(corner.codes))
-        ref = model.instance("Xref", "vctrl_ref", corner.ports["vctrl_ref"],
-                             {"vctrl": "vctrl", "hold": "0", "holdb": "vdd", "vmid": "vmid", "vlo": "vlo",
-                              "vhi": "vhi", "vdd": "vdd", "vss": "0", "gain": "0", "gainb": "vdd",
-                              "gain_up": "0"})
-        cmp = model.instance("Xcmp", "window_cmp", corner.ports["window_cmp"],
-                             {"vctrl": "vctrl", "vlo": "vlo", "vhi": "vhi", "hi": "hi", "lo": "lo",
-                              "ibias": "ibcmp", "vdd": "vdd", "vss": "0"})
-        # Hold the tail off, because the pair's negative resistance at the unstable operating point
-        # reaches vctrl through the varactor and is not there while the tank oscillates.
-        core = model.instance("Xcore", "vco_core", corner.ports["vco_core"],
-                              {"outp": "outp", "outn": "outn", "vctrl": "vctrl", "b0": "0", "b1": "0",
-                               "b2": "vdd", "itail": "0", "vdd": "vdd", "vss": "0"})
-        coil = model.instance("Xcoil", "coil", corner.ports["coil"],
-                              {"outp": "outp", "outn": "outn", "ct": "vdd", "vss": "0"})
-        node = f"""
-* every other block on vctrl, pump off, hold low
-{corner.bias({"icp": "ibcp", "icmp": "ibcmp"})}
-{pump}
-{ref}
-{cmp}
-{core}
-{coil}
-{VCTRL_WIRE}
-"""
-    return f"""vctrl node admittance
-.include {header}
-.include {corner.netlist}
-Vdd vdd 0 {{vdd}}
-Vprobe vctrl 0 dc {corner.vmid:.6f} ac 1
-{filter_line}
-{node}
-.control
-ac dec 5 1k 100meg
+    control = """ac dec 5 1k 100meg
 let admittance = -i(vprobe)
 set wr_singlescale
 set wr_vecnames
-wrdata node.txt real(admittance) imag(admittance)
-.endc
-.end
-"""
+wrdata node.txt real(admittance) imag(admittance)"""
+    decks = ["model_filter.spice", "model_node.spice"] if with_node else ["model_filter.spice"]
+    return wrapper("vctrl node admittance", header, corner, {"probe_v": f"{corner.vmid:.6f}"}, decks, control)
 
 
 def node_admittance(corner, temp, with_node):
@@ -504,41 +411,13 @@ def filter_values(corner, temp):
 # divider delay
 
 def divider_deck(corner, header):
-    period = 1 / (RATIO * FREF_HZ / 2)
-    high = corner.vdd - 0.05
-    divider = model.instance("Xfb", "fb_divider", corner.ports["fb_divider"],
-                             {"ckp": "ckp", "ckn": "ckn", "dckp": "dckp", "dckn": "dckn", "fb": "fb",
-                              "ib1": "id1", "ib2": "id2", "ibd1": "idm1", "ibd2": "idm2", "ic2c": "ic2c",
-                              "rst_n": "rst_n", "vdd": "vdd", "vss": "0"})
-    includes = "\n".join(f".include {os.path.join(ROOT, name)}" for name in PARENTS)
-    sources = []
-    for name, phase in (("ckp", 0), ("ckn", 180), ("dckp", 90), ("dckn", 270)):
-        delay = period * phase / 360
-        sources.append(f"V{name} s_{name} 0 SIN({high - 0.2:.4f} 0.2 {1 / period:g} {delay:g})")
-        sources.append(f"R{name} s_{name} {name} 50")
-    return f"""feedback divider delay
-.include {header}
-.include {corner.netlist}
-{includes}
-Vdd vdd 0 {{vdd}}
-{corner.bias({"id1": "id1", "id2": "id2", "idm1": "idm1", "idm2": "idm2", "ic2c": "ic2c"})}
-
-* 4 GHz I and Q at CML levels through 50 ohm
-{chr(10).join(sources)}
-Vrst rst_n 0 PULSE(0 {{vdd}} 0.3n 30p 30p 1 2)
-{divider}
-Cfb fb 0 10f ; detector input and wire estimate
-
-.options method=trap
-.control
-set wr_singlescale
+    control = """set wr_singlescale
 set wr_vecnames
 * 50 steps a 4 GHz cycle; the delay moved by 0.25 ps from 2.5 ps steps at typical
 tran 1p 12n 0 5p
-wrdata divider.txt v(ckp) v(ckn) v(xfb.d2pw) v(xfb.d2nw) v(xfb.c2c) v(xfb.t2) v(fb)
-.endc
-.end
-"""
+wrdata divider.txt v(ckp) v(ckn) v(xfb.d2pw) v(xfb.d2nw) v(xfb.c2c) v(xfb.t2) v(fb)"""
+    return wrapper("feedback divider delay", header, corner, {"fclk": f"{RATIO * FREF_HZ / 2:g}"},
+                   ["model_divider.spice"], control, parents=PARENTS)
 
 
 def divider_delay(corner, temp):
@@ -576,37 +455,13 @@ def divider_delay(corner, temp):
 
 def detector_deck(corner, header):
     period = 1 / FREF_HZ
-    edge = 30e-12
-    pump = corner.pump({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "out": "vctrl", "en": "vdd",
-                        "ibias": "ibcp", "vdd": "vdd", "vss": "0"}, ["0"] * len(corner.codes))
-    filter_line = model.instance("Xlf", "loop_filter", corner.ports["loop_filter"], {"vctrl": "vctrl", "vss": "0"})
-    return f"""detector and pump, edges aligned
-.include {header}
-.include {corner.netlist}
-Vdd vdd 0 {{vdd}}
-{corner.bias({"icp": "ibcp"})}
-
-* reference and feedback from one source phase, each through its own receiver
-Vref rsrc 0 PULSE(0 {{vdd}} 1n {edge:g} {edge:g} {period / 2 - edge:g} {period:g})
-Rref rsrc rin 50
-Xrxr rin ref vdd 0 ref_rx
-Rfb rsrc fin 50
-Xrxf fin fb vdd 0 ref_rx
-Xpfd ref fb up upb dn dnb vdd 0 pfd
-{pump}
-{filter_line}
-.ic v(vctrl)={corner.vmid:.6f} v(xlf.nz)={corner.vmid:.6f}
-
-.options method=trap
-.control
-set wr_singlescale
+    control = f"""set wr_singlescale
 set wr_vecnames
 * two pulses after the first period; a third moved the overlap by 0.003 ps at typical
 tran 1p {1e-9 + 2.5 * period:g} 0 5p
-wrdata detector.txt v(ref) v(fb) v(up) v(dn)
-.endc
-.end
-"""
+wrdata detector.txt v(ref) v(fb) v(up) v(dn)"""
+    params = {"ref_period": f"{period:g}", "ref_edge": "3e-11", "vctrl_v": f"{corner.vmid:.6f}"}
+    return wrapper("detector and pump, edges aligned", header, corner, params, ["model_detector.spice"], control)
 
 
 def detector(corner):
