@@ -164,7 +164,7 @@ quit
 
 def reference_params(start):
     """Parameters of loop_ref.spice for a first reference edge centred on start."""
-    return {"ref_start": f"{start - EDGE / 2:.6e}", "ref_edge": f"{EDGE:g}", "ref_period": f"{PERIOD:g}"}
+    return {"ref_start": f"{start - EDGE / 2:.6e}"}
 
 
 def edge_wave(name, node, middles, vdd):

@@ -49,6 +49,19 @@ def test_branch_reference_switches_on_refsel(load_bench):
     assert "Rref refsrc refin 50" in deck
 
 
+def test_reference_deck_matches_the_bench_timing(load_bench):
+    print("loop_ref.spice edges, width and period against the bench's EDGE and PERIOD")
+    loop = load_bench("loop")
+    line = next(line for line in open(loop.REF_DECK) if line.startswith("Vref "))
+    fields = line.split("PULSE(", 1)[1].split(")")[0].split()
+    assert fields[:3] == ["0", "{vdd}", "{ref_start}"]
+    rise, fall, width, period = (float(value) for value in fields[3:])
+    assert rise == fall == pytest.approx(loop.EDGE, rel=1e-12)
+    assert width == pytest.approx(loop.PERIOD / 2 - loop.EDGE, rel=1e-12)
+    assert period == pytest.approx(loop.PERIOD, rel=1e-12)
+    assert loop.reference_params(1e-9) == {"ref_start": "9.850000e-10"}
+
+
 def test_lane_capacitance_of_known_loads(load_bench, tmp_path):
     loop = load_bench("loop")
     netlist = tmp_path / "empty.spice"
