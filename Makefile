@@ -1,11 +1,12 @@
 # Healq build and test
 
 CORNER ?= typ
+PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents
+.PHONY: all test loop vco divider pfdcp signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents layout layout-plot
 
 all: test
 
@@ -29,6 +30,14 @@ plots: $(VENV)/ready
 
 clean:
 	rm -rf build
+
+# Oscillator core layout from the klayout.db script, with the kit's PCells
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py -rd output=build/layout/vco_core.gds
+
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} scripts/layout_plot.py build/layout/vco_core.gds doc/vco_core_layout.png
 
 # Phase noise against the switching pair's width at the slow corner, one width at a time
 PAIR_WIDTHS ?= 40 48 56 64

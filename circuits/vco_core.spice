@@ -6,8 +6,10 @@
 * amp_ctrl and the diode only through a pole near 5 kHz, and the tail's own flicker sits low by its area.
 XMD itail itail vss vss sg13_lv_nmos w=4u l=0.52u ng=2 ; diode for the amp_ctrl current, one tail unit
 XRTG itail tailg vss rhigh w=0.5u l=410u ; 1.33 Mohm, with XCTG and XMT's gate a pole of 5.2 kHz typ, 4.8 slow, 6.6 fast, 9.6 at fast and 125 C
-XCTG tailg vss cap_cmim w=120u l=120u ; 21.6 pF
-XMT tail tailg vss vss sg13_lv_nmos w=280u l=0.52u ng=140 ; 70 units, 1.4 nV/rtHz at its gate at 1 MHz typ
+XCTG1 tailg vss cap_cmim w=69.28u l=69.28u ; 7.2 pF, a third of the 21.6 pF filter, the kit's cmim stops at 8 pF
+XCTG2 tailg vss cap_cmim w=69.28u l=69.28u ; as XCTG1
+XCTG3 tailg vss cap_cmim w=69.28u l=69.28u ; as XCTG1
+XMT tail tailg vss vss sg13_lv_nmos w=280u l=0.52u ng=14 ; 70 units in 20 um fingers, 1.4 nV/rtHz at its gate at 1 MHz typ
 XCT tail vss cap_cmim w=36.5u l=36.5u ; 2 pF, shorts the tail at 2f
 
 * cross-coupled pair
@@ -35,7 +37,7 @@ XMR vgr vgr vrs vss sg13_lv_nmos w=48u l=0.25u ng=24 rfmode=1 ; one varactor at 
 XRRT vdd vrs vss rppd w=1u l=8.7u ; 2.3 kohm, vrs near 0.52 vdd with XRRB
 XRRB vrs vss vss rppd w=1u l=8.3u ; 2.2 kohm, centres the varactor's steep part on vmid, 1.1 kohm source impedance
 XRRF vgr vgb vss rhigh w=0.5u l=112u ; 330 kohm (216 to 528 over corners and temperature), drops under 2 mV of the varactors' 5 nA gate current
-XCRG vss vgb vss vss sg13_hv_nmos w=1200u l=4u ng=60 ; 20 pF of thick oxide without gate current, pole 15 to 34 kHz with XRRF, short channel for little noise of its own
+XCRG vss vgb vss vss sg13_hv_nmos w=1200u l=4u ng=40 ; 20 pF of thick oxide without gate current, pole 15 to 34 kHz with XRRF, short channel for little noise of its own
 XCRH vgb vss cap_cmim w=25.8u l=25.8u ; 1 pF, holds vgb against the 2f ripple
 XCRS vrs vss cap_cmim w=26u l=26u ; 1 pF, same for vrs
 
