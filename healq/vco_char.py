@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import threading
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -20,7 +21,7 @@ __all__ = [
     "first_control", "predict_control", "track_points", "bias_currents", "step_deck", "step_edges",
 ]
 __all__ += ["quiet_point", "read_quiet", "whole_periods", "period_mean", "gate_start_error", "gate_presets",
-            "next_gates", "predict_gates", "point_report"]
+            "next_gates", "predict_gates", "point_report", "Bench", "VCO_BENCH", "bench_vectors"]
 
 BANDS = 8
 STOP_S = 5e-9
@@ -67,9 +68,20 @@ VARACTORS = (f"{CORE}.xmvp", f"{CORE}.xmvn")
 KIT_DEVICE = "nsg13_lv_nmos"
 GATE_CURRENTS = [f"@n.{name}.{KIT_DEVICE}[ige]" for name in VARACTORS]
 CHANNEL_CURRENTS = [f"@n.{name}.{KIT_DEVICE}[{part}]" for name in VARACTORS for part in ("ise", "ide")]
-VECTORS = ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)", "i(vamp)",
-           "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)", "i(vctrl)", f"v({BIAS_NODE})",
-           f"v({GATE_NODES[0]})", f"v({GATE_NODES[1]})"] + GATE_CURRENTS + CHANNEL_CURRENTS
+NODE_VECTORS = ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)", "i(vamp)",
+                "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)", "i(vctrl)", f"v({BIAS_NODE})",
+                f"v({GATE_NODES[0]})", f"v({GATE_NODES[1]})"]
+VECTORS = NODE_VECTORS + GATE_CURRENTS + CHANNEL_CURRENTS
+# deck and probes of an oscillator bench
+# An extracted core has its devices renumbered, so its bench reads node voltages only, and its gate
+# current counts as zero: the bias node is then preset at its unloaded value, about 1 to 2 mV high.
+Bench = namedtuple("Bench", "deck device_currents")
+VCO_BENCH = Bench(DECK, True)
+
+
+def bench_vectors(bench):
+    """The vectors that a run of bench writes."""
+    return VECTORS if bench.device_currents else NODE_VECTORS
 TEST_CURRENT_A = 1e-7
 # The kick and the growing swing move each gate's mean off the bias node, and the gates then settle
 # for several nanoseconds through the varactors' charge, which flows in vctrl. Each run therefore
@@ -120,8 +132,9 @@ def bias_params(bias):
     return " ".join(f"{name}_a={bias[name]:.6e}" for name in BIAS_OUTPUTS)
 
 
-def bench_deck(header, netlist, band, vctrl, bias, vc=None, stop=STOP_S, max_step=MAX_STEP_S, presets=None):
-    """Wrapper around benches/vco.spice with bias_gen's output currents from bias_currents.
+def bench_deck(header, netlist, band, vctrl, bias, vc=None, stop=STOP_S, max_step=MAX_STEP_S, presets=None,
+               bench=VCO_BENCH):
+    """Wrapper around the bench's deck (benches/vco.spice) with bias_gen's output currents from bias_currents.
 
     With vc given, amp_ctrl starts enabled with its capacitor at vc and the tank kicked to about
     its regulated swing, and presets (node to volts) start the varactor bias nodes. Without it,
@@ -147,14 +160,15 @@ def bench_deck(header, netlist, band, vctrl, bias, vc=None, stop=STOP_S, max_ste
             if not (isinstance(value, float) and math.isfinite(value) and 0 < value < 2):
                 raise MeasureError(f"preset of {node} at {value} V is implausible")
             initial += f".ic v({node})={value:.6f}\n"
-        vectors = " ".join(VECTORS)
-        save = f"save all {' '.join(GATE_CURRENTS + CHANNEL_CURRENTS)}\n"
+        vectors = " ".join(bench_vectors(bench))
+        if bench.device_currents:
+            save = f"save all {' '.join(GATE_CURRENTS + CHANNEL_CURRENTS)}\n"
     return f"""oscillator bench, band {band} at {vctrl:.4f} V
 .include {header}
 .include {netlist}
 .param ctrl_v={vctrl:.6f} bit0={bits[0]} bit1={bits[1]} bit2={bits[2]} en_start={start}
 .param {currents}
-.include {DECK}
+.include {bench.deck}
 {initial}
 .control
 set wr_singlescale
@@ -171,8 +185,8 @@ _bias_lock = threading.Lock()
 _bias_found = {}
 
 
-def bias_deck(header, netlist, band=0, vctrl=0.6):
-    """Operating point of benches/vco.spice with bias_gen in place of its current sources."""
+def bias_deck(header, netlist, band=0, vctrl=0.6, bench=VCO_BENCH):
+    """Operating point of the bench's deck with bias_gen in place of its current sources."""
     zero = {name: 0.0 for name in BIAS_OUTPUTS}
     bits = [(band >> k) & 1 for k in range(3)]
     sense = "\n".join(f'echo "point {name} $&i(vsense_{name})"' for name in BIAS_OUTPUTS)
@@ -181,7 +195,7 @@ def bias_deck(header, netlist, band=0, vctrl=0.6):
 .include {netlist}
 .param ctrl_v={vctrl:.6f} bit0={bits[0]} bit1={bits[1]} bit2={bits[2]} en_start=1
 .param {" ".join(f"{name}_a={value:g}" for name, value in zero.items())}
-.include {DECK}
+.include {bench.deck}
 .include {BIAS_DECK}
 .control
 op
@@ -199,16 +213,17 @@ def read_bias(log_text):
     return found
 
 
-def bias_currents(workdir, header, netlist):
+def bias_currents(workdir, header, netlist, bench=VCO_BENCH):
     """bias_gen's output currents into the oscillator bench at this header's corner and temperature.
 
     Each header text is run once in a bench process, and the later runs take the same currents.
     """
     with open(header) as handle:
-        key = (handle.read(), os.path.abspath(netlist))
+        key = (handle.read(), os.path.abspath(netlist), bench.deck)
     vctrl = control_window(header_vdd(header))[1]
     return _cached_run(_bias_found, key, os.path.join(workdir, "bias"), "bias",
-                       lambda: bias_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl=vctrl), read_bias)
+                       lambda: bias_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl=vctrl, bench=bench),
+                       read_bias)
 
 
 def _cached_run(found, key, folder, name, deck, reader):
@@ -229,15 +244,15 @@ def _cached_run(found, key, folder, name, deck, reader):
         return dict(found[key])
 
 
-def quiet_deck(header, netlist, vctrl, bias):
-    """Two operating points of benches/vco.spice with the tank quiet: the gate bias node as it is, and
+def quiet_deck(header, netlist, vctrl, bias, bench=VCO_BENCH):
+    """Two operating points of the bench's deck with the tank quiet: the gate bias node as it is, and
     with TEST_CURRENT_A drawn from it."""
     return f"""oscillator bench quiet point at {vctrl:.4f} V
 .include {header}
 .include {netlist}
 .param ctrl_v={vctrl:.6f} bit0=0 bit1=0 bit2=0 en_start=1
 .param {bias_params(bias)}
-.include {DECK}
+.include {bench.deck}
 Itest_bias {BIAS_NODE} 0 DC 0
 .control
 op
@@ -265,12 +280,12 @@ def read_quiet(log_text):
 _quiet_found = {}
 
 
-def quiet_point(workdir, header, netlist, vctrl, bias):
+def quiet_point(workdir, header, netlist, vctrl, bias, bench=VCO_BENCH):
     """Gate bias node with the tank quiet and its DC resistance, once for each header text and vctrl."""
     with open(header) as handle:
-        key = (handle.read(), os.path.abspath(netlist), round(vctrl, 6))
+        key = (handle.read(), os.path.abspath(netlist), round(vctrl, 6), bench.deck)
     return _cached_run(_quiet_found, key, os.path.join(workdir, "quiet"), "quiet",
-                       lambda: quiet_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl, bias),
+                       lambda: quiet_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl, bias, bench),
                        read_quiet)
 
 
@@ -387,8 +402,8 @@ def gate_start_error(early, settled, early_time, settled_time, swing_time=GATE_S
     return early
 
 
-def measure_run(data, start=SETTLE_S, quiet=None):
-    """Figures of one settled-state run from its waveforms (names as in VECTORS).
+def measure_run(data, start=SETTLE_S, quiet=None, bench=VCO_BENCH):
+    """Figures of one settled-state run from its waveforms (names as in bench_vectors).
 
     vctrl_current is the mean of i(vctrl) over whole tank periods after start, positive when the
     oscillator pushes current into vctrl. It holds, besides the DC current, the charge that the
@@ -402,8 +417,9 @@ def measure_run(data, start=SETTLE_S, quiet=None):
     resistance R that carries the gate current I shows I*R: a fast node falls by that much within the
     run, and a slow one is preset at its loaded value (gate_presets). gate_error is each gate's mean
     less the bias node's, and gate_offset_error each gate's offset error at the start of the swing.
+    A bench without device currents gives None for vctrl_conduction and gate_current.
     """
-    missing = [name for name in VECTORS if name not in data]
+    missing = [name for name in bench_vectors(bench) if name not in data]
     if missing or "time" not in data:
         raise MeasureError(f"the run lacks {', '.join(missing) or 'time'}")
     t = data["time"]
@@ -438,14 +454,17 @@ def measure_run(data, start=SETTLE_S, quiet=None):
         "error": mean("v(xamp.vpk)") - mean("v(xamp.vrep)"),
         "vc": float(data["v(xamp.vc)"][-1]),
         "vctrl_current": period_mean(t, data["i(vctrl)"], span),
-        "vctrl_conduction": -period_mean(t, sum(data[name] for name in CHANNEL_CURRENTS), span),
-        "gate_current": period_mean(t, sum(data[name] for name in GATE_CURRENTS), span),
+        "vctrl_conduction": None,
+        "gate_current": None,
         "gate_bias_drop": quiet - bias_mean,
         "gate_error": gate_error,
         "gate_offset_error": offset_error,
         "frequency": None,
         "drift": None,
     }
+    if bench.device_currents:
+        result["vctrl_conduction"] = -period_mean(t, sum(data[name] for name in CHANNEL_CURRENTS), span)
+        result["gate_current"] = period_mean(t, sum(data[name] for name in GATE_CURRENTS), span)
     if amplitude >= MIN_AMPLITUDE_V:
         result["frequency"] = rising_frequency(t, diff, 0.0, start)
         result["drift"] = amplitude_drift(t, data["v(outp)"], data["v(outn)"], start)
@@ -466,13 +485,15 @@ def next_gates(gates, result, quiet):
     """The gate state that the next run should start from, and whether this run's gates had settled.
 
     quiet is the quiet_point of the run. The bias node's error is its mean in the run less its loaded
-    value, the quiet value less the run's gate current times the node's DC resistance.
+    value, the quiet value less the run's gate current times the node's DC resistance. A run without
+    device currents (gate_current None) counts no gate current.
     """
     offsets = tuple(offset - error for offset, error in zip(gates["offsets"], result["gate_offset_error"]))
-    loaded = quiet["vgb"] - result["gate_current"] * quiet["resistance"]
+    current = 0.0 if result["gate_current"] is None else result["gate_current"]
+    loaded = quiet["vgb"] - current * quiet["resistance"]
     miss = (quiet["vgb"] - result["gate_bias_drop"]) - loaded
     settled = max(abs(error) for error in result["gate_error"]) <= GATE_TOLERANCE_V and abs(miss) <= DROP_TOLERANCE_V
-    return {"offsets": offsets, "current": result["gate_current"], "step": gates["step"] - miss}, settled
+    return {"offsets": offsets, "current": current, "step": gates["step"] - miss}, settled
 
 
 # amplitude loop equilibrium
@@ -510,7 +531,7 @@ def next_control(history, assumed_slope=ASSUMED_SLOPE, max_step=MAX_VC_STEP_V):
 
 
 def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, stop=STOP_S, settle=SETTLE_S,
-             max_step=MAX_STEP_S, gates=None):
+             max_step=MAX_STEP_S, gates=None, bench=VCO_BENCH):
     """One run from the amplifier output vc and a gate state (GATE_START without one); returns the
     figures of measure_run, the gate state for the next run and whether the gates had settled."""
     os.makedirs(workdir, exist_ok=True)
@@ -520,12 +541,12 @@ def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, stop=STO
     if gates is None:
         gates = GATE_START
     header = _header_at(workdir, os.path.abspath(header), temp)
-    bias = bias_currents(workdir, header, netlist)
-    quiet = quiet_point(workdir, header, netlist, vctrl, bias)
+    bias = bias_currents(workdir, header, netlist, bench)
+    quiet = quiet_point(workdir, header, netlist, vctrl, bias, bench)
     presets = gate_presets(quiet, gates)
     deck = bench_deck(os.path.abspath(header), os.path.abspath(netlist), band, vctrl, bias, vc, stop, max_step,
-                      presets)
-    result = measure_run(_run_deck(workdir, deck, VECTORS, stop), settle, quiet["vgb"])
+                      presets, bench)
+    result = measure_run(_run_deck(workdir, deck, bench_vectors(bench), stop), settle, quiet["vgb"], bench)
     result["start_vc"] = vc
     result["gate_preset"] = presets[BIAS_NODE]
     result["gates"], result["gate_settled"] = next_gates(gates, result, quiet)
@@ -533,7 +554,7 @@ def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, stop=STO
 
 
 def settle_point(workdir, header, netlist, band, vctrl, temp=None, vc=None, slope=None, runs=SEARCH_RUNS,
-                 timing=(STOP_S, SETTLE_S, MAX_STEP_S), gates=None):
+                 timing=(STOP_S, SETTLE_S, MAX_STEP_S), gates=None, bench=VCO_BENCH):
     """Search the amplifier output at which amp_ctrl holds still, and measure the point there.
 
     timing is the (stop, settle, max_step) of every run. Each run starts the varactor gates from the
@@ -547,7 +568,7 @@ def settle_point(workdir, header, netlist, band, vctrl, temp=None, vc=None, slop
         if history and not amp_settled:
             vc = next_control(history, slope if slope is not None and len(history) == 1 else ASSUMED_SLOPE)
         result = simulate(os.path.join(workdir, f"run{count}"), header, netlist, band, vctrl, temp, vc, *timing,
-                          gates=gates)
+                          gates=gates, bench=bench)
         vc = result["start_vc"]
         gates = result.get("gates", gates)
         history.append((vc, result["error"]))
@@ -616,10 +637,12 @@ def point_report(band, vctrl, temp, result):
     """One progress line for a settled point."""
     line = (f"band {band} vctrl {vctrl:.4f} V {_tag(temp)}: {result['frequency'] / 1e9:.4f} GHz, "
             f"{result['tank_amplitude']:.3f} V, {result['runs']} runs")
-    if "vctrl_current" in result:
+    if result.get("vctrl_conduction") is not None:
         line += (f", {result['vctrl_current'] * 1e9:+.1f} nA into vctrl "
                  f"({result['vctrl_conduction'] * 1e9:+.2f} conducted), gate {result['gate_current'] * 1e9:.2f} nA, "
                  f"drop {result['gate_bias_drop'] * 1e3:.3f} mV")
+    elif "vctrl_current" in result:
+        line += f", {result['vctrl_current'] * 1e9:+.1f} nA into vctrl, drop {result['gate_bias_drop'] * 1e3:.3f} mV"
     return line
 
 
@@ -705,7 +728,7 @@ def predict_control(settled, point, guess, gain=TRACK_CONTROL_GAIN, band_gain=TR
     return guess
 
 
-def track_points(workdir, header, netlist, points, report=None, vc=None, timing=TRACK_TIMING):
+def track_points(workdir, header, netlist, points, report=None, vc=None, timing=TRACK_TIMING, bench=VCO_BENCH):
     """Settle (band, vctrl, temp) points one after another, with (stop, settle, max_step) runs.
 
     Each point starts from predict_control on the points before it (first_control without any), and
@@ -724,7 +747,8 @@ def track_points(workdir, header, netlist, points, report=None, vc=None, timing=
         start = predict_control(settled, (band, vctrl, temp), vc)
         folder = os.path.join(workdir, f"b{band}_v{vctrl * 1000:.0f}_{_tag(temp)}")
         result = settle_point(folder, header, netlist, band, vctrl, temp, start, slopes.get((vctrl, temp), latest),
-                              TRACK_RUNS, timing, gates=predict_gates(gate_states, vctrl, temp, latest_gates))
+                              TRACK_RUNS, timing, gates=predict_gates(gate_states, vctrl, temp, latest_gates),
+                              bench=bench)
         if result["slope"] is not None:
             slopes[(vctrl, temp)] = latest = result["slope"]
         if result.get("gates") is not None:

@@ -517,7 +517,7 @@ def test_run_points_keeps_order_and_seeds_groups(monkeypatch):
 
 
 def fake_simulate(error_of, drift=0.0, amplitude=0.8, calls=None):
-    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None):
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None, bench=vco_char.VCO_BENCH):
         vc = 0.6 if vc is None else vc
         if calls is not None:
             calls.append((band, vctrl, temp, vc, timing))
@@ -554,7 +554,7 @@ def test_settle_point_repeats_a_run_whose_gates_moved(monkeypatch):
     print("amp_ctrl at rest at once, the gates settled on the third run, from the state each run left")
     calls = []
 
-    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None):
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None, bench=vco_char.VCO_BENCH):
         calls.append((vc, gates))
         count = len(calls)
         return {"start_vc": vc, "error": 0.5e-3, "frequency": 8e9, "tank_amplitude": 0.8, "drift": 0.0,
@@ -612,7 +612,7 @@ def test_track_points_settles_each_point_in_order_with_few_runs(monkeypatch):
     calls = []
     points = [(band, v, None) for band in range(8) for v in (0.6, 0.35, 0.85)] + [(band, 0.6, 125) for band in range(8)]
 
-    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None):
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None, bench=vco_char.VCO_BENCH):
         vc = 0.6 if vc is None else vc
         calls.append((band, vctrl, temp, vc, timing))
         return {"start_vc": vc, "error": 1.1 * (vc - rest_of(band, vctrl, temp)), "frequency": 8e9 + band * 1e8 + vctrl * 1e9,
@@ -646,7 +646,7 @@ def test_track_points_starts_from_the_rest_point_of_the_run_before(monkeypatch):
     print("a repeated point starts where the accepted run's error points")
     calls = []
 
-    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None):
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None, bench=vco_char.VCO_BENCH):
         calls.append(vc)
         return {"start_vc": vc, "error": vco_char.TRACK_SLOPE * (vc - 0.5015), "frequency": 8e9, "tank_amplitude": 0.8,
                 "drift": 0.0}
@@ -677,3 +677,68 @@ def test_first_control_follows_the_supply(tmp_path, monkeypatch):
     monkeypatch.setattr(vco_char, "simulate", fake_simulate(lambda vc: 0.0, calls=calls))
     vco_char.track_points(str(tmp_path), str(header), "n", [(0, 0.6, None)])
     assert calls[0][3] == pytest.approx(0.413)
+
+
+NODE_ONLY = vco_char.Bench("benches/core.spice", device_currents=False)
+
+
+def test_node_only_bench_deck_reads_node_voltages_alone():
+    print("a bench without device currents includes its own deck and saves no device vector")
+    deck = vco_char.bench_deck("h.spice", "n.spice", 3, 0.6, BIAS, vc=0.62, bench=NODE_ONLY)
+    assert ".include benches/core.spice" in deck and vco_char.DECK not in deck
+    assert "save all" not in deck and "@n." not in deck
+    assert "wrdata wave.txt " + " ".join(vco_char.NODE_VECTORS) in deck
+    assert vco_char.bench_vectors(NODE_ONLY) == vco_char.NODE_VECTORS
+    assert vco_char.bench_vectors(vco_char.VCO_BENCH) == vco_char.VECTORS
+    for writer in (vco_char.bias_deck("h.spice", "n.spice", bench=NODE_ONLY),
+                   vco_char.quiet_deck("h.spice", "n.spice", 0.6, BIAS, bench=NODE_ONLY)):
+        assert ".include benches/core.spice" in writer and vco_char.DECK not in writer
+
+
+def test_measure_run_node_only_leaves_the_device_currents_unknown():
+    print("a node-only run measures the tank as a full one does, and gives no gate or conduction current")
+    data = run_data(gate=1e-9, conducted=0.8e-9)
+    for name in vco_char.GATE_CURRENTS + vco_char.CHANNEL_CURRENTS:
+        del data[name]
+    result = vco_char.measure_run(data, start=3e-9, quiet=1.0, bench=NODE_ONLY)
+    assert result["frequency"] == pytest.approx(8e9, rel=1e-4)
+    assert result["tank_amplitude"] == pytest.approx(0.8, rel=1e-3)
+    assert result["gate_current"] is None and result["vctrl_conduction"] is None
+    with pytest.raises(MeasureError, match="lacks"):
+        vco_char.measure_run(data, start=3e-9, quiet=1.0)
+    del data["v(xcore.vgn)"]
+    with pytest.raises(MeasureError, match="lacks"):
+        vco_char.measure_run(data, start=3e-9, quiet=1.0, bench=NODE_ONLY)
+
+
+def test_next_gates_counts_no_gate_current_when_unknown():
+    print("an unknown gate current leaves the bias node at its unloaded value")
+    quiet = {"vgb": 1.0, "resistance": 330e3}
+    result = {"gate_offset_error": [0.0, 0.0], "gate_error": [0.0, 0.0], "gate_current": None,
+              "gate_bias_drop": -0.2e-3}
+    state, settled = vco_char.next_gates({"offsets": (0.01, -0.01), "current": 0.0, "step": 0.0}, result, quiet)
+    assert state["current"] == 0.0
+    assert state["step"] == pytest.approx(-0.2e-3)
+    assert settled
+    result["gate_current"] = 1e-9
+    state, settled = vco_char.next_gates({"offsets": (0.01, -0.01), "current": 0.0, "step": 0.0}, result, quiet)
+    assert state["step"] == pytest.approx(-0.2e-3 - 0.33e-3)
+    assert not settled
+
+
+def test_track_points_hands_its_bench_to_every_run(monkeypatch, tmp_path):
+    print("each settled point runs on the bench it was given")
+    seen = []
+
+    def simulate(workdir, header, netlist, band, vctrl, temp=None, vc=None, *timing, gates=None,
+                 bench=vco_char.VCO_BENCH):
+        seen.append(bench)
+        return {"start_vc": vc, "error": 0.0, "frequency": 8e9 + band * 1e8, "tank_amplitude": 0.8,
+                "drift": 0.0, "gate_settled": True}
+
+    monkeypatch.setattr(vco_char, "simulate", simulate)
+    monkeypatch.setattr(vco_char, "header_vdd", lambda header: 1.2)
+    results = vco_char.track_points(str(tmp_path), "h.spice", "n.spice", [(0, 0.8, None), (7, 0.8, None)],
+                                    bench=NODE_ONLY)
+    assert [r["frequency"] for r in results] == [8e9, 8.7e9]
+    assert seen == [NODE_ONLY, NODE_ONLY]
