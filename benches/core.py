@@ -52,12 +52,15 @@ def main():
     started = time.time()
 
     # every band at the top of the window, amp_ctrl settled for each
-    points = [(band, vhi, None) for band in range(BANDS)]
+    # HEALQ_CORE_BANDS (such as "7") runs some bands alone while the layout is worked on; such a run
+    # prints no f_high_ghz, so the row fails.
+    bands = [int(band) for band in os.environ.get("HEALQ_CORE_BANDS", "").split()] or list(range(BANDS))
+    points = [(band, vhi, None) for band in bands]
     settled = vco_char.track_points(workdir, header, netlist, points, report=progress, bench=BENCH)
     frequencies = [result["frequency"] for result in settled]
 
-    figures = {"f_high_ghz": highest(frequencies) / 1e9}
-    for band, (frequency, result) in enumerate(zip(frequencies, settled)):
+    figures = {"f_high_ghz": highest(frequencies) / 1e9} if len(bands) == BANDS else {}
+    for band, frequency, result in zip(bands, frequencies, settled):
         figures[f"band{band}_vhi_ghz"] = frequency / 1e9
         figures[f"band{band}_amp_v"] = result["tank_amplitude"]
     search_runs = sum(result["runs"] for result in settled)

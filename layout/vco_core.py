@@ -1,7 +1,5 @@
 # Oscillator core layout
 
-import os
-
 import klayout.db as db
 
 OUTPUT = globals().get("output", "build/layout/vco_core.gds")
@@ -41,14 +39,6 @@ def um(value):
 
 def rect(layer, x1, y1, x2, y2):
     top.shapes(index[layer]).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-
-def hwire(layer, x1, x2, y, width):
-    rect(layer, x1, y - width / 2, x2, y + width / 2)
-
-
-def vwire(layer, x, y1, y2, width):
-    rect(layer, x - width / 2, y1, x + width / 2, y2)
 
 
 def pcell(name, x, y, rotate=False, **params):
@@ -156,7 +146,7 @@ def band(device, strips, y1, y2, x1=None, x2=None):
     """Metal2 band over the given strips, each tied down by one column of Via1."""
     for k in strips:
         xs = device["strips"][k]
-        rect("m1", xs - 0.145, y1, xs + 0.145, y2)
+        rect("m1", xs - 0.105, y1, xs + 0.105, y2)
         cuts("via1", xs - 0.145, y1, xs + 0.145, y2, 0.19, 0.22, 0.05)
     left = device["strips"][strips[0]] - 0.145 if x1 is None else x1
     right = device["strips"][strips[-1]] + 0.145 if x2 is None else x2
@@ -173,14 +163,6 @@ def bar_vias(box, step=2.0):
         cx = x1 + (k + 0.5) * pitch
         cuts("via1", cx - 0.145, y1, cx + 0.145, y2, 0.19, 0.22, 0.05)
     rect("m2", *box)
-
-
-def ptap(x1, x2, y):
-    """Substrate tie strip, 0.8 um tall, from x1 to x2 with its lower edge at y."""
-    pcell("ptap1", x1, y, w=f"{x2 - x1:.3f}u", l="0.8u")
-    return (x1 + 0.08, y + 0.16, x2 - 0.08, y + 0.64)
-
-
 
 
 def ptap_box(x1, y1, x2, y2):
@@ -258,19 +240,20 @@ drains_b = [2 * u + 1 for u in range(PAIR_UNITS) if owner(u) == "B"]
 # XM1 gates at the bottom with the XM2 drains (outn), XM2 gates at the top with the XM1 drains (outp)
 bar_vias(gate_bar(pair, "bottom", fingers_a))
 bar_vias(gate_bar(pair, "top", fingers_b))
-band(pair, drains_b, Y, Y + 0.5)
-tail_band = band(pair, list(range(0, 2 * PAIR_UNITS + 1, 2)), Y + 0.75, Y + 1.25)
-band(pair, drains_a, Y + 1.5, Y + 2.0)
-rect("m2", PAIR_X, Y - 0.6, pair["right"], Y + 0.5)
-rect("m2", PAIR_X, Y + 1.5, pair["right"], Y + 2.6)
+# Narrow bands keep the drains far from the tail band.
+band(pair, drains_b, Y, Y + 0.35)
+tail_band = band(pair, list(range(0, 2 * PAIR_UNITS + 1, 2)), Y + 0.85, Y + 1.15)
+band(pair, drains_a, Y + 1.65, Y + 2.0)
+rect("m2", PAIR_X, Y - 0.6, pair["right"], Y + 0.35)
+rect("m2", PAIR_X, Y + 1.65, pair["right"], Y + 2.6)
 
 # tank nodes up to TopMetal2 at the pair's two ends
 left_stack = (PAIR_X - 3.4, Y - 0.6, PAIR_X - 0.6, Y + 2.6)
 right_stack = (pair["right"] + 0.6, Y - 0.6, pair["right"] + 3.4, Y + 2.6)
 stack(*left_stack, "m2", "tm2")
 stack(*right_stack, "m2", "tm2")
-rect("m2", left_stack[2], Y + 1.5, PAIR_X, Y + 2.6)
-rect("m2", pair["right"], Y - 0.6, right_stack[0], Y + 0.5)
+rect("m2", left_stack[2], Y + 1.65, PAIR_X, Y + 2.6)
+rect("m2", pair["right"], Y - 0.6, right_stack[0], Y + 0.35)
 
 # substrate ties under the tank row
 tank_tie = ptap_box(30.0, Y - 1.9, 2 * XC - 30.0, Y - 1.1)
@@ -300,7 +283,7 @@ for side in ("p", "n"):
     gate = gate_bar(varactor, "top")
     bar_vias(gate)
     varactor_gates[side] = (varactor, gate)
-    channel = band(varactor, list(range(49)), Y + 0.6, Y + 1.4)
+    band(varactor, list(range(49)), Y + 0.6, Y + 1.4)
     if side == "p":
         exit_box = (var_x - 2.0, Y + 0.6, var_x - 0.6, Y + 1.4)
         rect("m2", exit_box[0], Y + 0.6, var_x + 0.2, Y + 1.4)
@@ -338,7 +321,7 @@ def top_vias(plate, bus):
 # tank capacitors, mirrored: the bank units nearest the centre, the varactor coupling caps outside
 BANK_SIDES = [4.34, 6.13, 8.67]
 COUPLING_SIDE = 26.8
-SWITCH_Y = [177.0, 171.5, 166.0]
+SWITCH_Y = [179.5, 173.0, 166.5]
 SWITCH_FINGERS = [16, 32, 64]
 tank_caps = {}
 for side in ("p", "n"):
@@ -367,24 +350,46 @@ for side in ("p", "n"):
 
 # fixed tank capacitor between the nodes, under the caps row
 XCF_SIDE = 5.23
-fixed_cap = cap(XC - XCF_SIDE / 2, 182.0, XCF_SIDE)
-rect("tm1", left_stack[0], 182.5, fixed_cap["x"] + 1.0, 185.0)
-cuts("topvia2", left_stack[0], 182.5, left_stack[2], 185.0, 0.9, 1.06, 0.5)
-cuts("via4", fixed_cap["right"] + 0.05, 182.5, fixed_cap["right"] + 0.55, 185.0, 0.19, 0.29, 0.05)
-rect("m4", fixed_cap["right"] + 0.05, 182.5, right_stack[2], 185.0)
-stack(right_stack[0], 182.5, right_stack[2], 185.0, "m4", "tm2")
+fixed_cap = cap(XC - XCF_SIDE / 2, 184.0, XCF_SIDE)
+rect("tm1", left_stack[0], 184.5, fixed_cap["x"] + 1.0, 187.0)
+cuts("topvia2", left_stack[0], 184.5, left_stack[2], 187.0, 0.9, 1.06, 0.5)
+cuts("via4", fixed_cap["right"] + 0.05, 184.5, fixed_cap["right"] + 0.55, 187.0, 0.19, 0.29, 0.05)
+rect("m4", fixed_cap["right"] + 0.05, 184.5, right_stack[2], 187.0)
+stack(right_stack[0], 184.5, right_stack[2], 187.0, "m4", "tm2")
 
 # band switches on the centre line, a bank unit's bottom plate on either side
 B_LINES = [(153.2, 153.7), (154.2, 154.7), (155.2, 155.7)]
+DRIVER_X = [XC - 3.75 + 2.5 * k for k in range(3)]
 switch_gates = []
 for k, (fingers, y) in enumerate(zip(SWITCH_FINGERS, SWITCH_Y)):
     width = fingers * 0.51 + STRIP
     switch = mos(XC - width / 2, y, 2 * fingers, 0.13, fingers)
-    gate = gate_bar(switch, "bottom")
-    bar_vias(gate)
+
+    # The gate is static, so its poly bar takes one contact, under the strip nearest its driver.
+    rect("poly", switch["gates"][0], y - 0.56, switch["gates"][-1] + 0.13, y - 0.10)
+    riser = DRIVER_X[k] + 0.71
+    xs = switch["strips"][min(range(0, fingers + 1, 2), key=lambda j: abs(switch["strips"][j] - riser))]
+    rect("cont", xs - 0.08, y - 0.49, xs + 0.08, y - 0.33)
+    rect("m1", xs - 0.13, y - 0.64, xs + 0.13, y - 0.28)
+    gate = (xs - 0.2, y - 0.65, xs + 0.2, y - 0.22)
+    rect("m2", *gate)
+    cuts("via1", xs - 0.13, y - 0.64, xs + 0.13, y - 0.28, 0.19, 0.29, 0.035)
     switch_gates.append(gate)
-    upper = band(switch, list(range(0, fingers + 1, 2)), y + 1.15, y + 1.95)
-    lower = band(switch, list(range(1, fingers + 1, 2)), y + 0.05, y + 0.85)
+
+    # The two sides leave the switch in opposite directions, so their buses sit apart.
+    for j, xs in enumerate(switch["strips"]):
+        if j % 2 == 0:
+            rect("m1", xs - 0.08, switch["top"] - 0.05, xs + 0.08, switch["top"] + 1.0)
+            rect("m1", xs - 0.105, switch["top"] + 0.3, xs + 0.105, switch["top"] + 1.0)
+            cuts("via1", xs - 0.145, switch["top"] + 0.3, xs + 0.145, switch["top"] + 1.0, 0.19, 0.29, 0.05)
+        else:
+            rect("m1", xs - 0.08, y - 1.6, xs + 0.08, y + 0.05)
+            rect("m1", xs - 0.105, y - 1.6, xs + 0.105, y - 0.9)
+            cuts("via1", xs - 0.145, y - 1.6, xs + 0.145, y - 0.9, 0.19, 0.29, 0.05)
+    upper = (switch["x"], switch["top"] + 0.3, switch["right"], switch["top"] + 1.0)
+    lower = (switch["x"], y - 1.6, switch["right"], y - 0.9)
+    rect("m2", *upper)
+    rect("m2", *lower)
     for side, strap in (("p", upper), ("n", lower)):
         plate = tank_caps[side][k]
         tap = plate_tap(plate, mim_centre(plate), strap[1])
@@ -403,13 +408,11 @@ for k, (fingers, y) in enumerate(zip(SWITCH_FINGERS, SWITCH_Y)):
         cuts("via1", near[0], near[1], near[2], near[3], 0.19, 0.29, 0.05)
         rect("m2", min(near[0], tap[0]), near[1], max(near[2], tap[2]), near[3])
         line = B_LINES[k]
-        x_mid = (far[0] + far[2]) / 2
         cuts("via1", far[0], far[1], far[2], far[3], 0.19, 0.29, 0.05)
         rect("m2", far[0], line[0], far[2], far[3])
         cuts("via2", far[0], line[0], far[2], line[1], 0.19, 0.29, 0.05)
 
 # bit lines
-b_ends = []
 for k, line in enumerate(B_LINES):
     xs = []
     for side in ("p", "n"):
@@ -422,7 +425,7 @@ for k, line in enumerate(B_LINES):
 # substrate ties between the switch rows, tied to a Metal4 spine
 SPINE_X = XC + 3.5
 switch_ties = []
-for y_tie in (169.0, 174.7):
+for y_tie in (169.95, 176.55):
     width = SWITCH_FINGERS[-1] * 0.51 + STRIP
     tie = ptap_box(XC - width / 2, y_tie, XC + width / 2, y_tie + 0.8)
     stack(SPINE_X - 0.5, tie[1], SPINE_X + 0.5, tie[3], "m1", "m4")
@@ -432,12 +435,11 @@ for y_tie in (169.0, 174.7):
 DRIVERS = [(1.0, 0.5), (1.0, 0.5), (2.0, 1.0)]
 DRIVER_N_Y = 157.5
 DRIVER_P_Y = 160.5
-driver_x = [XC - 3.75 + 2.5 * k for k in range(3)]
-driver_tie = ptap_box(driver_x[0] - 0.5, 156.2, driver_x[-1] + 1.3, 157.0)
+driver_tie = ptap_box(DRIVER_X[0] - 0.5, 156.2, DRIVER_X[-1] + 1.3, 157.0)
 ntap_y = 163.5
-pcell("ntap1", driver_x[0] - 0.5, ntap_y, w=f"{driver_x[-1] + 1.3 - driver_x[0] + 0.5:g}u", l="1u")
-rect("nwell", driver_x[0] - 1.0, 159.9, driver_x[-1] + 1.8, ntap_y + 1.25)
-for k, ((wp, wn), x) in enumerate(zip(DRIVERS, driver_x)):
+pcell("ntap1", DRIVER_X[0] - 0.5, ntap_y, w=f"{DRIVER_X[-1] + 1.3 - DRIVER_X[0] + 0.5:g}u", l="1u")
+rect("nwell", DRIVER_X[0] - 1.0, 159.9, DRIVER_X[-1] + 1.8, ntap_y + 1.25)
+for k, ((wp, wn), x) in enumerate(zip(DRIVERS, DRIVER_X)):
     mos(x, DRIVER_N_Y, wn, 0.13, 1)
     mos(x, DRIVER_P_Y, wp, 0.13, 1, kind="pmos")
     rect("poly", x + 0.34, DRIVER_N_Y + wn, x + 0.47, DRIVER_P_Y)
@@ -456,7 +458,8 @@ for k, ((wp, wn), x) in enumerate(zip(DRIVERS, driver_x)):
     stack(x + 0.55, 159.0, x + 0.87, 160.0, "m1", "m3")
     gate = switch_gates[k]
     rect("m3", x + 0.55, 159.0, x + 0.87, gate[3])
-    cuts("via2", x + 0.55, gate[1], x + 0.87, gate[3], 0.19, 0.29, 0.05)
+    rect("m3", min(x + 0.55, gate[0]), gate[1], max(x + 0.87, gate[2]), gate[3])
+    cuts("via2", *gate, 0.19, 0.29, 0.05)
 
 # varactor gates: riser to the coupling cap's bottom plate, and the gate resistor from vgb
 for side in ("p", "n"):
@@ -634,7 +637,7 @@ vdd_drop = (feed_high[0], feed_high[1], top_high[2], feed_high[1] + 1.0)
 stack(*vdd_drop, "m2", "m5")
 
 # vdd from the replica feeds to the driver well tie
-ntap_m1 = (driver_x[0] - 0.42, ntap_y + 0.16, driver_x[-1] + 1.22, ntap_y + 0.84)
+ntap_m1 = (DRIVER_X[0] - 0.42, ntap_y + 0.16, DRIVER_X[-1] + 1.22, ntap_y + 0.84)
 VDD_X = 101.0
 rect("m5", vdd_drop[0], vdd_drop[1], vdd_drop[0] + 1.4, 147.6)
 rect("m5", VDD_X, 146.65, vdd_drop[0] + 1.4, 147.6)
