@@ -13,7 +13,7 @@ from healq import vco_char  # noqa: E402
 from healq.vco_char import BANDS, MeasureError  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "core.spice")
-BENCH = vco_char.Bench(DECK, device_currents=False)
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def progress(text):
@@ -47,6 +47,16 @@ def main():
         raise MeasureError(f"{missing} is not set")
     vdd = vco_char.header_vdd(header)
     vhi = vco_char.control_window(vdd)[2]
+
+    # bias_gen's enable inverter is a kit cell, which only the bias operating point needs
+    # The kit's cell library adds about 15 s to every transient that includes it, so the transients go without.
+    stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    if not os.path.exists(stdcells):
+        raise MeasureError(f"the kit's cell netlist {stdcells} is missing")
+    bias = os.path.join(os.path.dirname(workdir), "core_bias.spice")
+    with open(bias, "w") as handle:
+        handle.write(f".include {stdcells}\n.include {vco_char.BIAS_DECK}\n")
+    bench = vco_char.Bench(DECK, device_currents=False, bias=bias)
     corner = os.environ.get("SIGNOFF_CORNER", "hand run")
     progress(f"core bench at {corner}: vdd {vdd:g} V, every band at vhi {vhi:.4f} V, core from {netlist}")
     started = time.time()
@@ -56,7 +66,7 @@ def main():
     # prints no f_high_ghz, so the row fails.
     bands = [int(band) for band in os.environ.get("HEALQ_CORE_BANDS", "").split()] or list(range(BANDS))
     points = [(band, vhi, None) for band in bands]
-    settled = vco_char.track_points(workdir, header, netlist, points, report=progress, bench=BENCH)
+    settled = vco_char.track_points(workdir, header, netlist, points, report=progress, bench=bench)
     frequencies = [result["frequency"] for result in settled]
 
     figures = {"f_high_ghz": highest(frequencies) / 1e9} if len(bands) == BANDS else {}

@@ -72,10 +72,10 @@ NODE_VECTORS = ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)", "i(vamp)
                 "v(xamp.vpk)", "v(xamp.vrep)", "v(xamp.vc)", "i(vctrl)", f"v({BIAS_NODE})",
                 f"v({GATE_NODES[0]})", f"v({GATE_NODES[1]})"]
 VECTORS = NODE_VECTORS + GATE_CURRENTS + CHANNEL_CURRENTS
-# deck and probes of an oscillator bench
+# deck, probes and bias_gen include of an oscillator bench
 # An extracted core has its devices renumbered, so its bench reads node voltages only, and its gate
 # current counts as zero: the bias node is then preset at its unloaded value, about 1 to 2 mV high.
-Bench = namedtuple("Bench", "deck device_currents")
+Bench = namedtuple("Bench", "deck device_currents bias", defaults=(BIAS_DECK,))
 VCO_BENCH = Bench(DECK, True)
 
 
@@ -196,7 +196,7 @@ def bias_deck(header, netlist, band=0, vctrl=0.6, bench=VCO_BENCH):
 .param ctrl_v={vctrl:.6f} bit0={bits[0]} bit1={bits[1]} bit2={bits[2]} en_start=1
 .param {" ".join(f"{name}_a={value:g}" for name, value in zero.items())}
 .include {bench.deck}
-.include {BIAS_DECK}
+.include {bench.bias}
 .control
 op
 {sense}
@@ -219,7 +219,7 @@ def bias_currents(workdir, header, netlist, bench=VCO_BENCH):
     Each header text is run once in a bench process, and the later runs take the same currents.
     """
     with open(header) as handle:
-        key = (handle.read(), os.path.abspath(netlist), bench.deck)
+        key = (handle.read(), os.path.abspath(netlist), bench.deck, bench.bias)
     vctrl = control_window(header_vdd(header))[1]
     return _cached_run(_bias_found, key, os.path.join(workdir, "bias"), "bias",
                        lambda: bias_deck(os.path.abspath(header), os.path.abspath(netlist), vctrl=vctrl, bench=bench),

@@ -690,6 +690,10 @@ def test_node_only_bench_deck_reads_node_voltages_alone():
     assert "wrdata wave.txt " + " ".join(vco_char.NODE_VECTORS) in deck
     assert vco_char.bench_vectors(NODE_ONLY) == vco_char.NODE_VECTORS
     assert vco_char.bench_vectors(vco_char.VCO_BENCH) == vco_char.VECTORS
+    own_bias = vco_char.Bench("benches/core.spice", False, "run/core_bias.spice")
+    deck = vco_char.bias_deck("h.spice", "n.spice", bench=own_bias)
+    assert ".include run/core_bias.spice" in deck and vco_char.BIAS_DECK not in deck
+    assert vco_char.BIAS_DECK in vco_char.bias_deck("h.spice", "n.spice", bench=NODE_ONLY)
     for writer in (vco_char.bias_deck("h.spice", "n.spice", bench=NODE_ONLY),
                    vco_char.quiet_deck("h.spice", "n.spice", 0.6, BIAS, bench=NODE_ONLY)):
         assert ".include benches/core.spice" in writer and vco_char.DECK not in writer
