@@ -82,6 +82,8 @@ VCO_BENCH = Bench(DECK, True)
 def bench_vectors(bench):
     """The vectors that a run of bench writes."""
     return VECTORS if bench.device_currents else NODE_VECTORS
+
+
 TEST_CURRENT_A = 1e-7
 # The kick and the growing swing move each gate's mean off the bias node, and the gates then settle
 # for several nanoseconds through the varactors' charge, which flows in vctrl. Each run therefore
