@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test loop vco divider pfdcp window signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents params osc-noise layout layout-plot
+.PHONY: all test loop vco divider pfdcp window signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents params osc-noise layout layout-plot extract
 
 all: test
 
@@ -35,6 +35,12 @@ clean:
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py -rd output=build/layout/vco_core.gds
+
+# Magic's netlist of the drawn core, then its parallel fingers merged and its devices named as in
+# the schematic: the core that every bench simulates (signoff/vco_core.toml and signoff/healq.toml)
+extract: layout $(VENV)/ready
+	signoff extract -D core_netlist= signoff/vco_core.toml vco_core --out build/signoff/vco_core_magic --to build/layout/magic
+	$(PYTHON) scripts/merge_fingers.py build/layout/magic/vco_core.spice circuits/vco_core.spice vco_core build/layout/vco_core.merged.spice
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} scripts/layout_plot.py build/layout/vco_core.gds doc/vco_core_layout.png

@@ -56,7 +56,7 @@ def main():
     bias = os.path.join(os.path.dirname(workdir), "core_bias.spice")
     with open(bias, "w") as handle:
         handle.write(f".include {stdcells}\n.include {vco_char.BIAS_DECK}\n")
-    bench = vco_char.Bench(DECK, device_currents=False, bias=bias)
+    bench = vco_char.Bench(DECK, device_currents=True, bias=bias)
     corner = os.environ.get("SIGNOFF_CORNER", "hand run")
     progress(f"core bench at {corner}: vdd {vdd:g} V, every band at vhi {vhi:.4f} V, core from {netlist}")
     started = time.time()

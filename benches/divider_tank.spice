@@ -20,8 +20,7 @@ XLCMP icmp icmp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ; comparator bias input stand-
 Xamp outp outn itail ivco vdd vdd_osc 0 amp_ctrl
 Xcore outp outn vctrl b0 b1 b2 itail vdd_osc 0 vco_core
 Xcoil outp outn vdd_osc 0 coil
-Cwtp outp 0 15f ; wire estimate, tank
-Cwtn outn 0 15f ; wire estimate, tank
+* The tank wiring is in the extracted core (make extract), so the tank has no wire estimate here.
 
 * start-up kick, 0.25 pC across the tank
 * A charge kick starts the tank near its regulated swing without the DC offset that a forced initial

@@ -24,9 +24,7 @@ Iiq2 vdd iq2 {iq2_a}
 Xamp outp outn itail ivco en vdda 0 amp_ctrl
 Xcore outp outn vctrl b0 b1 b2 itail vddc 0 vco_core
 Xcoil outp outn vddc 0 coil
-* The two wire estimates differ by 1 fF, as mismatch would, so that the tank leaves its balanced state after enable.
-Cwtp outp 0 15f
-Cwtn outn 0 16f
+* The tank wiring is in the extracted core (make extract), so the tank has no wire estimate here.
 
 * buffer and quadrature divider
 Xbuf outp outn bufp bufn ivbuf vdd 0 vco_buffer

@@ -19,8 +19,7 @@ XMspare nspare nspare 0 0 sg13_lv_nmos w=38u l=0.26u ng=19 ; 19 units of the cor
 Xamp outp outn itail iamp vdd vddc 0 amp_ctrl
 Xcore outp outn vctrl b0 b1 b2 itail vddc 0 vco_core
 Xcoil outp outn vddc 0 coil
-Cwtp outp 0 15f ; tank wire estimate
-Cwtn outn 0 15f ; tank wire estimate
+* The tank wiring is in the extracted core (make extract), so the tank has no wire estimate here.
 
 * buffer into the quadrature divider's clock inputs
 Xbuf outp outn bufp bufn ivbuf vdd 0 vco_buffer

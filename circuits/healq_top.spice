@@ -24,8 +24,7 @@ Xcmp vctrl vlo vhi hi lo icmp vdd vss window_cmp
 Xamp outp outn itail ivco bias_en vdd vss amp_ctrl
 Xcore outp outn vctrl b0 b1 b2 itail vdd vss vco_core
 Xcoil outp outn vdd vss coil
-Cwtp outp vss 15f ; wire estimate, tank
-Cwtn outn vss 15f ; wire estimate, tank
+* The tank wiring is in the extracted core, so the tank has no wire estimate here.
 
 * buffer and quadrature divider
 Xvbuf outp outn bp bn ivbuf vdd vss vco_buffer

@@ -21,7 +21,7 @@ XM2 outn outp tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; matches XM1
 * The split between the two puts the band centres at slow and fast close together.
 XCFP vss outp vss vss sg13_lv_nmos w=64u l=0.25u ng=32 ; 70 % of the fixed capacitance
 XCFN vss outn vss vss sg13_lv_nmos w=64u l=0.25u ng=32 ; matches XCFP
-XCF outp outn cap_cmim w=5.23u l=5.23u ; 41 fF, trims the band centre for the vco_buffer load
+XCF outp outn cap_cmim w=6.35u l=6.35u ; 61 fF, trims the band centre on the extracted core
 
 * varactor, gates coupled to the tank
 XCVP outp vgp cap_cmim w=26.8u l=26.8u ; 1.1 pF, keeps most of the tank swing on the varactor gate

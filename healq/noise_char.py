@@ -781,6 +781,12 @@ def bias_points_deck(header, netlist, band, vctrl, instants, f0, offset, tail_ga
     return wrapper(header, netlist, band, vctrl, body), files
 
 
+def device_of(path):
+    """The schematic device of an instance path: a resistor that the layout draws as segments in
+    series counts once, with the noise of all its segments (healq/fingers.py names them)."""
+    return re.sub(r"_seg\d+$", "", path)
+
+
 def contributions(data):
     """Squared noise density of each device and of its flicker part, keyed by instance path, and the total.
 
@@ -797,11 +803,11 @@ def contributions(data):
         parent = next((name[:i] for i in cut if name[:i] in known), None)
         if parent is None:
             parts = name.split(".", 1)[1].split(".")
-            path = ".".join(parts[:-1] if len(parts) >= 3 else parts)
+            path = device_of(".".join(parts[:-1] if len(parts) >= 3 else parts))
             devices[path] = devices.get(path, 0.0) + float(data[name][0]) ** 2
         elif re.search(r"mos_flicker(#2)*$", name):
             parts = parent.split(".", 1)[1].split(".")
-            path = ".".join(parts[:-1])
+            path = device_of(".".join(parts[:-1]))
             flicker[path] = flicker.get(path, 0.0) + float(data[name][0]) ** 2
     if not devices:
         raise MeasureError("noise output lists no device contributions")
@@ -814,7 +820,7 @@ def resistors(data):
     for name in data:
         match = re.fullmatch(r"onoise_n\.(.+)\.nr\d+", name)
         if match:
-            found.add(match.group(1))
+            found.add(device_of(match.group(1)))
     return found
 
 

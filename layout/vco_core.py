@@ -349,7 +349,7 @@ for side in ("p", "n"):
     pin("out" + side, "tm2", port_x[0], 208.0, port_x[1], 210.0)
 
 # fixed tank capacitor between the nodes, under the caps row
-XCF_SIDE = 5.23
+XCF_SIDE = 6.35
 fixed_cap = cap(XC - XCF_SIDE / 2, 184.0, XCF_SIDE)
 rect("tm1", left_stack[0], 184.5, fixed_cap["x"] + 1.0, 187.0)
 cuts("topvia2", left_stack[0], 184.5, left_stack[2], 187.0, 0.9, 1.06, 0.5)

@@ -157,6 +157,9 @@ def every_wrapper(load_bench, tmp_path, monkeypatch):
              "vco_bias": vco_char.bias_deck("/h.spice", "/n.spice"),
              "vco_quiet": vco_char.quiet_deck("/h.spice", "/n.spice", 0.6, BIAS),
              "vco_step": vco_char.step_deck("/h.spice", "/n.spice", 2, 0.61, BIAS, 0.5, 0.6, 0.62, 2e-9, 14e-9)}
+    core = vco_char.Bench(load_bench("core").DECK, True)
+    texts["core_run"] = vco_char.bench_deck("/h.spice", "/n.spice", 7, 0.85, BIAS, 0.51, 4e-9, 2.5e-12,
+                                            {"xcore.vgb": 0.61}, bench=core)
 
     # divider runs with and without the feedback count
     def keep(workdir, name):
