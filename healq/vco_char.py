@@ -74,8 +74,9 @@ NODE_VECTORS = ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "i(vcore)", "i(vamp)
                 f"v({GATE_NODES[0]})", f"v({GATE_NODES[1]})"]
 VECTORS = NODE_VECTORS + GATE_CURRENTS + CHANNEL_CURRENTS
 # deck, probes and bias_gen include of an oscillator bench
-# An extracted core has its devices renumbered, so its bench reads node voltages only, and its gate
-# current counts as zero: the bias node is then preset at its unloaded value, about 1 to 2 mV high.
+# A bench without device probes reads node voltages only, and its gate current counts as zero: the
+# bias node is then preset at its unloaded value, about 1 to 2 mV high. The extracted core keeps the
+# schematic's device names (make extract), so every bench here reads the varactor currents.
 Bench = namedtuple("Bench", "deck device_currents bias", defaults=(BIAS_DECK,))
 VCO_BENCH = Bench(DECK, True)
 

@@ -277,6 +277,20 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **The model bench takes the tuning slope as Kvco (open).** Inside the loop the oscillator answers with the gain of a fast vctrl step, 947, 1143 and 951 MHz/V against tuning slopes of 1050, 1168 and 1065 MHz/V (loop bench, commit febb6df), because the amplitude loop does not settle again within the loop's time constants. The model bench's bandwidth and phase_margin figures therefore take a Kvco about 10 % high at typical and fast and 2 % high at slow, which puts the bandwidth a few percent high. healq_ctrl's gain calibration measures the settled slope as well, since it waits for the amplitude loop at the gain tap. The model bench does not fit the step's gain yet.
 
+## Oscillator core layout
+
+**The tail filter capacitor did not fit one MIM.** The kit's cap_cmim stops at 8 pF, so the 21.6 pF of XCTG is drawn as three 7.2 pF units in parallel (XCTG1 to XCTG3).
+
+**The first drawing loaded the tank with more wiring than the estimate.** The benches had carried 15 fF a tank node. With both sides of each bank switch leaving towards the same bus, the buses ran side by side and coupled. The switch sides now leave in opposite directions and the pair's metal bands are narrow. The extracted tank wiring is still 50.5 fF on outp and 53.8 fF on outn.
+
+**The core's row was first judged on the schematic.** The first vco_core configuration listed the blocks around the core as cells too, and a listed parent hides its child's layout. Only vco_core is a cell now, and the coil, amp_ctrl, bias_gen, vco_buffer and the latches come in as SPICE.
+
+**The kit's cell library slowed every core transient by about 15 s.** Only bias_gen's enable inverter needs it, and only in the bias operating point. The core bench now includes the cell netlist in that run alone.
+
+**Magic's finger-by-finger netlist ran 15 times slower and 680 MHz low.** Magic extracts each gate finger as its own device, so the core came out as 414 MOS devices instead of 19, and one oscillator run took 41 s against 4.5 s. The kit's RF MOS model also lengthens a device with fewer than three fingers by 40 nm (dlq), so 120 one-finger varactor and replica devices carried far more gate capacitance than the 48- and 24-finger devices drawn. At typical the oscillator ran at 7.26 GHz on Magic's netlist and at 7.94 GHz with the same fingers merged. The core bench on Magic's netlist reached only 8.07 to 8.10 GHz at vhi, below the 8.2 GHz of core_range_high. The simulated netlist is now Magic's with each group of parallel fingers merged into one device with ng fingers, their summed width and their own junction areas, and with every wire capacitor kept (scripts/merge_fingers.py, `make extract`).
+
+**The extracted core ran about 190 MHz fast although its wiring is heavier.** Post-layout devices (pre_layout=0) leave out the overlap and fringe capacitance that the extraction is meant to supply, and the drawn wiring does not make up for it. At typical, band 0 at vmid moved from 7.690 GHz on the schematic to 7.884 GHz on the extracted core, above the 7.8 GHz of end_band_low. XCF grew from 41 to 61 fF (5.23 to 6.35 µm), which brought band 0 at vmid to 7.692, 7.583 and 7.741 GHz and band 7 at vmid to 8.273, 8.240 and 8.249 GHz at typical, slow and fast. The extracted tank tunes over a narrower band (508 MHz from band 0 to band 7 at vmid at fast, against 583 MHz on the schematic), so the end bands keep only 40 to 59 MHz of margin.
+
 ## CI time
 
 **CI ran over its budget of 30 minutes and 9,000 s of CPU.** The second cut's `.ci/run` took 78 minutes and 20,941 s on a shared machine. The first round of cuts (shorter amp_ctrl searches and settling, fewer kicks) brought it to 37 minutes and 11,225 s, but the model bench then stopped at fast on a gain count that the calibration rejected (see Loop model). The second round (better first guesses, swept pump decks, one process for the bias points, a 100 ps settling step, a 60 ppm pump-off search) gave 33 minutes 45 s and 10,806 s in a fresh clone on commit 758ad5b. The loop bench alone takes 4,880 s, and the model bench runs six times because its fault reruns phase_margin at every corner. After the review mends (one amp_ctrl tracker whose points start from the rest point that the run before points to, and the bias points in one process for both noise benches) the run on commit 976fd62 took 29 minutes 6 s and 9,238 s, within the wall-time budget and 2.6 % over the CPU budget. The loop bench then took 4,163 s. The third round ran the oscillator transients on bias_gen's output currents as sources, which halved the vco bench, forked the stepped and unstepped whole-loop runs in memory after their shared start, loaded the loop's lanes with the lane loads' input capacitance, and left the 250 MHz dividers out of the quadrature samples. Settling-run shortcuts were tried and dropped, because a looser step control (trtol 2) moved the detector lags by up to 4.8 ps and model agreement from 11.5 to 13.1 %, and a 2.5 ps step in the ISF run moved the varactor gate sensitivity from -431 to -291 MHz/V. The run on commit 60616f6 took 26 minutes 51 s and 8,231 s, within both budgets.
