@@ -65,8 +65,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
    * - S3
      - The oscillator rows are judged on the schematic, although the specification asks for the extracted core.
      - Rows can pass that fail after layout
-     - The oscillator core gets a drawn layout and a configuration of kind analog; until then the oscillator rows stay pending.
-     - Pending (layout of ``vco_core``).
+     - The oscillator core is drawn (``layout/vco_core.py``), signed off in its own configuration of kind analog, and every bench simulates Magic's extraction of it with its parallel fingers merged (``make extract``). The tank wire estimates left the benches, and XCF grew from 41 to 61 fF.
+     - ``core`` bench of ``signoff/vco_core.toml`` (core_range_high, every band at vhi on the extracted core), and the ``vco`` and ``vco_noise`` rows on the extracted core at every corner. Planted fault ``layout_switch_width`` (a bank switch drawn at half its width), caught by LVS.
    * - S4
      - A coil loss fixed over temperature hides 26 to 55 MHz of drift.
      - Drift rows can pass falsely

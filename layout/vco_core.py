@@ -319,7 +319,7 @@ def top_vias(plate, bus):
 
 
 # tank capacitors, mirrored: the bank units nearest the centre, the varactor coupling caps outside
-BANK_SIDES = [4.34, 6.13, 8.67]
+BANK_SIDES = [4.55, 6.43, 9.09]
 COUPLING_SIDE = 26.8
 SWITCH_Y = [179.5, 173.0, 166.5]
 SWITCH_FINGERS = [16, 32, 64]
@@ -349,7 +349,7 @@ for side in ("p", "n"):
     pin("out" + side, "tm2", port_x[0], 208.0, port_x[1], 210.0)
 
 # fixed tank capacitor between the nodes, under the caps row
-XCF_SIDE = 6.35
+XCF_SIDE = 6.11
 fixed_cap = cap(XC - XCF_SIDE / 2, 184.0, XCF_SIDE)
 rect("tm1", left_stack[0], 184.5, fixed_cap["x"] + 1.0, 187.0)
 cuts("topvia2", left_stack[0], 184.5, left_stack[2], 187.0, 0.9, 1.06, 0.5)

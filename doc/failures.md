@@ -277,6 +277,8 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **The model bench takes the tuning slope as Kvco (open).** Inside the loop the oscillator answers with the gain of a fast vctrl step, 947, 1143 and 951 MHz/V against tuning slopes of 1050, 1168 and 1065 MHz/V (loop bench, commit febb6df), because the amplitude loop does not settle again within the loop's time constants. The model bench's bandwidth and phase_margin figures therefore take a Kvco about 10 % high at typical and fast and 2 % high at slow, which puts the bandwidth a few percent high. healq_ctrl's gain calibration measures the settled slope as well, since it waits for the amplitude loop at the gain tap. The model bench does not fit the step's gain yet.
 
+**The settling figures moved when the deck text left Python.** Passing the reference period to the plain settling deck through a .param instead of a literal moved lock_error_ps from 2.086 to 2.065 ps and model_error_pct from 3.88 to 4.04 % at slow, with every other figure the same. The two figures carry about that much numerical noise of the solver's time steps, far inside their limits.
+
 ## Oscillator core layout
 
 **The tail filter capacitor did not fit one MIM.** The kit's cap_cmim stops at 8 pF, so the 21.6 pF of XCTG is drawn as three 7.2 pF units in parallel (XCTG1 to XCTG3).
