@@ -17,7 +17,7 @@ bias_gen: vdd/4 across an rppd, cascoded mirrors to every block
 
 ## Results
 
-This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.1 kHz), so amp_ctrl's own noise stays off the tail at 1 MHz, the varactor gates are biased from a filtered replica, and the pump's matching amplifier no longer follows each pulse on vctrl. healq_ctrl calibrates the band and the loop gain around real-number models of the blocks, whose typical parameters are generated from block runs, and waits for the amplitude loop where it matters. Nothing is drawn yet, so every transistor figure comes from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit a7822bf (`signoff run -j 6 signoff/healq.toml`), and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
+This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.1 kHz), so amp_ctrl's own noise stays off the tail at 1 MHz, the varactor gates are biased from a filtered replica, and the pump's matching amplifier no longer follows each pulse on vctrl. healq_ctrl calibrates the band and the loop gain around real-number models of the blocks, whose typical parameters are generated from block runs, and waits for the amplitude loop where it matters. The oscillator core is drawn, and every bench simulates its extracted netlist with the schematics of the other blocks, so the figures of vco_core come from the extracted layout and the rest from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit a7822bf (`signoff run -j 6 signoff/healq.toml`), and each row names its bench. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
 
 | Row (limit) | typ | slow | fast | Bench, source |
 |---|---|---|---|---|
@@ -64,6 +64,24 @@ This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.1 kHz), so
 
 The model rows take the pump code that the gain calibration picks, and the oscillator's noise estimate from `models/osc_noise.json`, which `make osc-noise` writes from the vco_noise bench at every corner and which the model bench refuses when the oscillator's circuits, the corner header or the estimate's code have changed since. The spur takes the larger Kvco at vmid of bands 0 and 7. The three planted faults (window_cross_gate, filter_resistor_half and window_close_timeout) are caught in the same run. With the filter resistor halved the phase margin falls to 45.3, 48.6 and 41.6° (typical, slow, fast).
 
+## Oscillator core layout
+
+![Oscillator core layout](doc/vco_core_layout.png)
+
+The oscillator core is drawn by `layout/vco_core.py`, a klayout.db script that places the kit's PCells and draws the wires. It is 217.2 by 208.2 µm (45,221 µm²). The switching pair is common-centroid on the centre line, the two tank halves are mirrored about it, and the bank switches sit on the centre line with the two sides of each switch leaving in opposite directions. The tail filter capacitor (three 7.2 pF MIM units) and the thick-oxide replica filter fill the lower half. The coil and amp_ctrl are outside. `scripts/layout_plot.py` draws the plot above from the GDS (`make layout-plot`).
+
+`signoff/vco_core.toml` signs the core off as an analog block with DRC, LVS, extraction and the core bench, which runs every band at vhi on the extracted core with the coil, amp_ctrl, bias_gen and the vco_buffer load, and prints the highest frequency (core_range_high, at least 8.2 GHz). Its fault draws bank switch XS2 at half its width, which LVS refuses.
+
+Every bench of `signoff/healq.toml` simulates the extracted core too. Magic extracts each gate finger as a device of its own, 414 MOS devices for the core's 19. The kit's RF model lengthens a device with fewer than three fingers, so Magic's netlist put about 20 % more capacitance on the tank (7.26 against 7.94 GHz at one typical point) and ran about nine times slower. `make extract` therefore takes Magic's netlist from `signoff extract` and merges each group of parallel fingers into one device with their summed width, their own junction areas and ng fingers, names each device after the schematic's where the nets say which it is, and keeps every wire capacitor (`scripts/merge_fingers.py`). Both configurations simulate that netlist (`extracted` in the cell's entry), and signoff checks that it matches the schematic and carries Magic's capacitance.
+
+| Tank node | Extracted wiring | Schematic estimate |
+|---|---|---|
+| outp | 50.8 fF | 15 fF |
+| outn | 54.8 fF | 15 fF |
+| outp to outn | 4.1 fF | none |
+
+Although the wiring is heavier, the extracted core ran faster than the schematic, because post-layout devices leave out the overlap and fringe capacitance that the extraction supplies. With the same 41 fF XCF, band 0 at vmid ran at 7.884 GHz on the extracted core and at 7.690 GHz on the schematic with its wire estimates, at typical (vco bench). With the 1 nH coil that is 407.5 fF of differential tank capacitance extracted against 428.3 fF estimated. The fixed capacitor XCF therefore grew from 41 to 57 fF, and the bank units from 28 to 32 fF, so that both end bands keep about 80 MHz of margin on the extracted core.
+
 ## Tools
 
 You need ngspice 45 and its shared library `libngspice` with the IHP SG13G2 kit under `PDK_ROOT`, Verilator 5 and Icarus Verilog 13 for the logic bench, Python 3 with `venv`, and `signoff`, the project's sign-off command. The make targets build a Python environment in `build/venv` from `requirements.txt` before they run. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand on the pending list, `signoff run` ends with `SIGNOFF OPEN`.
@@ -82,7 +100,9 @@ Run the tests:
 make test
 ```
 
-`make vco`, `make divider`, `make pfdcp`, `make window`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair. `make sideband` injects a 3 mV tone at 10 MHz on the tail gate (or, with `SIDEBAND_NODE=gate`, on the varactor gate bias) and compares the measured FM sideband with the estimate for that node, and fails beyond 3 dB. `make vctrl-currents` places an ammeter on every terminal of vctrl in the whole loop at the lock point, at the corner and at -40 and 125 °C, prints each DC current with the pump disabled and idle and the total in lock with the running oscillator's conducted current, and fails above 0.4 µA. Neither runs in CI. `make params` reruns the vco, model, pfdcp and window benches at typical and writes the logic bench's parameters (`models/model_typ.json`), and `make osc-noise` writes the model bench's oscillator noise table. Both files name their generator, commit and runs. `make signoff` runs every bench at every corner and judges each row, which took 17 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
+`make vco`, `make divider`, `make pfdcp`, `make window`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair. `make sideband` injects a 3 mV tone at 10 MHz on the tail gate (or, with `SIDEBAND_NODE=gate`, on the varactor gate bias) and compares the measured FM sideband with the estimate for that node, and fails beyond 3 dB. `make vctrl-currents` places an ammeter on every terminal of vctrl in the whole loop at the lock point, at the corner and at -40 and 125 °C, prints each DC current with the pump disabled and idle and the total in lock with the running oscillator's conducted current, and fails above 0.4 µA. Neither runs in CI. `make params` reruns the vco, model, pfdcp and window benches at typical and writes the logic bench's parameters (`models/model_typ.json`), and `make osc-noise` writes the model bench's oscillator noise table. Both files name their generator, commit and runs. `make layout` draws the oscillator core into `build/layout/vco_core.gds`, and `make extract` extracts it into the netlist that every bench simulates. CI runs `make extract` before the sign-off. `make signoff` runs every bench at every corner and judges each row, which took 17 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
+
+Every bench writes a short wrapper deck in its run folder, which includes the corner's header, the netlist and a plain deck from `benches/` and sets that deck's parameters in one `.param` line. To run a deck by hand, copy such a wrapper (for example `runs/b3_v600_nom/run0/vco.spice` under the vco bench's folder in `build/signoff`), change its parameters and run it with `ngspice -b`. The first comment lines of each deck in `benches/` name the parameters that it takes.
 
 ## The loop bench
 
@@ -137,7 +157,6 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 
 - Quadrature is not met after five recorded attempts (3σ bounds of -11.0 to +10.4° at slow). The next attempt, once the specification is built, is a DC-only duty servo on each lane buffer. `doc/failures.md` gives the analysis per stage.
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
-- The oscillator core is not drawn, so the range and phase-noise rows are judged on the schematic and not on the extracted core.
 - The blocks' shortest benches have not been run at the crossings of the specification's ranges.
 - The feedback edge reaches the detector in 50 ps against 23 ps for the reference, which leaves a static phase offset of about 21 ps at the detector inputs. It loads no node, and a buffer on fb is not in the circuits yet.
 - On the second cut the vco bench read the settled amplitude up to 5 % high at slow, because it finds amp_ctrl's rest point in short runs. This has not been rechecked with the slow amplitude loop, so tank_amplitude at slow (0.746 V) may be closer to its 0.72 V limit than it shows.
@@ -150,6 +169,7 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block; parents `div2_quad`, `div2_cml`, `fb_divider`, `healq_top` |
+| `layout/` | the oscillator core's layout script |
 | `benches/` | bench scripts, their plain ngspice decks and the lane load |
 | `rtl/` | healq_ctrl in SystemVerilog |
 | `models/` | real-number SystemVerilog models of the analog blocks |
