@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). The second cut was reviewed from a clean-clone CI run, single-purpose audits with single-bench runs and planted mutations (V1 to V5), and its revised plan by reading and arithmetic (P6 to P10). The second cut's logic, test and CI-time findings (L1 to L7, T2 and C1) were mended next. Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model. Figures of V1 to V5 and P6 to P10 come from the CI run on commit e44fc45, and those of L1 to L7, T2 and C1 from the CI run on commit a7822bf, unless another run is named.
+The plan was reviewed before design work by reading and hand calculation, from the requirements and the plan alone, and a second review of the plan added four cases (S1 to S4). The first transistor cut was then reviewed by reading, hand arithmetic, single-block runs and planted mutations of the measurement code (R1 to R5 and T1), and the revised plan by reading and arithmetic (P1 to P5). The second cut was reviewed from a clean-clone CI run, single-purpose audits with single-bench runs and planted mutations (V1 to V5), and its revised plan by reading and arithmetic (P6 to P10). The second cut's logic, test and CI-time findings (L1 to L7, T2 and C1) were mended next. Each finding below held for what was reviewed, and the design carries its fix. A test or run marked pending belongs to a part that is not built yet or a row that is not met, and its row stands in ``signoff/pending``. Runs are schematic runs of the named bench (``signoff sim signoff/healq.toml BENCH --corner CORNER``) unless they are marked as the model, and since the oscillator core was drawn (S3) every bench simulates the extracted core. Figures of V1 to V5 and P6 to P10 come from the CI run on commit e44fc45, and those of L1 to L7, T2 and C1 from the CI run on commit a7822bf, unless another run is named.
 
 .. list-table::
    :header-rows: 1

@@ -293,6 +293,8 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **The extracted core ran about 190 MHz fast although its wiring is heavier.** Post-layout devices (pre_layout=0) leave out the overlap and fringe capacitance that the extraction is meant to supply, and the drawn wiring does not make up for it. At typical, band 0 at vmid moved from 7.690 GHz on the schematic to 7.884 GHz on the extracted core, above the 7.8 GHz of end_band_low. XCF grew from 41 to 61 fF (5.23 to 6.35 µm), which brought band 0 at vmid to 7.692, 7.583 and 7.741 GHz and band 7 at vmid to 8.273, 8.240 and 8.249 GHz at typical, slow and fast. The extracted tank tunes over a narrower band (508 MHz from band 0 to band 7 at vmid at fast, against 583 MHz on the schematic), so the end bands keep only 40 to 59 MHz of margin.
 
+**The logic bench's slipping case failed on the first extracted tank.** The case ramps the reference 25 MHz past band 2 at the rail, to 259.76 MHz, and expects a relock in a higher band. With XCF at 61 fF and the first bank, band 7 centred at about 8.25 GHz in the generated parameters, more than half a band step (the calibration's error limit of 7 counts) below 32 times that reference, so the calibration gave cal_fail. The extracted tank's span had narrowed, so the top band no longer centred high enough above band 2's reach. The bank units grew by 10 % and XCF shrank to 57 fF, which widened the span from band 0 to band 7 at vmid to 580 MHz at fast and put band 7's centre at 8.307 GHz at typical. The case then relocked in band 7 (logic bench, 23 cases, 0 failures).
+
 ## CI time
 
 **CI ran over its budget of 30 minutes and 9,000 s of CPU.** The second cut's `.ci/run` took 78 minutes and 20,941 s on a shared machine. The first round of cuts (shorter amp_ctrl searches and settling, fewer kicks) brought it to 37 minutes and 11,225 s, but the model bench then stopped at fast on a gain count that the calibration rejected (see Loop model). The second round (better first guesses, swept pump decks, one process for the bias points, a 100 ps settling step, a 60 ppm pump-off search) gave 33 minutes 45 s and 10,806 s in a fresh clone on commit 758ad5b. The loop bench alone takes 4,880 s, and the model bench runs six times because its fault reruns phase_margin at every corner. After the review mends (one amp_ctrl tracker whose points start from the rest point that the run before points to, and the bias points in one process for both noise benches) the run on commit 976fd62 took 29 minutes 6 s and 9,238 s, within the wall-time budget and 2.6 % over the CPU budget. The loop bench then took 4,163 s. The third round ran the oscillator transients on bias_gen's output currents as sources, which halved the vco bench, forked the stepped and unstepped whole-loop runs in memory after their shared start, loaded the loop's lanes with the lane loads' input capacitance, and left the 250 MHz dividers out of the quadrature samples. Settling-run shortcuts were tried and dropped, because a looser step control (trtol 2) moved the detector lags by up to 4.8 ps and model agreement from 11.5 to 13.1 %, and a 2.5 ps step in the ISF run moved the varactor gate sensitivity from -431 to -291 MHz/V. The run on commit 60616f6 took 26 minutes 51 s and 8,231 s, within both budgets.
