@@ -1,41 +1,45 @@
 # Simulation time
 
-Every ngspice run has one thread. The CPU time below is that of each bench's own simulator processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit a7822bf, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints its CPU time in its log rather than as a figure.
+Every ngspice run has one thread. The CPU time below is that of each bench's own simulator processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit 72b093c, the first with the drawn oscillator core, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints its CPU time in its log rather than as a figure.
 
 ## Whole run
 
 | Part | Wall time | CPU time |
 |---|---|---|
-| Set-up and tests (`make test`, Python environment included) | about 25 s | about 25 s |
-| `signoff run -j 6`, spec group | 837 s | |
-| `signoff run -j 6`, faults | 168 s | |
-| `signoff run -j 6`, in all | 1,005 s | 5,609 s (5,574 s user, 35 s system) |
-| `.ci/run` in all | 1,031 s (17 min 11 s) | 5,636 s (5,600 s user, 36 s system) |
+| Set-up, tests and `make extract` | about 35 s | about 45 s |
+| `signoff run -j 6 signoff/healq.toml`, spec group | 1,250 s | |
+| `signoff run -j 6 signoff/healq.toml`, faults | 233 s | |
+| `signoff run -j 6 signoff/healq.toml`, in all | 1,483 s | 8,065 s (8,013 s user, 52 s system) |
+| `signoff run -j 6 signoff/vco_core.toml` | 53 s | 156 s |
+| `.ci/run` in all | 1,569 s (26 min 9 s) | 8,256 s (8,199 s user, 57 s system) |
 
-The budget is 30 minutes and 9,000 s (2.5 CPU-hours), so that a two-core machine finishes within 120 minutes, and the second cut's review asks for at most 24 minutes and 7,500 s before the oscillator layout and the logic flow are added (C1). The run used 57 % of the wall time and 63 % of the CPU time of the budget, and 72 % and 75 % of the review's target. The CPU time of the same bench code moves by up to 30 % with the machine's load, because the benches then share caches and memory: the whole loop ran at 5.6 to 5.8 s of CPU per simulated nanosecond in this run and at 7.6 to 8.4 s in the run on commit a111a52, where all three loop benches and their nine simulator processes ran at once at the end.
+The budget is 30 minutes and 9,000 s (2.5 CPU-hours), so that a two-core machine finishes within 120 minutes. The run used 87 % of the wall time and 92 % of the CPU time of the budget. The logic flow still has to fit, and the CPU time of the same code has moved by up to 35 % between runs on this machine, so the budget holds no room for the flow until the benches shrink again.
 
-A second run of `.ci/run` in a fresh clone on commit 83a3e04, which differs from a7822bf in docs alone, took 23 minutes 35 s and 7,604 s of CPU (7,549 s user, 56 s system) on the same machine with no other work running. Its spec group took 1,094 s and its faults 295 s, the loop bench 3,640 s (7.1 to 7.4 s per simulated nanosecond of the whole loop), the divider bench 1,184 s and the pump bench 672 s. The same code thus took 35 % more CPU and 37 % more wall time from one run to the next, which points at the host rather than the project. That run met the review's 24 minutes but was 1.4 % over its 7,500 s, and both runs met the budget of 30 minutes and 9,000 s.
+The previous runs, before the layout, took 17 minutes 11 s and 5,636 s (commit a7822bf) and 23 minutes 35 s and 7,604 s (commit 83a3e04, the same code). Most of the rise comes from the extracted core. Each oscillator run now carries the core's 455 wire capacitors and the nodes of its drawn resistor segments, so the vco and vco_noise benches took about twice their earlier CPU per corner, and the whole loop about 38 % more. The pump bench, which has no oscillator, took about 20 % more, which is the host's share.
 
 ## Benches
 
 | Bench | typ | slow | fast | Runs in CI | CPU in CI |
 |---|---|---|---|---|---|
-| loop | 883 s | 899 s | 915 s | each corner | 2,697 s |
-| divider | 45 s, samples 10 to 12 s (mean 10.3 s) | 43 s | 44 s | each corner and 20 mismatch samples at each | 751 s |
-| pfdcp | 72 s, samples 29 to 41 s (mean 32.3 s) | 81 s | 72 s | each corner and ten mismatch samples at typical | 548 s |
-| model | 126 s | 131 s | 123 s | each corner, and again under the fault filter_resistor_half (123, 127 and 120 s) | 750 s |
-| vco | 124 s | 108 s | 99 s | each corner | 331 s |
-| vco_noise | 99 s | 98 s | 103 s | each corner | 300 s |
-| window | 6 s | 4 s | 5 s | each corner, and again under the fault window_cross_gate (4 to 5 s) | 28 s |
-| logic | 63 s | | | once, and once under the fault window_close_timeout | about 125 s |
+| loop | 1,218 s | 1,243 s | 1,267 s | each corner | 3,729 s |
+| divider | 58 s, samples mean 13.2 s | 54 s | 67 s | each corner and 20 mismatch samples at each | 970 s |
+| pfdcp | 91 s, samples mean 42.6 s | 96 s | 87 s | each corner and ten mismatch samples at typical | 699 s |
+| model | 203 s | 199 s | 193 s | each corner, and again under the fault filter_resistor_half | 595 s, and about 530 s under the fault |
+| vco | 262 s | 212 s | 209 s | each corner | 683 s |
+| vco_noise | 189 s | 190 s | 185 s | each corner | 564 s |
+| window | 6 s | 7 s | 7 s | each corner, and again under the fault window_cross_gate | 20 s, and about 20 s under the fault |
+| logic | 83 s | | | once, and once under the fault window_close_timeout | about 165 s |
+| core (`signoff/vco_core.toml`) | 46 s | 43 s | 46 s | each corner | 135 s |
 
-The bench figures add up to about 5,530 s. The rest is signoff's own work and the tests.
+The bench figures add up to about 8,110 s. The rest is signoff's own work, the extraction and the tests.
 
-signoff starts the benches in the order of the rows that name them, so the loop bench, whose rows come late in the specification, started 346 s into the spec group, after the oscillator, model, pump and divider runs and their mismatch samples. Its three corners then ran side by side for about eight minutes and set the spec group's length.
+signoff starts the benches in the order of the rows that name them, so the loop bench, whose rows come late in the specification, starts after the oscillator, model, pump and divider runs and their mismatch samples, and its three corners then run side by side and set the spec group's length.
 
 ## The loop bench
 
 The whole transistor loop (`healq_top` with each lane loaded by the lane loads' input capacitance) runs at about 5.6 s of CPU per simulated nanosecond, so one microsecond of it would take an hour and a half a corner. The loop bench therefore settles the loop with a behavioural oscillator and feedback divider fitted at the corner, and runs the whole transistor loop for about 57 ns only. It runs at most three simulator processes at once.
+
+The parts below come from the run on commit a7822bf, before the layout. With the extracted core the loop bench took 1,243 s at slow.
 
 | Part | Simulated | CPU at slow |
 |---|---|---|
