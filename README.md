@@ -73,7 +73,7 @@ The oscillator core is drawn by `layout/vco_core.py`, a klayout.db script that p
 
 `signoff/vco_core.toml` signs the core off as an analog block with DRC, LVS, extraction and the core bench, which runs every band at vhi on the extracted core with the coil, amp_ctrl, bias_gen and the vco_buffer load, and prints the highest frequency (core_range_high, at least 8.2 GHz). Its fault draws bank switch XS2 at half its width, which LVS refuses.
 
-Every bench of `signoff/healq.toml` simulates the extracted core too. Magic extracts each gate finger as a device of its own, 414 MOS devices for the core's 19. The kit's RF model lengthens a device with fewer than three fingers, so Magic's netlist put about 20 % more capacitance on the tank (7.26 against 7.94 GHz at one typical point) and ran about nine times slower. `make extract` therefore takes Magic's netlist from `signoff extract` and merges each group of parallel fingers into one device with their summed width, their own junction areas and ng fingers, names each device after the schematic's where the nets say which it is, and keeps every wire capacitor (`scripts/merge_fingers.py`). Both configurations simulate that netlist (`extracted` in the cell's entry), and signoff checks that it matches the schematic and carries Magic's capacitance.
+Every bench of `signoff/healq.toml` simulates the extracted core too. Magic extracts each gate finger as a device of its own, 414 MOS devices for the core's 19. The kit's RF model adds 40 nm to the charge model's gate length (dlq) of a device with fewer than three fingers, so Magic's netlist put about 20 % more capacitance on the tank (7.26 against 7.94 GHz at one typical point) and ran about nine times slower. `make extract` therefore takes Magic's netlist from `signoff extract` and merges each group of parallel fingers into one device with their summed width, their own junction areas and ng fingers, names each device after the schematic's where the nets say which it is, and keeps every wire capacitor (`scripts/merge_fingers.py`). Both configurations simulate that netlist (`extracted` in the cell's entry), and signoff checks that it matches the schematic and carries Magic's capacitance.
 
 | Tank node | Extracted wiring | Schematic estimate |
 |---|---|---|

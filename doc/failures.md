@@ -289,7 +289,7 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **The kit's cell library slowed every core transient by about 15 s.** Only bias_gen's enable inverter needs it, and only in the bias operating point. The core bench now includes the cell netlist in that run alone.
 
-**Magic's finger-by-finger netlist ran nine times slower and 680 MHz low.** Magic extracts each gate finger as its own device, so the core came out as 414 MOS devices instead of 19, and one oscillator run took 41 s against 4.5 s. The kit's RF MOS model also lengthens a device with fewer than three fingers by 40 nm (dlq), so 120 one-finger varactor and replica devices carried far more gate capacitance than the 48- and 24-finger devices drawn. At typical the oscillator ran at 7.26 GHz on Magic's netlist and at 7.94 GHz with the same fingers merged. The core bench on Magic's netlist reached only 8.07 to 8.10 GHz at vhi, below the 8.2 GHz of core_range_high. The simulated netlist is now Magic's with each group of parallel fingers merged into one device with ng fingers, their summed width and their own junction areas, and with every wire capacitor kept (scripts/merge_fingers.py, `make extract`).
+**Magic's finger-by-finger netlist ran nine times slower and 680 MHz low.** Magic extracts each gate finger as its own device, so the core came out as 414 MOS devices instead of 19, and one oscillator run took 41 s against 4.5 s. The kit's RF MOS model also adds 40 nm to the charge model's gate length (dlq) of a device with fewer than three fingers, so 120 one-finger varactor and replica devices carried far more gate capacitance than the 48- and 24-finger devices drawn. At typical the oscillator ran at 7.26 GHz on Magic's netlist and at 7.94 GHz with the same fingers merged. The core bench on Magic's netlist reached only 8.07 to 8.10 GHz at vhi, below the 8.2 GHz of core_range_high. The simulated netlist is now Magic's with each group of parallel fingers merged into one device with ng fingers, their summed width and their own junction areas, and with every wire capacitor kept (scripts/merge_fingers.py, `make extract`).
 
 **The extracted core ran about 190 MHz fast although its wiring is heavier.** Post-layout devices (pre_layout=0) leave out the overlap and fringe capacitance that the extraction is meant to supply, and the drawn wiring does not make up for it. At typical, band 0 at vmid moved from 7.690 GHz on the schematic to 7.884 GHz on the extracted core, above the 7.8 GHz of end_band_low. XCF grew from 41 to 61 fF (5.23 to 6.35 µm), which brought band 0 at vmid to 7.692, 7.583 and 7.741 GHz and band 7 at vmid to 8.273, 8.240 and 8.249 GHz at typical, slow and fast. The extracted tank tunes over a narrower band (508 MHz from band 0 to band 7 at vmid at fast, against 583 MHz on the schematic), so the end bands keep only 40 to 59 MHz of margin.
 
