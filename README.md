@@ -89,7 +89,7 @@ You need ngspice 45 and its shared library `libngspice` with the IHP SG13G2 kit 
 
 ## Running
 
-Make the Python environment, run the loop at the typical corner and print its figures:
+Make the Python environment, draw and extract the oscillator core, run the loop at the typical corner and print its figures:
 
 ```
 make loop
