@@ -15,7 +15,7 @@ Every ngspice run has one thread. The CPU time below is that of each bench's own
 
 The budget is 30 minutes and 9,000 s (2.5 CPU-hours), so that a two-core machine finishes within 120 minutes. The run used 87 % of the wall time and 92 % of the CPU time of the budget. The logic flow still has to fit, and the CPU time of the same code has moved by up to 35 % between runs on this machine, so the budget holds no room for the flow until the benches shrink again.
 
-A second clean-clone run on commit c19c1e2, which changes only docs, a comment in amp_ctrl and the regenerated noise table, printed the same figures and took 25 minutes 36 s and 8,118 s of CPU (8,062 s user, 56 s system), with 1,456 s and 7,935 s for `signoff/healq.toml` and 52 s and 152 s for `signoff/vco_core.toml`.
+A second clean-clone run on commit c19c1e2, which changes only docs, a comment in amp_ctrl and the regenerated noise table, printed the same figures and took 25 minutes 36 s and 8,118 s of CPU (8,062 s user, 56 s system), with 1,456 s and 7,935 s for `signoff/healq.toml` and 52 s and 152 s for `signoff/vco_core.toml`. A third, on commit 4108fcb, which adds the extracted core as a prerequisite of the Makefile's bench targets, took 26 minutes 51 s and 7,991 s of CPU (7,939 s user, 53 s system).
 
 The previous runs, before the layout, took 17 minutes 11 s and 5,636 s (commit a7822bf) and 23 minutes 35 s and 7,604 s (commit 83a3e04, the same code). Most of the rise comes from the extracted core. Each oscillator run now carries the core's 455 wire capacitors and the nodes of its drawn resistor segments, so the vco and vco_noise benches took about twice their earlier CPU per corner, and the whole loop about 38 % more. The pump bench, which has no oscillator, took about 20 % more, which is the host's share.
 
