@@ -12,7 +12,7 @@ other line pass through unchanged.
 
 import re
 
-__all__ = ["merge_parallel", "MergeError", "scaled", "MOS_MODELS", "name_after", "SEGMENT"]
+__all__ = ["merge_parallel", "MergeError", "scaled", "MOS_MODELS", "name_after", "SEGMENT", "with_pre_layout"]
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "as", "ad", "ps", "pd")
@@ -117,6 +117,25 @@ def merge_parallel(text):
         else:
             out.append(line)
     return "\n".join(out) + "\n", merged
+
+
+def with_pre_layout(text):
+    """The netlist text with pre_layout=1 on every kit MOS device; returns (text, count).
+
+    `signoff extract` writes pre_layout=0, with which the kit drops the gate-to-contact and part of
+    the overlap capacitance for the extractor to add back. Magic extracts wires only, so the devices
+    take the kit's own capacitance and the wire capacitors stay as they are.
+    """
+    out = []
+    count = 0
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0] in "Xx" and len(tokens) >= 6 and tokens[5].lower() in MOS_MODELS:
+            kept = [token for token in tokens[6:] if token.lower().split("=")[0] != "pre_layout"]
+            line = " ".join(tokens[:6] + ["pre_layout=1"] + kept)
+            count += 1
+        out.append(line)
+    return "\n".join(out) + "\n", count
 
 
 def _elements(text, subckt):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from healq.fingers import MergeError, merge_parallel, name_after, scaled
+from healq.fingers import MergeError, merge_parallel, name_after, scaled, with_pre_layout
 from healq.noise_char import device_of
 
 # Three fingers of one device, the middle one drawn the other way round, a finger of another
@@ -124,3 +124,17 @@ def test_segments_count_as_their_resistor_in_noise():
     assert device_of("xcore.xrtg_seg7") == "xcore.xrtg"
     assert device_of("xcore.xrtg") == "xcore.xrtg"
     assert device_of("xcore.xseg7") == "xcore.xseg7"
+
+
+def test_every_mos_takes_the_pre_layout_capacitance():
+    print("pre_layout=0 becomes 1 on both merged devices, a device without the flag gets it, nothing else moves")
+    text, _ = merge_parallel(EXTRACTED)
+    text = text.replace("X4 a g b vss sg13_lv_nmos w=2e-06 l=0.26u pre_layout=0", "X4 a g b vss sg13_lv_nmos w=2e-06 l=0.26u")
+    assert "pre_layout" not in mos_lines(text)[1]
+    out, count = with_pre_layout(text)
+    assert count == 2
+    for line in mos_lines(out):
+        assert [token for token in line.split() if token.startswith("pre_layout")] == ["pre_layout=1"]
+    assert scaled(params(mos_lines(out)[0])["w"]) == pytest.approx(7e-6)
+    others = [line for line in text.splitlines() if "sg13_lv_nmos" not in line]
+    assert [line for line in out.splitlines() if "sg13_lv_nmos" not in line] == others
