@@ -19,9 +19,9 @@ XM2 outn outp tail vss sg13_lv_nmos w=56u l=0.13u ng=28 ; matches XM1
 * fixed tank capacitance
 * Most of it is MOS gate in inversion, whose oxide moves against the cmim at the process corners.
 * The split between the two puts the band centres at slow and fast close together.
-XCFP vss outp vss vss sg13_lv_nmos w=64u l=0.25u ng=32 ; 70 % of the fixed capacitance
-XCFN vss outn vss vss sg13_lv_nmos w=64u l=0.25u ng=32 ; matches XCFP
-XCF outp outn cap_cmim w=6.11u l=6.11u ; 57 fF, trims the band centre on the extracted core
+XCFP vss outp vss vss sg13_lv_nmos w=36u l=0.25u ng=18 ; with XCF puts band 7 near 8.3 GHz at vmid on the extracted core
+XCFN vss outn vss vss sg13_lv_nmos w=36u l=0.25u ng=18 ; matches XCFP
+XCF outp outn cap_cmim w=5.55u l=5.55u ; 47 fF, trims the band centre on the extracted core
 
 * varactor, gates coupled to the tank
 XCVP outp vgp cap_cmim w=26.8u l=26.8u ; 1.1 pF, keeps most of the tank swing on the varactor gate
@@ -49,20 +49,20 @@ XIN1N nb1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static switch gate drive
 XIN2 nb2 b2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; static switch gate drive
 XIN2N nb2 b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; static switch gate drive
 
-XC0P outp n0p cap_cmim w=4.55u l=4.55u ; 32 fF unit, steps under 140 MHz near 8 GHz at slow, wide enough that the top band centres above 8.25 GHz
-XC0N outn n0n cap_cmim w=4.55u l=4.55u ; matches XC0P
+XC0P outp n0p cap_cmim w=4.66u l=4.66u ; 33 fF unit, steps under 140 MHz near 8 GHz at slow, wide enough that the top band centres above 8.25 GHz
+XC0N outn n0n cap_cmim w=4.66u l=4.66u ; matches XC0P
 XS0 n0p nb0 n0n vss sg13_lv_nmos w=32u l=0.13u ng=16 ; about 18 ohm, low loss for start-up in band 0
 XR0P n0p b0 vss rppd w=0.5u l=20u ; 10 kohm, reverse-biases the off switch, 20x the cap reactance
 XR0N n0n b0 vss rppd w=0.5u l=20u ; matches XR0P
 
-XC1P outp n1p cap_cmim w=6.43u l=6.43u ; 2 units
-XC1N outn n1n cap_cmim w=6.43u l=6.43u ; matches XC1P
+XC1P outp n1p cap_cmim w=6.59u l=6.59u ; 2 units
+XC1N outn n1n cap_cmim w=6.59u l=6.59u ; matches XC1P
 XS1 n1p nb1 n1n vss sg13_lv_nmos w=64u l=0.13u ng=32 ; 2 units, same Q
 XR1P n1p b1 vss rppd w=0.5u l=20u ; as XR0P
 XR1N n1n b1 vss rppd w=0.5u l=20u ; as XR0P
 
-XC2P outp n2p cap_cmim w=9.09u l=9.09u ; 4 units
-XC2N outn n2n cap_cmim w=9.09u l=9.09u ; matches XC2P
+XC2P outp n2p cap_cmim w=9.31u l=9.31u ; 4 units
+XC2N outn n2n cap_cmim w=9.31u l=9.31u ; matches XC2P
 XS2 n2p nb2 n2n vss sg13_lv_nmos w=128u l=0.13u ng=64 ; 4 units, same Q
 XR2P n2p b2 vss rppd w=0.5u l=20u ; as XR0P
 XR2N n2n b2 vss rppd w=0.5u l=20u ; as XR0P

@@ -259,14 +259,15 @@ rect("m2", pair["right"], Y - 0.6, right_stack[0], Y + 0.35)
 tank_tie = ptap_box(30.0, Y - 1.9, 2 * XC - 30.0, Y - 1.1)
 
 # fixed MOS capacitors and varactors, mirrored
+FIXED_FINGERS = 18
 varactor_gates = {}
 for side in ("p", "n"):
     stack_box = left_stack if side == "p" else right_stack
     if side == "p":
-        fixed_x = stack_box[0] - 0.8 - (32 * 0.63 + STRIP)
+        fixed_x = stack_box[0] - 0.8 - (FIXED_FINGERS * 0.63 + STRIP)
     else:
         fixed_x = stack_box[2] + 0.8
-    fixed = mos(fixed_x, Y, 64, 0.25, 32)
+    fixed = mos(fixed_x, Y, 2 * FIXED_FINGERS, 0.25, FIXED_FINGERS)
     gate = gate_bar(fixed, "top")
     bar_vias(gate)
     if side == "p":
@@ -319,7 +320,7 @@ def top_vias(plate, bus):
 
 
 # tank capacitors, mirrored: the bank units nearest the centre, the varactor coupling caps outside
-BANK_SIDES = [4.55, 6.43, 9.09]
+BANK_SIDES = [4.66, 6.59, 9.31]
 COUPLING_SIDE = 26.8
 SWITCH_Y = [179.5, 173.0, 166.5]
 SWITCH_FINGERS = [16, 32, 64]
@@ -349,7 +350,7 @@ for side in ("p", "n"):
     pin("out" + side, "tm2", port_x[0], 208.0, port_x[1], 210.0)
 
 # fixed tank capacitor between the nodes, under the caps row
-XCF_SIDE = 6.11
+XCF_SIDE = 5.55
 fixed_cap = cap(XC - XCF_SIDE / 2, 184.0, XCF_SIDE)
 rect("tm1", left_stack[0], 184.5, fixed_cap["x"] + 1.0, 187.0)
 cuts("topvia2", left_stack[0], 184.5, left_stack[2], 187.0, 0.9, 1.06, 0.5)
@@ -660,7 +661,7 @@ stack(left_bias[0], hold_gate[1], left_bias[2], hold_gate[3], "m2", "m4")
 hold_top = (right_bias[0] - 0.2, 104.4, right_bias[2] + 0.8, 106.4)
 rect("m4", right_bias[0], hold_top[1], right_bias[2], right_bias[3])
 stack(*hold_top, "m4", "tm1")
-rect("tm1", hold_top[0], hold_cap["plate"][3] - 1.5, hold_top[2], hold_top[3])
+rect("tm1", hold_top[0], hold_cap["plate"][3] - 1.5, max(hold_top[2], hold_cap["plate"][0] + 1.5), hold_top[3])
 rect("m4", hold_gate[2] - 1.6, hold_gate[1], right_bias[2], hold_gate[3])
 stack(hold_gate[2] - 1.6, hold_gate[1], hold_gate[2] - 0.2, hold_gate[3], "m2", "m4")
 
