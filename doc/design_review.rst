@@ -223,3 +223,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Blocks CI
      - The model bench takes the oscillator's noise estimate from a table of vco_noise runs that a committed script writes, guarded by a fingerprint of the header, the oscillator's subcircuits and the estimate's code, because the locked limits name jitter, bandwidth and phase margin all on the model bench. The window comparator has its own short bench for its fault. The divider runs start at the amplitude loop's rest guess, the pump servo starts at its measured gain, the settling run lasts 0.5 µs, the whole loop has three rest cycles before its fork and the doublet runs stop 12 ns after the step.
      - ``.ci/run`` in a fresh clone on commit a7822bf on an idle eight-core machine: 17 minutes 11 s and 5,636 s of CPU (target 24 minutes and 7,500 s), each bench in the simulation-time note in ``doc/``. A second run of the same code on commit 83a3e04 took 23 minutes 35 s and 7,604 s, 1.4 % over the CPU target, with the host's speed as the only difference. The run on commit a111a52 without the noise table took 26 minutes 34 s and 7,753 s.
+   * - X1
+     - Every oscillator figure rested on pre_layout=0, which drops device capacitance that Magic does not extract.
+     - Blocks range rows
+     - Merged core at pre_layout=1, with XCFP, XCFN, XCF and the bank re-trimmed.
+     - ``vco`` and ``core`` range rows at every corner.

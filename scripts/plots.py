@@ -68,7 +68,7 @@ def tuning_curves(run, out):
     axes.axhspan(7.8, 8.2, color="grey", alpha=0.15, label="7.8 to 8.2 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning curves, vco bench, typical corner, schematic")
+    axes.set_title("Tuning curves, vco bench, typical corner, extracted core")
     axes.legend(fontsize=7, ncol=3)
     figure.tight_layout()
     figure.savefig(out, dpi=100)

@@ -73,15 +73,17 @@ The oscillator core is drawn by `layout/vco_core.py`, a klayout.db script that p
 
 `signoff/vco_core.toml` signs the core off as an analog block with DRC, LVS, extraction and the core bench, which runs every band at vhi on the extracted core with the coil, amp_ctrl, bias_gen and the vco_buffer load, and prints the highest frequency (core_range_high, at least 8.2 GHz). Its fault draws bank switch XS2 at half its width, which LVS refuses.
 
-Every bench of `signoff/healq.toml` simulates the extracted core too. Magic extracts each gate finger as a device of its own, 414 MOS devices for the core's 19. The kit's RF model adds 40 nm to the charge model's gate length (dlq) of a device with fewer than three fingers, so Magic's netlist put about 20 % more capacitance on the tank (7.26 against 7.94 GHz at one typical point) and ran about nine times slower. `make extract` therefore takes Magic's netlist from `signoff extract` and merges each group of parallel fingers into one device with their summed width, their own junction areas and ng fingers, names each device after the schematic's where the nets say which it is, and keeps every wire capacitor (`scripts/merge_fingers.py`). Both configurations simulate that netlist (`extracted` in the cell's entry), and signoff checks that it matches the schematic and carries Magic's capacitance.
+Every bench of `signoff/healq.toml` simulates the extracted core too. Magic extracts each gate finger as a device of its own, 386 MOS devices for the core's 19. The kit's RF model adds 40 nm to the charge model's gate length (dlq) of a device with fewer than three fingers, so on the first drawing Magic's netlist put about 20 % more capacitance on the tank and ran about nine times slower. `make extract` therefore takes Magic's netlist from `signoff extract` and merges each group of parallel fingers into one device with their summed width, their own junction areas and ng fingers, names each device after the schematic's where the nets say which it is, and keeps every wire capacitor (`scripts/merge_fingers.py`). Both configurations simulate that netlist (`extracted` in the cell's entry), and signoff checks that it matches the schematic and carries Magic's capacitance.
+
+Every MOS device of the merged netlist is simulated at pre_layout=1, because `signoff extract` writes pre_layout=0, with which the kit's models leave out the gate-to-contact and part of the overlap capacitance for the extractor to add back, and Magic extracts wires only. At pre_layout=0 the re-trimmed core would run band 7 at vhi at 9.21 GHz instead of 8.58 GHz at typical, about 46 fF of differential tank capacitance short (core bench, run outside CI on commit ac8e49a).
 
 | Tank node | Extracted wiring | Schematic estimate |
 |---|---|---|
-| outp | 50.8 fF | 15 fF |
-| outn | 54.8 fF | 15 fF |
-| outp to outn | 4.1 fF | none |
+| outp | 42.8 fF | 15 fF |
+| outn | 46.2 fF | 15 fF |
+| outp to outn | 3.9 fF | none |
 
-Although the wiring is heavier, the extracted core ran faster than the schematic, because post-layout devices leave out the overlap and fringe capacitance that the extraction supplies. With the same 41 fF XCF, band 0 at vmid ran at 7.884 GHz on the extracted core and at 7.690 GHz on the schematic with its wire estimates, at typical (vco bench). With the 1 nH coil that is 407.5 fF of differential tank capacitance extracted against 428.3 fF estimated. The fixed capacitor XCF therefore grew from 41 to 57 fF, and the bank units from 28 to 32 fF, so that both end bands keep about 80 MHz of margin on the extracted core.
+The fixed tank capacitance is trimmed on this netlist. XCFP and XCFN (36 µm of MOS gate each) and XCF (47 fF of MIM) put band 7 at vmid at 8.30 GHz at both slow and fast, because the MOS gate and the MIM move in opposite directions over the process corners. The bank units of 33 fF then keep band 0 at vmid at or below 7.70 GHz, so both end bands keep at least 96 MHz of margin at every corner (vco bench figures in the table above).
 
 ## Tools
 
@@ -122,7 +124,7 @@ Two runs follow, because the whole transistor loop runs at about 6 s of CPU per 
 
 ![Phase noise by source at slow](doc/phase_noise_slow.png)
 
-`scripts/plots.py` drew the lock transient from the settling run of `make loop` at typical on commit 48ff1de and the tuning curves from a vco bench run at typical on commit a80c679. `scripts/phase_noise_plot.py` drew the phase noise by source from a vco_noise run at slow on commit ea6a45b. All three come from the schematic.
+`scripts/plots.py` drew the lock transient from the loop bench's settling run at typical on commit ac8e49a, whose oscillator is behavioural and fitted to the extracted core's tuning run, and the tuning curves from the vco bench run at typical that `make params` made on commit fb7c7d6. `scripts/phase_noise_plot.py` drew the phase noise by source from the vco_noise run at slow that `make osc-noise` made on commit ac8e49a. The tuning curves and the phase noise come from the extracted core with the schematics of the other blocks, and the phase noise is an estimate.
 
 ## Blocks
 

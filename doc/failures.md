@@ -295,6 +295,8 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **The logic bench's slipping case failed on the first extracted tank.** The case ramps the reference 25 MHz past band 2 at the rail, to 259.76 MHz, and expects a relock in a higher band. With XCF at 61 fF and the first bank, band 7 centred at about 8.25 GHz in the generated parameters, more than half a band step (the calibration's error limit of 7 counts) below 32 times that reference, so the calibration gave cal_fail. The extracted tank's span had narrowed, so the top band no longer centred high enough above band 2's reach. The bank units grew by 10 % and XCF shrank to 57 fF, which widened the span from band 0 to band 7 at vmid to 580 MHz at fast and put band 7's centre at 8.307 GHz at typical. The case then relocked in band 7 (logic bench, 23 cases, 0 failures).
 
+**The extracted core left out the kit's own overlap and contact capacitance.** `signoff extract` writes pre_layout=0 on every MOS device, with which the kit's models shorten the charge model's length by 20 nm and the overlap by 9 nm, because they expect the extractor to add the gate-to-contact capacitance. Magic extracts wires only, so the merged netlist carried about 54 fF less differential tank capacitance than the chip will. With pre_layout=1 on the core as then drawn, band 7 at vhi fell from 8.544 to 7.958 GHz at typical, 8.506 to 7.927 at slow and 8.531 to 7.933 at fast (core bench), and the vco bench found no band step inside 7.8 to 8.2 GHz. The merged netlist now sets pre_layout=1 on every MOS device. XCFP and XCFN shrank from 64 to 36 µm and XCF from 57 to 47 fF, split so that band 7 at vmid sits alike at slow and fast, and the bank units grew 5 % in area to keep the span. A first cut with XCF at 45 fF put band 0 at vmid at 7.721 GHz at fast, because the narrower fixed capacitors also shed about 4 fF of wiring a tank node. The vco bench then gave band 0 at vmid 7.648, 7.525 and 7.704 GHz and band 7 at vmid 8.335, 8.300 and 8.303 GHz (typical, slow, fast, commit ac8e49a).
+
 ## CI time
 
 **CI ran over its budget of 30 minutes and 9,000 s of CPU.** The second cut's `.ci/run` took 78 minutes and 20,941 s on a shared machine. The first round of cuts (shorter amp_ctrl searches and settling, fewer kicks) brought it to 37 minutes and 11,225 s, but the model bench then stopped at fast on a gain count that the calibration rejected (see Loop model). The second round (better first guesses, swept pump decks, one process for the bias points, a 100 ps settling step, a 60 ppm pump-off search) gave 33 minutes 45 s and 10,806 s in a fresh clone on commit 758ad5b. The loop bench alone takes 4,880 s, and the model bench runs six times because its fault reruns phase_margin at every corner. After the review mends (one amp_ctrl tracker whose points start from the rest point that the run before points to, and the bias points in one process for both noise benches) the run on commit 976fd62 took 29 minutes 6 s and 9,238 s, within the wall-time budget and 2.6 % over the CPU budget. The loop bench then took 4,163 s. The third round ran the oscillator transients on bias_gen's output currents as sources, which halved the vco bench, forked the stepped and unstepped whole-loop runs in memory after their shared start, loaded the loop's lanes with the lane loads' input capacitance, and left the 250 MHz dividers out of the quadrature samples. Settling-run shortcuts were tried and dropped, because a looser step control (trtol 2) moved the detector lags by up to 4.8 ps and model agreement from 11.5 to 13.1 %, and a 2.5 ps step in the ISF run moved the varactor gate sensitivity from -431 to -291 MHz/V. The run on commit 60616f6 took 26 minutes 51 s and 8,231 s, within both budgets.
