@@ -17,53 +17,53 @@ bias_gen: vdd/4 across an rppd, cascoded mirrors to every block
 
 ## Results
 
-This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.1 kHz), so amp_ctrl's own noise stays off the tail at 1 MHz, the varactor gates are biased from a filtered replica, and the pump's matching amplifier no longer follows each pulse on vctrl. healq_ctrl calibrates the band and the loop gain around real-number models of the blocks, whose typical parameters are generated from block runs, and waits for the amplitude loop where it matters. The oscillator core is drawn, and every bench simulates its extracted netlist with the schematics of the other blocks, so the figures of vco_core come from the extracted layout and the rest from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit 72b093c (`signoff run -j 6` on `signoff/healq.toml` and `signoff/vco_core.toml`), and each row names its bench. signoff's own table calls every row of the models configuration "met on the schematic", because the blocks around the core are schematics. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
+This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.5 kHz), so amp_ctrl's own noise stays off the tail at 1 MHz, the varactor gates are biased from a filtered replica, and the pump's matching amplifier no longer follows each pulse on vctrl. healq_ctrl calibrates the band and the loop gain around real-number models of the blocks, whose typical parameters are generated from block runs, and waits for the amplitude loop where it matters. The oscillator core is drawn, and every bench simulates its extracted netlist with the schematics of the other blocks, so the figures of vco_core come from the extracted layout and the rest from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit 2a6c1d7 (`signoff run -j 6` on `signoff/healq.toml` and `signoff/vco_core.toml`), and each row names its bench. signoff's own table calls every row of the models configuration "met on the schematic", because the blocks around the core are schematics. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
 
 | Row (limit) | typ | slow | fast | Bench, source |
 |---|---|---|---|---|
-| range_low (≤ 7.8 GHz) | 7.428 GHz | 7.321 GHz | 7.485 GHz | vco, extracted core |
-| range_high (≥ 8.2 GHz) | 8.545 GHz | 8.506 GHz | 8.532 GHz | vco, extracted core |
-| core_range_high (≥ 8.2 GHz) | 8.546 GHz | 8.506 GHz | 8.533 GHz | core in `signoff/vco_core.toml`, extracted core |
-| band_overlap (≥ 0.25 steps) | 3.67 | 3.00 | 4.48 | vco, extracted core |
-| end_band_low, own (≤ 7.8 GHz) | 7.643 GHz | 7.530 GHz | 7.697 GHz | vco, extracted core |
-| end_band_high, own (≥ 8.2 GHz) | 8.307 GHz | 8.279 GHz | 8.278 GHz | vco, extracted core |
-| band_step, own (≤ 140 MHz) | 103.4 MHz | 119.2 MHz | 91.3 MHz | vco, extracted core |
-| tuning_slope, own (≥ 720 MHz/V) | 787 MHz/V | 770 MHz/V | 808 MHz/V | vco, extracted core |
-| tank_amplitude, own (0.72 to 0.88 V) | 0.778 V | 0.741 V | 0.857 V | vco, extracted core |
-| vctrl_load, own (±0.4 µA) | -0.053 µA | -0.062 µA | -0.053 µA | vco, extracted core, worst over the bands and temperature points |
-| gate_bias_drop, own (±5 mV) | 0.74 mV | 0.30 mV | 1.73 mV | vco, extracted core, as vctrl_load |
-| phase_noise (≤ -103 dBc/Hz), estimate | -107.2 | -105.0 | -108.4 | vco_noise, extracted core |
-| phase_noise_closed_form, stretch | -112.2 | -109.6 | -114.0 | vco_noise, extracted core |
-| amp_loop_crossover, own (1 to 4 kHz) | 2.42 kHz | 1.46 kHz | 3.74 kHz | vco_noise, model from stage gains measured on the extracted core |
-| amp_loop_margin, own (≥ 60°) | 65.5° | 73.6° | 61.4° | vco_noise, as amp_loop_crossover |
-| amp_loop_settle, own (≤ 1 ms) | 0.28 ms | 0.29 ms | 0.19 ms | vco_noise, as amp_loop_crossover |
-| jitter (≤ 1.5 ps), estimate | 0.49 ps | 0.61 ps | 0.39 ps | model, oscillator noise from the extracted core |
-| jitter_stretch (≤ 1.0 ps), estimate | 0.49 ps | 0.61 ps | 0.39 ps | model, as jitter |
-| bandwidth (3.5 to 7 MHz) | 5.70 MHz | 5.83 MHz | 5.90 MHz | model, worst over 7.8 to 8.2 GHz and -40 to 125 °C |
-| phase_margin (≥ 55°) | 61.8° | 62.6° | 60.1° | model, as bandwidth |
-| spur (≤ -42 dBc) | -69.5 dBc | -69.9 dBc | -68.6 dBc | pfdcp, schematic, worse of codes 4 and 0 with the oscillator's vctrl current |
-| spur_mismatch (≤ -42 dBc, 10 samples) | -66.9 dBc | | | pfdcp, schematic, worst sample |
+| range_low (≤ 7.8 GHz) | 7.426 GHz | 7.307 GHz | 7.490 GHz | vco, extracted core |
+| range_high (≥ 8.2 GHz) | 8.578 GHz | 8.535 GHz | 8.559 GHz | vco, extracted core |
+| core_range_high (≥ 8.2 GHz) | 8.579 GHz | 8.536 GHz | 8.561 GHz | core in `signoff/vco_core.toml`, extracted core |
+| band_overlap (≥ 0.25 steps) | 3.65 | 3.03 | 4.37 | vco, extracted core |
+| end_band_low, own (≤ 7.8 GHz) | 7.648 GHz | 7.525 GHz | 7.704 GHz | vco, extracted core |
+| end_band_high, own (≥ 8.2 GHz) | 8.335 GHz | 8.300 GHz | 8.303 GHz | vco, extracted core |
+| band_step, own (≤ 140 MHz) | 106.7 MHz | 124.4 MHz | 92.2 MHz | vco, extracted core |
+| tuning_slope, own (≥ 720 MHz/V) | 815 MHz/V | 804 MHz/V | 817 MHz/V | vco, extracted core |
+| tank_amplitude, own (0.72 to 0.88 V) | 0.821 V | 0.747 V | 0.858 V | vco, extracted core |
+| vctrl_load, own (±0.4 µA) | -0.045 µA | -0.050 µA | -0.052 µA | vco, extracted core, worst over the bands and temperature points |
+| gate_bias_drop, own (±5 mV) | 0.72 mV | 0.24 mV | 1.59 mV | vco, extracted core, as vctrl_load |
+| phase_noise (≤ -103 dBc/Hz), estimate | -106.7 | -104.6 | -108.1 | vco_noise, extracted core |
+| phase_noise_closed_form, stretch | -111.7 | -109.2 | -113.6 | vco_noise, extracted core |
+| amp_loop_crossover, own (1 to 4 kHz) | 2.24 kHz | 1.35 kHz | 3.47 kHz | vco_noise, model from stage gains measured on the extracted core |
+| amp_loop_margin, own (≥ 60°) | 67.0° | 74.8° | 62.6° | vco_noise, as amp_loop_crossover |
+| amp_loop_settle, own (≤ 1 ms) | 0.30 ms | 0.33 ms | 0.20 ms | vco_noise, as amp_loop_crossover |
+| jitter (≤ 1.5 ps), estimate | 0.50 ps | 0.62 ps | 0.39 ps | model, oscillator noise from the extracted core |
+| jitter_stretch (≤ 1.0 ps), estimate | 0.50 ps | 0.62 ps | 0.39 ps | model, as jitter |
+| bandwidth (3.5 to 7 MHz) | 5.87 MHz | 5.92 MHz | 6.13 MHz | model, worst over 7.8 to 8.2 GHz and -40 to 125 °C |
+| phase_margin (≥ 55°) | 61.2° | 61.6° | 59.5° | model, as bandwidth |
+| spur (≤ -42 dBc) | -69.1 dBc | -69.4 dBc | -68.5 dBc | pfdcp, schematic, worse of codes 4 and 0 with the oscillator's vctrl current |
+| spur_mismatch (≤ -42 dBc, 10 samples) | -66.6 dBc | | | pfdcp, schematic, worst sample |
 | icpr_spread, own (±8 %) | -1.3 % | -7.7 % | +7.5 % | pfdcp, schematic, worst code at -40, 25 and 125 °C |
 | code_step_min and max, own (8 to 16 %) | 10.1 to 14.4 % | 10.1 to 14.2 % | 10.1 to 14.4 % | pfdcp, schematic |
 | window_trip_hi and lo, own (±10 mV) | -1.9, +2.1 mV | -4.4, +5.6 mV | -0.2, +1.0 mV | window, schematic |
 | window_hysteresis_hi and lo, own (10 to 30 mV) | 17.8, 24.9 mV | 19.8, 24.1 mV | 16.5, 23.4 mV | window, schematic |
-| lock_sense_margin, own (≥ 100 ps) | 173.9 ps | 248.3 ps | 134.6 ps | pfdcp, schematic, at code 0 |
-| quadrature (±2°, 3σ of 20 samples) | -4.8 to 5.4° | -10.3 to 9.0° | -3.9 to 4.5° | divider, extracted core and schematic divider, not met |
+| lock_sense_margin, own (≥ 100 ps) | 173.7 ps | 248.2 ps | 135.8 ps | pfdcp, schematic, at code 0 |
+| quadrature (±2°, 3σ of 20 samples) | -4.9 to 5.4° | -10.5 to 9.1° | -3.8 to 4.6° | divider, extracted core and schematic divider, not met |
 | divider_count, own (32) | 32 | 32 | 32 | divider, extracted core and schematic divider |
-| power (≤ 50 mW, typical) | 47.6 mW | | | loop, whole loop with the extracted core, the lanes loaded by the lane loads' input capacitance |
-| lock_typ and lock (≤ 50 ps) | 1.00 ps | 1.52 ps | 1.69 ps | loop, settling run with the vctrl load |
+| power (≤ 50 mW, typical) | 48.4 mW | | | loop, whole loop with the extracted core, the lanes loaded by the lane loads' input capacitance |
+| lock_typ and lock (≤ 50 ps) | 1.11 ps | 1.74 ps | 1.75 ps | loop, settling run with the vctrl load |
 | lock_flags, own (0) | 0 | 0 | 0 | loop, settling run |
-| model_agreement (≤ 20 %) | 2.8 % | 3.6 % | 2.8 % | loop, settling run against the model |
+| model_agreement (≤ 20 %) | 2.9 % | 3.6 % | 2.6 % | loop, settling run against the model |
 | lock_count (0 cycles) | 0 | 0 | 0 | loop, whole loop with the extracted core |
 | lock_sign (1) | 1 | 1 | 1 | loop, as lock_count |
-| lock_frequency, own (±100 ppm) | -1.9 ppm | -3.7 ppm | -3.4 ppm | loop, as lock_count, pump off |
-| lock_step, own (±30 %) | -16.8 % | -18.0 % | -14.9 % | loop, as lock_count |
-| lock_charge, own (±30 %) | +11.1 % | +8.4 % | +7.3 % | loop, as lock_count |
+| lock_frequency, own (±100 ppm) | -11.2 ppm | -4.1 ppm | -19.5 ppm | loop, as lock_count, pump off |
+| lock_step, own (±30 %) | -17.3 % | -17.6 % | -16.2 % | loop, as lock_count |
+| lock_charge, own (±30 %) | +11.2 % | +8.4 % | +8.8 % | loop, as lock_count |
 | logic_bench (0 failures) | 0 | | | logic, RTL with block models, 23 cases |
 | logic_reset (0 unknown outputs) | 0 | | | logic, RTL in Icarus, 13 outputs and 332 state bits |
 | drift rows, logic_routed, logic slack | | | | not built |
 
-The model rows take the pump code that the gain calibration picks, and the oscillator's noise estimate from `models/osc_noise.json`, which `make osc-noise` writes from the vco_noise bench at every corner and which the model bench refuses when the oscillator's circuits, the corner header or the estimate's code have changed since. The spur takes the larger Kvco at vmid of bands 0 and 7. The three planted faults (window_cross_gate, filter_resistor_half and window_close_timeout) are caught in the same run. With the filter resistor halved the phase margin falls to between 41.7 and 47.9° over the corners. The layout fault (bank switch XS2 at half its width) is caught by LVS in the vco_core configuration, which ends SIGNOFF PASS.
+The model rows take the pump code that the gain calibration picks, and the oscillator's noise estimate from `models/osc_noise.json`, which `make osc-noise` writes from the vco_noise bench at every corner and which the model bench refuses when the oscillator's circuits, the corner header or the estimate's code have changed since. The spur takes the larger Kvco at vmid of bands 0 and 7. The three planted faults (window_cross_gate, filter_resistor_half and window_close_timeout) are caught in the same run. With the filter resistor halved the phase margin falls to between 41.1 and 47.5° over the corners. The layout fault (bank switch XS2 at half its width) is caught by LVS in the vco_core configuration, which ends SIGNOFF PASS.
 
 ## Oscillator core layout
 
@@ -111,12 +111,12 @@ Every bench writes a short wrapper deck in its run folder, which includes the co
 
 The loop bench first measures the oscillator at the corner with amp_ctrl settled, finds the band nearest 32·fref at vmid, and fits a quadratic tuning curve whose local slope at the lock point is the Kvco that the bench reports. It then steps vctrl by 20 mV in the oscillator bench deck, with the varactor gates preset, and fits the varactor bias network's doublet and the step's own gain (about 10 % below the tuning slope at typical and fast, because amp_ctrl does not settle again within the loop's time constants). The settling run's oscillator, the linear model and the expected step take that gain and doublet. It also measures the pump current of the code in use, fits R, C1 and C2 to an AC admittance of vctrl, and carries the oscillator's DC current into vctrl from the tuning run nearest the lock point.
 
-Two runs follow, because the whole transistor loop runs at about 6 s of CPU per simulated nanosecond.
+Two runs follow, because the whole transistor loop runs at about 6 to 14 s of CPU per simulated nanosecond, depending on the host.
 
 1. The settling run has a behavioural oscillator and feedback divider fitted to the measured tuning curve, with ref_rx, pfd, cp, loop_filter, vctrl_ref, window_cmp, lock_sense and bias_gen as transistors. It starts with the feedback edge about 240 ps late at the detector and runs 0.5 µs. lock_error_ps is the largest detector phase error over the last ten reference cycles, settle_flags counts hi, lo and wide over those cycles, and model_error_pct is the largest difference between the detector phase error and the linear model's response (`healq/loop_model.py`) over the half microsecond, as a share of the initial error.
 2. The whole-loop runs have every block as transistors. Each of the eight lane buffers drives the capacitance that a lane load (receiver pair and wire) shows at 4 GHz, which the bench measures at the corner with an AC run (62.8 fF a side at typical, 60.1 at slow and 65.3 at fast). The receivers themselves run in the divider bench. Up to three runs with the pump off step vctrl by the step's gain until the oscillator is within 60 ppm of 32·fref (free_run_ppm), starting from the whole loop's offset at the corner as a first guess. Two runs with the pump on from the operating point follow, so that its servo and dump buffer start settled. They hold vctrl at the preset through 10 Ω until a nanosecond before the first reference edge, as the pump-off runs do throughout, so that the feedback divider leaves reset as it did in the pump-off run whose edges place the reference, and the bench fails if the first detector lag exceeds 30 ps. Both have three cycles at rest, and in one the reference then steps 100 ps ahead for ten cycles. They are one transient up to the quiet half-cycle before the step, where `healq/spice_fork.py` forks the ngspice shared library in memory and the stepped branch switches its reference source, so the shared start is simulated once. The difference of the two cancels the start-up drift, and it gives step_error_pct (the fall of the lag in each cycle against the expected step through the doublet, with the feedback divider's latency measured from the oscillator's phase in both runs) and charge_error_pct (the change of vctrl against the pump's charge). count_error counts oscillator cycles in each feedback period, correction_sign is 1 when the lag shrinks, and power_mw is the mean supply power over the ten stepped cycles.
 
-`doc/simulation_time.md` gives the CPU time of each part and of every bench. The `.ci/run` in a fresh clone on commit 72b093c took 26 minutes 9 s and 8,256 s of CPU, and a second one on commit c19c1e2 (same figures) 25 minutes 36 s and 8,118 s, against 30 minutes and 9,000 s.
+`doc/simulation_time.md` gives the CPU time of each part and of every bench. The `.ci/run` in a fresh clone on commit 2a6c1d7 took 53 minutes 56 s and 17,232 s of CPU on a host about 2.3 times slower than the one that ran the earlier commits in 26 minutes and about 8,100 s, against 35 minutes and 10,800 s.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -130,8 +130,8 @@ Two runs follow, because the whole transistor loop runs at about 6 s of CPU per 
 
 | Block | Ports | Typical current |
 |---|---|---|
-| vco_core | outp outn vctrl b0 b1 b2 itail vdd vss | 4.1 mA with the varactor bias (extracted), tail gate filtered at 5.2 kHz |
-| amp_ctrl | outp outn itail ibias en vdd vss | 0.08 mA, holds 0.8 V differential peak, loop crossover 1.5 to 3.7 kHz |
+| vco_core | outp outn vctrl b0 b1 b2 itail vdd vss | 4.7 mA with the varactor bias (extracted), tail gate filtered at 5.2 kHz |
+| amp_ctrl | outp outn itail ibias en vdd vss | 0.08 mA, holds 0.8 V differential peak, loop crossover 1.3 to 3.5 kHz |
 | coil | outp outn ct vss | pi model, 1.0 nH, Q = 10 at 8 GHz and 25 °C |
 | vco_buffer | inp inn outp outn ibias vdd vss | 4.2 mA |
 | cml_latch, cml_latch_lp | dp dn ckp ckn qp qn ibias vdd vss | div2_quad 9.6 mA for both latches |
@@ -158,12 +158,12 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, each with its reason, and CI prints it after the sign-off run. In short:
 
-- Quadrature is not met after five recorded attempts (3σ bounds of -10.3 to +9.0° at slow on the extracted core). The next attempt, once the specification is built, is a DC-only duty servo on each lane buffer. `doc/failures.md` gives the analysis per stage.
+- Quadrature is not met after five recorded attempts (3σ bounds of -10.5 to +9.1° at slow on the extracted core). The next attempt, once the specification is built, is a DC-only duty servo on each lane buffer. `doc/failures.md` gives the analysis per stage.
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
 - The blocks' shortest benches have not been run at the crossings of the specification's ranges.
-- The run on commit 72b093c used 26 minutes and 8,256 s of CPU against 30 minutes and 9,000 s, so the logic flow has no room until the benches shrink (the extracted core doubled the oscillator benches' CPU).
+- The run on commit 2a6c1d7 took 53 minutes 56 s and 17,232 s of CPU against 35 minutes and 10,800 s, on a host that ran the unchanged pump bench 2.5 times slower than the host of the earlier runs. By that ratio the same code would take about 7,500 s there, an estimate that no run on that host has checked, which leaves little room for the logic flow and the drift sweeps (`doc/simulation_time.md`).
 - The feedback edge reaches the detector in 50 ps against 23 ps for the reference, which leaves a static phase offset of about 21 ps at the detector inputs. It loads no node, and a buffer on fb is not in the circuits yet.
-- On the second cut the vco bench read the settled amplitude up to 5 % high at slow, because it finds amp_ctrl's rest point in short runs. This has not been rechecked with the slow amplitude loop, so tank_amplitude at slow (0.746 V) may be closer to its 0.72 V limit than it shows.
+- On the second cut the vco bench read the settled amplitude up to 5 % high at slow, because it finds amp_ctrl's rest point in short runs. This has not been rechecked with the slow amplitude loop, so tank_amplitude at slow (0.747 V) may be closer to its 0.72 V limit than it shows.
 - The model bench takes the settled tuning slope as Kvco, about 10 % above the gain with which the oscillator answers inside the loop at typical and fast.
 
 `doc/failures.md` notes each design failure met so far, with its cause and fix, and `doc/design_review.rst` maps each finding of the plan's reviews to the run that covers it.

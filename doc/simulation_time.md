@@ -1,45 +1,43 @@
 # Simulation time
 
-Every ngspice run has one thread. The CPU time below is that of each bench's own simulator processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit 72b093c, the first with the drawn oscillator core, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints its CPU time in its log rather than as a figure.
+Every ngspice run has one thread. The CPU time below is that of each bench's own simulator processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit 2a6c1d7, the first with the core at pre_layout=1, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints its CPU time in its log rather than as a figure.
 
 ## Whole run
 
 | Part | Wall time | CPU time |
 |---|---|---|
-| Set-up, tests and `make extract` | about 35 s | about 45 s |
-| `signoff run -j 6 signoff/healq.toml`, spec group | 1,250 s | |
-| `signoff run -j 6 signoff/healq.toml`, faults | 233 s | |
-| `signoff run -j 6 signoff/healq.toml`, in all | 1,483 s | 8,065 s (8,013 s user, 52 s system) |
-| `signoff run -j 6 signoff/vco_core.toml` | 53 s | 156 s |
-| `.ci/run` in all | 1,569 s (26 min 9 s) | 8,256 s (8,199 s user, 57 s system) |
+| Set-up, tests and `make extract` | about 65 s | about 70 s |
+| `signoff run -j 6 signoff/healq.toml`, spec group | 2,607 s | |
+| `signoff run -j 6 signoff/healq.toml`, faults | 452 s | |
+| `signoff run -j 6 signoff/healq.toml`, in all | 3,061 s | 16,841 s (16,709 s user, 132 s system) |
+| `signoff run -j 6 signoff/vco_core.toml` | 110 s | 322 s |
+| `.ci/run` in all | 3,236 s (53 min 56 s) | 17,232 s (17,089 s user, 143 s system) |
 
-The budget is 30 minutes and 9,000 s (2.5 CPU-hours), so that a two-core machine finishes within 120 minutes. The run used 87 % of the wall time and 92 % of the CPU time of the budget. The logic flow still has to fit, and the CPU time of the same code has moved by up to 35 % between runs on this machine, so the budget holds no room for the flow until the benches shrink again.
+The budget is 35 minutes and 10,800 s on an idle eight-core machine, and this run exceeded both. The host was slower than the one that ran the earlier commits. The pump bench, whose circuits have not changed since, took 230 s at typical against 91 s there, the window bench 13.8 s against 6 s, and the core bench of commit 813b005 took 113.5 s at typical against 46 s. Each bench below took 1.9 to 2.5 times its earlier CPU, the oscillator benches inside that span, so the re-trimmed core at pre_layout=1 did not measurably change the simulation time. By that ratio the run would take about 7,500 s on the earlier host, an estimate that no run there has checked. The earlier runs on commits 72b093c, c19c1e2 and 4108fcb took 26 minutes 9 s and 8,256 s, 25 minutes 36 s and 8,118 s, and 26 minutes 51 s and 7,991 s.
 
-A second clean-clone run on commit c19c1e2, which changes only docs, a comment in amp_ctrl and the regenerated noise table, printed the same figures and took 25 minutes 36 s and 8,118 s of CPU (8,062 s user, 56 s system), with 1,456 s and 7,935 s for `signoff/healq.toml` and 52 s and 152 s for `signoff/vco_core.toml`. A third, on commit 4108fcb, which adds the extracted core as a prerequisite of the Makefile's bench targets, took 26 minutes 51 s and 7,991 s of CPU (7,939 s user, 53 s system).
-
-The previous runs, before the layout, took 17 minutes 11 s and 5,636 s (commit a7822bf) and 23 minutes 35 s and 7,604 s (commit 83a3e04, the same code). Most of the rise comes from the extracted core. Each oscillator run now carries the core's 455 wire capacitors and the nodes of its drawn resistor segments, so the vco and vco_noise benches took about twice their earlier CPU per corner, and the whole loop about 38 % more. The pump bench, which has no oscillator, took about 20 % more, which is the host's share.
+The previous runs, before the layout, took 17 minutes 11 s and 5,636 s (commit a7822bf) and 23 minutes 35 s and 7,604 s (commit 83a3e04, the same code). The extracted core carries the core's wire capacitors and the nodes of its drawn resistor segments, so the vco and vco_noise benches took about twice their earlier CPU per corner, and the whole loop about 38 % more.
 
 ## Benches
 
 | Bench | typ | slow | fast | Runs in CI | CPU in CI |
 |---|---|---|---|---|---|
-| loop | 1,218 s | 1,243 s | 1,267 s | each corner | 3,729 s |
-| divider | 58 s, samples mean 13.2 s | 54 s | 67 s | each corner and 20 mismatch samples at each | 970 s |
-| pfdcp | 91 s, samples mean 42.6 s | 96 s | 87 s | each corner and ten mismatch samples at typical | 699 s |
-| model | 203 s | 199 s | 193 s | each corner, and again under the fault filter_resistor_half | 595 s, and about 530 s under the fault |
-| vco | 262 s | 212 s | 209 s | each corner | 683 s |
-| vco_noise | 189 s | 190 s | 185 s | each corner | 564 s |
-| window | 6 s | 7 s | 7 s | each corner, and again under the fault window_cross_gate | 20 s, and about 20 s under the fault |
-| logic | 83 s | | | once, and once under the fault window_close_timeout | about 165 s |
-| core (`signoff/vco_core.toml`) | 46 s | 43 s | 46 s | each corner | 135 s |
+| loop | 2,315 s | 2,389 s | 2,407 s | each corner | 7,111 s |
+| divider | 109 s, samples mean 33.6 s | 110 s | 120 s | each corner and 20 mismatch samples at each | 2,357 s |
+| pfdcp | 230 s, samples mean 109 s | 229 s | 205 s | each corner and ten mismatch samples at typical | 1,758 s |
+| model | 463 s | 440 s | 446 s | each corner, and again under the fault filter_resistor_half | 1,349 s, and about 1,000 s under the fault |
+| vco | 559 s | 482 s | 425 s | each corner | 1,466 s |
+| vco_noise | 380 s | 399 s | 394 s | each corner | 1,173 s |
+| window | 14 s | 12 s | 13 s | each corner, and again under the fault window_cross_gate | 38 s, and about 40 s under the fault |
+| logic | 158 s | | | once, and once under the fault window_close_timeout | about 320 s |
+| core (`signoff/vco_core.toml`) | about 100 s a corner | | | each corner | about 300 s |
 
-The bench figures add up to about 8,110 s. The rest is signoff's own work, the extraction and the tests.
+The bench figures add up to about 16,900 s. The rest is signoff's own work, the extraction and the tests.
 
 signoff starts the benches in the order of the rows that name them, so the loop bench, whose rows come late in the specification, starts after the oscillator, model, pump and divider runs and their mismatch samples, and its three corners then run side by side and set the spec group's length.
 
 ## The loop bench
 
-The whole transistor loop (`healq_top` with each lane loaded by the lane loads' input capacitance) runs at about 5.6 s of CPU per simulated nanosecond, so one microsecond of it would take an hour and a half a corner. The loop bench therefore settles the loop with a behavioural oscillator and feedback divider fitted at the corner, and runs the whole transistor loop for about 57 ns only. It runs at most three simulator processes at once.
+The whole transistor loop (`healq_top` with each lane loaded by the lane loads' input capacitance) ran at about 5.6 s of CPU per simulated nanosecond on the earlier host and 13.6 to 14.0 s in the run above, so one microsecond of it would take one and a half to four hours a corner. The loop bench therefore settles the loop with a behavioural oscillator and feedback divider fitted at the corner, and runs the whole transistor loop for about 57 ns only. It runs at most three simulator processes at once.
 
 The parts below come from the run on commit a7822bf, before the layout. With the extracted core the loop bench took 1,243 s at slow.
 
