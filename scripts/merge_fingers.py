@@ -3,8 +3,8 @@
 Reads Magic's flat netlist of a cell, which `signoff extract` writes, and writes the same netlist
 with each group of parallel fingers as one device and each device named as in the schematic where
 the nets say which it is (healq/fingers.py). Every MOS device gets pre_layout=1, because Magic
-extracts no gate-to-contact capacitance for the kit's post-layout setting to leave out. The output is a generated file under build/, never
-committed.
+extracts no gate-to-contact capacitance for the kit's post-layout setting to leave out. The output
+is a generated file under build/, never committed.
 """
 
 import argparse
