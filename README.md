@@ -161,7 +161,7 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 - Quadrature is not met after five recorded attempts (3σ bounds of -10.5 to +9.1° at slow on the extracted core). The next attempt, once the specification is built, is a DC-only duty servo on each lane buffer. `doc/failures.md` gives the analysis per stage.
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
 - The blocks' shortest benches have not been run at the crossings of the specification's ranges.
-- The run on commit 2a6c1d7 took 53 minutes 56 s and 17,232 s of CPU against 35 minutes and 10,800 s, on a host that ran the unchanged pump bench 2.5 times slower than the host of the earlier runs. By that ratio the same code would take about 7,500 s there, an estimate that no run on that host has checked, which leaves little room for the logic flow and the drift sweeps (`doc/simulation_time.md`).
+- The run on commit 2a6c1d7 took 53 minutes 56 s and 17,232 s of CPU against 35 minutes and 10,800 s, on a host about 2.3 times slower than the host of the earlier runs (2.5 times on the unchanged pump bench). By that ratio the same code would take about 7,500 s there, an estimate that no run on that host has checked, which leaves little room for the logic flow and the drift sweeps (`doc/simulation_time.md`).
 - The feedback edge reaches the detector in 50 ps against 23 ps for the reference, which leaves a static phase offset of about 21 ps at the detector inputs. It loads no node, and a buffer on fb is not in the circuits yet.
 - On the second cut the vco bench read the settled amplitude up to 5 % high at slow, because it finds amp_ctrl's rest point in short runs. This has not been rechecked with the slow amplitude loop, so tank_amplitude at slow (0.747 V) may be closer to its 0.72 V limit than it shows.
 - The model bench takes the settled tuning slope as Kvco, about 10 % above the gain with which the oscillator answers inside the loop at typical and fast.
