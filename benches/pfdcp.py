@@ -6,17 +6,19 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 sys.path.insert(0, os.getcwd())
 
-from healq import vco_char
-from healq.measure import MeasureError, mean_power_w, read_points, read_wrdata, spur_dbc, write_spiceinit
+from healq import kit_cells, vco_char
+from healq.measure import MeasureError, crossings, mean_power_w, read_points, read_wrdata, spur_dbc, write_spiceinit
 from healq.corner import control_window, header_at_temp
 from healq.corner import supply_of as header_vdd
 from healq.divider_char import has_mismatch
 from healq.pump_char import (CODES, check_sweeps, code_bits, code_steps_pct, filter_resistance,
                              icpr_errors_pct, largest_load, mean_current, mismatch_pct,
-                             net_charge, next_delay, overlap_s, pulse_threshold, ripple_amplitude,
-                             sense_margin, worst)
+                             net_charge, next_delay, overlap_s, pulse_threshold, pulse_width,
+                             ripple_amplitude, sample_times, sense_margin, setup_time, worst)
 
 FREF_HZ = 250e6
 PERIOD_S = 1 / FREF_HZ
@@ -45,6 +47,17 @@ KVCO_BANDS = (7, 0)
 # Stop Kvco runs at 4 ns and measure from 2 ns, which moved Kvco by under 0.5 % at typical against 5 and 3 ns.
 KVCO_TIMING = (4e-9, 2e-9, 2.5e-12)
 SERVO_TOLERANCE_S = 0.1e-12
+# lock_sense's flip-flop is held in reset until shortly before the first edges of a servo run.
+SERVO_CLEAR_S = 0.3e-9
+# lock_sense in lock: clear falls half a period after the first edges, and six reference cycles follow.
+LOCK_CLEAR_S = FIRST_EDGE_S + PERIOD_S / 2
+LOCK_CYCLES = 6
+LOCK_PROBES = ("v(up)", "v(dn)", "v(xsense.sample)", "v(xsense.late)", "v(wide)")
+# lock_sense in lock at the lowest and the highest pump current
+LOCK_CODES = (0, 7)
+# A real phase error of a tenth of the reference period must set wide within one cycle.
+PHASE_ERROR_S = 400e-12
+CONFIG = "signoff/healq.toml"
 TIMEOUT_S = 900
 COLD_C = -40
 HOT_C = 125
@@ -62,17 +75,19 @@ SENSE_DECK = os.path.join(DECKS, "pfdcp_sense.spice")
 
 # lock_sense threshold, bisected on the source pulse width to 1.6 ps
 SENSE_LOW_S = 150e-12
-SENSE_HIGH_S = 550e-12
-SENSE_RUNS = 8
+SENSE_HIGH_S = 950e-12
+SENSE_RUNS = 9
 SENSE_CLEAR_S = 0.4e-9
 SENSE_START_S = 0.6e-9
-# wide rose 0.75 ns after the pulse began at typical, because the flip-flop samples at the end of
-# the delay line and resolves slowly near the threshold. A 10 ps largest step moved the threshold
-# by 1.6 ps against 5 ps and took 9 s of CPU against 15 s.
-SENSE_STOP_S = 1.8e-9
-SENSE_STEP_S = 10e-12
+# The flip-flop samples at the end of the delay line and resolves slowly near the threshold, so each
+# run lasts 1.6 ns after the pulse begins. The largest step is the lock runs' own, because the setup
+# taken from these runs is set against their D fall to clock times.
+SENSE_STOP_S = 2.2e-9
+SENSE_STEP_S = MAX_STEP_S
 SENSE_RESOLUTION_S = 3e-12
 SENSE_BUFFER_SPREAD_S = 100e-12
+SENSE_PROBES = ("v(up)", "v(dn)", "v(xsense_up.sample)", "v(xsense_up.late)", "v(wide_up)",
+                "v(xsense_dn.sample)", "v(xsense_dn.late)", "v(wide_dn)")
 
 
 def progress(text):
@@ -94,11 +109,16 @@ def wrapper(title, header, netlist, params, deck, control):
 """
 
 
+def servo_params(delay, code, load, clear_at):
+    bits = code_bits(code)
+    return {"code0": bits[0], "code1": bits[1], "code2": bits[2], "iosc": f"{load:.6e}",
+            "ref_period": f"{PERIOD_S:g}", "ref_edge": f"{EDGE_S:g}", "ref_at": f"{FIRST_EDGE_S:g}",
+            "fb_at": repr(FIRST_EDGE_S + delay), "clear_at": f"{clear_at:g}"}
+
+
 def transient_deck(header, netlist, delay, data, code=DEFAULT_CODE, load=0.0):
     stop = FIRST_EDGE_S + (SETTLE_PERIODS + MEASURE_PERIODS + TAIL_PERIODS) * PERIOD_S
-    bits = code_bits(code)
-    params = {"code0": bits[0], "code1": bits[1], "code2": bits[2], "iosc": f"{load:.6e}",
-              "ref_period": f"{PERIOD_S:g}", "ref_edge": f"{EDGE_S:g}", "ref_at": f"{FIRST_EDGE_S:g}", "fb_at": repr(FIRST_EDGE_S + delay)}
+    params = servo_params(delay, code, load, SERVO_CLEAR_S)
 
     # Sense sources carry supply current into their plus node, so flip the sign for mean_power_w.
     control = ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop} 0 {MAX_STEP_S}", "let ipump = i(vpump)"]
@@ -106,6 +126,17 @@ def transient_deck(header, netlist, delay, data, code=DEFAULT_CODE, load=0.0):
     control.append(f"wrdata {data} ipump v(vctrl) v(up) v(dn) {' '.join('i' + block for block in BLOCKS)}")
     return wrapper(f"pfdcp transient, code {code}, fb delay {delay * 1e12:.4f} ps, load {load * 1e6:.4f} uA",
                    header, netlist, params, SERVO_DECK, "\n".join(control))
+
+
+def lock_deck(header, netlist, delay, data, code, load, cycles=None):
+    """The servo deck at an fb delay, with lock_sense's clear released half a period after the first
+    edges and cycles (LOCK_CYCLES) reference cycles after that."""
+    stop = LOCK_CLEAR_S + (LOCK_CYCLES if cycles is None else cycles) * PERIOD_S
+    params = servo_params(delay, code, load, LOCK_CLEAR_S)
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop} 0 {MAX_STEP_S}",
+               f"wrdata {data} {' '.join(LOCK_PROBES)}"]
+    return wrapper(f"pfdcp lock_sense after clear, code {code}, fb delay {delay * 1e12:.4f} ps, "
+                   f"load {load * 1e6:.4f} uA", header, netlist, params, SERVO_DECK, "\n".join(control))
 
 
 def sweep_points(label, names):
@@ -159,7 +190,8 @@ def sense_deck(header, netlist, vdd):
     """lock_sense driven on up alone and on dn alone, each pulse width bisected on its own flag."""
     half = vdd / 2
     source = f"0 {vdd:g} {SENSE_START_S:g} {EDGE_S:g} {EDGE_S:g}"
-    steps = [f"set up_low = {SENSE_LOW_S:g}", f"set up_high = {SENSE_HIGH_S:g}",
+    steps = ["set wr_singlescale", "set wr_vecnames",
+             f"set up_low = {SENSE_LOW_S:g}", f"set up_high = {SENSE_HIGH_S:g}",
              f"set dn_low = {SENSE_LOW_S:g}", f"set dn_high = {SENSE_HIGH_S:g}"]
 
     # Start each run from zero with uic, because the operating point of the flip-flops in reset needed
@@ -169,42 +201,49 @@ def sense_deck(header, netlist, vdd):
                   'set up_source = "$&up_source"', 'set dn_source = "$&dn_source"',
                   f"alter @vup[pulse] = [ {source} $up_source {PERIOD_S:g} ]",
                   f"alter @vdn[pulse] = [ {source} $dn_source {PERIOD_S:g} ]",
-                  f"tran 1p {SENSE_STOP_S:g} 0 {SENSE_STEP_S:g} uic"]
+                  f"tran 1p {SENSE_STOP_S:g} 0 {SENSE_STEP_S:g} uic",
+                  f"wrdata sense_{run}.txt {' '.join(SENSE_PROBES)}"]
         for side in ("up", "dn"):
-            steps += [f"meas tran {side}_width trig v({side}) val={half:g} rise=1 td={SENSE_CLEAR_S:g} "
-                      f"targ v({side}) val={half:g} fall=1 td={SENSE_CLEAR_S:g}",
-                      f"let {side}_flag = v(wide_{side})[length(time) - 1]",
+            steps += [f"let {side}_flag = v(wide_{side})[length(time) - 1]",
                       f'echo "point {side}_source_{run} ${side}_source"',
-                      f'echo "point {side}_width_{run} $&{side}_width"',
-                      f'echo "point {side}_flag_{run} $&{side}_flag"',
                       f"if {side}_flag > {half:g}", f'set {side}_high = "${side}_source"',
                       "else", f'set {side}_low = "${side}_source"', "end"]
     params = {"clear_at": f"{SENSE_CLEAR_S:g}", "pulse_at": f"{SENSE_START_S:g}", "pulse_edge": f"{EDGE_S:g}",
               "pulse_period": f"{PERIOD_S:g}", "pulse_width": f"{SENSE_LOW_S:g}"}
-    return wrapper("pfdcp lock_sense threshold", header, netlist, params, SENSE_DECK, "\n".join(steps))
+    return wrapper("pfdcp lock_sense threshold and flip-flop setup", header, netlist, params, SENSE_DECK,
+                   "\n".join(steps))
 
 
-def sense_threshold(workdir, header, netlist, vdd):
-    """Narrowest up or dn pulse, at the lock_sense input, that raises wide."""
+def sense_runs(workdir, header, netlist, vdd):
+    """Narrowest up and dn pulse, at the lock_sense input, that raises wide, and the falling-D setup of
+    lock_sense's flip-flop from the same runs, each the worse of the two inputs."""
     points = read_points(run_deck(workdir, "sense", sense_deck(header, netlist, vdd)))
-    thresholds = {}
+    half = vdd / 2
+    thresholds, setups = {}, {}
     for side in ("up", "dn"):
-        runs = []
+        widths, samples = [], []
         for run in range(SENSE_RUNS):
-            names = [f"{side}_{name}_{run}" for name in ("source", "width", "flag")]
-            missing = [name for name in names if name not in points]
-            if missing:
-                raise MeasureError(f"the lock_sense run lacks {', '.join(missing)}")
-            source, width, flag = (points[name] for name in names)
-
-            # A failed meas keeps its last value, so check each width against its source.
-            if abs(width - source) > SENSE_BUFFER_SPREAD_S:
-                raise MeasureError(f"a {source * 1e12:.1f} ps {side} pulse reached lock_sense "
+            name = f"{side}_source_{run}"
+            if name not in points:
+                raise MeasureError(f"the lock_sense run lacks {name}")
+            wave = read_wrdata(os.path.join(workdir, f"sense_{run}.txt"), SENSE_PROBES)
+            t = wave["time"]
+            width = pulse_width(t, wave[f"v({side})"], half, SENSE_CLEAR_S)
+            if abs(width - points[name]) > SENSE_BUFFER_SPREAD_S:
+                raise MeasureError(f"a {points[name] * 1e12:.1f} ps {side} pulse reached lock_sense "
                                    f"{width * 1e12:.1f} ps wide")
-            runs.append((width, flag))
-        thresholds[side] = pulse_threshold(runs, vdd / 2, SENSE_RESOLUTION_S)
-        progress(f"lock_sense raises wide above a {thresholds[side] * 1e12:.1f} ps {side} pulse")
-    return min(thresholds.values())
+            flag = wave[f"v(wide_{side})"][-1]
+            widths.append((width, flag))
+            edges = sample_times(t, wave[f"v(xsense_{side}.sample)"], wave[f"v(xsense_{side}.late)"], half,
+                                 SENSE_START_S)
+            if len(edges) != 1:
+                raise MeasureError(f"{len(edges)} sampling edges in lock_sense run {run} on {side}, not one")
+            samples.append((edges[0][1], flag > half))
+        thresholds[side] = pulse_threshold(widths, half, SENSE_RESOLUTION_S)
+        setups[side] = setup_time(samples, SENSE_RESOLUTION_S)
+        progress(f"lock_sense raises wide above a {thresholds[side] * 1e12:.1f} ps {side} pulse; "
+                 f"its flip-flop's falling-D setup there is {setups[side] * 1e12:.1f} ps")
+    return min(thresholds.values()), max(setups.values())
 
 
 def run_deck(workdir, name, text):
@@ -312,15 +351,15 @@ def corner_figures(workdir, header, header_text, netlist, vdd, static):
     return figures
 
 
-def servo(workdir, header, netlist, vdd, code, icp, load, first):
+def servo(workdir, header, netlist, vdd, code, icp, load, first, label="servo"):
     """fb delay at which the pump's mean current cancels the load, from a first guess."""
     start = FIRST_EDGE_S + SETTLE_PERIODS * PERIOD_S
     delays, charges = [first], []
     for index in range(SERVO_RUNS):
-        wave = transient(workdir, header, netlist, vdd, delays[-1], f"servo_code{code}_{index}", code, load)
+        wave = transient(workdir, header, netlist, vdd, delays[-1], f"{label}_code{code}_{index}", code, load)
         charge = net_charge(mean_current(wave["time"], wave["ipump"], start, PERIOD_S), load, PERIOD_S)
         charges.append(charge)
-        progress(f"code {code} servo run {index}: fb delay {delays[-1] * 1e12:.3f} ps, "
+        progress(f"code {code} {label} run {index}: fb delay {delays[-1] * 1e12:.3f} ps, "
                  f"net charge {charge * 1e15:.4f} fC per cycle")
         if abs(charge) / icp < SERVO_TOLERANCE_S:
             return wave, delays[-1], len(charges)
@@ -362,6 +401,80 @@ def spur_figures(workdir, header, netlist, vdd, pumps, bands=KVCO_BANDS):
     return figures, offsets
 
 
+def kit_netlist(workdir, netlist):
+    """The bench's netlist with every kit cell in it taken from its extracted layout."""
+    with open(netlist) as handle:
+        text = handle.read()
+    names = kit_cells.kit_cell_names(text)
+    cells = kit_cells.extract(CONFIG, names, os.path.join(workdir, "kit_cells"))
+    path = os.path.join(workdir, "netlist_kit_extracted.spice")
+    with open(path, "w") as handle:
+        handle.write(kit_cells.replace_cells(text, cells))
+    progress(f"kit cells from their extracted layouts: {', '.join(names)}")
+    return path
+
+
+def lock_run(workdir, header, netlist, vdd, delay, name, code, load, cycles=None):
+    """One run after clear: the sampling edges' D fall to clock times (bounded where D was still high
+    when wide rose) and whether wide is set at the end."""
+    data = os.path.join(workdir, f"{name}.txt")
+    if os.path.exists(data):
+        os.remove(data)
+    run_deck(workdir, name, lock_deck(header, netlist, delay, data, code, load, cycles))
+    wave = read_wrdata(data, LOCK_PROBES)
+    t, half = wave["time"], vdd / 2
+    wide_rises = crossings(t, wave["v(wide)"], half, "rise")
+    times = []
+    for edge, time in sample_times(t, wave["v(xsense.sample)"], wave["v(xsense.late)"], half, LOCK_CLEAR_S):
+        # Once wide is set, the flip-flop has nothing left to decide.
+        if np.interp(edge, t, wave["v(wide)"]) > half:
+            continue
+        if time is None:
+            later = wide_rises[wide_rises > edge]
+            if not later.size:
+                raise MeasureError(f"{name}: D stayed high past the edge at {edge:g} s and wide did not rise")
+            time = edge - later[0]
+            progress(f"{name}: D still high when wide rose, {time * 1e12:.1f} ps after the edge (a bound)")
+        times.append(time)
+    return times, bool(wave["v(wide)"][-1] > half)
+
+
+def lock_sense_figures(workdir, header, netlist, vdd, static, load, first_delay):
+    """lock_sense fed by the detector in lock on the kit cells' extracted layouts: wide after
+    LOCK_CYCLES cycles at each of LOCK_CODES, the least D fall to clock less the flip-flop's setup,
+    and wide after one cycle with fb a phase error early or late."""
+    netlist = kit_netlist(workdir, netlist)
+    threshold, setup = sense_runs(workdir, header, netlist, vdd)
+    figures = {"lock_sense_threshold_ps": threshold * 1e12, "lock_sense_setup_ps": setup * 1e12}
+    times, wide = [], 0
+    for code in LOCK_CODES:
+        icp = (static[f"iup_code{code}"] + static[f"idn_code{code}"]) / 2
+        _, delay, _ = servo(workdir, header, netlist, vdd, code, icp, load, first_delay, "lock_servo")
+        code_times, flag = lock_run(workdir, header, netlist, vdd, delay, f"lock_code{code}", code, load)
+        if not code_times:
+            raise MeasureError(f"no sampling edge after clear at code {code}")
+        progress(f"code {code} in lock: D falls {min(code_times) * 1e12:.1f} ps before the sampling edge at "
+                 f"least, wide {'set' if flag else 'low'} after {LOCK_CYCLES} cycles")
+        times += code_times
+        wide += flag
+        figures.update({f"lock_offset_code{code}_ps": delay * 1e12, f"lock_wide_code{code}": int(flag),
+                        f"lock_d_to_clock_code{code}_ps": min(code_times) * 1e12})
+        if code == LOCK_CODES[0]:
+            error_delay, error_code = delay, code
+    figures["wide_in_lock"] = wide
+    figures["lock_sense_margin_ps"] = sense_margin(times, setup) * 1e12
+
+    # a real phase error either way must set wide within one cycle
+    quiet = 0
+    for sign, side in ((1, "late"), (-1, "early")):
+        _, flag = lock_run(workdir, header, netlist, vdd, error_delay + sign * PHASE_ERROR_S, f"error_{side}",
+                           error_code, load, 1)
+        progress(f"fb {PHASE_ERROR_S * 1e12:.0f} ps {side} at code {error_code}: wide {'set' if flag else 'low'}")
+        quiet += not flag
+    figures["error_runs_quiet"] = quiet
+    return figures
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -400,18 +513,14 @@ def main():
     progress("spur_dbc is the worse of codes " + " and ".join(map(str, pumps)) if len(pumps) > 1
              else f"spur_dbc is at code {DEFAULT_CODE}")
 
-    # offset, overlap and lock_sense margin at the code of the largest offset
+    # offset and overlap at the code of the largest offset, then lock_sense in lock on the kit cells'
+    # extracted layouts
     if not sample:
         delay, overlap = offsets[OFFSET_CODE]
-        threshold = sense_threshold(workdir, header, netlist, vdd)
-        figures.update({
-            "offset_code": OFFSET_CODE,
-            "static_offset_ps": delay * 1e12,
-            "overlap_ps": overlap * 1e12,
-            "lock_sense_threshold_ps": threshold * 1e12,
-            "lock_sense_margin_ps": sense_margin(threshold, overlap, delay) * 1e12,
-        })
-        progress(f"static_offset_ps, overlap_ps and lock_sense_margin_ps are at code {OFFSET_CODE}")
+        figures.update({"offset_code": OFFSET_CODE, "static_offset_ps": delay * 1e12, "overlap_ps": overlap * 1e12})
+        progress(f"static_offset_ps and overlap_ps are at code {OFFSET_CODE}")
+        figures.update(lock_sense_figures(workdir, header, netlist, vdd, static, load=spur["vctrl_load_ua"] * 1e-6,
+                                          first_delay=delay))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime

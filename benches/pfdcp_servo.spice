@@ -1,6 +1,7 @@
 * Detector and pump bench, servo transient
 * The wrapper sets the pump code bits code0 to code2, iosc, the reference period and edge time
-* ref_period and ref_edge, and ref_at and fb_at, where the first reference and feedback edges begin.
+* ref_period and ref_edge, ref_at and fb_at, where the first reference and feedback edges begin, and
+* clear_at, where lock_sense's clear falls.
 
 .include pfdcp_supplies.spice
 
@@ -31,7 +32,8 @@ Xpfd ref fb up upb dn dnb s_pfd 0 pfd
 Xref vctrl 0 s_vctrl_ref 0 s_vctrl_ref 0 vmid vlo vhi s_vctrl_ref 0 vctrl_ref
 
 * next stages on up, dn and vctrl
-Xsense up dn 0 wide s_lock_sense 0 lock_sense
+Vclear clear 0 PWL(0 {vdd} {clear_at} {vdd} {clear_at+ref_edge} 0)
+Xsense up dn clear wide s_lock_sense 0 lock_sense
 Xwindow vctrl vlo vhi hi lo ibias_cmp s_window_cmp 0 window_cmp
 .ic v(vctrl)={vdd/2} v(xfilter.nz)={vdd/2}
 

@@ -158,12 +158,78 @@ def pulse_threshold(runs, level, resolution):
     return (below + above) / 2
 
 
-def sense_margin(threshold, overlap, offset):
-    """Room between the lock detector's threshold and the longer pulse in lock (overlap plus offset)."""
-    if not (math.isfinite(threshold) and threshold > 0 and math.isfinite(overlap) and overlap >= 0
-            and math.isfinite(offset)):
-        raise MeasureError(f"bad threshold {threshold}, overlap {overlap} or offset {offset}")
-    return threshold - (overlap + abs(offset))
+def pulse_width(t, v, level, start):
+    """Time from the first rise of v through level after start to the fall that follows it."""
+    rises = crossings(t, v, level, "rise")
+    rises = rises[rises >= start]
+    if not rises.size:
+        raise MeasureError(f"no pulse rises after {start:g} s")
+    falls = crossings(t, v, level, "fall")
+    falls = falls[falls > rises[0]]
+    if not falls.size:
+        raise MeasureError(f"the pulse that rises at {rises[0]:g} s does not fall")
+    return float(falls[0] - rises[0])
+
+
+def sample_times(t, d, clock, level, start):
+    """For each rising clock edge after start, the time from D's fall to that edge (positive when D
+    fell first), or None when D did not fall after its last rise before the edge. An edge with no D
+    rise after start and since the edge before it (D held high, or low throughout) is left out."""
+    t = np.asarray(t, dtype=float)
+    d_rises = crossings(t, d, level, "rise")
+    d_falls = crossings(t, d, level, "fall")
+    edges = crossings(t, clock, level, "rise")
+    edges = edges[edges > start]
+    samples = []
+    for index, edge in enumerate(edges):
+        before = edges[index - 1] if index else start
+        after = edges[index + 1] if index + 1 < edges.size else math.inf
+        rises = d_rises[(d_rises > before) & (d_rises < edge)]
+        if not rises.size:
+            continue
+        falls = d_falls[(d_falls > rises[-1]) & (d_falls < after)]
+        samples.append((float(edge), float(edge - falls[0]) if falls.size else None))
+    return samples
+
+
+def setup_time(runs, resolution):
+    """Falling-D setup of the flip-flop from bisection runs of (D fall to clock, flag raised).
+
+    Halfway between the longest D fall to clock that still raised the flag and the shortest that
+    left it low. Runs whose D never fell (None) raised the flag far from the boundary and are
+    left out; both outcomes must remain, and the two must lie within resolution."""
+    quiet, raised = [], []
+    for time, flag in runs:
+        if time is None:
+            if not flag:
+                raise MeasureError("D never fell and yet the flag stayed low")
+            continue
+        if not math.isfinite(time):
+            raise MeasureError(f"bad D fall to clock time {time}")
+        (raised if flag else quiet).append(float(time))
+    if not quiet or not raised:
+        raise MeasureError(f"{len(quiet)} quiet and {len(raised)} raising runs with a D fall, both are needed")
+    shortest, longest = min(quiet), max(raised)
+    if shortest <= longest:
+        raise MeasureError(f"D fell {longest * 1e12:.1f} ps before the clock and raised the flag, "
+                           f"{shortest * 1e12:.1f} ps and left it low")
+    if shortest - longest > resolution:
+        raise MeasureError(f"the setup lies between {longest * 1e12:.1f} and {shortest * 1e12:.1f} ps, "
+                           f"wider than {resolution * 1e12:.1f} ps")
+    return (shortest + longest) / 2
+
+
+def sense_margin(samples, setup):
+    """Least room, over the sampling edges, between D's fall before the clock and the setup.
+
+    samples holds D fall to clock times (None: D still high when the flag rose, with the clock to
+    flag rise time in its place as a bound); the result is the shortest time less the setup."""
+    times = [float(time) for time in samples]
+    if not times or not all(math.isfinite(time) for time in times):
+        raise MeasureError("no finite D fall to clock times")
+    if not (math.isfinite(setup) and setup > 0):
+        raise MeasureError(f"bad setup {setup}")
+    return min(times) - setup
 
 
 # pump code

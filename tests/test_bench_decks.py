@@ -175,6 +175,7 @@ def every_wrapper(load_bench, tmp_path, monkeypatch):
     texts["pfdcp_servo"] = pfdcp.transient_deck("/h.spice", "/n.spice", -2.7e-12, "servo.txt", 4, 1.03e-8)
     texts["pfdcp_static"] = pfdcp.static_deck("/h.spice", "/n.spice", 1.2)
     texts["pfdcp_sense"] = pfdcp.sense_deck("/h.spice", "/n.spice", 1.2)
+    texts["pfdcp_lock"] = pfdcp.lock_deck("/h.spice", "/n.spice", -2.7e-12, "lock.txt", 7, 1.03e-8)
     texts["window"] = load_bench("window").wrapper("/h.spice", "/n.spice", 1.2)
     texts["noise"] = noise_char.wrapper("/h.spice", "/n.spice", 4, 0.6, "Vhold nhold 0 dc 0.5")
 

@@ -1,6 +1,7 @@
 """Tests of the detector and pump measurements"""
 
 import math
+import os
 import re
 
 import numpy as np
@@ -12,7 +13,8 @@ from healq.corner import supply_of as header_vdd
 from healq.pump_char import (CODES, FILTER_R_OHM, check_sweeps, code_bits, code_steps_pct,
                              filter_resistance, hysteresis_v, icpr_errors_pct, largest_load,
                              mean_current, mismatch_pct, net_charge, next_delay, overlap_s,
-                             pulse_threshold, ripple_amplitude, sense_margin, trip_points, worst)
+                             pulse_threshold, pulse_width, ripple_amplitude, sample_times, sense_margin,
+                             setup_time, trip_points, worst)
 
 HEADER = "* typ\n.lib models mos_tt\n.option seed=1\n.temp 25\n.param vdd=1.14\n"
 PERIOD = 4e-9
@@ -307,12 +309,69 @@ def test_pulse_threshold_between_quiet_and_raised():
             pulse_threshold(case, 0.6, 3e-12)
 
 
-def test_sense_margin_takes_the_offset_magnitude():
-    print("lock_sense margin")
-    assert sense_margin(300e-12, 180e-12, -25e-12) == pytest.approx(95e-12)
-    assert sense_margin(300e-12, 180e-12, 25e-12) == pytest.approx(95e-12)
-    assert sense_margin(300e-12, 180e-12, -150e-12) == pytest.approx(-30e-12)
-    for args in ((0.0, 180e-12, 0.0), (300e-12, -1e-12, 0.0), (300e-12, 180e-12, math.nan)):
+def square(t, edges, high=1.2):
+    """A waveform that steps high at each rise and low at each fall, with 10 ps ramps."""
+    v = np.zeros_like(t)
+    for rise, fall in edges:
+        v = np.maximum(v, high * np.clip((t - rise) / 10e-12 + 0.5, 0, 1) * np.clip((fall - t) / 10e-12 + 0.5, 0, 1))
+    return v
+
+
+def test_pulse_width_of_a_known_pulse():
+    print("pulse width of a 240 ps pulse after start")
+    t = np.linspace(0, 2e-9, 20001)
+    v = square(t, [(0.05e-9, 0.1e-9), (0.9e-9, 1.14e-9)])
+    assert pulse_width(t, v, 0.6, 0.5e-9) == pytest.approx(240e-12, abs=0.2e-12)
+    assert pulse_width(t, v, 0.6, 0.0) == pytest.approx(50e-12, abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        pulse_width(t, v, 0.6, 1.5e-9)
+    with pytest.raises(MeasureError):
+        pulse_width(t, square(t, [(0.9e-9, 3e-9)]), 0.6, 0.5e-9)
+
+
+def test_sample_times_sign_and_held_d():
+    print("D fall to clock: before, after, held high and low throughout")
+    t = np.linspace(0, 16e-9, 160001)
+    # cycle 1: D falls 80 ps before the clock; cycle 2: 30 ps after; cycle 3: D never falls (held by the
+    # flag); cycle 4: D stays high from cycle 3, so it has no rise and is left out
+    d = square(t, [(1.0e-9, 1.32e-9), (5.0e-9, 5.43e-9), (9.0e-9, 16.5e-9)])
+    clock = square(t, [(1.4e-9, 1.7e-9), (5.4e-9, 5.7e-9), (9.4e-9, 9.7e-9), (13.4e-9, 13.7e-9)])
+    samples = sample_times(t, d, clock, 0.6, 0.5e-9)
+    assert [edge for edge, _ in samples] == pytest.approx([1.4e-9, 5.4e-9, 9.4e-9], abs=0.2e-12)
+    assert samples[0][1] == pytest.approx(80e-12, abs=0.2e-12)
+    assert samples[1][1] == pytest.approx(-30e-12, abs=0.2e-12)
+    assert samples[2][1] is None
+    # edges before start and D rises before start are left out
+    assert [edge for edge, _ in sample_times(t, d, clock, 0.6, 3e-9)] == pytest.approx([5.4e-9, 9.4e-9], abs=0.2e-12)
+    assert sample_times(t, np.zeros_like(t), clock, 0.6, 0.5e-9) == []
+
+
+def test_setup_time_between_raised_and_quiet():
+    print("falling-D setup from bisection runs")
+    runs = [(None, True), (150e-12, False), (60e-12, True), (82e-12, False), (79e-12, True), (80.5e-12, False)]
+    assert setup_time(runs, 2e-12) == pytest.approx((79e-12 + 80.5e-12) / 2)
+    assert setup_time(runs[::-1], 2e-12) == pytest.approx((79e-12 + 80.5e-12) / 2)
+    with pytest.raises(MeasureError):
+        setup_time(runs, 1e-12)
+    bad = [
+        [(None, True), (None, True)],
+        [(80e-12, False), (90e-12, False)],
+        [(80e-12, True), (79e-12, False)],
+        [(None, False), (80e-12, True), (81e-12, False)],
+        [(math.nan, True), (81e-12, False)],
+    ]
+    for case in bad:
+        with pytest.raises(MeasureError):
+            setup_time(case, 3e-12)
+
+
+def test_sense_margin_takes_the_shortest_time():
+    print("lock_sense margin: shortest D fall to clock less setup, both orders")
+    assert sense_margin([150e-12, 67e-12], 81e-12) == pytest.approx(-14e-12)
+    assert sense_margin([67e-12, 150e-12], 81e-12) == pytest.approx(-14e-12)
+    assert sense_margin([250e-12, 220e-12], 80e-12) == pytest.approx(140e-12)
+    assert sense_margin([-120e-12], 80e-12) == pytest.approx(-200e-12)
+    for args in (([], 80e-12), ([math.nan], 80e-12), ([100e-12], 0.0), ([100e-12], math.inf)):
         with pytest.raises(MeasureError):
             sense_margin(*args)
 
@@ -331,6 +390,26 @@ def test_transient_deck_carries_the_load_and_code(load_bench):
     assert default["iosc"] == "0.000000e+00"
     assert [default[f"code{bit}"] for bit in range(3)] == ["0", "0", "1"]
     assert default["fb_at"] == default["ref_at"] == "5e-10"
+
+
+def test_lock_deck_releases_clear_and_runs_its_cycles(load_bench):
+    print("lock deck: clear half a period after the first edges, six cycles, or one")
+    bench = load_bench("pfdcp")
+    body = open(bench.SERVO_DECK).read()
+    assert "Vclear clear 0 PWL(0 {vdd} {clear_at} {vdd} {clear_at+ref_edge} 0)" in body
+    assert "Xsense up dn clear wide s_lock_sense 0 lock_sense" in body
+    deck = bench.lock_deck("header.spice", "cells.spice", -3e-12, "lock.txt", 7, 1e-8)
+    params = deck_params(deck)
+    assert float(params["clear_at"]) == pytest.approx(bench.FIRST_EDGE_S + PERIOD / 2)
+    assert [params[f"code{bit}"] for bit in range(3)] == ["1", "1", "1"]
+    assert float(params["fb_at"]) - float(params["ref_at"]) == pytest.approx(-3e-12, abs=1e-18)
+    stop = float(re.search(r"^tran 1p (\S+) ", deck, re.M).group(1))
+    assert stop == pytest.approx(bench.FIRST_EDGE_S + PERIOD / 2 + 6 * PERIOD)
+    assert f"wrdata lock.txt {' '.join(bench.LOCK_PROBES)}" in deck
+    one = bench.lock_deck("header.spice", "cells.spice", 0.0, "lock.txt", 0, 0.0, 1)
+    assert float(re.search(r"^tran 1p (\S+) ", one, re.M).group(1)) == pytest.approx(bench.FIRST_EDGE_S + 1.5 * PERIOD)
+    servo = deck_params(bench.transient_deck("header.spice", "cells.spice", 0.0, "wave.txt"))
+    assert float(servo["clear_at"]) < float(servo["ref_at"])
 
 
 def fake_transient(icp, mismatch):
@@ -355,44 +434,69 @@ def test_servo_lands_on_the_load_offset(load_bench, monkeypatch):
     assert runs == 1
 
 
-def sense_log(bench, thresholds, widen=27e-12, flag_of=None):
-    """Log of the bisection that a lock_sense with the given source thresholds would print."""
+def sense_case(bench, folder, thresholds, setups, widen=27e-12, d_delay=60e-12, flag_of=None):
+    """Log and wave files of the bisection that a lock_sense with the given source thresholds and
+    flip-flop setups would give: its clock edge lies threshold plus setup after the pulse starts."""
     lines = []
-    bounds = {side: [bench.SENSE_LOW_S, bench.SENSE_HIGH_S] for side in thresholds}
+    start = bench.SENSE_START_S
+    t = np.arange(0, bench.SENSE_STOP_S, 1e-12)
+    bounds = {side: [bench.SENSE_LOW_S, bench.SENSE_HIGH_S] for side in ("up", "dn")}
     for run in range(bench.SENSE_RUNS):
-        for side, threshold in thresholds.items():
+        columns = {}
+        for side in ("up", "dn"):
             source = sum(bounds[side]) / 2
+            threshold, setup = thresholds[side], setups[side]
             raised = source > threshold
             flag = 1.2 if raised else 0.0
             if flag_of:
                 flag = flag_of(side, run, flag)
-            lines += [f"point {side}_source_{run} {source:.6g}", f"point {side}_width_{run} {source + widen:.6g}",
-                      f"point {side}_flag_{run} {flag:g}"]
+            width = source + widen
+            clock = start + threshold + widen + d_delay + setup
+            columns[f"v({side})"] = square(t, [(start, start + width)])
+            columns[f"v(xsense_{side}.sample)"] = square(t, [(start + 20e-12, start + width + d_delay)])
+            columns[f"v(xsense_{side}.late)"] = square(t, [(clock, clock + 300e-12)])
+            columns[f"v(wide_{side})"] = square(t, [(clock + 100e-12, 1.0)]) if flag > 0.6 else np.zeros_like(t)
+            lines.append(f"point {side}_source_{run} {source:.6g}")
             bounds[side][1 if raised else 0] = source
+        with open(os.path.join(folder, f"sense_{run}.txt"), "w") as handle:
+            handle.write("time " + " ".join(bench.SENSE_PROBES) + "\n")
+            for index, time in enumerate(t):
+                handle.write(f"{time:.6e} " + " ".join(f"{columns[name][index]:.6f}" for name in bench.SENSE_PROBES) + "\n")
     return "\n".join(lines) + "\n"
 
 
-def test_sense_threshold_of_a_known_bisection(load_bench, monkeypatch):
-    print("lock_sense threshold from an echoed bisection")
+def test_sense_runs_of_a_known_bisection(load_bench, monkeypatch, tmp_path):
+    print("lock_sense threshold and flip-flop setup from a bisection, the worse input either way round")
     bench = load_bench("pfdcp")
-    monkeypatch.setattr(bench, "run_deck", lambda *args: sense_log(bench, {"up": 280e-12, "dn": 290e-12}))
-    assert bench.sense_threshold("", "", "", 1.2) == pytest.approx(307e-12, abs=1.6e-12)
-    monkeypatch.setattr(bench, "run_deck", lambda *args: sense_log(bench, {"up": 300e-12, "dn": 270e-12}))
-    assert bench.sense_threshold("", "", "", 1.2) == pytest.approx(297e-12, abs=1.6e-12)
+    for thresholds, setups, threshold, setup in (
+            ({"up": 280e-12, "dn": 290e-12}, {"up": 80e-12, "dn": 60e-12}, 307e-12, 80e-12),
+            ({"up": 300e-12, "dn": 270e-12}, {"up": 60e-12, "dn": 80e-12}, 297e-12, 80e-12)):
+        log = sense_case(bench, tmp_path, thresholds, setups)
+        monkeypatch.setattr(bench, "run_deck", lambda *args, log=log: log)
+        found = bench.sense_runs(str(tmp_path), "", "", 1.2)
+        assert found[0] == pytest.approx(threshold, abs=1.6e-12)
+        assert found[1] == pytest.approx(setup, abs=1.6e-12)
 
 
-def test_sense_threshold_refuses_garbled_runs(load_bench, monkeypatch):
+def test_sense_runs_refuse_garbled_runs(load_bench, monkeypatch, tmp_path):
     bench = load_bench("pfdcp")
+    both = ({"up": 280e-12, "dn": 290e-12}, {"up": 80e-12, "dn": 80e-12})
     cases = [
-        sense_log(bench, {"up": 280e-12}),
-        sense_log(bench, {"up": 280e-12, "dn": 600e-12}),
-        sense_log(bench, {"up": 280e-12, "dn": 290e-12}, widen=150e-12),
-        sense_log(bench, {"up": 280e-12, "dn": 290e-12}, flag_of=lambda side, run, flag: 0.0 if run == 0 else flag),
+        lambda: sense_case(bench, tmp_path, {"up": 280e-12, "dn": 1000e-12}, both[1]),
+        lambda: sense_case(bench, tmp_path, *both, widen=150e-12),
+        lambda: sense_case(bench, tmp_path, *both, flag_of=lambda side, run, flag: 0.0 if run == 0 else flag),
+        lambda: sense_case(bench, tmp_path, *both).replace("point dn_source_3", "point dn_sauce_3"),
     ]
-    for log in cases:
+    for make in cases:
+        log = make()
         monkeypatch.setattr(bench, "run_deck", lambda *args, log=log: log)
         with pytest.raises(MeasureError):
-            bench.sense_threshold("", "", "", 1.2)
+            bench.sense_runs(str(tmp_path), "", "", 1.2)
+    log = sense_case(bench, tmp_path, *both)
+    os.remove(tmp_path / "sense_5.txt")
+    monkeypatch.setattr(bench, "run_deck", lambda *args: log)
+    with pytest.raises(MeasureError):
+        bench.sense_runs(str(tmp_path), "", "", 1.2)
 
 
 def test_sense_deck_bisects_both_inputs(load_bench):
@@ -405,8 +509,9 @@ def test_sense_deck_bisects_both_inputs(load_bench):
     assert "Xsense_up up low clear wide_up vdd 0 lock_sense" in body
     assert "Xsense_dn low dn clear wide_dn vdd 0 lock_sense" in body
     last = bench.SENSE_RUNS - 1
+    assert f"wrdata sense_{last}.txt {' '.join(bench.SENSE_PROBES)}" in deck
     for side in ("up", "dn"):
-        assert f'echo "point {side}_flag_{last} $&{side}_flag"' in deck
+        assert f'echo "point {side}_source_{last} ${side}_source"' in deck
         assert f"if {side}_flag > 0.6" in deck and f'set {side}_high = "${side}_source"' in deck
 
 
@@ -435,3 +540,45 @@ def test_oscillator_gain_of_one_band_runs_its_two_points(load_bench, monkeypatch
     assert [point[1] for point in asked] == pytest.approx([0.6 - bench.KVCO_STEP_V, 0.6 + bench.KVCO_STEP_V])
     assert kvco == pytest.approx(0.06e9 / (2 * bench.KVCO_STEP_V))
     assert load == pytest.approx(0.1e-6)
+
+
+def lock_wave(bench, path, pulses, clocks, wide_at=None):
+    """Lock run data: D high over each pulse, the clock's rising edges, wide rising at wide_at."""
+    t = np.arange(0, bench.LOCK_CLEAR_S + bench.LOCK_CYCLES * PERIOD, 2e-12)
+    columns = {"v(up)": np.zeros_like(t), "v(dn)": np.zeros_like(t),
+               "v(xsense.sample)": square(t, pulses), "v(xsense.late)": square(t, [(c, c + 300e-12) for c in clocks]),
+               "v(wide)": square(t, [(wide_at, 1.0)]) if wide_at else np.zeros_like(t)}
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(bench.LOCK_PROBES) + "\n")
+        for index, time in enumerate(t):
+            handle.write(f"{time:.6e} " + " ".join(f"{columns[name][index]:.6f}" for name in bench.LOCK_PROBES) + "\n")
+
+
+def test_lock_run_times_and_flag(load_bench, monkeypatch, tmp_path):
+    print("lock run: D fall to clock per cycle, edges after wide left out, the bound where D stays high")
+    bench = load_bench("pfdcp")
+    starts = [bench.LOCK_CLEAR_S + (k + 0.5) * PERIOD for k in range(-1, bench.LOCK_CYCLES)]
+    clocks = [start + 400e-12 for start in starts]
+    cases = (
+        # D falls 150 ps before every clock edge; the edge before clear is left out
+        ([(s, s + 250e-12) for s in starts], None, [150e-12] * bench.LOCK_CYCLES, False),
+        # in the second cycle after clear D falls 70 ps before the edge and wide rises 120 ps after it;
+        # later edges are left out
+        ([(s, s + 250e-12) for s in starts[:2]] + [(starts[2], starts[2] + 330e-12), (clocks[2] + 120e-12, 1.0)],
+         clocks[2] + 120e-12, [150e-12, 70e-12], True),
+        # D still high when wide rises 110 ps after the edge: the bound -110 ps
+        ([(s, s + 250e-12) for s in starts[:1]] + [(starts[1], 1.0)], clocks[1] + 110e-12, [-110e-12], True),
+    )
+    for pulses, wide_at, expected, flag in cases:
+        path = tmp_path / "lock_code0.txt"
+        monkeypatch.setattr(bench, "run_deck", lambda *args, pulses=pulses, wide_at=wide_at, path=path:
+                            lock_wave(bench, path, pulses, clocks, wide_at))
+        times, wide = bench.lock_run(str(tmp_path), "", "", 1.2, 0.0, "lock_code0", 0, 0.0)
+        assert times == pytest.approx(expected, abs=0.5e-12)
+        assert wide is flag
+
+    # D stays high past an edge and wide never rises: the run cannot be read
+    monkeypatch.setattr(bench, "run_deck", lambda *args: lock_wave(bench, tmp_path / "lock_code0.txt",
+                                                                   [(starts[1], 1.0)], clocks))
+    with pytest.raises(MeasureError):
+        bench.lock_run(str(tmp_path), "", "", 1.2, 0.0, "lock_code0", 0, 0.0)
