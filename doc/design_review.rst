@@ -228,3 +228,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Blocks range rows
      - Merged core at pre_layout=1, with XCFP, XCFN, XCF and the bank re-trimmed.
      - ``vco`` and ``core`` range rows at every corner.
+   * - X2
+     - On extracted kit cells lock_sense flagged lock as wide: D fell 65 ps before sampling, against 79 ps setup.
+     - Blocks lock
+     - 24 delay inverters in place of 16.
+     - ``pfdcp`` rows wide_in_lock, lock_sense_margin and wide_on_phase_error.

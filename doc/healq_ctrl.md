@@ -135,7 +135,7 @@ The logic bench wraps healq_ctrl in real-number models of the analog blocks, in 
 | healq_pfd_model | tristate detector with the measured up/down overlap | |
 | healq_pump_filter_model | pump current per code with up/down mismatch and a roll-off near each rail, R, C1 and C2 solved exactly between events, vctrl_ref holding vctrl at vmid or a gain tap | hold and gain never together, pump code steady while the pump is on |
 | healq_window_cmp_model | trips at vlo and vhi, each with its own hysteresis | never both outputs high |
-| healq_lock_sense_model | sets wide when up or dn is still high 300 ps after it rose, cleared by wide_clear | |
+| healq_lock_sense_model | sets wide when up or dn is still high WIDE_PS after it rose (lock_sense's pulse threshold from the pump bench), cleared by wide_clear | |
 | healq_loop_model | the loop around healq_ctrl | band steady while the pump is on |
 
 ### Amplitude settling
