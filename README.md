@@ -47,7 +47,9 @@ This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.5 kHz), so
 | code_step_min and max, own (8 to 16 %) | 10.1 to 14.4 % | 10.1 to 14.2 % | 10.1 to 14.4 % | pfdcp, schematic |
 | window_trip_hi and lo, own (±10 mV) | -1.9, +2.1 mV | -4.4, +5.6 mV | -0.2, +1.0 mV | window, schematic |
 | window_hysteresis_hi and lo, own (10 to 30 mV) | 17.8, 24.9 mV | 19.8, 24.1 mV | 16.5, 23.4 mV | window, schematic |
-| lock_sense_margin, own (≥ 100 ps) | 173.7 ps | 248.2 ps | 135.8 ps | pfdcp, schematic, at code 0 |
+| wide_in_lock, own (0 runs) | 0 | 0 | 0 | pfdcp, kit cells from their extracted layouts, codes 0 and 7 in lock, six cycles after clear |
+| lock_sense_margin, own (≥ 100 ps) | 170.5 ps | 245.4 ps | 130.0 ps | pfdcp, as wide_in_lock: shortest D fall to sampling edge less the flip-flop's falling-D setup |
+| wide_on_phase_error, own (0 runs) | 0 | 0 | 0 | pfdcp, as wide_in_lock, fb 400 ps late and early at code 0, one cycle after clear |
 | quadrature (±2°, 3σ of 20 samples) | -4.9 to 5.4° | -10.5 to 9.1° | -3.8 to 4.6° | divider, extracted core and schematic divider, not met |
 | divider_count, own (32) | 32 | 32 | 32 | divider, extracted core and schematic divider |
 | power (≤ 50 mW, typical) | 48.4 mW | | | loop, whole loop with the extracted core, the lanes loaded by the lane loads' input capacitance |
@@ -125,6 +127,10 @@ Two runs follow, because the whole transistor loop runs at about 6 to 14 s of CP
 ![Phase noise by source at slow](doc/phase_noise_slow.png)
 
 `scripts/plots.py` drew the lock transient from the loop bench's settling run at typical on commit ac8e49a, whose oscillator is behavioural and fitted to the extracted core's tuning run, and the tuning curves from the vco bench run at typical that `make params` made on commit fb7c7d6. `scripts/phase_noise_plot.py` drew the phase noise by source from the vco_noise run at slow that `make osc-noise` made on commit ac8e49a. The tuning curves and the phase noise come from the extracted core with the schematics of the other blocks, and the phase noise is an estimate.
+
+## The pump bench's lock detector runs
+
+The pfdcp bench runs lock_sense behind the detector as healq_top wires them, with every kit cell taken from its extracted layout as `signoff extract` writes it (`healq/kit_cells.py`). fb sits where the pump's net charge is zero, servoed on that netlist, at codes 0 and 7. lock_sense's clear falls half a period after the first edges and six reference cycles follow. wide_in_lock counts the runs that end with wide set. lock_sense_margin is the shortest time from the flip-flop's D falling to its clock edge in those runs, less the flip-flop's falling-D setup, which a bisection of lone up and dn pulses on the same netlist gives. Two more runs put fb 400 ps (a tenth of the reference period) late and early, and wide_on_phase_error counts those that leave wide low one cycle after clear. The other pump rows run on the kit cells' schematic netlists.
 
 ## Blocks
 
