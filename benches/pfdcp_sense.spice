@@ -1,4 +1,4 @@
-* Detector and pump bench, lock_sense threshold
+* Detector and pump bench, lock_sense threshold and its flip-flop's setup
 * The wrapper sets clear_at, where clear falls, and the up and dn pulses' start pulse_at, edge time
 * pulse_edge and period pulse_period, and pulse_width, their width until the control block alters it.
 

@@ -1,19 +1,19 @@
 # Simulation time
 
-Every ngspice run has one thread. The CPU time below is that of each bench's own simulator processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit 2a6c1d7, the first with the core at pre_layout=1, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints its CPU time in its log rather than as a figure.
+Every ngspice run has one thread. The CPU time below is that of each bench's own simulator processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit ea87567, the first with lock_sense's runs in lock on the kit cells' extracted layouts, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints its CPU time in its log rather than as a figure.
 
 ## Whole run
 
 | Part | Wall time | CPU time |
 |---|---|---|
-| Set-up, tests and `make extract` | about 65 s | about 70 s |
-| `signoff run -j 6 signoff/healq.toml`, spec group | 2,607 s | |
-| `signoff run -j 6 signoff/healq.toml`, faults | 452 s | |
-| `signoff run -j 6 signoff/healq.toml`, in all | 3,061 s | 16,841 s (16,709 s user, 132 s system) |
-| `signoff run -j 6 signoff/vco_core.toml` | 110 s | 322 s |
-| `.ci/run` in all | 3,236 s (53 min 56 s) | 17,232 s (17,089 s user, 143 s system) |
+| Set-up, tests and `make extract` | about 67 s | about 70 s |
+| `signoff run -j 6 signoff/healq.toml`, spec group | 2,817 s | |
+| `signoff run -j 6 signoff/healq.toml`, faults | 522 s | |
+| `signoff run -j 6 signoff/healq.toml`, in all | 3,340 s | 18,218 s (18,067 s user, 151 s system) |
+| `signoff run -j 6 signoff/vco_core.toml` | 143 s | 412 s |
+| `.ci/run` in all | 3,550 s (59 min 10 s) | 18,699 s (18,535 s user, 164 s system) |
 
-The budget is 35 minutes and 10,800 s on an idle eight-core machine, and this run exceeded both. The host was slower than the one that ran the earlier commits. The pump bench, whose circuits have not changed since, took 230 s at typical against 91 s there, the window bench 13.8 s against 6 s, and the core bench of commit 813b005 took 113.5 s at typical against 46 s. Each bench below took 1.9 to 2.5 times its earlier CPU, the oscillator benches inside that span, so the re-trimmed core at pre_layout=1 did not measurably change the simulation time. By that ratio the run would take about 7,500 s on the earlier host, an estimate that no run there has checked. The earlier runs on commits 72b093c, c19c1e2 and 4108fcb took 26 minutes 9 s and 8,256 s, 25 minutes 36 s and 8,118 s, and 26 minutes 51 s and 7,991 s.
+The budget is 35 minutes and 10,800 s on an idle eight-core machine, and this run exceeded both. It ran on the same slower host as the run on commit 2a6c1d7 (53 minutes 56 s and 17,232 s), on which the window bench, unchanged since the earlier host, took 13.4 s at typical against 6 s there, and the core bench of commit 813b005 took 113.5 s against 46 s. The pump bench's runs of lock_sense in lock (kit-cell extraction, the setup bisection, a servo and six cycles at each of codes 0 and 7, and the two phase-error runs) added about 400 s a corner, about 1,200 s in all. By a ratio of 2.3 the run would take about 8,100 s on the earlier host, an estimate that no run there has checked. The earlier runs there, on commits 72b093c, c19c1e2 and 4108fcb, took 26 minutes 9 s and 8,256 s, 25 minutes 36 s and 8,118 s, and 26 minutes 51 s and 7,991 s.
 
 The previous runs, before the layout, took 17 minutes 11 s and 5,636 s (commit a7822bf) and 23 minutes 35 s and 7,604 s (commit 83a3e04, the same code). The extracted core carries the core's wire capacitors and the nodes of its drawn resistor segments, so the vco and vco_noise benches took about twice their earlier CPU per corner, and the whole loop about 38 % more.
 
@@ -21,17 +21,17 @@ The previous runs, before the layout, took 17 minutes 11 s and 5,636 s (commit a
 
 | Bench | typ | slow | fast | Runs in CI | CPU in CI |
 |---|---|---|---|---|---|
-| loop | 2,315 s | 2,389 s | 2,407 s | each corner | 7,111 s |
-| divider | 109 s, samples mean 33.6 s | 110 s | 120 s | each corner and 20 mismatch samples at each | 2,357 s |
-| pfdcp | 230 s, samples mean 109 s | 229 s | 205 s | each corner and ten mismatch samples at typical | 1,758 s |
-| model | 463 s | 440 s | 446 s | each corner, and again under the fault filter_resistor_half | 1,349 s, and about 1,000 s under the fault |
-| vco | 559 s | 482 s | 425 s | each corner | 1,466 s |
-| vco_noise | 380 s | 399 s | 394 s | each corner | 1,173 s |
-| window | 14 s | 12 s | 13 s | each corner, and again under the fault window_cross_gate | 38 s, and about 40 s under the fault |
-| logic | 158 s | | | once, and once under the fault window_close_timeout | about 320 s |
+| loop | 2,594 s | 2,676 s | 2,713 s | each corner | 7,983 s |
+| divider | 123 s, samples mean 29.4 s | 125 s | 131 s | each corner and 20 mismatch samples at each | 2,140 s |
+| pfdcp | 587 s, samples mean 103 s | 629 s | 624 s | each corner and ten mismatch samples at typical | 2,868 s |
+| model | 425 s | 415 s | 411 s | each corner, and again under the fault filter_resistor_half | 1,251 s, and 1,185 s under the fault |
+| vco | 478 s | 413 s | 347 s | each corner | 1,238 s |
+| vco_noise | 325 s | 338 s | 311 s | each corner | 974 s |
+| window | 13 s | 10 s | 11 s | each corner, and again under the fault window_cross_gate | 35 s, and 34 s under the fault |
+| logic | 161 s | | | once, and once under the fault window_close_timeout | 304 s |
 | core (`signoff/vco_core.toml`) | about 100 s a corner | | | each corner | about 300 s |
 
-The bench figures add up to about 16,900 s. The rest is signoff's own work, the extraction and the tests.
+The bench figures add up to about 18,300 s. The rest is signoff's own work, the extraction and the tests.
 
 signoff starts the benches in the order of the rows that name them, so the loop bench, whose rows come late in the specification, starts after the oscillator, model, pump and divider runs and their mismatch samples, and its three corners then run side by side and set the spec group's length.
 
