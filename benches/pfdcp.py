@@ -434,7 +434,8 @@ def lock_run(workdir, header, netlist, vdd, delay, name, code, load, cycles=None
             if not later.size:
                 raise MeasureError(f"{name}: D stayed high past the edge at {edge:g} s and wide did not rise")
             time = edge - later[0]
-            progress(f"{name}: D still high when wide rose, {time * 1e12:.1f} ps after the edge (a bound)")
+            progress(f"{name}: D still high when wide rose {-time * 1e12:.1f} ps after the edge, so D fell "
+                     f"{-time * 1e12:.1f} ps or more after it (a bound)")
         times.append(time)
     return times, bool(wave["v(wide)"][-1] > half)
 
