@@ -60,3 +60,34 @@ def test_replace_refuses_a_mismatch():
         replace_cells(NETLIST, {"sg13g2_inv_1": "* empty\n"})
     with pytest.raises(MeasureError):
         replace_cells(NETLIST, {})
+
+
+def test_extract_fails_on_a_failed_or_silent_run(tmp_path, monkeypatch):
+    print("signoff extract that exits non-zero, writes nothing, or writes the cells asked for")
+    from healq import kit_cells
+
+    class Done:
+        def __init__(self, code):
+            self.returncode = code
+
+    monkeypatch.setattr(kit_cells.subprocess, "run", lambda *args, **kwargs: Done(1))
+    with pytest.raises(MeasureError):
+        kit_cells.extract("signoff/healq.toml", ["sg13g2_inv_1"], str(tmp_path / "a"))
+    monkeypatch.setattr(kit_cells.subprocess, "run", lambda *args, **kwargs: Done(0))
+    with pytest.raises(MeasureError):
+        kit_cells.extract("signoff/healq.toml", ["sg13g2_inv_1"], str(tmp_path / "b"))
+    with pytest.raises(MeasureError):
+        kit_cells.extract("signoff/healq.toml", [], str(tmp_path / "c"))
+
+    asked = []
+
+    def writes(command, **kwargs):
+        asked.append(command)
+        folder = command[command.index("--to") + 1]
+        (tmp_path / "d" / "sg13g2_inv_1.spice").write_text(EXTRACTED)
+        assert folder == str(tmp_path / "d")
+        return Done(0)
+    monkeypatch.setattr(kit_cells.subprocess, "run", writes)
+    cells = kit_cells.extract("signoff/healq.toml", ["sg13g2_inv_1"], str(tmp_path / "d"))
+    assert cells == {"sg13g2_inv_1": EXTRACTED}
+    assert asked[0][:4] == ["signoff", "extract", "signoff/healq.toml", "sg13g2_inv_1"]
