@@ -168,6 +168,7 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
 - The blocks' shortest benches have not been run at the crossings of the specification's ranges.
 - The run on commit ea87567 took 59 minutes 10 s and 18,699 s of CPU against 35 minutes and 10,800 s, on a host about 2.3 times slower than the host of the earlier runs (2.2 times on the unchanged window bench). The pump bench's runs of lock_sense in lock added about 1,200 s. By that ratio the same code would take about 8,100 s there, an estimate that no run on that host has checked, which leaves little room for the logic flow and the drift sweeps (`doc/simulation_time.md`).
+- lock_sense's rows take the kit cells' extracted netlists at pre_layout=0, as `signoff extract` writes them. With pre_layout=1 (hand runs at code 7) the margin grows to 184 to 406 ps, but at slow a 400 ps late fb then leaves wide low after one cycle, so the delay line's spread over corners is the next thing to narrow.
 - The feedback edge reaches the detector in 50 ps against 23 ps for the reference, which leaves a static phase offset of about 21 ps at the detector inputs. It loads no node, and a buffer on fb is not in the circuits yet.
 - On the second cut the vco bench read the settled amplitude up to 5 % high at slow, because it finds amp_ctrl's rest point in short runs. This has not been rechecked with the slow amplitude loop, so tank_amplitude at slow (0.747 V) may be closer to its 0.72 V limit than it shows.
 - The model bench takes the settled tuning slope as Kvco, about 10 % above the gain with which the oscillator answers inside the loop at typical and fast.

@@ -42,7 +42,7 @@ Each entry is a failure met in simulation, with its cause and the fix that follo
 
 **lock_sense caught 200 ps pulses.** Its data input came one gate later than the clock path, on top of the flip-flop's setup time. The data input is now a NOR3 of up, dn and wide, and the delay chain has 16 inverters.
 
-**lock_sense flagged the locked loop as wide once the kit cells carried their layout parasitics.** Its flip-flop sampled the in-lock pulse 16 inverter delays after the pulse began. In lock up and dn are both high for the detector's reset width, so the flip-flop's D falls that long after the pulse starts. With the kit cells' schematic netlists wide stayed low, but on their extracted layouts (as `signoff extract` writes them) D fell only 66.5 and 65.0 ps before the sampling edge at codes 0 and 7, against a falling-D setup of 78.9 ps, and wide was set in lock (pfdcp bench at typical, commit a4d37c2). Hand runs of the same bench code at code 7 found 50.8 against 56.8 ps at fast and 78.7 against 104.5 ps at ss, 1.14 V, -40 °C. The old margin row set a clean pulse's threshold against the detector's overlap and offset, so it read 174 ps where there was none. The delay line now has 24 inverters: D falls at least 255.9, 363.9 and 186.8 ps before the edge at typical, slow and fast, which is 170.5, 245.4 and 130.0 ps beyond the setup, and fb 400 ps early or late still sets wide within one cycle (pfdcp bench, commit ef2f44d). 26 inverters gave 219 ps at typical and 163 ps at fast, but at slow a 400 ps late fb no longer set wide within one cycle.
+**lock_sense flagged the locked loop as wide once the kit cells carried their layout parasitics.** Its flip-flop sampled the in-lock pulse 16 inverter delays after the pulse began. In lock up and dn are both high for the detector's reset width, so the flip-flop's D falls that long after the pulse starts. With the kit cells' schematic netlists wide stayed low, but on their extracted layouts (as `signoff extract` writes them) D fell only 66.5 and 65.0 ps before the sampling edge at codes 0 and 7, against a falling-D setup of 78.9 ps, and wide was set in lock (pfdcp bench at typical, commit a4d37c2). Hand runs of the same bench code at code 7 found 50.8 against 56.8 ps at fast and 78.7 against 104.5 ps at ss, 1.14 V, -40 °C. The old margin row set a clean pulse's threshold against the detector's overlap and offset, so it read 174 ps where there was none. The delay line now has 24 inverters: D falls at least 255.9, 363.9 and 186.8 ps before the edge at typical, slow and fast, which is 170.5, 245.4 and 130.0 ps beyond the setup, and fb 400 ps early or late still sets wide within one cycle (pfdcp bench, commit ef2f44d). 26 inverters gave 219 ps at typical and 163 ps at fast, but at slow a 400 ps late fb no longer set wide within one cycle. The rows take the kit cells as `signoff extract` writes them, at pre_layout=0. Hand runs of the bench code at code 7 with the kit cells at pre_layout=1 gave 184, 242 and 406 ps of margin at fast, typical and slow, and at slow a 400 ps late fb then left wide low after one cycle, so the sensitivity to a real phase error at slow rests on that setting.
 
 **The pump measurement lost charge.** Resampling the pump current lost 4 % of the pulse charge, and least-squares drift removal took 2.4 % off the ripple tone. Both were fixed in the pump measurement code, whose tests cover them.
 
