@@ -433,3 +433,82 @@ def checked_divider_run(workdir, header, netlist, vdd, rest, with_fb, report=pri
         return result, result["rest_slope_v_per_s"]
 
     return run_until_still(run, rest, low, high, derivative, DIVIDER_RUNS, STILL_V_PER_S, report)
+
+
+# feedback count with the tank driven by sources
+
+COUNT_FREQUENCIES_HZ = (7.8e9, 8.2e9)
+COUNT_RELEASE_S = 2e-9
+COUNT_STOP_S = 26e-9
+COUNT_PARENTS = ("circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_divider.spice")
+COUNT_NODES = ("outp", "outn", "ckp", "ckn", "ipl", "inl", "xfb.d2p", "xfb.d2n", "xfb.c2c", "xfb.t2", "fb")
+
+
+def worst_count(counts, ratio=32):
+    """Count of the period farthest from ratio, the first of equal ones."""
+    counts = np.asarray(counts, dtype=float)
+    if counts.ndim != 1 or counts.size == 0 or not np.all(np.isfinite(counts)):
+        raise MeasureError("no counts to choose from")
+    return float(counts[np.argmax(np.abs(counts - ratio))])
+
+
+def fb_periods(t, tank, fb, release_s, vdd):
+    """Tank rising edges in each whole fb period after the first fb edge that follows the release.
+
+    Gives an empty list when fewer than two such fb edges come, so that a divider that stops is a figure
+    rather than a crash. The first edge after the release can come a cycle off, so the count starts at the
+    second.
+    """
+    t = np.asarray(t, dtype=float)
+    fb_edges = crossings(t, fb, vdd / 2)
+    fb_edges = fb_edges[fb_edges > release_s][1:]
+    if fb_edges.size < 2:
+        return []
+    return [int(count) for count in cycles_per_period(crossings(t, tank, 0.0), fb_edges)]
+
+
+def count_deck(header, netlist, f_hz, stop_s, vectors, data):
+    lines = ["feedback count bench, tank driven by sources", f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}"]
+    lines += [f".include {ROOT / name}" for name in COUNT_PARENTS]
+    lines += [f".param f_tank={f_hz:.6e}", f".include {ROOT / 'benches' / 'fb_count.spice'}"]
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(vectors)}",
+        f"tran 1p {stop_s:g} 0 {MAX_STEP_S:g}",
+        f"wrdata {data} {' '.join(vectors)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def count_run(workdir, header, netlist, vdd, f_hz):
+    """Feedback count at one tank frequency: the counts of the whole fb periods and each stage's (min, max)."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    vectors = [f"v({node})" for node in COUNT_NODES]
+    (workdir / "count.sp").write_text(count_deck(header, netlist, f_hz, COUNT_STOP_S, vectors, "count.txt"))
+    run_ngspice(workdir, "count.sp")
+    wave = read_wrdata(workdir / "count.txt", vectors)
+    t = wave["time"]
+    if t[-1] < 0.999 * COUNT_STOP_S:
+        raise MeasureError(f"count run stopped at {t[-1]:g} s")
+    v = {name[2:-1]: values for name, values in wave.items() if name.startswith("v(")}
+    tank = v["outp"] - v["outn"]
+    measured = frequency(t, tank, 0.0, COUNT_RELEASE_S)
+    if abs(measured / f_hz - 1) > 1e-3:
+        raise MeasureError(f"the tank runs at {measured / 1e9:.4f} GHz, not {f_hz / 1e9:.4f} GHz")
+    chain = {"outp": v["outp"], "outn": v["outn"], "ip": v["ipl"], "in": v["inl"], "d2p": v["xfb.d2p"],
+             "d2n": v["xfb.d2n"], "c2c": v["xfb.c2c"], "t2": v["xfb.t2"], "fb": v["fb"]}
+    return {
+        "counts": fb_periods(t, tank, v["fb"], COUNT_RELEASE_S, vdd),
+        "stage_counts": stage_counts(t, chain, COUNT_RELEASE_S, vdd),
+        "buffer_swing_v": differential_peak(t, v["ckp"], v["ckn"], COUNT_RELEASE_S),
+        "bus_swing_v": differential_peak(t, v["ipl"], v["inl"], COUNT_RELEASE_S),
+        "d2_swing_v": differential_peak(t, v["xfb.d2p"], v["xfb.d2n"], COUNT_RELEASE_S),
+    }

@@ -169,6 +169,8 @@ def every_wrapper(load_bench, tmp_path, monkeypatch):
     for with_fb in (True, False):
         with pytest.raises(Captured):
             divider_char.divider_run(tmp_path / "divider", "/h.spice", "/n.spice", 1.2, 0.49, with_fb)
+    with pytest.raises(Captured):
+        divider_char.count_run(tmp_path / "count", "/h.spice", "/n.spice", 1.2, 8.2e9)
 
     # pump, window and noise benches
     pfdcp = load_bench("pfdcp")
