@@ -7,7 +7,7 @@ CORE_NETLIST := build/layout/vco_core.merged.spice
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test loop vco divider pfdcp window signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents params osc-noise layout layout-plot extract
+.PHONY: all test loop vco divider pfdcp window signoff plots clean pair-sweep logic quadrature model sideband vctrl-currents params osc-noise layout layout-plot extract fb-count crossings
 
 all: test
 
@@ -62,6 +62,14 @@ params: $(VENV)/ready $(CORE_NETLIST)
 # Logic bench: Verilator cases around the block models and the Icarus reset test
 logic: $(VENV)/ready $(CORE_NETLIST)
 	signoff sim signoff/healq.toml logic --corner typ
+
+# Feedback count with the tank driven at 7.8 and 8.2 GHz, at a corner of signoff/healq_crossings.toml
+# (typ, slow, fast, fast_hot_low or slow_bcs), and that configuration's whole sign-off
+fb-count: $(VENV)/ready
+	signoff sim signoff/healq_crossings.toml fb_count --corner $(CORNER)
+
+crossings: $(VENV)/ready
+	signoff run signoff/healq_crossings.toml
 
 quadrature: $(VENV)/ready $(CORE_NETLIST)
 	signoff sim signoff/healq.toml divider --corner $(CORNER) --samples 20 -j 2

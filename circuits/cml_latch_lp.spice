@@ -13,15 +13,18 @@ XCCN ckn gn cap_cmim w=5u l=5u ; matches XCCP
 XCP track gp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 4 units, about 0.45 mA per latch with the clock applied
 XCN hold gn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches XCP
 
+* Two latches in a ring run free when the pairs' gain at rest is above one, so that the ring starts
+* from rest on a small clock at every corner, hot at 1.14 V with bcs loads included.
+
 * tracking pair
-XDP qn dp track vss sg13_lv_nmos w=4u l=0.13u ng=2 ; switches on 0.2 V of input
-XDN qp dn track vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches XDP
+XDP qn dp track vss sg13_lv_nmos w=8u l=0.13u ng=4 ; wide for gm per current, the ring's gain at rest above one
+XDN qp dn track vss sg13_lv_nmos w=8u l=0.13u ng=4 ; matches XDP
 
 * regenerative pair
-XHP qn qp hold vss sg13_lv_nmos w=4u l=0.13u ng=2 ; loop gain above 1 at the slow corner
-XHN qp qn hold vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches XHP
+XHP qn qp hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ; same width as the tracking pair, loop gain above 1 at rest
+XHN qp qn hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ; matches XHP
 
 * loads
-XRP vdd qp vss rppd w=1u l=6.7u ; 1.8 kohm, puts the free-running rate near 2 GHz
-XRN vdd qn vss rppd w=1u l=6.7u ; matches XRP
+XRP vdd qp vss rppd w=1u l=8.7u ; 2.3 kohm, free-running rate 1.8 to 2.3 GHz over the corners
+XRN vdd qn vss rppd w=1u l=8.7u ; matches XRP
 .ends

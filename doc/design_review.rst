@@ -233,3 +233,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Blocks lock
      - 24 delay inverters in place of 16.
      - ``pfdcp`` rows wide_in_lock, lock_sense_margin and wide_on_phase_error.
+   * - X3
+     - Hot at 1.14 V with bcs passives, div2_cml stayed balanced from rest; no feedback count.
+     - Blocks divider
+     - Pairs 8 µm wide, loads 2.3 kΩ, so the latch ring runs free.
+     - ``fb_count`` rows in ``signoff/healq_crossings.toml``.

@@ -105,7 +105,7 @@ Run the tests:
 make test
 ```
 
-`make vco`, `make divider`, `make pfdcp`, `make window`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair. `make sideband` injects a 3 mV tone at 10 MHz on the tail gate (or, with `SIDEBAND_NODE=gate`, on the varactor gate bias) and compares the measured FM sideband with the estimate for that node, and fails beyond 3 dB. `make vctrl-currents` places an ammeter on every terminal of vctrl in the whole loop at the lock point, at the corner and at -40 and 125 °C, prints each DC current with the pump disabled and idle and the total in lock with the running oscillator's conducted current, and fails above 0.4 µA. Neither runs in CI. `make params` reruns the vco, model, pfdcp and window benches at typical and writes the logic bench's parameters (`models/model_typ.json`), and `make osc-noise` writes the model bench's oscillator noise table. Both files name their generator, commit and runs. `make layout` draws the oscillator core into `build/layout/vco_core.gds`, and `make extract` extracts it into the netlist that every bench simulates. CI runs `make extract` before the sign-off. `make signoff` runs every bench at every corner and judges each row, which took 25 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
+`make vco`, `make divider`, `make pfdcp`, `make window`, `make model` and `make logic` run the other benches, and `CORNER=slow` or `CORNER=fast` picks another corner. `make fb-count` runs the feedback count of `signoff/healq_crossings.toml` at `CORNER` (typ, slow, fast, fast_hot_low or slow_bcs), and `make crossings` signs that configuration off. `make pfdcp` and `make quadrature` also run their mismatch samples. `make pair-sweep` runs the phase-noise estimate at slow for four widths of the switching pair. `make sideband` injects a 3 mV tone at 10 MHz on the tail gate (or, with `SIDEBAND_NODE=gate`, on the varactor gate bias) and compares the measured FM sideband with the estimate for that node, and fails beyond 3 dB. `make vctrl-currents` places an ammeter on every terminal of vctrl in the whole loop at the lock point, at the corner and at -40 and 125 °C, prints each DC current with the pump disabled and idle and the total in lock with the running oscillator's conducted current, and fails above 0.4 µA. Neither runs in CI. `make params` reruns the vco, model, pfdcp and window benches at typical and writes the logic bench's parameters (`models/model_typ.json`), and `make osc-noise` writes the model bench's oscillator noise table. Both files name their generator, commit and runs. `make layout` draws the oscillator core into `build/layout/vco_core.gds`, and `make extract` extracts it into the netlist that every bench simulates. CI runs `make extract` before the sign-off. `make signoff` runs every bench at every corner and judges each row, which took 25 minutes on eight cores. `make plots` redraws the tuning and lock plots in `doc/` from the last typical runs, and `scripts/phase_noise_plot.py` draws the phase-noise plot from a slow vco_noise run.
 
 Every bench writes a short wrapper deck in its run folder, which includes the corner's header, the netlist and a plain deck from `benches/` and sets that deck's parameters in one `.param` line. To run a deck by hand, copy such a wrapper (for example `runs/b3_v600_nom/run0/vco.spice` under the vco bench's folder in `build/signoff`), change its parameters and run it with `ngspice -b`. The first comment lines of each deck in `benches/` name the parameters that it takes.
 
@@ -166,7 +166,7 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 
 - Quadrature is not met after five recorded attempts (3σ bounds of -10.5 to +9.1° at slow on the extracted core). The next attempt, once the specification is built, is a DC-only duty servo on each lane buffer. `doc/failures.md` gives the analysis per stage.
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
-- The blocks' shortest benches have not been run at the crossings of the specification's ranges.
+- Apart from the feedback count, the blocks' shortest benches have not been run at the crossings of the specification's ranges.
 - The run on commit ea87567 took 59 minutes 10 s and 18,699 s of CPU against 35 minutes and 10,800 s, on a host about 2.3 times slower than the host of the earlier runs (2.2 times on the unchanged window bench). The pump bench's runs of lock_sense in lock added about 1,200 s. By that ratio the same code would take about 8,100 s there, an estimate that no run on that host has checked, which leaves little room for the logic flow and the drift sweeps (`doc/simulation_time.md`).
 - lock_sense's rows take the kit cells' extracted netlists at pre_layout=0, as `signoff extract` writes them. With pre_layout=1 (hand runs at code 7) the margin grows to 184 to 406 ps, but at slow a 400 ps late fb then leaves wide low after one cycle, so the delay line's spread over corners is the next thing to narrow.
 - The feedback edge reaches the detector in 50 ps against 23 ps for the reference, which leaves a static phase offset of about 21 ps at the detector inputs. It loads no node, and a buffer on fb is not in the circuits yet.
@@ -187,6 +187,6 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 | `tb/` | the Verilator logic bench and the Icarus reset test |
 | `healq/` | measurement, characterisation and loop model code |
 | `tests/` | tests of the measurement and model code, their cases, and the planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `scripts/` | plot generators and the vctrl current audit |
 | `doc/` | logic guide, design review table, design failures, simulation time, plots |

@@ -58,6 +58,8 @@ Each entry is a failure met in simulation, with its cause and the fix that follo
 
 **The new buffer loads the tank more and lowered the oscillator by about 1.5 %.** The fixed tank capacitor was trimmed from 10.2 µm to 9.8 µm a side to restore the band centres.
 
+**div2_cml stayed at rest when hot at 1.14 V with bcs loads.** The fb_count bench (tank driven 0.4 V peak each side at 7.8 and 8.2 GHz, the chain from vco_buffer to fb as healq_top wires it, `signoff/healq_crossings.toml`) gave no whole fb period in 26 ns at ff, 1.14 V, 125 °C with bcs passives, where a 40 ns run had counted 64 at 7.8 GHz and 54 and 52 at 8.2 GHz, and no fb edge at all at ss, 1.14 V, 125 °C with bcs passives (commit 712ff1d). div2_cml's output swung 0.12 V and 1 mV there against a bus of 0.31 and 0.19 V. Run alone on ideal clocks with bias_gen (hand runs), the two cml_latch_lp latches divided when a forced initial state started them but stayed balanced from rest, and with no clock they ran free only at typical and fast: hot at 1.14 V the pairs' gain at rest fell below one (lower mobility, bcs loads), so nothing broke the balance. The tracking and regenerative pairs were widened from 4 to 8 µm for more gm per current and the loads raised from 1.8 to 2.3 kΩ, which changed the chain's current at typical by under 1 % (hand runs). The latch ring then ran free at 1.8 to 2.3 GHz at typical, slow, fast and both crossings and divided from rest on 0.07 V a side, and fb_count counted 32 in every period at 7.8 and 8.2 GHz at all five corners of the configuration. Hand runs of the same deck counted 32 as well at ff 1.26 V 125 °C, ff 1.14 V 125 °C with wcs passives, ff 1.14 V -40 °C with wcs passives, ss 1.14 V -40 °C with wcs and with bcs passives, ss 1.26 V -40 °C with bcs passives (at 7.8 GHz only, and with rshunt, because its operating point did not converge without), tt, sf and fs at 1.14 V 125 °C with bcs passives, and sf and fs at 1.2 V 25 °C. Widening the pairs alone also ran the ring free at every corner tried, but at 2.4 to 2.9 GHz, farther from the 1.95 to 2.05 GHz it must divide to.
+
 ## Phase-noise estimate
 
 **The restarted oscillator jumped in amplitude.** Restarting a bias-point deck with `uic` left every transistor's inner nodes at 0 V, and their gate charge pulled amp_ctrl's hold node, so the amplitude jumped from 0.70 to 0.90 V and took about 100 ns to recover. A restart from one instant without `uic` put the coil's DC current into its inductors and stopped with "timestep too small". The noise bench now restarts from each node's mean over the last cycle, with a 10 ps current pulse that charges the tank to its recorded peak.
