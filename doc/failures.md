@@ -8,7 +8,7 @@ Each entry is a failure met in simulation, with its cause and the fix that follo
 
 **The 8 GHz latch stopped at slow (ss, 1.14 V, 125 °C).** The tail drain sat at about 0.23 V, so the tail was in triode and the loop gain fell to about 1. The tail device was removed. The clock pair is AC-coupled (216 fF) and biased from the ibias diode through 10 kΩ of rppd, which keeps the 50 µA bias input.
 
-**The 2 GHz latch of div2_cml stopped at slow with its 0.22 V clock.** Without a tail it still free-ran at about 3.7 GHz, far above its 2 GHz operating point. It now has 1.8 kΩ loads and 4 µm devices, which puts its free-running rate near 2 GHz.
+**The 2 GHz latch of div2_cml stopped at slow with its 0.22 V clock.** Without a tail it still free-ran at about 3.7 GHz, far above its 2 GHz operating point. It was given 1.8 kΩ loads and 4 µm devices, and later (under Feedback chain) 2.3 kΩ loads and 8 µm pairs.
 
 **The feedback output never rose in the first divider bench.** The kit inverter that made rst_n was wired with its pins in the wrong order (the kit's order is Y A VDD VSS), so rst_n stayed at 0.69 V. The bench was corrected.
 
@@ -58,7 +58,7 @@ Each entry is a failure met in simulation, with its cause and the fix that follo
 
 **The new buffer loads the tank more and lowered the oscillator by about 1.5 %.** The fixed tank capacitor was trimmed from 10.2 µm to 9.8 µm a side to restore the band centres.
 
-**div2_cml stayed at rest when hot at 1.14 V with bcs loads.** The fb_count bench (tank driven 0.4 V peak each side at 7.8 and 8.2 GHz, the chain from vco_buffer to fb as healq_top wires it, `signoff/healq_crossings.toml`) gave no whole fb period in 26 ns at ff, 1.14 V, 125 °C with bcs passives, where a 40 ns run had counted 64 at 7.8 GHz and 54 and 52 at 8.2 GHz, and no fb edge at all at ss, 1.14 V, 125 °C with bcs passives (commit 712ff1d). div2_cml's output swung 0.12 V and 1 mV there against a bus of 0.31 and 0.19 V. Run alone on ideal clocks with bias_gen (hand runs), the two cml_latch_lp latches divided when a forced initial state started them but stayed balanced from rest, and with no clock they ran free only at typical and fast: hot at 1.14 V the pairs' gain at rest fell below one (lower mobility, bcs loads), so nothing broke the balance. The tracking and regenerative pairs were widened from 4 to 8 µm for more gm per current and the loads raised from 1.8 to 2.3 kΩ, which changed the chain's current at typical by under 1 % (hand runs). The latch ring then ran free at 1.8 to 2.3 GHz at typical, slow, fast and both crossings and divided from rest on 0.07 V a side, and fb_count counted 32 in every period at 7.8 and 8.2 GHz at all five corners of the configuration. Hand runs of the same deck counted 32 as well at ff 1.26 V 125 °C, ff 1.14 V 125 °C with wcs passives, ff 1.14 V -40 °C with wcs passives, ss 1.14 V -40 °C with wcs and with bcs passives, ss 1.26 V -40 °C with bcs passives (at 7.8 GHz only, and with rshunt, because its operating point did not converge without), tt, sf and fs at 1.14 V 125 °C with bcs passives, and sf and fs at 1.2 V 25 °C. Widening the pairs alone also ran the ring free at every corner tried, but at 2.4 to 2.9 GHz, farther from the 1.95 to 2.05 GHz it must divide to.
+**div2_cml stayed at rest when hot at 1.14 V with bcs loads.** The fb_count bench (tank driven 0.4 V peak each side at 7.8 and 8.2 GHz, the chain from vco_buffer to fb as healq_top wires it, `signoff/healq_crossings.toml`) gave no whole fb period in 26 ns at ff, 1.14 V, 125 °C with bcs passives, where a 40 ns run had counted 64 at 7.8 GHz and 54 and 52 at 8.2 GHz, and no fb edge at all at ss, 1.14 V, 125 °C with bcs passives (commit 712ff1d). div2_cml's output swung 0.12 V and 1 mV there against a bus of 0.31 and 0.19 V. Run alone on ideal clocks with bias_gen (hand runs), the two cml_latch_lp latches divided when a forced initial state started them but stayed balanced from rest, and with no clock they ran free only at typical and fast: hot at 1.14 V the pairs' gain at rest fell below one (lower mobility, bcs loads), so nothing broke the balance. The tracking and regenerative pairs were widened from 4 to 8 µm for more gm per current and the loads raised from 1.8 to 2.3 kΩ, which changed the chain's current at typical by under 1 % (hand runs). The latch ring then ran free at 1.8 to 2.3 GHz at typical, slow, fast and both crossings and divided from rest on 0.07 V a side, and fb_count counted 32 in every period at 7.8 and 8.2 GHz at all five corners of the configuration. Hand runs of the same deck counted 32 as well at ff 1.26 V 125 °C, ff 1.14 V 125 °C with wcs passives, ff 1.14 V -40 °C with wcs passives, ss 1.14 V -40 °C with wcs and with bcs passives, ss 1.26 V -40 °C with bcs passives (at 7.8 GHz only, and with rshunt, because its operating point did not converge without), tt, sf and fs at 1.14 V 125 °C with bcs passives, and sf and fs at 1.2 V 25 °C. Widening the pairs alone also ran the ring free at every corner tried, but at 2.4 to 2.9 GHz, farther from the 1.95 to 2.05 GHz it must divide to. In the CI run on commit 95e0d51 the quadrature row's 3σ bounds at slow moved from -10.5 to 9.1° to -8.9 to 10.5°, the same spread about a mean 1.5° higher. At the README table's rounding every other row kept its figure from the run on commit ea87567 except the whole loop's lock_frequency (by up to 0.3 ppm), lock_step (up to 0.4 points) and lock_charge (up to 0.8 points, 9.6 to 8.8 % at fast).
 
 ## Phase-noise estimate
 

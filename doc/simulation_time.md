@@ -1,19 +1,20 @@
 # Simulation time
 
-Every ngspice run has one thread. The CPU time below is that of each bench's own simulator processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit ea87567, the first with lock_sense's runs in lock on the kit cells' extracted layouts, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints its CPU time in its log rather than as a figure.
+Every ngspice run has one thread. The CPU time below is that of each bench's own simulator processes, which every bench prints as `cpu_s`. It comes from one run of `.ci/run` in a fresh clone on commit 95e0d51, the first with the crossings configuration, on an eight-core machine that nothing else used, timed with `/usr/bin/time -v bash .ci/run`. The logic bench prints its CPU time in its log rather than as a figure.
 
 ## Whole run
 
 | Part | Wall time | CPU time |
 |---|---|---|
-| Set-up, tests and `make extract` | about 67 s | about 70 s |
-| `signoff run -j 6 signoff/healq.toml`, spec group | 2,817 s | |
-| `signoff run -j 6 signoff/healq.toml`, faults | 522 s | |
-| `signoff run -j 6 signoff/healq.toml`, in all | 3,340 s | 18,218 s (18,067 s user, 151 s system) |
-| `signoff run -j 6 signoff/vco_core.toml` | 143 s | 412 s |
-| `.ci/run` in all | 3,550 s (59 min 10 s) | 18,699 s (18,535 s user, 164 s system) |
+| Set-up, tests and `make extract` | about 62 s | about 70 s |
+| `signoff run -j 6 signoff/healq.toml`, spec group | 2,989 s | |
+| `signoff run -j 6 signoff/healq.toml`, faults and the rest | about 574 s | |
+| `signoff run -j 6 signoff/healq.toml`, in all | 3,563 s | 18,990 s (18,830 s user, 161 s system) |
+| `signoff run -j 6 signoff/healq_crossings.toml` | 133 s | 633 s |
+| `signoff run -j 6 signoff/vco_core.toml` | 101 s | 295 s |
+| `.ci/run` in all | 3,859 s (64 min 19 s) | 19,985 s (19,810 s user, 175 s system) |
 
-The budget is 35 minutes and 10,800 s on an idle eight-core machine, and this run exceeded both. It ran on the same slower host as the run on commit 2a6c1d7 (53 minutes 56 s and 17,232 s), on which the window bench, unchanged since the earlier host, took 13.4 s at typical against 6 s there, and the core bench of commit 813b005 took 113.5 s against 46 s. The pump bench's runs of lock_sense in lock (kit-cell extraction, the setup bisection, a servo and six cycles at each of codes 0 and 7, and the two phase-error runs) added about 400 s a corner, about 1,200 s in all. By a ratio of 2.3 the run would take about 8,100 s on the earlier host, an estimate that no run there has checked. The earlier runs there, on commits 72b093c, c19c1e2 and 4108fcb, took 26 minutes 9 s and 8,256 s, 25 minutes 36 s and 8,118 s, and 26 minutes 51 s and 7,991 s.
+The budget is 35 minutes and 10,800 s on an idle eight-core machine, and this run exceeded both. It ran on the same slower host as the runs on commits 2a6c1d7 (53 minutes 56 s and 17,232 s) and ea87567 (59 minutes 10 s and 18,699 s), on which the window bench, unchanged since the earlier host, took 13.4 s at typical against 6 s there, and the core bench of commit 813b005 took 113.5 s against 46 s. The pump bench's runs of lock_sense in lock (kit-cell extraction, the setup bisection, a servo and six cycles at each of codes 0 and 7, and the two phase-error runs) added about 400 s a corner, about 1,200 s in all, and the crossings configuration about 630 s. By a ratio of 2.3 the run would take about 8,700 s on the earlier host, an estimate that no run there has checked. The earlier runs there, on commits 72b093c, c19c1e2 and 4108fcb, took 26 minutes 9 s and 8,256 s, 25 minutes 36 s and 8,118 s, and 26 minutes 51 s and 7,991 s.
 
 The previous runs, before the layout, took 17 minutes 11 s and 5,636 s (commit a7822bf) and 23 minutes 35 s and 7,604 s (commit 83a3e04, the same code). The extracted core carries the core's wire capacitors and the nodes of its drawn resistor segments, so the vco and vco_noise benches took about twice their earlier CPU per corner, and the whole loop about 38 % more.
 
@@ -21,17 +22,18 @@ The previous runs, before the layout, took 17 minutes 11 s and 5,636 s (commit a
 
 | Bench | typ | slow | fast | Runs in CI | CPU in CI |
 |---|---|---|---|---|---|
-| loop | 2,594 s | 2,676 s | 2,713 s | each corner | 7,983 s |
-| divider | 123 s, samples mean 29.4 s | 125 s | 131 s | each corner and 20 mismatch samples at each | 2,140 s |
-| pfdcp | 587 s, samples mean 103 s | 629 s | 624 s | each corner and ten mismatch samples at typical | 2,868 s |
-| model | 425 s | 415 s | 411 s | each corner, and again under the fault filter_resistor_half | 1,251 s, and 1,185 s under the fault |
-| vco | 478 s | 413 s | 347 s | each corner | 1,238 s |
-| vco_noise | 325 s | 338 s | 311 s | each corner | 974 s |
-| window | 13 s | 10 s | 11 s | each corner, and again under the fault window_cross_gate | 35 s, and 34 s under the fault |
-| logic | 161 s | | | once, and once under the fault window_close_timeout | 304 s |
-| core (`signoff/vco_core.toml`) | about 100 s a corner | | | each corner | about 300 s |
+| loop | 2,666 s | 2,671 s | 2,821 s | each corner | 8,158 s |
+| divider | 133 s, samples mean 31.9 s | 135 s | 151 s | each corner and 20 mismatch samples at each | 2,485 s |
+| pfdcp | 655 s, samples mean 116 s | 687 s | 695 s | each corner and ten mismatch samples at typical | 3,201 s |
+| model | 411 s | 392 s | 392 s | each corner, and again under the fault filter_resistor_half | 1,195 s, and 1,315 s under the fault |
+| vco | 453 s | 363 s | 333 s | each corner | 1,149 s |
+| vco_noise | 272 s | 284 s | 272 s | each corner | 829 s |
+| window | 16 s | 14 s | 15 s | each corner, and again under the fault window_cross_gate | 45 s, and 39 s under the fault |
+| logic | 177 s | | | once, and once under the fault window_close_timeout | 349 s |
+| fb_count (`signoff/healq_crossings.toml`) | 131 s | 123 s | 126 s | each corner, and at fast_hot_low (126 s) and slow_bcs (119 s) | 625 s |
+| core (`signoff/vco_core.toml`) | 88 s | 78 s | 89 s | each corner | 255 s |
 
-The bench figures add up to about 18,300 s. The rest is signoff's own work, the extraction and the tests.
+The bench figures add up to about 19,600 s. The rest is signoff's own work, the extraction and the tests.
 
 signoff starts the benches in the order of the rows that name them, so the loop bench, whose rows come late in the specification, starts after the oscillator, model, pump and divider runs and their mismatch samples, and its three corners then run side by side and set the spec group's length.
 
