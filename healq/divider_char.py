@@ -224,15 +224,9 @@ PARENTS = ("circuits/div2_quad.spice", "circuits/div2_cml.spice", "circuits/fb_d
            "benches/lane_load.spice")
 
 
-def _deck(title, header, netlist, vdd, bodies, initial, stop_s, vectors, data):
-    _, vmid, _ = control_window(vdd)
-    bits = [(BAND >> bit) & 1 for bit in range(3)]
-    lines = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
-    lines += [f".include {ROOT / name}" for name in PARENTS]
-    lines += [f".param vctrl_v={vmid:.6f} b0v={bits[0] * vdd:g} b1v={bits[1] * vdd:g} b2v={bits[2] * vdd:g}"]
-    lines += [f".include {ROOT / 'benches' / body}" for body in bodies]
-    lines += ["", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items())]
-    lines += [
+def _transient_control(stop_s, vectors, data):
+    """Control lines of a transient to stop_s that writes vectors to data."""
+    return [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -243,7 +237,17 @@ def _deck(title, header, netlist, vdd, bodies, initial, stop_s, vectors, data):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+
+
+def _deck(title, header, netlist, vdd, bodies, initial, stop_s, vectors, data):
+    _, vmid, _ = control_window(vdd)
+    bits = [(BAND >> bit) & 1 for bit in range(3)]
+    lines = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    lines += [f".include {ROOT / name}" for name in PARENTS]
+    lines += [f".param vctrl_v={vmid:.6f} b0v={bits[0] * vdd:g} b1v={bits[1] * vdd:g} b2v={bits[2] * vdd:g}"]
+    lines += [f".include {ROOT / 'benches' / body}" for body in bodies]
+    lines += ["", ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items())]
+    return "\n".join(lines + _transient_control(stop_s, vectors, data)) + "\n"
 
 
 def _tank_start(vdd, vc):
@@ -472,18 +476,7 @@ def count_deck(header, netlist, f_hz, stop_s, vectors, data):
              f".include {Path(netlist).resolve()}"]
     lines += [f".include {ROOT / name}" for name in COUNT_PARENTS]
     lines += [f".param f_tank={f_hz:.6e}", f".include {ROOT / 'benches' / 'fb_count.spice'}"]
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {' '.join(vectors)}",
-        f"tran 1p {stop_s:g} 0 {MAX_STEP_S:g}",
-        f"wrdata {data} {' '.join(vectors)}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + _transient_control(stop_s, vectors, data)) + "\n"
 
 
 def count_run(workdir, header, netlist, vdd, f_hz):
