@@ -238,3 +238,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Blocks divider
      - Pairs 8 µm wide, loads 2.3 kΩ, so the latch ring runs free.
      - ``fb_count`` rows in ``signoff/healq_crossings.toml``.
+   * - X4
+     - Metal5 vss spines sat 0.48 µm from the wide filter plates for 12.28 µm, under M5.f's 0.6 µm.
+     - Breaks a kit rule
+     - Straps run the plates' full height, closing the notch.
+     - Hand KLayout notch probe; sign-off drc passes either way.

@@ -178,8 +178,10 @@ def cap(x, y, side):
     if cell.bbox_per_layer(layout.layer(36, 0)).empty():
         raise RuntimeError(f"the kit drew no MIM for a cmim of {side} um")
     plate = cell.bbox_per_layer(index["tm1"]).to_dtype(layout.dbu)
+    bottom = cell.bbox_per_layer(index["m5"]).to_dtype(layout.dbu)
     return {"x": x, "y": y, "right": x + side, "top": y + side, "side": side,
-            "plate": (x + plate.left, y + plate.bottom, x + plate.right, y + plate.top)}
+            "plate": (x + plate.left, y + plate.bottom, x + plate.right, y + plate.top),
+            "bottom": (x + bottom.left, y + bottom.bottom, x + bottom.right, y + bottom.top)}
 
 
 def resistor(kind, x, y, w, l, along_x=False):
@@ -496,8 +498,11 @@ def to_left_spine(tie):
 # tail gate filter capacitor, three units with their bottom plates on vss
 FILTER_SIDE = 69.28
 filter_caps = [cap(XC - FILTER_SIDE / 2 + k * (FILTER_SIDE + 2.2), 2.4, FILTER_SIDE) for k in (-1, 0, 1)]
-rect("m5", LEFT_SPINE[2] - 0.2, 10.0, filter_caps[0]["x"] - 0.3, 60.0)
-rect("m5", filter_caps[-1]["right"] + 0.3, 10.0, RIGHT_SPINE[0] + 0.2, 60.0)
+# the straps to the spines run the bottom plates' full height: a shorter strap leaves a 0.48 um notch
+# between spine and plate, under the 0.6 um that the kit sets beside a line wider than 10 um (M5.f)
+plate_low, plate_high = filter_caps[0]["bottom"][1], filter_caps[0]["bottom"][3]
+rect("m5", LEFT_SPINE[2] - 0.2, plate_low, filter_caps[0]["x"] - 0.3, plate_high)
+rect("m5", filter_caps[-1]["right"] + 0.3, plate_low, RIGHT_SPINE[0] + 0.2, plate_high)
 for left_cap, right_cap in zip(filter_caps, filter_caps[1:]):
     rect("m5", left_cap["right"] + 0.3, 10.0, right_cap["x"] - 0.3, 60.0)
 plates_top = filter_caps[0]["plate"][3]
