@@ -17,7 +17,7 @@ bias_gen: vdd/4 across an rppd, cascoded mirrors to every block
 
 ## Results
 
-This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.5 kHz), so amp_ctrl's own noise stays off the tail at 1 MHz, the varactor gates are biased from a filtered replica, and the pump's matching amplifier no longer follows each pulse on vctrl. healq_ctrl calibrates the band and the loop gain around real-number models of the blocks, whose typical parameters are generated from block runs, and waits for the amplitude loop where it matters. The oscillator core is drawn, and every bench simulates its extracted netlist with the schematics of the other blocks, so the figures of vco_core come from the extracted layout and the rest from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit 95e0d51 (`signoff run -j 6` on `signoff/healq.toml`, `signoff/healq_crossings.toml` and `signoff/vco_core.toml`), and each row names its bench. signoff's own table calls every row of the models configuration "met on the schematic", because the blocks around the core are schematics. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
+This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.5 kHz), so amp_ctrl's own noise stays off the tail at 1 MHz, the varactor gates are biased from a filtered replica, and the pump's matching amplifier no longer follows each pulse on vctrl. healq_ctrl calibrates the band and the loop gain around real-number models of the blocks, whose typical parameters are generated from block runs, and waits for the amplitude loop where it matters. The oscillator core is drawn, and every bench simulates its extracted netlist with the schematics of the other blocks, so the figures of vco_core come from the extracted layout and the rest from the schematic. Every figure below comes from one run of `.ci/run` in a fresh clone on commit c43de51 (`signoff run -j 6` on `signoff/healq.toml`, `signoff/healq_crossings.toml` and `signoff/vco_core.toml`), and each row names its bench. signoff's own table calls every row of the models configuration "met on the schematic", because the blocks around the core are schematics. Rows that are not met, or not built, stand in `signoff/pending` and are listed under Open items. Noise and jitter figures are estimates.
 
 | Row (limit) | typ | slow | fast | Bench, source |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.5 kHz), so
 | jitter (≤ 1.5 ps), estimate | 0.50 ps | 0.62 ps | 0.39 ps | model, oscillator noise from the extracted core |
 | jitter_stretch (≤ 1.0 ps), estimate | 0.50 ps | 0.62 ps | 0.39 ps | model, as jitter |
 | bandwidth (3.5 to 7 MHz) | 5.87 MHz | 5.92 MHz | 6.13 MHz | model, worst over 7.8 to 8.2 GHz and -40 to 125 °C |
-| phase_margin (≥ 55°) | 61.2° | 61.6° | 59.5° | model, as bandwidth |
+| phase_margin (≥ 55°) | 61.1° | 61.6° | 59.5° | model, as bandwidth |
 | spur (≤ -42 dBc) | -69.1 dBc | -69.4 dBc | -68.5 dBc | pfdcp, schematic, worse of codes 4 and 0 with the oscillator's vctrl current |
 | spur_mismatch (≤ -42 dBc, 10 samples) | -66.6 dBc | | | pfdcp, schematic, worst sample |
 | icpr_spread, own (±8 %) | -1.3 % | -7.7 % | +7.5 % | pfdcp, schematic, worst code at -40, 25 and 125 °C |
@@ -54,9 +54,9 @@ This is the third cut. The amplitude loop is slow (crossover 1.3 to 3.5 kHz), so
 | divider_count, own (32) | 32 | 32 | 32 | divider, extracted core and schematic divider |
 | fb_count_low and fb_count_high, own (32 at 7.8 and 8.2 GHz) | 32, 32 | 32, 32 | 32, 32 | fb_count in `signoff/healq_crossings.toml`, schematic chain from vco_buffer to fb, tank driven by sources |
 | power (≤ 50 mW, typical) | 48.4 mW | | | loop, whole loop with the extracted core, the lanes loaded by the lane loads' input capacitance |
-| lock_typ and lock (≤ 50 ps) | 1.00 ps | 1.91 ps | 1.66 ps | loop, settling run with the vctrl load |
+| lock_typ and lock (≤ 50 ps) | 1.00 ps | 1.80 ps | 1.66 ps | loop, settling run with the vctrl load |
 | lock_flags, own (0) | 0 | 0 | 0 | loop, settling run |
-| model_agreement (≤ 20 %) | 2.7 % | 3.4 % | 2.6 % | loop, settling run against the model |
+| model_agreement (≤ 20 %) | 2.8 % | 3.4 % | 2.6 % | loop, settling run against the model |
 | lock_count (0 cycles) | 0 | 0 | 0 | loop, whole loop with the extracted core |
 | lock_sign (1) | 1 | 1 | 1 | loop, as lock_count |
 | lock_frequency, own (±100 ppm) | -11.3 ppm | -4.2 ppm | -19.2 ppm | loop, as lock_count, pump off |
@@ -119,7 +119,7 @@ Two runs follow, because the whole transistor loop runs at about 6 to 14 s of CP
 1. The settling run has a behavioural oscillator and feedback divider fitted to the measured tuning curve, with ref_rx, pfd, cp, loop_filter, vctrl_ref, window_cmp, lock_sense and bias_gen as transistors. It starts with the feedback edge about 240 ps late at the detector and runs 0.5 µs. lock_error_ps is the largest detector phase error over the last ten reference cycles, settle_flags counts hi, lo and wide over those cycles, and model_error_pct is the largest difference between the detector phase error and the linear model's response (`healq/loop_model.py`) over the half microsecond, as a share of the initial error.
 2. The whole-loop runs have every block as transistors. Each of the eight lane buffers drives the capacitance that a lane load (receiver pair and wire) shows at 4 GHz, which the bench measures at the corner with an AC run (62.8 fF a side at typical, 60.1 at slow and 65.3 at fast). The receivers themselves run in the divider bench. Up to three runs with the pump off step vctrl by the step's gain until the oscillator is within 60 ppm of 32·fref (free_run_ppm), starting from the whole loop's offset at the corner as a first guess. Two runs with the pump on from the operating point follow, so that its servo and dump buffer start settled. They hold vctrl at the preset through 10 Ω until a nanosecond before the first reference edge, as the pump-off runs do throughout, so that the feedback divider leaves reset as it did in the pump-off run whose edges place the reference, and the bench fails if the first detector lag exceeds 30 ps. Both have three cycles at rest, and in one the reference then steps 100 ps ahead for ten cycles. They are one transient up to the quiet half-cycle before the step, where `healq/spice_fork.py` forks the ngspice shared library in memory and the stepped branch switches its reference source, so the shared start is simulated once. The difference of the two cancels the start-up drift, and it gives step_error_pct (the fall of the lag in each cycle against the expected step through the doublet, with the feedback divider's latency measured from the oscillator's phase in both runs) and charge_error_pct (the change of vctrl against the pump's charge). count_error counts oscillator cycles in each feedback period, correction_sign is 1 when the lag shrinks, and power_mw is the mean supply power over the ten stepped cycles.
 
-`doc/simulation_time.md` gives the CPU time of each part and of every bench. The `.ci/run` in a fresh clone on commit 95e0d51 took 64 minutes 19 s and 19,985 s of CPU on a host about 2.3 times slower than the one that ran the earlier commits in 26 minutes and about 8,100 s, against 35 minutes and 10,800 s.
+`doc/simulation_time.md` gives the CPU time of each part and of every bench. The `.ci/run` in a fresh clone on commit c43de51 took 27 minutes 43 s and 8,550 s of CPU, against 35 minutes and 10,800 s.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -172,7 +172,7 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 - Quadrature is not met after five recorded attempts (3σ bounds of -8.9 to +10.5° at slow on the extracted core). The next attempt, once the specification is built, is a DC-only duty servo on each lane buffer. `doc/failures.md` gives the analysis per stage.
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
 - Apart from the feedback count, the blocks' shortest benches have not been run at the crossings of the specification's ranges.
-- The run on commit 95e0d51 took 64 minutes 19 s and 19,985 s of CPU against 35 minutes and 10,800 s, on a host about 2.3 times slower than the host of the earlier runs (2.2 times on the unchanged window bench). The pump bench's runs of lock_sense in lock added about 1,200 s and the crossings configuration about 630 s. By that ratio the same code would take about 8,700 s there, an estimate that no run on that host has checked, which leaves little room for the logic flow and the drift sweeps (`doc/simulation_time.md`).
+- The run on commit c43de51 took 27 minutes 43 s and 8,550 s of CPU against 35 minutes and 10,800 s, which leaves about 2,250 s of CPU for the logic flow and the drift sweeps (`doc/simulation_time.md`).
 - lock_sense's rows take the kit cells' extracted netlists at pre_layout=0, as `signoff extract` writes them. With pre_layout=1 (hand runs at code 7) the margin grows to 184 to 406 ps, but at slow a 400 ps late fb then leaves wide low after one cycle, so the delay line's spread over corners is the next thing to narrow.
 - The feedback edge reaches the detector in 50 ps against 23 ps for the reference, which leaves a static phase offset of about 21 ps at the detector inputs. It loads no node, and a buffer on fb is not in the circuits yet.
 - On the second cut the vco bench read the settled amplitude up to 5 % high at slow, because it finds amp_ctrl's rest point in short runs. This has not been rechecked with the slow amplitude loop, so tank_amplitude at slow (0.747 V) may be closer to its 0.72 V limit than it shows.
