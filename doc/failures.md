@@ -301,7 +301,7 @@ Three things in the estimate itself are still open. The amplitude loop gain is m
 
 **The extracted core left out the kit's own overlap and contact capacitance.** `signoff extract` writes pre_layout=0 on every MOS device, with which the kit's models shorten the charge model's length by 20 nm and the overlap by 9 nm, because they expect the extractor to add the gate-to-contact capacitance. Magic extracts wires only, so the merged netlist carried about 54 fF less differential tank capacitance than the chip will. With pre_layout=1 on the core as then drawn, band 7 at vhi fell from 8.544 to 7.958 GHz at typical, 8.506 to 7.927 at slow and 8.531 to 7.933 at fast (core bench), and the vco bench found no band step inside 7.8 to 8.2 GHz. The merged netlist now sets pre_layout=1 on every MOS device. XCFP and XCFN shrank from 64 to 36 µm and XCF from 57 to 47 fF, split so that band 7 at vmid sits alike at slow and fast, and the bank units grew 5 % in area to keep the span. A first cut with XCF at 45 fF put band 0 at vmid at 7.721 GHz at fast, because the narrower fixed capacitors also shed about 4 fF of wiring a tank node. The vco bench then gave band 0 at vmid 7.648, 7.525 and 7.704 GHz and band 7 at vmid 8.335, 8.300 and 8.303 GHz (typical, slow, fast, commit ac8e49a).
 
-**The core broke the kit's wide-metal space rule at both Metal5 spines.** The vss straps from the spines to the tail filter capacitor's bottom plates ran from 10 to 60 µm only, so above them each spine stood 0.48 µm from a plate wider than 10 µm for 12.28 µm, where the kit's rule M5.f asks for 0.6 µm. The kit's KLayout deck as `signoff run signoff/vco_core.toml --only drc` runs it reported no marker there, before the fix as after. A KLayout separation probe run by hand outside the project, which counts a notch as a space, found both places. The straps now run the plates' full height and close the notch. On the new drawing that probe finds no space under rules M1.e to M5.f or TM2.bR, and the merged netlist changed in one wire capacitor only, tailg to vss, from 76.5 to 76.9 fF.
+**The core broke the kit's wide-metal space rule at both Metal5 spines.** The vss straps from the spines to the tail filter capacitor's bottom plates ran from 10 to 60 µm only, so above them each spine stood 0.48 µm from a plate wider than 10 µm for 12.28 µm, where the kit's rule M5.f asks for 0.6 µm. The kit's KLayout deck, as `signoff run signoff/vco_core.toml --only drc` runs it, passed on that drawing with the notch in it. A KLayout separation probe run by hand outside the project, which counts a notch as a space, found both places. The straps now run the plates' full height and close the notch. On the new drawing that probe finds no space under the limit of M1.e, M1.f, M2.e to M5.f or TM2.bR, and the merged netlist changed in one wire capacitor only, tailg to vss, from 76.5 to 76.9 fF.
 
 ## CI time
 
