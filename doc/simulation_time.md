@@ -14,7 +14,7 @@ Every ngspice run has one thread. The CPU time below is that of each bench's own
 | `signoff run -j 6 signoff/vco_core.toml` | 60 s | 168 s |
 | `.ci/run` in all | 1,663 s (27 min 43 s) | 8,550 s (8,463 s user, 88 s system) |
 
-The budget is 35 minutes and 10,800 s on an idle eight-core machine, and this run kept within both. Its host ran the window bench at typical in 6.2 s, as the host of the runs before commit 2a6c1d7 did (6 s). The runs on commits 2a6c1d7, ea87567 and 95e0d51 ran on a host about 2.3 times slower, with the window bench at 13.4 to 16 s, and took 53 minutes 56 s and 17,232 s, 59 minutes 10 s and 18,699 s, and 64 minutes 19 s and 19,985 s. The earlier runs on the faster host, on commits 72b093c, c19c1e2 and 4108fcb, took 26 minutes 9 s and 8,256 s, 25 minutes 36 s and 8,118 s, and 26 minutes 51 s and 7,991 s. Since then the pump bench's runs of lock_sense in lock and the crossings configuration were added.
+The budget is 35 minutes and 10,800 s on an idle eight-core machine, and this run kept within both. Its host ran the window bench at typical in 6.2 s, about as fast as the host of the runs before commit 2a6c1d7 (6 s); whether it is the same machine was not checked. The runs on commits 2a6c1d7, ea87567 and 95e0d51 ran on a host about 2.3 times slower, with the window bench at 13.4 to 16 s, and took 53 minutes 56 s and 17,232 s, 59 minutes 10 s and 18,699 s, and 64 minutes 19 s and 19,985 s. The earlier runs on the faster host, on commits 72b093c, c19c1e2 and 4108fcb, took 26 minutes 9 s and 8,256 s, 25 minutes 36 s and 8,118 s, and 26 minutes 51 s and 7,991 s. Since then the pump bench's runs of lock_sense in lock and the crossings configuration were added.
 
 The previous runs, before the layout, took 17 minutes 11 s and 5,636 s (commit a7822bf) and 23 minutes 35 s and 7,604 s (commit 83a3e04, the same code). The extracted core carries the core's wire capacitors and the nodes of its drawn resistor segments, so the vco and vco_noise benches took about twice their earlier CPU per corner, and the whole loop about 38 % more.
 
