@@ -243,3 +243,8 @@ The plan was reviewed before design work by reading and hand calculation, from t
      - Breaks a kit rule
      - Straps run the plates' full height, closing the notch.
      - Hand KLayout notch probe; sign-off drc passes either way.
+   * - X5
+     - Window comparator's lo side trips over 10 mV inside vlo at ff, 125 °C, both supplies; hysteresis under 10 mV at 1.14 V.
+     - Misses own rows at a crossing
+     - Listed under corner_crossings; not mended yet.
+     - Window bench at that crossing, not in the project's configurations yet.

@@ -171,7 +171,7 @@ healq_ctrl runs on clk_ref4 and counts clk_fb4 in its own domain. After reset it
 
 - Quadrature is not met after five recorded attempts (3σ bounds of -8.9 to +10.5° at slow on the extracted core). The next attempt, once the specification is built, is a DC-only duty servo on each lane buffer. `doc/failures.md` gives the analysis per stage.
 - The drift rows wait for the model's temperature sweeps, and the flow rows for the stock flow of healq_ctrl.
-- Apart from the feedback count, the blocks' shortest benches have not been run at the crossings of the specification's ranges.
+- Apart from the feedback count, the blocks' shortest benches have not been run at the crossings of the specification's ranges. The window comparator's lo side already fails its trip row at ff and 125 °C at both supplies, and its hysteresis row there at 1.14 V.
 - The run on commit c43de51 took 27 minutes 43 s and 8,550 s of CPU against 35 minutes and 10,800 s, which leaves about 2,250 s of CPU for the logic flow and the drift sweeps (`doc/simulation_time.md`).
 - lock_sense's rows take the kit cells' extracted netlists at pre_layout=0, as `signoff extract` writes them. With pre_layout=1 (hand runs at code 7) the margin grows to 184 to 406 ps, but at slow a 400 ps late fb then leaves wide low after one cycle, so the delay line's spread over corners is the next thing to narrow.
 - The feedback edge reaches the detector in 50 ps against 23 ps for the reference, which leaves a static phase offset of about 21 ps at the detector inputs. It loads no node, and a buffer on fb is not in the circuits yet.
